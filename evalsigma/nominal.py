@@ -1,0 +1,130 @@
+from dataclasses import dataclass
+
+from . import cells as cellmod
+from .measure import edge_delay
+from .runner import Job
+from .stimulus import FAST_SLEW, PS, Edge, ends, pwl
+
+STEP = 1e-12                # s, transient print step and so the largest internal step
+LEAD = 100.0                # ps before the first measured edge
+
+
+def settle(load):
+    """Time (ps) after an input ramp ends that an output edge into load (fF) is allowed to take."""
+    return 80.0 + 14.0 * load
+
+
+@dataclass
+class Context:
+    kit: object
+    cell: object
+    netlist: object
+
+    @property
+    def header(self):
+        return self.kit.header
+
+    @property
+    def vdd(self):
+        return self.kit.header.nom_voltage
+
+    def sources(self, waves):
+        """waves: pin -> (initial level, [Edge]); every input pin gets a source."""
+        header = self.header
+        lines = []
+        for pin, spec in self.cell.pins.items():
+            if spec["direction"] != "input":
+                continue
+            initial, edges = waves[pin]
+            text = pwl(edges, initial, self.vdd, header.thresholds, header.slew_derate)
+            lines.append(f"V{pin} {pin} 0 {text}")
+        return "\n".join(lines)
+
+    def deck(self, template, waves, load, saves, initial=""):
+        values = {
+            "sources": self.sources(waves),
+            "output": self.cell.description["output"],
+            "load": f"{load:.6g}f",
+            "initial": initial,
+            "saves": " ".join(saves),
+        }
+        return cellmod.render(template, self.kit, self.cell, self.netlist, values)
+
+
+def _edge_end(edge, header):
+    return ends(edge, header.thresholds, header.slew_derate)[1]
+
+
+def clock_to_output_waves(context, slew, load):
+    """Two captures on one run: the output edge for data 1, then for data 0."""
+    cell = context.cell.description
+    header = context.header
+    active_rise = cell["active_edge"] == "rise"
+    clock_idle = 0 if active_rise else 1
+    windows = []
+    clock_edges = []
+    data_edges = []
+
+    # set-up capture of data 0, so the first measured edge has a known start
+    time = 20.0
+    clock_edges.append(Edge(time, active_rise, FAST_SLEW))
+    clock_edges.append(Edge(time + 40.0, not active_rise, FAST_SLEW))
+    data_edges.append(Edge(time + 60.0, True, FAST_SLEW))
+    time += LEAD
+
+    for data_value in (1, 0):
+        active = Edge(time + _half(slew, header, active_rise), active_rise, slew)
+        clock_edges.append(active)
+        output_rises = bool(data_value) != cell["inverting"]
+        start = active.time - 1.0
+        end = _edge_end(active, header) + settle(load)
+        windows.append(("rise" if output_rises else "fall", "rise" if active_rise else "fall",
+                        start * PS, end * PS))
+        clock_edges.append(Edge(end, not active_rise, FAST_SLEW))
+        if data_value == 1:
+            data_edges.append(Edge(end + 30.0, False, FAST_SLEW))
+        time = end + 60.0
+    waves = {cell["clock"]: (clock_idle, clock_edges), cell["data"]: (0, data_edges)}
+    return waves, windows, windows[-1][3] / PS
+
+
+def _half(slew, header, rising):
+    start, end = ends(Edge(0.0, rising, slew), header.thresholds, header.slew_derate)
+    return end
+
+
+def measure_clock_to_output(vectors, vdd, thresholds, derate, clock, output, windows):
+    time = vectors["time"]
+    result = {}
+    for output_edge, reference_edge, after, before in windows:
+        delay, transition, finish = edge_delay(
+            time, vectors[clock.lower()], vectors[output.lower()], vdd, thresholds,
+            reference_edge, output_edge, after, before, derate, what=output)
+        result[f"cell_{output_edge}"] = delay / PS
+        result[f"{output_edge}_transition"] = transition / PS
+        result[f"end_{output_edge}"] = finish / PS
+    return result
+
+
+def clock_to_output_job(context, slew, load, perturbations=((),), nominal=(), stop=None):
+    cell = context.cell.description
+    waves, windows, end = clock_to_output_waves(context, slew, load)
+    deck, identity = context.deck("clock_to_output.sp", waves, load,
+                                  [f"v({cell['clock']})", f"v({cell['output']})"])
+    header = context.header
+    settings = (
+        ("clock", cell["clock"]),
+        ("derate", header.slew_derate),
+        ("output", cell["output"]),
+        ("thresholds", tuple(sorted(header.thresholds.items()))),
+        ("vdd", context.vdd),
+        ("windows", tuple(windows)),
+    )
+    return Job(label=f"{context.cell.name} clock_to_output {slew:g} ps {load:g} fF",
+               deck=deck, identity=identity, step=STEP, stop=(stop or end) * PS,
+               measure="evalsigma.nominal:measure_clock_to_output_job",
+               settings=settings, perturbations=tuple(perturbations), nominal=tuple(nominal))
+
+
+def measure_clock_to_output_job(vectors, vdd, thresholds, derate, clock, output, windows):
+    return measure_clock_to_output(vectors, vdd, dict(thresholds), derate, clock, output, windows)

@@ -1,0 +1,129 @@
+import hashlib
+import importlib
+import json
+import multiprocessing
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .spice import worker_session
+
+
+@dataclass(frozen=True)
+class Job:
+    """One rendered deck, one measurement and the perturbation sets to run on it."""
+    label: str
+    deck: str                   # rendered deck text
+    identity: str               # deck text with file paths replaced by content hashes
+    step: float
+    stop: float
+    measure: str                # "module:function", called as f(vectors, **settings)
+    settings: tuple             # sorted (name, value) pairs, JSON-friendly
+    perturbations: tuple = ((),)    # each a tuple of (instance, parameter, value)
+    nominal: tuple = ()         # (instance, parameter, value) restoring every touched parameter
+
+
+def run_key(job, perturbation):
+    text = json.dumps([job.identity, job.step, job.stop, job.measure, job.settings,
+                       [list(item) for item in perturbation]], sort_keys=True)
+    return hashlib.sha256(text.encode()).hexdigest()[:32]
+
+
+def _alter(instance, parameter, value):
+    return f"alter n.xdut.{instance.lower()} {parameter}={value:.9g}"
+
+
+def _measure_function(name):
+    module, _, function = name.partition(":")
+    return getattr(importlib.import_module(module), function)
+
+
+def simulate(session, cache, job, perturbation=()):
+    """One run of a job's deck under one perturbation set, read from the point store when it is there."""
+    key = run_key(job, perturbation)
+    stored = Path(cache) / f"{key}.json"
+    if stored.exists():
+        return json.loads(stored.read_text())
+    session.load(job.deck)
+    nominal = {(instance, parameter): value for instance, parameter, value in job.nominal}
+    session.alter([_alter(*item) for item in perturbation])
+    try:
+        vectors = session.tran(job.step, job.stop, f"{job.label} {perturbation}")
+    finally:
+        session.alter([_alter(instance, parameter, nominal[(instance, parameter)])
+                       for instance, parameter, _ in perturbation])
+    result = _measure_function(job.measure)(vectors, **dict(job.settings))
+    temporary = stored.with_suffix(f".{os.getpid()}.tmp")
+    temporary.write_text(json.dumps(result))
+    temporary.replace(stored)
+    return result
+
+
+def execute(job, folder, osdi, cache):
+    """Runs a job in this worker process; returns one result dict per perturbation set."""
+    session = worker_session(folder, osdi)
+    return [simulate(session, cache, job, perturbation) for perturbation in job.perturbations]
+
+
+def call(function, argument, folder, osdi, cache):
+    """Runs function(session, cache, argument) in this worker process, for work that steers its own runs."""
+    session = worker_session(folder, osdi)
+    return _measure_function(function)(session, Path(cache), argument)
+
+
+@dataclass
+class Runner:
+    folder: Path                # build/CORNER
+    osdi: Path
+    workers: int = field(default_factory=lambda: os.cpu_count() or 1)
+    quiet: bool = False
+
+    @property
+    def cache(self):
+        path = self.folder / "points"
+        path.mkdir(parents=True, exist_ok=True)
+        return path
+
+    def run(self, jobs, title="runs"):
+        """Runs every job, in worker processes when there are several; returns results in job order."""
+        jobs = list(jobs)
+        return self._spread(execute, [(job,) for job in jobs], [job.label for job in jobs], title)
+
+    def map(self, function, arguments, labels, title="runs"):
+        """Calls "module:function"(session, cache, argument) for each argument in a worker."""
+        return self._spread(call, [(function, argument) for argument in arguments], list(labels), title)
+
+    def _spread(self, target, items, labels, title):
+        results = [None] * len(items)
+        started = time.time()
+        run_folder = self.folder / "run"
+        if self.workers <= 1 or len(items) == 1:
+            for index, item in enumerate(items):
+                results[index] = target(*item, run_folder, self.osdi, self.cache)
+                self._progress(title, index + 1, len(items), labels[index], started)
+            return results
+        context = multiprocessing.get_context("spawn")
+        with ProcessPoolExecutor(max_workers=self.workers, mp_context=context) as pool:
+            futures = {pool.submit(target, *item, run_folder, self.osdi, self.cache): index
+                       for index, item in enumerate(items)}
+            done = 0
+            for future in as_completed(futures):
+                index = futures[future]
+                try:
+                    results[index] = future.result()
+                except Exception:
+                    for other in futures:
+                        other.cancel()
+                    raise
+                done += 1
+                self._progress(title, done, len(items), labels[index], started)
+        return results
+
+    def _progress(self, title, done, total, label, started):
+        if self.quiet:
+            return
+        elapsed = time.time() - started
+        print(f"[{title}] {done}/{total} {label} ({elapsed:.0f} s)", file=sys.stderr, flush=True)

@@ -1,0 +1,95 @@
+import logging
+import os
+from pathlib import Path
+
+import numpy as np
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+FAILURE_WORDS = ("timestep too small", "aborted", "singular matrix", "no convergence", "error")
+
+
+class Session:
+    """One libngspice instance, one thread, one run folder."""
+
+    def __init__(self, folder, osdi):
+        from InSpice.Spice.NgSpice.Shared import NgSpiceShared
+
+        logging.getLogger("InSpice").setLevel(logging.CRITICAL)
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.ngspice = NgSpiceShared.new_instance()
+        self.ngspice.exec_command("set num_threads=1")
+        self.ngspice.exec_command(f"osdi {osdi}")
+        self.deck = None
+        self.log = []
+
+    def _command(self, command):
+        from InSpice.Spice.NgSpice.Shared import NgSpiceCommandError
+
+        try:
+            output = self.ngspice.exec_command(command)
+        except NgSpiceCommandError as error:
+            self.log.append(f"> {command}\n{self.ngspice.stdout}\n{self.ngspice.stderr}")
+            raise SimulationError(f"ngspice refused '{command}': {self.ngspice.stderr.strip()[-400:]}") from error
+        self.log.append(f"> {command}\n{self.ngspice.stderr}")
+        return output
+
+    def load(self, deck):
+        if deck == self.deck:
+            return
+        (self.folder / "deck.sp").write_text(deck)
+        self.log = []
+        self.ngspice.exec_command("destroy all")
+        self.ngspice.load_circuit(deck)
+        errors = self.ngspice.stdout.lower()
+        if "error" in errors:
+            raise SimulationError(f"ngspice could not load {self.folder / 'deck.sp'}: {errors[-400:]}")
+        self.deck = deck
+
+    def alter(self, commands):
+        for command in commands:
+            self._command(command)
+
+    def _tran(self, step, stop, maximum_step=None, gear=False):
+        self._command(f"option method={'gear' if gear else 'trap'}")
+        extra = f" 0 {maximum_step:.6g}" if maximum_step else ""
+        try:
+            self._command(f"tran {step:.6g} {stop:.6g}{extra}")
+        except SimulationError:
+            return None
+        stderr = self.ngspice.stderr.lower()
+        plot = self.ngspice.plot(None, self.ngspice.last_plot)
+        vectors = {name.lower(): np.real(np.asarray(vector._data, dtype=complex)).astype(float)
+                   for name, vector in plot.items()}
+        self.ngspice.exec_command("destroy all")
+        if "time" not in vectors or vectors["time"][-1] < stop * (1 - 1e-6):
+            return None
+        if "timestep too small" in stderr or "aborted" in stderr:
+            return None
+        return vectors
+
+    def tran(self, step, stop, label):
+        """Runs one transient, retries once with gear and a smaller step, then fails with the deck kept."""
+        vectors = self._tran(step, stop)
+        if vectors is None:
+            vectors = self._tran(step, stop, maximum_step=step / 4, gear=True)
+        if vectors is None:
+            (self.folder / "failed.log").write_text("\n".join(self.log))
+            (self.folder / "failed_deck.sp").write_text(self.deck or "")
+            raise SimulationError(
+                f"{label}: transient failed twice; deck and log kept in {self.folder}")
+        return vectors
+
+
+_SESSION = None
+
+
+def worker_session(folder, osdi):
+    global _SESSION
+    if _SESSION is None:
+        _SESSION = Session(Path(folder) / f"worker{os.getpid()}", osdi)
+    return _SESSION
