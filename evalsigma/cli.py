@@ -1,0 +1,53 @@
+import argparse
+import os
+import sys
+
+from . import study
+
+
+def _workers(value):
+    number = int(value)
+    if number < 1:
+        raise argparse.ArgumentTypeError("--workers must be at least 1")
+    return number
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="evalsigma", description="LVF sigma of ASAP7 sequential cells")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    characterize = commands.add_parser("characterize", help="simulate every table and write the Liberty")
+    characterize.add_argument("--corner", default="tt")
+    characterize.add_argument("--cells", default="all", help="comma-separated cell names, or all")
+    characterize.add_argument("--workers", type=_workers, default=os.cpu_count() or 1)
+
+    liberty = commands.add_parser("liberty", help="write the Liberty from the committed records")
+    liberty.add_argument("--corner", default="tt")
+
+    check = commands.add_parser("check", help="simulate the CI points afresh and compare with the records")
+    check.add_argument("--corner", default="tt")
+    check.add_argument("--cells", default="all")
+    check.add_argument("--workers", type=_workers, default=os.cpu_count() or 1)
+
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "characterize":
+            study.characterize(arguments.corner, arguments.cells, arguments.workers)
+        elif arguments.command == "liberty":
+            path = study.write_library(arguments.corner, study.COMMITTED / arguments.corner / "records")
+            print(f"wrote {path}")
+        elif arguments.command == "check":
+            failures = study.check(arguments.corner, arguments.cells, arguments.workers)
+            if failures:
+                for line in failures:
+                    print(f"MISS {line}")
+                return 1
+            print("CHECK PASS")
+    except (study.StudyError, RuntimeError, ValueError) as error:
+        print(f"evalsigma: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,148 @@
+import csv
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import nominal as nominalmod
+
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+COLUMNS = ("arc", "table", "slew", "load", "transistor", "parameter", "coefficient", "sigma", "share")
+CHUNK = 48                  # perturbed runs in one job
+
+
+class SensitivityError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Row:
+    arc: str
+    table: str
+    slew: float
+    load: float
+    transistor: str
+    parameter: str
+    coefficient: float      # ps per unit of the parameter
+    sigma: float            # declared sigma of the pair, in the parameter's unit
+    share: float            # of the variance at this point
+
+    @property
+    def term(self):
+        return self.coefficient * self.sigma
+
+
+def sigma(rows):
+    return math.sqrt(sum(row.term ** 2 for row in rows))
+
+
+def central_difference(plus, minus, step):
+    if step <= 0:
+        raise SensitivityError(f"finite-difference step must be positive, not {step}")
+    return (plus - minus) / (2 * step)
+
+
+def stop_after(nominal_result, windows):
+    """Perturbed runs stop a quarter of the last edge's span after the nominal run's last crossing."""
+    last = max(nominal_result["end_rise"], nominal_result["end_fall"])
+    start = windows[-1][2] / nominalmod.PS
+    return last + 0.25 * (last - start) + 5.0
+
+
+def clock_to_output_jobs(context, slew, load, pairs, nominal_result):
+    """The full set of runs for one point, split into jobs of CHUNK perturbed runs."""
+    _, windows, _ = nominalmod.clock_to_output_waves(context, slew, load)
+    stop = stop_after(nominal_result, windows)
+    restore = tuple(sorted({(pair.transistor, pair.instance_parameter, pair.nominal) for pair in pairs}))
+    runs = [()]
+    for pair in pairs:
+        for sign in (1, -1):
+            runs.append(((pair.transistor, pair.instance_parameter, pair.nominal + sign * pair.sigma),))
+    jobs = []
+    for start in range(0, len(runs), CHUNK):
+        jobs.append(nominalmod.clock_to_output_job(context, slew, load, runs[start:start + CHUNK],
+                                                   restore, stop=stop))
+    return jobs, runs
+
+
+def rows_from_runs(arc, slew, load, pairs, runs, results):
+    by_run = dict(zip(runs, results))
+    rows = []
+    for table in DELAY_TABLES:
+        terms = []
+        for pair in pairs:
+            plus = by_run[((pair.transistor, pair.instance_parameter, pair.nominal + pair.sigma),)][table]
+            minus = by_run[((pair.transistor, pair.instance_parameter, pair.nominal - pair.sigma),)][table]
+            terms.append((pair, central_difference(plus, minus, pair.sigma)))
+        variance = sum((coefficient * pair.sigma) ** 2 for pair, coefficient in terms)
+        for pair, coefficient in terms:
+            share = (coefficient * pair.sigma) ** 2 / variance if variance > 0 else 0.0
+            rows.append(Row(arc, table, slew, load, pair.transistor, pair.parameter,
+                            coefficient, pair.sigma, share))
+    return rows
+
+
+def full_clock_to_output(context, runner, points, pairs, nominal_results, arc):
+    """Full central-difference sensitivity of every pair at every (slew, load) point."""
+    all_jobs = []
+    spans = []
+    for slew, load in points:
+        jobs, runs = clock_to_output_jobs(context, slew, load, pairs, nominal_results[(slew, load)])
+        spans.append((slew, load, runs, len(all_jobs), len(jobs)))
+        all_jobs.extend(jobs)
+    results = runner.run(all_jobs, title="full sensitivity")
+    rows = []
+    for slew, load, runs, first, count in spans:
+        flat = [item for chunk in results[first:first + count] for item in chunk]
+        rows.extend(rows_from_runs(arc, slew, load, pairs, runs, flat))
+    return rows
+
+
+def write(rows, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(COLUMNS)
+        for row in rows:
+            writer.writerow([row.arc, row.table, f"{row.slew:g}", f"{row.load:g}", row.transistor,
+                             row.parameter, f"{row.coefficient:.9g}", f"{row.sigma:.9g}", f"{row.share:.6g}"])
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SensitivityError(f"sensitivity table not found: {path}")
+    rows = []
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if tuple(reader.fieldnames or ()) != COLUMNS:
+            raise SensitivityError(f"{path}: columns {reader.fieldnames} are not {list(COLUMNS)}")
+        for number, record in enumerate(reader, start=2):
+            try:
+                row = Row(record["arc"], record["table"], float(record["slew"]), float(record["load"]),
+                          record["transistor"], record["parameter"], float(record["coefficient"]),
+                          float(record["sigma"]), float(record["share"]))
+            except (TypeError, ValueError) as error:
+                raise SensitivityError(f"{path}:{number}: unreadable row: {error}") from error
+            if not all(math.isfinite(value) for value in (row.coefficient, row.sigma, row.share)):
+                raise SensitivityError(f"{path}:{number}: row holds a non-finite number")
+            rows.append(row)
+    return rows
+
+
+def sigma_table(rows, arc, table, slews, loads):
+    """7 by 7 sigma (ps) of one table from the sensitivity rows; every point must be present."""
+    grouped = {}
+    for row in rows:
+        if row.arc == arc and row.table == table:
+            grouped.setdefault((row.slew, row.load), []).append(row)
+    values = []
+    for slew in slews:
+        line = []
+        for load in loads:
+            point = grouped.get((float(slew), float(load)))
+            if not point:
+                raise SensitivityError(f"no sensitivity rows for {arc} {table} at {slew} ps, {load} fF")
+            line.append(sigma(point))
+        values.append(line)
+    return values

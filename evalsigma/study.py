@@ -1,0 +1,230 @@
+import json
+import shutil
+import sys
+import tomllib
+from pathlib import Path
+
+from . import cells as cellmod
+from . import kit as kitmod
+from . import nominal as nominalmod
+from . import sensitivity as sensitivitymod
+from . import variation
+from .cells import ROOT
+from .runner import Runner
+
+BUILD = ROOT / "build"
+COMMITTED = ROOT / "liberty"
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+def grids():
+    return tomllib.loads((ROOT / "config" / "grids.toml").read_text())
+
+
+def indexes(header, kind):
+    config = grids()[kind]
+    base = header.delay_index if kind == "delay" else header.constraint_index
+    first = sorted(set(base[0]) | {float(value) for value in config.get("extra_index_1", [])})
+    second = sorted(set(base[1]) | {float(value) for value in config.get("extra_index_2", [])})
+    return first, second
+
+
+def arc_name(delay):
+    return f"{delay['related']}_{delay['pin']}"
+
+
+def cell_names(kit, requested):
+    described = cellmod.known_cells()
+    if requested in (None, "all"):
+        return described
+    names = [name.strip() for name in requested.split(",") if name.strip()]
+    for name in names:
+        if name not in kit.cells():
+            raise StudyError(f"cell {name} is not in the kit's netlist {kit.netlist}")
+        if name not in described:
+            raise StudyError(f"cell {name} is in the kit but has no description in cells/; "
+                             f"described cells: {', '.join(described)}")
+    return names
+
+
+class Setup:
+    def __init__(self, corner, cell_name, workers, quiet=False):
+        self.kit = kitmod.locate("asap7", corner)
+        self.cell = cellmod.load(self.kit, cell_name)
+        self.folder = BUILD / corner
+        netlist = cellmod.write_netlist(self.cell, self.folder / "netlists")
+        self.context = nominalmod.Context(self.kit, self.cell, netlist)
+        self.runner = Runner(self.folder, self.kit.osdi, workers=workers, quiet=quiet)
+        self.pairs = variation.perturbations(self.kit, self.cell.transistors)
+
+
+def nominal_delays(setup, points):
+    jobs = [nominalmod.clock_to_output_job(setup.context, slew, load) for slew, load in points]
+    results = setup.runner.run(jobs, title=f"{setup.cell.name} nominal delay")
+    return {point: result[0] for point, result in zip(points, results)}
+
+
+def delay_record(setup, delay):
+    header = setup.kit.header
+    slews, loads = indexes(header, "delay")
+    points = [(slew, load) for slew in slews for load in loads]
+    nominal = nominal_delays(setup, points)
+    rows = sensitivitymod.full_clock_to_output(setup.context, setup.runner, points, setup.pairs,
+                                               nominal, arc_name(delay))
+    tables = {table: [[nominal[(slew, load)][table] for load in loads] for slew in slews]
+              for table in sensitivitymod.DELAY_TABLES}
+    sigma = {table: sensitivitymod.sigma_table(rows, arc_name(delay), table, slews, loads)
+             for table in sensitivitymod.DELAY_TABLES}
+    entry = {key: delay[key] for key in ("related", "pin", "timing_type", "timing_sense")}
+    entry.update(index_1=slews, index_2=loads, tables=tables, sigma=sigma)
+    return entry, rows
+
+
+def write_json(path, data):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+
+
+# CHARACTERISATION
+
+GENERATOR = "evalsigma liberty --corner {corner}"
+
+
+def _record_path(folder, cell):
+    return Path(folder) / f"{cell}.json"
+
+
+def _centre(index):
+    return index[len(index) // 2]
+
+
+def characterize_cell(setup):
+    from . import capacitance, constraint
+
+    header = setup.kit.header
+    description = setup.cell.description
+    delays = []
+    rows = []
+    for delay in description["delay"]:
+        entry, delay_rows = delay_record(setup, delay)
+        delays.append(entry)
+        rows.extend(delay_rows)
+    tables = constraint.constraint_tables(setup.kit, setup.cell, setup.context.netlist, setup.runner)
+    slews, related = indexes(header, "constraint")
+    constraints = []
+    for item in description.get("constraint", []):
+        constraints.append({"pin": item["pin"], "related": item["related"], "timing_type": item["timing_type"],
+                            "index_1": slews, "index_2": related,
+                            "tables": tables[item["timing_type"]], "sigma": {}})
+    record = {
+        "cell": setup.cell.name,
+        "corner": setup.kit.corner,
+        "area": setup.cell.area,
+        "capacitance": capacitance.pin_capacitance(setup.kit, setup.cell, setup.context.netlist, setup.runner),
+        "delay": delays,
+        "constraint": constraints,
+        "sigma_method": "full",
+        "sigmas": variation.describe(),
+    }
+    return record, rows
+
+
+def characterize(corner, requested, workers):
+    kit = kitmod.locate("asap7", corner)
+    names = cell_names(kit, requested)
+    records = COMMITTED / corner / "records"
+    for name in names:
+        setup = Setup(corner, name, workers)
+        record, rows = characterize_cell(setup)
+        sensitivitymod.write(rows, setup.folder / "sensitivity" / f"{name}.csv")
+        write_json(_record_path(setup.folder / "records", name), record)
+        write_json(_record_path(records, name), record)
+        slews, loads = indexes(kit.header, "delay")
+        centre = [row for row in rows if row.slew == _centre(slews) and row.load == _centre(loads)]
+        sensitivitymod.write(centre, records / f"{name}.centre.csv")
+        print(f"{name}: record written to {_record_path(records, name)}", file=sys.stderr)
+    path = write_library(corner, records)
+    committed = COMMITTED / corner / f"evalsigma_{corner}.lib"
+    shutil.copyfile(path, committed)
+    for fragment in sorted((BUILD / corner / "cells").glob("*.lib")):
+        shutil.copyfile(fragment, COMMITTED / corner / "cells" / fragment.name)
+    print(f"wrote {path} and {committed}", file=sys.stderr)
+
+
+def write_library(corner, records):
+    """Fragments and the merged library, written from the records in the folder records."""
+    from . import liberty
+
+    kit = kitmod.locate("asap7", corner)
+    command = GENERATOR.format(corner=corner)
+    paths = sorted(Path(records).glob("*.json"))
+    if not paths:
+        raise StudyError(f"no characterisation records in {records}")
+    fragments = []
+    for path in paths:
+        record = json.loads(path.read_text())
+        description = cellmod.load(kit, record["cell"]).description
+        fragment = BUILD / corner / "cells" / f"{record['cell']}.lib"
+        liberty.write_fragment(fragment, record, description, command)
+        fragments.append(fragment)
+    (COMMITTED / corner / "cells").mkdir(parents=True, exist_ok=True)
+    return liberty.merge(BUILD / "lib" / corner / f"evalsigma_{corner}.lib", kit.header, fragments, command)
+
+
+# FRESH RUNS AGAINST THE RECORDS
+
+def _compare(failures, lines, what, committed, fresh, tolerance):
+    error = abs(fresh - committed) / abs(committed) * 100 if committed else float("inf")
+    verdict = "ok" if error <= tolerance else "MISS"
+    lines.append(f"{what:60s} committed {committed:10.4f} fresh {fresh:10.4f} {error:7.3f} % {verdict}")
+    if error > tolerance:
+        failures.append(f"{what}: committed {committed:.4f}, fresh {fresh:.4f}, {error:.3f} % "
+                        f"over {tolerance} %")
+
+
+def _index_of(values, value, what):
+    for position, item in enumerate(values):
+        if abs(item - value) < 1e-9:
+            return position
+    raise StudyError(f"{what} {value} is not on the record's grid {values}")
+
+
+def check_delay(setup, record, tolerance, failures, lines):
+    slew, load = grids()["ci"]["delay_point"]
+    point = (float(slew), float(load))
+    nominal = nominal_delays(setup, [point])
+    for delay, entry in zip(setup.cell.description["delay"], record["delay"]):
+        rows = sensitivitymod.full_clock_to_output(setup.context, setup.runner, [point], setup.pairs,
+                                                   nominal, arc_name(delay))
+        row = _index_of(entry["index_1"], point[0], "slew")
+        column = _index_of(entry["index_2"], point[1], "load")
+        for table in sensitivitymod.DELAY_TABLES:
+            where = f"{setup.cell.name} {arc_name(delay)} {table} at {slew:g} ps {load:g} fF"
+            _compare(failures, lines, where, entry["tables"][table][row][column],
+                     nominal[point][table], tolerance)
+            fresh_sigma = sensitivitymod.sigma([item for item in rows if item.table == table])
+            _compare(failures, lines, f"{where} sigma", entry["sigma"][table][row][column],
+                     fresh_sigma, tolerance)
+
+
+def check(corner, requested, workers):
+    kit = kitmod.locate("asap7", corner)
+    tolerance = float(grids()["ci"]["tolerance_percent"])
+    failures = []
+    lines = []
+    for name in cell_names(kit, requested):
+        path = _record_path(COMMITTED / corner / "records", name)
+        if not path.is_file():
+            failures.append(f"{name}: no committed record {path}")
+            continue
+        record = json.loads(path.read_text())
+        setup = Setup(corner, name, workers)
+        check_delay(setup, record, tolerance, failures, lines)
+        check_constraint(setup, record, tolerance, failures, lines)
+        check_capacitance(setup, record, tolerance, failures, lines)
+    print("\n".join(lines))
+    return failures

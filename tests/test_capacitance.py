@@ -1,0 +1,204 @@
+import numpy as np
+import pytest
+
+from evalsigma import cells
+from evalsigma import kit as kitmod
+from evalsigma.capacitance import (LOAD, capacitance_waves, charge, measure_capacitance,
+                                   pin_capacitance)
+from evalsigma.measure import MeasureError, first_crossing
+from evalsigma.nominal import STEP, Context
+from evalsigma.runner import Runner
+from evalsigma.spice import worker_session
+from evalsigma.stimulus import PS, pwl
+
+CELL = "DFFHQNx1_ASAP7_75t_R"
+RESISTANCE = 5e3            # ohm between the ideal ramp and the pin
+AGREEMENT = 0.10
+
+
+# MEASUREMENT WITHOUT NGSPICE
+
+def test_charge_of_a_known_current():
+    time = np.linspace(0.0, 100e-12, 101)
+    current = np.where((time >= 20e-12) & (time <= 60e-12), -10e-6, 0.0)
+    assert charge(time, current, 10e-12, 80e-12) == pytest.approx(-400e-18, rel=1e-9)
+    assert charge(time, current, 30.5e-12, 40.5e-12) == pytest.approx(-100e-18, rel=1e-9)
+
+
+def _vectors(capacitance, vdd=0.7):
+    time = np.linspace(0.0, 200e-12, 201)
+    current = np.zeros_like(time)
+    current[(time >= 20e-12) & (time < 60e-12)] = -capacitance * vdd / 40e-12
+    current[(time >= 120e-12) & (time < 160e-12)] = capacitance * vdd / 40e-12
+    return {"time": time, "vd#branch": current}
+
+
+WINDOWS = (("rise", 10e-12, 90e-12), ("fall", 110e-12, 190e-12))
+
+
+def test_measure_capacitance_reads_rise_and_fall():
+    result = measure_capacitance(_vectors(0.5e-15), "VD", 0.7, WINDOWS)
+    assert result["rise"] == pytest.approx(0.5, rel=0.03)
+    assert result["fall"] == pytest.approx(0.5, rel=0.03)
+
+
+def test_missing_current_vector_is_named():
+    vectors = _vectors(0.5e-15)
+    del vectors["vd#branch"]
+    with pytest.raises(MeasureError, match=r"no current vector vd#branch.*save i\(VD\)"):
+        measure_capacitance(vectors, "VD", 0.7, WINDOWS)
+
+
+@pytest.mark.parametrize("garble", ["short", "nan", "time", "window", "sign"])
+def test_garbled_current_vector_fails(garble):
+    vectors = _vectors(0.5e-15)
+    if garble == "short":
+        vectors["vd#branch"] = vectors["vd#branch"][:-5]
+    elif garble == "nan":
+        vectors["vd#branch"][50] = np.nan
+    elif garble == "time":
+        vectors["time"] = vectors["time"][::-1].copy()
+    elif garble == "window":
+        vectors["time"] = vectors["time"] / 2
+    else:
+        vectors["vd#branch"] = -vectors["vd#branch"]
+    with pytest.raises(MeasureError, match=r"i\(VD\)"):
+        measure_capacitance(vectors, "VD", 0.7, WINDOWS)
+
+
+# NGSPICE
+
+@pytest.fixture(scope="module")
+def testbench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("capacitance")
+    kit = kitmod.locate("asap7", "tt")
+    cell = cells.load(kit, CELL)
+    netlist = cells.write_netlist(cell, folder / "netlists")
+    runner = Runner(folder=folder, osdi=kit.osdi, workers=2, quiet=True)
+    return kit, cell, netlist, runner, folder
+
+
+@pytest.fixture(scope="module")
+def measured(testbench):
+    kit, cell, netlist, runner, _ = testbench
+    return pin_capacitance(kit, cell, netlist, runner)
+
+
+def _mid_delay(vectors, edge, start, end, vdd):
+    time = vectors["time"]
+    drive = first_crossing(time, vectors["drive"], vdd / 2, edge, start, end, what="drive")
+    return first_crossing(time, vectors["pin"], vdd / 2, edge, start, end, what="pin") - drive
+
+
+def _elmore_delay(vectors, edge, start, end, vdd):
+    time = vectors["time"]
+    inside = (time >= start) & (time <= end)
+    area = np.trapezoid((vectors["drive"] - vectors["pin"])[inside], time[inside])
+    return (area if edge == "rise" else -area) / vdd
+
+
+DELAYS = {"mid": _mid_delay, "elmore": _elmore_delay}
+
+
+def _capacitor_deck(drive, farads):
+    return (f"* capacitor in place of the cell\nVDRIVE drive 0 {drive}\nRDRIVE drive pin {RESISTANCE:g}\n"
+            f"CPIN pin 0 {farads:.9g}\n.save v(pin) v(drive)\n.end\n")
+
+
+def _equivalent_capacitance(session, drive, windows, stop, targets, vdd, delay):
+    """Capacitor (fF) whose delay through the resistor matches each edge's target, by bisection."""
+    result = {}
+    for edge, start, end in windows:
+        low, high = 0.01, 10.0
+        while high / low > 1.0005:
+            middle = (low * high) ** 0.5
+            session.load(_capacitor_deck(drive, middle * 1e-15))
+            vectors = session.tran(STEP, stop, f"capacitor {middle:.4g} fF")
+            if delay(vectors, edge, start, end, vdd) < targets[edge]:
+                low = middle
+            else:
+                high = middle
+        result[edge] = (low * high) ** 0.5
+    return result
+
+
+@pytest.fixture(scope="module")
+def equivalents(testbench):
+    """For each pin and delay measure, the plain capacitor that gives the cell's driver delay."""
+    kit, cell, netlist, _, folder = testbench
+    context = Context(kit, cell, netlist)
+    header = kit.header
+    vdd = context.vdd
+    session = worker_session(folder / "run", kit.osdi)
+    result = {}
+    for pin in ("CLK", "D"):
+        waves, windows, stop = capacitance_waves(context, pin)
+        initial, edges = waves[pin]
+        drive = pwl(edges, initial, vdd, header.thresholds, header.slew_derate)
+
+        # Cell driven through the resistor, in the same state as the charge measurement
+        sources = [line for line in context.sources(waves).splitlines() if not line.startswith(f"V{pin} ")]
+        sources += [f"VDRIVE drive 0 {drive}", f"RDRIVE drive {pin} {RESISTANCE:g}"]
+        deck, _ = cells.render("capacitance.sp", kit, cell, netlist, {
+            "sources": "\n".join(sources),
+            "output": cell.description["output"],
+            "load": f"{LOAD:g}f",
+            "initial": "",
+            "saves": f"v({pin}) v(drive)",
+        })
+        session.load(deck)
+        vectors = session.tran(STEP, stop * PS, f"{pin} through {RESISTANCE:g} ohm")
+        vectors["pin"] = vectors[pin.lower()]
+
+        for name, delay in DELAYS.items():
+            targets = {edge: delay(vectors, edge, start, end, vdd) for edge, start, end in windows}
+            result[pin, name] = _equivalent_capacitance(session, drive, windows, stop * PS, targets, vdd, delay)
+    return result
+
+
+def _error(value, reference):
+    return abs(value / reference - 1)
+
+
+@pytest.mark.spice
+def test_every_input_pin_has_rise_and_fall(measured):
+    assert set(measured) == {"CLK", "D"}
+    for pin, values in measured.items():
+        assert set(values) == {"rise", "fall"}
+        for edge, value in values.items():
+            assert 0.1 < value < 2.0, f"{pin} {edge} {value:.4f} fF"
+
+
+# The clock pin draws about a third of its charge above mid-swing, after its internal inverter
+# switches, so a 50 % delay sees 0.36 fF against 0.47 fF. The Elmore case covers the clock pin.
+MID_CASES = [
+    pytest.param("CLK", marks=pytest.mark.xfail(strict=True, reason="50 % delay sees only the charge below mid-swing")),
+    "D",
+]
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("pin", MID_CASES)
+def test_capacitance_matches_mid_swing_driver_delay(measured, equivalents, pin):
+    for edge in ("rise", "fall"):
+        equivalent = equivalents[pin, "mid"][edge]
+        assert _error(measured[pin][edge], equivalent) <= AGREEMENT, \
+            f"{pin} {edge}: charge {measured[pin][edge]:.4f} fF, delay match {equivalent:.4f} fF"
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("pin", ["CLK", "D"])
+def test_capacitance_matches_elmore_driver_delay(measured, equivalents, pin):
+    for edge in ("rise", "fall"):
+        equivalent = equivalents[pin, "elmore"][edge]
+        assert _error(measured[pin][edge], equivalent) <= AGREEMENT, \
+            f"{pin} {edge}: charge {measured[pin][edge]:.4f} fF, delay match {equivalent:.4f} fF"
+
+
+@pytest.mark.spice
+def test_charge_of_both_edges_over_one_swing_is_caught(measured, equivalents):
+    cases = [("CLK", "elmore"), ("D", "elmore"), ("D", "mid")]
+    for pin, name in cases:
+        doubled = measured[pin]["rise"] + measured[pin]["fall"]
+        for edge in ("rise", "fall"):
+            assert _error(doubled, equivalents[pin, name][edge]) > AGREEMENT
