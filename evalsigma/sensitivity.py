@@ -130,19 +130,32 @@ def read(path):
     return rows
 
 
+def point_sigma(rows, arc, table, slew, load):
+    """sqrt(sum (C s)^2) of one table at one point; each pair may appear once."""
+    pairs = set()
+    terms = []
+    for row in rows:
+        if (row.arc, row.table) != (arc, table) or not (
+                math.isclose(row.slew, slew, rel_tol=1e-9) and math.isclose(row.load, load, rel_tol=1e-9)):
+            continue
+        pair = (row.transistor, row.parameter)
+        if pair in pairs:
+            raise SensitivityError(f"{arc} {table} at {slew} ps, {load} fF: {pair[0]} {pair[1]} appears twice")
+        if row.sigma <= 0:
+            raise SensitivityError(f"{arc} {table} at {slew} ps, {load} fF: {pair[0]} {pair[1]} "
+                                   f"has a declared sigma of {row.sigma}")
+        pairs.add(pair)
+        terms.append(row)
+    if not terms:
+        raise SensitivityError(f"no sensitivity rows for {arc} {table} at {slew} ps, {load} fF")
+    return sigma(terms)
+
+
 def sigma_table(rows, arc, table, slews, loads):
-    """7 by 7 sigma (ps) of one table from the sensitivity rows; every point must be present."""
+    """Sigma (ps) of one table at every point of the grid; every point must be present."""
     grouped = {}
     for row in rows:
         if row.arc == arc and row.table == table:
             grouped.setdefault((row.slew, row.load), []).append(row)
-    values = []
-    for slew in slews:
-        line = []
-        for load in loads:
-            point = grouped.get((float(slew), float(load)))
-            if not point:
-                raise SensitivityError(f"no sensitivity rows for {arc} {table} at {slew} ps, {load} fF")
-            line.append(sigma(point))
-        values.append(line)
-    return values
+    return [[point_sigma(grouped.get((float(slew), float(load)), []), arc, table, slew, load)
+             for load in loads] for slew in slews]
