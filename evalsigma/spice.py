@@ -57,6 +57,7 @@ class Session:
     def _tran(self, step, stop, maximum_step=None, gear=False):
         self._command(f"option method={'gear' if gear else 'trap'}")
         extra = f" 0 {maximum_step:.6g}" if maximum_step else ""
+        stop = float(f"{stop:.6g}")
         try:
             self._command(f"tran {step:.6g} {stop:.6g}{extra}")
         except SimulationError:

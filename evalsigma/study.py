@@ -177,11 +177,14 @@ def write_library(corner, records):
 
 # FRESH RUNS AGAINST THE RECORDS
 
-def _compare(failures, lines, what, committed, fresh, tolerance):
-    error = abs(fresh - committed) / abs(committed) * 100 if committed else float("inf")
-    verdict = "ok" if error <= tolerance else "MISS"
-    lines.append(f"{what:60s} committed {committed:10.4f} fresh {fresh:10.4f} {error:7.3f} % {verdict}")
-    if error > tolerance:
+def _compare(failures, lines, what, committed, fresh, tolerance, resolution=0.0):
+    """Percentage error of a committed figure; within resolution (absolute) counts as equal."""
+    difference = abs(fresh - committed)
+    error = difference / abs(committed) * 100 if committed else float("inf")
+    passed = error <= tolerance or difference <= resolution
+    lines.append(f"{what:72s} committed {committed:10.4f} fresh {fresh:10.4f} {error:8.3f} % "
+                 f"{'ok' if passed else 'MISS'}")
+    if not passed:
         failures.append(f"{what}: committed {committed:.4f}, fresh {fresh:.4f}, {error:.3f} % "
                         f"over {tolerance} %")
 
@@ -209,6 +212,42 @@ def check_delay(setup, record, tolerance, failures, lines):
             fresh_sigma = sensitivitymod.sigma([item for item in rows if item.table == table])
             _compare(failures, lines, f"{where} sigma", entry["sigma"][table][row][column],
                      fresh_sigma, tolerance)
+
+
+def check_constraint(setup, record, tolerance, failures, lines):
+    from . import constraint
+
+    constrained, related = (float(value) for value in grids()["ci"]["constraint_point"])
+    entries = {entry["timing_type"]: entry for entry in record["constraint"]}
+    points = [point for point in constraint.constraint_points(setup.kit, setup.cell, setup.context.netlist)
+              if point.constrained_slew == constrained and point.related_slew == related]
+    if not points:
+        failures.append(f"{setup.cell.name}: no constraint point at {constrained:g} by {related:g} ps")
+        return
+    results = constraint.search_points(setup.runner, points)
+    for point, result in zip(points, results):
+        entry = entries.get(point.timing_type)
+        if entry is None:
+            failures.append(f"{setup.cell.name}: the record has no {point.timing_type}")
+            continue
+        row = _index_of(entry["index_1"], constrained, "constrained slew")
+        column = _index_of(entry["index_2"], related, "related slew")
+        _compare(failures, lines, f"{point}", entry["tables"][point.table][row][column], result["value"],
+                 tolerance, resolution=constraint.TOLERANCE)
+
+
+def check_capacitance(setup, record, tolerance, failures, lines):
+    from . import capacitance
+
+    fresh = capacitance.pin_capacitance(setup.kit, setup.cell, setup.context.netlist, setup.runner)
+    for pin, edges in fresh.items():
+        for edge, value in edges.items():
+            committed = record["capacitance"].get(pin, {}).get(edge)
+            if committed is None:
+                failures.append(f"{setup.cell.name}: the record has no {edge} capacitance of {pin}")
+                continue
+            _compare(failures, lines, f"{setup.cell.name} {pin} {edge} capacitance (fF)", committed, value,
+                     tolerance)
 
 
 def check(corner, requested, workers):

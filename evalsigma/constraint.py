@@ -1,0 +1,353 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import cells as cellmod
+from . import kit as kitmod
+from .measure import MeasureError, crossings, first_crossing
+from .nominal import STEP, Context, settle
+from .runner import Job, simulate
+from .stimulus import FAST_SLEW, PS, Edge, ramp
+
+LOAD = 0.72                 # fF on the output of every constraint run
+MARGIN = 20.0               # ps added to the two slews for the first bracket half-width
+WIDENINGS = 4
+TOLERANCE = 0.05            # ps
+ITERATIONS = 30
+PUSH_OUT = 1.10
+FAILED = 1.0                # criterion of a trial that captured the wrong value
+EARLY = 150.0               # ps from a settled fast data edge to the start of the clock ramp
+PULSE = 40.0                # ps width of a fast set-up clock pulse
+
+
+class SearchError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    kit: str
+    corner: str
+    cell: str
+    netlist: str
+    timing_type: str        # setup_rising, hold_rising, ...
+    pin: str
+    related: str
+    data_rising: bool
+    constrained_slew: float
+    related_slew: float
+
+    @property
+    def group(self):
+        return self.timing_type.split("_")[0]
+
+    @property
+    def table(self):
+        return "rise_constraint" if self.data_rising else "fall_constraint"
+
+    def __str__(self):
+        return (f"{self.cell} {self.timing_type} {self.table} {self.pin} {self.constrained_slew:g} ps "
+                f"{self.related} {self.related_slew:g} ps")
+
+
+# SIGNED SEARCH
+
+def fails(value):
+    return value > 0
+
+
+def search(criterion, width, point, saturated=None, tolerance=TOLERANCE, widenings=WIDENINGS,
+           iterations=ITERATIONS):
+    """Offset (ps) where criterion(t) crosses zero, taken at the passing end (criterion <= 0) of the final bracket.
+
+    The bracket starts at plus and minus width and grows by width at both ends up to widenings times.
+    A criterion value equal to saturated (a failed capture) says nothing about the distance to the
+    crossing, so such an end is never used to interpolate.
+    """
+    low, high = -width, width
+    f_low, f_high = criterion(low), criterion(high)
+    for widening in range(widenings + 1):
+        if fails(f_low) != fails(f_high):
+            break
+        if widening == widenings:
+            raise SearchError(f"{point}: no crossing within {low:g} to {high:g} ps")
+        outer_low, outer_high = low - width, high + width
+        f_outer_low, f_outer_high = criterion(outer_low), criterion(outer_high)
+        below = fails(f_outer_low) != fails(f_low)
+        above = fails(f_outer_high) != fails(f_high)
+        if below and above:
+            raise SearchError(f"{point}: crossings on both sides of {low:g} to {high:g} ps")
+        if below:
+            low, f_low, high, f_high = outer_low, f_outer_low, low, f_low
+        elif above:
+            low, f_low, high, f_high = high, f_high, outer_high, f_outer_high
+        else:
+            low, f_low, high, f_high = outer_low, f_outer_low, outer_high, f_outer_high
+
+    return _refine(criterion, point, low, f_low, high, f_high, saturated, tolerance, iterations)
+
+
+def _refine(criterion, point, low, f_low, high, f_high, saturated, tolerance, iterations):
+    """Bracketed secant with inverse quadratic steps, bisecting when two steps have not halved the bracket."""
+    dropped = None              # last point pushed out of the bracket
+    widths = [high - low]
+    for _ in range(iterations):
+        if high - low <= tolerance:
+            return high if fails(f_low) else low
+        offset = None
+        if len(widths) >= 3 and widths[-1] > 0.5 * widths[-3]:
+            widths = [high - low]
+        else:
+            offset = _step(low, f_low, high, f_high, dropped, saturated)
+        if offset is None:
+            offset = 0.5 * (low + high)
+
+        # A step is kept half a tolerance inside the bracket, so a root next to an end closes it.
+        offset = min(max(offset, low + tolerance / 2), high - tolerance / 2)
+        value = criterion(offset)
+        if fails(value) == fails(f_low):
+            dropped = (low, f_low)
+            low, f_low = offset, value
+        else:
+            dropped = (high, f_high)
+            high, f_high = offset, value
+        widths.append(high - low)
+    if high - low <= tolerance:
+        return high if fails(f_low) else low
+    raise SearchError(f"{point}: bracket {low:.3f} to {high:.3f} ps still wider than {tolerance:g} ps "
+                      f"after {iterations} iterations")
+
+
+def _step(low, f_low, high, f_high, dropped, saturated):
+    """Next offset inside the bracket, or None to bisect."""
+    if saturated is not None and saturated in (f_low, f_high):
+        # Extrapolate along the passing side, never past the middle of the bracket
+        if dropped is None or dropped[1] > 0 or dropped[1] == saturated:
+            return None
+        end, f_end = (low, f_low) if f_high == saturated else (high, f_high)
+        if f_end > 0 or f_end == dropped[1]:
+            return None
+        offset = end - f_end * (end - dropped[0]) / (f_end - dropped[1])
+        return offset if abs(offset - end) < 0.5 * (high - low) and low < offset < high else None
+
+    # Inverse quadratic through both ends and the dropped point
+    if dropped is not None and dropped[1] != saturated and len({f_low, f_high, dropped[1]}) == 3:
+        (a, f_a), (b, f_b), (c, f_c) = (low, f_low), (high, f_high), dropped
+        offset = (a * f_b * f_c / ((f_a - f_b) * (f_a - f_c)) + b * f_a * f_c / ((f_b - f_a) * (f_b - f_c))
+                  + c * f_a * f_b / ((f_c - f_a) * (f_c - f_b)))
+        if low < offset < high:
+            return offset
+    return high - f_high * (high - low) / (f_high - f_low)
+
+
+# FLIP-FLOP STIMULUS
+
+def _half(slew, header, rising):
+    return ramp(slew, header.thresholds, rising, header.slew_derate) / 2
+
+
+def flip_flop_waves(context, point, offset):
+    """Set-up capture, reference capture, restore capture and trial capture on one run.
+
+    Offsets are signed so that a larger offset gives more margin (clock minus data for setup,
+    data minus clock for hold).
+    """
+    cell = context.cell.description
+    header = context.header
+    active_rise = cell["active_edge"] == "rise"
+    setup = point.group == "setup"
+    captured = point.data_rising if setup else not point.data_rising
+    output_rises = captured != cell["inverting"]
+    clock_edges = []
+    data_edges = []
+    clock_half = _half(point.related_slew, header, active_rise)
+
+    def pulse(time):
+        clock_edges.append(Edge(time, active_rise, FAST_SLEW))
+        clock_edges.append(Edge(time + PULSE, not active_rise, FAST_SLEW))
+
+    def capture(clock_50):
+        clock_edges.append(Edge(clock_50, active_rise, point.related_slew))
+        end = clock_50 + clock_half + settle(LOAD)
+        clock_edges.append(Edge(end, not active_rise, FAST_SLEW))
+        return clock_50 - 1.0, end
+
+    # Set-up capture of the opposite value
+    pulse(20.0)
+    data_edges.append(Edge(80.0, captured, FAST_SLEW))
+
+    # Reference capture with settled data
+    reference = capture(80.0 + EARLY + clock_half)
+
+    # Restore, which for hold is also the late data change of the reference
+    restore = reference[1]
+    data_edges.append(Edge(restore + 30.0, not captured, FAST_SLEW))
+    pulse(restore + 60.0)
+    free = restore + 60.0 + PULSE + 40.0
+
+    # Trial capture
+    data_half = _half(point.constrained_slew, header, point.data_rising)
+    if setup:
+        clock_50 = max(free + 20.0 + clock_half, free + data_half + offset)
+        data_edges.append(Edge(clock_50 - offset, point.data_rising, point.constrained_slew))
+    else:
+        data_edges.append(Edge(free, captured, FAST_SLEW))
+        settled = free + _half(FAST_SLEW, header, captured) + 10.0
+        clock_50 = max(free + EARLY + clock_half, settled + data_half - offset)
+        data_edges.append(Edge(clock_50 + offset, point.data_rising, point.constrained_slew))
+    trial = capture(clock_50)
+
+    waves = {cell["clock"]: (0 if active_rise else 1, clock_edges),
+             point.pin: (int(not captured), data_edges)}
+    windows = {
+        "reference": (reference[0] * PS, reference[1] * PS),
+        "trial": (trial[0] * PS, trial[1] * PS),
+        "stored": (clock_50 - clock_half) * PS,
+    }
+    return waves, windows, "rise" if output_rises else "fall", trial[1]
+
+
+def _capture_delay(time, clock, output, clock_level, output_level, clock_edge, output_edge, window):
+    """Delay (s) from the clock to the last output crossing in the window, or None when the output
+    does not end the window past its 50 % level."""
+    start, end = window
+    clock_time = first_crossing(time, clock, clock_level, clock_edge, start, end, what="clock")
+    final = float(np.interp(end, time, output))
+    if (final > output_level) != (output_edge == "rise"):
+        return None
+    times = crossings(time, output, output_level, output_edge)
+    times = times[(times >= clock_time) & (times <= end)]
+    if times.size == 0:
+        return None
+    return float(times[-1]) - clock_time
+
+
+def measure_flip_flop(vectors, clock, output, clock_level, output_level, clock_edge, output_edge,
+                      reference, trial, stored):
+    time = vectors["time"]
+    clock_wave = vectors[clock.lower()]
+    output_wave = vectors[output.lower()]
+    arguments = (time, clock_wave, output_wave, clock_level, output_level, clock_edge, output_edge)
+    reference_delay = _capture_delay(*arguments, tuple(reference))
+    if reference_delay is None:
+        raise MeasureError(f"the reference capture has no {output_edge} edge of {output}")
+    before = float(np.interp(stored, time, output_wave))
+    if (before > output_level) == (output_edge == "rise"):
+        raise MeasureError(f"{output} did not return to its old level before the trial capture")
+    trial_delay = _capture_delay(*arguments, tuple(trial))
+    if trial_delay is None:
+        return {"reference_delay": reference_delay / PS, "trial_delay": None,
+                "captured": False, "criterion": FAILED}
+    return {"reference_delay": reference_delay / PS, "trial_delay": trial_delay / PS, "captured": True,
+            "criterion": trial_delay / (PUSH_OUT * reference_delay) - 1.0}
+
+
+def flip_flop_job(context, point, offset, perturbations=((),), nominal=()):
+    cell = context.cell.description
+    header = context.header
+    waves, windows, output_edge, stop = flip_flop_waves(context, point, offset)
+    deck, identity = context.deck("constraint.sp", waves, LOAD, [f"v({cell['clock']})", f"v({cell['output']})"])
+    clock_suffix = "rise" if cell["active_edge"] == "rise" else "fall"
+    settings = (
+        ("clock", cell["clock"]),
+        ("clock_edge", clock_suffix),
+        ("clock_level", context.vdd * header.thresholds[f"input_threshold_pct_{clock_suffix}"] / 100),
+        ("output", cell["output"]),
+        ("output_edge", output_edge),
+        ("output_level", context.vdd * header.thresholds[f"output_threshold_pct_{output_edge}"] / 100),
+        ("reference", windows["reference"]),
+        ("stored", windows["stored"]),
+        ("trial", windows["trial"]),
+    )
+    # Session.tran prints the stop time with six digits and then checks that the run reached it,
+    # so the stop is rounded up to a whole picosecond.
+    return Job(label=f"{point} at {offset:+.3f} ps", deck=deck, identity=identity, step=STEP,
+               stop=math.ceil(stop) * PS, measure="evalsigma.constraint:measure_flip_flop", settings=settings,
+               perturbations=tuple(perturbations), nominal=tuple(nominal))
+
+
+CRITERIA = {"flip_flop": flip_flop_job}
+
+
+# CRITERION RUNS
+
+def criterion_job(context, point, offset, perturbations=((),), nominal=()):
+    storage = context.cell.description["storage"]
+    if storage not in CRITERIA:
+        raise cellmod.CellError(f"{point}: no constraint criterion for storage '{storage}'")
+    return CRITERIA[storage](context, point, offset, perturbations, nominal)
+
+
+def evaluate(session, cache, context, point, offset, perturbation=(), nominal=()):
+    """One run of the criterion at a signed offset (ps) under one perturbation set; the result holds
+    'criterion', which is negative where the arc passes."""
+    perturbation = tuple(tuple(item) for item in perturbation)
+    job = criterion_job(context, point, offset, (perturbation,), nominal)
+    return simulate(session, cache, job, perturbation)
+
+
+_CONTEXTS = {}
+
+
+def context_of(point):
+    key = (point.kit, point.corner, point.cell, point.netlist)
+    if key not in _CONTEXTS:
+        kit = kitmod.locate(point.kit, point.corner)
+        _CONTEXTS[key] = Context(kit, cellmod.load(kit, point.cell), point.netlist)
+    return _CONTEXTS[key]
+
+
+def search_point(session, cache, point):
+    """Searches one constraint point in a worker; returns the value (ps) and the runs it took."""
+    context = context_of(point)
+    results = {}
+
+    def criterion(offset):
+        results[offset] = evaluate(session, cache, context, point, offset)
+        return results[offset]["criterion"]
+
+    width = point.constrained_slew + point.related_slew + MARGIN
+    value = search(criterion, width, str(point), saturated=FAILED)
+    return {"value": value, "runs": len(results), **results[value]}
+
+
+# TABLES
+
+def constraint_points(kit, cell, netlist):
+    first, second = kit.header.constraint_index
+    points = []
+    for arc in cell.description["constraint"]:
+        for data_rising in (True, False):
+            for constrained in first:
+                for related in second:
+                    points.append(Point(kit.name, kit.corner, cell.name, str(netlist), arc["timing_type"],
+                                        arc["pin"], arc["related"], data_rising, constrained, related))
+    return points
+
+
+def search_points(runner, points):
+    """Searches every point, the slowest first, and returns the results in the given order."""
+    order = sorted(range(len(points)), key=lambda index: -(points[index].constrained_slew
+                                                           + points[index].related_slew))
+    results = runner.map("evalsigma.constraint:search_point", [points[index] for index in order],
+                         [str(points[index]) for index in order], title="constraint")
+    ordered = [None] * len(points)
+    for index, result in zip(order, results):
+        ordered[index] = result
+    return ordered
+
+
+def constraint_tables(kit, cell, netlist, runner):
+    """{timing_type: {rise_constraint, fall_constraint: rows of constrained slew by columns of related slew}} in ps."""
+    arcs = cell.description["constraint"]
+    if len({arc["timing_type"] for arc in arcs}) != len(arcs):
+        raise cellmod.CellError(f"{cell.name} has several constraint arcs of one timing type")
+    first, second = kit.header.constraint_index
+    points = constraint_points(kit, cell, netlist)
+    tables = {}
+    for point, result in zip(points, search_points(runner, points)):
+        group = tables.setdefault(point.timing_type, {})
+        table = group.setdefault(point.table, [[None] * len(second) for _ in first])
+        table[first.index(point.constrained_slew)][second.index(point.related_slew)] = result["value"]
+    return tables

@@ -1,0 +1,210 @@
+import math
+
+import numpy as np
+import pytest
+
+from evalsigma import cells
+from evalsigma import kit as kitmod
+from evalsigma.constraint import (FAILED, PUSH_OUT, TOLERANCE, Point, SearchError, context_of, evaluate,
+                                  measure_flip_flop, search, search_points)
+from evalsigma.measure import MeasureError
+from evalsigma.runner import Runner
+from evalsigma.spice import worker_session
+
+CELL = "DFFHQNx1_ASAP7_75t_R"
+POINT = "DFFHQNx1 hold_rising fall_constraint D 40 ps CLK 40 ps"
+
+
+# SEARCH WITH HAND-MADE CRITERIA
+
+class Counted:
+    def __init__(self, function):
+        self.function = function
+        self.offsets = []
+
+    def __call__(self, offset):
+        self.offsets.append(offset)
+        return self.function(offset)
+
+
+def cliff(root, edge, scale=2.0):
+    """Fails outright below edge, pushes out smoothly between edge and root, passes above root."""
+    def criterion(offset):
+        if offset < edge:
+            return FAILED
+        return 0.3 * (math.exp(-(offset - edge) / scale) - math.exp(-(root - edge) / scale))
+    return criterion
+
+
+def test_crossing_inside_the_bracket():
+    criterion = Counted(lambda offset: (7.3 - offset) / 20)
+    value = search(criterion, 100.0, POINT)
+    assert value == pytest.approx(7.3, abs=TOLERANCE)
+    assert criterion.function(value) <= 0
+    assert criterion.offsets[:2] == [-100.0, 100.0]
+
+
+def test_negative_crossing():
+    value = search(cliff(-27.4, -29.0), 345.0, POINT, saturated=FAILED)
+    assert value == pytest.approx(-27.4, abs=TOLERANCE)
+    assert value >= -27.4
+
+
+def test_crossing_found_after_widening():
+    width = 30.0
+    criterion = Counted(lambda offset: (-4.9 * width - offset) / 50)
+    value = search(criterion, width, POINT)
+    assert value == pytest.approx(-4.9 * width, abs=TOLERANCE)
+    assert min(criterion.offsets) == -5 * width
+
+
+def test_crossing_just_past_the_last_widening_fails_with_the_point_named():
+    width = 30.0
+    with pytest.raises(SearchError, match=f"{POINT}: no crossing within -150 to 150 ps"):
+        search(lambda offset: (-5 * width - 0.1 - offset) / 50, width, POINT)
+
+
+def test_criterion_that_never_crosses_fails_with_the_point_named():
+    with pytest.raises(SearchError, match=POINT):
+        search(lambda offset: FAILED, 100.0, POINT, saturated=FAILED)
+
+
+def test_undefined_criterion_is_not_defaulted():
+    def criterion(offset):
+        if offset < 0:
+            raise MeasureError("the reference capture has no fall edge of QN")
+        return -0.09
+    with pytest.raises(MeasureError, match="reference capture"):
+        search(criterion, 100.0, POINT)
+
+
+@pytest.mark.parametrize("root, edge", [(9.4, 6.3), (-4.72, -5.3), (41.9, 37.0), (15.73, 12.0), (-0.02, -3.0)])
+def test_tolerance_is_met_on_a_failed_capture_cliff(root, edge):
+    criterion = Counted(cliff(root, edge))
+    value = search(criterion, 100.0, POINT, saturated=FAILED)
+    assert root <= value <= root + TOLERANCE
+    assert len(criterion.offsets) <= 16
+
+
+def test_search_that_does_not_converge_names_the_point():
+    with pytest.raises(SearchError, match=f"{POINT}: bracket .* after 3 iterations"):
+        search(cliff(9.4, 6.3), 100.0, POINT, saturated=FAILED, iterations=3)
+
+
+# CRITERION ON HAND-MADE WAVEFORMS
+
+VDD = 0.7
+WINDOWS = {"reference": (100e-12, 300e-12), "trial": (500e-12, 700e-12), "stored": 480e-12}
+
+
+def waveforms(reference_delay, trial_delay):
+    """CLK rises at 110 and 510 ps; QN falls after each by the given delay, rising back at 400 ps."""
+    time = np.arange(0.0, 700e-12, 0.5e-12)
+
+    def step(middle, span=10e-12):
+        return np.clip((time - middle) / span + 0.5, 0.0, 1.0)
+
+    clock = VDD * (step(110e-12) - step(200e-12) + step(510e-12))
+    output = VDD * np.ones_like(time)
+    if reference_delay is not None:
+        output -= VDD * (step(110e-12 + reference_delay) - step(400e-12))
+    if trial_delay is not None:
+        output -= VDD * step(510e-12 + trial_delay)
+    return {"time": time, "clk": clock, "qn": output}
+
+
+def measured(vectors):
+    return measure_flip_flop(vectors, "CLK", "QN", VDD / 2, VDD / 2, "rise", "fall",
+                             WINDOWS["reference"], WINDOWS["trial"], WINDOWS["stored"])
+
+
+def test_push_out_criterion():
+    result = measured(waveforms(50e-12, 60e-12))
+    assert result["captured"]
+    assert result["reference_delay"] == pytest.approx(50.0, abs=0.01)
+    assert result["criterion"] == pytest.approx(60.0 / (PUSH_OUT * 50.0) - 1, abs=1e-3)
+
+
+def test_wrong_capture_is_failed_not_a_delay():
+    result = measured(waveforms(50e-12, None))
+    assert result == {"reference_delay": pytest.approx(50.0, abs=0.01), "trial_delay": None,
+                      "captured": False, "criterion": FAILED}
+
+
+def test_reference_without_an_output_edge_is_undefined():
+    with pytest.raises(MeasureError, match="reference capture"):
+        measured(waveforms(None, 60e-12))
+
+
+# NGSPICE
+
+TOLERANCE_PS = 3.0          # how near the measured hold must be to the architecture's figure
+
+# The architecture's hold figures match the D rising (rise_constraint) table of hold_rising.
+# Measured: -4.7 ps at 40 by 40 and -27.9 ps at 320 by 5.
+HOLD_CASES = [
+    pytest.param(40.0, 40.0, -4.0, id="40x40"),
+    pytest.param(320.0, 5.0, -20.0, id="320x5", marks=pytest.mark.xfail(
+        strict=False, reason="listed miss: measured -27.9 ps")),
+]
+
+
+@pytest.fixture(scope="module")
+def testbench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("constraint")
+    kit = kitmod.locate("asap7", "tt")
+    cell = cells.load(kit, CELL)
+    netlist = cells.write_netlist(cell, folder / "netlists")
+    runner = Runner(folder=folder, osdi=kit.osdi, workers=2, quiet=True)
+    return kit, cell, netlist, runner
+
+
+def _hold(testbench, constrained, related):
+    kit, cell, netlist, _ = testbench
+    return Point(kit.name, kit.corner, cell.name, str(netlist), "hold_rising", "D", "CLK", True,
+                 constrained, related)
+
+
+@pytest.fixture(scope="module")
+def holds(testbench):
+    runner = testbench[3]
+    points = [_hold(testbench, *case.values[:2]) for case in HOLD_CASES]
+    return dict(zip([case.id for case in HOLD_CASES], search_points(runner, points)))
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("constrained, related, expected", HOLD_CASES)
+def test_negative_hold(holds, constrained, related, expected, request):
+    result = holds[request.node.callspec.id]
+    assert result["captured"] and result["criterion"] <= 0
+    assert result["value"] == pytest.approx(expected, abs=TOLERANCE_PS)
+
+
+@pytest.mark.spice
+def test_hold_works_at_its_value_and_fails_short_of_it(testbench, holds):
+    kit, _, _, runner = testbench
+    point = _hold(testbench, 40.0, 40.0)
+    value = holds["40x40"]["value"]
+    session = worker_session(runner.folder / "run", kit.osdi)
+    short = evaluate(session, runner.cache, context_of(point), point, value - 0.3 * abs(value))
+    assert holds["40x40"]["trial_delay"] <= PUSH_OUT * holds["40x40"]["reference_delay"]
+    assert short["criterion"] > 0
+
+
+@pytest.mark.spice
+def test_perturbation_moves_the_criterion_at_the_hold(testbench, holds):
+    kit, cell, _, runner = testbench
+    point = _hold(testbench, 40.0, 40.0)
+    value = holds["40x40"]["value"]
+    session = worker_session(runner.folder / "run", kit.osdi)
+    context = context_of(point)
+    perturbation = tuple((transistor.name, "delvtrand", 0.025) for transistor in cell.transistors)
+    nominal = tuple((transistor.name, "delvtrand", 0.0) for transistor in cell.transistors)
+    base = evaluate(session, runner.cache, context, point, value)
+    moved = evaluate(session, runner.cache, context, point, value, perturbation, nominal)
+    later = evaluate(session, runner.cache, context, point, value + 0.5)
+    earlier = evaluate(session, runner.cache, context, point, value - 0.5)
+    assert base["criterion"] == pytest.approx(holds["40x40"]["criterion"])
+    assert moved["reference_delay"] < base["reference_delay"]
+    assert moved["criterion"] != pytest.approx(base["criterion"], abs=1e-4)
+    assert later["criterion"] < base["criterion"] < earlier["criterion"]

@@ -1,0 +1,38 @@
+# evalsigma
+
+evalsigma computes LVF sigma for ASAP7 sequential cells from the intra-cell model of the SSTA article (Improve SSTA library characterisation, the section on intra-cell variation). Each transistor carries its own perturbation of threshold voltage, mobility, gate length and fin thickness, with a declared sigma. The sensitivities are found by central finite differences in ngspice, and the sigma is taken analytically as sqrt(sum (C s)^2). The tool writes one Liberty file per corner with NLDM tables and ocv_sigma tables that OpenSTA and Yosys read.
+
+Everything runs on the kit's own files: the RVT SPICE netlist (the extracted .sp), BSIM-CMG through bsimcmg.osdi, the corner's model card, and the header of the kit's SEQ RVT Liberty for units, thresholds and indexes. No table value is copied from a shipped library.
+
+## Commands
+
+Both commands do all set-up on a fresh machine (a venv made from /usr/bin/python3.13, with python3.13-venv installed through apt-get where it is missing).
+
+| command | what it does |
+|---|---|
+| `make characterize` | `evalsigma characterize --corner tt` on every described cell: nominal, constraint and capacitance tables, full sensitivity at every grid point, the records in liberty/tt/records and the Liberty in build/lib/tt and liberty/tt |
+| `make test` | the tests, including fresh ngspice runs at the CI points compared with the committed records |
+
+`make liberty` writes build/lib/tt/evalsigma_tt.lib from the committed records, and `make check` repeats the fresh runs at the CI points outside pytest. Every command takes `WORKERS=N` (default: the number of cores) and prints progress per point. Runs are stored under build/tt/points, so a stopped characterisation resumes where it stopped.
+
+## Sign-off
+
+The project is judged by the machine's `signoff` command, which is a tool the project needs and does not own:
+
+    signoff run signoff/evalsigma.toml
+
+It simulates the written library again (logic, arcs, constraints and capacitance), reads it with OpenSTA and Yosys, compares the median against the kit's tables, and checks that the committed library equals the one just built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item stands on signoff/pending, which lists what is not built or not met yet, with its reason. .ci/run runs the tests, prints that list, builds the library and runs signoff whole.
+
+## Layout
+
+| path | contents |
+|---|---|
+| evalsigma/ | the package |
+| decks/ | SPICE deck templates |
+| cells/ | one TOML per cell with pins, function and arcs |
+| config/ | declared sigmas (variation.toml) and grids, CI points and seeds (grids.toml) |
+| liberty/tt/ | generated Liberty, per-cell fragments and the records it is written from |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| synth/ | Yosys mapping script |
+| tests/ | pytest, with tests/cases (our own inputs) |
+| doc/ | design review table and budget |

@@ -1,0 +1,28 @@
+# Design review table
+
+Each finding of the design review of the first plan, with the test or run of this project that covers it. "Not built yet" means the part is missing and the finding stands on signoff/pending through that part's row.
+
+| finding | in a line | covered by |
+|---|---|---|
+| R1 | push-out needs an output edge, so the criterion follows the correct output behaviour | flip-flop push-out criterion: tests/test_constraint.py (search against hand-made F, ngspice searches of DFFHQNx1 setup and hold). Latch, ICG and scan criteria: not built yet |
+| R2 | ICGx1 output edges have their own reference edges, and a gated cycle only holds GCLK low | not built yet (ICGx1 is not characterised) |
+| R3 | OpenSTA 3.1.0 reads the standard constraint sigma group without effect | not built yet (no constraint sigma is written) |
+| R4 | the switching screen keeps most of the flip-flop | not built yet (screened method) |
+| R5 | two random-sign probes cannot rank parameters | not built yet (screened method and planted fault) |
+| R6 | one absolute class bound is blind at small sigma, and a swapped edge or factor of two needs a hand calculation | hand calculation: tests/test_liberty.py (made-up record, swapped and doubled sigma fail) and tests/test_committed.py (committed library against its committed centre sensitivity table). Per-point Monte Carlo interval: not built yet |
+| R7 | a 3 by 3 sigma grid misses between points | sigma tables keep all seven kit indexes (liberty/tt/evalsigma_tt.lib). The between-point sigma check: not built yet |
+| R8 | the CI budget was priced on the shortest deck | price per simulated nanosecond and the CI time on two cores in doc/budget.md; stop times follow slew and load (evalsigma/nominal.py settle) |
+| R9 | negative constraints need a signed search | tests/test_constraint.py (signed bracket, widening, the DFFHQNx1 hold searches at 40 by 40 ps and 320 by 5 ps) |
+| R10 | the Monte Carlo constraint bracket was too narrow | not built yet (Monte Carlo reference) |
+
+## Cases of the second review
+
+The second review of the plan raised five cases. Each is entered here with what this project did about it.
+
+| case | in a line | state |
+|---|---|---|
+| 1 | one-sigma steps break the implicit-function constraint sensitivity where the criterion saturates or has no value | not built yet: constraint sensitivity is the next step. The rule for it is to shrink both steps until F stays defined and locally linear and to search the perturbed constraint directly where that fails; signoff/pending carries it |
+| 2 | ICG hold with the enable falling has no criterion, and push-out accepts a clipped GCLK pulse | not built yet: ICGx1 is not characterised. Its enabled hold must check that GCLK rises within the push-out limit and stays high until the CLK falling edge; signoff/pending carries it |
+| 3 | CI signed off the committed library, not what the current code builds | fixed: CI writes the library with the current writer from the committed records, signoff runs on that output, signoff's rebuilt check compares it with the committed library, and tests/test_committed.py simulates the CI points of every built cell afresh (delay, transition, sigma, each constraint table, each pin capacitance) |
+| 4 | no check covered the input pin capacitances | fixed: tests/test_capacitance.py compares CLK and D with a second simulation (the capacitor that gives the same driver delay through a resistor), and shows that a doubled charge fails it |
+| 5 | the Monte Carlo gate would reject a correct cell by chance, because its correction covers only one class | not built yet: the Monte Carlo reference is a later step. Its correction must cover every point, class, cell and corner of the release, with n raised so that no interval widens; signoff/pending carries it |
