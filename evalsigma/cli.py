@@ -1,8 +1,8 @@
 import argparse
-import os
 import sys
 
 from . import study
+from .runner import cores
 
 
 def _workers(value):
@@ -19,7 +19,7 @@ def main(argv=None):
     characterize = commands.add_parser("characterize", help="simulate every table and write the Liberty")
     characterize.add_argument("--corner", default="tt")
     characterize.add_argument("--cells", default="all", help="comma-separated cell names, or all")
-    characterize.add_argument("--workers", type=_workers, default=os.cpu_count() or 1)
+    characterize.add_argument("--workers", type=_workers, default=cores())
 
     liberty = commands.add_parser("liberty", help="write the Liberty from the committed records")
     liberty.add_argument("--corner", default="tt")
@@ -27,7 +27,7 @@ def main(argv=None):
     check = commands.add_parser("check", help="simulate the CI points afresh and compare with the records")
     check.add_argument("--corner", default="tt")
     check.add_argument("--cells", default="all")
-    check.add_argument("--workers", type=_workers, default=os.cpu_count() or 1)
+    check.add_argument("--workers", type=_workers, default=cores())
 
     arguments = parser.parse_args(argv)
     try:

@@ -12,6 +12,11 @@ from pathlib import Path
 from .spice import worker_session
 
 
+def cores():
+    """Cores this process may run on, which taskset and CI limits can make fewer than the machine's."""
+    return len(os.sched_getaffinity(0))
+
+
 @dataclass(frozen=True)
 class Job:
     """One rendered deck, one measurement and the perturbation sets to run on it."""
@@ -78,7 +83,7 @@ def call(function, argument, folder, osdi, cache):
 class Runner:
     folder: Path                # build/CORNER
     osdi: Path
-    workers: int = field(default_factory=lambda: os.cpu_count() or 1)
+    workers: int = field(default_factory=cores)
     quiet: bool = False
 
     @property

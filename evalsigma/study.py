@@ -51,13 +51,13 @@ def cell_names(kit, requested):
 
 
 class Setup:
-    def __init__(self, corner, cell_name, workers, quiet=False):
+    def __init__(self, corner, cell_name, workers, quiet=False, runs=None):
         self.kit = kitmod.locate("asap7", corner)
         self.cell = cellmod.load(self.kit, cell_name)
         self.folder = BUILD / corner
         netlist = cellmod.write_netlist(self.cell, self.folder / "netlists")
         self.context = nominalmod.Context(self.kit, self.cell, netlist)
-        self.runner = Runner(self.folder, self.kit.osdi, workers=workers, quiet=quiet)
+        self.runner = Runner(runs or self.folder, self.kit.osdi, workers=workers, quiet=quiet)
         self.pairs = variation.perturbations(self.kit, self.cell.transistors)
 
 
@@ -261,7 +261,10 @@ def check(corner, requested, workers):
             failures.append(f"{name}: no committed record {path}")
             continue
         record = json.loads(path.read_text())
-        setup = Setup(corner, name, workers)
+        # The check keeps its own point store and empties it first, so nothing is read from earlier runs.
+        fresh = BUILD / corner / "fresh" / name
+        shutil.rmtree(fresh, ignore_errors=True)
+        setup = Setup(corner, name, workers, runs=fresh)
         check_delay(setup, record, tolerance, failures, lines)
         check_constraint(setup, record, tolerance, failures, lines)
         check_capacitance(setup, record, tolerance, failures, lines)

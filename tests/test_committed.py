@@ -6,11 +6,12 @@ import pytest
 from liberty.parser import parse_liberty
 
 from evalsigma import sensitivity, study
+from evalsigma.runner import cores
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = ROOT / "liberty" / "tt"
 LIBRARY = COMMITTED / "evalsigma_tt.lib"
-WORKERS = int(os.environ.get("EVALSIGMA_WORKERS", os.cpu_count() or 1))
+WORKERS = int(os.environ.get("EVALSIGMA_WORKERS", cores()))
 
 
 def records():
