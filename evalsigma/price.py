@@ -1,10 +1,8 @@
 import argparse
 import subprocess
 import time
-from pathlib import Path
 
 from . import nominal, study
-from .runner import simulate
 from .spice import worker_session
 
 

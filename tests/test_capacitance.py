@@ -2,12 +2,10 @@ import numpy as np
 import pytest
 
 from evalsigma import cells
-from evalsigma import kit as kitmod
 from evalsigma.capacitance import (LOAD, capacitance_waves, charge, measure_capacitance,
                                    pin_capacitance)
 from evalsigma.measure import MeasureError, first_crossing
 from evalsigma.nominal import STEP, Context
-from evalsigma.runner import Runner
 from evalsigma.spice import worker_session
 from evalsigma.stimulus import PS, pwl
 
@@ -67,16 +65,6 @@ def test_garbled_current_vector_fails(garble):
 
 
 # NGSPICE
-
-@pytest.fixture(scope="module")
-def testbench(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("capacitance")
-    kit = kitmod.locate("asap7", "tt")
-    cell = cells.load(kit, CELL)
-    netlist = cells.write_netlist(cell, folder / "netlists")
-    runner = Runner(folder=folder, osdi=kit.osdi, workers=2, quiet=True)
-    return kit, cell, netlist, runner, folder
-
 
 @pytest.fixture(scope="module")
 def measured(testbench):
@@ -172,7 +160,7 @@ def test_every_input_pin_has_rise_and_fall(measured):
 # The clock pin draws about a third of its charge above mid-swing, after its internal inverter
 # switches, so a 50 % delay sees 0.36 fF against 0.47 fF. The Elmore case covers the clock pin.
 MID_CASES = [
-    pytest.param("CLK", marks=pytest.mark.xfail(strict=True, reason="50 % delay sees only the charge below mid-swing")),
+    pytest.param("CLK", marks=pytest.mark.xfail(strict=True, reason="listed miss: the 50 % delay match gives 0.358 fF against 0.470 fF from charge; it sees only the charge drawn below mid-swing")),
     "D",
 ]
 

@@ -3,12 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from evalsigma import cells
-from evalsigma import kit as kitmod
 from evalsigma.constraint import (FAILED, PUSH_OUT, TOLERANCE, Point, SearchError, context_of, evaluate,
                                   measure_flip_flop, search, search_points)
 from evalsigma.measure import MeasureError
-from evalsigma.runner import Runner
 from evalsigma.spice import worker_session
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
@@ -149,18 +146,8 @@ HOLD_CASES = [
 ]
 
 
-@pytest.fixture(scope="module")
-def testbench(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("constraint")
-    kit = kitmod.locate("asap7", "tt")
-    cell = cells.load(kit, CELL)
-    netlist = cells.write_netlist(cell, folder / "netlists")
-    runner = Runner(folder=folder, osdi=kit.osdi, workers=2, quiet=True)
-    return kit, cell, netlist, runner
-
-
 def _hold(testbench, constrained, related):
-    kit, cell, netlist, _ = testbench
+    kit, cell, netlist, _, _ = testbench
     return Point(kit.name, kit.corner, cell.name, str(netlist), "hold_rising", "D", "CLK", True,
                  constrained, related)
 
@@ -182,7 +169,7 @@ def test_negative_hold(holds, constrained, related, expected, request):
 
 @pytest.mark.spice
 def test_hold_works_at_its_value_and_fails_short_of_it(testbench, holds):
-    kit, _, _, runner = testbench
+    kit, _, _, runner, _ = testbench
     point = _hold(testbench, 40.0, 40.0)
     value = holds["40x40"]["value"]
     session = worker_session(runner.folder / "run", kit.osdi)
@@ -193,7 +180,7 @@ def test_hold_works_at_its_value_and_fails_short_of_it(testbench, holds):
 
 @pytest.mark.spice
 def test_perturbation_moves_the_criterion_at_the_hold(testbench, holds):
-    kit, cell, _, runner = testbench
+    kit, cell, _, runner, _ = testbench
     point = _hold(testbench, 40.0, 40.0)
     value = holds["40x40"]["value"]
     session = worker_session(runner.folder / "run", kit.osdi)

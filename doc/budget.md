@@ -2,7 +2,7 @@
 
 ## Price of a run
 
-A run is priced per simulated nanosecond, because the decks range from about 0.6 ns (5 ps, 0.72 fF) to 2.4 ns (320 ps, 46.08 fF). Both ways of running ngspice were timed side by side in one run on the DFFHQNx1 clock-to-output testbench, on an otherwise idle machine, by
+A run is priced per simulated nanosecond, because the decks range from about 0.6 ns (5 ps, 0.72 fF) to 2.4 ns (320 ps, 46.08 fF). Both ways of running ngspice were timed side by side in one run on the DFFHQNx1 clock-to-output testbench, while only short unit tests ran beside them, by
 
     .venv/bin/python -m evalsigma.price --runs 10
     .venv/bin/python -m evalsigma.price --runs 5 --slew 320 --load 46.08
