@@ -1,4 +1,3 @@
-"""Piecewise-linear input waveforms built from edges at their 50 % points."""
 from dataclasses import dataclass
 
 PS = 1e-12
@@ -25,6 +24,8 @@ def pwl(edges, initial, vdd, thresholds, derate):
     level = initial
     points = [(0.0, level * vdd)]
     for edge in sorted(edges, key=lambda item: item.time):
+        if not edge.slew > 0:
+            raise ValueError(f"edge at {edge.time} ps has a slew of {edge.slew} ps")
         if edge.rising == bool(level):
             raise ValueError(f"edge at {edge.time} ps does not change the level {level}")
         full = ramp(edge.slew, thresholds, edge.rising, derate)

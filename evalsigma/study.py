@@ -41,6 +41,8 @@ def cell_names(kit, requested):
     if requested in (None, "all"):
         return described
     names = [name.strip() for name in requested.split(",") if name.strip()]
+    if not names:
+        raise StudyError(f"no cell named in {requested!r}; give cell names or all")
     for name in names:
         if name not in kit.cells():
             raise StudyError(f"cell {name} is not in the kit's netlist {kit.netlist}")

@@ -28,6 +28,8 @@ def read(path=ROOT / "config" / "variation.toml"):
         declared = tomllib.loads(Path(path).read_text())["parameters"]
     except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
         raise VariationError(f"cannot read the declared sigmas in {path}: {error}") from error
+    if not isinstance(declared, dict):
+        raise VariationError(f"{path}: parameters must be a table")
     missing = [name for name in PARAMETERS if name not in declared]
     if missing:
         raise VariationError(f"{path} declares no sigma for {', '.join(missing)}")
@@ -35,12 +37,15 @@ def read(path=ROOT / "config" / "variation.toml"):
     if unknown:
         raise VariationError(f"{path} declares unknown parameters {', '.join(unknown)}")
     for name, entry in declared.items():
+        if not isinstance(entry, dict):
+            raise VariationError(f"{path}: {name} must be a table with instance_parameter, nominal and sigma")
         if entry.get("instance_parameter") not in INSTANCE_PARAMETERS:
             raise VariationError(f"{name}: unknown BSIM-CMG instance parameter "
                                  f"{entry.get('instance_parameter')!r}")
         sigma = entry.get("sigma")
-        if not isinstance(sigma, (int, float)) or not math.isfinite(sigma) or sigma < 0:
-            raise VariationError(f"{name}: sigma must be a number of at least 0, not {sigma!r}")
+        # Central differences step by one sigma, so a sigma of zero cannot switch a parameter off.
+        if isinstance(sigma, bool) or not isinstance(sigma, (int, float)) or not math.isfinite(sigma) or sigma <= 0:
+            raise VariationError(f"{name}: sigma must be a positive number, not {sigma!r}")
         if entry.get("scaling") not in SCALINGS:
             raise VariationError(f"{name}: unknown scaling {entry.get('scaling')!r}")
     return declared

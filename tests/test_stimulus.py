@@ -76,7 +76,8 @@ def test_edge_that_starts_at_time_zero_is_refused():
 
 
 # A negative slew puts the ramp's end before its start, so the PWL time runs backwards.
-@pytest.mark.xfail(strict=True, reason="listed miss: pwl() accepts a negative slew and writes decreasing times")
 def test_negative_slew_is_refused():
     with pytest.raises(ValueError):
         pwl([Edge(100.0, True, -20.0)], 0, VDD, THRESHOLDS, 1.0)
+    with pytest.raises(ValueError):
+        pwl([Edge(100.0, True, 0.0)], 0, VDD, THRESHOLDS, 1.0)

@@ -72,10 +72,11 @@ def test_unknown_parameter_is_named(tmp_path):
         read(write_config(tmp_path, parameters))
 
 
-def test_sigma_of_zero_is_the_limit(tmp_path):
-    assert read(write_config(tmp_path, changed("mobility", "sigma", 0.0)))["mobility"]["sigma"] == 0.0
-    with pytest.raises(VariationError, match="mobility: sigma must be a number of at least 0"):
-        read(write_config(tmp_path, changed("mobility", "sigma", -1e-12)))
+def test_sigma_must_be_positive(tmp_path):
+    assert read(write_config(tmp_path, changed("mobility", "sigma", 1e-12)))["mobility"]["sigma"] == 1e-12
+    for sigma in (0.0, -1e-12):
+        with pytest.raises(VariationError, match="mobility: sigma must be a positive number"):
+            read(write_config(tmp_path, changed("mobility", "sigma", sigma)))
 
 
 @pytest.mark.parametrize("sigma", [math.nan, math.inf, "0.04"])
@@ -116,7 +117,6 @@ def test_garbled_or_missing_file_fails(tmp_path):
         read(empty)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: read() raises AttributeError when an entry is not a table")
 def test_entry_that_is_not_a_table_fails(tmp_path):
     path = tmp_path / "flat.toml"
     path.write_text("[parameters]\n" + "".join(f"{name} = 0.025\n" for name in variation.PARAMETERS))
