@@ -29,6 +29,13 @@ def main(argv=None):
     check.add_argument("--cells", default="all")
     check.add_argument("--workers", type=_workers, default=cores())
 
+    screen = commands.add_parser("screen", help="full and screened sensitivity at one point, failing on a screening miss")
+    screen.add_argument("--corner", default="tt")
+    screen.add_argument("--cell", required=True)
+    screen.add_argument("--slew", type=float, required=True, help="ps")
+    screen.add_argument("--load", type=float, required=True, help="fF")
+    screen.add_argument("--workers", type=_workers, default=cores())
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "characterize":
@@ -43,6 +50,14 @@ def main(argv=None):
                     print(f"MISS {line}")
                 return 1
             print("CHECK PASS")
+        elif arguments.command == "screen":
+            lines, misses = study.screen_check(arguments.corner, arguments.cell, arguments.slew,
+                                               arguments.load, arguments.workers)
+            print("\n".join(lines))
+            if misses:
+                print(f"SCREEN FAIL: {len(misses)} screening miss(es)")
+                return 1
+            print("SCREEN PASS")
     except (study.StudyError, RuntimeError, ValueError) as error:
         print(f"evalsigma: {error}", file=sys.stderr)
         return 2

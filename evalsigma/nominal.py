@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from . import cells as cellmod
-from .measure import edge_delay
+from .measure import MeasureError, edge_delay, first_crossing
 from .runner import Job
 from .stimulus import FAST_SLEW, PS, Edge, ends, pwl
 
@@ -106,11 +106,40 @@ def measure_clock_to_output(vectors, vdd, thresholds, derate, clock, output, win
     return result
 
 
-def clock_to_output_job(context, slew, load, perturbations=((),), nominal=(), stop=None):
+def node_vector(node):
+    """Top-level name of a node of the cell's subcircuit."""
+    return node.lower() if node in ("VDD", "VSS") else f"xdut.{node.lower()}"
+
+
+def measure_clock_to_output_swings(vectors, vdd, thresholds, derate, clock, output, windows, nodes):
+    """The edge measurements, and per output edge the swing (V) of each node inside the arc window,
+    which runs from the clock's 50 % point to the output's last slew point."""
+    result = measure_clock_to_output(vectors, vdd, dict(thresholds), derate, clock, output, windows)
+    time = vectors["time"]
+    swings = {}
+    for output_edge, reference_edge, after, before in windows:
+        suffix = "rise" if reference_edge == "rise" else "fall"
+        start = first_crossing(time, vectors[clock.lower()], vdd * dict(thresholds)[f"input_threshold_pct_{suffix}"] / 100,
+                               reference_edge, after, before, what="clock")
+        inside = (time >= start) & (time <= result[f"end_{output_edge}"] * PS)
+        if inside.sum() < 2:
+            raise MeasureError(f"the {output_edge} arc window holds fewer than two samples")
+        swings[output_edge] = {}
+        for node in nodes:
+            name = node_vector(node)
+            if name not in vectors:
+                raise MeasureError(f"node {node} was not saved")
+            values = vectors[name][inside]
+            swings[output_edge][node] = float(values.max() - values.min())
+    result["swings"] = swings
+    return result
+
+
+def clock_to_output_job(context, slew, load, perturbations=((),), nominal=(), stop=None, nodes=()):
     cell = context.cell.description
     waves, windows, end = clock_to_output_waves(context, slew, load)
-    deck, identity = context.deck("clock_to_output.sp", waves, load,
-                                  [f"v({cell['clock']})", f"v({cell['output']})"])
+    saves = [f"v({cell['clock']})", f"v({cell['output']})"] + [f"v({node_vector(node)})" for node in nodes]
+    deck, identity = context.deck("clock_to_output.sp", waves, load, saves)
     header = context.header
     settings = (
         ("clock", cell["clock"]),
@@ -122,8 +151,9 @@ def clock_to_output_job(context, slew, load, perturbations=((),), nominal=(), st
     )
     return Job(label=f"{context.cell.name} clock_to_output {slew:g} ps {load:g} fF",
                deck=deck, identity=identity, step=STEP, stop=(stop or end) * PS,
-               measure="evalsigma.nominal:measure_clock_to_output_job",
-               settings=settings, perturbations=tuple(perturbations), nominal=tuple(nominal))
+               measure="evalsigma.nominal:measure_clock_to_output_swings" if nodes
+               else "evalsigma.nominal:measure_clock_to_output_job",
+               settings=settings + ((("nodes", tuple(nodes)),) if nodes else ()), perturbations=tuple(perturbations), nominal=tuple(nominal))
 
 
 def measure_clock_to_output_job(vectors, vdd, thresholds, derate, clock, output, windows):

@@ -8,7 +8,7 @@ from . import cells as cellmod
 from . import kit as kitmod
 from . import nominal as nominalmod
 from . import sensitivity as sensitivitymod
-from . import variation
+from . import screening, variation
 from .cells import ROOT
 from .runner import Runner
 
@@ -76,13 +76,30 @@ def delay_record(setup, delay):
     nominal = nominal_delays(setup, points)
     rows = sensitivitymod.full_clock_to_output(setup.context, setup.runner, points, setup.pairs,
                                                nominal, arc_name(delay))
+    screens = screening.screen_points(setup, points, nominal, grids()["base_seed"], arc_name(delay))
     tables = {table: [[nominal[(slew, load)][table] for load in loads] for slew in slews]
               for table in sensitivitymod.DELAY_TABLES}
-    sigma = {table: sensitivitymod.sigma_table(rows, arc_name(delay), table, slews, loads)
+    by_point = {}
+    for row in rows:
+        by_point.setdefault((row.slew, row.load), []).append(row)
+    verdicts = {point: screening.compare(screens[point], by_point[point]) for point in points}
+    sigma = {table: [[verdicts[(slew, load)][table]["screened"] for load in loads] for slew in slews]
              for table in sensitivitymod.DELAY_TABLES}
     entry = {key: delay[key] for key in ("related", "pin", "timing_type", "timing_sense")}
     entry.update(index_1=slews, index_2=loads, tables=tables, sigma=sigma)
-    return entry, rows
+    summary = [screening_summary(screens[point], verdicts[point], len(setup.pairs)) for point in points]
+    screened = [row for point in points for row in screening.screened_rows(screens[point], by_point[point])]
+    return entry, rows, summary, screened
+
+
+def screening_summary(screen, verdict, pair_count):
+    return {
+        "slew": screen.slew, "load": screen.load,
+        "switching": {edge: len(names) for edge, names in screen.switching.items()},
+        "parameters": screen.parameters,
+        "runs_screened": screen.runs, "runs_full": 2 * pair_count + 1,
+        "tables": {table: {key: value for key, value in item.items()} for table, item in verdict.items()},
+    }
 
 
 def write_json(path, data):
@@ -111,10 +128,14 @@ def characterize_cell(setup):
     description = setup.cell.description
     delays = []
     rows = []
+    summaries = {}
+    screened = []
     for delay in description["delay"]:
-        entry, delay_rows = delay_record(setup, delay)
+        entry, delay_rows, summary, screened_rows = delay_record(setup, delay)
         delays.append(entry)
         rows.extend(delay_rows)
+        screened.extend(screened_rows)
+        summaries[arc_name(delay)] = summary
     tables = constraint.constraint_tables(setup.kit, setup.cell, setup.context.netlist, setup.runner)
     slews, related = indexes(header, "constraint")
     constraints = []
@@ -129,10 +150,10 @@ def characterize_cell(setup):
         "capacitance": capacitance.pin_capacitance(setup.kit, setup.cell, setup.context.netlist, setup.runner),
         "delay": delays,
         "constraint": constraints,
-        "sigma_method": "full",
+        "sigma_method": "screened",
         "sigmas": variation.describe(),
     }
-    return record, rows
+    return record, rows, screened, summaries
 
 
 def characterize(corner, requested, workers):
@@ -141,12 +162,14 @@ def characterize(corner, requested, workers):
     records = COMMITTED / corner / "records"
     for name in names:
         setup = Setup(corner, name, workers)
-        record, rows = characterize_cell(setup)
+        record, rows, screened, summaries = characterize_cell(setup)
         sensitivitymod.write(rows, setup.folder / "sensitivity" / f"{name}.csv")
+        write_json(setup.folder / "screening" / f"{name}.json", summaries)
         write_json(_record_path(setup.folder / "records", name), record)
         write_json(_record_path(records, name), record)
         slews, loads = indexes(kit.header, "delay")
-        centre = [row for row in rows if row.slew == _centre(slews) and row.load == _centre(loads)]
+        # The committed centre table holds the pairs behind the written (screened) sigma.
+        centre = [row for row in screened if row.slew == _centre(slews) and row.load == _centre(loads)]
         sensitivitymod.write(centre, records / f"{name}.centre.csv")
         print(f"{name}: record written to {_record_path(records, name)}", file=sys.stderr)
     path = write_library(corner, records)
@@ -198,22 +221,89 @@ def _index_of(values, value, what):
     raise StudyError(f"{what} {value} is not on the record's grid {values}")
 
 
+def screened_at(setup, delay, point, nominal):
+    """Full rows, the screen and its verdict at one point, run afresh through the runner."""
+    rows = sensitivitymod.full_clock_to_output(setup.context, setup.runner, [point], setup.pairs,
+                                               nominal, arc_name(delay))
+    screen = screening.screen_point(setup, *point, nominal[point], grids()["base_seed"], arc_name(delay))
+    return rows, screen, screening.compare(screen, rows)
+
+
+def screening_lines(cell, arc, point, screen, verdict):
+    lines = [f"{cell} {arc} at {point[0]:g} ps {point[1]:g} fF: switching transistors "
+             f"{len(screen.switching['rise'])} (rise) and {len(screen.switching['fall'])} (fall), "
+             f"screened runs {screen.runs}"]
+    for table, item in verdict.items():
+        lines.append(f"  {table:16s} full {item['full']:8.4f} ps  screened {item['screened']:8.4f} ps  "
+                     f"{item['error_pct']:+7.3f} %  parameters {', '.join(screen.parameters[table])}")
+        for transistor, parameter, share in item["misses"]:
+            lines.append(f"  screening miss: {table} {transistor} {parameter} holds {share * 100:.1f} % "
+                         f"of the full variance")
+        if abs(item["error_pct"]) > screening.BOUND:
+            lines.append(f"  screening miss: {table} screened sigma is {item['error_pct']:+.2f} % from the "
+                         f"full sigma, over {screening.BOUND:g} %")
+    return lines
+
+
 def check_delay(setup, record, tolerance, failures, lines):
     slew, load = grids()["ci"]["delay_point"]
     point = (float(slew), float(load))
     nominal = nominal_delays(setup, [point])
     for delay, entry in zip(setup.cell.description["delay"], record["delay"]):
-        rows = sensitivitymod.full_clock_to_output(setup.context, setup.runner, [point], setup.pairs,
-                                                   nominal, arc_name(delay))
+        rows, screen, verdict = screened_at(setup, delay, point, nominal)
+        lines.extend(screening_lines(setup.cell.name, arc_name(delay), point, screen, verdict))
+        failures.extend(line.strip() for line in screening_lines(setup.cell.name, arc_name(delay), point,
+                                                                 screen, verdict) if "screening miss" in line)
         row = _index_of(entry["index_1"], point[0], "slew")
         column = _index_of(entry["index_2"], point[1], "load")
         for table in sensitivitymod.DELAY_TABLES:
             where = f"{setup.cell.name} {arc_name(delay)} {table} at {slew:g} ps {load:g} fF"
             _compare(failures, lines, where, entry["tables"][table][row][column],
                      nominal[point][table], tolerance)
-            fresh_sigma = sensitivitymod.sigma([item for item in rows if item.table == table])
             _compare(failures, lines, f"{where} sigma", entry["sigma"][table][row][column],
-                     fresh_sigma, tolerance)
+                     verdict[table]["screened"], tolerance)
+
+
+BETWEEN_PERCENT = 5.0
+BETWEEN_PS = 0.1
+
+
+def check_between(setup, record, failures, lines):
+    """Bilinear interpolation of the written sigma tables against a direct screened run off the grid."""
+    from .table import bilinear
+
+    slew, load = (float(value) for value in grids()["between"]["delay_point"])
+    point = (slew, load)
+    nominal = nominal_delays(setup, [point])
+    for delay, entry in zip(setup.cell.description["delay"], record["delay"]):
+        screen = screening.screen_point(setup, slew, load, nominal[point], grids()["base_seed"],
+                                        arc_name(delay))
+        direct = screening.screened_sigma(
+            screen, screening.screened_sensitivity(setup, screen, nominal[point], arc_name(delay)))
+        for table in sensitivitymod.DELAY_TABLES:
+            written = bilinear(entry["index_1"], entry["index_2"], entry["sigma"][table], slew, load)
+            difference = abs(written - direct[table])
+            limit = max(BETWEEN_PERCENT / 100 * abs(direct[table]), BETWEEN_PS)
+            verdict = "ok" if difference <= limit else "MISS"
+            lines.append(f"{setup.cell.name} {arc_name(delay)} {table} sigma between points at {slew:g} ps "
+                         f"{load:g} fF: table {written:.4f} ps, direct {direct[table]:.4f} ps, "
+                         f"{difference / direct[table] * 100:.2f} % {verdict}")
+            if difference > limit:
+                failures.append(f"{setup.cell.name} {arc_name(delay)} {table} sigma between points: table "
+                                f"{written:.4f} ps against direct {direct[table]:.4f} ps, over "
+                                f"{BETWEEN_PERCENT:g} % or {BETWEEN_PS:g} ps")
+
+
+def screen_check(corner, cell, slew, load, workers):
+    """Full and screened sensitivity at one point; the lines and any screening miss."""
+    setup = Setup(corner, cell, workers)
+    point = (float(slew), float(load))
+    nominal = nominal_delays(setup, [point])
+    lines = []
+    for delay in setup.cell.description["delay"]:
+        _, screen, verdict = screened_at(setup, delay, point, nominal)
+        lines.extend(screening_lines(setup.cell.name, arc_name(delay), point, screen, verdict))
+    return lines, [line.strip() for line in lines if "screening miss" in line]
 
 
 def check_constraint(setup, record, tolerance, failures, lines):
@@ -268,6 +358,7 @@ def check(corner, requested, workers):
         shutil.rmtree(fresh, ignore_errors=True)
         setup = Setup(corner, name, workers, runs=fresh)
         check_delay(setup, record, tolerance, failures, lines)
+        check_between(setup, record, failures, lines)
         check_constraint(setup, record, tolerance, failures, lines)
         check_capacitance(setup, record, tolerance, failures, lines)
     print("\n".join(lines))

@@ -1,0 +1,269 @@
+import hashlib
+import json
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.stats import chi2
+
+from . import nominal as nominalmod
+from . import study
+from .sensitivity import DELAY_TABLES, stop_after
+
+ALPHA = 0.05                # two-sided level of a class before the Bonferroni split
+BATCH = 5                   # samples in one job
+GROUP = "clock_to_output"   # one transient gives all four delay tables
+RELATIVE_LIMIT = 0.05       # playback error, of the simulated value
+ABSOLUTE_LIMIT = 2.0        # ps, playback error floor
+
+
+class MonteCarloError(RuntimeError):
+    pass
+
+
+# SEEDS
+
+def _part(value):
+    if isinstance(value, bool):
+        raise MonteCarloError(f"seed key part {value!r} is neither text nor a number")
+    if isinstance(value, str):
+        return value
+    if isinstance(value, (int, float)):
+        return repr(float(value))
+    raise MonteCarloError(f"seed key part {value!r} is neither text nor a number")
+
+
+def seed_sequence(key_parts, base_seed):
+    """SeedSequence of one point; numbers in the key count by value, so 40 and 40.0 give the same seed."""
+    if isinstance(base_seed, bool) or not isinstance(base_seed, int) or not 0 <= base_seed < 2 ** 32:
+        raise MonteCarloError(f"base seed must be an integer from 0 to 2**32 - 1, not {base_seed!r}")
+    text = json.dumps([_part(part) for part in key_parts])
+    digest = hashlib.sha256(text.encode()).digest()
+    words = [int.from_bytes(digest[start:start + 4], "little") for start in range(0, 16, 4)]
+    return np.random.SeedSequence([base_seed, *words])
+
+
+def draws(pairs, n, key_parts, base_seed):
+    """n by len(pairs) array of dP, each column normal with its pair's sigma.
+
+    Samples are drawn row by row, so the first 50 samples of a point are the same whatever n is.
+    """
+    if n < 1:
+        raise MonteCarloError(f"sample count must be at least 1, not {n}")
+    generator = np.random.default_rng(seed_sequence(key_parts, base_seed))
+    sigmas = np.array([pair.sigma for pair in pairs], dtype=float)
+    return generator.standard_normal((n, len(pairs))) * sigmas
+
+
+def configured_seed():
+    return int(study.grids()["base_seed"])
+
+
+# SAMPLE RUNS
+
+@dataclass
+class Samples:
+    pairs: list
+    draws: np.ndarray       # samples by pairs
+    nominal: dict           # table -> ps at the nominal run
+    values: dict            # table -> ps per sample
+
+
+def sample_perturbations(pairs, draws):
+    return [tuple((pair.transistor, pair.instance_parameter, pair.nominal + float(delta))
+                  for pair, delta in zip(pairs, row)) for row in draws]
+
+
+def sample_jobs(context, slew, load, pairs, draws, nominal_result, batch=BATCH):
+    """Clock-to-output jobs of a few samples each, every sample applying all its pairs at once."""
+    _, windows, _ = nominalmod.clock_to_output_waves(context, slew, load)
+    stop = stop_after(nominal_result, windows)
+    restore = tuple(sorted({(pair.transistor, pair.instance_parameter, pair.nominal) for pair in pairs}))
+    runs = sample_perturbations(pairs, draws)
+    return [nominalmod.clock_to_output_job(context, slew, load, runs[start:start + batch], restore, stop=stop)
+            for start in range(0, len(runs), batch)]
+
+
+def measurements(chunks, n):
+    """Per-table arrays from the results of the sample jobs, in sample order."""
+    flat = [result for chunk in chunks for result in chunk]
+    if len(flat) != n:
+        raise MonteCarloError(f"{len(flat)} sample results for {n} samples")
+    values = {}
+    for table in DELAY_TABLES:
+        column = []
+        for index, result in enumerate(flat):
+            value = result.get(table) if isinstance(result, dict) else None
+            if value is None or not math.isfinite(value):
+                raise MonteCarloError(f"sample {index} has no {table} value: {result!r}")
+            column.append(value)
+        values[table] = np.array(column)
+    return values
+
+
+def run_samples(setup, slew, load, n, key):
+    """n seeded samples of one delay point; key names the arc, for example CLK_QN."""
+    point = (float(slew), float(load))
+    nominal = study.nominal_delays(setup, [point])[point]
+    key_parts = (setup.kit.corner, setup.cell.name, key, GROUP, point[0], point[1])
+    deltas = draws(setup.pairs, n, key_parts, configured_seed())
+    jobs = sample_jobs(setup.context, slew, load, setup.pairs, deltas, nominal)
+    chunks = setup.runner.run(jobs, title=f"{setup.cell.name} Monte Carlo {slew:g} ps {load:g} fF")
+    return Samples(list(setup.pairs), deltas, {table: nominal[table] for table in DELAY_TABLES},
+                   measurements(chunks, n))
+
+
+# STATISTICS
+
+def sample_sigma(values):
+    values = np.asarray(values, dtype=float)
+    if values.size < 2:
+        raise MonteCarloError(f"a sample sigma needs at least 2 samples, not {values.size}")
+    if not np.all(np.isfinite(values)):
+        raise MonteCarloError("samples hold a non-finite value")
+    return float(np.std(values, ddof=1))
+
+
+def interval(n, m, alpha=ALPHA):
+    """Multiples (lower, upper) of the sample sigma of n samples that hold the true sigma, at level alpha / m."""
+    if n < 2 or m < 1:
+        raise MonteCarloError(f"an interval needs n of at least 2 and m of at least 1, not n={n}, m={m}")
+    level = alpha / m
+    freedom = n - 1
+    return (math.sqrt(freedom / chi2.ppf(1 - level / 2, freedom)),
+            math.sqrt(freedom / chi2.ppf(level / 2, freedom)))
+
+
+# CLASS CHECKS
+
+@dataclass
+class ComparedPoint:
+    name: str               # for example "CLK_QN cell_fall 40 ps 5.76 fF"
+    n: int
+    monte_carlo: float      # ps, sample sigma
+    sigmas: dict            # method -> ps, for example {"full": 3.5, "screened": 3.4}
+
+
+@dataclass(frozen=True)
+class Miss:
+    arc_class: str
+    point: str
+    method: str
+    value: float
+    check: str              # "class bound" or "own interval"
+    low: float
+    high: float
+
+    def __str__(self):
+        return (f"{self.arc_class} {self.point}: {self.method} sigma {self.value:.4g} ps outside the "
+                f"{self.check} {self.low:.4g} to {self.high:.4g} ps")
+
+
+@dataclass
+class ClassVerdict:
+    arc_class: str
+    points: int             # m of the Bonferroni split
+    level: float            # alpha / m
+    bound: float            # ps
+    bound_point: str
+    bound_n: int
+    misses: list = field(default_factory=list)
+
+    @property
+    def passed(self):
+        return not self.misses
+
+
+def _half_width(point, m, alpha):
+    lower, upper = interval(point.n, m, alpha)
+    return (upper - lower) / 2 * point.monte_carlo
+
+
+def check_class(arc_class, points, alpha=ALPHA):
+    """Every method sigma against the class bound and against its own point's interval."""
+    points = list(points)
+    if not points:
+        raise MonteCarloError(f"{arc_class}: no compared points")
+    names = [point.name for point in points]
+    if len(set(names)) != len(names):
+        raise MonteCarloError(f"{arc_class}: a point appears twice in {names}")
+    for point in points:
+        if not (math.isfinite(point.monte_carlo) and point.monte_carlo > 0):
+            raise MonteCarloError(f"{arc_class} {point.name}: Monte Carlo sigma {point.monte_carlo!r} ps")
+        if not point.sigmas:
+            raise MonteCarloError(f"{arc_class} {point.name}: no method sigma to check")
+    m = len(points)
+
+    # Ties go to the first name in sorted order, so the order of points does not matter.
+    setting = max(sorted(points, key=lambda point: point.name), key=lambda point: _half_width(point, m, alpha))
+    bound = _half_width(setting, m, alpha)
+    verdict = ClassVerdict(arc_class, m, alpha / m, bound, setting.name, setting.n)
+
+    for point in sorted(points, key=lambda point: point.name):
+        lower, upper = interval(point.n, m, alpha)
+        limits = (("class bound", point.monte_carlo - bound, point.monte_carlo + bound),
+                  ("own interval", lower * point.monte_carlo, upper * point.monte_carlo))
+        for method, value in sorted(point.sigmas.items()):
+            for check, low, high in limits:
+                if not (math.isfinite(value) and low <= value <= high):
+                    verdict.misses.append(Miss(arc_class, point.name, method, value, check, low, high))
+    return verdict
+
+
+# PLAYBACK
+
+@dataclass
+class Playback:
+    worst: float            # ps, absolute error of the sample nearest its limit
+    worst_sample: int
+    limit: float            # ps, that sample's limit
+    rms_over_sigma: float
+
+    @property
+    def passed(self):
+        return self.worst <= self.limit
+
+
+def coefficients(rows, arc, table, slew, load, pairs):
+    """C of every drawn pair at one point and table, in the order of pairs."""
+    found = {}
+    for row in rows:
+        if (row.arc, row.table) != (arc, table) or not (
+                math.isclose(row.slew, slew, rel_tol=1e-9) and math.isclose(row.load, load, rel_tol=1e-9)):
+            continue
+        pair = (row.transistor, row.parameter)
+        if pair in found:
+            raise MonteCarloError(f"{arc} {table} at {slew:g} ps, {load:g} fF: {pair[0]} {pair[1]} appears twice")
+        found[pair] = row.coefficient
+    drawn = [(pair.transistor, pair.parameter) for pair in pairs]
+    missing = [f"{transistor} {parameter}" for transistor, parameter in drawn if (transistor, parameter) not in found]
+    if missing:
+        raise MonteCarloError(f"{arc} {table} at {slew:g} ps, {load:g} fF: no coefficient for the drawn "
+                              f"pairs {', '.join(missing)}")
+    extra = sorted(set(found) - set(drawn))
+    if extra:
+        raise MonteCarloError(f"{arc} {table} at {slew:g} ps, {load:g} fF: coefficients for pairs that were "
+                              f"not drawn: {', '.join(' '.join(pair) for pair in extra)}")
+    return np.array([found[pair] for pair in drawn])
+
+
+def playback(coefficients, draws, nominal, simulated, sigma):
+    """Linear prediction of every sample against its simulated value; the limit follows each sample's value."""
+    coefficients = np.asarray(coefficients, dtype=float)
+    draws = np.asarray(draws, dtype=float)
+    simulated = np.asarray(simulated, dtype=float)
+    if draws.ndim != 2 or draws.shape != (simulated.size, coefficients.size):
+        raise MonteCarloError(f"draws of shape {draws.shape} do not match {simulated.size} samples "
+                              f"of {coefficients.size} pairs")
+    if simulated.size == 0:
+        raise MonteCarloError("no samples to play back")
+    if not (math.isfinite(sigma) and sigma > 0):
+        raise MonteCarloError(f"Monte Carlo sigma must be positive, not {sigma!r}")
+    residual = nominal + draws @ coefficients - simulated
+    if not np.all(np.isfinite(residual)):
+        raise MonteCarloError("playback holds a non-finite value")
+    errors = np.abs(residual)
+    limits = np.maximum(RELATIVE_LIMIT * np.abs(simulated), ABSOLUTE_LIMIT)
+    worst = int(np.argmax(errors / limits))
+    return Playback(float(errors[worst]), worst, float(limits[worst]),
+                    float(np.sqrt(np.mean(residual ** 2)) / sigma))

@@ -1,0 +1,429 @@
+import json
+import os
+import subprocess
+import sys
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from evalsigma import study, variation
+from evalsigma.montecarlo import (BATCH, ComparedPoint, MonteCarloError, check_class, coefficients, configured_seed,
+                                  draws, interval, measurements, playback, run_samples, sample_jobs,
+                                  sample_perturbations, sample_sigma)
+from evalsigma.nominal import Context
+from evalsigma.runner import Runner
+from evalsigma.sensitivity import DELAY_TABLES, Row
+from evalsigma.variation import Perturbation
+
+ARC = "CLK_QN"
+KEY = ("tt", "DFFHQNx1_ASAP7_75t_R", ARC, "clock_to_output", 40.0, 5.76)
+SEED = 20261222
+
+THRESHOLD = Perturbation("NMM3", "threshold_voltage", "delvtrand", 0.0, 0.025)
+MOBILITY = Perturbation("NMM7", "mobility", "u0mult", 1.0, 0.04)
+LENGTH = Perturbation("NMM7", "gate_length", "l", 20e-9, 0.4e-9)
+PAIRS = [THRESHOLD, MOBILITY, LENGTH]
+
+
+# SEEDS
+
+def test_draws_repeat_for_the_same_key():
+    first = draws(PAIRS, 20, KEY, SEED)
+    assert first.shape == (20, 3)
+    assert np.array_equal(first, draws(PAIRS, 20, KEY, SEED))
+    assert np.array_equal(first, draws(PAIRS, 20, KEY[:4] + (40, 5.76), SEED))
+
+
+@pytest.mark.parametrize("position, other", [(0, "ss"), (1, "DFFHQNx2_ASAP7_75t_R"), (2, "D_Q"),
+                                             (3, "constraint"), (4, 320.0), (5, 46.08)])
+def test_every_key_part_changes_the_draws(position, other):
+    key = list(KEY)
+    key[position] = other
+    assert not np.allclose(draws(PAIRS, 20, key, SEED), draws(PAIRS, 20, KEY, SEED))
+
+
+def test_base_seed_changes_the_draws():
+    assert configured_seed() == SEED
+    assert not np.allclose(draws(PAIRS, 20, KEY, SEED + 1), draws(PAIRS, 20, KEY, SEED))
+
+
+def test_fewer_samples_are_the_first_of_more():
+    assert np.array_equal(draws(PAIRS, 50, KEY, SEED), draws(PAIRS, 200, KEY, SEED)[:50])
+
+
+def test_each_column_has_its_pair_sigma():
+    sample = draws(PAIRS, 20000, KEY, SEED)
+    for column, pair in enumerate(PAIRS):
+        assert np.std(sample[:, column], ddof=1) == pytest.approx(pair.sigma, rel=0.03)
+        assert abs(np.mean(sample[:, column])) < 0.03 * pair.sigma
+
+
+def test_draws_do_not_follow_the_hash_seed_of_the_process():
+    script = ("import json; from evalsigma.montecarlo import draws; from evalsigma.variation import Perturbation; "
+              "pair = Perturbation('NMM3', 'threshold_voltage', 'delvtrand', 0.0, 0.025); "
+              f"print(json.dumps(draws([pair], 3, {list(KEY)!r}, {SEED}).tolist()))")
+    outputs = []
+    for hash_seed in ("1", "2"):
+        environment = {**os.environ, "PYTHONHASHSEED": hash_seed}
+        done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, check=True,
+                              env=environment)
+        outputs.append(json.loads(done.stdout))
+    assert outputs[0] == outputs[1]
+    assert np.allclose(outputs[0], draws([THRESHOLD], 3, KEY, SEED))
+
+
+@pytest.mark.parametrize("seed", [-1, 2 ** 32, 1.5, True])
+def test_bad_base_seed_fails(seed):
+    with pytest.raises(MonteCarloError, match="base seed"):
+        draws(PAIRS, 4, KEY, seed)
+
+
+def test_bad_key_or_count_fails():
+    with pytest.raises(MonteCarloError, match="key part"):
+        draws(PAIRS, 4, KEY + (None,), SEED)
+    with pytest.raises(MonteCarloError, match="sample count"):
+        draws(PAIRS, 0, KEY, SEED)
+
+
+# SAMPLE RESULTS
+
+def test_each_sample_applies_every_pair():
+    deltas = np.array([[0.01, -0.02, 1e-10], [-0.03, 0.0, -2e-10]])
+    runs = sample_perturbations(PAIRS, deltas)
+    assert runs[0] == (("NMM3", "delvtrand", 0.01), ("NMM7", "u0mult", 0.98), ("NMM7", "l", pytest.approx(20.1e-9)))
+    assert runs[1] == (("NMM3", "delvtrand", -0.03), ("NMM7", "u0mult", 1.0), ("NMM7", "l", pytest.approx(19.8e-9)))
+
+
+def made_up_result(value):
+    return {**{table: value + offset for offset, table in enumerate(DELAY_TABLES)}, "end_rise": 1.0, "end_fall": 2.0}
+
+
+def test_measurements_keep_sample_order():
+    chunks = [[made_up_result(10.0), made_up_result(20.0)], [made_up_result(30.0)]]
+    values = measurements(chunks, 3)
+    assert set(values) == set(DELAY_TABLES)
+    assert values["cell_rise"].tolist() == [10.0, 20.0, 30.0]
+    assert values["fall_transition"].tolist() == [13.0, 23.0, 33.0]
+
+
+def test_missing_sample_fails():
+    chunks = [[made_up_result(10.0), made_up_result(20.0)], [made_up_result(30.0)]]
+    with pytest.raises(MonteCarloError, match="3 sample results for 4 samples"):
+        measurements(chunks, 4)
+    with pytest.raises(MonteCarloError, match="2 sample results for 3 samples"):
+        measurements(chunks[:1], 3)
+
+
+@pytest.mark.parametrize("garble", ["none", "table", "nan"])
+def test_sample_without_a_value_fails(garble):
+    chunks = [[made_up_result(10.0), made_up_result(20.0)], [made_up_result(30.0)]]
+    if garble == "none":
+        chunks[1][0] = None
+    elif garble == "table":
+        del chunks[1][0]["cell_fall"]
+    else:
+        chunks[1][0]["cell_fall"] = float("nan")
+    with pytest.raises(MonteCarloError, match="sample 2 has no"):
+        measurements(chunks, 3)
+
+
+# STATISTICS
+
+def test_sample_sigma_uses_ddof_one():
+    assert sample_sigma([1.0, 2.0, 3.0, 4.0]) == pytest.approx(np.sqrt(5.0 / 3.0))
+    with pytest.raises(MonteCarloError, match="at least 2"):
+        sample_sigma([1.0])
+    with pytest.raises(MonteCarloError, match="non-finite"):
+        sample_sigma([1.0, float("nan")])
+
+
+# The architecture's interval table; each bound is its own case so a miss names the one that disagrees.
+INTERVALS = [
+    (200, 1, "lower", 0.91), (200, 1, "upper", 1.11),
+    (200, 49, "lower", 0.86), (200, 49, "upper", 1.19),
+    (100, 7, "lower", 0.84), (100, 7, "upper", 1.23),
+    (50, 1, "lower", 0.84), (50, 1, "upper", 1.25),
+    pytest.param(50, 2, "lower", 0.82, marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: computed lower 0.8148 (0.81) against 0.82; upper 1.2881 agrees")),
+    (50, 2, "upper", 1.29),
+]
+
+
+@pytest.mark.parametrize("n, m, side, expected", INTERVALS)
+def test_interval_matches_the_architecture(n, m, side, expected):
+    lower, upper = interval(n, m)
+    assert round({"lower": lower, "upper": upper}[side], 2) == expected
+
+
+def test_interval_widens_with_more_points_and_fewer_samples():
+    assert interval(50, 2)[0] < interval(50, 1)[0] < interval(200, 1)[0] < 1.0
+    assert interval(50, 2)[1] > interval(50, 1)[1] > interval(200, 1)[1] > 1.0
+    assert interval(50, 2) == interval(50, 1, alpha=0.025)
+    with pytest.raises(MonteCarloError):
+        interval(1, 1)
+    with pytest.raises(MonteCarloError):
+        interval(50, 0)
+
+
+# CLASS CHECKS
+
+SMALL = "CLK_QN cell_fall 5 ps 0.72 fF"
+LARGE = "CLK_QN cell_fall 320 ps 46.08 fF"
+LOWER, UPPER = interval(50, 2)
+BOUND = (UPPER - LOWER) / 2 * 5.0
+SHIFT = 1e-6                # relative step just inside or just past a limit
+
+
+def r6_class(small=0.5, large=5.0, order=1):
+    points = [ComparedPoint(SMALL, 50, 0.5, {"full": small, "screened": 0.5}),
+              ComparedPoint(LARGE, 50, 5.0, {"full": large, "screened": 5.0})]
+    return check_class("clock_to_output fall", points[::order])
+
+
+def test_clean_class_passes_with_the_bound_of_its_largest_point():
+    verdict = r6_class()
+    assert verdict.passed
+    assert (verdict.points, verdict.level, verdict.bound_n) == (2, pytest.approx(0.025), 50)
+    assert verdict.bound == pytest.approx(BOUND)
+    assert verdict.bound == pytest.approx(1.183, abs=1e-3)
+    assert verdict.bound_point == LARGE
+
+
+@pytest.mark.parametrize("small", [1.0, 0.0])
+def test_doubled_or_zero_sigma_at_the_small_point_fails_only_its_own_interval(small):
+    verdict = r6_class(small=small)
+    assert abs(small - 0.5) <= verdict.bound
+    assert not verdict.passed
+    assert len(verdict.misses) == 1
+    miss = verdict.misses[0]
+    assert (miss.arc_class, miss.point, miss.method, miss.value, miss.check) == (
+        "clock_to_output fall", SMALL, "full", small, "own interval")
+    assert (miss.low, miss.high) == (pytest.approx(LOWER * 0.5), pytest.approx(UPPER * 0.5))
+    assert str(miss).startswith(f"clock_to_output fall {SMALL}: full sigma {small:.4g} ps outside the own interval")
+
+
+# (point, check, limit in ps); at the 5 ps point the class bound is the tighter upper limit
+# and the own interval the tighter lower one.
+LIMITS = [
+    ("small", "own interval", LOWER * 0.5), ("small", "own interval", UPPER * 0.5),
+    ("small", "class bound", 0.5 + BOUND),
+    ("large", "own interval", LOWER * 5.0), ("large", "own interval", UPPER * 5.0),
+    ("large", "class bound", 5.0 - BOUND), ("large", "class bound", 5.0 + BOUND),
+]
+
+
+@pytest.mark.parametrize("where, check, limit", LIMITS)
+def test_sigma_just_inside_and_just_past_each_limit(where, check, limit):
+    centre = 0.5 if where == "small" else 5.0
+    outward = 1 if limit > centre else -1
+    inside = limit - outward * SHIFT * abs(limit)
+    past = limit + outward * SHIFT * abs(limit)
+    for value, expect_miss in ((inside, False), (past, True)):
+        verdict = r6_class(**{where: value})
+        checks = [miss.check for miss in verdict.misses if miss.method == "full"]
+        assert (check in checks) == expect_miss, (value, verdict.misses)
+
+
+def test_order_of_points_does_not_change_the_bound():
+    for small, large in ((0.5, 5.0), (1.0, 6.3)):
+        forward, backward = r6_class(small, large, 1), r6_class(small, large, -1)
+        assert forward.bound == backward.bound
+        assert forward.bound_point == backward.bound_point == LARGE
+        assert forward.misses == backward.misses
+
+
+def test_tie_is_set_by_the_first_name_in_either_order():
+    points = [ComparedPoint("b", 50, 2.0, {"full": 2.0}), ComparedPoint("a", 50, 2.0, {"full": 2.0})]
+    assert check_class("tie", points).bound_point == "a"
+    assert check_class("tie", points[::-1]).bound_point == "a"
+
+
+def test_bound_follows_the_sample_count_of_each_point():
+    points = [ComparedPoint("many", 200, 3.0, {"full": 3.0}), ComparedPoint("few", 50, 2.5, {"full": 2.5})]
+    verdict = check_class("mixed", points)
+    lower, upper = interval(50, 2)
+    assert verdict.bound_point == "few"
+    assert verdict.bound_n == 50
+    assert verdict.bound == pytest.approx((upper - lower) / 2 * 2.5)
+
+
+def test_bad_class_input_fails():
+    with pytest.raises(MonteCarloError, match="no compared points"):
+        check_class("empty", [])
+    with pytest.raises(MonteCarloError, match="appears twice"):
+        check_class("twice", [ComparedPoint("a", 50, 1.0, {"full": 1.0})] * 2)
+    with pytest.raises(MonteCarloError, match="Monte Carlo sigma"):
+        check_class("zero", [ComparedPoint("a", 50, 0.0, {"full": 1.0})])
+    with pytest.raises(MonteCarloError, match="no method sigma"):
+        check_class("bare", [ComparedPoint("a", 50, 1.0, {})])
+
+
+def test_non_finite_method_sigma_is_a_miss():
+    verdict = check_class("nan", [ComparedPoint("a", 50, 1.0, {"full": float("nan")})])
+    assert {miss.check for miss in verdict.misses} == {"class bound", "own interval"}
+
+
+# PLAYBACK
+
+COEFFICIENTS = np.array([-400.0, -50.0, 1e10])     # ps per V, per unit and per m
+DRAWS = np.array([[0.01, 0.02, 0.0], [-0.02, 0.0, 2e-10], [0.0, -0.04, -1e-10], [0.005, 0.01, 1e-10]])
+PREDICTED = 50.0 + DRAWS @ COEFFICIENTS
+
+
+def test_prediction_by_hand():
+    assert PREDICTED.tolist() == pytest.approx([45.0, 60.0, 51.0, 48.5])
+
+
+@pytest.mark.parametrize("error, passed", [(2.49, True), (2.51, False), (-2.49, True), (-2.51, False)])
+def test_playback_just_inside_and_just_past_five_percent(error, passed):
+    shift = 50.0 + error - PREDICTED[2]     # sample 2 predicted at 50 ps plus the error
+    simulated = PREDICTED + shift
+    simulated[2] = 50.0                     # limit 2.5 ps
+    result = playback(COEFFICIENTS, DRAWS, 50.0 + shift, simulated, 1.0)
+    assert result.worst_sample == 2
+    assert result.worst == pytest.approx(abs(error))
+    assert result.limit == pytest.approx(2.5)
+    assert result.passed == passed
+
+
+def test_playback_limit_follows_the_simulated_value():
+    # sample 2 is predicted at 51 ps
+    cases = ((53.6, 2.6, True), (53.8, 2.8, False), (48.6, 2.4, True), (48.5, 2.5, False), (20.0, 31.0, False))
+    for simulated_value, error, passed in cases:
+        simulated = PREDICTED.copy()
+        simulated[2] = simulated_value
+        result = playback(COEFFICIENTS, DRAWS, 50.0, simulated, 1.0)
+        assert result.worst_sample == 2
+        assert result.worst == pytest.approx(error)
+        assert result.limit == pytest.approx(max(0.05 * simulated_value, 2.0))
+        assert result.passed == passed, simulated_value
+
+
+def test_playback_floor_of_two_picoseconds():
+    simulated = PREDICTED - 20.0            # every sample under 40 ps, so the floor applies
+    simulated[1] -= 1.99
+    result = playback(COEFFICIENTS, DRAWS, 30.0, simulated, 1.0)
+    assert (result.worst_sample, result.limit, result.passed) == (1, 2.0, True)
+    simulated[1] -= 0.02
+    assert not playback(COEFFICIENTS, DRAWS, 30.0, simulated, 1.0).passed
+
+
+@pytest.mark.parametrize("where", [0, 3])
+def test_worst_sample_is_found_first_or_last(where):
+    simulated = PREDICTED + np.array([0.1, -0.2, 0.3, -0.1])
+    simulated[where] = PREDICTED[where] - 3.0
+    result = playback(COEFFICIENTS, DRAWS, 50.0, simulated, 2.0)
+    assert result.worst_sample == where
+    assert result.worst == pytest.approx(3.0)
+    assert not result.passed
+    residual = PREDICTED - simulated
+    assert result.rms_over_sigma == pytest.approx(np.sqrt(np.mean(residual ** 2)) / 2.0)
+
+
+def test_worst_is_nearest_its_own_limit_not_largest():
+    simulated = PREDICTED.copy()
+    simulated[1] = 100.0    # 40 ps off, limit 5 ps
+    simulated[3] = 10.0     # 36.5 ps off, limit 2 ps
+    result = playback(COEFFICIENTS, DRAWS, 50.0, simulated, 1.0)
+    assert result.worst_sample == 3
+    assert result.limit == 2.0
+
+
+def test_exact_model_has_no_residual():
+    result = playback(COEFFICIENTS, DRAWS, 50.0, PREDICTED, 1.0)
+    assert result.passed and result.worst == pytest.approx(0.0, abs=1e-9)
+    assert result.rms_over_sigma == pytest.approx(0.0, abs=1e-9)
+
+
+def test_bad_playback_input_fails():
+    with pytest.raises(MonteCarloError, match="do not match"):
+        playback(COEFFICIENTS[:2], DRAWS, 50.0, PREDICTED, 1.0)
+    with pytest.raises(MonteCarloError, match="do not match"):
+        playback(COEFFICIENTS, DRAWS, 50.0, PREDICTED[:3], 1.0)
+    with pytest.raises(MonteCarloError, match="positive"):
+        playback(COEFFICIENTS, DRAWS, 50.0, PREDICTED, 0.0)
+
+
+def rows_for(pairs, table="cell_fall", slew=40.0, load=5.76):
+    return [Row(ARC, table, slew, load, pair.transistor, pair.parameter, coefficient, pair.sigma, 0.0)
+            for pair, coefficient in zip(pairs, COEFFICIENTS)]
+
+
+def test_coefficients_follow_the_drawn_pairs():
+    # Rows listed in reverse, among rows of another table and another point.
+    rows = rows_for(PAIRS[::-1]) + rows_for(PAIRS, table="cell_rise") + rows_for(PAIRS, slew=5.0)
+    assert coefficients(rows, ARC, "cell_fall", 40, 5.76, PAIRS).tolist() == COEFFICIENTS[::-1].tolist()
+    assert coefficients(rows, ARC, "cell_rise", 40, 5.76, PAIRS).tolist() == COEFFICIENTS.tolist()
+
+
+def test_missing_coefficient_for_a_drawn_pair_fails():
+    rows = rows_for(PAIRS)[:2] + rows_for(PAIRS, table="cell_rise")
+    with pytest.raises(MonteCarloError, match="no coefficient for the drawn pairs NMM7 gate_length"):
+        coefficients(rows, ARC, "cell_fall", 40.0, 5.76, PAIRS)
+
+
+def test_coefficient_given_twice_or_not_drawn_fails():
+    rows = rows_for(PAIRS)
+    with pytest.raises(MonteCarloError, match="appears twice"):
+        coefficients(rows + rows[:1], ARC, "cell_fall", 40.0, 5.76, PAIRS)
+    with pytest.raises(MonteCarloError, match="not drawn: NMM7 gate_length"):
+        coefficients(rows, ARC, "cell_fall", 40.0, 5.76, PAIRS[:2])
+
+
+# NGSPICE
+
+SLEW, LOAD, SAMPLES = 40.0, 5.76, 4
+
+
+def study_setup(kit, cell, netlist, runner):
+    return SimpleNamespace(kit=kit, cell=cell, context=Context(kit, cell, netlist), runner=runner,
+                           pairs=variation.perturbations(kit, cell.transistors))
+
+
+@pytest.fixture(scope="module")
+def sampled(testbench):
+    kit, cell, netlist, runner, _ = testbench
+    setup = study_setup(kit, cell, netlist, runner)
+    return setup, run_samples(setup, SLEW, LOAD, SAMPLES, ARC)
+
+
+@pytest.mark.spice
+def test_samples_differ_from_the_nominal(sampled):
+    setup, samples = sampled
+    assert samples.draws.shape == (SAMPLES, len(setup.pairs)) == (SAMPLES, 96)
+    for table in DELAY_TABLES:
+        assert samples.values[table].shape == (SAMPLES,)
+        assert np.all(np.abs(samples.values[table] - samples.nominal[table]) > 1e-3), table
+        assert sample_sigma(samples.values[table]) > 0.0
+    for table in ("cell_rise", "cell_fall"):
+        assert np.all(np.abs(samples.values[table] / samples.nominal[table] - 1) < 0.5), table
+
+
+@pytest.mark.spice
+def test_samples_repeat_from_the_seed(sampled, tmp_path):
+    setup, samples = sampled
+    key = ("tt", setup.cell.name, ARC, "clock_to_output", SLEW, LOAD)
+    assert np.array_equal(samples.draws, draws(setup.pairs, SAMPLES, key, configured_seed()))
+
+    # A runner with an empty point store simulates every sample again.
+    fresh = Runner(folder=tmp_path, osdi=setup.kit.osdi, workers=2, quiet=True)
+    again = run_samples(SimpleNamespace(**{**setup.__dict__, "runner": fresh}), SLEW, LOAD, SAMPLES, ARC)
+    assert not any((tmp_path / "points").glob("*.tmp"))
+    assert np.array_equal(again.draws, samples.draws)
+    for table in DELAY_TABLES:
+        assert again.values[table] == pytest.approx(samples.values[table], abs=1e-6)
+
+
+@pytest.mark.spice
+def test_split_jobs_keep_sample_order(sampled):
+    setup, samples = sampled
+    nominal = study.nominal_delays(setup, [(SLEW, LOAD)])[(SLEW, LOAD)]
+    jobs = sample_jobs(setup.context, SLEW, LOAD, setup.pairs, samples.draws, nominal, batch=2)
+    assert len(jobs) == 2 and BATCH >= SAMPLES
+    assert [len(job.perturbations) for job in jobs] == [2, 2]
+    assert all(len(run) == len(setup.pairs) for job in jobs for run in job.perturbations)
+    assert len(jobs[0].nominal) == len(setup.pairs)
+    values = measurements(setup.runner.run(jobs), SAMPLES)
+    for table in DELAY_TABLES:
+        assert values[table].tolist() == samples.values[table].tolist()
