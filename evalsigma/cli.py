@@ -36,6 +36,11 @@ def main(argv=None):
     screen.add_argument("--load", type=float, required=True, help="fF")
     screen.add_argument("--workers", type=_workers, default=cores())
 
+    run_study = commands.add_parser("study", help="full, screened and Monte Carlo sigma at the compared points")
+    run_study.add_argument("--corner", default="tt")
+    run_study.add_argument("--cell", required=True)
+    run_study.add_argument("--workers", type=_workers, default=cores())
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "characterize":
@@ -58,6 +63,11 @@ def main(argv=None):
                 print(f"SCREEN FAIL: {len(misses)} screening miss(es)")
                 return 1
             print("SCREEN PASS")
+        elif arguments.command == "study":
+            path, failures = study.run_study(arguments.corner, arguments.cell, arguments.workers)
+            print(f"wrote {path}")
+            for line in failures:
+                print(f"MISS {line}")
     except (study.StudyError, RuntimeError, ValueError) as error:
         print(f"evalsigma: {error}", file=sys.stderr)
         return 2

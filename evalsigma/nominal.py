@@ -1,5 +1,7 @@
 from dataclasses import dataclass
 
+import numpy as np
+
 from . import cells as cellmod
 from .measure import MeasureError, edge_delay, first_crossing
 from .runner import Job
@@ -130,6 +132,8 @@ def measure_clock_to_output_swings(vectors, vdd, thresholds, derate, clock, outp
             if name not in vectors:
                 raise MeasureError(f"node {node} was not saved")
             values = vectors[name][inside]
+            if not np.all(np.isfinite(values)):
+                raise MeasureError(f"node {node} holds NaN or infinite samples in the {output_edge} arc window")
             swings[output_edge][node] = float(values.max() - values.min())
     result["swings"] = swings
     return result

@@ -61,6 +61,8 @@ def simulate(session, cache, job, perturbation=()):
         session.alter([_alter(instance, parameter, nominal[(instance, parameter)])
                        for instance, parameter, _ in perturbation])
     result = _measure_function(job.measure)(vectors, **dict(job.settings))
+    if session.retry:
+        result["retry"] = session.retry
     temporary = stored.with_suffix(f".{os.getpid()}.tmp")
     temporary.write_text(json.dumps(result))
     temporary.replace(stored)

@@ -35,6 +35,8 @@ def switching(transistors, swings, vdd, limit=SWING):
         for node in (transistor.gate, transistor.drain):
             if node not in swings:
                 raise ScreeningError(f"no swing for node {node} of {transistor.name}")
+            if not np.isfinite(swings[node]):
+                raise ScreeningError(f"the swing of node {node} of {transistor.name} is {swings[node]}")
         if max(swings[transistor.gate], swings[transistor.drain]) > limit * vdd:
             kept.append(transistor.name)
     return kept
@@ -46,6 +48,8 @@ def balanced_signs(count, probes, generator):
     """probes by count matrix of +1 and -1 in which each column is positive in exactly half the probes."""
     if probes % 2:
         raise ScreeningError(f"balanced probes need an even count, not {probes}")
+    if count < 1:
+        raise ScreeningError("no transistor to probe: none switches on this edge")
     column = np.array([1] * (probes // 2) + [-1] * (probes // 2))
     return np.stack([generator.permutation(column) for _ in range(count)], axis=1)
 
@@ -137,7 +141,12 @@ def _probe_jobs(setup, slew, load, switched, restore, stop, base_seed, arc):
 def _screen(slew, load, switched, layout, results):
     parameters = {}
     estimates = {}
+    if len(results) != len(layout):
+        raise ScreeningError(f"{len(results)} probe jobs came back for {len(layout)} edges")
     for (edge, labels), measured in zip(layout, results):
+        if len(measured) != len(labels) + 1:
+            raise ScreeningError(f"{edge} edge: {len(measured)} runs came back for {len(labels)} probes "
+                                 f"and the reference")
         reference = measured[0]
         for table in EDGE_TABLES[edge]:
             responses = {parameter: [] for parameter in PARAMETERS}

@@ -9,7 +9,7 @@ class SimulationError(RuntimeError):
     pass
 
 
-FAILURE_WORDS = ("timestep too small", "aborted", "singular matrix", "no convergence", "error")
+SHUNT = 1e12                # ohm, the last retry's shunt from every node to ground
 
 
 class Session:
@@ -26,6 +26,8 @@ class Session:
         self.ngspice.exec_command(f"osdi {osdi}")
         self.deck = None
         self.log = []
+        self.altered = {}       # device and parameter -> the last alter command, to replay on a reload
+        self.retry = None       # how the last transient got through, where it needed a retry
 
     def _command(self, command):
         from InSpice.Spice.NgSpice.Shared import NgSpiceCommandError
@@ -43,6 +45,7 @@ class Session:
             return
         (self.folder / "deck.sp").write_text(deck)
         self.log = []
+        self.altered = {}
         self.ngspice.exec_command("destroy all")
         self.ngspice.load_circuit(deck)
         errors = self.ngspice.stdout.lower()
@@ -53,6 +56,16 @@ class Session:
     def alter(self, commands):
         for command in commands:
             self._command(command)
+            device, _, assignment = command.partition(" ")[2].partition(" ")
+            self.altered[(device, assignment.partition("=")[0])] = command
+
+    def reload(self):
+        """Loads the deck afresh and replays the alters, so no state of earlier runs is left."""
+        deck, altered, log = self.deck, dict(self.altered), self.log
+        self.deck = None
+        self.load(deck)
+        self.log = log + ["> (deck loaded afresh)"]
+        self.alter(altered.values())
 
     def _tran(self, step, stop, maximum_step=None, gear=False):
         self._command(f"option method={'gear' if gear else 'trap'}")
@@ -74,15 +87,31 @@ class Session:
         return vectors
 
     def tran(self, step, stop, label):
-        """Runs one transient, retries once with gear and a smaller step, then fails with the deck kept."""
+        """Runs one transient and, after a failure, tries again from a freshly loaded deck, then with gear
+        and a smaller step, then with a 1 Tohm shunt on every node, and then fails with the deck kept."""
+        self.retry = None
         vectors = self._tran(step, stop)
         if vectors is None:
+            self.retry = "reload"
+            # The operating point starts from the last run's solution, which can keep it from converging.
+            self.reload()
+            vectors = self._tran(step, stop)
+        if vectors is None:
+            self.retry = "gear"
             vectors = self._tran(step, stop, maximum_step=step / 4, gear=True)
+        if vectors is None:
+            self.retry = "shunt"
+            # Some Monte Carlo samples leave the operating point singular; 0.7 pA through the shunt at
+            # 0.7 V is far below the cell's leakage. The deck is loaded again after, without the shunt.
+            self.reload()
+            self._command(f"option rshunt={SHUNT:g}")
+            vectors = self._tran(step, stop)
+            self.reload()
         if vectors is None:
             (self.folder / "failed.log").write_text("\n".join(self.log))
             (self.folder / "failed_deck.sp").write_text(self.deck or "")
             raise SimulationError(
-                f"{label}: transient failed twice; deck and log kept in {self.folder}")
+                f"{label}: transient failed four times; deck and log kept in {self.folder}")
         return vectors
 
 

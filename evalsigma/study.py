@@ -4,6 +4,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 from . import cells as cellmod
 from . import kit as kitmod
 from . import nominal as nominalmod
@@ -359,7 +361,120 @@ def check(corner, requested, workers):
         setup = Setup(corner, name, workers, runs=fresh)
         check_delay(setup, record, tolerance, failures, lines)
         check_between(setup, record, failures, lines)
+        check_montecarlo(setup, record, failures, lines)
         check_constraint(setup, record, tolerance, failures, lines)
         check_capacitance(setup, record, tolerance, failures, lines)
     print("\n".join(lines))
     return failures
+
+
+# THREE-WAY COMPARISON
+
+DELAY_CLASSES = {
+    "cell_rise": "clock_to_output rise",
+    "cell_fall": "clock_to_output fall",
+    "rise_transition": "transition rise",
+    "fall_transition": "transition fall",
+}
+
+
+def compared_point(setup, delay, point, samples_count):
+    """Full, screened and Monte Carlo sigma of every table at one point, with the playback and run counts."""
+    from . import montecarlo
+
+    nominal = nominal_delays(setup, [point])
+    rows, screen, verdict = screened_at(setup, delay, point, nominal)
+    samples = montecarlo.run_samples(setup, *point, samples_count, arc_name(delay))
+    tables = {}
+    for table in sensitivitymod.DELAY_TABLES:
+        coefficients = montecarlo.coefficients(rows, arc_name(delay), table, *point, samples.pairs)
+        sigma_mc = montecarlo.sample_sigma(samples.values[table])
+        replay = montecarlo.playback(coefficients, samples.draws, samples.nominal[table],
+                                     samples.values[table], sigma_mc)
+        predicted = samples.nominal[table] + samples.draws @ np.asarray(coefficients)
+        tables[table] = {
+            "full": verdict[table]["full"], "screened": verdict[table]["screened"],
+            "screened_error_pct": verdict[table]["error_pct"], "misses": verdict[table]["misses"],
+            "monte_carlo": sigma_mc, "n": samples_count,
+            "playback_worst": replay.worst, "playback_limit": replay.limit,
+            "playback_sample": replay.worst_sample, "playback_rms_over_sigma": replay.rms_over_sigma,
+            "playback_passed": replay.passed,
+            "residuals": (np.asarray(samples.values[table]) - predicted).tolist(),
+        }
+    return {"slew": point[0], "load": point[1], "switching": {edge: len(names) for edge, names in
+                                                              screen.switching.items()},
+            "parameters": screen.parameters, "runs": {"full": 2 * len(setup.pairs) + 1,
+                                                      "screened": screen.runs, "monte_carlo": samples_count},
+            "tables": tables}
+
+
+def class_verdicts(results):
+    """Class bound and per-point intervals of every delay class, over the compared points."""
+    from . import montecarlo
+
+    verdicts = {}
+    for table, name in DELAY_CLASSES.items():
+        points = [montecarlo.ComparedPoint(f"{item['slew']:g} ps {item['load']:g} fF", item["tables"][table]["n"],
+                                           item["tables"][table]["monte_carlo"],
+                                           {"full": item["tables"][table]["full"],
+                                            "screened": item["tables"][table]["screened"]})
+                  for item in results]
+        verdicts[name] = montecarlo.check_class(name, points)
+    return verdicts
+
+
+def three_way_failures(results, verdicts):
+    failures = []
+    for verdict in verdicts.values():
+        for miss in verdict.misses:
+            failures.append(f"{miss}")
+    for item in results:
+        for table, values in item["tables"].items():
+            where = f"{table} at {item['slew']:g} ps {item['load']:g} fF"
+            if abs(values["screened_error_pct"]) > screening.BOUND:
+                failures.append(f"{where}: screened sigma {values['screened_error_pct']:+.2f} % from full, "
+                                f"over {screening.BOUND:g} %")
+            if not values["playback_passed"]:
+                failures.append(f"{where}: playback error {values['playback_worst']:.3f} ps over "
+                                f"{values['playback_limit']:.3f} ps")
+    return failures
+
+
+def study_points():
+    return [tuple(float(value) for value in point) for point in grids()["study"]["delay_points"]]
+
+
+def run_study(corner, cell, workers):
+    from . import report
+
+    setup = Setup(corner, cell, workers)
+    stored = len(list(setup.runner.cache.glob("*.json")))
+    count = int(grids()["study"]["delay_samples"])
+    results = {}
+    for delay in setup.cell.description["delay"]:
+        arc = arc_name(delay)
+        results[arc] = []
+        for point in study_points():
+            print(f"{cell} {arc}: compared point {point[0]:g} ps {point[1]:g} fF", file=sys.stderr, flush=True)
+            results[arc].append(compared_point(setup, delay, point, count))
+    verdicts = {arc: class_verdicts(items) for arc, items in results.items()}
+    failures = {arc: three_way_failures(results[arc], verdicts[arc]) for arc in results}
+    simulated = len(list(setup.runner.cache.glob("*.json"))) - stored
+    return report.write(setup, results, verdicts, failures, simulated)
+
+
+def check_montecarlo(setup, record, failures, lines):
+    """The three-way comparison at the CI delay point with the CI sample count."""
+    slew, load = grids()["ci"]["delay_point"]
+    count = int(grids()["ci"]["delay_samples"])
+    for delay in setup.cell.description["delay"]:
+        result = compared_point(setup, delay, (float(slew), float(load)), count)
+        verdicts = class_verdicts([result])
+        for table, values in result["tables"].items():
+            verdict = verdicts[DELAY_CLASSES[table]]
+            lines.append(f"{setup.cell.name} {arc_name(delay)} {table}: full {values['full']:.4f} ps, screened "
+                         f"{values['screened']:.4f} ps, Monte Carlo {values['monte_carlo']:.4f} ps (n {count}), "
+                         f"class bound {verdict.bound:.4f} ps, playback worst {values['playback_worst']:.3f} ps "
+                         f"of {values['playback_limit']:.3f} ps")
+        failures.extend(f"{setup.cell.name} {arc_name(delay)} {line}"
+                        for line in three_way_failures([result], verdicts))

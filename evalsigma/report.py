@@ -1,0 +1,168 @@
+import csv
+import json
+import os
+import subprocess
+import time
+
+from . import montecarlo, screening, variation
+from .cells import ROOT
+
+REPORTS = ROOT / "reports"
+STARTED = time.time()
+
+
+def _commit():
+    try:
+        result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True, check=True)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown (not a git checkout)"
+    return result.stdout.strip() + (" with uncommitted changes" if dirty else "")
+
+
+def _histograms(path, results):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(1, 2, figsize=(10, 4))
+    for method in ("full", "screened"):
+        errors = [(values[method] / values["monte_carlo"] - 1) * 100
+                  for items in results.values() for item in items for values in item["tables"].values()]
+        axes[0].hist(errors, bins=12, alpha=0.6, label=method)
+    axes[0].set_xlabel("sigma against Monte Carlo (%)")
+    axes[0].set_ylabel("points and tables")
+    axes[0].legend()
+    residuals = [residual / values["monte_carlo"]
+                 for items in results.values() for item in items for values in item["tables"].values()
+                 for residual in values["residuals"]]
+    axes[1].hist(residuals, bins=40)
+    axes[1].set_xlabel("playback residual over Monte Carlo sigma")
+    axes[1].set_ylabel("samples")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    pyplot.close(figure)
+
+
+def _screening_summary(setup):
+    path = setup.folder / "screening" / f"{setup.cell.name}.json"
+    if not path.is_file():
+        return None
+    return json.loads(path.read_text())
+
+
+def write(setup, results, verdicts, failures, simulated):
+    corner = setup.kit.corner
+    name = setup.cell.name
+    REPORTS.mkdir(parents=True, exist_ok=True)
+    stem = REPORTS / f"study_{corner}_{name}"
+    picture = stem.with_name(stem.name + "_errors.png")
+    _histograms(picture, results)
+
+    with stem.with_suffix(".csv").open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["arc", "table", "slew_ps", "load_ff", "full_ps", "screened_ps", "monte_carlo_ps", "n",
+                         "interval_low_ps", "interval_high_ps", "class_bound_ps", "screened_error_pct",
+                         "playback_worst_ps", "playback_limit_ps", "playback_rms_over_sigma",
+                         "runs_full", "runs_screened", "runs_monte_carlo"])
+        for arc, items in results.items():
+            for item in items:
+                for table, values in item["tables"].items():
+                    verdict = verdicts[arc][_class(table)]
+                    low, high = montecarlo.interval(values["n"], verdict.points)
+                    writer.writerow([arc, table, f"{item['slew']:g}", f"{item['load']:g}",
+                                     f"{values['full']:.5f}", f"{values['screened']:.5f}",
+                                     f"{values['monte_carlo']:.5f}", values["n"],
+                                     f"{low * values['monte_carlo']:.5f}", f"{high * values['monte_carlo']:.5f}",
+                                     f"{verdict.bound:.5f}", f"{values['screened_error_pct']:.4f}",
+                                     f"{values['playback_worst']:.5f}", f"{values['playback_limit']:.5f}",
+                                     f"{values['playback_rms_over_sigma']:.5f}", item["runs"]["full"],
+                                     item["runs"]["screened"], item["runs"]["monte_carlo"]])
+
+    lines = [f"# Study of {name} at {corner.upper()}", "",
+             f"Made by `evalsigma study --corner {corner} --cell {name}` at commit {_commit()}. This "
+             f"invocation took {time.time() - STARTED:.0f} s of wall time on {setup.runner.workers} workers "
+             f"({os.cpu_count()} cores on the machine) and simulated {simulated} runs; every other run was read "
+             f"from the point store of earlier invocations. The file is written by evalsigma/report.py.", "",
+             "## Declared sigmas", "",
+             "These are assumptions of the study, not kit data. Scaling all of them by one factor scales "
+             "every sigma by nearly that factor.", "",
+             "| parameter | one-fin sigma |", "|---|---|"]
+    lines += [f"| {parameter} | {text} |" for parameter, text in variation.describe().items()]
+    for arc, items in results.items():
+        lines += ["", f"## {arc}", "",
+                  "Sigma in ps. The interval is the Monte Carlo sigma's chi-square interval at the class's "
+                  "Bonferroni-corrected level, and every full and screened sigma must lie inside it and within "
+                  "the class bound of the Monte Carlo sigma.", "",
+                  "| table | point | full | screened | screened against full | Monte Carlo (n) | interval | "
+                  "verdict |", "|---|---|---|---|---|---|---|---|"]
+        missed = {(miss.arc_class, miss.point) for verdict in verdicts[arc].values() for miss in verdict.misses}
+        for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            verdict = verdicts[arc][_class(table)]
+            for item in items:
+                values = item["tables"][table]
+                point = f"{item['slew']:g} ps {item['load']:g} fF"
+                low, high = montecarlo.interval(values["n"], verdict.points)
+                ok = (_class(table), point) not in missed and abs(values["screened_error_pct"]) <= screening.BOUND
+                lines.append(f"| {table} | {point} | {values['full']:.3f} | {values['screened']:.3f} | "
+                             f"{values['screened_error_pct']:+.2f} % | {values['monte_carlo']:.3f} ({values['n']}) | "
+                             f"{low * values['monte_carlo']:.3f} to {high * values['monte_carlo']:.3f} | "
+                             f"{'pass' if ok else 'MISS'} |")
+        lines += ["", "### Class bounds", "",
+                  "| class | bound (ps) | n | level | points | set by |", "|---|---|---|---|---|---|"]
+        for class_name, verdict in verdicts[arc].items():
+            lines.append(f"| {class_name} | {verdict.bound:.3f} | {verdict.bound_n} | {verdict.level:.4f} | "
+                         f"{verdict.points} | {verdict.bound_point} |")
+        lines += ["", "### Runs per method and screen", "",
+                  "Each method's runs at a point as it would need them on its own. The screened count is "
+                  "1 + 2 M K + 2 (kept pairs), because the rise and fall edges are screened with their own probes.",
+                  "", "| point | full | screened | Monte Carlo | switching (rise, fall) | kept parameters |",
+                  "|---|---|---|---|---|---|"]
+        for item in items:
+            kept = "; ".join(f"{table}: {', '.join(names)}" for table, names in item["parameters"].items())
+            lines.append(f"| {item['slew']:g} ps {item['load']:g} fF | {item['runs']['full']} | "
+                         f"{item['runs']['screened']} | {item['runs']['monte_carlo']} | "
+                         f"{item['switching']['rise']}, {item['switching']['fall']} | {kept} |")
+        lines += ["", "### Playback of the sensitivity model", "",
+                  "| table | point | worst error (ps) | limit (ps) | RMS residual over sigma |", "|---|---|---|---|---|"]
+        for item in items:
+            for table, values in item["tables"].items():
+                lines.append(f"| {table} | {item['slew']:g} ps {item['load']:g} fF | {values['playback_worst']:.3f} | "
+                             f"{values['playback_limit']:.3f} | {values['playback_rms_over_sigma']:.3f} |")
+    lines += ["", "## Screening misses", "",
+              "A screening miss is a dropped pair holding at least 1 % of the full variance at its point."]
+    summary = _screening_summary(setup)
+    rows = []
+    if summary:
+        for arc, points in summary.items():
+            for point in points:
+                for table, values in point["tables"].items():
+                    for transistor, parameter, share in values["misses"]:
+                        rows.append(f"| {arc} | {table} | {point['slew']:g} ps {point['load']:g} fF | {transistor} | "
+                                    f"{parameter} | {share * 100:.2f} % | {values['error_pct']:+.2f} % |")
+        lines += ["The list covers every point of the written sigma tables, from the last `evalsigma characterize`.", ""]
+    else:
+        lines += ["No characterisation summary was found in the build, so only the compared points are listed.", ""]
+        for arc, items in results.items():
+            for item in items:
+                for table, values in item["tables"].items():
+                    for transistor, parameter, share in values["misses"]:
+                        rows.append(f"| {arc} | {table} | {item['slew']:g} ps {item['load']:g} fF | {transistor} | "
+                                    f"{parameter} | {share * 100:.2f} % | {values['screened_error_pct']:+.2f} % |")
+    lines += ["| arc | table | point | transistor | parameter | share | screened against full |",
+              "|---|---|---|---|---|---|---|"] + (rows or ["| none | | | | | | |"])
+    lines += ["", "## Misses of the bounds", ""]
+    all_failures = [f"- {arc}: {line}" for arc, items in failures.items() for line in items]
+    lines += all_failures or ["None at the compared points."]
+    lines += ["", f"![errors]({picture.name})", ""]
+    stem.with_suffix(".md").write_text("\n".join(lines))
+    return stem.with_suffix(".md"), all_failures
+
+
+def _class(table):
+    from .study import DELAY_CLASSES
+
+    return DELAY_CLASSES[table]
