@@ -1,6 +1,6 @@
 # evalsigma
 
-evalsigma computes LVF sigma for ASAP7 sequential cells from the intra-cell model of the SSTA article (Improve SSTA library characterisation, the section on intra-cell variation). Each transistor carries its own perturbation of threshold voltage, mobility, gate length and fin thickness, with a declared sigma. The sensitivities are found by central finite differences in ngspice, and the sigma is taken analytically as sqrt(sum (C s)^2). The tool writes one Liberty file per corner with NLDM tables and ocv_sigma tables that OpenSTA and Yosys read.
+evalsigma computes LVF sigma for ASAP7 sequential cells from the intra-cell model of the SSTA article (Improve SSTA library characterisation, the section on intra-cell variation). Each transistor carries its own perturbation of threshold voltage, mobility, gate length and fin thickness, with a declared sigma. The sensitivities are found by central finite differences in ngspice, and the sigma is taken analytically as sqrt(sum (C s)^2). The screened method keeps only the transistors that switch on the arc and the parameters that dominate at each point, and its sigma is the one written. A seeded Monte Carlo run on the same points is the reference for both. The tool writes one Liberty file per corner with NLDM tables and ocv_sigma tables that OpenSTA and Yosys read.
 
 Everything runs on the kit's own files: the RVT SPICE netlist (the extracted .sp), BSIM-CMG through bsimcmg.osdi, the corner's model card, and the header of the kit's SEQ RVT Liberty for units, thresholds and indexes. No table value is copied from a shipped library.
 
@@ -13,7 +13,12 @@ Both commands do all set-up on a fresh machine (a venv made from /usr/bin/python
 | `make characterize` | `evalsigma characterize --corner tt` on every described cell: nominal, constraint and capacitance tables, full sensitivity at every grid point, the records in liberty/tt/records and the Liberty in build/lib/tt and liberty/tt |
 | `make test` | the tests, including fresh ngspice runs at the CI points compared with the committed records |
 
-`make liberty` writes build/lib/tt/evalsigma_tt.lib from the committed records, and `make check` repeats the fresh runs at the CI points outside pytest. Every command takes `WORKERS=N` (default: the number of cores) and prints progress per point. Runs are stored under build/tt/points, so a stopped characterisation resumes where it stopped.
+`make liberty` writes build/lib/tt/evalsigma_tt.lib from the committed records, and `make check` repeats the fresh runs at the CI points outside pytest. Two more commands of the package serve the study:
+
+| command | what it does |
+|---|---|
+| `evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R` | full, screened and Monte Carlo sigma (n = 200) at the compared points, with class bounds, per-point intervals, playback and run counts, in reports/study_tt_CELL.md, .csv and a PNG of the errors |
+| `evalsigma screen --corner tt --cell CELL --slew 40 --load 5.76` | full and screened sensitivity at one point; it fails on a screening miss, and signoff's planted fault runs it | Every command takes `WORKERS=N` (default: the number of cores) and prints progress per point. Runs are stored under build/tt/points, so a stopped characterisation resumes where it stopped.
 
 ## Sign-off
 
@@ -34,5 +39,7 @@ It simulates the written library again (logic, arcs, constraints and capacitance
 | liberty/tt/ | generated Liberty, per-cell fragments and the records it is written from |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | synth/ | Yosys mapping script |
+| sta/ | OpenSTA POCV script |
+| reports/ | committed study reports |
 | tests/ | pytest, with tests/cases (our own inputs) |
 | doc/ | design review table and budget |
