@@ -8,7 +8,7 @@ from scipy.stats import chi2
 
 from . import nominal as nominalmod
 from . import study
-from .sensitivity import DELAY_TABLES, stop_after
+from .sensitivity import DELAY_TABLES, SensitivityError, point_rows, stop_after
 
 ALPHA = 0.05                # two-sided level of a class before the Bonferroni split
 BATCH = 5                   # samples in one job
@@ -226,15 +226,11 @@ class Playback:
 
 def coefficients(rows, arc, table, slew, load, pairs):
     """C of every drawn pair at one point and table, in the order of pairs."""
-    found = {}
-    for row in rows:
-        if (row.arc, row.table) != (arc, table) or not (
-                math.isclose(row.slew, slew, rel_tol=1e-9) and math.isclose(row.load, load, rel_tol=1e-9)):
-            continue
-        pair = (row.transistor, row.parameter)
-        if pair in found:
-            raise MonteCarloError(f"{arc} {table} at {slew:g} ps, {load:g} fF: {pair[0]} {pair[1]} appears twice")
-        found[pair] = row.coefficient
+    try:
+        found = {(row.transistor, row.parameter): row.coefficient
+                 for row in point_rows(rows, arc, table, slew, load)}
+    except SensitivityError as error:
+        raise MonteCarloError(str(error)) from error
     drawn = [(pair.transistor, pair.parameter) for pair in pairs]
     missing = [f"{transistor} {parameter}" for transistor, parameter in drawn if (transistor, parameter) not in found]
     if missing:

@@ -135,23 +135,18 @@ def write(setup, results, verdicts, failures, simulated):
     lines += ["", "## Screening misses", "",
               "A screening miss is a dropped pair holding at least 1 % of the full variance at its point."]
     summary = _screening_summary(setup)
-    rows = []
     if summary:
-        for arc, points in summary.items():
-            for point in points:
-                for table, values in point["tables"].items():
-                    for transistor, parameter, share in values["misses"]:
-                        rows.append(f"| {arc} | {table} | {point['slew']:g} ps {point['load']:g} fF | {transistor} | "
-                                    f"{parameter} | {share * 100:.2f} % | {values['error_pct']:+.2f} % |")
         lines += ["The list covers every point of the written sigma tables, from the last `evalsigma characterize`.", ""]
+        found = [(arc, table, point["slew"], point["load"], values["misses"], values["error_pct"])
+                 for arc, points in summary.items() for point in points
+                 for table, values in point["tables"].items()]
     else:
         lines += ["No characterisation summary was found in the build, so only the compared points are listed.", ""]
-        for arc, items in results.items():
-            for item in items:
-                for table, values in item["tables"].items():
-                    for transistor, parameter, share in values["misses"]:
-                        rows.append(f"| {arc} | {table} | {item['slew']:g} ps {item['load']:g} fF | {transistor} | "
-                                    f"{parameter} | {share * 100:.2f} % | {values['screened_error_pct']:+.2f} % |")
+        found = [(arc, table, item["slew"], item["load"], values["misses"], values["screened_error_pct"])
+                 for arc, items in results.items() for item in items for table, values in item["tables"].items()]
+    rows = [f"| {arc} | {table} | {slew:g} ps {load:g} fF | {transistor} | {parameter} | {share * 100:.2f} % | "
+            f"{error:+.2f} % |"
+            for arc, table, slew, load, misses, error in found for transistor, parameter, share in misses]
     lines += ["| arc | table | point | transistor | parameter | share | screened against full |",
               "|---|---|---|---|---|---|---|"] + (rows or ["| none | | | | | | |"])
     lines += ["", "## Misses of the bounds", ""]

@@ -130,22 +130,29 @@ def read(path):
     return rows
 
 
-def point_sigma(rows, arc, table, slew, load):
-    """sqrt(sum (C s)^2) of one table at one point; each pair may appear once."""
+def point_rows(rows, arc, table, slew, load):
+    """The rows of one table at one point, each pair once."""
     pairs = set()
-    terms = []
+    found = []
     for row in rows:
         if (row.arc, row.table) != (arc, table) or not (
                 math.isclose(row.slew, slew, rel_tol=1e-9) and math.isclose(row.load, load, rel_tol=1e-9)):
             continue
         pair = (row.transistor, row.parameter)
         if pair in pairs:
-            raise SensitivityError(f"{arc} {table} at {slew} ps, {load} fF: {pair[0]} {pair[1]} appears twice")
-        if row.sigma <= 0:
-            raise SensitivityError(f"{arc} {table} at {slew} ps, {load} fF: {pair[0]} {pair[1]} "
-                                   f"has a declared sigma of {row.sigma}")
+            raise SensitivityError(f"{arc} {table} at {slew:g} ps, {load:g} fF: {pair[0]} {pair[1]} appears twice")
         pairs.add(pair)
-        terms.append(row)
+        found.append(row)
+    return found
+
+
+def point_sigma(rows, arc, table, slew, load):
+    """sqrt(sum (C s)^2) of one table at one point; each pair may appear once."""
+    terms = point_rows(rows, arc, table, slew, load)
+    for row in terms:
+        if row.sigma <= 0:
+            raise SensitivityError(f"{arc} {table} at {slew} ps, {load} fF: {row.transistor} {row.parameter} "
+                                   f"has a declared sigma of {row.sigma}")
     if not terms:
         raise SensitivityError(f"no sensitivity rows for {arc} {table} at {slew} ps, {load} fF")
     return sigma(terms)

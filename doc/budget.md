@@ -22,13 +22,19 @@ The in-process session saves the start-up and parse of each process, about 0.1 s
 | constraints, 4 tables of 49 points | 2 346 (6 to 17 a point, 12 on average) | 759 s on 6 workers, with a load average of 9 to 10 from other runs |
 | full sensitivity of CLK to QN, 49 points of 193 runs | 9 457 | 1 866 s on 4 workers, with a load average of about 10 |
 | input capacitance | 2 | |
+| screening of CLK to QN, 49 points (switching run and 2 M K = 64 probes each) | 3 185 | part of a `make characterize` that read every other run from the point store |
 
 Every run is stored under build/tt/points, so `make characterize` after these runs took 11 s.
 
+## Study of DFFHQNx1 CLK to QN at TT
+
+`evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R` was run once more in a fresh clone with an empty point store, to time it whole. It simulated 2 295 runs (nominal, full sensitivity, screening and 200 Monte Carlo samples at each of the five compared points) in 615 s on 8 workers, and its tables equal those of the committed report. One Monte Carlo sample of the 1 000 needed the last retry, the 1 Tohm shunt, to find its operating point.
+
 ## CI
 
-CI runs the tests, builds the library from the committed records and runs signoff whole. The tests simulate afresh at the CI points of every built cell: the full sensitivity at 40 ps and 5.76 fF (193 runs), the four constraint searches at 40 by 40 ps, and both input capacitances, in a point store that is emptied first.
+CI runs the tests, builds the library from the committed records and runs signoff whole. The tests simulate afresh at the CI points of every built cell, in a point store that is emptied first: the full and screened sensitivity and 50 Monte Carlo samples at 40 ps and 5.76 fF, a direct screened run at 28 ps and 8.0 fF against the written tables, the four constraint searches at 40 by 40 ps, and both input capacitances. signoff's faults check runs the planted screening fault on a clean and a patched copy.
 
 | run | cores | time |
 |---|---|---|
-| `bash .ci/run` on a fresh clone with an empty HOME, under `taskset -c 0,1` | 2 | 134 s, of which pytest 90 s |
+| `bash .ci/run` at the first DFFHQNx1 commit, fresh clone, empty HOME, `taskset -c 0,1` | 2 | 134 s, of which pytest 90 s |
+| `bash .ci/run` with the screened method, the Monte Carlo sample, the between-point check and the planted fault, fresh clone, empty HOME, `taskset -c 0,1` | 2 | 528 s, of which pytest 280 s and signoff's faults check 187 s |
