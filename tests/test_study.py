@@ -164,7 +164,7 @@ def test_committed_grids_use_the_kit_index(kit):
 
 # POINT STORE KEYS
 
-JOB = Job(label="DFFHQNx1 clock_to_output 40 ps 5.76 fF", deck="* deck\n.include /work/models.pm\n",
+JOB = Job(label="DFFHQNx1 clock_to_output 40 ps 5.76 fF", deck="* deck\n.include /kit/models.pm\n",
           identity="* deck\n.include 0123456789abcdef\n", step=1e-12, stop=400e-12,
           measure="evalsigma.nominal:measure_clock_to_output_job", settings=(("vdd", 0.7),))
 PERTURBATION = (("NMM3", "delvtrand", 0.0125),)
