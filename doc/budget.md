@@ -37,4 +37,4 @@ CI runs the tests, builds the library from the committed records and runs signof
 | run | cores | time |
 |---|---|---|
 | `bash .ci/run` at the first DFFHQNx1 commit, fresh clone, empty HOME, `taskset -c 0,1` | 2 | 134 s, of which pytest 90 s |
-| `bash .ci/run` with the screened method, the Monte Carlo sample, the between-point check and the planted fault, fresh clone, empty HOME, `taskset -c 0,1` | 2 | 528 s, of which pytest 280 s and signoff's faults check 187 s |
+| `bash .ci/run` with the screened method, the Monte Carlo sample, the between-point check and the planted fault, fresh clone, empty HOME, `taskset -c 0,1` | 2 | 528 s, of which pytest 280 s and signoff's faults check 187 s; again at the last commit of that work, with only PATH, PDK_ROOT, FLOW_HOME, PDK and HOME set: 574 s, of which pytest 293 s and the faults check 215 s |
