@@ -100,7 +100,7 @@ def screening_summary(screen, verdict, pair_count):
         "switching": {edge: len(names) for edge, names in screen.switching.items()},
         "parameters": screen.parameters,
         "runs_screened": screen.runs, "runs_full": 2 * pair_count + 1,
-        "tables": {table: {key: value for key, value in item.items()} for table, item in verdict.items()},
+        "tables": {table: dict(item) for table, item in verdict.items()},
     }
 
 
@@ -177,6 +177,7 @@ def characterize(corner, requested, workers):
     path = write_library(corner, records)
     committed = COMMITTED / corner / f"evalsigma_{corner}.lib"
     shutil.copyfile(path, committed)
+    (COMMITTED / corner / "cells").mkdir(parents=True, exist_ok=True)
     for fragment in sorted((BUILD / corner / "cells").glob("*.lib")):
         shutil.copyfile(fragment, COMMITTED / corner / "cells" / fragment.name)
     print(f"wrote {path} and {committed}", file=sys.stderr)
@@ -198,7 +199,6 @@ def write_library(corner, records):
         fragment = BUILD / corner / "cells" / f"{record['cell']}.lib"
         liberty.write_fragment(fragment, record, description, command)
         fragments.append(fragment)
-    (COMMITTED / corner / "cells").mkdir(parents=True, exist_ok=True)
     return liberty.merge(BUILD / "lib" / corner / f"evalsigma_{corner}.lib", kit.header, fragments, command)
 
 
@@ -248,14 +248,16 @@ def screening_lines(cell, arc, point, screen, verdict):
 
 
 def check_delay(setup, record, tolerance, failures, lines):
+    """Nominal, screened and full sigma and the Monte Carlo comparison at the CI delay point."""
     slew, load = grids()["ci"]["delay_point"]
     point = (float(slew), float(load))
+    count = int(grids()["ci"]["delay_samples"])
     nominal = nominal_delays(setup, [point])
     for delay, entry in zip(setup.cell.description["delay"], record["delay"]):
-        rows, screen, verdict = screened_at(setup, delay, point, nominal)
-        lines.extend(screening_lines(setup.cell.name, arc_name(delay), point, screen, verdict))
-        failures.extend(line.strip() for line in screening_lines(setup.cell.name, arc_name(delay), point,
-                                                                 screen, verdict) if "screening miss" in line)
+        screened = screened_at(setup, delay, point, nominal)
+        found = screening_lines(setup.cell.name, arc_name(delay), point, *screened[1:])
+        lines.extend(found)
+        failures.extend(line.strip() for line in found if "screening miss" in line)
         row = _index_of(entry["index_1"], point[0], "slew")
         column = _index_of(entry["index_2"], point[1], "load")
         for table in sensitivitymod.DELAY_TABLES:
@@ -263,7 +265,18 @@ def check_delay(setup, record, tolerance, failures, lines):
             _compare(failures, lines, where, entry["tables"][table][row][column],
                      nominal[point][table], tolerance)
             _compare(failures, lines, f"{where} sigma", entry["sigma"][table][row][column],
-                     verdict[table]["screened"], tolerance)
+                     screened[2][table]["screened"], tolerance)
+
+        result = compared_point(setup, delay, point, count, screened)
+        verdicts = class_verdicts([result])
+        for table, values in result["tables"].items():
+            verdict = verdicts[DELAY_CLASSES[table]]
+            lines.append(f"{setup.cell.name} {arc_name(delay)} {table}: full {values['full']:.4f} ps, screened "
+                         f"{values['screened']:.4f} ps, Monte Carlo {values['monte_carlo']:.4f} ps (n {count}), "
+                         f"class bound {verdict.bound:.4f} ps, playback worst {values['playback_worst']:.3f} ps "
+                         f"of {values['playback_limit']:.3f} ps")
+        failures.extend(f"{setup.cell.name} {arc_name(delay)} {line}"
+                        for line in monte_carlo_failures([result], verdicts))
 
 
 BETWEEN_PERCENT = 5.0
@@ -361,7 +374,6 @@ def check(corner, requested, workers):
         setup = Setup(corner, name, workers, runs=fresh)
         check_delay(setup, record, tolerance, failures, lines)
         check_between(setup, record, failures, lines)
-        check_montecarlo(setup, record, failures, lines)
         check_constraint(setup, record, tolerance, failures, lines)
         check_capacitance(setup, record, tolerance, failures, lines)
     print("\n".join(lines))
@@ -378,12 +390,12 @@ DELAY_CLASSES = {
 }
 
 
-def compared_point(setup, delay, point, samples_count):
-    """Full, screened and Monte Carlo sigma of every table at one point, with the playback and run counts."""
+def compared_point(setup, delay, point, samples_count, screened=None):
+    """Full, screened and Monte Carlo sigma of every table at one point, with the playback and run counts;
+    screened holds the full rows, screen and verdict where the caller has run them."""
     from . import montecarlo
 
-    nominal = nominal_delays(setup, [point])
-    rows, screen, verdict = screened_at(setup, delay, point, nominal)
+    rows, screen, verdict = screened or screened_at(setup, delay, point, nominal_delays(setup, [point]))
     samples = montecarlo.run_samples(setup, *point, samples_count, arc_name(delay))
     tables = {}
     for table in sensitivitymod.DELAY_TABLES:
@@ -394,7 +406,8 @@ def compared_point(setup, delay, point, samples_count):
         predicted = samples.nominal[table] + samples.draws @ np.asarray(coefficients)
         tables[table] = {
             "full": verdict[table]["full"], "screened": verdict[table]["screened"],
-            "screened_error_pct": verdict[table]["error_pct"], "misses": verdict[table]["misses"],
+            "screened_error_pct": verdict[table]["error_pct"], "screened_pass": verdict[table]["pass"],
+            "misses": verdict[table]["misses"],
             "monte_carlo": sigma_mc, "n": samples_count,
             "playback_worst": replay.worst, "playback_limit": replay.limit,
             "playback_sample": replay.worst_sample, "playback_rms_over_sigma": replay.rms_over_sigma,
@@ -423,21 +436,21 @@ def class_verdicts(results):
     return verdicts
 
 
-def three_way_failures(results, verdicts):
-    failures = []
-    for verdict in verdicts.values():
-        for miss in verdict.misses:
-            failures.append(f"{miss}")
+def monte_carlo_failures(results, verdicts):
+    """Class bound and own-interval misses, and playback errors over their limit."""
+    failures = [f"{miss}" for verdict in verdicts.values() for miss in verdict.misses]
     for item in results:
         for table, values in item["tables"].items():
-            where = f"{table} at {item['slew']:g} ps {item['load']:g} fF"
-            if abs(values["screened_error_pct"]) > screening.BOUND:
-                failures.append(f"{where}: screened sigma {values['screened_error_pct']:+.2f} % from full, "
-                                f"over {screening.BOUND:g} %")
             if not values["playback_passed"]:
-                failures.append(f"{where}: playback error {values['playback_worst']:.3f} ps over "
-                                f"{values['playback_limit']:.3f} ps")
+                failures.append(f"{table} at {item['slew']:g} ps {item['load']:g} fF: playback error "
+                                f"{values['playback_worst']:.3f} ps over {values['playback_limit']:.3f} ps")
     return failures
+
+
+def screened_failures(results):
+    return [f"{table} at {item['slew']:g} ps {item['load']:g} fF: screened sigma "
+            f"{values['screened_error_pct']:+.2f} % from full, over {screening.BOUND:g} %"
+            for item in results for table, values in item["tables"].items() if not values["screened_pass"]]
 
 
 def study_points():
@@ -458,23 +471,7 @@ def run_study(corner, cell, workers):
             print(f"{cell} {arc}: compared point {point[0]:g} ps {point[1]:g} fF", file=sys.stderr, flush=True)
             results[arc].append(compared_point(setup, delay, point, count))
     verdicts = {arc: class_verdicts(items) for arc, items in results.items()}
-    failures = {arc: three_way_failures(results[arc], verdicts[arc]) for arc in results}
+    failures = {arc: monte_carlo_failures(results[arc], verdicts[arc]) + screened_failures(results[arc])
+                for arc in results}
     simulated = len(list(setup.runner.cache.glob("*.json"))) - stored
     return report.write(setup, results, verdicts, failures, simulated)
-
-
-def check_montecarlo(setup, record, failures, lines):
-    """The three-way comparison at the CI delay point with the CI sample count."""
-    slew, load = grids()["ci"]["delay_point"]
-    count = int(grids()["ci"]["delay_samples"])
-    for delay in setup.cell.description["delay"]:
-        result = compared_point(setup, delay, (float(slew), float(load)), count)
-        verdicts = class_verdicts([result])
-        for table, values in result["tables"].items():
-            verdict = verdicts[DELAY_CLASSES[table]]
-            lines.append(f"{setup.cell.name} {arc_name(delay)} {table}: full {values['full']:.4f} ps, screened "
-                         f"{values['screened']:.4f} ps, Monte Carlo {values['monte_carlo']:.4f} ps (n {count}), "
-                         f"class bound {verdict.bound:.4f} ps, playback worst {values['playback_worst']:.3f} ps "
-                         f"of {values['playback_limit']:.3f} ps")
-        failures.extend(f"{setup.cell.name} {arc_name(delay)} {line}"
-                        for line in three_way_failures([result], verdicts))
