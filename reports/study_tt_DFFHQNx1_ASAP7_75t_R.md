@@ -1,6 +1,6 @@
 # Study of DFFHQNx1_ASAP7_75t_R at TT
 
-Made by `evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R` at commit a3e3f01. This invocation took 29 s of wall time on 6 workers (8 cores on the machine) and simulated 0 runs; every other run was read from the point store of earlier invocations. The file is written by evalsigma/report.py.
+Made by `evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R` at commit 07012fc. This invocation took 29 s of wall time on 6 workers (8 cores on the machine) and simulated 0 runs; every other run was read from the point store of earlier invocations. The file is written by evalsigma/report.py.
 
 ## Declared sigmas
 
