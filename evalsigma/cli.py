@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import study
+from . import report, study, timed_path
 from .runner import cores
 
 
@@ -41,6 +41,9 @@ def main(argv=None):
     run_study.add_argument("--cell", required=True)
     run_study.add_argument("--workers", type=_workers, default=cores())
 
+    timed = commands.add_parser("timed-path", help="OpenSTA against ngspice arrivals on the two flop-to-flop paths")
+    timed.add_argument("--workers", type=_workers, default=2)
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "characterize":
@@ -49,12 +52,8 @@ def main(argv=None):
             path = study.write_library(arguments.corner, study.COMMITTED / arguments.corner / "records")
             print(f"wrote {path}")
         elif arguments.command == "check":
-            failures = study.check(arguments.corner, arguments.cells, arguments.workers)
-            if failures:
-                for line in failures:
-                    print(f"MISS {line}")
+            if study.check(arguments.corner, arguments.cells, arguments.workers):
                 return 1
-            print("CHECK PASS")
         elif arguments.command == "screen":
             lines, misses = study.screen_check(arguments.corner, arguments.cell, arguments.slew,
                                                arguments.load, arguments.workers)
@@ -63,8 +62,13 @@ def main(argv=None):
                 print(f"SCREEN FAIL: {len(misses)} screening miss(es)")
                 return 1
             print("SCREEN PASS")
+        elif arguments.command == "timed-path":
+            lines, failures = timed_path.run_paths(workers=arguments.workers)
+            print("\n".join(lines))
+            if failures:
+                return 1
         elif arguments.command == "study":
-            path, failures = study.run_study(arguments.corner, arguments.cell, arguments.workers)
+            path, failures = report.write(*study.run_study(arguments.corner, arguments.cell, arguments.workers))
             print(f"wrote {path}")
             for line in failures:
                 print(f"MISS {line}")

@@ -7,7 +7,7 @@ import numpy as np
 from scipy.stats import chi2
 
 from . import nominal as nominalmod
-from . import study
+from .config import grids
 from .sensitivity import DELAY_TABLES, SensitivityError, point_rows, stop_after
 
 ALPHA = 0.05                # two-sided level of a class before the Bonferroni split
@@ -56,7 +56,7 @@ def draws(pairs, n, key_parts, base_seed):
 
 
 def configured_seed():
-    return int(study.grids()["base_seed"])
+    return int(grids()["base_seed"])
 
 
 # SAMPLE RUNS
@@ -104,7 +104,7 @@ def measurements(chunks, n):
 def run_samples(setup, slew, load, n, key):
     """n seeded samples of one delay point; key names the arc, for example CLK_QN."""
     point = (float(slew), float(load))
-    nominal = study.nominal_delays(setup, [point])[point]
+    nominal = nominalmod.nominal_delays(setup.context, setup.runner, [point])[point]
     key_parts = (setup.kit.corner, setup.cell.name, key, GROUP, point[0], point[1])
     deltas = draws(setup.pairs, n, key_parts, configured_seed())
     jobs = sample_jobs(setup.context, slew, load, setup.pairs, deltas, nominal)

@@ -162,3 +162,10 @@ def clock_to_output_job(context, slew, load, perturbations=((),), nominal=(), st
 
 def measure_clock_to_output_job(vectors, vdd, thresholds, derate, clock, output, windows):
     return measure_clock_to_output(vectors, vdd, dict(thresholds), derate, clock, output, windows)
+
+
+def nominal_delays(context, runner, points):
+    """Nominal clock-to-output measurements at each (slew, load) point."""
+    jobs = [clock_to_output_job(context, slew, load) for slew, load in points]
+    results = runner.run(jobs, title=f"{context.cell.name} nominal delay")
+    return {point: result[0] for point, result in zip(points, results)}

@@ -5,6 +5,7 @@ import subprocess
 import time
 
 from . import montecarlo, screening, variation
+from .study import DELAY_CLASSES
 from .cells import ROOT
 
 REPORTS = ROOT / "reports"
@@ -158,6 +159,4 @@ def write(setup, results, verdicts, failures, simulated):
 
 
 def _class(table):
-    from .study import DELAY_CLASSES
-
     return DELAY_CLASSES[table]

@@ -1,18 +1,21 @@
 import json
 import shutil
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
+from . import capacitance, constraint, liberty, montecarlo
 from . import cells as cellmod
 from . import kit as kitmod
 from . import nominal as nominalmod
 from . import sensitivity as sensitivitymod
 from . import screening, variation
 from .cells import ROOT
+from .config import grids, indexes
 from .runner import Runner
+from .table import TableError, bilinear
+from .table import check as check_table
 
 BUILD = ROOT / "build"
 COMMITTED = ROOT / "liberty"
@@ -20,18 +23,6 @@ COMMITTED = ROOT / "liberty"
 
 class StudyError(RuntimeError):
     pass
-
-
-def grids():
-    return tomllib.loads((ROOT / "config" / "grids.toml").read_text())
-
-
-def indexes(header, kind):
-    config = grids()[kind]
-    base = header.delay_index if kind == "delay" else header.constraint_index
-    first = sorted(set(base[0]) | {float(value) for value in config.get("extra_index_1", [])})
-    second = sorted(set(base[1]) | {float(value) for value in config.get("extra_index_2", [])})
-    return first, second
 
 
 def arc_name(delay):
@@ -66,9 +57,7 @@ class Setup:
 
 
 def nominal_delays(setup, points):
-    jobs = [nominalmod.clock_to_output_job(setup.context, slew, load) for slew, load in points]
-    results = setup.runner.run(jobs, title=f"{setup.cell.name} nominal delay")
-    return {point: result[0] for point, result in zip(points, results)}
+    return nominalmod.nominal_delays(setup.context, setup.runner, points)
 
 
 def delay_record(setup, delay):
@@ -124,8 +113,6 @@ def _centre(index):
 
 
 def characterize_cell(setup):
-    from . import capacitance, constraint
-
     header = setup.kit.header
     description = setup.cell.description
     delays = []
@@ -185,8 +172,6 @@ def characterize(corner, requested, workers):
 
 def write_library(corner, records):
     """Fragments and the merged library, written from the records in the folder records."""
-    from . import liberty
-
     kit = kitmod.locate("asap7", corner)
     command = GENERATOR.format(corner=corner)
     paths = sorted(Path(records).glob("*.json"))
@@ -279,14 +264,49 @@ def check_delay(setup, record, tolerance, failures, lines):
                         for line in monte_carlo_failures([result], verdicts))
 
 
-BETWEEN_PERCENT = 5.0
-BETWEEN_PS = 0.1
+# BETWEEN GRID POINTS
+
+SIGMA_BETWEEN = (5.0, 0.1)          # percent of the direct value, or ps, whichever is larger
+CONSTRAINT_BETWEEN = (5.0, 2.0)
+
+
+def between_limit(direct, bound):
+    percent, floor = bound
+    return max(percent / 100 * abs(direct), floor)
+
+
+def interpolated(entry, kind, table, x1, x2, where):
+    """Bilinear value of one written table of a record entry at a point that no table was built on."""
+    tables = (entry.get(kind) if isinstance(entry, dict) else None) or {}
+    if table not in tables:
+        raise StudyError(f"{where}: the record has no {table} table")
+    try:
+        first, second, _ = check_table(entry.get("index_1"), entry.get("index_2"), tables[table], f"{where} {table}")
+        value = bilinear(first, second, tables[table], x1, x2)
+    except TableError as error:
+        raise StudyError(f"{where} {table}: {error}") from error
+    on_grid = [f"{x:g} ps is index point of {name}" for x, axis, name in ((x1, first, "index_1"), (x2, second, "index_2"))
+               if np.any(np.isclose(axis, x))]
+    if on_grid:
+        raise StudyError(f"{where} {table}: the between point is on the grid ({', '.join(on_grid)})")
+    return value
+
+
+def compare_between(failures, lines, what, written, direct, bound):
+    """The written table's interpolation against a direct run off the grid."""
+    difference = abs(written - direct)
+    passed = difference <= between_limit(direct, bound)
+    percent = difference / abs(direct) * 100 if direct else float("inf")
+    lines.append(f"{what}: table {written:.4f} ps, direct {direct:.4f} ps, {difference:.4f} ps "
+                 f"({percent:.2f} %) {'ok' if passed else 'MISS'}")
+    if not passed:
+        failures.append(f"{what}: table {written:.4f} ps against direct {direct:.4f} ps, over "
+                        f"{bound[0]:g} % or {bound[1]:g} ps")
+    return passed
 
 
 def check_between(setup, record, failures, lines):
     """Bilinear interpolation of the written sigma tables against a direct screened run off the grid."""
-    from .table import bilinear
-
     slew, load = (float(value) for value in grids()["between"]["delay_point"])
     point = (slew, load)
     nominal = nominal_delays(setup, [point])
@@ -296,17 +316,29 @@ def check_between(setup, record, failures, lines):
         direct = screening.screened_sigma(
             screen, screening.screened_sensitivity(setup, screen, nominal[point], arc_name(delay)))
         for table in sensitivitymod.DELAY_TABLES:
-            written = bilinear(entry["index_1"], entry["index_2"], entry["sigma"][table], slew, load)
-            difference = abs(written - direct[table])
-            limit = max(BETWEEN_PERCENT / 100 * abs(direct[table]), BETWEEN_PS)
-            verdict = "ok" if difference <= limit else "MISS"
-            lines.append(f"{setup.cell.name} {arc_name(delay)} {table} sigma between points at {slew:g} ps "
-                         f"{load:g} fF: table {written:.4f} ps, direct {direct[table]:.4f} ps, "
-                         f"{difference / direct[table] * 100:.2f} % {verdict}")
-            if difference > limit:
-                failures.append(f"{setup.cell.name} {arc_name(delay)} {table} sigma between points: table "
-                                f"{written:.4f} ps against direct {direct[table]:.4f} ps, over "
-                                f"{BETWEEN_PERCENT:g} % or {BETWEEN_PS:g} ps")
+            where = f"{setup.cell.name} {arc_name(delay)}"
+            written = interpolated(entry, "sigma", table, slew, load, where)
+            compare_between(failures, lines, f"{where} {table} sigma between points at {slew:g} ps {load:g} fF",
+                            written, direct[table], SIGMA_BETWEEN)
+
+
+def check_constraint_between(setup, record, failures, lines):
+    """Bilinear interpolation of every written constraint table against a direct signed search off the grid."""
+    wanted = [tuple(float(value) for value in point) for point in grids()["between"]["constraint_points"]]
+    entries = {entry["timing_type"]: entry for entry in record["constraint"]}
+    points = [constraint.Point(setup.kit.name, setup.kit.corner, setup.cell.name, str(setup.context.netlist),
+                               arc["timing_type"], arc["pin"], arc["related"], data_rising, *point)
+              for arc in setup.cell.description.get("constraint", []) for point in wanted
+              for data_rising in (True, False)]
+    for point in points:
+        if point.timing_type not in entries:
+            raise StudyError(f"{setup.cell.name}: the record has no {point.timing_type} constraint")
+    written = {point: interpolated(entries[point.timing_type], "tables", point.table, point.constrained_slew,
+                                   point.related_slew, f"{setup.cell.name} {point.timing_type}")
+               for point in points}
+    for point, result in zip(points, constraint.search_points(setup.runner, points)):
+        compare_between(failures, lines, f"{point} between points", written[point], result["value"],
+                        CONSTRAINT_BETWEEN)
 
 
 def screen_check(corner, cell, slew, load, workers):
@@ -322,8 +354,6 @@ def screen_check(corner, cell, slew, load, workers):
 
 
 def check_constraint(setup, record, tolerance, failures, lines):
-    from . import constraint
-
     constrained, related = (float(value) for value in grids()["ci"]["constraint_point"])
     entries = {entry["timing_type"]: entry for entry in record["constraint"]}
     points = [point for point in constraint.constraint_points(setup.kit, setup.cell, setup.context.netlist)
@@ -344,8 +374,6 @@ def check_constraint(setup, record, tolerance, failures, lines):
 
 
 def check_capacitance(setup, record, tolerance, failures, lines):
-    from . import capacitance
-
     fresh = capacitance.pin_capacitance(setup.kit, setup.cell, setup.context.netlist, setup.runner)
     for pin, edges in fresh.items():
         for edge, value in edges.items():
@@ -374,8 +402,12 @@ def check(corner, requested, workers):
         setup = Setup(corner, name, workers, runs=fresh)
         check_delay(setup, record, tolerance, failures, lines)
         check_between(setup, record, failures, lines)
+        check_constraint_between(setup, record, failures, lines)
         check_constraint(setup, record, tolerance, failures, lines)
         check_capacitance(setup, record, tolerance, failures, lines)
+    lines += [f"MISS {failure}" for failure in failures] or ["CHECK PASS"]
+    (BUILD / corner).mkdir(parents=True, exist_ok=True)
+    (BUILD / corner / "check.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return failures
 
@@ -393,8 +425,6 @@ DELAY_CLASSES = {
 def compared_point(setup, delay, point, samples_count, screened=None):
     """Full, screened and Monte Carlo sigma of every table at one point, with the playback and run counts;
     screened holds the full rows, screen and verdict where the caller has run them."""
-    from . import montecarlo
-
     rows, screen, verdict = screened or screened_at(setup, delay, point, nominal_delays(setup, [point]))
     samples = montecarlo.run_samples(setup, *point, samples_count, arc_name(delay))
     tables = {}
@@ -423,8 +453,6 @@ def compared_point(setup, delay, point, samples_count, screened=None):
 
 def class_verdicts(results):
     """Class bound and per-point intervals of every delay class, over the compared points."""
-    from . import montecarlo
-
     verdicts = {}
     for table, name in DELAY_CLASSES.items():
         points = [montecarlo.ComparedPoint(f"{item['slew']:g} ps {item['load']:g} fF", item["tables"][table]["n"],
@@ -458,8 +486,8 @@ def study_points():
 
 
 def run_study(corner, cell, workers):
-    from . import report
-
+    """Full, screened and Monte Carlo sigma at the compared points; the setup, results, class verdicts,
+    failures per arc and the count of runs simulated, for report.write."""
     setup = Setup(corner, cell, workers)
     stored = len(list(setup.runner.cache.glob("*.json")))
     count = int(grids()["study"]["delay_samples"])
@@ -474,4 +502,4 @@ def run_study(corner, cell, workers):
     failures = {arc: monte_carlo_failures(results[arc], verdicts[arc]) + screened_failures(results[arc])
                 for arc in results}
     simulated = len(list(setup.runner.cache.glob("*.json"))) - stored
-    return report.write(setup, results, verdicts, failures, simulated)
+    return setup, results, verdicts, failures, simulated

@@ -11,7 +11,7 @@ from evalsigma import study, variation
 from evalsigma.montecarlo import (BATCH, ComparedPoint, MonteCarloError, check_class, coefficients, configured_seed,
                                   draws, interval, measurements, playback, run_samples, sample_jobs,
                                   sample_perturbations, sample_sigma)
-from evalsigma.nominal import Context
+from evalsigma.nominal import Context, nominal_delays
 from evalsigma.runner import Runner
 from evalsigma.sensitivity import DELAY_TABLES, Row
 from evalsigma.variation import Perturbation
@@ -418,7 +418,7 @@ def test_samples_repeat_from_the_seed(sampled, tmp_path):
 @pytest.mark.spice
 def test_split_jobs_keep_sample_order(sampled):
     setup, samples = sampled
-    nominal = study.nominal_delays(setup, [(SLEW, LOAD)])[(SLEW, LOAD)]
+    nominal = nominal_delays(setup.context, setup.runner, [(SLEW, LOAD)])[(SLEW, LOAD)]
     jobs = sample_jobs(setup.context, SLEW, LOAD, setup.pairs, samples.draws, nominal, batch=2)
     assert len(jobs) == 2 and BATCH >= SAMPLES
     assert [len(job.perturbations) for job in jobs] == [2, 2]

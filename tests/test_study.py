@@ -4,11 +4,12 @@ from types import SimpleNamespace
 
 import pytest
 
-from evalsigma import cells, study
+from evalsigma import cells, config, study
 from evalsigma import kit as kitmod
 from evalsigma.constraint import TOLERANCE
 from evalsigma.runner import Job, run_key
-from evalsigma.study import StudyError, _compare, _index_of, cell_names, indexes
+from evalsigma.config import indexes
+from evalsigma.study import StudyError, _compare, _index_of, cell_names
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
 LIMIT = 0.5                 # %, as in config/grids.toml
@@ -25,7 +26,7 @@ def compare(committed, fresh, tolerance=LIMIT, resolution=0.0):
 # COMMITTED AGAINST FRESH
 
 def test_grid_limit_is_the_one_used_here():
-    assert float(study.grids()["ci"]["tolerance_percent"]) == LIMIT
+    assert float(config.grids()["ci"]["tolerance_percent"]) == LIMIT
 
 
 @pytest.mark.parametrize("committed, fresh", [
@@ -137,7 +138,7 @@ HEADER = SimpleNamespace(delay_index=((5.0, 10.0, 20.0), (0.72, 1.44)),
 
 
 def test_extra_index_points_are_merged_in_order(monkeypatch):
-    monkeypatch.setattr(study, "grids", lambda: {
+    monkeypatch.setattr(config, "grids", lambda: {
         "delay": {"extra_index_1": [28, 7.5, 10.0], "extra_index_2": [8.0]},
         "constraint": {"extra_index_1": [28.0], "extra_index_2": []},
     })
@@ -146,12 +147,12 @@ def test_extra_index_points_are_merged_in_order(monkeypatch):
 
 
 def test_without_extras_the_kit_index_is_kept(monkeypatch):
-    monkeypatch.setattr(study, "grids", lambda: {"delay": {}, "constraint": {}})
+    monkeypatch.setattr(config, "grids", lambda: {"delay": {}, "constraint": {}})
     assert indexes(HEADER, "delay") == ([5.0, 10.0, 20.0], [0.72, 1.44])
 
 
 def test_garbled_extra_index_fails(monkeypatch):
-    monkeypatch.setattr(study, "grids", lambda: {"delay": {"extra_index_1": ["28 ps"]}})
+    monkeypatch.setattr(config, "grids", lambda: {"delay": {"extra_index_1": ["28 ps"]}})
     with pytest.raises(ValueError):
         indexes(HEADER, "delay")
 
@@ -198,3 +199,98 @@ def test_other_perturbation_gives_another_key(perturbation):
 ])
 def test_other_job_gives_another_key(change):
     assert run_key(replace(JOB, **change), PERTURBATION) != run_key(JOB, PERTURBATION)
+
+
+# BETWEEN GRID POINTS
+
+def between(written, direct, bound):
+    failures, lines = [], []
+    passed = study.compare_between(failures, lines, "table", written, direct, bound)
+    assert len(lines) == 1 and lines[0].endswith("ok" if passed else "MISS")
+    assert passed == (not failures)
+    return passed
+
+
+def test_between_bounds_are_the_specification_figures():
+    assert study.CONSTRAINT_BETWEEN == (5.0, 2.0)
+    assert study.SIGMA_BETWEEN == (5.0, 0.1)
+
+
+@pytest.mark.parametrize("written, direct, passed", [
+    (104.99, 100.0, True), (105.01, 100.0, False), (95.01, 100.0, True), (94.99, 100.0, False),
+    (-104.99, -100.0, True), (-105.01, -100.0, False),
+    (11.99, 10.0, True), (12.01, 10.0, False), (8.01, 10.0, True), (7.99, 10.0, False),
+    (-4.01, -6.0, True), (-3.99, -6.0, False), (0.5, -1.49, True), (0.5, -1.51, False),
+])
+def test_constraint_bound_just_inside_and_past(written, direct, passed):
+    assert between(written, direct, study.CONSTRAINT_BETWEEN) == passed
+
+
+@pytest.mark.parametrize("written, direct, passed", [
+    (4.199, 4.0, True), (4.201, 4.0, False), (1.099, 1.0, True), (1.101, 1.0, False), (0.901, 1.0, True),
+])
+def test_sigma_bound_just_inside_and_past(written, direct, passed):
+    assert between(written, direct, study.SIGMA_BETWEEN) == passed
+
+
+def test_bound_follows_the_direct_value_in_either_order():
+    # 5.2 ps is inside 5 % of 105.2 ps but past 5 % of 100 ps.
+    assert between(100.0, 105.2, study.CONSTRAINT_BETWEEN)
+    assert not between(105.2, 100.0, study.CONSTRAINT_BETWEEN)
+    assert not between(100.0, 110.0, study.CONSTRAINT_BETWEEN)
+    assert not between(110.0, 100.0, study.CONSTRAINT_BETWEEN)
+
+
+CONSTRAINT_ENTRY = {
+    "timing_type": "setup_rising",
+    "index_1": [20.0, 40.0, 160.0, 320.0],
+    "index_2": [20.0, 40.0, 160.0, 320.0],
+    "tables": {
+        "rise_constraint": [[1.0, 2.0, 5.0, 9.0], [3.0, 4.0, 8.0, 13.0], [7.0, 11.0, 17.0, 23.0],
+                            [12.0, 18.0, 29.0, 41.0]],
+        "fall_constraint": [[-1.0, -2.0, -5.0, -9.0], [-3.0, -4.0, -8.0, -13.0], [-7.0, -11.0, -17.0, -23.0],
+                            [-12.0, -18.0, -29.0, -41.0]],
+    },
+}
+
+
+def test_interpolation_off_the_grid_by_hand():
+    # 28 ps lies 0.4 along 20 to 40; 240 ps lies 0.5 along 160 to 320, the last interval.
+    first = study.interpolated(CONSTRAINT_ENTRY, "tables", "rise_constraint", 28.0, 28.0, "cell")
+    assert first == pytest.approx(0.6 * 0.6 * 1 + 0.4 * 0.6 * 3 + 0.6 * 0.4 * 2 + 0.4 * 0.4 * 4)
+    last = study.interpolated(CONSTRAINT_ENTRY, "tables", "fall_constraint", 240.0, 240.0, "cell")
+    assert last == pytest.approx(-(17 + 23 + 29 + 41) / 4)
+    skewed = study.interpolated(CONSTRAINT_ENTRY, "tables", "rise_constraint", 28.0, 240.0, "cell")
+    assert skewed == pytest.approx(0.6 * (5 + 9) / 2 + 0.4 * (8 + 13) / 2)
+
+
+def test_missing_table_fails_with_its_name():
+    entry = {**CONSTRAINT_ENTRY, "tables": {"rise_constraint": CONSTRAINT_ENTRY["tables"]["rise_constraint"]}}
+    with pytest.raises(StudyError, match="cell setup_rising: the record has no fall_constraint table"):
+        study.interpolated(entry, "tables", "fall_constraint", 28.0, 28.0, "cell setup_rising")
+
+
+def test_garbled_index_fails_with_the_table_named():
+    entry = {**CONSTRAINT_ENTRY, "index_1": ["20 ps", 40.0, 160.0, 320.0]}
+    with pytest.raises(StudyError, match="cell setup_rising rise_constraint: .*index_1"):
+        study.interpolated(entry, "tables", "rise_constraint", 28.0, 28.0, "cell setup_rising")
+
+
+def test_garbled_values_fail_with_the_table_named():
+    entry = {**CONSTRAINT_ENTRY, "tables": {"rise_constraint": [[1.0, 2.0]]}}
+    with pytest.raises(StudyError, match="rise_constraint: .*shape"):
+        study.interpolated(entry, "tables", "rise_constraint", 28.0, 28.0, "cell")
+
+
+def test_a_point_on_the_grid_is_refused():
+    with pytest.raises(StudyError, match="on the grid .*40 ps is index point of index_1"):
+        study.interpolated(CONSTRAINT_ENTRY, "tables", "rise_constraint", 40.0, 28.0, "cell")
+
+
+def test_configured_between_points_are_off_the_kit_grid(kit):
+    first, second = config.indexes(kit.header, "constraint")
+    points = config.grids()["between"]["constraint_points"]
+    assert [28.0, 28.0] in points and [240.0, 240.0] in points
+    for constrained, related in points:
+        assert constrained not in first and related not in second
+    assert first[-2] < 240.0 < first[-1] and second[-2] < 240.0 < second[-1]
