@@ -18,7 +18,23 @@ Both commands do all set-up on a fresh machine (a venv made from /usr/bin/python
 | command | what it does |
 |---|---|
 | `evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R` | full, screened and Monte Carlo sigma (n = 200) at the compared points, with class bounds, per-point intervals, playback and run counts, in reports/study_tt_CELL.md, .csv and a PNG of the errors |
-| `evalsigma screen --corner tt --cell CELL --slew 40 --load 5.76` | full and screened sensitivity at one point; it fails on a screening miss, and signoff's planted fault runs it | Every command takes `WORKERS=N` (default: the number of cores) and prints progress per point. Runs are stored under build/tt/points, so a stopped characterisation resumes where it stopped.
+| `evalsigma screen --corner tt --cell CELL --slew 40 --load 5.76` | full and screened sensitivity at one point; it fails on a screening miss, and signoff's planted fault runs it |
+| `evalsigma timed-path` | the timed path gate: two DFFHQNx1 through a loaded net (40 ps and 10 fF, 160 ps and 40 fF), the arrival at the second D from OpenSTA on the committed library against one ngspice transient, within 10 % |
+
+Every command takes `--workers N` (default: the number of cores, two for the timed path) and prints progress per point. Runs are stored under build/tt/points, so a stopped characterisation resumes where it stopped.
+
+## Accuracy gates
+
+The tests run three accuracy gates of the specification, and a miss fails CI. None of them may stand on signoff/pending.
+
+| gate | bound | where |
+|---|---|---|
+| committed tables against fresh runs at the CI points | 0.5 % | `evalsigma check`, run by tests/test_committed.py |
+| written sigma tables between grid points (28 ps, 8.0 fF) against a direct screened run | 5 % or 0.1 ps | the same |
+| written constraint tables between grid points (28 by 28 ps and 240 by 240 ps) against a direct signed search | 5 % or 2 ps | the same |
+| whole timed path in OpenSTA against ngspice | 10 % | tests/test_timed_path.py |
+
+CI prints the tables of the last two runs from build/tt/check.txt and build/timed_path.txt.
 
 ## Sign-off
 
@@ -39,7 +55,7 @@ It simulates the written library again (logic, arcs, constraints and capacitance
 | liberty/tt/ | generated Liberty, per-cell fragments and the records it is written from |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | synth/ | Yosys mapping script |
-| sta/ | OpenSTA POCV script |
+| sta/ | OpenSTA scripts of the POCV path and the timed path gate |
 | reports/ | committed study reports |
-| tests/ | pytest, with tests/cases (our own inputs) |
-| doc/ | design review table and budget |
+| tests/ | pytest, with tests/cases (our own inputs), tests/fixtures (tool output kept as printed) and tests/faults (planted bugs) |
+| doc/ | design review table (design_review.rst) and budget |
