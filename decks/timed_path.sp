@@ -13,5 +13,7 @@ XU1 ${launch} ${cell}
 XU2 ${capture} ${cell}
 CLINK link 0 ${load}
 
+${initial}
+
 .save ${saves}
 .end

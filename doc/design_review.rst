@@ -173,8 +173,12 @@ these repairs.
      - 2 of 200 Monte Carlo samples at 320 ps and 46.08 fF settled in the other stored state, and the
        set-up edge had too little time to charge the load.
      - not graded
-     - A known state before the set-up edge and a settle time after it that grows with the load.
-     - tests/test_stimulus.py, the other stored state forced at 320 ps and 46.08 fF.
+     - The storage nodes are held with .ic at the operating point, and the set-up edge is followed by
+       twice the output settle time (160 ps plus 28 ps per fF), because once was 0.59 ps off at 320 ps
+       and 46.08 fF and 4.14 ps off at 5 ps and 46.08 fF.
+     - tests/test_start_state.py: at 320 ps and 46.08 fF a run started in the other stored state gives
+       the delays and transitions of the regular run within 0.1 ps (0.002 ps measured). The cell's
+       storage nodes are held with .ic in every testbench.
    * - import circle
      - montecarlo imported study, and study imported montecarlo.
      - not graded

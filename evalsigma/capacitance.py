@@ -1,9 +1,10 @@
 import numpy as np
 
+from . import cells as cellmod
 from .measure import MeasureError
-from .nominal import STEP, Context
+from .nominal import STEP, Context, setup_settle
 from .runner import Job
-from .stimulus import FAST_SLEW, PS, Edge, ramp
+from .stimulus import FAST_SLEW, PS, Edge, ends, ramp
 
 SLEW = 40.0             # ps, mid-grid input transition
 LOAD = 5.76             # fF on the output
@@ -24,13 +25,14 @@ def capacitance_waves(context, pin):
     active_rise = cell["active_edge"] == "rise"
     clock_idle = 0 if active_rise else 1
     setup = [Edge(20.0, active_rise, FAST_SLEW), Edge(60.0, not active_rise, FAST_SLEW)]
+    ready = ends(setup[0], header.thresholds, header.slew_derate)[1] + setup_settle(LOAD)
 
     # Data pins are measured with the clock idle, so the master is transparent and its load is seen.
     initial = clock_idle if pin == clock else 0
     rising = not initial
     edges = []
     windows = []
-    start = 60.0 + FAST_SLEW + QUIET
+    start = max(60.0 + FAST_SLEW + QUIET, ready)
     for _ in range(2):
         full = ramp(SLEW, header.thresholds, rising, header.slew_derate)
         edges.append(Edge(start + full / 2, rising, SLEW))
@@ -55,7 +57,8 @@ def source_name(pin):
 def capacitance_job(context, pin):
     waves, windows, stop = capacitance_waves(context, pin)
     source = source_name(pin)
-    deck, identity = context.deck("capacitance.sp", waves, LOAD, [f"v({pin})", f"i({source})"])
+    initial = cellmod.initial_state(context.cell, 0, context.vdd)
+    deck, identity = context.deck("capacitance.sp", waves, LOAD, [f"v({pin})", f"i({source})"], initial)
     settings = (
         ("source", source),
         ("vdd", context.vdd),

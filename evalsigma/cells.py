@@ -50,6 +50,40 @@ def load(kit, name):
     return Cell(name=name, description=description, subcircuit=subcircuit, area=kit.area(name))
 
 
+# STORED STATE
+
+def state_nodes(cell):
+    """Storage nodes of the cell, each with its level (0 or 1) once the data pin has captured 1."""
+    nodes = cell.description.get("state_nodes")
+    if not isinstance(nodes, dict) or not nodes:
+        raise CellError(f"{cell.name}: the description has no [state_nodes] table, so no testbench "
+                        f"can set the stored state")
+    known = (set(cell.subcircuit.ports) | {node for transistor in cell.transistors
+                                           for node in (transistor.drain, transistor.gate, transistor.source)})
+    known -= {"VDD", "VSS"}
+    for node, level in nodes.items():
+        if node not in known:
+            raise CellError(f"{cell.name}: state node {node} is neither a signal port nor a transistor "
+                            f"terminal of the netlist")
+        if type(level) is not int or level not in (0, 1):
+            raise CellError(f"{cell.name}: state node {node} has level {level!r}, which is not 0 or 1")
+    return dict(nodes)
+
+
+def initial_state(cell, captured, vdd, instance="xdut", nets=None):
+    """.ic card that holds every storage node where a capture of the data value captured leaves it.
+    instance names the cell's instance in the deck, and nets maps its ports to the deck's nets."""
+    if type(captured) is not int or captured not in (0, 1):
+        raise ValueError(f"captured data value {captured!r} is not 0 or 1")
+    ports = set(cell.subcircuit.ports)
+    nets = nets or {}
+    terms = []
+    for node, level in state_nodes(cell).items():
+        name = nets.get(node, node).lower() if node in ports else f"{instance}.{node.lower()}"
+        terms.append(f"v({name})={vdd * (level if captured else 1 - level):g}")
+    return ".ic " + " ".join(terms)
+
+
 def _digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
 

@@ -6,7 +6,7 @@ import numpy as np
 from . import cells as cellmod
 from . import kit as kitmod
 from .measure import MeasureError, crossings, first_crossing
-from .nominal import STEP, Context, settle
+from .nominal import STEP, Context, settle, setup_settle
 from .runner import Job, simulate
 from .stimulus import FAST_SLEW, PS, Edge, ramp
 
@@ -166,6 +166,7 @@ def flip_flop_waves(context, point, offset):
     def pulse(time):
         clock_edges.append(Edge(time, active_rise, FAST_SLEW))
         clock_edges.append(Edge(time + PULSE, not active_rise, FAST_SLEW))
+        return time + _half(FAST_SLEW, header, active_rise) + setup_settle(LOAD)
 
     def capture(clock_50):
         clock_edges.append(Edge(clock_50, active_rise, point.related_slew))
@@ -174,13 +175,16 @@ def flip_flop_waves(context, point, offset):
         return clock_50 - 1.0, end
 
     # Set-up capture of the opposite value
-    pulse(20.0)
+    ready = pulse(20.0)
     data_edges.append(Edge(80.0, captured, FAST_SLEW))
 
     # Reference capture with settled data
-    reference = capture(80.0 + EARLY + clock_half)
+    reference = capture(max(80.0 + EARLY, ready) + clock_half)
 
-    # Restore, which for hold is also the late data change of the reference
+    # Restore, which for hold is also the late data change of the reference. The setup trial starts
+    # 100 ps after the restore pulse, where a trial with early data is within 0.01 ps of the reference
+    # delay. Longer gaps move the setup value without converging (9.40, 9.55 and 9.63 ps at 40 by 40 ps
+    # for 1, 2 and 3 times settle), so the gap is kept.
     restore = reference[1]
     data_edges.append(Edge(restore + 30.0, not captured, FAST_SLEW))
     pulse(restore + 60.0)
@@ -247,7 +251,9 @@ def flip_flop_job(context, point, offset, perturbations=((),), nominal=()):
     cell = context.cell.description
     header = context.header
     waves, windows, output_edge, stop = flip_flop_waves(context, point, offset)
-    deck, identity = context.deck("constraint.sp", waves, LOAD, [f"v({cell['clock']})", f"v({cell['output']})"])
+    initial = cellmod.initial_state(context.cell, waves[point.pin][0], context.vdd)
+    deck, identity = context.deck("constraint.sp", waves, LOAD, [f"v({cell['clock']})", f"v({cell['output']})"],
+                                  initial)
     clock_suffix = "rise" if cell["active_edge"] == "rise" else "fall"
     settings = (
         ("clock", cell["clock"]),

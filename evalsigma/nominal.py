@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -8,12 +9,22 @@ from .runner import Job
 from .stimulus import FAST_SLEW, PS, Edge, ends, pwl
 
 STEP = 1e-12                # s, transient print step and so the largest internal step
-LEAD = 100.0                # ps before the first measured edge
 
 
 def settle(load):
     """Time (ps) after an input ramp ends that an output edge into load (fF) is allowed to take."""
     return 80.0 + 14.0 * load
+
+
+def setup_settle(load):
+    """Time (ps) from the end of a set-up clock ramp to the next measured ramp.
+
+    This is twice settle(load). settle only lets an output edge pass its far slew point, and a set-up
+    edge that flips the output needs about as long again before it is within 0.1 mV of the rail.
+    """
+    if not math.isfinite(load) or load < 0:
+        raise ValueError(f"load {load!r} fF is not a finite, non-negative capacitance")
+    return 2.0 * settle(load)
 
 
 @dataclass
@@ -72,7 +83,7 @@ def clock_to_output_waves(context, slew, load):
     clock_edges.append(Edge(time, active_rise, FAST_SLEW))
     clock_edges.append(Edge(time + 40.0, not active_rise, FAST_SLEW))
     data_edges.append(Edge(time + 60.0, True, FAST_SLEW))
-    time += LEAD
+    time = _edge_end(clock_edges[0], header) + setup_settle(load)
 
     for data_value in (1, 0):
         active = Edge(time + _half(slew, header, active_rise), active_rise, slew)
@@ -139,11 +150,14 @@ def measure_clock_to_output_swings(vectors, vdd, thresholds, derate, clock, outp
     return result
 
 
-def clock_to_output_job(context, slew, load, perturbations=((),), nominal=(), stop=None, nodes=()):
+def clock_to_output_job(context, slew, load, perturbations=((),), nominal=(), stop=None, nodes=(), state=0):
+    """state is the data value whose stored state is held at the operating point. The set-up capture
+    writes 0, so a state of 1 starts the run in the other stored state."""
     cell = context.cell.description
     waves, windows, end = clock_to_output_waves(context, slew, load)
     saves = [f"v({cell['clock']})", f"v({cell['output']})"] + [f"v({node_vector(node)})" for node in nodes]
-    deck, identity = context.deck("clock_to_output.sp", waves, load, saves)
+    initial = cellmod.initial_state(context.cell, state, context.vdd)
+    deck, identity = context.deck("clock_to_output.sp", waves, load, saves, initial)
     header = context.header
     settings = (
         ("clock", cell["clock"]),

@@ -10,7 +10,7 @@ from . import cells as cellmod
 from . import kit as kitmod
 from .cells import ROOT
 from .measure import edge_delay
-from .nominal import STEP, settle
+from .nominal import STEP, settle, setup_settle
 from .runner import Job, Runner
 from .stimulus import FAST_SLEW, PS, Edge, pwl, ramp
 
@@ -22,6 +22,7 @@ BOUND = 0.10                # largest relative error of an STA arrival against t
 QUANTILE = 3.0
 PATHS = ((40.0, 10.0), (160.0, 40.0))     # clock slew (ps), load on link (fF)
 MARKS = {"^": "rise", "v": "fall"}
+LAUNCH = {"CLK": "clk", "D": "data", "QN": "link"}
 
 
 class TimedPathError(RuntimeError):
@@ -42,7 +43,8 @@ class Arrival:
 
 def path_waves(slew, load, thresholds, derate):
     """Clock and u1/D edges for a set-up capture of 1, then captures of 0 and 1, which give
-    a rise and then a fall at u2/D; returns the edges, the measured windows and the stop time."""
+    a rise and then a fall at u2/D; returns the edges, the measured windows and the stop time.
+    The deck holds u1 in the state of the set-up capture with .ic as well."""
     rise = ramp(slew, thresholds, True, derate)
     fall = ramp(slew, thresholds, False, derate)
     clock = []
@@ -51,7 +53,7 @@ def path_waves(slew, load, thresholds, derate):
     start = 20.0
     for capture in ("set-up", "rise", "fall"):
         clock.append(Edge(start + rise / 2, True, slew))
-        end = start + rise + settle(load)
+        end = start + rise + (setup_settle(load) if capture == "set-up" else settle(load))
         if capture != "set-up":
             windows.append((capture, (start - 1.0) * PS, end * PS))
         clock.append(Edge(end + fall / 2, False, slew))
@@ -74,7 +76,8 @@ def path_job(kit, cell, netlist, header, slew, load):
     values = {
         "clock": pwl(clock, 0, vdd, thresholds, derate),
         "data": pwl(data, 1, vdd, thresholds, derate),
-        "launch": _connections(cell, {"CLK": "clk", "D": "data", "QN": "link"}),
+        "launch": _connections(cell, LAUNCH),
+        "initial": cellmod.initial_state(cell, 1, vdd, instance="xu1", nets=LAUNCH),
         "capture": _connections(cell, {"CLK": "clk", "D": "link", "QN": "out"}),
         "load": f"{load:.6g}f",
         "saves": "v(clk) v(link)",

@@ -131,7 +131,7 @@ def equivalents(testbench):
             "sources": "\n".join(sources),
             "output": cell.description["output"],
             "load": f"{LOAD:g}f",
-            "initial": "",
+            "initial": cells.initial_state(cell, 0, vdd),
             "saves": f"v({pin}) v(drive)",
         })
         session.load(deck)

@@ -1,0 +1,173 @@
+import math
+
+import numpy as np
+import pytest
+
+from evalsigma import cells
+from evalsigma import kit as kitmod
+from evalsigma.capacitance import LOAD as CAPACITANCE_LOAD
+from evalsigma.capacitance import capacitance_waves
+from evalsigma.constraint import LOAD as CONSTRAINT_LOAD
+from evalsigma.constraint import Point, flip_flop_job, flip_flop_waves
+from evalsigma.kit import Subcircuit, Transistor
+from evalsigma.nominal import Context, clock_to_output_job, clock_to_output_waves, settle, setup_settle
+from evalsigma.spice import worker_session
+from evalsigma.stimulus import FAST_SLEW, PS, Edge, ends
+
+CELL = "DFFHQNx1_ASAP7_75t_R"
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+AGREEMENT = 0.1             # ps between a run in the other stored state and the regular one
+
+
+@pytest.fixture(scope="module")
+def context(tmp_path_factory):
+    kit = kitmod.locate("asap7", "tt")
+    cell = cells.load(kit, CELL)
+    return Context(kit, cell, cells.write_netlist(cell, tmp_path_factory.mktemp("netlists")))
+
+
+def latch(nodes):
+    """A made-up cell of three transistors and one output, with nodes as its state nodes."""
+    transistors = [Transistor("NM0", "n", "N_M0_d", "N_M1_d", "VSS", "nmos_rvt", 2e-8, 1),
+                   Transistor("NM1", "n", "N_M1_d", "N_M0_d", "VSS", "nmos_rvt", 2e-8, 1),
+                   Transistor("NM2", "n", "Q", "N_M0_d", "VSS", "nmos_rvt", 2e-8, 1)]
+    subcircuit = Subcircuit("LATCH", ["VSS", "VDD", "CLK", "D", "Q"], "", transistors)
+    return cells.Cell("LATCH", {"state_nodes": nodes}, subcircuit, 0.1)
+
+
+# STATE NODES
+
+def test_initial_state_of_the_flip_flop(context):
+    cell = context.cell
+    assert cells.initial_state(cell, 0, 0.7) == (
+        ".ic v(qn)=0.7 v(xdut.n_m6_g)=0.7 v(xdut.n_m5_g)=0 v(xdut.n_m10_g)=0 v(xdut.n_m9_g)=0.7")
+    assert cells.initial_state(cell, 1, 0.7) == (
+        ".ic v(qn)=0 v(xdut.n_m6_g)=0 v(xdut.n_m5_g)=0.7 v(xdut.n_m10_g)=0.7 v(xdut.n_m9_g)=0")
+
+
+def test_initial_state_of_another_instance_with_its_nets(context):
+    assert cells.initial_state(context.cell, 1, 0.7, instance="xu1", nets={"QN": "link"}) == (
+        ".ic v(link)=0 v(xu1.n_m6_g)=0 v(xu1.n_m5_g)=0.7 v(xu1.n_m10_g)=0.7 v(xu1.n_m9_g)=0")
+
+
+def test_both_levels_are_accepted():
+    assert cells.initial_state(latch({"N_M0_d": 0, "N_M1_d": 1}), 1, 0.7) == ".ic v(xdut.n_m0_d)=0 v(xdut.n_m1_d)=0.7"
+
+
+@pytest.mark.parametrize("level", [2, -1, True, 1.0, "1"])
+def test_level_that_is_not_0_or_1_is_refused(level):
+    with pytest.raises(cells.CellError, match=f"state node N_M0_d has level {level!r}, which is not 0 or 1"):
+        cells.initial_state(latch({"N_M0_d": level}), 0, 0.7)
+
+
+@pytest.mark.parametrize("nodes", [None, {}, ["N_M0_d"]])
+def test_missing_or_garbled_table_is_refused(nodes):
+    with pytest.raises(cells.CellError, match=r"LATCH: the description has no \[state_nodes\] table"):
+        cells.initial_state(latch(nodes), 0, 0.7)
+
+
+@pytest.mark.parametrize("node", ["N_M7_d", "VDD", "VSS"])
+def test_node_outside_the_netlist_is_refused(node):
+    with pytest.raises(cells.CellError, match=f"state node {node} is neither a signal port nor a transistor"):
+        cells.initial_state(latch({node: 1}), 0, 0.7)
+
+
+@pytest.mark.parametrize("captured", [2, -1, None, 0.0])
+def test_captured_value_that_is_not_0_or_1_is_refused(captured):
+    with pytest.raises(ValueError, match="is not 0 or 1"):
+        cells.initial_state(latch({"Q": 0}), captured, 0.7)
+
+
+# SETTLE AFTER THE SET-UP EDGE
+
+def test_setup_settle_is_twice_settle():
+    assert setup_settle(0.0) == pytest.approx(160.0)
+    assert setup_settle(46.08) == pytest.approx(2 * settle(46.08))
+
+
+@pytest.mark.parametrize("load", [-0.01, math.nan, math.inf])
+def test_setup_settle_refuses_a_load_that_is_not_a_capacitance(load):
+    with pytest.raises(ValueError, match="not a finite, non-negative capacitance"):
+        setup_settle(load)
+
+
+def _setup_end(header):
+    return ends(Edge(20.0, True, FAST_SLEW), header.thresholds, header.slew_derate)[1]
+
+
+@pytest.mark.parametrize("slew, load", [(5.0, 0.72), (40.0, 5.76), (320.0, 46.08)])
+def test_first_measured_clock_ramp_waits_for_the_setup_edge(context, slew, load):
+    header = context.header
+    waves, windows, _ = clock_to_output_waves(context, slew, load)
+    clock_edges = waves["CLK"][1]
+    start = ends(clock_edges[2], header.thresholds, header.slew_derate)[0]
+    assert start == pytest.approx(_setup_end(header) + setup_settle(load))
+    assert windows[0][2] / PS == pytest.approx(clock_edges[2].time - 1.0)
+    data_end = max(ends(edge, header.thresholds, header.slew_derate)[1] for edge in waves["D"][1]
+                   if edge.time < start)
+    assert data_end < start
+
+
+@pytest.mark.parametrize("group, data_rising", [("setup", True), ("setup", False), ("hold", True), ("hold", False)])
+def test_constraint_reference_waits_for_the_setup_edge(context, group, data_rising):
+    point = Point("asap7", "tt", CELL, str(context.netlist), f"{group}_rising", "D", "CLK", data_rising, 40.0, 40.0)
+    waves, windows, _, _ = flip_flop_waves(context, point, 10.0)
+    clock_edges = sorted(waves["CLK"][1], key=lambda edge: edge.time)
+    start = ends(clock_edges[2], context.header.thresholds, context.header.slew_derate)[0]
+    assert start >= _setup_end(context.header) + setup_settle(CONSTRAINT_LOAD)
+    assert windows["reference"][0] / PS == pytest.approx(clock_edges[2].time - 1.0)
+
+
+@pytest.mark.parametrize("pin", ["CLK", "D"])
+def test_capacitance_edges_wait_for_the_setup_edge(context, pin):
+    waves, windows, _ = capacitance_waves(context, pin)
+    assert windows[0][1] / PS == pytest.approx(_setup_end(context.header) + setup_settle(CAPACITANCE_LOAD))
+
+
+# DECKS
+
+def test_clock_to_output_deck_holds_the_state_of_the_setup_capture(context):
+    job = clock_to_output_job(context, 40.0, 5.76)
+    other = clock_to_output_job(context, 40.0, 5.76, state=1)
+    assert cells.initial_state(context.cell, 0, context.vdd) in job.deck.splitlines()
+    assert cells.initial_state(context.cell, 1, context.vdd) in other.deck.splitlines()
+    assert job.identity != other.identity
+
+
+@pytest.mark.parametrize("group, data_rising, written", [("setup", True, 0), ("setup", False, 1),
+                                                         ("hold", True, 1), ("hold", False, 0)])
+def test_constraint_deck_holds_the_state_of_the_setup_capture(context, group, data_rising, written):
+    point = Point("asap7", "tt", CELL, str(context.netlist), f"{group}_rising", "D", "CLK", data_rising, 40.0, 40.0)
+    job = flip_flop_job(context, point, 10.0)
+    assert cells.initial_state(context.cell, written, context.vdd) in job.deck.splitlines()
+
+
+# NGSPICE
+
+@pytest.fixture(scope="module")
+def other_state(testbench):
+    """Regular and other-state runs at 320 ps by 46.08 fF, and the levels at time 0 of the other one."""
+    kit, cell, netlist, runner, folder = testbench
+    context = Context(kit, cell, netlist)
+    jobs = [clock_to_output_job(context, 320.0, 46.08, state=state) for state in (0, 1)]
+    regular, other = (result[0] for result in runner.run(jobs, title="start state"))
+    session = worker_session(folder / "run", kit.osdi)
+    session.load(clock_to_output_job(context, 320.0, 46.08, nodes=("N_M10_g",), state=1).deck)
+    vectors = session.tran(1e-12, 10e-12, "other state, first 10 ps")
+    start = {name: float(vectors[name][0]) for name in ("qn", "xdut.n_m10_g")}
+    return regular, other, start, context.vdd
+
+
+@pytest.mark.spice
+def test_other_state_run_starts_with_qn_low(other_state):
+    _, _, start, vdd = other_state
+    assert start["qn"] < 0.1 * vdd
+    assert start["xdut.n_m10_g"] > 0.9 * vdd
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("table", TABLES)
+def test_other_stored_state_gives_the_regular_edges(other_state, table):
+    regular, other, _, _ = other_state
+    assert np.isfinite(other[table])
+    assert other[table] == pytest.approx(regular[table], abs=AGREEMENT)

@@ -50,7 +50,7 @@ It simulates the written library again (logic, arcs, constraints and capacitance
 |---|---|
 | evalsigma/ | the package |
 | decks/ | SPICE deck templates |
-| cells/ | one TOML per cell with pins, function and arcs |
+| cells/ | one TOML per cell with pins, function, arcs and the storage nodes that the testbenches set with .ic |
 | config/ | declared sigmas (variation.toml) and grids, CI points and seeds (grids.toml) |
 | liberty/tt/ | generated Liberty, per-cell fragments and the records it is written from |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
