@@ -14,6 +14,8 @@ A run is priced per simulated nanosecond, because the decks range from about 0.6
 
 The in-process session saves the start-up and parse of each process, about 0.1 s a run, which matters on the short decks only. The `tran` step is 1 ps, which is also the largest internal step, so the price per nanosecond is higher than the 0.55 s that the plan assumed.
 
+These prices were taken before the start-state fix. Since then the set-up edge of the clock-to-output testbench is followed by twice the output settle time, so every run simulates 66.25 ps plus 28 ps per fF of load more than before: 0.829 ns at 40 ps and 5.76 fF and 3.787 ns at 320 ps and 46.08 fF, as the stop times of the rendered decks give.
+
 ## Characterisation of DFFHQNx1 at TT
 
 | work | runs | as run |
@@ -32,9 +34,10 @@ Every run is stored under build/tt/points, so `make characterize` after these ru
 
 ## CI
 
-CI runs the tests, builds the library from the committed records and runs signoff whole. The tests simulate afresh at the CI points of every built cell, in a point store that is emptied first: the full and screened sensitivity and 50 Monte Carlo samples at 40 ps and 5.76 fF, a direct screened run at 28 ps and 8.0 fF against the written tables, the four constraint searches at 40 by 40 ps, and both input capacitances. signoff's faults check runs the planted screening fault on a clean and a patched copy.
+CI runs the tests, builds the library from the committed records and runs signoff whole. The tests simulate afresh at the CI points of every built cell, in a point store that is emptied first: the full and screened sensitivity and 50 Monte Carlo samples at 40 ps and 5.76 fF, a direct screened run at 28 ps and 8.0 fF against the written tables, the four constraint searches at 40 by 40 ps, eight direct constraint searches at 28 by 28 ps and 240 by 240 ps against the written tables, and both input capacitances. The timed path gate simulates two flip-flops through a loaded net twice in ngspice and runs OpenSTA four times. signoff's faults check runs the planted screening fault on a clean and a patched copy.
 
 | run | cores | time |
 |---|---|---|
 | `bash .ci/run` at the first DFFHQNx1 commit, fresh clone, empty HOME, `taskset -c 0,1` | 2 | 134 s, of which pytest 90 s |
 | `bash .ci/run` with the screened method, the Monte Carlo sample, the between-point check and the planted fault, fresh clone, empty HOME, `taskset -c 0,1` | 2 | 528 s, of which pytest 280 s and signoff's faults check 187 s; again at the last commit of that work, with only PATH, PDK_ROOT, FLOW_HOME, PDK and HOME set: 574 s, of which pytest 293 s and the faults check 215 s |
+| `bash .ci/run` with the timed path gate, the constraint tables between points and the start-state fix, at commit d75c1f6 in a fresh clone, by `env -i PATH="$PATH" PDK_ROOT=$PDK_ROOT FLOW_HOME=$FLOW_HOME PDK=$PDK HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` | 2 | 494 s, of which pytest 269 s (475 passed, 3 expected failures) and signoff's faults check 187 s |
