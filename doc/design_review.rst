@@ -208,17 +208,25 @@ Third round
      - The output-stage exclusion of the charge screen excluded nothing, and dropped NM0.
      - high
      - The output stage is found from the ports of the output net's parasitic subcircuit instance.
-     - Not built yet (the charge screen).
+     - tests/test_screening.py: a made-up netlist gives its stage from the output net's instance, a cell
+       with no stage fails, every described cell has a stage (NM11 and NM23 on DFFHQNx1), and at 320 ps
+       and 46.08 fF an ngspice run gives a reference transistor outside the stage and keeps NM0.
    * - T3
      - The charge window of an excursion criterion has no end.
      - high
-     - The window closes at the end of the trial window for an excursion.
-     - Not built yet (the charge screen and the constraint screen).
+     - The window opens at the earliest input ramp and closes at the end of the measurement: the output's
+       last slew point for a delay, the end of the trial window for an excursion.
+     - Delay arcs: tests/test_screening.py computes the window of the clock-to-output measurement on a
+       made-up waveform (from the clock ramp start to the output's 90 % point). Constraint arcs: not
+       built yet (the constraint screen).
    * - T4
      - One sign vector for the coherent probes cannot serve four tables.
      - medium
-     - One probe pair per parameter and output edge.
-     - Not built yet (the coherent probes).
+     - One probe pair per parameter and output edge, signed by that edge's cell delay coefficients at
+       the arc's centre point.
+     - tests/test_screening.py: a made-up linear response with opposite signs on the two edges keeps the
+       parameter on both, and one sign vector for both edges cuts the fall mobility figure from 0.75 ps to
+       0.25 ps.
    * - T5
      - Budgets and the CI sample were undercounted.
      - medium

@@ -6,7 +6,7 @@ import numpy as np
 from . import cells as cellmod
 from . import kit as kitmod
 from .measure import MeasureError, crossings, first_crossing
-from .nominal import STEP, Context, settle, setup_settle
+from .nominal import EARLY, STEP, Context, settle, setup_settle
 from .runner import Job, simulate
 from .stimulus import FAST_SLEW, PS, Edge, ramp
 
@@ -17,7 +17,6 @@ TOLERANCE = 0.05            # ps
 ITERATIONS = 30
 PUSH_OUT = 1.10
 FAILED = 1.0                # criterion of a trial that captured the wrong value
-EARLY = 150.0               # ps from a settled fast data edge to the start of the clock ramp
 PULSE = 40.0                # ps width of a fast set-up clock pulse
 
 

@@ -1,14 +1,18 @@
 import math
 from dataclasses import dataclass
 
-import numpy as np
-
 from . import cells as cellmod
-from .measure import MeasureError, edge_delay, first_crossing
+from .measure import edge_delay
 from .runner import Job
 from .stimulus import FAST_SLEW, PS, Edge, ends, pwl
 
 STEP = 1e-12                # s, transient print step and so the largest internal step
+
+# The data edge of a capture settles this long (ps, from its 50 % point) before the clock ramp starts.
+# It is the settled data of the constraint criterion's reference capture, so the delay tables and
+# the push-out reference share it. A data edge 30 ps ahead still drove the data-input devices inside
+# the clock-to-output window.
+EARLY = 150.0
 
 
 def settle(load):
@@ -86,13 +90,14 @@ def clock_to_output_waves(context, slew, load):
     time = _edge_end(clock_edges[0], header) + setup_settle(load)
 
     for data_value in (1, 0):
-        active = Edge(time + _half(slew, header, active_rise), active_rise, slew)
+        ramp_start = max(time, data_edges[-1].time + EARLY)
+        active = Edge(ramp_start + _half(slew, header, active_rise), active_rise, slew)
         clock_edges.append(active)
         output_rises = bool(data_value) != cell["inverting"]
         start = active.time - 1.0
         end = _edge_end(active, header) + settle(load)
         windows.append(("rise" if output_rises else "fall", "rise" if active_rise else "fall",
-                        start * PS, end * PS))
+                        start * PS, end * PS, ramp_start * PS))
         clock_edges.append(Edge(end, not active_rise, FAST_SLEW))
         if data_value == 1:
             data_edges.append(Edge(end + 30.0, False, FAST_SLEW))
@@ -109,7 +114,7 @@ def _half(slew, header, rising):
 def measure_clock_to_output(vectors, vdd, thresholds, derate, clock, output, windows):
     time = vectors["time"]
     result = {}
-    for output_edge, reference_edge, after, before in windows:
+    for output_edge, reference_edge, after, before, *_ in windows:
         delay, transition, finish = edge_delay(
             time, vectors[clock.lower()], vectors[output.lower()], vdd, thresholds,
             reference_edge, output_edge, after, before, derate, what=output)
@@ -119,43 +124,18 @@ def measure_clock_to_output(vectors, vdd, thresholds, derate, clock, output, win
     return result
 
 
-def node_vector(node):
-    """Top-level name of a node of the cell's subcircuit."""
-    return node.lower() if node in ("VDD", "VSS") else f"xdut.{node.lower()}"
+def current_vector(device):
+    """Saved channel current of a transistor of the cell, as BSIM-CMG gives it through OSDI."""
+    return f"@n.xdut.{device.lower()}[ids]"
 
 
-def measure_clock_to_output_swings(vectors, vdd, thresholds, derate, clock, output, windows, nodes):
-    """The edge measurements, and per output edge the swing (V) of each node inside the arc window,
-    which runs from the clock's 50 % point to the output's last slew point."""
-    result = measure_clock_to_output(vectors, vdd, dict(thresholds), derate, clock, output, windows)
-    time = vectors["time"]
-    swings = {}
-    for output_edge, reference_edge, after, before in windows:
-        suffix = "rise" if reference_edge == "rise" else "fall"
-        start = first_crossing(time, vectors[clock.lower()], vdd * dict(thresholds)[f"input_threshold_pct_{suffix}"] / 100,
-                               reference_edge, after, before, what="clock")
-        inside = (time >= start) & (time <= result[f"end_{output_edge}"] * PS)
-        if inside.sum() < 2:
-            raise MeasureError(f"the {output_edge} arc window holds fewer than two samples")
-        swings[output_edge] = {}
-        for node in nodes:
-            name = node_vector(node)
-            if name not in vectors:
-                raise MeasureError(f"node {node} was not saved")
-            values = vectors[name][inside]
-            if not np.all(np.isfinite(values)):
-                raise MeasureError(f"node {node} holds NaN or infinite samples in the {output_edge} arc window")
-            swings[output_edge][node] = float(values.max() - values.min())
-    result["swings"] = swings
-    return result
-
-
-def clock_to_output_job(context, slew, load, perturbations=((),), nominal=(), stop=None, nodes=(), state=0):
-    """state is the data value whose stored state is held at the operating point. The set-up capture
+def clock_to_output_job(context, slew, load, perturbations=((),), nominal=(), stop=None, devices=(), state=0):
+    """devices are transistors whose channel current is saved and integrated (evalsigma.screening).
+    state is the data value whose stored state is held at the operating point. The set-up capture
     writes 0, so a state of 1 starts the run in the other stored state."""
     cell = context.cell.description
     waves, windows, end = clock_to_output_waves(context, slew, load)
-    saves = [f"v({cell['clock']})", f"v({cell['output']})"] + [f"v({node_vector(node)})" for node in nodes]
+    saves = [f"v({cell['clock']})", f"v({cell['output']})"] + [current_vector(device) for device in devices]
     initial = cellmod.initial_state(context.cell, state, context.vdd)
     deck, identity = context.deck("clock_to_output.sp", waves, load, saves, initial)
     header = context.header
@@ -167,11 +147,13 @@ def clock_to_output_job(context, slew, load, perturbations=((),), nominal=(), st
         ("vdd", context.vdd),
         ("windows", tuple(windows)),
     )
+    measure = "evalsigma.nominal:measure_clock_to_output_job"
+    if devices:
+        measure = "evalsigma.screening:measure_charges"
+        settings += (("devices", tuple(devices)),)
     return Job(label=f"{context.cell.name} clock_to_output {slew:g} ps {load:g} fF",
-               deck=deck, identity=identity, step=STEP, stop=(stop or end) * PS,
-               measure="evalsigma.nominal:measure_clock_to_output_swings" if nodes
-               else "evalsigma.nominal:measure_clock_to_output_job",
-               settings=settings + ((("nodes", tuple(nodes)),) if nodes else ()), perturbations=tuple(perturbations), nominal=tuple(nominal))
+               deck=deck, identity=identity, step=STEP, stop=(stop or end) * PS, measure=measure,
+               settings=settings, perturbations=tuple(perturbations), nominal=tuple(nominal))
 
 
 def measure_clock_to_output_job(vectors, vdd, thresholds, derate, clock, output, windows):

@@ -55,7 +55,44 @@ def _screening_summary(setup):
     return json.loads(path.read_text())
 
 
-def write(setup, results, verdicts, failures, simulated):
+FORWARD_TO_CENTRAL = 1.0    # percent, forward against central screened sigma
+FORWARD_TO_FULL = screening.BOUND
+
+
+def forward_verdict(items):
+    """Whether every forward-difference sigma lies within FORWARD_TO_CENTRAL % of the central one and within
+    FORWARD_TO_FULL % of the full one, with the worst of each."""
+    worst_central = max(((abs(values["forward"] / values["screened"] - 1) * 100, table, item["slew"], item["load"])
+                         for item in items for table, values in item["tables"].items()), default=None)
+    worst_full = max(((abs(values["forward"] / values["full"] - 1) * 100, table, item["slew"], item["load"])
+                      for item in items for table, values in item["tables"].items()), default=None)
+    if worst_central is None:
+        raise ValueError("no compared points to judge forward differences on")
+    return (worst_central[0] <= FORWARD_TO_CENTRAL and worst_full[0] <= FORWARD_TO_FULL), worst_central, worst_full
+
+
+def _forward_lines(items):
+    passed, central, full = forward_verdict(items)
+    lines = ["", "### Forward differences", "",
+             "The screened sigma by one-sided differences (one run a pair at plus one sigma) beside the central one. "
+             f"Forward differences are used only if every sigma lies within {FORWARD_TO_CENTRAL:g} % of the central "
+             f"one and within {FORWARD_TO_FULL:g} % of the full one.", "",
+             "| table | point | central | forward | forward against central | forward against full | runs (central, forward) |",
+             "|---|---|---|---|---|---|---|"]
+    for item in items:
+        for table, values in item["tables"].items():
+            lines.append(f"| {table} | {item['slew']:g} ps {item['load']:g} fF | {values['screened']:.4f} | "
+                         f"{values['forward']:.4f} | {(values['forward'] / values['screened'] - 1) * 100:+.2f} % | "
+                         f"{(values['forward'] / values['full'] - 1) * 100:+.2f} % | "
+                         f"{item['runs']['screened']}, {item['runs']['forward']} |")
+    lines += ["", f"Worst against central: {central[0]:.2f} % ({central[1]} at {central[2]:g} ps {central[3]:g} fF). "
+              f"Worst against full: {full[0]:.2f} % ({full[1]} at {full[2]:g} ps {full[3]:g} fF). "
+              + ("The screened method may use forward differences." if passed else
+                 "The screened method keeps central differences.")]
+    return lines
+
+
+def write(setup, results, verdicts, failures, simulated, retries):
     corner = setup.kit.corner
     name = setup.cell.name
     REPORTS.mkdir(parents=True, exist_ok=True)
@@ -88,6 +125,8 @@ def write(setup, results, verdicts, failures, simulated):
              f"invocation took {time.time() - STARTED:.0f} s of wall time on {setup.runner.workers} workers "
              f"({os.cpu_count()} cores on the machine) and simulated {simulated} runs; every other run was read "
              f"from the point store of earlier invocations. The file is written by evalsigma/report.py.", "",
+             "Runs of this invocation that needed a retry, by kind: "
+             + (", ".join(f"{kind} {count}" for kind, count in sorted(retries.items())) or "none") + ".", "",
              "## Declared sigmas", "",
              "These are assumptions of the study, not kit data. Scaling all of them by one factor scales "
              "every sigma by nearly that factor.", "",
@@ -119,14 +158,27 @@ def write(setup, results, verdicts, failures, simulated):
                          f"{verdict.points} | {verdict.bound_point} |")
         lines += ["", "### Runs per method and screen", "",
                   "Each method's runs at a point as it would need them on its own. The screened count is "
-                  "1 + 2 M K + 2 (kept pairs), because the rise and fall edges are screened with their own probes.",
-                  "", "| point | full | screened | Monte Carlo | switching (rise, fall) | kept parameters |",
-                  "|---|---|---|---|---|---|"]
+                  "1 + 4 M + 2 S D: the charge run, a plus and a minus probe of each parameter and edge, and the "
+                  "central differences of the kept pairs. A transistor is kept when its channel charge on either "
+                  f"edge reaches {screening.charge_fraction():g} of the largest charge of a transistor outside the "
+                  "output stage on that edge.",
+                  "", "| point | full | screened | screened over full | kept (rise, fall, all) | "
+                  "reference (rise, fall) | kept parameters |", "|---|---|---|---|---|---|---|"]
         for item in items:
             kept = "; ".join(f"{table}: {', '.join(names)}" for table, names in item["parameters"].items())
+            references = ", ".join(f"{item['references'][edge][0]} {item['references'][edge][1]:.3f} fC"
+                                   for edge in ("rise", "fall"))
             lines.append(f"| {item['slew']:g} ps {item['load']:g} fF | {item['runs']['full']} | "
-                         f"{item['runs']['screened']} | {item['runs']['monte_carlo']} | "
-                         f"{item['switching']['rise']}, {item['switching']['fall']} | {kept} |")
+                         f"{item['runs']['screened']} | {item['runs']['screened'] / item['runs']['full']:.2f} | "
+                         f"{len(item['carrying']['rise'])}, {len(item['carrying']['fall'])}, {len(item['kept'])} | "
+                         f"{references} | {kept} |")
+        lines += ["", "Kept transistors, and the share of the full variance that all four parameters of the kept "
+                  "transistors hold:", ""]
+        for item in items:
+            held = ", ".join(f"{table} {share * 100:.2f} %" for table, share in item["held"].items())
+            lines.append(f"- {item['slew']:g} ps {item['load']:g} fF: rise {' '.join(item['carrying']['rise'])}; "
+                         f"fall {' '.join(item['carrying']['fall'])}; held {held}")
+        lines += _forward_lines(items)
         lines += ["", "### Playback of the sensitivity model", "",
                   "| table | point | worst error (ps) | limit (ps) | RMS residual over sigma |", "|---|---|---|---|---|"]
         for item in items:
@@ -137,7 +189,8 @@ def write(setup, results, verdicts, failures, simulated):
               "A screening miss is a dropped pair holding at least 1 % of the full variance at its point."]
     summary = _screening_summary(setup)
     if summary:
-        lines += ["The list covers every point of the written sigma tables, from the last `evalsigma characterize`.", ""]
+        lines += ["The full method runs at the compared points only, so the list covers the compared points of "
+                  "the last `evalsigma characterize`.", ""]
         found = [(arc, table, point["slew"], point["load"], values["misses"], values["error_pct"])
                  for arc, points in summary.items() for point in points
                  for table, values in point["tables"].items()]

@@ -1,83 +1,147 @@
-import hashlib
+import math
 from dataclasses import dataclass, field
 
 import numpy as np
 
 from . import nominal as nominalmod
 from . import sensitivity as sensitivitymod
+from .config import grids
+from .measure import MeasureError
 from .variation import PARAMETERS
 
-SWING = 0.10                # share of VDD that a gate or drain must move inside the arc window
-PROBES = 8                  # K, probes per parameter and edge
 KEEP = 0.99                 # share of the estimated variance that the kept parameters must hold
 ALWAYS = 0.01               # a parameter with this share or more is kept in any case
 BOUND = 3.0                 # percent, screened sigma against full sigma
 MISS = 0.01                 # share of the full variance that makes a dropped pair a screening miss
 EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+EDGE_DELAY = {"rise": "cell_rise", "fall": "cell_fall"}
+FC = 1e15                   # fC per coulomb
 
 
 class ScreeningError(RuntimeError):
     pass
 
 
-def seed(base, *parts):
-    """Stable seed from a base seed and the words that name a point (never Python's hash())."""
-    digest = hashlib.sha256("/".join(str(part) for part in parts).encode()).digest()
-    return np.random.SeedSequence([base, int.from_bytes(digest[:8], "little")])
+def charge_fraction():
+    value = grids().get("screening", {}).get("charge_fraction")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < 1:
+        raise ScreeningError(f"config/grids.toml [screening] charge_fraction must lie between 0 and 1, not {value!r}")
+    return float(value)
 
 
-# SWITCHING TRANSISTORS
+# OUTPUT STAGE
 
-def switching(transistors, swings, vdd, limit=SWING):
-    """Transistors whose gate or drain moves by more than limit times VDD inside the window."""
-    kept = []
-    for transistor in transistors:
-        for node in (transistor.gate, transistor.drain):
-            if node not in swings:
-                raise ScreeningError(f"no swing for node {node} of {transistor.name}")
-            if not np.isfinite(swings[node]):
-                raise ScreeningError(f"the swing of node {node} of {transistor.name} is {swings[node]}")
-        if max(swings[transistor.gate], swings[transistor.drain]) > limit * vdd:
-            kept.append(transistor.name)
-    return kept
-
-
-# BALANCED PROBES
-
-def balanced_signs(count, probes, generator):
-    """probes by count matrix of +1 and -1 in which each column is positive in exactly half the probes."""
-    if probes % 2:
-        raise ScreeningError(f"balanced probes need an even count, not {probes}")
-    if count < 1:
-        raise ScreeningError("no transistor to probe: none switches on this edge")
-    column = np.array([1] * (probes // 2) + [-1] * (probes // 2))
-    return np.stack([generator.permutation(column) for _ in range(count)], axis=1)
+def output_nets(cell):
+    """Nodes of the output net: the ports of the instance of its parasitic subcircuit, or the port alone
+    where the netlist has none."""
+    output = cell.description["output"]
+    suffix = f"%{output}"
+    nets = {output}
+    inside = False
+    for line in cell.subcircuit.text.splitlines():
+        tokens = line.split()
+        if not tokens:
+            continue
+        word = tokens[0].lower()
+        if word == ".subckt":
+            inside = tokens[1] == cell.name
+        elif word == ".ends":
+            inside = False
+        elif inside and word.startswith("x") and tokens[-1].endswith(suffix):
+            nets.update(tokens[1:-1])
+    return nets - {"vss", "VSS", "vdd", "VDD"}
 
 
-def check_balanced(signs):
-    signs = np.asarray(signs)
-    if signs.ndim != 2 or not np.all(np.isin(signs, (-1, 1))):
-        raise ScreeningError("probe signs must be a matrix of +1 and -1")
-    positive = (signs > 0).sum(axis=0)
-    if np.any(positive * 2 != signs.shape[0]):
-        raise ScreeningError(f"probe signs are not balanced: positive counts {positive.tolist()} "
-                             f"over {signs.shape[0]} probes")
+def output_stage(cell):
+    """Transistors with a drain or source on the output net; the extracted netlist reaches the output
+    port only through its parasitic network, so a device's own terminal is an internal node of it."""
+    nets = output_nets(cell)
+    stage = [transistor.name for transistor in cell.transistors if {transistor.drain, transistor.source} & nets]
+    if not stage:
+        raise ScreeningError(f"{cell.name}: no transistor drives the output net {sorted(nets)}")
+    return stage
+
+
+# CHANNEL CHARGE
+
+def charge(time, current, start, end, what="device"):
+    """Integral (fC) of |current| over start to end (s), with the ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
+        raise MeasureError(f"{what}: channel current is missing or garbled")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise MeasureError(f"{what}: channel current holds NaN or infinite samples")
+    if not (time[0] <= start < end <= time[-1]):
+        raise MeasureError(f"{what}: window {start * 1e12:.2f} to {end * 1e12:.2f} ps lies outside the run")
+    inside = (time > start) & (time < end)
+    points = np.concatenate(([start], time[inside], [end]))
+    values = np.abs(np.interp(points, time, current))
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2 * FC)
+
+
+def measure_charges(vectors, vdd, thresholds, derate, clock, output, windows, devices):
+    """The edge measurements, and per output edge the channel charge (fC) of each device over its window,
+    from the start of the clock ramp to the output's last slew point."""
+    result = nominalmod.measure_clock_to_output(vectors, vdd, dict(thresholds), derate, clock, output, windows)
+    charges = {}
+    for output_edge, _, _, _, opens in windows:
+        finish = result[f"end_{output_edge}"] * nominalmod.PS
+        charges[output_edge] = {}
+        for device in devices:
+            name = nominalmod.current_vector(device)
+            if name not in vectors:
+                raise MeasureError(f"the channel current of {device} was not saved")
+            charges[output_edge][device] = charge(vectors["time"], vectors[name], opens, finish, what=device)
+    result["charges"] = charges
+    return result
+
+
+def carrying(charges, stage, fraction):
+    """Transistors whose charge on either edge reaches fraction of the largest charge of a transistor outside
+    the output stage on that edge; returns them and, per edge, that reference transistor and its charge."""
+    kept = set()
+    references = {}
+    for edge, by_device in sorted(charges.items()):
+        for device, value in by_device.items():
+            if not (math.isfinite(value) and value >= 0):
+                raise ScreeningError(f"{edge} edge: {device} has a charge of {value!r} fC")
+        outside = {device: value for device, value in by_device.items() if device not in stage}
+        if not outside:
+            raise ScreeningError(f"{edge} edge: every transistor is in the output stage")
+        reference = max(sorted(outside), key=lambda device: outside[device])
+        if outside[reference] <= 0:
+            raise ScreeningError(f"{edge} edge: no transistor outside the output stage conducts")
+        references[edge] = (reference, outside[reference])
+        kept.update(device for device, value in by_device.items() if value >= fraction * outside[reference])
+    return kept, references
+
+
+# COHERENT PROBES
+
+def probe_signs(rows, arc, slew, load):
+    """Per output edge, the sign of every pair's coefficient in that edge's cell delay table at one point."""
+    signs = {}
+    for edge, table in EDGE_DELAY.items():
+        found = sensitivitymod.point_rows(rows, arc, table, slew, load)
+        if not found:
+            raise ScreeningError(f"no {table} coefficients of {arc} at {slew:g} ps {load:g} fF to sign the probes")
+        signs[edge] = {(row.transistor, row.parameter): -1 if row.coefficient < 0 else 1 for row in found}
     return signs
 
 
-def probe_sets(pairs, kept, signs_by_parameter):
-    """Perturbation sets of the probes: parameter i of every kept transistor at once, each by its own sigma."""
-    runs = []
-    for parameter in PARAMETERS:
-        chosen = [pair for pair in pairs if pair.parameter == parameter and pair.transistor in kept]
-        signs = check_balanced(signs_by_parameter[parameter])
-        if signs.shape[1] != len(chosen):
-            raise ScreeningError(f"{parameter}: {signs.shape[1]} sign columns for {len(chosen)} transistors")
-        for row in signs:
-            runs.append((parameter, tuple((pair.transistor, pair.instance_parameter,
-                                           pair.nominal + sign * pair.sigma)
-                                          for pair, sign in zip(chosen, row))))
-    return runs
+def probe_runs(pairs, kept, signs, parameter):
+    """Plus and minus perturbation sets of one parameter on every kept transistor at once, each by its own
+    sigma and the sign of its coefficient."""
+    chosen = [pair for pair in pairs if pair.parameter == parameter and pair.transistor in kept]
+    if not chosen:
+        raise ScreeningError(f"{parameter}: no kept transistor to probe")
+    missing = [pair.transistor for pair in chosen if (pair.transistor, parameter) not in signs]
+    if missing:
+        raise ScreeningError(f"{parameter}: no probe sign for {', '.join(missing)}")
+    return tuple(tuple((pair.transistor, pair.instance_parameter,
+                        pair.nominal + direction * signs[(pair.transistor, parameter)] * pair.sigma)
+                       for pair in chosen) for direction in (1, -1))
 
 
 def dominant(estimates, keep=KEEP, always=ALWAYS):
@@ -98,105 +162,123 @@ def dominant(estimates, keep=KEEP, always=ALWAYS):
     return kept
 
 
+def estimates_of(responses):
+    """Per table, the squared half difference of each parameter's plus and minus probe (ps^2).
+
+    responses: edge -> parameter -> (plus result, minus result)."""
+    estimates = {}
+    for edge, tables in EDGE_TABLES.items():
+        if edge not in responses:
+            raise ScreeningError(f"no probes of the {edge} edge")
+        for table in tables:
+            estimates[table] = {}
+            for parameter in PARAMETERS:
+                if parameter not in responses[edge]:
+                    raise ScreeningError(f"no {parameter} probe of the {edge} edge")
+                plus, minus = responses[edge][parameter]
+                values = [result.get(table) if isinstance(result, dict) else None for result in (plus, minus)]
+                if any(value is None or not math.isfinite(value) for value in values):
+                    raise ScreeningError(f"{parameter} probe of the {edge} edge has no {table}: {values}")
+                estimates[table][parameter] = ((values[0] - values[1]) / 2) ** 2
+    return estimates
+
+
 # ONE POINT
 
 @dataclass
 class Screen:
     slew: float
     load: float
-    switching: dict                 # edge -> transistor names
+    carrying: list                  # kept transistors, in the cell's order
+    charges: dict                   # edge -> transistor -> fC
+    references: dict                # edge -> (transistor, fC), the largest charge outside the output stage
     parameters: dict                # table -> kept parameter names
     estimates: dict                 # table -> parameter -> estimated variance (ps^2)
-    runs: int                       # runs the screened method needs on its own at this point
     kept: dict = field(default_factory=dict)    # table -> set of (transistor, parameter)
 
+    @property
+    def pairs(self):
+        return set().union(*self.kept.values())
 
-def _plan(setup, slew, load, nominal_result):
-    context = setup.context
-    nodes = sorted({node for transistor in context.cell.transistors
-                    for node in (transistor.gate, transistor.drain)})
-    _, windows, _ = nominalmod.clock_to_output_waves(context, slew, load)
-    stop = sensitivitymod.stop_after(nominal_result, windows)
-    restore = tuple(sorted({(pair.transistor, pair.instance_parameter, pair.nominal) for pair in setup.pairs}))
-    swing_job = nominalmod.clock_to_output_job(context, slew, load, ((),), restore, stop=stop, nodes=nodes)
-    return swing_job, restore, stop
+    @property
+    def runs(self):
+        """Runs of the screened method alone: the charge run, the probes and the central differences."""
+        return 1 + 2 * len(PARAMETERS) * len(EDGE_TABLES) + 2 * len(self.pairs)
 
+    @property
+    def forward_runs(self):
+        return 1 + 2 * len(PARAMETERS) * len(EDGE_TABLES) + len(self.pairs)
 
-def _probe_jobs(setup, slew, load, switched, restore, stop, base_seed, arc):
-    jobs = []
-    layout = []
-    for edge, names in switched.items():
-        generator = np.random.default_rng(seed(base_seed, setup.kit.corner, setup.cell.name, arc, edge,
-                                               f"{slew:g}", f"{load:g}"))
-        counts = {parameter: sum(1 for pair in setup.pairs if pair.parameter == parameter
-                                 and pair.transistor in names) for parameter in PARAMETERS}
-        signs = {parameter: balanced_signs(counts[parameter], PROBES, generator) for parameter in PARAMETERS}
-        runs = probe_sets(setup.pairs, names, signs)
-        jobs.append(nominalmod.clock_to_output_job(setup.context, slew, load, [()] + [run for _, run in runs],
-                                                   restore, stop=stop))
-        layout.append((edge, [parameter for parameter, _ in runs]))
-    return jobs, layout
+    def carrying_on(self, edge, fraction):
+        reference = self.references[edge][1]
+        return [name for name in self.carrying if self.charges[edge][name] >= fraction * reference]
 
 
-def _screen(slew, load, switched, layout, results):
-    parameters = {}
-    estimates = {}
-    if len(results) != len(layout):
-        raise ScreeningError(f"{len(results)} probe jobs came back for {len(layout)} edges")
-    for (edge, labels), measured in zip(layout, results):
-        if len(measured) != len(labels) + 1:
-            raise ScreeningError(f"{edge} edge: {len(measured)} runs came back for {len(labels)} probes "
-                                 f"and the reference")
-        reference = measured[0]
-        for table in EDGE_TABLES[edge]:
-            responses = {parameter: [] for parameter in PARAMETERS}
-            for parameter, result in zip(labels, measured[1:]):
-                responses[parameter].append(result[table] - reference[table])
-            estimates[table] = {parameter: float(np.mean(np.square(values)))
-                                for parameter, values in responses.items()}
-            parameters[table] = dominant(estimates[table])
-    kept = {}
-    for edge, names in switched.items():
-        for table in EDGE_TABLES[edge]:
-            kept[table] = {(name, parameter) for name in names for parameter in parameters[table]}
-    unique = set().union(*kept.values())
-    runs = 1 + len(PARAMETERS) * PROBES * len(EDGE_TABLES) + 2 * len(unique)
-    return Screen(slew, load, switched, parameters, estimates, runs, kept)
+def _restore(pairs):
+    return tuple(sorted({(pair.transistor, pair.instance_parameter, pair.nominal) for pair in pairs}))
 
 
-def screen_points(setup, points, nominal, base_seed, arc):
-    """Screened pairs of every table at each point: switching transistors, then dominant parameters."""
-    plans = {point: _plan(setup, *point, nominal[point]) for point in points}
-    swings = setup.runner.run([plans[point][0] for point in points], title=f"{setup.cell.name} switching")
-    vdd = setup.context.vdd
-    all_jobs = []
-    spans = []
-    for point, measured in zip(points, swings):
-        switched = {edge: switching(setup.context.cell.transistors, measured[0]["swings"][edge], vdd)
-                    for edge in EDGE_TABLES}
-        _, restore, stop = plans[point]
-        jobs, layout = _probe_jobs(setup, *point, switched, restore, stop, base_seed, arc)
-        spans.append((point, switched, layout, len(all_jobs), len(jobs)))
-        all_jobs.extend(jobs)
-    results = setup.runner.run(all_jobs, title=f"{setup.cell.name} probes")
-    return {point: _screen(*point, switched, layout, results[first:first + count])
-            for point, switched, layout, first, count in spans}
+def screen_points(setup, points, nominal, signs, arc):
+    """Screened pairs of every table at each point: transistors by channel charge, then dominant parameters
+    by coherent probes signed by signs (edge -> (transistor, parameter) -> +1 or -1)."""
+    cell = setup.context.cell
+    devices = [transistor.name for transistor in cell.transistors]
+    stage = output_stage(cell)
+    fraction = charge_fraction()
+    stops = {}
+    charge_jobs = []
+    for point in points:
+        _, windows, _ = nominalmod.clock_to_output_waves(setup.context, *point)
+        stops[point] = sensitivitymod.stop_after(nominal[point], windows)
+        charge_jobs.append(nominalmod.clock_to_output_job(setup.context, *point, ((),), _restore(setup.pairs),
+                                                          stop=stops[point], devices=devices))
+    measured = setup.runner.run(charge_jobs, title=f"{cell.name} channel charge")
+
+    kept_by_point = {}
+    probe_jobs = []
+    for point, result in zip(points, measured):
+        kept, references = carrying(result[0]["charges"], stage, fraction)
+        kept_by_point[point] = (kept, references, result[0]["charges"])
+        for edge in EDGE_TABLES:
+            runs = [run for parameter in PARAMETERS for run in probe_runs(setup.pairs, kept, signs[edge], parameter)]
+            probe_jobs.append(nominalmod.clock_to_output_job(setup.context, *point, runs, _restore(setup.pairs),
+                                                             stop=stops[point]))
+    probed = setup.runner.run(probe_jobs, title=f"{cell.name} probes")
+
+    screens = {}
+    for index, point in enumerate(points):
+        edges = len(EDGE_TABLES)
+        results = [result for job in probed[edges * index:edges * (index + 1)] for result in job]
+        kept, references, charges = kept_by_point[point]
+        if len(results) != 2 * len(PARAMETERS) * len(EDGE_TABLES):
+            raise ScreeningError(f"{len(results)} probe runs came back at {point[0]:g} ps {point[1]:g} fF")
+        pairs = iter(zip(results[0::2], results[1::2]))
+        responses = {edge: {parameter: next(pairs) for parameter in PARAMETERS} for edge in EDGE_TABLES}
+        estimates = estimates_of(responses)
+        parameters = {table: dominant(estimates[table]) for table in estimates}
+        ordered = [name for name in devices if name in kept]
+        screens[point] = Screen(*point, ordered, charges, references, parameters, estimates,
+                                {table: {(name, parameter) for name in ordered for parameter in parameters[table]}
+                                 for table in parameters})
+    return screens
 
 
-def screen_point(setup, slew, load, nominal_result, base_seed, arc):
-    return screen_points(setup, [(slew, load)], {(slew, load): nominal_result}, base_seed, arc)[(slew, load)]
+def screen_point(setup, slew, load, nominal_result, signs, arc):
+    return screen_points(setup, [(slew, load)], {(slew, load): nominal_result}, signs, arc)[(slew, load)]
 
 
-def screened_sensitivity(setup, screen, nominal_result, arc):
-    """Central differences of the kept pairs only, which is all the screened method runs."""
-    wanted = set().union(*screen.kept.values())
-    pairs = [pair for pair in setup.pairs if (pair.transistor, pair.parameter) in wanted]
-    if not pairs:
-        raise ScreeningError(f"the screen kept no pair at {screen.slew:g} ps {screen.load:g} fF")
-    point = (screen.slew, screen.load)
-    rows = sensitivitymod.full_clock_to_output(setup.context, setup.runner, [point], pairs,
-                                               {point: nominal_result}, arc)
-    return screened_rows(screen, rows)
+def screened_sensitivity(setup, screens, nominal, arc):
+    """Central differences of the kept pairs only, which is all the screened method runs; rows per point."""
+    points = list(screens)
+    wanted = {point: [pair for pair in setup.pairs if (pair.transistor, pair.parameter) in screens[point].pairs]
+              for point in points}
+    for point in points:
+        if not wanted[point]:
+            raise ScreeningError(f"the screen kept no pair at {point[0]:g} ps {point[1]:g} fF")
+    rows = sensitivitymod.full_clock_to_output(setup.context, setup.runner, points, None, nominal, arc,
+                                               pairs_by_point=wanted)
+    return {point: screened_rows(screens[point], [row for row in rows if (row.slew, row.load) == point])
+            for point in points}
 
 
 def screened_sigma(screen, rows):
@@ -205,7 +287,7 @@ def screened_sigma(screen, rows):
 
 
 def screened_rows(screen, rows):
-    """The full method's rows of the point that the screen keeps (the same central differences)."""
+    """The rows of the point that the screen keeps (the same central differences)."""
     return [row for row in rows if (row.transistor, row.parameter) in screen.kept[row.table]]
 
 

@@ -81,19 +81,38 @@ def rows_from_runs(arc, slew, load, pairs, runs, results):
     return rows
 
 
-def full_clock_to_output(context, runner, points, pairs, nominal_results, arc):
-    """Full central-difference sensitivity of every pair at every (slew, load) point."""
+def full_clock_to_output(context, runner, points, pairs, nominal_results, arc, pairs_by_point=None):
+    """Central-difference sensitivity of every pair at every (slew, load) point; pairs_by_point gives
+    each point its own pairs instead."""
     all_jobs = []
     spans = []
     for slew, load in points:
-        jobs, runs = clock_to_output_jobs(context, slew, load, pairs, nominal_results[(slew, load)])
-        spans.append((slew, load, runs, len(all_jobs), len(jobs)))
+        chosen = pairs_by_point[(slew, load)] if pairs_by_point is not None else pairs
+        jobs, runs = clock_to_output_jobs(context, slew, load, chosen, nominal_results[(slew, load)])
+        spans.append((slew, load, chosen, runs, len(all_jobs), len(jobs)))
         all_jobs.extend(jobs)
-    results = runner.run(all_jobs, title="full sensitivity")
+    results = runner.run(all_jobs, title="sensitivity")
     rows = []
-    for slew, load, runs, first, count in spans:
+    for slew, load, chosen, runs, first, count in spans:
         flat = [item for chunk in results[first:first + count] for item in chunk]
-        rows.extend(rows_from_runs(arc, slew, load, pairs, runs, flat))
+        rows.extend(rows_from_runs(arc, slew, load, chosen, runs, flat))
+    return rows
+
+
+def forward_rows(arc, slew, load, pairs, runs, results):
+    """One-sided differences (D(+s) - D(0)) / s from the runs of a central-difference set, which hold the
+    plus runs and, first, the nominal run."""
+    by_run = dict(zip(runs, results))
+    if () not in by_run:
+        raise SensitivityError(f"no nominal run at {slew:g} ps {load:g} fF for forward differences")
+    rows = []
+    for table in DELAY_TABLES:
+        terms = [(pair, (by_run[((pair.transistor, pair.instance_parameter, pair.nominal + pair.sigma),)][table]
+                         - by_run[()][table]) / pair.sigma) for pair in pairs]
+        variance = sum((coefficient * pair.sigma) ** 2 for pair, coefficient in terms)
+        rows.extend(Row(arc, table, slew, load, pair.transistor, pair.parameter, coefficient, pair.sigma,
+                        (coefficient * pair.sigma) ** 2 / variance if variance > 0 else 0.0)
+                    for pair, coefficient in terms)
     return rows
 
 

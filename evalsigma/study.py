@@ -60,36 +60,87 @@ def nominal_delays(setup, points):
     return nominalmod.nominal_delays(setup.context, setup.runner, points)
 
 
+def study_points():
+    return [tuple(float(value) for value in point) for point in grids()["study"]["delay_points"]]
+
+
+def centre_point(header):
+    slews, loads = indexes(header, "delay")
+    return (_centre(slews), _centre(loads))
+
+
+def full_rows(setup, delay, points, nominal):
+    return sensitivitymod.full_clock_to_output(setup.context, setup.runner, points, setup.pairs, nominal,
+                                               arc_name(delay))
+
+
+def signs_of(setup, delay, centre_rows=None):
+    """Probe signs from the full method's cell delay coefficients at the arc's centre point."""
+    centre = centre_point(setup.kit.header)
+    if centre_rows is None:
+        centre_rows = full_rows(setup, delay, [centre], nominal_delays(setup, [centre]))
+    return screening.probe_signs(centre_rows, arc_name(delay), *centre)
+
+
+def record_signs(signs):
+    return {edge: sorted([transistor, parameter, sign] for (transistor, parameter), sign in by_pair.items())
+            for edge, by_pair in signs.items()}
+
+
+def signs_from_record(entry, where):
+    written = entry.get("probe_signs") if isinstance(entry, dict) else None
+    if not isinstance(written, dict) or set(written) != set(screening.EDGE_DELAY):
+        raise StudyError(f"{where}: the record has no probe signs for both edges")
+    signs = {}
+    for edge, items in written.items():
+        signs[edge] = {}
+        for item in items:
+            if (not isinstance(item, list) or len(item) != 3 or item[2] not in (1, -1)
+                    or not all(isinstance(word, str) for word in item[:2])):
+                raise StudyError(f"{where}: garbled probe sign {item!r} of the {edge} edge")
+            signs[edge][(item[0], item[1])] = item[2]
+    return signs
+
+
+def screened_points(setup, delay, points, nominal, signs):
+    """The screen and the screened central-difference rows at each point."""
+    screens = screening.screen_points(setup, points, nominal, signs, arc_name(delay))
+    return screens, screening.screened_sensitivity(setup, screens, nominal, arc_name(delay))
+
+
 def delay_record(setup, delay):
     header = setup.kit.header
     slews, loads = indexes(header, "delay")
     points = [(slew, load) for slew in slews for load in loads]
+    compared = study_points()
+    missing = [point for point in compared + [centre_point(header)] if point not in points]
+    if missing:
+        raise StudyError(f"compared points {missing} are not on the delay grid")
     nominal = nominal_delays(setup, points)
-    rows = sensitivitymod.full_clock_to_output(setup.context, setup.runner, points, setup.pairs,
-                                               nominal, arc_name(delay))
-    screens = screening.screen_points(setup, points, nominal, grids()["base_seed"], arc_name(delay))
+    rows = full_rows(setup, delay, compared, nominal)
+    signs = signs_of(setup, delay, rows)
+    screens, screened = screened_points(setup, delay, points, nominal, signs)
     tables = {table: [[nominal[(slew, load)][table] for load in loads] for slew in slews]
               for table in sensitivitymod.DELAY_TABLES}
-    by_point = {}
-    for row in rows:
-        by_point.setdefault((row.slew, row.load), []).append(row)
-    verdicts = {point: screening.compare(screens[point], by_point[point]) for point in points}
-    sigma = {table: [[verdicts[(slew, load)][table]["screened"] for load in loads] for slew in slews]
+    sigma = {table: [[sensitivitymod.sigma([row for row in screened[(slew, load)] if row.table == table])
+                      for load in loads] for slew in slews]
              for table in sensitivitymod.DELAY_TABLES}
+    verdicts = {point: screening.compare(screens[point], [row for row in rows if (row.slew, row.load) == point])
+                for point in compared}
     entry = {key: delay[key] for key in ("related", "pin", "timing_type", "timing_sense")}
-    entry.update(index_1=slews, index_2=loads, tables=tables, sigma=sigma)
-    summary = [screening_summary(screens[point], verdicts[point], len(setup.pairs)) for point in points]
-    screened = [row for point in points for row in screening.screened_rows(screens[point], by_point[point])]
-    return entry, rows, summary, screened
+    entry.update(index_1=slews, index_2=loads, tables=tables, sigma=sigma, probe_signs=record_signs(signs))
+    summary = [screening_summary(screens[point], verdicts.get(point), len(setup.pairs)) for point in points]
+    return entry, rows, summary, [row for point in points for row in screened[point]]
 
 
 def screening_summary(screen, verdict, pair_count):
     return {
         "slew": screen.slew, "load": screen.load,
-        "switching": {edge: len(names) for edge, names in screen.switching.items()},
+        "carrying": screen.carrying,
+        "references": screen.references,
         "parameters": screen.parameters,
         "runs_screened": screen.runs, "runs_full": 2 * pair_count + 1,
-        "tables": {table: dict(item) for table, item in verdict.items()},
+        "tables": {table: dict(item) for table, item in verdict.items()} if verdict else {},
     }
 
 
@@ -208,18 +259,21 @@ def _index_of(values, value, what):
     raise StudyError(f"{what} {value} is not on the record's grid {values}")
 
 
-def screened_at(setup, delay, point, nominal):
-    """Full rows, the screen and its verdict at one point, run afresh through the runner."""
-    rows = sensitivitymod.full_clock_to_output(setup.context, setup.runner, [point], setup.pairs,
-                                               nominal, arc_name(delay))
-    screen = screening.screen_point(setup, *point, nominal[point], grids()["base_seed"], arc_name(delay))
-    return rows, screen, screening.compare(screen, rows)
+def screened_at(setup, delay, point, nominal, signs=None):
+    """Full rows, the screen, its rows and its verdict at one point, run afresh through the runner. Without
+    signs, the probes are signed from the full method at the centre point, which is run there too."""
+    rows = full_rows(setup, delay, [point], nominal)
+    if signs is None:
+        signs = signs_of(setup, delay, rows if point == centre_point(setup.kit.header) else None)
+    screens, screened = screened_points(setup, delay, [point], nominal, signs)
+    return rows, screens[point], screening.compare(screens[point], rows), screened[point]
 
 
 def screening_lines(cell, arc, point, screen, verdict):
-    lines = [f"{cell} {arc} at {point[0]:g} ps {point[1]:g} fF: switching transistors "
-             f"{len(screen.switching['rise'])} (rise) and {len(screen.switching['fall'])} (fall), "
-             f"screened runs {screen.runs}"]
+    fraction = screening.charge_fraction()
+    lines = [f"{cell} {arc} at {point[0]:g} ps {point[1]:g} fF: transistors kept by channel charge "
+             f"{len(screen.carrying_on('rise', fraction))} (rise) and {len(screen.carrying_on('fall', fraction))} "
+             f"(fall), {len(screen.carrying)} in all; screened runs {screen.runs}"]
     for table, item in verdict.items():
         lines.append(f"  {table:16s} full {item['full']:8.4f} ps  screened {item['screened']:8.4f} ps  "
                      f"{item['error_pct']:+7.3f} %  parameters {', '.join(screen.parameters[table])}")
@@ -240,7 +294,7 @@ def check_delay(setup, record, tolerance, failures, lines):
     nominal = nominal_delays(setup, [point])
     for delay, entry in zip(setup.cell.description["delay"], record["delay"]):
         screened = screened_at(setup, delay, point, nominal)
-        found = screening_lines(setup.cell.name, arc_name(delay), point, *screened[1:])
+        found = screening_lines(setup.cell.name, arc_name(delay), point, *screened[1:3])
         lines.extend(found)
         failures.extend(line.strip() for line in found if "screening miss" in line)
         row = _index_of(entry["index_1"], point[0], "slew")
@@ -311,10 +365,9 @@ def check_between(setup, record, failures, lines):
     point = (slew, load)
     nominal = nominal_delays(setup, [point])
     for delay, entry in zip(setup.cell.description["delay"], record["delay"]):
-        screen = screening.screen_point(setup, slew, load, nominal[point], grids()["base_seed"],
-                                        arc_name(delay))
-        direct = screening.screened_sigma(
-            screen, screening.screened_sensitivity(setup, screen, nominal[point], arc_name(delay)))
+        signs = signs_from_record(entry, f"{setup.cell.name} {arc_name(delay)}")
+        screens, screened = screened_points(setup, delay, [point], nominal, signs)
+        direct = screening.screened_sigma(screens[point], screened[point])
         for table in sensitivitymod.DELAY_TABLES:
             where = f"{setup.cell.name} {arc_name(delay)}"
             written = interpolated(entry, "sigma", table, slew, load, where)
@@ -348,7 +401,7 @@ def screen_check(corner, cell, slew, load, workers):
     nominal = nominal_delays(setup, [point])
     lines = []
     for delay in setup.cell.description["delay"]:
-        _, screen, verdict = screened_at(setup, delay, point, nominal)
+        _, screen, verdict, _ = screened_at(setup, delay, point, nominal)
         lines.extend(screening_lines(setup.cell.name, arc_name(delay), point, screen, verdict))
     return lines, [line.strip() for line in lines if "screening miss" in line]
 
@@ -422,10 +475,23 @@ DELAY_CLASSES = {
 }
 
 
-def compared_point(setup, delay, point, samples_count, screened=None):
-    """Full, screened and Monte Carlo sigma of every table at one point, with the playback and run counts;
-    screened holds the full rows, screen and verdict where the caller has run them."""
-    rows, screen, verdict = screened or screened_at(setup, delay, point, nominal_delays(setup, [point]))
+def forward_sigma(setup, delay, screen, nominal_result):
+    """Screened sigma of every table by one-sided differences, from the plus runs of the central set,
+    which the point store already holds."""
+    point = (screen.slew, screen.load)
+    pairs = [pair for pair in setup.pairs if (pair.transistor, pair.parameter) in screen.pairs]
+    jobs, runs = sensitivitymod.clock_to_output_jobs(setup.context, *point, pairs, nominal_result)
+    results = [item for chunk in setup.runner.run(jobs, title="forward differences") for item in chunk]
+    rows = screening.screened_rows(screen, sensitivitymod.forward_rows(arc_name(delay), *point, pairs, runs, results))
+    return screening.screened_sigma(screen, rows)
+
+
+def compared_point(setup, delay, point, samples_count, screened=None, signs=None):
+    """Full, screened (central and forward) and Monte Carlo sigma of every table at one point, with the
+    playback and run counts; screened holds what screened_at returned where the caller has run it."""
+    nominal = nominal_delays(setup, [point])
+    rows, screen, verdict, _ = screened or screened_at(setup, delay, point, nominal, signs)
+    forward = forward_sigma(setup, delay, screen, nominal[point])
     samples = montecarlo.run_samples(setup, *point, samples_count, arc_name(delay))
     tables = {}
     for table in sensitivitymod.DELAY_TABLES:
@@ -437,17 +503,22 @@ def compared_point(setup, delay, point, samples_count, screened=None):
         tables[table] = {
             "full": verdict[table]["full"], "screened": verdict[table]["screened"],
             "screened_error_pct": verdict[table]["error_pct"], "screened_pass": verdict[table]["pass"],
-            "misses": verdict[table]["misses"],
+            "forward": forward[table], "misses": verdict[table]["misses"],
             "monte_carlo": sigma_mc, "n": samples_count,
             "playback_worst": replay.worst, "playback_limit": replay.limit,
             "playback_sample": replay.worst_sample, "playback_rms_over_sigma": replay.rms_over_sigma,
             "playback_passed": replay.passed,
             "residuals": (np.asarray(samples.values[table]) - predicted).tolist(),
         }
-    return {"slew": point[0], "load": point[1], "switching": {edge: len(names) for edge, names in
-                                                              screen.switching.items()},
+    fraction = screening.charge_fraction()
+    held = {table: sum(row.share for row in rows if row.table == table and row.transistor in screen.carrying)
+            for table in sensitivitymod.DELAY_TABLES}
+    return {"slew": point[0], "load": point[1], "held": held,
+            "carrying": {edge: screen.carrying_on(edge, fraction) for edge in screening.EDGE_TABLES},
+            "kept": screen.carrying, "references": screen.references,
             "parameters": screen.parameters, "runs": {"full": 2 * len(setup.pairs) + 1,
-                                                      "screened": screen.runs, "monte_carlo": samples_count},
+                                                      "screened": screen.runs, "forward": screen.forward_runs,
+                                                      "monte_carlo": samples_count},
             "tables": tables}
 
 
@@ -481,25 +552,32 @@ def screened_failures(results):
             for item in results for table, values in item["tables"].items() if not values["screened_pass"]]
 
 
-def study_points():
-    return [tuple(float(value) for value in point) for point in grids()["study"]["delay_points"]]
-
-
 def run_study(corner, cell, workers):
     """Full, screened and Monte Carlo sigma at the compared points; the setup, results, class verdicts,
-    failures per arc and the count of runs simulated, for report.write."""
+    failures per arc, the count of runs simulated and their retries, for report.write."""
     setup = Setup(corner, cell, workers)
-    stored = len(list(setup.runner.cache.glob("*.json")))
+    stored = set(setup.runner.cache.glob("*.json"))
     count = int(grids()["study"]["delay_samples"])
     results = {}
     for delay in setup.cell.description["delay"]:
         arc = arc_name(delay)
+        signs = signs_of(setup, delay)
         results[arc] = []
         for point in study_points():
             print(f"{cell} {arc}: compared point {point[0]:g} ps {point[1]:g} fF", file=sys.stderr, flush=True)
-            results[arc].append(compared_point(setup, delay, point, count))
+            results[arc].append(compared_point(setup, delay, point, count, signs=signs))
     verdicts = {arc: class_verdicts(items) for arc, items in results.items()}
     failures = {arc: monte_carlo_failures(results[arc], verdicts[arc]) + screened_failures(results[arc])
                 for arc in results}
-    simulated = len(list(setup.runner.cache.glob("*.json"))) - stored
-    return setup, results, verdicts, failures, simulated
+    new = set(setup.runner.cache.glob("*.json")) - stored
+    return setup, results, verdicts, failures, len(new), retry_counts(new)
+
+
+def retry_counts(paths):
+    """Stored runs by the retry that got them through (reload, gear, shunt)."""
+    counts = {}
+    for path in paths:
+        kind = json.loads(Path(path).read_text()).get("retry")
+        if kind:
+            counts[kind] = counts.get(kind, 0) + 1
+    return counts

@@ -1,20 +1,21 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from evalsigma.kit import Transistor
+from evalsigma import cells, kit as kitmod
+from evalsigma.kit import Subcircuit, Transistor
 from evalsigma.measure import MeasureError
-from evalsigma.nominal import measure_clock_to_output_swings, node_vector
-from evalsigma.screening import (ALWAYS, BOUND, EDGE_TABLES, KEEP, MISS, PROBES, SWING, Screen, ScreeningError,
-                                 _screen, balanced_signs, check_balanced, compare, dominant, probe_sets,
-                                 screened_rows, seed, switching)
+from evalsigma.nominal import current_vector
+from evalsigma.screening import (ALWAYS, BOUND, EDGE_TABLES, KEEP, MISS, Screen, ScreeningError, carrying, charge,
+                                 charge_fraction, compare, dominant, estimates_of, measure_charges, output_stage,
+                                 probe_runs, probe_signs, screened_rows)
 from evalsigma.sensitivity import DELAY_TABLES, Row
 from evalsigma.variation import PARAMETERS, Perturbation
 
 PS = 1e-12
 VDD = 0.7
-LIMIT = SWING * VDD
 ARC = "CLK_QN"
 SLEW = 40.0
 LOAD = 5.76
@@ -28,145 +29,275 @@ THRESHOLDS = {
 TV, MOB, GL, FIN = PARAMETERS
 
 
-def transistor(name, gate, drain):
-    return Transistor(name, "n", drain, gate, "VSS", "nmos_rvt", 20e-9, 2)
+# OUTPUT STAGE
+
+def made_up_cell(text, transistors):
+    subcircuit = Subcircuit("CELLX", ["VSS", "VDD", "A", "Y"], text, transistors)
+    return cells.Cell("CELLX", {"output": "Y"}, subcircuit, 0.1)
 
 
-# SWITCHING TRANSISTORS
+def device(name, drain, source="VSS"):
+    return Transistor(name, "n", drain, f"{name}_g", source, "nmos_rvt", 20e-9, 1)
 
-@pytest.mark.parametrize("terminal", ["gate", "drain"])
-@pytest.mark.parametrize("swing, kept", [
-    pytest.param(LIMIT - 1e-6, False, id="just-under"),
-    pytest.param(LIMIT, False, id="at-limit"),
-    pytest.param(LIMIT + 1e-6, True, id="just-over"),
+
+NETLIST = """.subckt CELLX VSS VDD A Y
+NM0 N_M0_d N_M0_g VSS VSS nmos_rvt L=2e-08 nfin=1
+NM1 VSS N_M1_g N_M1_s VSS nmos_rvt L=2e-08 nfin=1
+NM2 N_M2_d N_M2_g VSS VSS nmos_rvt L=2e-08 nfin=1
+x_PM_CELLX%Y vss Y N_M0_d N_M1_s N_Y_1 PM_CELLX%Y
+x_PM_CELLX%5 vss N_M2_d N_5_1 PM_CELLX%5
+.ends
+.subckt PM_CELLX%Y vss 1 2 3 4
+r1 1 2 1
+.ends
+"""
+
+
+def test_output_stage_from_the_output_net_instance():
+    transistors = [device("NM0", "N_M0_d"), device("NM1", "VSS", "N_M1_s"), device("NM2", "N_M2_d")]
+    assert output_stage(made_up_cell(NETLIST, transistors)) == ["NM0", "NM1"]
+
+
+def test_cell_with_no_output_stage_fails():
+    transistors = [device("NM2", "N_M2_d")]
+    text = NETLIST.replace("x_PM_CELLX%Y vss Y N_M0_d N_M1_s N_Y_1 PM_CELLX%Y\n", "")
+    with pytest.raises(ScreeningError, match="CELLX: no transistor drives the output net"):
+        output_stage(made_up_cell(text, transistors))
+
+
+@pytest.mark.parametrize("name", [path.stem for path in sorted(cells.CELLS.glob("*.toml"))])
+def test_every_described_cell_has_an_output_stage(name):
+    kit = kitmod.locate("asap7", "tt")
+    stage = output_stage(cells.load(kit, name))
+    assert stage
+    if name == "DFFHQNx1_ASAP7_75t_R":
+        assert stage == ["NM11", "NM23"]
+
+
+# CHANNEL CHARGE
+
+def test_triangle_charge_by_hand():
+    # 0 to 10 uA and back over 20 ps is 0.1 fC; a negative (pmos) current counts by its magnitude.
+    time = np.array([0.0, 10.0, 20.0, 30.0]) * PS
+    current = np.array([0.0, -10e-6, 0.0, 0.0])
+    assert charge(time, current, 0.0, 30 * PS) == pytest.approx(0.1)
+    # From 5 ps to 15 ps the current runs 5, 10, 5 uA: 0.075 fC.
+    assert charge(time, current, 5 * PS, 15 * PS) == pytest.approx(0.075)
+
+
+@pytest.mark.parametrize("current, message", [
+    ([0.0, 1e-6, math.nan, 0.0], "NM7: channel current holds NaN"),
+    ([0.0, 1e-6, 0.0], "NM7: channel current is missing or garbled"),
 ])
-def test_switching_limit_on_each_terminal(terminal, swing, kept):
-    # The other terminal moves by half the limit, so the larger of the two decides in either order.
-    other = 0.5 * LIMIT
-    swings = {"G": swing if terminal == "gate" else other, "D": swing if terminal == "drain" else other}
-    assert switching([transistor("NM1", "G", "D")], swings, VDD) == (["NM1"] if kept else [])
+def test_garbled_current_fails_with_the_device_named(current, message):
+    time = np.array([0.0, 10.0, 20.0, 30.0]) * PS
+    with pytest.raises(MeasureError, match=message):
+        charge(time, np.array(current), 0.0, 30 * PS, what="NM7")
 
 
-def test_switching_keeps_the_order_of_the_cell():
-    transistors = [transistor("NM3", "A", "B"), transistor("NM1", "B", "C"), transistor("PM2", "C", "A")]
-    swings = {"A": 0.0, "B": 0.0, "C": 0.5}
-    assert switching(transistors, swings, VDD) == ["NM1", "PM2"]
-    assert switching(transistors, swings, VDD, limit=1.0) == []
+def test_window_outside_the_run_fails():
+    time = np.array([0.0, 10.0]) * PS
+    with pytest.raises(MeasureError, match="NM7: window"):
+        charge(time, np.zeros(2), 5 * PS, 20 * PS, what="NM7")
 
 
-@pytest.mark.parametrize("missing", ["G", "D"])
-def test_switching_without_a_node_swing_fails(missing):
-    swings = {"G": 0.5, "D": 0.5}
-    del swings[missing]
-    with pytest.raises(ScreeningError, match=f"no swing for node {missing} of NM1"):
-        switching([transistor("NM1", "G", "D")], swings, VDD)
+# Clock ramp from 20 to 30 ps, the output rises from 40 ps to 60 ps and passes 90 % at 58 ps.
+CLOCK = [(0, 0.0), (20, 0.0), (30, VDD), (200, VDD)]
+OUTPUT = [(0, 0.0), (40, 0.0), (60, VDD), (200, VDD)]
+WINDOWS = (("rise", "rise", 24 * PS, 150 * PS, 20 * PS),)
 
 
-@pytest.mark.parametrize("gate, drain", [(math.nan, 0.5), (0.5, math.nan)])
-def test_switching_with_a_nan_swing_fails(gate, drain):
-    with pytest.raises(ScreeningError):
-        switching([transistor("NM1", "G", "D")], {"G": gate, "D": drain}, VDD)
+def charge_vectors(currents):
+    time = np.arange(201.0) * PS
+
+    def wave(points):
+        return np.interp(time, [point * PS for point, _ in points], [value for _, value in points])
+
+    vectors = {"time": time, "clk": wave(CLOCK), "qn": wave(OUTPUT)}
+    vectors.update({current_vector(name): wave(points) for name, points in currents.items()})
+    return vectors
 
 
-# BALANCED PROBES
-
-@pytest.mark.parametrize("count", [1, 3, 12])
-def test_balanced_signs_are_half_positive_in_every_column(count):
-    signs = balanced_signs(count, PROBES, np.random.default_rng(5))
-    assert signs.shape == (PROBES, count)
-    assert set(np.unique(signs).tolist()) <= {-1, 1}
-    assert ((signs > 0).sum(axis=0) == PROBES // 2).all()
-    assert np.array_equal(check_balanced(signs), signs)
+def test_charge_window_runs_from_the_clock_ramp_start_to_the_last_slew_point():
+    # 1 uA from 10 to 70 ps: 20 to 58 ps of it lies in the window, 38 fs of charge.
+    steady = [(0, 0.0), (9, 0.0), (10, 1e-6), (70, 1e-6), (71, 0.0), (200, 0.0)]
+    result = measure_charges(charge_vectors({"NM3": steady}), VDD, tuple(sorted(THRESHOLDS.items())), 1.0,
+                             "CLK", "QN", WINDOWS, ("NM3",))
+    assert result["end_rise"] == pytest.approx(58.0)
+    assert result["charges"]["rise"]["NM3"] == pytest.approx(0.038, rel=1e-6)
 
 
-def test_balanced_signs_repeat_for_the_same_seed():
-    first = balanced_signs(6, PROBES, np.random.default_rng(seed(20261222, "tt", "DFF", ARC, "rise")))
-    again = balanced_signs(6, PROBES, np.random.default_rng(seed(20261222, "tt", "DFF", ARC, "rise")))
-    other = balanced_signs(6, PROBES, np.random.default_rng(seed(20261222, "tt", "DFF", ARC, "fall")))
-    assert np.array_equal(first, again)
-    assert not np.array_equal(first, other)
+def test_unsaved_current_fails_with_the_device_named():
+    with pytest.raises(MeasureError, match="channel current of NM4 was not saved"):
+        measure_charges(charge_vectors({"NM3": [(0, 0.0), (200, 0.0)]}), VDD, tuple(sorted(THRESHOLDS.items())),
+                        1.0, "CLK", "QN", WINDOWS, ("NM3", "NM4"))
 
 
-@pytest.mark.parametrize("probes", [7, 9, 1])
-def test_balanced_signs_refuse_an_odd_probe_count(probes):
-    with pytest.raises(ScreeningError, match="even count"):
-        balanced_signs(2, probes, np.random.default_rng(5))
+# TRANSISTORS THAT CARRY THE ARC
+
+STAGE = ["NOUT"]
 
 
-BALANCED = [[1, -1], [1, 1], [-1, -1], [-1, 1]]
+def test_fraction_is_the_configured_one():
+    assert charge_fraction() == pytest.approx(0.10)
 
 
-def test_check_balanced_accepts_a_balanced_matrix():
-    assert np.array_equal(check_balanced(BALANCED), np.array(BALANCED))
+@pytest.mark.parametrize("charge_value, kept", [(0.1001, True), (0.0999, False)])
+def test_transistor_just_above_and_below_the_fraction(charge_value, kept):
+    charges = {"rise": {"NOUT": 30.0, "NREF": 1.0, "NX": charge_value}, "fall": {"NOUT": 30.0, "NREF": 1.0, "NX": 0.0}}
+    found, references = carrying(charges, STAGE, 0.10)
+    assert ("NX" in found) is kept
+    assert references == {"rise": ("NREF", 1.0), "fall": ("NREF", 1.0)}
 
 
-@pytest.mark.parametrize("signs, message", [
-    pytest.param([[1, -1], [1, 1], [1, -1], [-1, 1]], "not balanced", id="three-of-four-positive"),
-    pytest.param([[1, -1], [-1, 1], [-1, -1], [-1, 1]], "not balanced", id="one-of-four-positive"),
-    pytest.param([[1, -1], [1, 0], [-1, -1], [-1, 1]], "matrix of \\+1 and -1", id="zero-entry"),
-    pytest.param([[1, -1], [1, 2], [-1, -1], [-1, 1]], "matrix of \\+1 and -1", id="two-entry"),
-    pytest.param([[1, -1], [1, 1], [-1, -1]], "not balanced", id="odd-probe-count"),
-    pytest.param([1, -1, 1, -1], "matrix of \\+1 and -1", id="vector"),
-    pytest.param([[1.0, -1.0], [math.nan, 1.0], [-1.0, -1.0], [-1.0, 1.0]], "matrix of \\+1 and -1", id="nan"),
-])
-def test_check_balanced_refuses(signs, message):
-    with pytest.raises(ScreeningError, match=message):
-        check_balanced(signs)
+@pytest.mark.parametrize("first, second", [(("NA", 2.0), ("NB", 0.5)), (("NB", 0.5), ("NA", 2.0))])
+def test_reference_is_the_largest_internal_charge_in_either_order(first, second):
+    charges = {"rise": dict([first, second, ("NOUT", 50.0), ("NC", 0.19)])}
+    found, references = carrying(charges, STAGE, 0.10)
+    assert references == {"rise": ("NA", 2.0)}
+    assert found == {"NA", "NB", "NOUT"}
 
 
-# PROBE SETS
-
-NOMINALS = {TV: ("delvtrand", 0.0, 0.025), MOB: ("u0mult", 1.0, 0.04), GL: ("l", 20e-9, 0.4e-9),
-            FIN: ("tfin", 6.5e-9, 0.2e-9)}
-
-
-def pairs_of(names, scale):
-    return [Perturbation(name, parameter, instance, nominal, sigma * scale[name])
-            for name in names for parameter, (instance, nominal, sigma) in NOMINALS.items()]
+@pytest.mark.parametrize("order", [("rise", "fall"), ("fall", "rise")])
+def test_a_transistor_kept_on_either_edge_is_kept(order):
+    charges = {"rise": {"NOUT": 9.0, "NA": 1.0, "NB": 0.05, "NC": 0.5},
+               "fall": {"NOUT": 9.0, "NA": 1.0, "NB": 0.5, "NC": 0.05}}
+    found, _ = carrying({edge: charges[edge] for edge in order}, STAGE, 0.10)
+    assert found == {"NOUT", "NA", "NB", "NC"}
 
 
-PAIRS = pairs_of(["NA", "NB", "NC"], {"NA": 1.0, "NB": 0.5, "NC": 0.25})
+def test_only_output_stage_transistors_fail():
+    with pytest.raises(ScreeningError, match="rise edge: every transistor is in the output stage"):
+        carrying({"rise": {"NOUT": 1.0}}, STAGE, 0.10)
 
 
-def test_probe_sets_move_every_kept_pair_by_its_own_sigma():
-    signs = {parameter: np.array(BALANCED) * (1 if index % 2 else -1) for index, parameter in enumerate(PARAMETERS)}
-    runs = probe_sets(PAIRS, ["NC", "NA"], signs)
-    assert [parameter for parameter, _ in runs] == [parameter for parameter in PARAMETERS for _ in BALANCED]
-
-    by_pair = {(pair.transistor, pair.parameter): pair for pair in PAIRS}
-    for number, (parameter, run) in enumerate(runs):
-        row = signs[parameter][number % len(BALANCED)]
-        assert [entry[0] for entry in run] == ["NA", "NC"]
-        for (name, instance, value), sign in zip(run, row):
-            pair = by_pair[(name, parameter)]
-            assert instance == pair.instance_parameter
-            assert value == pair.nominal + sign * pair.sigma
-
-    first = dict((name, value) for name, _, value in runs[0][1])
-    assert first == pytest.approx({"NA": 0.0 - 0.025, "NC": 0.0 + 0.025 * 0.25})
-    mobility = dict((name, value) for name, _, value in runs[len(BALANCED)][1])
-    assert mobility == pytest.approx({"NA": 1.0 + 0.04, "NC": 1.0 - 0.04 * 0.25})
+@pytest.mark.parametrize("value", [math.nan, -1.0])
+def test_bad_charge_fails_with_the_device_named(value):
+    with pytest.raises(ScreeningError, match="fall edge: NA has a charge"):
+        carrying({"fall": {"NOUT": 1.0, "NA": value, "NB": 1.0}}, STAGE, 0.10)
 
 
-@pytest.mark.parametrize("columns", [1, 3])
-def test_probe_sets_refuse_the_wrong_column_count(columns):
-    signs = {parameter: np.array(BALANCED) for parameter in PARAMETERS}
-    signs[GL] = np.stack([np.array([1, 1, -1, -1])] * columns, axis=1)
-    with pytest.raises(ScreeningError, match=f"gate_length: {columns} sign columns for 2 transistors"):
-        probe_sets(PAIRS, ["NA", "NC"], signs)
+# COHERENT PROBES
+
+def pair(transistor, parameter, sigma):
+    return Perturbation(transistor, parameter, {TV: "delvtrand", MOB: "u0mult", GL: "l", FIN: "tfin"}[parameter],
+                        0.0, sigma)
 
 
-def test_probe_sets_refuse_unbalanced_signs():
-    signs = {parameter: np.array(BALANCED) for parameter in PARAMETERS}
-    signs[FIN] = np.array([[1, -1], [1, 1], [1, -1], [-1, 1]])
-    with pytest.raises(ScreeningError, match="not balanced"):
-        probe_sets(PAIRS, ["NA", "NC"], signs)
+PAIRS = [pair(name, parameter, sigma) for name, sigma in (("NA", 1.0), ("NB", 0.5), ("NC", 2.0))
+         for parameter in PARAMETERS]
+# Made-up linear response: table -> (transistor, parameter) -> C (ps per unit)
+LINEAR = {
+    "cell_rise": {("NA", TV): 3.0, ("NB", TV): -2.0, ("NA", MOB): 0.1, ("NB", MOB): 0.05, ("NA", GL): 0.0,
+                  ("NB", GL): 0.0, ("NA", FIN): 0.02, ("NB", FIN): -0.02},
+    "rise_transition": {("NA", TV): 1.0, ("NB", TV): 1.0},
+    "cell_fall": {("NA", TV): -4.0, ("NB", TV): 1.0, ("NA", MOB): -0.5, ("NB", MOB): 0.5},
+    "fall_transition": {("NA", TV): 0.5},
+}
 
 
-def test_probe_sets_need_signs_for_every_parameter():
-    signs = {parameter: np.array(BALANCED) for parameter in PARAMETERS if parameter != MOB}
-    with pytest.raises(KeyError, match=MOB):
-        probe_sets(PAIRS, ["NA", "NC"], signs)
+def simulate_linear(run):
+    result = {}
+    for table, coefficients in LINEAR.items():
+        result[table] = 100.0 + sum(coefficients.get((transistor, parameter_of(instance)), 0.0) * value
+                                    for transistor, instance, value in run)
+    return result
+
+
+def parameter_of(instance):
+    return {"delvtrand": TV, "u0mult": MOB, "l": GL, "tfin": FIN}[instance]
+
+
+def signs_of_linear():
+    return {edge: {key: -1 if value < 0 else 1 for key, value in LINEAR[table].items()}
+            | {(name, parameter): 1 for name in ("NA", "NB") for parameter in PARAMETERS
+               if (name, parameter) not in LINEAR[table]}
+            for edge, table in (("rise", "cell_rise"), ("fall", "cell_fall"))}
+
+
+def responses_of(kept, signs):
+    return {edge: {parameter: tuple(simulate_linear(run) for run in probe_runs(PAIRS, kept, signs[edge], parameter))
+                   for parameter in PARAMETERS} for edge in EDGE_TABLES}
+
+
+def test_coherent_probe_gives_the_sum_of_magnitudes():
+    estimates = estimates_of(responses_of({"NA", "NB"}, signs_of_linear()))
+    # cell_rise threshold: |3| * 1 + |-2| * 0.5 = 4 ps; mobility 0.1 + 0.025 = 0.125 ps.
+    assert estimates["cell_rise"][TV] == pytest.approx(16.0)
+    assert estimates["cell_rise"][MOB] == pytest.approx(0.125 ** 2)
+    assert estimates["cell_fall"][TV] == pytest.approx((4.0 + 0.5) ** 2)
+    # NC is not kept, so its large sigma never enters a probe.
+    assert all(transistor != "NC" for run in probe_runs(PAIRS, {"NA", "NB"}, signs_of_linear()["rise"], TV)
+               for transistor, _, _ in run)
+
+
+def test_opposite_signs_on_the_two_edges_keep_the_parameter_on_both():
+    estimates = estimates_of(responses_of({"NA", "NB"}, signs_of_linear()))
+    parameters = {table: dominant(estimates[table]) for table in estimates}
+    assert TV in parameters["cell_rise"] and TV in parameters["cell_fall"]
+    # One sign vector for both edges, taken from cell_rise, cancels part of the fall mobility term:
+    # 0.5 * 1 - 0.5 * 0.5 = 0.25 ps against 0.75 ps with the fall edge's own signs.
+    rise_signs = signs_of_linear()["rise"]
+    shared = estimates_of(responses_of({"NA", "NB"}, {"rise": rise_signs, "fall": rise_signs}))
+    assert estimates["cell_fall"][MOB] == pytest.approx(0.75 ** 2)
+    assert shared["cell_fall"][MOB] == pytest.approx(0.25 ** 2)
+
+
+@pytest.mark.parametrize("share, kept", [(0.0101, True), (0.0099, False)])
+def test_parameter_just_above_and_below_one_percent(share, kept):
+    estimates = {TV: 1.0 - share, MOB: share, GL: 0.0, FIN: 0.0}
+    assert (MOB in dominant(estimates)) is kept
+
+
+def test_probe_runs_step_each_transistor_by_its_sign_and_sigma():
+    plus, minus = probe_runs(PAIRS, {"NA", "NB"}, {("NA", TV): 1, ("NB", TV): -1}, TV)
+    assert plus == (("NA", "delvtrand", 1.0), ("NB", "delvtrand", -0.5))
+    assert minus == (("NA", "delvtrand", -1.0), ("NB", "delvtrand", 0.5))
+
+
+def test_probe_without_a_sign_fails_with_the_transistor_named():
+    with pytest.raises(ScreeningError, match="threshold_voltage: no probe sign for NB"):
+        probe_runs(PAIRS, {"NA", "NB"}, {("NA", TV): 1}, TV)
+
+
+def test_probe_of_no_kept_transistor_fails():
+    with pytest.raises(ScreeningError, match="no kept transistor"):
+        probe_runs(PAIRS, set(), {}, TV)
+
+
+def test_probe_missing_a_table_fails():
+    responses = responses_of({"NA", "NB"}, signs_of_linear())
+    plus, minus = responses["fall"][MOB]
+    responses["fall"][MOB] = (plus, {key: value for key, value in minus.items() if key != "fall_transition"})
+    with pytest.raises(ScreeningError, match="mobility probe of the fall edge has no fall_transition"):
+        estimates_of(responses)
+
+
+def test_probe_with_nan_fails():
+    responses = responses_of({"NA", "NB"}, signs_of_linear())
+    plus, minus = responses["rise"][TV]
+    responses["rise"][TV] = ({**plus, "cell_rise": math.nan}, minus)
+    with pytest.raises(ScreeningError, match="threshold_voltage probe of the rise edge has no cell_rise"):
+        estimates_of(responses)
+
+
+def test_signs_come_from_each_edge_own_delay_table():
+    rows = [Row(ARC, "cell_rise", SLEW, LOAD, "NA", TV, 3.0, 1.0, 0.5),
+            Row(ARC, "cell_rise", SLEW, LOAD, "NB", TV, 0.0, 1.0, 0.0),
+            Row(ARC, "cell_fall", SLEW, LOAD, "NA", TV, -3.0, 1.0, 0.5),
+            Row(ARC, "cell_fall", SLEW, LOAD, "NB", TV, 2.0, 1.0, 0.5),
+            Row(ARC, "rise_transition", SLEW, LOAD, "NA", TV, -9.0, 1.0, 0.5)]
+    assert probe_signs(rows, ARC, SLEW, LOAD) == {"rise": {("NA", TV): 1, ("NB", TV): 1},
+                                                  "fall": {("NA", TV): -1, ("NB", TV): 1}}
+    with pytest.raises(ScreeningError, match="no cell_fall coefficients"):
+        probe_signs(rows[:2], ARC, SLEW, LOAD)
+
+
+def test_screened_runs_are_one_and_four_m_and_two_s_d():
+    kept = {table: {(name, parameter) for name in ("NA", "NB") for parameter in (TV, MOB)} for table in DELAY_TABLES}
+    screen = Screen(SLEW, LOAD, ["NA", "NB"], {}, {}, {}, {}, kept)
+    assert screen.runs == 1 + 4 * 4 + 2 * 2 * 2
+    assert screen.forward_runs == 1 + 4 * 4 + 2 * 2
 
 
 # DOMINANT PARAMETERS
@@ -216,90 +347,6 @@ def test_dominant_refuses_a_bad_estimate(bad):
         dominant({TV: 1.0, MOB: bad})
 
 
-# SCREEN FROM PROBE RESULTS
-
-LABELS = [PARAMETERS[index % len(PARAMETERS)] for index in range(len(PARAMETERS) * PROBES)]
-
-# Responses (ps) of each probe against the reference run, per table and parameter, with their mean squares.
-RESPONSES = {
-    "cell_rise": {TV: [3, -3, 1, -1, 3, -3, 1, -1], MOB: [2, -2, 0, 0, 2, -2, 0, 0], GL: [0] * 8,
-                  FIN: [0.1, -0.1] * 4},
-    "rise_transition": {TV: [0.01] * 8, MOB: [0] * 8, GL: [0] * 8, FIN: [0.5, -0.5] * 4},
-    "cell_fall": {TV: [0] * 8, MOB: [1, -1] * 4, GL: [4, -4] * 4, FIN: [0] * 8},
-    "fall_transition": {parameter: [0] * 8 for parameter in PARAMETERS},
-}
-ESTIMATES = {
-    "cell_rise": {TV: 5.0, MOB: 2.0, GL: 0.0, FIN: 0.01},
-    "rise_transition": {TV: 1e-4, MOB: 0.0, GL: 0.0, FIN: 0.25},
-    "cell_fall": {TV: 0.0, MOB: 1.0, GL: 16.0, FIN: 0.0},
-    "fall_transition": {parameter: 0.0 for parameter in PARAMETERS},
-}
-REFERENCES = {"rise": {"cell_rise": 30.0, "rise_transition": 12.0, "cell_fall": 99.0, "fall_transition": 99.0},
-              "fall": {"cell_rise": 99.0, "rise_transition": 99.0, "cell_fall": 28.0, "fall_transition": 11.0}}
-SWITCHED = {"rise": ["NA", "NB"], "fall": ["NB", "NC"]}
-
-
-def probe_results(edge):
-    reference = REFERENCES[edge]
-    measured = [dict(reference)]
-    seen = {parameter: 0 for parameter in PARAMETERS}
-    for parameter in LABELS:
-        result = dict(reference)
-        for table in EDGE_TABLES[edge]:
-            result[table] = reference[table] + RESPONSES[table][parameter][seen[parameter]]
-        seen[parameter] += 1
-        measured.append(result)
-    return measured
-
-
-def made_up_screen():
-    layout = [(edge, LABELS) for edge in EDGE_TABLES]
-    return _screen(SLEW, LOAD, SWITCHED, layout, [probe_results(edge) for edge in EDGE_TABLES])
-
-
-def test_screen_estimates_are_mean_squares_of_the_responses():
-    screen = made_up_screen()
-    assert (screen.slew, screen.load, screen.switching) == (SLEW, LOAD, SWITCHED)
-    assert set(screen.estimates) == set(DELAY_TABLES)
-    for table, expected in ESTIMATES.items():
-        assert screen.estimates[table] == pytest.approx(expected, abs=1e-12)
-    assert screen.parameters == {"cell_rise": [TV, MOB], "rise_transition": [FIN], "cell_fall": [GL, MOB],
-                                 "fall_transition": []}
-
-
-def test_screen_keeps_switching_transistors_times_dominant_parameters():
-    screen = made_up_screen()
-    assert screen.kept == {
-        "cell_rise": {("NA", TV), ("NA", MOB), ("NB", TV), ("NB", MOB)},
-        "rise_transition": {("NA", FIN), ("NB", FIN)},
-        "cell_fall": {("NB", GL), ("NB", MOB), ("NC", GL), ("NC", MOB)},
-        "fall_transition": set(),
-    }
-    # (NB, mobility) is kept for both delays but is run once, so 9 unique pairs.
-    assert screen.runs == 1 + 2 * 4 * 8 + 2 * 9
-
-
-def test_screen_with_a_nan_probe_fails():
-    results = [probe_results(edge) for edge in EDGE_TABLES]
-    results[1][5]["cell_fall"] = math.nan
-    with pytest.raises(ScreeningError, match="finite"):
-        _screen(SLEW, LOAD, SWITCHED, [(edge, LABELS) for edge in EDGE_TABLES], results)
-
-
-def test_screen_with_a_probe_missing_a_table_fails():
-    results = [probe_results(edge) for edge in EDGE_TABLES]
-    del results[0][3]["rise_transition"]
-    with pytest.raises(KeyError, match="rise_transition"):
-        _screen(SLEW, LOAD, SWITCHED, [(edge, LABELS) for edge in EDGE_TABLES], results)
-
-
-def test_screen_with_a_probe_result_missing_fails():
-    results = [probe_results(edge) for edge in EDGE_TABLES]
-    results[0].pop()
-    with pytest.raises(ScreeningError):
-        _screen(SLEW, LOAD, SWITCHED, [(edge, LABELS) for edge in EDGE_TABLES], results)
-
-
 # SCREENED AGAINST FULL SIGMA
 
 def row(table, name, parameter, term, share):
@@ -315,7 +362,7 @@ def table_rows(table, terms, shares=None):
 
 def screen_of(kept):
     kept = {table: set(kept.get(table, ())) for table in DELAY_TABLES}
-    return Screen(SLEW, LOAD, {"rise": ["NA", "NB"], "fall": ["NA", "NB"]}, {}, {}, 0, kept)
+    return Screen(SLEW, LOAD, ["NA", "NB"], {}, {}, {}, {}, kept)
 
 
 ALL_KEPT = [("NA", TV, 0.3), ("NB", MOB, 0.4)]
@@ -412,74 +459,21 @@ def test_compare_without_rows_for_a_table_fails(missing):
         compare(kept_everywhere(), rows)
 
 
-# SWINGS INSIDE THE ARC WINDOW
+# NGSPICE
 
-# The clock crosses 50 % at 25 ps and the output rises from 42 ps (10 %) through 50 ps to 58 ps (90 %),
-# so the window runs from 25 ps to 58 ps.
-CLOCK = [(0, 0.0), (20, 0.0), (30, VDD), (200, VDD)]
-OUTPUT = [(0, 0.0), (40, 0.0), (60, VDD), (200, VDD)]
-INSIDE = [(0, VDD), (5, VDD), (10, 0.3), (30, 0.3), (50, 0.5), (100, 0.5), (110, 0.0), (200, 0.0)]
-OUTSIDE = [(0, 0.0), (23, 0.0), (24, VDD), (59, VDD), (60, 0.0), (200, 0.0)]
-WINDOWS = (("rise", "rise", 10 * PS, 150 * PS),)
-NODES = ("MID", "EDGE", "VDD")
+@pytest.mark.spice
+def test_reference_at_the_largest_point_is_internal_and_keeps_nm0(testbench):
+    """Design review T2: read naively, NM11's output charge set the reference at 320 ps by 46.08 fF and
+    NM0, which holds about half the variance there, was dropped."""
+    from evalsigma.nominal import Context, clock_to_output_job
 
-
-def waveforms(samples=np.arange(201.0)):
-    time = samples * PS
-
-    def wave(points):
-        return np.interp(time, [point * PS for point, _ in points], [value for _, value in points])
-
-    return {"time": time, "clk": wave(CLOCK), "qn": wave(OUTPUT), node_vector("MID"): wave(INSIDE),
-            node_vector("EDGE"): wave(OUTSIDE), node_vector("VDD"): np.full(time.shape, VDD)}
-
-
-def swings_of(vectors, nodes=NODES):
-    return measure_clock_to_output_swings(vectors, VDD, tuple(sorted(THRESHOLDS.items())), 1.0, "CLK", "QN",
-                                          WINDOWS, nodes)
-
-
-def test_node_vector_names():
-    assert [node_vector(node) for node in ("MID", "n5", "VDD", "VSS")] == ["xdut.mid", "xdut.n5", "vdd", "vss"]
-
-
-def test_swings_inside_the_window():
-    result = swings_of(waveforms())
-    assert result["cell_rise"] == pytest.approx(25.0)
-    assert result["rise_transition"] == pytest.approx(16.0)
-    assert result["end_rise"] == pytest.approx(58.0)
-    assert set(result["swings"]) == {"rise"}
-    assert result["swings"]["rise"] == pytest.approx({"MID": 0.2, "EDGE": 0.0, "VDD": 0.0}, abs=1e-12)
-
-
-@pytest.mark.parametrize("samples, count", [
-    pytest.param([0, 20, 30, 40, 60, 200], 2, id="two-samples"),
-    pytest.param([0, 20, 30, 60, 200], 1, id="one-sample"),
-])
-def test_window_needs_two_samples(samples, count):
-    vectors = waveforms(np.array(samples, dtype=float))
-    if count >= 2:
-        assert set(swings_of(vectors)["swings"]["rise"]) == set(NODES)
-    else:
-        with pytest.raises(MeasureError, match="fewer than two samples"):
-            swings_of(vectors)
-
-
-def test_swing_of_an_unsaved_node_fails():
-    with pytest.raises(MeasureError, match="node N7 was not saved"):
-        swings_of(waveforms(), NODES + ("N7",))
-
-
-@pytest.mark.parametrize("vector", ["clk", "qn"])
-def test_nan_in_the_clock_or_output_fails(vector):
-    vectors = waveforms()
-    vectors[vector][35] = math.nan
-    with pytest.raises(MeasureError, match="NaN"):
-        swings_of(vectors)
-
-
-def test_nan_in_a_node_waveform_fails():
-    vectors = waveforms()
-    vectors[node_vector("MID")][35] = math.nan
-    with pytest.raises(MeasureError):
-        swings_of(vectors)
+    kit, cell, netlist, runner, _ = testbench
+    devices = [transistor.name for transistor in cell.transistors]
+    job = clock_to_output_job(Context(kit, cell, netlist), 320.0, 46.08, devices=devices)
+    charges = runner.run([job])[0][0]["charges"]
+    stage = output_stage(cell)
+    kept, references = carrying(charges, stage, charge_fraction())
+    for edge, (name, value) in references.items():
+        assert name not in stage
+        assert max(charges[edge][device] for device in stage) > value
+    assert "NM0" in kept

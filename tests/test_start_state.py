@@ -10,7 +10,7 @@ from evalsigma.capacitance import capacitance_waves
 from evalsigma.constraint import LOAD as CONSTRAINT_LOAD
 from evalsigma.constraint import Point, flip_flop_job, flip_flop_waves
 from evalsigma.kit import Subcircuit, Transistor
-from evalsigma.nominal import Context, clock_to_output_job, clock_to_output_waves, settle, setup_settle
+from evalsigma.nominal import EARLY, Context, clock_to_output_job, clock_to_output_waves, settle, setup_settle
 from evalsigma.spice import worker_session
 from evalsigma.stimulus import FAST_SLEW, PS, Edge, ends
 
@@ -101,8 +101,10 @@ def test_first_measured_clock_ramp_waits_for_the_setup_edge(context, slew, load)
     waves, windows, _ = clock_to_output_waves(context, slew, load)
     clock_edges = waves["CLK"][1]
     start = ends(clock_edges[2], header.thresholds, header.slew_derate)[0]
-    assert start == pytest.approx(_setup_end(header) + setup_settle(load))
+    data = sorted(waves["D"][1], key=lambda edge: edge.time)
+    assert start == pytest.approx(max(_setup_end(header) + setup_settle(load), data[0].time + EARLY))
     assert windows[0][2] / PS == pytest.approx(clock_edges[2].time - 1.0)
+    assert windows[0][4] / PS == pytest.approx(start)
     data_end = max(ends(edge, header.thresholds, header.slew_derate)[1] for edge in waves["D"][1]
                    if edge.time < start)
     assert data_end < start
@@ -122,6 +124,15 @@ def test_constraint_reference_waits_for_the_setup_edge(context, group, data_risi
 def test_capacitance_edges_wait_for_the_setup_edge(context, pin):
     waves, windows, _ = capacitance_waves(context, pin)
     assert windows[0][1] / PS == pytest.approx(_setup_end(context.header) + setup_settle(CAPACITANCE_LOAD))
+
+
+@pytest.mark.parametrize("slew, load", [(5.0, 0.72), (40.0, 5.76), (320.0, 46.08)])
+def test_data_settles_before_every_measured_clock_ramp(context, slew, load):
+    waves, windows, _ = clock_to_output_waves(context, slew, load)
+    data = sorted(waves["D"][1], key=lambda edge: edge.time)
+    assert len(data) == len(windows) == 2
+    for edge, window in zip(data, windows):
+        assert window[4] / PS >= edge.time + EARLY - 1e-9
 
 
 # DECKS
@@ -152,7 +163,8 @@ def other_state(testbench):
     jobs = [clock_to_output_job(context, 320.0, 46.08, state=state) for state in (0, 1)]
     regular, other = (result[0] for result in runner.run(jobs, title="start state"))
     session = worker_session(folder / "run", kit.osdi)
-    session.load(clock_to_output_job(context, 320.0, 46.08, nodes=("N_M10_g",), state=1).deck)
+    deck = clock_to_output_job(context, 320.0, 46.08, state=1).deck
+    session.load(deck.replace(".save ", ".save v(xdut.n_m10_g) ", 1))
     vectors = session.tran(1e-12, 10e-12, "other state, first 10 ps")
     start = {name: float(vectors[name][0]) for name in ("qn", "xdut.n_m10_g")}
     return regular, other, start, context.vdd

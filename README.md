@@ -1,6 +1,6 @@
 # evalsigma
 
-evalsigma computes LVF sigma for ASAP7 sequential cells from the intra-cell model of the SSTA article (Improve SSTA library characterisation, the section on intra-cell variation). Each transistor carries its own perturbation of threshold voltage, mobility, gate length and fin thickness, with a declared sigma. The sensitivities are found by central finite differences in ngspice, and the sigma is taken analytically as sqrt(sum (C s)^2). The screened method keeps only the transistors that switch on the arc and the parameters that dominate at each point, and its sigma is the one written. A seeded Monte Carlo run on the same points is the reference for both. The tool writes one Liberty file per corner with NLDM tables and ocv_sigma tables that OpenSTA and Yosys read.
+evalsigma computes LVF sigma for ASAP7 sequential cells from the intra-cell model of the SSTA article (Improve SSTA library characterisation, the section on intra-cell variation). Each transistor carries its own perturbation of threshold voltage, mobility, gate length and fin thickness, with a declared sigma. The sensitivities are found by central finite differences in ngspice, and the sigma is taken analytically as sqrt(sum (C s)^2). The screened method keeps only the transistors that carry the arc, by the channel charge each conducts in the nominal run, and the parameters that dominate at each point, found by two coherent probes a parameter and output edge. Its sigma is the one written at every grid point, and the full method runs at the compared points to judge it. A seeded Monte Carlo run on the same points is the reference for both. The tool writes one Liberty file per corner with NLDM tables and ocv_sigma tables that OpenSTA and Yosys read.
 
 Everything runs on the kit's own files: the RVT SPICE netlist (the extracted .sp), BSIM-CMG through bsimcmg.osdi, the corner's model card, and the header of the kit's SEQ RVT Liberty for units, thresholds and indexes. No table value is copied from a shipped library.
 
@@ -10,7 +10,7 @@ Both commands do all set-up on a fresh machine (a venv made from /usr/bin/python
 
 | command | what it does |
 |---|---|
-| `make characterize` | `evalsigma characterize --corner tt` on every described cell: nominal, constraint and capacitance tables, full sensitivity at every grid point, the records in liberty/tt/records and the Liberty in build/lib/tt and liberty/tt |
+| `make characterize` | `evalsigma characterize --corner tt` on every described cell: nominal, constraint and capacitance tables, full sensitivity at the compared points, screened sensitivity at every grid point, the records in liberty/tt/records and the Liberty in build/lib/tt and liberty/tt |
 | `make test` | the tests, including fresh ngspice runs at the CI points compared with the committed records |
 
 `make liberty` writes build/lib/tt/evalsigma_tt.lib from the committed records, and `make check` repeats the fresh runs at the CI points outside pytest. Two more commands of the package serve the study:
