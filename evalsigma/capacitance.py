@@ -2,7 +2,7 @@ import numpy as np
 
 from . import cells as cellmod
 from .measure import MeasureError
-from .nominal import STEP, Context, setup_settle
+from .nominal import MAXIMUM_STEP, STEP, Context, setup_settle
 from .runner import Job
 from .stimulus import FAST_SLEW, PS, Edge, ends, ramp
 
@@ -65,7 +65,7 @@ def capacitance_job(context, pin):
         ("windows", tuple(windows)),
     )
     return Job(label=f"{context.cell.name} capacitance {pin}",
-               deck=deck, identity=identity, step=STEP, stop=stop * PS,
+               deck=deck, identity=identity, step=STEP, maximum_step=MAXIMUM_STEP, stop=stop * PS,
                measure="evalsigma.capacitance:measure_capacitance", settings=settings)
 
 

@@ -6,7 +6,7 @@ import numpy as np
 from . import cells as cellmod
 from . import kit as kitmod
 from .measure import MeasureError, crossings, first_crossing
-from .nominal import STEP, Context, settle, setup_settle
+from .nominal import MAXIMUM_STEP, STEP, Context, settle, setup_settle
 from .runner import Job, simulate
 from .stimulus import FAST_SLEW, PS, Edge, ramp
 
@@ -269,7 +269,8 @@ def flip_flop_job(context, point, offset, perturbations=((),), nominal=()):
     # Session.tran prints the stop time with six digits and then checks that the run reached it,
     # so the stop is rounded up to a whole picosecond.
     return Job(label=f"{point} at {offset:+.3f} ps", deck=deck, identity=identity, step=STEP,
-               stop=math.ceil(stop) * PS, measure="evalsigma.constraint:measure_flip_flop", settings=settings,
+               maximum_step=MAXIMUM_STEP, stop=math.ceil(stop) * PS,
+               measure="evalsigma.constraint:measure_flip_flop", settings=settings,
                perturbations=tuple(perturbations), nominal=tuple(nominal))
 
 

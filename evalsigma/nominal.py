@@ -8,7 +8,8 @@ from .measure import MeasureError, edge_delay, first_crossing
 from .runner import Job
 from .stimulus import FAST_SLEW, PS, Edge, ends, pwl
 
-STEP = 1e-12                # s, transient print step and so the largest internal step
+STEP = 1e-12                # s, transient print step
+MAXIMUM_STEP = 1e-12        # s, largest internal step
 
 
 def settle(load):
@@ -168,7 +169,7 @@ def clock_to_output_job(context, slew, load, perturbations=((),), nominal=(), st
         ("windows", tuple(windows)),
     )
     return Job(label=f"{context.cell.name} clock_to_output {slew:g} ps {load:g} fF",
-               deck=deck, identity=identity, step=STEP, stop=(stop or end) * PS,
+               deck=deck, identity=identity, step=STEP, maximum_step=MAXIMUM_STEP, stop=(stop or end) * PS,
                measure="evalsigma.nominal:measure_clock_to_output_swings" if nodes
                else "evalsigma.nominal:measure_clock_to_output_job",
                settings=settings + ((("nodes", tuple(nodes)),) if nodes else ()), perturbations=tuple(perturbations), nominal=tuple(nominal))

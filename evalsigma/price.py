@@ -9,7 +9,7 @@ from .spice import worker_session
 def batch_deck(job):
     """The same deck as a stand-alone ngspice -b input."""
     body = job.deck.rsplit(".end", 1)[0]
-    return (body + f".tran {job.step:.6g} {job.stop:.6g}\n"
+    return (body + f".tran {job.step:.6g} {job.stop:.6g} 0 {job.maximum_step:.6g}\n"
             ".control\nset num_threads=1\nrun\n.endc\n.end\n")
 
 
@@ -32,10 +32,10 @@ def main(argv=None):
     # IN PROCESS
     session = worker_session(folder, setup.kit.osdi)
     session.load(job.deck)
-    session.tran(job.step, job.stop, "warm-up")
+    session.tran(job.step, job.stop, "warm-up", job.maximum_step)
     started = time.perf_counter()
     for _ in range(arguments.runs):
-        session.tran(job.step, job.stop, "price")
+        session.tran(job.step, job.stop, "price", job.maximum_step)
     in_process = (time.perf_counter() - started) / arguments.runs
 
     # ONE NGSPICE -B PROCESS A RUN

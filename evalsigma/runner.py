@@ -5,11 +5,14 @@ import multiprocessing
 import os
 import sys
 import time
+from collections import Counter
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .spice import worker_session
+
+STATISTICS = "ngspice"      # key of the run's counts in a stored run
 
 
 def cores():
@@ -23,7 +26,8 @@ class Job:
     label: str
     deck: str                   # rendered deck text
     identity: str               # deck text with file paths replaced by content hashes
-    step: float
+    step: float                 # s, print step
+    maximum_step: float         # s, largest internal step
     stop: float
     measure: str                # "module:function", called as f(vectors, **settings)
     settings: tuple             # sorted (name, value) pairs, JSON-friendly
@@ -32,7 +36,7 @@ class Job:
 
 
 def run_key(job, perturbation):
-    text = json.dumps([job.identity, job.step, job.stop, job.measure, job.settings,
+    text = json.dumps([job.identity, job.step, job.maximum_step, job.stop, job.measure, job.settings,
                        [list(item) for item in perturbation]], sort_keys=True)
     return hashlib.sha256(text.encode()).hexdigest()[:32]
 
@@ -46,27 +50,45 @@ def _measure_function(name):
     return getattr(importlib.import_module(module), function)
 
 
+def _stored(cache, job, perturbation):
+    return Path(cache) / f"{run_key(job, perturbation)}.json"
+
+
 def simulate(session, cache, job, perturbation=()):
     """One run of a job's deck under one perturbation set, read from the point store when it is there."""
-    key = run_key(job, perturbation)
-    stored = Path(cache) / f"{key}.json"
+    stored = _stored(cache, job, perturbation)
     if stored.exists():
-        return json.loads(stored.read_text())
+        result = json.loads(stored.read_text())
+        result.pop(STATISTICS, None)
+        return result
     session.load(job.deck)
     nominal = {(instance, parameter): value for instance, parameter, value in job.nominal}
     session.alter([_alter(*item) for item in perturbation])
     try:
-        vectors = session.tran(job.step, job.stop, f"{job.label} {perturbation}")
+        vectors = session.tran(job.step, job.stop, f"{job.label} {perturbation}", job.maximum_step)
     finally:
         session.alter([_alter(instance, parameter, nominal[(instance, parameter)])
                        for instance, parameter, _ in perturbation])
     result = _measure_function(job.measure)(vectors, **dict(job.settings))
     if session.retry:
         result["retry"] = session.retry
+    # The run's own counts are stored beside the measurement and left out of what callers get.
+    record = dict(result, **{STATISTICS: dict(session.statistics, retry=session.retry)})
     temporary = stored.with_suffix(f".{os.getpid()}.tmp")
-    temporary.write_text(json.dumps(result))
+    temporary.write_text(json.dumps(record))
     temporary.replace(stored)
     return result
+
+
+def statistics(cache, job, perturbation=()):
+    """Newton iterations, accepted and rejected time points, seconds and retry of one stored run."""
+    stored = _stored(cache, job, perturbation)
+    if not stored.exists():
+        raise FileNotFoundError(f"{job.label} {perturbation}: no stored run {stored.name}")
+    record = json.loads(stored.read_text())
+    if STATISTICS not in record:
+        raise ValueError(f"{job.label} {perturbation}: stored run {stored.name} holds no ngspice counts")
+    return record[STATISTICS]
 
 
 def execute(job, folder, osdi, cache):
@@ -87,6 +109,7 @@ class Runner:
     osdi: Path
     workers: int = field(default_factory=cores)
     quiet: bool = False
+    retries: Counter = field(default_factory=Counter, init=False)     # runs by the retry that got them through
 
     @property
     def cache(self):
@@ -97,7 +120,18 @@ class Runner:
     def run(self, jobs, title="runs"):
         """Runs every job, in worker processes when there are several; returns results in job order."""
         jobs = list(jobs)
-        return self._spread(execute, [(job,) for job in jobs], [job.label for job in jobs], title)
+        results = self._spread(execute, [(job,) for job in jobs], [job.label for job in jobs], title)
+        found = Counter(result["retry"] for chunk in results for result in chunk
+                        if isinstance(result, dict) and result.get("retry"))
+        self.retries.update(found)
+        if found and not self.quiet:
+            counts = ", ".join(f"{kind} {count}" for kind, count in sorted(found.items()))
+            print(f"[{title}] runs that needed a retry: {counts}", file=sys.stderr, flush=True)
+        return results
+
+    def statistics(self, job):
+        """ngspice's counts of each stored run of a job, in the order of its perturbation sets."""
+        return [statistics(self.cache, job, perturbation) for perturbation in job.perturbations]
 
     def map(self, function, arguments, labels, title="runs"):
         """Calls "module:function"(session, cache, argument) for each argument in a worker."""

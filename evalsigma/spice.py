@@ -1,5 +1,7 @@
 import logging
 import os
+import re
+import time
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +12,7 @@ class SimulationError(RuntimeError):
 
 
 SHUNT = 1e12                # ohm, the last retry's shunt from every node to ground
+COUNTERS = {"iterations": "totiter", "points": "accept", "rejected": "rejected"}    # name -> rusage keyword
 
 
 class Session:
@@ -28,6 +31,7 @@ class Session:
         self.log = []
         self.altered = {}       # device and parameter -> the last alter command, to replay on a reload
         self.retry = None       # how the last transient got through, where it needed a retry
+        self.statistics = {}    # Newton iterations, time points and seconds of the last transient
 
     def _command(self, command):
         from InSpice.Spice.NgSpice.Shared import NgSpiceCommandError
@@ -67,14 +71,30 @@ class Session:
         self.log = log + ["> (deck loaded afresh)"]
         self.alter(altered.values())
 
+    def _counters(self):
+        """ngspice's running totals for the loaded circuit, which start again from zero at every load."""
+        values = {}
+        for name, keyword in COUNTERS.items():
+            text = self.ngspice.exec_command(f"rusage {keyword}")
+            found = re.search(r"=\s*(\d+)\s*$", text.strip())
+            if not found:
+                raise SimulationError(f"ngspice gave no count for 'rusage {keyword}': {text.strip()[-200:]!r}")
+            values[name] = int(found.group(1))
+        return values
+
     def _tran(self, step, stop, maximum_step=None, gear=False):
         self._command(f"option method={'gear' if gear else 'trap'}")
         extra = f" 0 {maximum_step:.6g}" if maximum_step else ""
         stop = float(f"{stop:.6g}")
+        before = self._counters()
         try:
             self._command(f"tran {step:.6g} {stop:.6g}{extra}")
         except SimulationError:
             return None
+        finally:
+            after = self._counters()
+            for name in COUNTERS:
+                self.statistics[name] += after[name] - before[name]
         stderr = self.ngspice.stderr.lower()
         plot = self.ngspice.plot(None, self.ngspice.last_plot)
         vectors = {name.lower(): np.real(np.asarray(vector._data, dtype=complex)).astype(float)
@@ -86,27 +106,31 @@ class Session:
             return None
         return vectors
 
-    def tran(self, step, stop, label):
+    def tran(self, step, stop, label, maximum_step=None):
         """Runs one transient and, after a failure, tries again from a freshly loaded deck, then with gear
-        and a smaller step, then with a 1 Tohm shunt on every node, and then fails with the deck kept."""
+        and a quarter of the largest step, then with a 1 Tohm shunt on every node, and then fails with the
+        deck kept. Without maximum_step, ngspice keeps the internal step within the print step."""
         self.retry = None
-        vectors = self._tran(step, stop)
+        self.statistics = dict.fromkeys(COUNTERS, 0)
+        started = time.perf_counter()
+        vectors = self._tran(step, stop, maximum_step)
         if vectors is None:
             self.retry = "reload"
             # The operating point starts from the last run's solution, which can keep it from converging.
             self.reload()
-            vectors = self._tran(step, stop)
+            vectors = self._tran(step, stop, maximum_step)
         if vectors is None:
             self.retry = "gear"
-            vectors = self._tran(step, stop, maximum_step=step / 4, gear=True)
+            vectors = self._tran(step, stop, maximum_step=(maximum_step or step) / 4, gear=True)
         if vectors is None:
             self.retry = "shunt"
             # Some Monte Carlo samples leave the operating point singular; 0.7 pA through the shunt at
             # 0.7 V is far below the cell's leakage. The deck is loaded again after, without the shunt.
             self.reload()
             self._command(f"option rshunt={SHUNT:g}")
-            vectors = self._tran(step, stop)
+            vectors = self._tran(step, stop, maximum_step)
             self.reload()
+        self.statistics["seconds"] = time.perf_counter() - started
         if vectors is None:
             (self.folder / "failed.log").write_text("\n".join(self.log))
             (self.folder / "failed_deck.sp").write_text(self.deck or "")

@@ -10,7 +10,7 @@ from . import cells as cellmod
 from . import kit as kitmod
 from .cells import ROOT
 from .measure import edge_delay
-from .nominal import STEP, settle, setup_settle
+from .nominal import MAXIMUM_STEP, STEP, settle, setup_settle
 from .runner import Job, Runner
 from .stimulus import FAST_SLEW, PS, Edge, pwl, ramp
 
@@ -92,7 +92,7 @@ def path_job(kit, cell, netlist, header, slew, load):
         ("windows", tuple(windows)),
     )
     return Job(label=f"timed path {slew:g} ps {load:g} fF", deck=deck, identity=identity,
-               step=STEP, stop=stop * PS, measure="evalsigma.timed_path:measure_path",
+               step=STEP, maximum_step=MAXIMUM_STEP, stop=stop * PS, measure="evalsigma.timed_path:measure_path",
                settings=settings)
 
 

@@ -5,7 +5,7 @@ from evalsigma import cells
 from evalsigma.capacitance import (LOAD, capacitance_waves, charge, measure_capacitance,
                                    pin_capacitance)
 from evalsigma.measure import MeasureError, first_crossing
-from evalsigma.nominal import STEP, Context
+from evalsigma.nominal import MAXIMUM_STEP, STEP, Context
 from evalsigma.spice import worker_session
 from evalsigma.stimulus import PS, pwl
 
@@ -101,7 +101,7 @@ def _equivalent_capacitance(session, drive, windows, stop, targets, vdd, delay):
         while high / low > 1.0005:
             middle = (low * high) ** 0.5
             session.load(_capacitor_deck(drive, middle * 1e-15))
-            vectors = session.tran(STEP, stop, f"capacitor {middle:.4g} fF")
+            vectors = session.tran(STEP, stop, f"capacitor {middle:.4g} fF", MAXIMUM_STEP)
             if delay(vectors, edge, start, end, vdd) < targets[edge]:
                 low = middle
             else:
@@ -135,7 +135,7 @@ def equivalents(testbench):
             "saves": f"v({pin}) v(drive)",
         })
         session.load(deck)
-        vectors = session.tran(STEP, stop * PS, f"{pin} through {RESISTANCE:g} ohm")
+        vectors = session.tran(STEP, stop * PS, f"{pin} through {RESISTANCE:g} ohm", MAXIMUM_STEP)
         vectors["pin"] = vectors[pin.lower()]
 
         for name, delay in DELAYS.items():

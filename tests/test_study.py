@@ -166,7 +166,7 @@ def test_committed_grids_use_the_kit_index(kit):
 # POINT STORE KEYS
 
 JOB = Job(label="DFFHQNx1 clock_to_output 40 ps 5.76 fF", deck="* deck\n.include /kit/models.pm\n",
-          identity="* deck\n.include 0123456789abcdef\n", step=1e-12, stop=400e-12,
+          identity="* deck\n.include 0123456789abcdef\n", step=1e-12, maximum_step=1e-12, stop=400e-12,
           measure="evalsigma.nominal:measure_clock_to_output_job", settings=(("vdd", 0.7),))
 PERTURBATION = (("NMM3", "delvtrand", 0.0125),)
 
@@ -193,7 +193,7 @@ def test_other_perturbation_gives_another_key(perturbation):
 
 
 @pytest.mark.parametrize("change", [
-    {"stop": 400.001e-12}, {"stop": 300e-12}, {"step": 2e-12},
+    {"stop": 400.001e-12}, {"stop": 300e-12}, {"step": 2e-12}, {"maximum_step": 1.5e-12},
     {"identity": "* deck\n.include fedcba9876543210\n"},
     {"settings": (("vdd", 0.63),)}, {"measure": "evalsigma.capacitance:measure"},
 ])
