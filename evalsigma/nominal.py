@@ -9,7 +9,11 @@ from .runner import Job
 from .stimulus import FAST_SLEW, PS, Edge, ends, pwl
 
 STEP = 1e-12                # s, transient print step
-MAXIMUM_STEP = 1e-12        # s, largest internal step
+
+# The largest internal step that keeps the nominal and sensitivity runs at the five study points within
+# 0.03 ps and 1 % of a 0.5 ps run (reports/timestep_tt_DFFHQNx1_ASAP7_75t_R.md). A 1 ps step misses
+# on the transitions at 0.72 fF.
+MAXIMUM_STEP = 0.75e-12     # s
 
 
 def settle(load):

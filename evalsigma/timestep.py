@@ -17,8 +17,8 @@ from .study import Setup, arc_name, study_points
 REFERENCE = 0.5             # ps, largest step of the runs every candidate is compared with
 DELAY_BOUND = 0.03          # ps, on every figure of the nominal run
 TERM_BOUND = (1.0, 0.01)    # percent of the reference term, or ps, whichever is larger
-STEPS = (0.5, 1.0, 1.5, 2.0)
-TODAY = 1.0                 # ps, the step that the iteration and speed ratios are taken against
+STEPS = (0.5, 0.75, 0.875, 1.0, 1.5, 2.0)
+FORMER = 1.0                # ps, the largest step before this study, which the ratios are taken against
 
 
 class TimestepError(RuntimeError):
@@ -189,10 +189,10 @@ def point_table(measured, comparisons, steps, points):
              "| rejected points | seconds | retries |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for point in points:
-        today = measured.get((TODAY, point))
+        former = measured.get((FORMER, point))
         for step in steps:
             item = measured[(step, point)]
-            ratio = f"{item.iterations / today.iterations:.3f}" if today else ""
+            ratio = f"{item.iterations / former.iterations:.3f}" if former else ""
             if step == REFERENCE:
                 compared = "reference | | | | | | "
             else:
@@ -215,7 +215,7 @@ def step_table(measured, comparisons, steps, points):
     lines = ["| largest step (ps) | points passed | terms past | Newton iterations | of 1 ps | runs per second "
              "| of 1 ps | retries |",
              "|---|---|---|---|---|---|---|---|"]
-    today = _rate(measured, TODAY, points) if TODAY in steps else None
+    former = _rate(measured, FORMER, points) if FORMER in steps else None
     for step in steps:
         iterations, speed = _rate(measured, step, points)
         retries = Counter()
@@ -227,8 +227,8 @@ def step_table(measured, comparisons, steps, points):
             passed = f"{sum(comparisons[(step, point)].passed for point in points)} of {len(points)}"
             past = str(sum(len(comparisons[(step, point)].past) for point in points))
         iteration_ratio, speed_ratio = ("", "")
-        if today:
-            iteration_ratio, speed_ratio = f"{iterations / today[0]:.3f}", f"{speed / today[1]:.2f}"
+        if former:
+            iteration_ratio, speed_ratio = f"{iterations / former[0]:.3f}", f"{speed / former[1]:.2f}"
         lines.append(f"| {step:g} | {passed} | {past} | {iterations} | {iteration_ratio} | {speed:.2f} | "
                      f"{speed_ratio} | {_retries(retries)} |")
     return lines
@@ -256,16 +256,16 @@ def findings(measured, comparisons, steps, points):
         return ["No compared step passed at every point."]
     lines = [f"The largest step that passes at every point, with every smaller step passing too, is {chosen:g} ps, "
              f"and nominal.MAXIMUM_STEP is {nominalmod.MAXIMUM_STEP / PS:g} ps."]
-    if TODAY in steps and TODAY != REFERENCE:
+    if FORMER in steps and FORMER != REFERENCE:
         missed = [f"{slew:g} ps by {load:g} fF" for slew, load in points
-                  if not comparisons[(TODAY, (slew, load))].passed]
+                  if not comparisons[(FORMER, (slew, load))].passed]
         if missed:
-            lines.append(f"The {TODAY:g} ps step misses at {' and '.join(missed)}.")
-        if chosen != TODAY:
+            lines.append(f"The {FORMER:g} ps step misses at {' and '.join(missed)}.")
+        if chosen != FORMER:
             iterations, speed = _rate(measured, chosen, points)
-            today_iterations, today_speed = _rate(measured, TODAY, points)
-            lines.append(f"At {chosen:g} ps ngspice takes {iterations / today_iterations:.3f} times the Newton "
-                         f"iterations of {TODAY:g} ps, and a worker runs {speed / today_speed:.2f} times as many "
+            former_iterations, former_speed = _rate(measured, FORMER, points)
+            lines.append(f"At {chosen:g} ps ngspice takes {iterations / former_iterations:.3f} times the Newton "
+                         f"iterations of {FORMER:g} ps, and a worker runs {speed / former_speed:.2f} times as many "
                          f"runs per second.")
     return lines
 

@@ -1,9 +1,15 @@
 import math
+import re
+from dataclasses import replace
 
 import pytest
 
+from evalsigma.nominal import MAXIMUM_STEP, Context, clock_to_output_job
 from evalsigma.sensitivity import DELAY_TABLES, Row
-from evalsigma.timestep import TimestepError, adopted, compare
+from evalsigma.stimulus import PS
+from evalsigma.spice import worker_session
+from evalsigma.timestep import REFERENCE, TimestepError, adopted, compare, measure, past_lines
+from evalsigma.variation import perturbations
 
 ARC = "CLK_QN"
 NOMINAL = {"cell_rise": 50.0, "cell_fall": 60.0, "rise_transition": 20.0, "fall_transition": 25.0,
@@ -177,3 +183,45 @@ def test_no_step_beyond_a_failing_one_is_adopted():
     passes = {1.0: [True, True], 1.5: [False, True], 2.0: [True, True]}
     assert adopted(verdicts(passes), list(passes), [0, 1]) == 1.0
     assert adopted(verdicts({1.0: [False, True]}), [1.0], [0, 1]) is None
+
+
+# ADOPTED STEP IN NGSPICE
+
+POINT = (40.0, 5.76)
+
+# The nominal run and the 16 pairs (all four parameters) of the four transistors with the largest terms C s
+# at 40 ps by 5.76 fF in the 0.5 ps run of reports/timestep_tt_DFFHQNx1_ASAP7_75t_R.md: NM19 (2.17 ps) and
+# NM11 (2.06 ps) in cell_fall, NM23 (1.97 ps) in rise_transition, NM0 (1.28 ps) in cell_fall. They hold the
+# largest term of every table there. The other 80 pairs are left out to keep the test near 35 s on two cores.
+TRANSISTORS = ("NM0", "NM11", "NM19", "NM23")
+
+
+@pytest.mark.spice
+def test_adopted_step_against_the_reference_at_the_centre(testbench):
+    kit, cell, netlist, runner, _ = testbench
+    pairs = [pair for pair in perturbations(kit, cell.transistors) if pair.transistor in TRANSISTORS]
+    assert len(pairs) == 16
+    adopted_step = MAXIMUM_STEP / PS
+    measured = measure(Context(kit, cell, netlist), runner, [POINT], pairs, ARC, [REFERENCE, adopted_step])
+    reference, candidate = measured[(REFERENCE, POINT)], measured[(adopted_step, POINT)]
+    comparison = compare(reference.nominal, reference.rows, candidate.nominal, candidate.rows)
+    assert comparison.passed, "\n".join(past_lines({(adopted_step, POINT): comparison}, [adopted_step], [POINT]))
+    assert candidate.runs == reference.runs == 2 + 2 * len(pairs)
+    assert candidate.iterations < reference.iterations
+
+
+@pytest.mark.spice
+def test_gear_retry_runs_at_a_quarter_of_the_largest_step(testbench):
+    # At this point a 5 ps largest step aborts with "timestep too small", also from a freshly loaded deck.
+    kit, cell, netlist, runner, folder = testbench
+    job = replace(clock_to_output_job(Context(kit, cell, netlist), *POINT), maximum_step=5e-12)
+    before = runner.retries["gear"]
+    result = runner.run([job])[0][0]
+    assert result["retry"] == "gear"
+    assert runner.retries["gear"] == before + 1
+    counts = runner.statistics(job)[0]
+    assert counts["retry"] == "gear"
+    assert counts["rejected"] > 0 and counts["iterations"] > 0
+    log = "\n".join(worker_session(folder / "run", kit.osdi).log)
+    assert "> option method=gear" in log
+    assert re.search(r"^> tran 1e-12 \S+ 0 1\.25e-12$", log, re.MULTILINE)

@@ -14,6 +14,8 @@ A run is priced per simulated nanosecond, because the decks range from about 0.6
 
 The in-process session saves the start-up and parse of each process, about 0.1 s a run, which matters on the short decks only. The `tran` step is 1 ps, which is also the largest internal step, so the price per nanosecond is higher than the 0.55 s that the plan assumed.
 
+The largest internal step is now 0.75 ps, the largest that keeps the five compared points within 0.03 ps and 1 % of a 0.5 ps run (reports/timestep_tt_DFFHQNx1_ASAP7_75t_R.md). In that study a worker ran 0.83 times as many runs per second at 0.75 ps as at 1 ps, so a run now costs about 1.2 times the prices above.
+
 ## Characterisation of DFFHQNx1 at TT
 
 | work | runs | as run |
