@@ -1,0 +1,88 @@
+import json
+
+import numpy as np
+import pytest
+
+from evalsigma import runner as runnermod
+from evalsigma.runner import STATISTICS, Job, Runner, run_key, simulate, statistics
+
+
+def made_up_measure(vectors, scale):
+    return {"value": float(vectors["v(out)"][-1]) * scale}
+
+
+class MadeUpSession:
+    """Stands in for a libngspice session: every transient ends at 0.7 V after the given retry."""
+
+    def __init__(self, retries):
+        self.retries = list(retries)
+        self.calls = []
+        self.retry = None
+        self.statistics = {}
+
+    def load(self, deck):
+        pass
+
+    def alter(self, commands):
+        pass
+
+    def tran(self, step, stop, label, maximum_step=None):
+        self.calls.append((step, stop, maximum_step))
+        self.retry = self.retries.pop(0) if self.retries else None
+        self.statistics = {"iterations": 120, "points": 40, "rejected": 2 if self.retry else 0, "seconds": 0.5}
+        return {"time": np.array([0.0, stop]), "v(out)": np.array([0.0, 0.7])}
+
+
+def job(label="made up", perturbations=((),), nominal=()):
+    return Job(label=label, deck="* made up\n.end\n", identity="* made up\n.end\n", step=1e-12,
+               maximum_step=0.75e-12, stop=100e-12, measure="test_runner:made_up_measure",
+               settings=(("scale", 2.0),), perturbations=perturbations, nominal=nominal)
+
+
+def test_largest_step_reaches_the_transient(tmp_path):
+    session = MadeUpSession([])
+    simulate(session, tmp_path, job())
+    assert session.calls == [(1e-12, 100e-12, 0.75e-12)]
+
+
+def test_counts_are_stored_and_left_out_of_the_result(tmp_path):
+    session = MadeUpSession(["gear"])
+    result = simulate(session, tmp_path, job())
+    assert result == {"value": pytest.approx(1.4), "retry": "gear"}
+    stored = json.loads((tmp_path / f"{run_key(job(), ())}.json").read_text())
+    assert stored[STATISTICS] == {"iterations": 120, "points": 40, "rejected": 2, "seconds": 0.5, "retry": "gear"}
+    assert statistics(tmp_path, job()) == stored[STATISTICS]
+
+    again = simulate(session, tmp_path, job())
+    assert again == result
+    assert len(session.calls) == 1
+
+
+def test_run_without_a_retry_stores_none(tmp_path):
+    simulate(MadeUpSession([]), tmp_path, job())
+    assert statistics(tmp_path, job())["retry"] is None
+
+
+def test_counts_of_a_missing_or_older_run_fail_with_the_run_named(tmp_path):
+    with pytest.raises(FileNotFoundError, match="made up"):
+        statistics(tmp_path, job())
+    (tmp_path / f"{run_key(job(), ())}.json").write_text(json.dumps({"value": 1.4}))
+    with pytest.raises(ValueError, match="made up .* holds no ngspice counts"):
+        statistics(tmp_path, job())
+
+
+def test_runner_counts_runs_per_retry(tmp_path, monkeypatch):
+    session = MadeUpSession(["reload", None, "gear", "reload"])
+    monkeypatch.setattr(runnermod, "worker_session", lambda folder, osdi: session)
+    perturbations = ((), (("NM0", "delvtrand", 0.01),), (("NM0", "delvtrand", -0.01),), (("NM1", "u0mult", 1.02),))
+    restore = (("NM0", "delvtrand", 0.0), ("NM1", "u0mult", 1.0))
+    made_up = job(perturbations=perturbations, nominal=restore)
+    runner = Runner(tmp_path, osdi=None, workers=1, quiet=True)
+    results = runner.run([made_up])
+    assert [result.get("retry") for result in results[0]] == ["reload", None, "gear", "reload"]
+    assert runner.retries == {"reload": 2, "gear": 1}
+    assert [counts["retry"] for counts in runner.statistics(made_up)] == ["reload", None, "gear", "reload"]
+
+    runner.run([made_up])
+    assert runner.retries == {"reload": 4, "gear": 2}
+    assert len(session.calls) == 4
