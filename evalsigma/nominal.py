@@ -6,7 +6,12 @@ from .measure import edge_delay
 from .runner import Job
 from .stimulus import FAST_SLEW, PS, Edge, ends, pwl
 
-STEP = 1e-12                # s, transient print step and so the largest internal step
+STEP = 1e-12                # s, transient print step
+
+# The largest internal step that keeps the nominal and sensitivity runs at the five study points within
+# 0.03 ps and 1 % of a 0.5 ps run (reports/timestep_tt_DFFHQNx1_ASAP7_75t_R.md). A 1 ps step misses
+# on the transitions at 0.72 fF.
+MAXIMUM_STEP = 0.75e-12     # s
 
 # The data edge of a capture settles this long (ps, from its 50 % point) before the clock ramp starts.
 # It is the settled data of the constraint criterion's reference capture, so the delay tables and
@@ -152,8 +157,8 @@ def clock_to_output_job(context, slew, load, perturbations=((),), nominal=(), st
         measure = "evalsigma.screening:measure_charges"
         settings += (("devices", tuple(devices)),)
     return Job(label=f"{context.cell.name} clock_to_output {slew:g} ps {load:g} fF",
-               deck=deck, identity=identity, step=STEP, stop=(stop or end) * PS, measure=measure,
-               settings=settings, perturbations=tuple(perturbations), nominal=tuple(nominal))
+               deck=deck, identity=identity, step=STEP, maximum_step=MAXIMUM_STEP, stop=(stop or end) * PS,
+               measure=measure, settings=settings, perturbations=tuple(perturbations), nominal=tuple(nominal))
 
 
 def measure_clock_to_output_job(vectors, vdd, thresholds, derate, clock, output, windows):

@@ -16,6 +16,8 @@ The in-process session saves the start-up and parse of each process, about 0.1 s
 
 These prices were taken before the start-state fix. Since then the set-up edge of the clock-to-output testbench is followed by twice the output settle time, so every run simulates 66.25 ps plus 28 ps per fF of load more than before: 0.829 ns at 40 ps and 5.76 fF and 3.787 ns at 320 ps and 46.08 fF, as the stop times of the rendered decks give.
 
+The largest internal step is now 0.75 ps, the largest that keeps the five compared points within 0.03 ps and 1 % of a 0.5 ps run (reports/timestep_tt_DFFHQNx1_ASAP7_75t_R.md). In that study a worker ran 0.83 times as many runs per second at 0.75 ps as at 1 ps, so a run now costs about 1.2 times the prices above.
+
 ## Characterisation of DFFHQNx1 at TT
 
 | work | runs | as run |
