@@ -46,19 +46,21 @@ First round
        full one.
      - high
      - The budget is priced from the measured counts, and the report prints screened and full runs per
-       point.
-     - Measured: 23 of 24 transistors switch on both edges at every point of the grid, and the screened
-       method needs 209 to 257 runs a point against 193 for the full method
-       (reports/study_tt_DFFHQNx1_ASAP7_75t_R.md). tests/test_screening.py covers the swing limit.
+       point. The swing screen, which kept 23 of 24 DFFHQNx1 transistors at 209 to 257 runs a point, is
+       replaced by the charge screen (third round T2).
+     - The study report (reports/study_tt_DFFHQNx1_ASAP7_75t_R.md) gives the kept transistors, the runs
+       per method and the screened over full ratio at every compared point. tests/test_screening.py
+       covers the charge fraction on each side.
    * - R5
      - Two random-sign probes per parameter cannot rank parameters, and a planted fault would then fail
        on a clean copy too.
      - high
-     - K = 8 balanced probes, parameters kept up to 99 % of the estimate and any at 1 % or more.
-     - tests/test_screening.py refuses unbalanced signs. The planted fault drop_dominant_transistor
-       passes on a clean copy and fails with "screening miss" on the patched one in signoff's faults
-       check. The patched screened sigma of CLK to QN fall at 40 ps and 5.76 fF is 2.715 ps against
-       3.520 ps full (0.771 of it).
+     - The random-sign probes are replaced by two coherent probes per parameter and output edge, signed
+       by the full method's coefficients at the arc's centre point, so half their difference is the sum
+       of the magnitudes. Parameters are kept up to 99 % of the estimate and any at 1 % or more.
+     - tests/test_screening.py (a made-up linear response, a parameter just above and below 1 %). The
+       planted fault drop_dominant_transistor passes on a clean copy and fails with "screening miss" on
+       the patched one in signoff's faults check.
    * - R6
      - One absolute class bound passes a zero or doubled sigma at a small-sigma point, and a swapped rise
        and fall.
@@ -178,7 +180,9 @@ these repairs.
        and 46.08 fF and 4.14 ps off at 5 ps and 46.08 fF.
      - tests/test_start_state.py: at 320 ps and 46.08 fF a run started in the other stored state gives
        the delays and transitions of the regular run within 0.1 ps (0.002 ps measured). The cell's
-       storage nodes are held with .ic in every testbench.
+       storage nodes are held with .ic in every testbench. A study sample at the same point whose
+       operating point could not be solved with the nodes clamped runs with .nodeset as the last
+       retry and gives the edges of a deck without .ic within 0.01 ps.
    * - import circle
      - montecarlo imported study, and study imported montecarlo.
      - not graded

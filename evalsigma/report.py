@@ -125,7 +125,7 @@ def write(setup, results, verdicts, failures, simulated, retries):
              f"invocation took {time.time() - STARTED:.0f} s of wall time on {setup.runner.workers} workers "
              f"({os.cpu_count()} cores on the machine) and simulated {simulated} runs; every other run was read "
              f"from the point store of earlier invocations. The file is written by evalsigma/report.py.", "",
-             "Runs of this invocation that needed a retry, by kind: "
+             "Runs of the study, simulated now or read from the store, that needed a retry, by kind: "
              + (", ".join(f"{kind} {count}" for kind, count in sorted(retries.items())) or "none") + ".", "",
              "## Declared sigmas", "",
              "These are assumptions of the study, not kit data. Scaling all of them by one factor scales "
@@ -169,7 +169,7 @@ def write(setup, results, verdicts, failures, simulated, retries):
             references = ", ".join(f"{item['references'][edge][0]} {item['references'][edge][1]:.3f} fC"
                                    for edge in ("rise", "fall"))
             lines.append(f"| {item['slew']:g} ps {item['load']:g} fF | {item['runs']['full']} | "
-                         f"{item['runs']['screened']} | {item['runs']['screened'] / item['runs']['full']:.2f} | "
+                         f"{item['runs']['screened']} | {item['runs']['screened'] / item['runs']['full']:.3f} | "
                          f"{len(item['carrying']['rise'])}, {len(item['carrying']['fall'])}, {len(item['kept'])} | "
                          f"{references} | {kept} |")
         lines += ["", "Kept transistors, and the share of the full variance that all four parameters of the kept "

@@ -109,7 +109,12 @@ class Runner:
     osdi: Path
     workers: int = field(default_factory=cores)
     quiet: bool = False
-    retries: Counter = field(default_factory=Counter, init=False)     # runs by the retry that got them through
+    retried: dict = field(default_factory=dict, init=False)     # run key -> the retry that got it through
+
+    @property
+    def retries(self):
+        """Distinct runs of this runner, simulated or read from the store, by the retry that got them through."""
+        return Counter(self.retried.values())
 
     @property
     def cache(self):
@@ -121,9 +126,11 @@ class Runner:
         """Runs every job, in worker processes when there are several; returns results in job order."""
         jobs = list(jobs)
         results = self._spread(execute, [(job,) for job in jobs], [job.label for job in jobs], title)
-        found = Counter(result["retry"] for chunk in results for result in chunk
-                        if isinstance(result, dict) and result.get("retry"))
-        self.retries.update(found)
+        found = {run_key(job, perturbation): result["retry"] for job, chunk in zip(jobs, results)
+                 for perturbation, result in zip(job.perturbations, chunk)
+                 if isinstance(result, dict) and result.get("retry")}
+        self.retried.update(found)
+        found = Counter(found.values())
         if found and not self.quiet:
             counts = ", ".join(f"{kind} {count}" for kind, count in sorted(found.items()))
             print(f"[{title}] runs that needed a retry: {counts}", file=sys.stderr, flush=True)

@@ -63,11 +63,12 @@ class Session:
             device, _, assignment = command.partition(" ")[2].partition(" ")
             self.altered[(device, assignment.partition("=")[0])] = command
 
-    def reload(self):
-        """Loads the deck afresh and replays the alters, so no state of earlier runs is left."""
+    def reload(self, text=None):
+        """Loads the deck (or text in its place) afresh and replays the alters, so no state of earlier
+        runs is left."""
         deck, altered, log = self.deck, dict(self.altered), self.log
         self.deck = None
-        self.load(deck)
+        self.load(text or deck)
         self.log = log + ["> (deck loaded afresh)"]
         self.alter(altered.values())
 
@@ -108,8 +109,8 @@ class Session:
 
     def tran(self, step, stop, label, maximum_step=None):
         """Runs one transient and, after a failure, tries again from a freshly loaded deck, then with gear
-        and a quarter of the largest step, then with a 1 Tohm shunt on every node, and then fails with the
-        deck kept. Without maximum_step, ngspice keeps the internal step within the print step."""
+        and a quarter of the largest step, then with a 1 Tohm shunt on every node, then with the deck's .ic
+        turned into .nodeset, and then fails with the deck kept. Without maximum_step, ngspice keeps the internal step within the print step."""
         self.retry = None
         self.statistics = dict.fromkeys(COUNTERS, 0)
         started = time.perf_counter()
@@ -130,12 +131,20 @@ class Session:
             self._command(f"option rshunt={SHUNT:g}")
             vectors = self._tran(step, stop, maximum_step)
             self.reload()
+        if vectors is None and "\n.ic " in self.deck:
+            self.retry = "nodeset"
+            # A few Monte Carlo samples cannot solve the operating point with the storage nodes clamped by
+            # .ic. The same levels as .nodeset only seed it, and the set-up capture still writes the state.
+            deck = self.deck
+            self.reload(deck.replace("\n.ic ", "\n.nodeset "))
+            vectors = self._tran(step, stop, maximum_step)
+            self.reload(deck)
         self.statistics["seconds"] = time.perf_counter() - started
         if vectors is None:
             (self.folder / "failed.log").write_text("\n".join(self.log))
             (self.folder / "failed_deck.sp").write_text(self.deck or "")
             raise SimulationError(
-                f"{label}: transient failed four times; deck and log kept in {self.folder}")
+                f"{label}: transient failed with every retry; deck and log kept in {self.folder}")
         return vectors
 
 

@@ -570,14 +570,4 @@ def run_study(corner, cell, workers):
     failures = {arc: monte_carlo_failures(results[arc], verdicts[arc]) + screened_failures(results[arc])
                 for arc in results}
     new = set(setup.runner.cache.glob("*.json")) - stored
-    return setup, results, verdicts, failures, len(new), retry_counts(new)
-
-
-def retry_counts(paths):
-    """Stored runs by the retry that got them through (reload, gear, shunt)."""
-    counts = {}
-    for path in paths:
-        kind = json.loads(Path(path).read_text()).get("retry")
-        if kind:
-            counts[kind] = counts.get(kind, 0) + 1
-    return counts
+    return setup, results, verdicts, failures, len(new), dict(setup.runner.retries)

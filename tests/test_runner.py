@@ -83,6 +83,7 @@ def test_runner_counts_runs_per_retry(tmp_path, monkeypatch):
     assert runner.retries == {"reload": 2, "gear": 1}
     assert [counts["retry"] for counts in runner.statistics(made_up)] == ["reload", None, "gear", "reload"]
 
+    # A second run reads the same runs from the store, so they are counted once.
     runner.run([made_up])
-    assert runner.retries == {"reload": 4, "gear": 2}
+    assert runner.retries == {"reload": 2, "gear": 1}
     assert len(session.calls) == 4

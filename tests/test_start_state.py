@@ -1,4 +1,6 @@
+import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,9 +12,12 @@ from evalsigma.capacitance import capacitance_waves
 from evalsigma.constraint import LOAD as CONSTRAINT_LOAD
 from evalsigma.constraint import Point, flip_flop_job, flip_flop_waves
 from evalsigma.kit import Subcircuit, Transistor
-from evalsigma.nominal import EARLY, Context, clock_to_output_job, clock_to_output_waves, settle, setup_settle
+from evalsigma.nominal import (EARLY, Context, clock_to_output_job, clock_to_output_waves,
+                               measure_clock_to_output_job, settle, setup_settle)
+from evalsigma.runner import _alter, simulate
 from evalsigma.spice import worker_session
 from evalsigma.stimulus import FAST_SLEW, PS, Edge, ends
+from evalsigma.variation import perturbations
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -183,3 +188,30 @@ def test_other_stored_state_gives_the_regular_edges(other_state, table):
     regular, other, _, _ = other_state
     assert np.isfinite(other[table])
     assert other[table] == pytest.approx(regular[table], abs=AGREEMENT)
+
+
+@pytest.mark.spice
+def test_sample_whose_clamped_operating_point_fails_runs_with_nodeset(testbench):
+    """A Monte Carlo sample of the DFFHQNx1 study at 320 ps by 46.08 fF whose operating point ngspice could
+    not solve with the storage nodes clamped by .ic, through every earlier retry. The .nodeset retry must
+    give the edges that the same sample gives on a deck without .ic."""
+    kit, cell, netlist, runner, folder = testbench
+    case = json.loads((Path(__file__).parent / "cases" / "clamped_operating_point_sample.json").read_text())
+    perturbation = tuple(tuple(item) for item in case["perturbation"])
+    context = Context(kit, cell, netlist)
+    restore = tuple(sorted({(pair.transistor, pair.instance_parameter, pair.nominal)
+                            for pair in perturbations(kit, cell.transistors)}))
+    job = clock_to_output_job(context, *case["point"], (perturbation,), restore)
+    session = worker_session(folder / "run", kit.osdi)
+    (folder / "clamped").mkdir()
+    result = simulate(session, folder / "clamped", job, perturbation)
+    assert result["retry"] == "nodeset"
+
+    plain = job.deck.replace(cells.initial_state(cell, 0, context.vdd), "")
+    session.load(plain)
+    session.alter([_alter(*item) for item in perturbation])
+    vectors = session.tran(job.step, job.stop, "sample without .ic", job.maximum_step)
+    assert session.retry is None
+    free = measure_clock_to_output_job(vectors, **dict(job.settings))
+    for table in TABLES:
+        assert result[table] == pytest.approx(free[table], abs=0.01), table
