@@ -95,6 +95,8 @@ def _forward_lines(items):
 def write(setup, results, verdicts, failures, simulated, retries):
     corner = setup.kit.corner
     name = setup.cell.name
+    # The commit is read before any report file is written, which would mark the tree as changed.
+    commit = _commit()
     REPORTS.mkdir(parents=True, exist_ok=True)
     stem = REPORTS / f"study_{corner}_{name}"
     picture = stem.with_name(stem.name + "_errors.png")
@@ -121,7 +123,7 @@ def write(setup, results, verdicts, failures, simulated, retries):
                                      item["runs"]["screened"], item["runs"]["monte_carlo"]])
 
     lines = [f"# Study of {name} at {corner.upper()}", "",
-             f"Made by `evalsigma study --corner {corner} --cell {name}` at commit {_commit()}. This "
+             f"Made by `evalsigma study --corner {corner} --cell {name}` at commit {commit}. This "
              f"invocation took {time.time() - STARTED:.0f} s of wall time on {setup.runner.workers} workers "
              f"({os.cpu_count()} cores on the machine) and simulated {simulated} runs; every other run was read "
              f"from the point store of earlier invocations. The file is written by evalsigma/report.py.", "",
