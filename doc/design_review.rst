@@ -49,8 +49,9 @@ First round
        point. The swing screen, which kept 23 of 24 DFFHQNx1 transistors at 209 to 257 runs a point, is
        replaced by the charge screen (third round T2).
      - The study report (reports/study_tt_DFFHQNx1_ASAP7_75t_R.md) gives the kept transistors, the runs
-       per method and the screened over full ratio at every compared point. tests/test_screening.py
-       covers the charge fraction on each side.
+       per method and the screened over full ratio at every compared point: 14 to 16 of 24 transistors
+       and 129 to 145 runs against 193 (0.668 to 0.751). The point over 0.75 stands on signoff/pending
+       as study:screen_cost. tests/test_screening.py covers the charge fraction on each side.
    * - R5
      - Two random-sign probes per parameter cannot rank parameters, and a planted fault would then fail
        on a clean copy too.

@@ -20,19 +20,19 @@ The largest internal step is now 0.75 ps, the largest that keeps the five compar
 
 ## Characterisation of DFFHQNx1 at TT
 
-| work | runs | as run |
-|---|---|---|
-| NLDM delay and transition, 49 points | 49 | |
-| constraints, 4 tables of 49 points | 2 346 (6 to 17 a point, 12 on average) | 759 s on 6 workers, with a load average of 9 to 10 from other runs |
-| full sensitivity of CLK to QN, 49 points of 193 runs | 9 457 | 1 866 s on 4 workers, with a load average of about 10 |
-| input capacitance | 2 | |
-| screening of CLK to QN, 49 points (switching run and 2 M K = 64 probes each) | 3 185 | part of a `make characterize` that read every other run from the point store |
+`evalsigma characterize --corner tt --workers 8` with the charge screen and the 0.75 ps largest step, from an empty point store (every earlier run had another key), took 1 322 s of wall time on 8 workers with no other load.
 
-Every run is stored under build/tt/points, so `make characterize` after these runs took 11 s.
+| work | runs |
+|---|---|
+| NLDM delay and transition, 49 points | 49 |
+| full sensitivity of CLK to QN at the five compared points, 193 runs each | 965 |
+| screened sensitivity of CLK to QN at 49 points (charge run, 16 probes and the kept pairs) | 6 761 (113 to 145 a point, 138 on average) |
+| constraints, 4 tables of 49 points | 196 signed searches |
+| input capacitance | 2 |
 
-## Study of DFFHQNx1 CLK to QN at TT
+The study that followed (`evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R`) read the full and screened runs from the store and added the 1 000 Monte Carlo samples. Its first invocation stopped at a sample at 320 ps and 46.08 fF whose operating point failed with the storage nodes clamped by .ic through every retry. After the .nodeset retry was added it finished, and its report counts 1 run through that retry and 7 through the 1 Tohm shunt among the runs it used.
 
-`evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R` was run once more in a fresh clone with an empty point store, to time it whole. It simulated 2 295 runs (nominal, full sensitivity, screening and 200 Monte Carlo samples at each of the five compared points) in 615 s on 8 workers, and its tables equal those of the committed report. One Monte Carlo sample of the 1 000 needed the last retry, the 1 Tohm shunt, to find its operating point.
+The earlier characterisation, with the swing screen and full sensitivity at all 49 points, needed 9 457 full runs and 3 185 screening runs for the same arc.
 
 ## CI
 
