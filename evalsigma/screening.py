@@ -3,6 +3,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from . import capacitance
 from . import nominal as nominalmod
 from . import sensitivity as sensitivitymod
 from .config import grids
@@ -65,19 +66,9 @@ def output_stage(cell):
 # CHANNEL CHARGE
 
 def charge(time, current, start, end, what="device"):
-    """Integral (fC) of |current| over start to end (s), with the ends interpolated."""
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
-        raise MeasureError(f"{what}: channel current is missing or garbled")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
-        raise MeasureError(f"{what}: channel current holds NaN or infinite samples")
-    if not (time[0] <= start < end <= time[-1]):
-        raise MeasureError(f"{what}: window {start * 1e12:.2f} to {end * 1e12:.2f} ps lies outside the run")
-    inside = (time > start) & (time < end)
-    points = np.concatenate(([start], time[inside], [end]))
-    values = np.abs(np.interp(points, time, current))
-    return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2 * FC)
+    """Integral (fC) of |current| over start to end (s)."""
+    return capacitance.charge(time, np.abs(np.asarray(current, dtype=float)), start, end,
+                              what=f"{what} channel current") * FC
 
 
 def measure_charges(vectors, vdd, thresholds, derate, clock, output, windows, devices):

@@ -86,8 +86,8 @@ def test_triangle_charge_by_hand():
 
 
 @pytest.mark.parametrize("current, message", [
-    ([0.0, 1e-6, math.nan, 0.0], "NM7: channel current holds NaN"),
-    ([0.0, 1e-6, 0.0], "NM7: channel current is missing or garbled"),
+    ([0.0, 1e-6, math.nan, 0.0], "NM7 channel current holds NaN"),
+    ([0.0, 1e-6, 0.0], "NM7 channel current is missing or garbled"),
 ])
 def test_garbled_current_fails_with_the_device_named(current, message):
     time = np.array([0.0, 10.0, 20.0, 30.0]) * PS
@@ -97,7 +97,7 @@ def test_garbled_current_fails_with_the_device_named(current, message):
 
 def test_window_outside_the_run_fails():
     time = np.array([0.0, 10.0]) * PS
-    with pytest.raises(MeasureError, match="NM7: window"):
+    with pytest.raises(MeasureError, match="NM7 channel current covers 0.0 to 10.0 ps, not the window"):
         charge(time, np.zeros(2), 5 * PS, 20 * PS, what="NM7")
 
 
