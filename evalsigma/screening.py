@@ -254,10 +254,6 @@ def screen_points(setup, points, nominal, signs, arc):
     return screens
 
 
-def screen_point(setup, slew, load, nominal_result, signs, arc):
-    return screen_points(setup, [(slew, load)], {(slew, load): nominal_result}, signs, arc)[(slew, load)]
-
-
 def screened_sensitivity(setup, screens, nominal, arc):
     """Central differences of the kept pairs only, which is all the screened method runs; rows per point."""
     points = list(screens)
