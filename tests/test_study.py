@@ -294,3 +294,36 @@ def test_configured_between_points_are_off_the_kit_grid(kit):
     for constrained, related in points:
         assert constrained not in first and related not in second
     assert first[-2] < 240.0 < first[-1] and second[-2] < 240.0 < second[-1]
+
+
+# PROBE SIGNS IN THE RECORD
+
+SIGNS = {"rise": {("NM0", "threshold_voltage"): 1, ("NM1", "mobility"): -1},
+         "fall": {("NM0", "threshold_voltage"): -1, ("NM1", "mobility"): 1}}
+
+
+def test_probe_signs_round_trip_through_the_record():
+    entry = {"probe_signs": study.record_signs(SIGNS)}
+    assert study.signs_from_record(entry, "cell") == SIGNS
+
+
+@pytest.mark.parametrize("written", [None, {"rise": []}, {"rise": [], "fall": [], "other": []}])
+def test_record_without_signs_for_both_edges_fails(written):
+    with pytest.raises(StudyError, match="cell CLK_QN: the record has no probe signs for both edges"):
+        study.signs_from_record({"probe_signs": written}, "cell CLK_QN")
+
+
+@pytest.mark.parametrize("item", [["NM0", "threshold_voltage", 0], ["NM0", "threshold_voltage"],
+                                  ["NM0", 3, 1], "NM0 threshold_voltage 1"])
+def test_garbled_sign_fails_with_the_edge_named(item):
+    with pytest.raises(StudyError, match="garbled probe sign .* of the fall edge"):
+        study.signs_from_record({"probe_signs": {"rise": [], "fall": [item]}}, "cell")
+
+
+def test_committed_record_holds_signs_for_every_pair():
+    import json
+
+    record = json.loads((study.COMMITTED / "tt" / "records" / f"{CELL}.json").read_text())
+    for entry in record["delay"]:
+        signs = study.signs_from_record(entry, CELL)
+        assert all(len(by_pair) == 24 * 4 for by_pair in signs.values())
