@@ -127,10 +127,30 @@ def delay_record(setup, delay):
              for table in sensitivitymod.DELAY_TABLES}
     verdicts = {point: screening.compare(screens[point], [row for row in rows if (row.slew, row.load) == point])
                 for point in compared}
+    sigma, misses = passing_sigma(sigma, verdicts)
+    for line in misses:
+        print(f"{setup.cell.name} {arc_name(delay)}: left out of the library: {line}", file=sys.stderr)
     entry = {key: delay[key] for key in ("related", "pin", "timing_type", "timing_sense")}
     entry.update(index_1=slews, index_2=loads, tables=tables, sigma=sigma, probe_signs=record_signs(signs))
     summary = [screening_summary(screens[point], verdicts.get(point), len(setup.pairs)) for point in points]
     return entry, rows, summary, [row for point in points for row in screened[point]]
+
+
+def passing_sigma(sigma, verdicts):
+    """The sigma tables whose screened sigma lies within the screening bound of the full sigma at every
+    compared point, and a line for each table left out, with its worst error."""
+    kept = {}
+    misses = []
+    for table, values in sigma.items():
+        errors = [(abs(verdict[table]["error_pct"]), point) for point, verdict in verdicts.items()]
+        failing = [(error, point) for error, point in errors if error > screening.BOUND]
+        if failing:
+            error, point = max(failing)
+            misses.append(f"ocv_sigma_{table}: screened sigma {error:.2f} % from the full one at {point[0]:g} ps "
+                          f"{point[1]:g} fF, over {screening.BOUND:g} %")
+        else:
+            kept[table] = values
+    return kept, misses
 
 
 def screening_summary(screen, verdict, pair_count):

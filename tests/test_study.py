@@ -327,3 +327,36 @@ def test_committed_record_holds_signs_for_every_pair():
     for entry in record["delay"]:
         signs = study.signs_from_record(entry, CELL)
         assert all(len(by_pair) == 24 * 4 for by_pair in signs.values())
+
+
+# SIGMA TABLES LEFT OUT
+
+def verdict_of(errors):
+    return {table: {"error_pct": error} for table, error in errors.items()}
+
+
+@pytest.mark.parametrize("error, kept", [(2.99, True), (-2.99, True), (3.01, False), (-3.01, False)])
+def test_table_past_the_screening_bound_is_left_out(error, kept):
+    sigma = {"cell_rise": [[1.0]], "cell_fall": [[2.0]]}
+    verdicts = {(5.0, 0.72): verdict_of({"cell_rise": 0.1, "cell_fall": 0.2}),
+                (40.0, 5.76): verdict_of({"cell_rise": error, "cell_fall": -0.5})}
+    written, misses = study.passing_sigma(sigma, verdicts)
+    assert ("cell_rise" in written) is kept
+    assert written["cell_fall"] == [[2.0]]
+    assert len(misses) == (0 if kept else 1)
+    if not kept:
+        assert misses[0].startswith(f"ocv_sigma_cell_rise: screened sigma {abs(error):.2f} % from the full one at "
+                                    "40 ps 5.76 fF")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_left_out_table_names_its_worst_point_in_either_order(order):
+    points = [((5.0, 0.72), 4.0), ((320.0, 46.08), 7.5)][::order]
+    verdicts = {point: verdict_of({"cell_rise": error}) for point, error in points}
+    _, misses = study.passing_sigma({"cell_rise": [[1.0]]}, verdicts)
+    assert misses == ["ocv_sigma_cell_rise: screened sigma 7.50 % from the full one at 320 ps 46.08 fF, over 3 %"]
+
+
+def test_verdict_missing_a_table_fails():
+    with pytest.raises(KeyError):
+        study.passing_sigma({"cell_rise": [[1.0]]}, {(5.0, 0.72): verdict_of({"cell_fall": 0.1})})
