@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from evalsigma.sensitivity import (COLUMNS, DELAY_TABLES, Row, SensitivityError, central_difference, point_sigma,
-                                   read, rows_from_runs, sigma, sigma_table, stop_after, write)
+                                   forward_rows, read, rows_from_runs, sigma, sigma_table, stop_after, write)
 from evalsigma.stimulus import PS
 from evalsigma.variation import Perturbation
 
@@ -219,3 +219,26 @@ def test_missing_or_garbled_file_fails(tmp_path):
     path.write_text("")
     with pytest.raises(SensitivityError, match="columns"):
         read(path)
+
+
+# FORWARD DIFFERENCES
+
+def test_forward_rows_by_hand():
+    # The nominal run gives 10 ps; cell_rise moves to 10.3 and 10.4 ps at plus one sigma, so the
+    # one-sided terms are 0.3 and 0.4 ps whatever the minus runs say.
+    runs, results = made_up_runs([THRESHOLD, MOBILITY])
+    results[2] = {table: -99.0 for table in DELAY_TABLES}
+    tables = by_table(forward_rows(ARC, 40.0, 5.76, [THRESHOLD, MOBILITY], runs, results))
+    assert tables["cell_rise"]["NMM3"].coefficient == pytest.approx(0.3 / 0.01)
+    assert tables["cell_rise"]["NMM7"].term == pytest.approx(0.4)
+    assert sigma(tables["cell_rise"].values()) == pytest.approx(0.5)
+    assert tables["cell_fall"]["NMM3"].term == pytest.approx(-0.4)
+    # rise_transition does not move between the plus and minus runs, but it does from the nominal 10 ps.
+    assert tables["rise_transition"]["NMM3"].term == pytest.approx(-5.0)
+    assert tables["rise_transition"]["NMM3"].share == pytest.approx(0.5)
+
+
+def test_forward_rows_without_the_nominal_run_fail():
+    runs, results = made_up_runs([THRESHOLD])
+    with pytest.raises(SensitivityError, match="no nominal run at 40 ps 5.76 fF"):
+        forward_rows(ARC, 40.0, 5.76, [THRESHOLD], runs[1:], results[1:])

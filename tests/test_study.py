@@ -360,3 +360,42 @@ def test_left_out_table_names_its_worst_point_in_either_order(order):
 def test_verdict_missing_a_table_fails():
     with pytest.raises(KeyError):
         study.passing_sigma({"cell_rise": [[1.0]]}, {(5.0, 0.72): verdict_of({"cell_fall": 0.1})})
+
+
+# FORWARD DIFFERENCES
+
+def forward_item(point, screened, forward, full):
+    return {"slew": point[0], "load": point[1],
+            "tables": {"cell_rise": {"screened": screened, "forward": forward, "full": full}}}
+
+
+@pytest.mark.parametrize("forward, passed", [(1.0099, True), (0.9901, True), (1.0101, False), (0.9899, False)])
+def test_forward_within_one_percent_of_central(forward, passed):
+    from evalsigma.report import forward_verdict
+
+    assert forward_verdict([forward_item((5.0, 0.72), 1.0, forward, 1.0)])[0] is passed
+
+
+@pytest.mark.parametrize("full, passed", [(1.0 / 1.0299, True), (1.0 / 1.0301, False)])
+def test_forward_within_three_percent_of_full(full, passed):
+    from evalsigma.report import forward_verdict
+
+    assert forward_verdict([forward_item((5.0, 0.72), 1.0, 1.0, full)])[0] is passed
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_forward_verdict_names_the_worst_point_in_either_order(order):
+    from evalsigma.report import forward_verdict
+
+    items = [forward_item((5.0, 0.72), 1.0, 0.995, 1.0), forward_item((320.0, 46.08), 2.0, 1.9, 2.0)][::order]
+    passed, central, full = forward_verdict(items)
+    assert not passed
+    assert central[1:] == ("cell_rise", 320.0, 46.08) and central[0] == pytest.approx(5.0)
+    assert full[0] == pytest.approx(5.0)
+
+
+def test_forward_verdict_of_no_points_fails():
+    from evalsigma.report import forward_verdict
+
+    with pytest.raises(ValueError, match="no compared points"):
+        forward_verdict([])
