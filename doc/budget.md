@@ -34,6 +34,10 @@ The study that followed (`evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_
 
 The earlier characterisation, with the swing screen and full sensitivity at all 49 points, needed 9 457 full runs and 3 185 screening runs for the same arc.
 
+## Study of DFFHQNx1 CLK to QN at TT
+
+`evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R --workers 6` was run again at commit 3150e09 in a fresh clone with an empty point store, pinned to six cores while CI ran on the other two. It simulated 2 055 runs (nominal, full and screened sensitivity and 200 Monte Carlo samples at each of the five compared points) in 616 s, and its CSV and picture equal the committed ones.
+
 ## CI
 
 CI runs the tests, builds the library from the committed records and runs signoff whole. The tests simulate afresh at the CI points of every built cell, in a point store that is emptied first: the full and screened sensitivity and 50 Monte Carlo samples at 40 ps and 5.76 fF, a direct screened run at 28 ps and 8.0 fF against the written tables, the four constraint searches at 40 by 40 ps, eight direct constraint searches at 28 by 28 ps and 240 by 240 ps against the written tables, and both input capacitances. The timed path gate simulates two flip-flops through a loaded net twice in ngspice and runs OpenSTA four times. signoff's faults check runs the planted screening fault on a clean and a patched copy.
@@ -43,3 +47,4 @@ CI runs the tests, builds the library from the committed records and runs signof
 | `bash .ci/run` at the first DFFHQNx1 commit, fresh clone, empty HOME, `taskset -c 0,1` | 2 | 134 s, of which pytest 90 s |
 | `bash .ci/run` with the screened method, the Monte Carlo sample, the between-point check and the planted fault, fresh clone, empty HOME, `taskset -c 0,1` | 2 | 528 s, of which pytest 280 s and signoff's faults check 187 s; again at the last commit of that work, with only PATH, PDK_ROOT, FLOW_HOME, PDK and HOME set: 574 s, of which pytest 293 s and the faults check 215 s |
 | `bash .ci/run` with the timed path gate, the constraint tables between points and the start-state fix, at commit d75c1f6 in a fresh clone, by `env -i PATH="$PATH" PDK_ROOT=$PDK_ROOT FLOW_HOME=$FLOW_HOME PDK=$PDK HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` | 2 | 494 s, of which pytest 269 s (475 passed, 3 expected failures) and signoff's faults check 187 s |
+| `bash .ci/run` with the charge screen, the 0.75 ps largest step and the .nodeset retry, at commit c80a7b8 in a fresh clone, by the same command | 2 | 461 s, of which pytest 281 s (550 passed, 3 expected failures) and signoff's faults check 146 s |
