@@ -110,7 +110,8 @@ class Session:
     def tran(self, step, stop, label, maximum_step=None):
         """Runs one transient and, after a failure, tries again from a freshly loaded deck, then with gear
         and a quarter of the largest step, then with a 1 Tohm shunt on every node, then with the deck's .ic
-        turned into .nodeset, and then fails with the deck kept. Without maximum_step, ngspice keeps the internal step within the print step."""
+        turned into .nodeset, and then fails with the deck kept. Without maximum_step, ngspice keeps the
+        internal step within the print step."""
         self.retry = None
         self.statistics = dict.fromkeys(COUNTERS, 0)
         started = time.perf_counter()
