@@ -64,21 +64,30 @@ def clock_to_output_jobs(context, slew, load, pairs, nominal_result):
     return jobs, runs
 
 
-def rows_from_runs(arc, slew, load, pairs, runs, results):
-    by_run = dict(zip(runs, results))
+def _plus(pair):
+    return ((pair.transistor, pair.instance_parameter, pair.nominal + pair.sigma),)
+
+
+def _minus(pair):
+    return ((pair.transistor, pair.instance_parameter, pair.nominal - pair.sigma),)
+
+
+def _rows(arc, slew, load, pairs, coefficient):
+    """Rows of every table and pair, with coefficient(pair, table) and each pair's share of the variance."""
     rows = []
     for table in DELAY_TABLES:
-        terms = []
-        for pair in pairs:
-            plus = by_run[((pair.transistor, pair.instance_parameter, pair.nominal + pair.sigma),)][table]
-            minus = by_run[((pair.transistor, pair.instance_parameter, pair.nominal - pair.sigma),)][table]
-            terms.append((pair, central_difference(plus, minus, pair.sigma)))
-        variance = sum((coefficient * pair.sigma) ** 2 for pair, coefficient in terms)
-        for pair, coefficient in terms:
-            share = (coefficient * pair.sigma) ** 2 / variance if variance > 0 else 0.0
-            rows.append(Row(arc, table, slew, load, pair.transistor, pair.parameter,
-                            coefficient, pair.sigma, share))
+        terms = [(pair, coefficient(pair, table)) for pair in pairs]
+        variance = sum((value * pair.sigma) ** 2 for pair, value in terms)
+        rows.extend(Row(arc, table, slew, load, pair.transistor, pair.parameter, value, pair.sigma,
+                        (value * pair.sigma) ** 2 / variance if variance > 0 else 0.0)
+                    for pair, value in terms)
     return rows
+
+
+def rows_from_runs(arc, slew, load, pairs, runs, results):
+    by_run = dict(zip(runs, results))
+    return _rows(arc, slew, load, pairs, lambda pair, table: central_difference(
+        by_run[_plus(pair)][table], by_run[_minus(pair)][table], pair.sigma))
 
 
 def full_clock_to_output(context, runner, points, pairs, nominal_results, arc, pairs_by_point=None):
@@ -105,15 +114,8 @@ def forward_rows(arc, slew, load, pairs, runs, results):
     by_run = dict(zip(runs, results))
     if () not in by_run:
         raise SensitivityError(f"no nominal run at {slew:g} ps {load:g} fF for forward differences")
-    rows = []
-    for table in DELAY_TABLES:
-        terms = [(pair, (by_run[((pair.transistor, pair.instance_parameter, pair.nominal + pair.sigma),)][table]
-                         - by_run[()][table]) / pair.sigma) for pair in pairs]
-        variance = sum((coefficient * pair.sigma) ** 2 for pair, coefficient in terms)
-        rows.extend(Row(arc, table, slew, load, pair.transistor, pair.parameter, coefficient, pair.sigma,
-                        (coefficient * pair.sigma) ** 2 / variance if variance > 0 else 0.0)
-                    for pair, coefficient in terms)
-    return rows
+    return _rows(arc, slew, load, pairs,
+                 lambda pair, table: (by_run[_plus(pair)][table] - by_run[()][table]) / pair.sigma)
 
 
 def write(rows, path):
