@@ -209,7 +209,7 @@ def _restore(pairs):
     return tuple(sorted({(pair.transistor, pair.instance_parameter, pair.nominal) for pair in pairs}))
 
 
-def screen_points(setup, points, nominal, signs, arc):
+def screen_points(setup, points, nominal, signs):
     """Screened pairs of every table at each point: transistors by channel charge, then dominant parameters
     by coherent probes signed by signs (edge -> (transistor, parameter) -> +1 or -1)."""
     cell = setup.context.cell

@@ -104,7 +104,7 @@ def signs_from_record(entry, where):
 
 def screened_points(setup, delay, points, nominal, signs):
     """The screen and the screened central-difference rows at each point."""
-    screens = screening.screen_points(setup, points, nominal, signs, arc_name(delay))
+    screens = screening.screen_points(setup, points, nominal, signs)
     return screens, screening.screened_sensitivity(setup, screens, nominal, arc_name(delay))
 
 
