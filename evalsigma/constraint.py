@@ -3,10 +3,11 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from . import capacitance
 from . import cells as cellmod
 from . import kit as kitmod
 from .measure import MeasureError, crossings, first_crossing
-from .nominal import EARLY, MAXIMUM_STEP, STEP, Context, settle, setup_settle
+from .nominal import EARLY, MAXIMUM_STEP, STEP, Context, current_vector, settle, setup_settle
 from .runner import Job, simulate
 from .stimulus import FAST_SLEW, PS, Edge, ramp
 
@@ -18,6 +19,7 @@ ITERATIONS = 30
 PUSH_OUT = 1.10
 FAILED = 1.0                # criterion of a trial that captured the wrong value
 PULSE = 40.0                # ps width of a fast set-up clock pulse
+FC = 1e15                   # fC per coulomb
 
 
 class SearchError(RuntimeError):
@@ -57,21 +59,27 @@ def fails(value):
 
 
 def search(criterion, width, point, saturated=None, tolerance=TOLERANCE, widenings=WIDENINGS,
-           iterations=ITERATIONS):
+           iterations=ITERATIONS, centre=0.0, step=None, info=None):
     """Offset (ps) where criterion(t) crosses zero, taken at the passing end (criterion <= 0) of the final bracket.
 
-    The bracket starts at plus and minus width and grows by width at both ends up to widenings times.
-    A criterion value equal to saturated (a failed capture) says nothing about the distance to the
-    crossing, so such an end is never used to interpolate.
+    The bracket starts at centre plus and minus width and grows by step (width unless given) at both
+    ends up to widenings times; info, a dict, gets the number of widenings used. A criterion value
+    equal to saturated (a failed capture) says nothing about the distance to the crossing, so such an
+    end is never used to interpolate.
     """
-    low, high = -width, width
+    step = width if step is None else step
+    if not (width > 0 and step > 0):
+        raise SearchError(f"{point}: search bracket half-width {width!r} and widening {step!r} must be positive")
+    low, high = centre - width, centre + width
     f_low, f_high = criterion(low), criterion(high)
     for widening in range(widenings + 1):
         if fails(f_low) != fails(f_high):
+            if info is not None:
+                info["widenings"] = widening
             break
         if widening == widenings:
             raise SearchError(f"{point}: no crossing within {low:g} to {high:g} ps")
-        outer_low, outer_high = low - width, high + width
+        outer_low, outer_high = low - step, high + step
         f_outer_low, f_outer_high = criterion(outer_low), criterion(outer_high)
         below = fails(f_outer_low) != fails(f_low)
         above = fails(f_outer_high) != fails(f_high)
@@ -203,10 +211,12 @@ def flip_flop_waves(context, point, offset):
 
     waves = {cell["clock"]: (0 if active_rise else 1, clock_edges),
              point.pin: (int(not captured), data_edges)}
+    data_start = data_edges[-1].time - data_half
     windows = {
         "reference": (reference[0] * PS, reference[1] * PS),
         "trial": (trial[0] * PS, trial[1] * PS),
         "stored": (clock_50 - clock_half) * PS,
+        "opens": min(data_start, clock_50 - clock_half) * PS,
     }
     return waves, windows, "rise" if output_rises else "fall", trial[1]
 
@@ -226,8 +236,28 @@ def _capture_delay(time, clock, output, clock_level, output_level, clock_edge, o
     return float(times[-1]) - clock_time
 
 
+def _charges(vectors, output_wave, output_far, output_edge, trial, opens, devices):
+    """Channel charge (fC) of each device from the first input ramp of the trial to the output's last
+    crossing of its far slew level."""
+    time = vectors["time"]
+    times = crossings(time, output_wave, output_far, output_edge)
+    times = times[(times >= opens) & (times <= trial[1])]
+    if times.size == 0:
+        raise MeasureError(f"the trial capture has no {output_edge} crossing of {output_far:.4g} V to close "
+                           f"the charge window")
+    charges = {}
+    for device in devices:
+        name = current_vector(device)
+        if name not in vectors:
+            raise MeasureError(f"the channel current of {device} was not saved")
+        current = np.abs(np.asarray(vectors[name], dtype=float))
+        charges[device] = capacitance.charge(time, current, opens, float(times[-1]),
+                                             what=f"{device} channel current") * FC
+    return charges
+
+
 def measure_flip_flop(vectors, clock, output, clock_level, output_level, clock_edge, output_edge,
-                      reference, trial, stored):
+                      reference, trial, stored, devices=(), opens=None, output_far=None):
     time = vectors["time"]
     clock_wave = vectors[clock.lower()]
     output_wave = vectors[output.lower()]
@@ -240,19 +270,25 @@ def measure_flip_flop(vectors, clock, output, clock_level, output_level, clock_e
         raise MeasureError(f"{output} did not return to its old level before the trial capture")
     trial_delay = _capture_delay(*arguments, tuple(trial))
     if trial_delay is None:
+        if devices:
+            raise MeasureError("the trial capture failed, so the charge window has no end")
         return {"reference_delay": reference_delay / PS, "trial_delay": None,
                 "captured": False, "criterion": FAILED}
-    return {"reference_delay": reference_delay / PS, "trial_delay": trial_delay / PS, "captured": True,
-            "criterion": trial_delay / (PUSH_OUT * reference_delay) - 1.0}
+    result = {"reference_delay": reference_delay / PS, "trial_delay": trial_delay / PS, "captured": True,
+              "criterion": trial_delay / (PUSH_OUT * reference_delay) - 1.0}
+    if devices:
+        result["charges"] = _charges(vectors, output_wave, output_far, output_edge, trial, opens, devices)
+    return result
 
 
-def flip_flop_job(context, point, offset, perturbations=((),), nominal=()):
+def flip_flop_job(context, point, offset, perturbations=((),), nominal=(), devices=()):
+    """devices are transistors whose channel current is saved and integrated over the trial."""
     cell = context.cell.description
     header = context.header
     waves, windows, output_edge, stop = flip_flop_waves(context, point, offset)
     initial = cellmod.initial_state(context.cell, waves[point.pin][0], context.vdd)
-    deck, identity = context.deck("constraint.sp", waves, LOAD, [f"v({cell['clock']})", f"v({cell['output']})"],
-                                  initial)
+    saves = [f"v({cell['clock']})", f"v({cell['output']})"] + [current_vector(device) for device in devices]
+    deck, identity = context.deck("constraint.sp", waves, LOAD, saves, initial)
     clock_suffix = "rise" if cell["active_edge"] == "rise" else "fall"
     settings = (
         ("clock", cell["clock"]),
@@ -265,6 +301,10 @@ def flip_flop_job(context, point, offset, perturbations=((),), nominal=()):
         ("stored", windows["stored"]),
         ("trial", windows["trial"]),
     )
+    if devices:
+        far = header.thresholds[f"slew_{'upper' if output_edge == 'rise' else 'lower'}_threshold_pct_{output_edge}"]
+        settings += (("devices", tuple(devices)), ("opens", windows["opens"]),
+                     ("output_far", context.vdd * far / 100))
     # Session.tran prints the stop time with six digits and then checks that the run reached it,
     # so the stop is rounded up to a whole picosecond.
     return Job(label=f"{point} at {offset:+.3f} ps", deck=deck, identity=identity, step=STEP,
@@ -278,18 +318,18 @@ CRITERIA = {"flip_flop": flip_flop_job}
 
 # CRITERION RUNS
 
-def criterion_job(context, point, offset, perturbations=((),), nominal=()):
+def criterion_job(context, point, offset, perturbations=((),), nominal=(), devices=()):
     storage = context.cell.description["storage"]
     if storage not in CRITERIA:
         raise cellmod.CellError(f"{point}: no constraint criterion for storage '{storage}'")
-    return CRITERIA[storage](context, point, offset, perturbations, nominal)
+    return CRITERIA[storage](context, point, offset, perturbations, nominal, devices)
 
 
-def evaluate(session, cache, context, point, offset, perturbation=(), nominal=()):
+def evaluate(session, cache, context, point, offset, perturbation=(), nominal=(), devices=()):
     """One run of the criterion at a signed offset (ps) under one perturbation set; the result holds
-    'criterion', which is negative where the arc passes."""
+    'criterion', which is negative where the arc passes, and with devices their channel charges."""
     perturbation = tuple(tuple(item) for item in perturbation)
-    job = criterion_job(context, point, offset, (perturbation,), nominal)
+    job = criterion_job(context, point, offset, (perturbation,), nominal, devices)
     return simulate(session, cache, job, perturbation)
 
 

@@ -6,9 +6,9 @@ import pytest
 PACKAGE = Path(__file__).resolve().parent.parent / "evalsigma"
 
 # Each module may import only modules before it, so every import points down the chain.
-CHAIN = ("kit", "cells", "config", "spice", "runner", "stimulus", "measure", "table", "nominal", "constraint",
-         "capacitance", "variation", "sensitivity", "screening", "montecarlo", "liberty", "study", "report",
-         "timed_path", "price", "timestep", "cli")
+CHAIN = ("kit", "cells", "config", "spice", "runner", "stimulus", "measure", "table", "nominal", "capacitance",
+         "constraint", "implicit", "variation", "sensitivity", "screening", "montecarlo", "constraint_sigma",
+         "liberty", "study", "report", "timed_path", "price", "timestep", "cli")
 
 
 class LayerError(AssertionError):
