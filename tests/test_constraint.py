@@ -6,6 +6,7 @@ import pytest
 from evalsigma.constraint import (FAILED, PUSH_OUT, TOLERANCE, Point, SearchError, context_of, evaluate,
                                   measure_flip_flop, search, search_points)
 from evalsigma.measure import MeasureError
+from evalsigma.nominal import current_vector
 from evalsigma.spice import worker_session
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
@@ -88,14 +89,52 @@ def test_search_that_does_not_converge_names_the_point():
         search(cliff(9.4, 6.3), 100.0, POINT, saturated=FAILED, iterations=3)
 
 
+def test_centre_moves_the_first_bracket():
+    criterion = Counted(lambda offset: (53.0 - offset) / 20)
+    info = {}
+    assert search(criterion, 10.0, POINT, centre=50.0, info=info) == pytest.approx(53.0, abs=TOLERANCE)
+    assert criterion.offsets[:2] == [40.0, 60.0]
+    assert info == {"widenings": 0}
+
+
+@pytest.mark.parametrize("root", [63.0, 37.0])
+def test_bracket_widens_by_its_own_step(root):
+    criterion = Counted(lambda offset: (root - offset) / 20)
+    info = {}
+    value = search(criterion, 10.0, POINT, centre=50.0, step=2.0, info=info)
+    assert value == pytest.approx(root, abs=TOLERANCE)
+    assert criterion.offsets[:6] == [40.0, 60.0, 38.0, 62.0, 36.0, 64.0]
+    assert info == {"widenings": 2}
+
+
+def test_bracket_without_a_step_widens_by_its_width():
+    criterion = Counted(lambda offset: (63.0 - offset) / 20)
+    info = {}
+    search(criterion, 10.0, POINT, centre=50.0, info=info)
+    assert criterion.offsets[:4] == [40.0, 60.0, 30.0, 70.0]
+    assert info == {"widenings": 1}
+
+
+def test_crossing_just_past_the_last_step_fails():
+    with pytest.raises(SearchError, match=f"{POINT}: no crossing within 36 to 64 ps"):
+        search(lambda offset: (64.5 - offset) / 20, 10.0, POINT, widenings=2, centre=50.0, step=2.0)
+
+
+@pytest.mark.parametrize("width, step", [(0.0, None), (-1.0, None), (10.0, 0.0), (10.0, -2.0), (math.nan, None)])
+def test_bracket_width_and_step_must_be_positive(width, step):
+    with pytest.raises(SearchError, match=f"{POINT}: .* must be positive"):
+        search(lambda offset: -offset, width, POINT, step=step)
+
+
 # CRITERION ON HAND-MADE WAVEFORMS
 
 VDD = 0.7
 WINDOWS = {"reference": (100e-12, 300e-12), "trial": (500e-12, 700e-12), "stored": 480e-12}
 
 
-def waveforms(reference_delay, trial_delay):
-    """CLK rises at 110 and 510 ps; QN falls after each by the given delay, rising back at 400 ps."""
+def waveforms(reference_delay, trial_delay, floor=0.0):
+    """CLK rises at 110 and 510 ps; QN falls after each by the given delay, rising back at 400 ps and
+    ending the trial at floor volts."""
     time = np.arange(0.0, 700e-12, 0.5e-12)
 
     def step(middle, span=10e-12):
@@ -106,7 +145,7 @@ def waveforms(reference_delay, trial_delay):
     if reference_delay is not None:
         output -= VDD * (step(110e-12 + reference_delay) - step(400e-12))
     if trial_delay is not None:
-        output -= VDD * step(510e-12 + trial_delay)
+        output -= (VDD - floor) * step(510e-12 + trial_delay)
     return {"time": time, "clk": clock, "qn": output}
 
 
@@ -131,6 +170,61 @@ def test_wrong_capture_is_failed_not_a_delay():
 def test_reference_without_an_output_edge_is_undefined():
     with pytest.raises(MeasureError, match="reference capture"):
         measured(waveforms(None, 60e-12))
+
+
+# CHARGE WINDOW
+
+FAR = 0.1 * VDD
+OPENS = 480e-12
+
+
+def pulse(time, start, end, current):
+    """current (A) from start to end ps, with 1 ps ramps either side."""
+    return np.interp(time, np.array([start - 1, start, end, end + 1]) * 1e-12, [0.0, current, current, 0.0])
+
+
+def charged(vectors, devices):
+    return measure_flip_flop(vectors, "CLK", "QN", VDD / 2, VDD / 2, "rise", "fall", WINDOWS["reference"],
+                             WINDOWS["trial"], WINDOWS["stored"], devices=devices, opens=OPENS, output_far=FAR)
+
+
+def test_charge_window_runs_from_the_first_ramp_to_the_far_crossing():
+    # QN passes 10 % at 574 ps in the trial, so the window is 480 to 574 ps. NM2 carries one
+    # pulse before it, one of 42 aC inside it and one after the far crossing. PM3 carries -1 uA
+    # throughout, 94 aC of it in the window.
+    vectors = waveforms(50e-12, 60e-12)
+    time = vectors["time"]
+    vectors[current_vector("NM2")] = (pulse(time, 420, 450, 2e-6) - pulse(time, 520, 540, 2e-6)
+                                      + pulse(time, 600, 640, 2e-6))
+    vectors[current_vector("PM3")] = np.full_like(time, -1e-6)
+    result = charged(vectors, ("NM2", "PM3"))
+    assert result["captured"]
+    assert result["charges"] == {"NM2": pytest.approx(0.042, rel=1e-6), "PM3": pytest.approx(0.094, rel=1e-6)}
+
+
+@pytest.mark.parametrize("floor", [0.06, 0.08])
+def test_trial_output_short_of_the_far_level_has_no_window(floor):
+    vectors = waveforms(50e-12, 60e-12, floor=floor)
+    vectors[current_vector("NM2")] = np.full_like(vectors["time"], 1e-6)
+    if floor < FAR:
+        assert charged(vectors, ("NM2",))["charges"]["NM2"] > 0
+    else:
+        with pytest.raises(MeasureError, match="no fall crossing of 0.07 V"):
+            charged(vectors, ("NM2",))
+
+
+def test_unsaved_channel_current_fails_with_the_device_named():
+    vectors = waveforms(50e-12, 60e-12)
+    vectors[current_vector("NM2")] = np.zeros_like(vectors["time"])
+    with pytest.raises(MeasureError, match="channel current of NM9 was not saved"):
+        charged(vectors, ("NM2", "NM9"))
+
+
+def test_failed_trial_capture_with_devices_fails():
+    vectors = waveforms(50e-12, None)
+    vectors[current_vector("NM2")] = np.zeros_like(vectors["time"])
+    with pytest.raises(MeasureError, match="trial capture failed"):
+        charged(vectors, ("NM2",))
 
 
 # NGSPICE
