@@ -29,8 +29,7 @@ class Task:
     t0: float               # ps, the nominal constraint
     pairs: tuple            # variation.Perturbation of the full method, or every pair for the screen
     restore: tuple          # (instance, parameter, nominal) of every pair that a run may touch
-    signs: tuple = ()       # screen: ((transistor, parameter), +1 or -1) from the centre's full rows
-    predicted: tuple = ()   # screen: (parameter, ps) shift of a one-sigma coherent probe at the centre
+    centre: tuple = ()      # screen: the full method's rows of this table at the centre point
     stage: tuple = ()       # screen: transistors of the output stage
     fraction: float = 0.0   # screen: share of the reference charge that keeps a transistor
 
@@ -73,6 +72,7 @@ def _summary(gradient, coefficients):
             "shrunk": sum(1 for _, item in coefficients if not item.direct and item.scale < 1),
             "direct": sum(1 for _, item in coefficients if item.direct),
             "widenings": sum(item.widenings for _, item in coefficients),
+            "recentred": sum(item.recentred for _, item in coefficients),
             "pair_runs": sum(item.runs for _, item in coefficients)}
 
 
@@ -118,8 +118,7 @@ def screened_task(session, cache, task):
     charges = {task.point.table: charged["charges"]}
     kept, references = screening.carrying(charges, set(task.stage), task.fraction)
     f0, gradient = _gradient(criterion, task)
-    signs = dict(task.signs)
-    predicted = dict(task.predicted)
+    signs, predicted = probe_setting(task.centre, task.point.table, kept)
 
     estimates = {}
     probes = {}
@@ -166,7 +165,7 @@ def merge_full(results):
     merged = {"coefficients": [item for result in results for item in result["coefficients"]],
               "slope": first["slope"], "slope_step": first["slope_step"], "slope_settled": first["slope_settled"],
               "slope_runs": first["slope_runs"]}
-    for key in ("shrunk", "direct", "widenings", "pair_runs"):
+    for key in ("shrunk", "direct", "widenings", "recentred", "pair_runs"):
         merged[key] = sum(result[key] for result in results)
     merged["runs"] = 1 + merged["slope_runs"] + merged["pair_runs"]
     return merged

@@ -35,6 +35,7 @@ class Coefficient:
     direct: bool
     runs: int
     widenings: int = 0      # of the direct searches
+    recentred: int = 0      # direct searches that left the predicted bracket for the nominal one
 
 
 def slope(criterion, t0, f0, where, first=FIRST_STEP, halvings=HALVINGS, agreement=AGREEMENT):
@@ -96,6 +97,7 @@ def coefficient(criterion, perturbed, t0, f0, gradient, sigma, where, width=WIDT
 def _direct(criterion, perturbed, t0, sigma, predicted, width, where, runs):
     found = {}
     widenings = 0
+    recentred = 0
     for sign in (1, -1):
         perturbation = perturbed(sign)
 
@@ -109,11 +111,21 @@ def _direct(criterion, perturbed, t0, sigma, predicted, width, where, runs):
         else:
             centre = t0 + sign * predicted
             half = max(DIRECT_WIDTH, DIRECT_SHARE * abs(predicted))
+        label = f"{where} at {'+' if sign > 0 else '-'}sigma"
         info = {}
         try:
-            found[sign] = search(trial, half, f"{where} at {'+' if sign > 0 else '-'}sigma", saturated=FAILED,
-                                 tolerance=DIRECT_TOLERANCE, centre=centre, info=info)
-        except SearchError as error:
-            raise ImplicitError(str(error)) from error
+            found[sign] = search(trial, half, label, saturated=FAILED, tolerance=DIRECT_TOLERANCE, centre=centre,
+                                 info=info)
+        except SearchError:
+            # A prediction from a sixteenth of sigma can miss by more than the widened bracket next to
+            # a steep capture cliff (hold at 320 by 320 ps), so the search starts again on the nominal
+            # constraint's own bracket.
+            recentred += 1
+            info = {}
+            try:
+                found[sign] = search(trial, width, label, saturated=FAILED, tolerance=DIRECT_TOLERANCE, centre=t0,
+                                     info=info)
+            except SearchError as error:
+                raise ImplicitError(str(error)) from error
         widenings += info.get("widenings", 0)
-    return Coefficient((found[1] - found[-1]) / (2 * sigma), 0.0, True, runs, widenings)
+    return Coefficient((found[1] - found[-1]) / (2 * sigma), 0.0, True, runs, widenings, recentred)

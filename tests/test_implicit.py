@@ -192,6 +192,20 @@ def test_direct_search_without_a_crossing_fails_with_the_point_named():
                     WHERE, width=5.0)
 
 
+def test_prediction_far_off_starts_again_on_the_nominal_bracket():
+    # The plus and minus constraints lie 8 ps either side of t0, while every stepped run leaves the band
+    # by the same amount on both sides, so the predicted shift is zero.
+    def criterion(offset, perturbation):
+        if abs(perturbation) < SIGMA:
+            return 0.02
+        shift = 8.0 if perturbation > 0 else -8.0
+        return FAILED if offset < T0 + shift else -0.05
+
+    found = coefficient(criterion, lambda scale: scale * SIGMA, T0, 0.0, GRADIENT, SIGMA, WHERE, width=30.0)
+    assert found.direct and found.recentred == 2
+    assert found.value == pytest.approx(8.0 / SIGMA, abs=0.02 / SIGMA)
+
+
 # PROBES
 
 @pytest.mark.parametrize("predicted, factor", [(0.0, 1.0), (0.29, 1.0), (0.3, 1.0), (0.31, 0.3 / 0.31),
@@ -271,15 +285,17 @@ def test_rows_of_without_variance_gives_zero_shares():
     assert [item.share for item in rows_of(POINT, [("NM2", TV, 0.0, 0.01, 1.0, False)])] == [0.0]
 
 
-def chunk(coefficients, slope_value, shrunk, direct, widenings, pair_runs):
+def chunk(coefficients, slope_value, shrunk, direct, widenings, pair_runs, recentred=0):
     return {"coefficients": coefficients, "slope": slope_value, "slope_step": 0.25, "slope_settled": True,
-            "slope_runs": 4, "shrunk": shrunk, "direct": direct, "widenings": widenings, "pair_runs": pair_runs}
+            "slope_runs": 4, "shrunk": shrunk, "direct": direct, "widenings": widenings, "pair_runs": pair_runs,
+            "recentred": recentred}
 
 
 def test_merge_full_keeps_the_order_and_sums_the_counts():
     first = [("NM2", TV, 1.0, 0.02, 1.0, False)]
     second = [("PM3", TV, -0.5, 0.03, 0.0, True), ("NM2", MOB, 0.2, 0.05, 0.5, False)]
-    merged = merge_full([chunk(first, -0.02, 0, 0, 0, 2), chunk(second, -0.03, 1, 1, 3, 40)])
+    merged = merge_full([chunk(first, -0.02, 0, 0, 0, 2, 1), chunk(second, -0.03, 1, 1, 3, 40, 2)])
+    assert merged["recentred"] == 3
     assert merged["coefficients"] == first + second
     assert (merged["slope"], merged["slope_step"], merged["slope_runs"]) == (-0.02, 0.25, 4)
     assert (merged["shrunk"], merged["direct"], merged["widenings"], merged["pair_runs"]) == (1, 1, 3, 42)
