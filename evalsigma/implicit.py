@@ -9,7 +9,8 @@ HALVINGS = 4                # steps are halved down to one sixteenth
 DIRECT_TOLERANCE = 0.01     # ps, direct search of a perturbed constraint
 DIRECT_WIDTH = 0.5          # ps, least half-width of the bracket around the linear prediction
 DIRECT_SHARE = 0.5          # of the predicted shift, half-width of that bracket
-WIDTH_UNKNOWN = 20.0        # ps, half-width when no perturbed run kept the capture
+UNKNOWN_WIDTH = 2.0         # ps, half-width around t0 when no stepped run gave a prediction
+WIDTH_UNKNOWN = 20.0        # ps, half-width of the nominal bracket when the caller gives none
 
 
 class ImplicitError(RuntimeError):
@@ -107,7 +108,7 @@ def _direct(criterion, perturbed, t0, sigma, predicted, width, where, runs):
             return criterion(offset, perturbation)
 
         if predicted is None:
-            centre, half = t0, width
+            centre, half = t0, UNKNOWN_WIDTH
         else:
             centre = t0 + sign * predicted
             half = max(DIRECT_WIDTH, DIRECT_SHARE * abs(predicted))

@@ -179,8 +179,24 @@ def _half_width(point, m, alpha):
     return (upper - lower) / 2 * point.monte_carlo
 
 
-def check_class(arc_class, points, alpha=ALPHA):
-    """Every method sigma against the class bound and against its own point's interval."""
+def release_comparisons():
+    """m of the release-wide Bonferroni split, as config/grids.toml writes it, checked against its count."""
+    section = grids().get("montecarlo", {})
+    written, tables, corners = section.get("comparisons"), section.get("tables"), section.get("corners")
+    points = section.get("points")
+    if not (isinstance(tables, dict) and tables and all(isinstance(value, int) and value > 0 for value in tables.values())
+            and isinstance(corners, int) and corners > 0 and isinstance(points, int) and points > 0):
+        raise MonteCarloError("config/grids.toml [montecarlo] needs tables per cell, corners and points")
+    counted = sum(tables.values()) * points * corners
+    if written != counted:
+        raise MonteCarloError(f"config/grids.toml [montecarlo] comparisons is {written!r}, but its count gives "
+                              f"{counted}")
+    return counted
+
+
+def check_class(arc_class, points, alpha=ALPHA, m=None):
+    """Every method sigma against the class bound and against its own point's interval, at the level alpha / m;
+    m is the count of compared points of the class unless given."""
     points = list(points)
     if not points:
         raise MonteCarloError(f"{arc_class}: no compared points")
@@ -192,7 +208,10 @@ def check_class(arc_class, points, alpha=ALPHA):
             raise MonteCarloError(f"{arc_class} {point.name}: Monte Carlo sigma {point.monte_carlo!r} ps")
         if not point.sigmas:
             raise MonteCarloError(f"{arc_class} {point.name}: no method sigma to check")
-    m = len(points)
+    if m is None:
+        m = len(points)
+    elif isinstance(m, bool) or not isinstance(m, int) or m < len(points):
+        raise MonteCarloError(f"{arc_class}: a Bonferroni count of {m!r} cannot cover {len(points)} points")
 
     # Ties go to the first name in sorted order, so the order of points does not matter.
     setting = max(sorted(points, key=lambda point: point.name), key=lambda point: _half_width(point, m, alpha))

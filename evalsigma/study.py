@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import capacitance, constraint, liberty, montecarlo
+from . import capacitance, constraint, constraint_sigma, liberty, montecarlo
 from . import cells as cellmod
 from . import kit as kitmod
 from . import nominal as nominalmod
@@ -136,7 +136,7 @@ def delay_record(setup, delay):
     return entry, rows, summary, [row for point in points for row in screened[point]]
 
 
-def passing_sigma(sigma, verdicts):
+def passing_sigma(sigma, verdicts, units=("ps", "fF")):
     """The sigma tables whose screened sigma lies within the screening bound of the full sigma at every
     compared point, and a line for each table left out, with its worst error."""
     kept = {}
@@ -146,8 +146,8 @@ def passing_sigma(sigma, verdicts):
         failing = [(error, point) for error, point in errors if error > screening.BOUND]
         if failing:
             error, point = max(failing)
-            misses.append(f"ocv_sigma_{table}: screened sigma {error:.2f} % from the full one at {point[0]:g} ps "
-                          f"{point[1]:g} fF, over {screening.BOUND:g} %")
+            misses.append(f"ocv_sigma_{table}: screened sigma {error:.2f} % from the full one at {point[0]:g} "
+                          f"{units[0]} {point[1]:g} {units[1]}, over {screening.BOUND:g} %")
         else:
             kept[table] = values
     return kept, misses
@@ -198,11 +198,16 @@ def characterize_cell(setup):
         summaries[arc_name(delay)] = summary
     tables = constraint.constraint_tables(setup.kit, setup.cell, setup.context.netlist, setup.runner)
     slews, related = indexes(header, "constraint")
+    sigma, constraint_rows, constraint_screened, constraint_summary, centres = constraint_record(setup, tables)
+    rows.extend(constraint_rows)
+    screened.extend(constraint_screened)
+    summaries.update(constraint_summary)
     constraints = []
     for item in description.get("constraint", []):
         constraints.append({"pin": item["pin"], "related": item["related"], "timing_type": item["timing_type"],
                             "index_1": slews, "index_2": related,
-                            "tables": tables[item["timing_type"]], "sigma": {}})
+                            "tables": tables[item["timing_type"]], "sigma": sigma[item["timing_type"]],
+                            "probe_centre": centres[item["timing_type"]]})
     record = {
         "cell": setup.cell.name,
         "corner": setup.kit.corner,
@@ -228,8 +233,13 @@ def characterize(corner, requested, workers):
         write_json(_record_path(setup.folder / "records", name), record)
         write_json(_record_path(records, name), record)
         slews, loads = indexes(kit.header, "delay")
+        first, second = indexes(kit.header, "constraint")
         # The committed centre table holds the pairs behind the written (screened) sigma.
-        centre = [row for row in screened if row.slew == _centre(slews) and row.load == _centre(loads)]
+        centre = [row for row in screened
+                  if (row.table in sensitivitymod.DELAY_TABLES and row.slew == _centre(slews)
+                      and row.load == _centre(loads))
+                  or (row.table in constraint_sigma.TABLES and row.slew == _centre(first)
+                      and row.load == _centre(second))]
         sensitivitymod.write(centre, records / f"{name}.centre.csv")
         print(f"{name}: record written to {_record_path(records, name)}", file=sys.stderr)
     path = write_library(corner, records)
@@ -477,6 +487,7 @@ def check(corner, requested, workers):
         check_between(setup, record, failures, lines)
         check_constraint_between(setup, record, failures, lines)
         check_constraint(setup, record, tolerance, failures, lines)
+        check_constraint_sigma(setup, record, tolerance, failures, lines)
         check_capacitance(setup, record, tolerance, failures, lines)
     lines += [f"MISS {failure}" for failure in failures] or ["CHECK PASS"]
     (BUILD / corner).mkdir(parents=True, exist_ok=True)
@@ -542,8 +553,9 @@ def compared_point(setup, delay, point, samples_count, screened=None, signs=None
             "tables": tables}
 
 
-def class_verdicts(results):
-    """Class bound and per-point intervals of every delay class, over the compared points."""
+def class_verdicts(results, m=None):
+    """Class bound and per-point intervals of every delay class, over the compared points, at the level of
+    m comparisons (the class's own points unless given)."""
     verdicts = {}
     for table, name in DELAY_CLASSES.items():
         points = [montecarlo.ComparedPoint(f"{item['slew']:g} ps {item['load']:g} fF", item["tables"][table]["n"],
@@ -551,7 +563,7 @@ def class_verdicts(results):
                                            {"full": item["tables"][table]["full"],
                                             "screened": item["tables"][table]["screened"]})
                   for item in results]
-        verdicts[name] = montecarlo.check_class(name, points)
+        verdicts[name] = montecarlo.check_class(name, points, m=m)
     return verdicts
 
 
@@ -586,8 +598,372 @@ def run_study(corner, cell, workers):
         for point in study_points():
             print(f"{cell} {arc}: compared point {point[0]:g} ps {point[1]:g} fF", file=sys.stderr, flush=True)
             results[arc].append(compared_point(setup, delay, point, count, signs=signs))
-    verdicts = {arc: class_verdicts(items) for arc, items in results.items()}
+    m = montecarlo.release_comparisons()
+    verdicts = {arc: class_verdicts(items, m) for arc, items in results.items()}
     failures = {arc: monte_carlo_failures(results[arc], verdicts[arc]) + screened_failures(results[arc])
                 for arc in results}
+
+    record = committed_record(corner, cell)
+    constraints = constraint_study(setup, record, int(grids()["study"]["constraint_samples"]))
+    constraint_verdicts = constraint_class_verdicts(constraints, m)
+    failures["constraint"] = constraint_failures(constraints, constraint_verdicts)
+    thinning = thinning_study(setup, record)
     new = set(setup.runner.cache.glob("*.json")) - stored
-    return setup, results, verdicts, failures, len(new), dict(setup.runner.retries)
+    return (setup, results, verdicts, failures, len(new), dict(setup.runner.retries), constraints,
+            constraint_verdicts, thinning)
+
+
+# CONSTRAINT SIGMA
+
+CONSTRAINT_CLASSES = {("setup", "rise_constraint"): "setup rise", ("setup", "fall_constraint"): "setup fall",
+                      ("hold", "rise_constraint"): "hold rise", ("hold", "fall_constraint"): "hold fall"}
+
+
+def constraint_study_points():
+    return [tuple(float(value) for value in point) for point in grids()["study"]["constraint_points"]]
+
+
+def constraint_centre(header):
+    first, second = indexes(header, "constraint")
+    return (_centre(first), _centre(second))
+
+
+def restore_of(setup):
+    return tuple(sorted({(pair.transistor, pair.instance_parameter, pair.nominal) for pair in setup.pairs}))
+
+
+def constraint_point(setup, arc, table, constrained, related):
+    return constraint.Point(setup.kit.name, setup.kit.corner, setup.cell.name, str(setup.context.netlist),
+                            arc["timing_type"], arc["pin"], arc["related"], table == "rise_constraint",
+                            float(constrained), float(related))
+
+
+def constraint_arc_name(entry):
+    return f"{entry['related']}_{entry['pin']}_{entry['timing_type']}"
+
+
+def _slowest_first(targets):
+    return sorted(targets, key=lambda target: -(target[0].constrained_slew + target[0].related_slew))
+
+
+def full_constraint(setup, targets):
+    """Implicit-function rows of every pair at each (point, t0); {point: (rows, counts)}."""
+    tasks = []
+    for point, t0 in _slowest_first(targets):
+        tasks.extend(constraint_sigma.full_tasks(point, t0, setup.pairs, restore_of(setup)))
+    results = setup.runner.map("evalsigma.constraint_sigma:full_task", tasks, [str(task.point) for task in tasks],
+                               title=f"{setup.cell.name} constraint full")
+    grouped = {}
+    for task, result in zip(tasks, results):
+        grouped.setdefault(task.point, []).append(result)
+    found = {}
+    for point, _ in targets:
+        merged = constraint_sigma.merge_full(grouped[point])
+        found[point] = (constraint_sigma.rows_of(point, merged["coefficients"]), merged)
+    return found
+
+
+def screened_constraint(setup, targets, centres):
+    """The screen and its rows at each (point, t0); centres gives the full rows of each (timing_type, table)
+    at the centre point, which sign and scale the probes."""
+    stage = tuple(screening.output_stage(setup.cell))
+    fraction = screening.charge_fraction()
+    tasks = [constraint_sigma.Task(point, t0, tuple(setup.pairs), restore_of(setup),
+                                   tuple(centres[(point.timing_type, point.table)]), stage, fraction)
+             for point, t0 in _slowest_first(targets)]
+    results = setup.runner.map("evalsigma.constraint_sigma:screened_task", tasks,
+                               [str(task.point) for task in tasks], title=f"{setup.cell.name} constraint screen")
+    return {task.point: (constraint_sigma.rows_of(task.point, result["coefficients"]), result)
+            for task, result in zip(tasks, results)}
+
+
+def compare_constraint(screened_rows, full_rows):
+    """Screened against full sigma of one constraint point, with every dropped pair holding MISS or more."""
+    if not full_rows:
+        raise StudyError("no full constraint rows to compare the screen with")
+    full = sensitivitymod.sigma(full_rows)
+    screened = sensitivitymod.sigma(screened_rows)
+    kept = {(row.transistor, row.parameter) for row in screened_rows}
+    misses = sorted(((row.transistor, row.parameter, row.share) for row in full_rows
+                     if (row.transistor, row.parameter) not in kept and row.share >= screening.MISS),
+                    key=lambda item: -item[2])
+    error = (screened / full - 1) * 100 if full > 0 else 0.0
+    return {"full": full, "screened": screened, "error_pct": error, "misses": misses,
+            "pass": abs(error) <= screening.BOUND}
+
+
+def _t0(tables, timing_type, table, first, second, constrained, related):
+    return tables[timing_type][table][_index_of(first, constrained, "constrained slew")][
+        _index_of(second, related, "related slew")]
+
+
+def constraint_record(setup, tables):
+    """Screened sigma of every constraint table at every grid point, the full method at the compared points
+    and the screen's verdict there; returns the passing sigma tables per timing type, the full rows, the
+    screened rows, a summary per arc and the centre rows that signed the probes."""
+    header = setup.kit.header
+    first, second = indexes(header, "constraint")
+    arcs = setup.cell.description.get("constraint", [])
+    compared = constraint_study_points()
+    centre = constraint_centre(header)
+    grid = [(constrained, related) for constrained in first for related in second]
+    missing = [point for point in compared + [centre] if point not in grid]
+    if missing:
+        raise StudyError(f"compared points {missing} are not on the constraint grid")
+
+    targets = [(constraint_point(setup, arc, table, *point), _t0(tables, arc["timing_type"], table, first, second,
+                                                                 *point))
+               for arc in arcs for table in constraint_sigma.TABLES for point in compared]
+    full = full_constraint(setup, targets)
+    centres = {(point.timing_type, point.table): rows for point, (rows, _) in full.items()
+               if (point.constrained_slew, point.related_slew) == centre}
+
+    everywhere = [(constraint_point(setup, arc, table, *point), _t0(tables, arc["timing_type"], table, first,
+                                                                    second, *point))
+                  for arc in arcs for table in constraint_sigma.TABLES for point in grid]
+    screened = screened_constraint(setup, everywhere, centres)
+
+    sigma = {}
+    summaries = {}
+    full_rows = []
+    screened_rows = []
+    for arc in arcs:
+        timing_type = arc["timing_type"]
+        values = {}
+        verdicts = {}
+        summary = []
+        for table in constraint_sigma.TABLES:
+            values[table] = []
+            for constrained in first:
+                line = []
+                for related in second:
+                    point = constraint_point(setup, arc, table, constrained, related)
+                    rows, result = screened[point]
+                    line.append(sensitivitymod.sigma(rows))
+                    screened_rows.extend(rows)
+                    verdict = None
+                    if point in full:
+                        verdict = compare_constraint(rows, full[point][0])
+                        verdicts.setdefault((constrained, related), {})[table] = verdict
+                        full_rows.extend(full[point][0])
+                    summary.append(constraint_summary(point, result, verdict, full.get(point)))
+                values[table].append(line)
+        kept, misses = passing_sigma(values, verdicts, ("ps", "ps"))
+        for line in misses:
+            print(f"{setup.cell.name} {timing_type}: left out of the library: {line}", file=sys.stderr)
+        sigma[timing_type] = kept
+        summaries[f"{arc['related']}_{arc['pin']}_{timing_type}"] = summary
+    probe_centre = {}
+    for arc in arcs:
+        probe_centre[arc["timing_type"]] = {
+            table: [[row.transistor, row.parameter, row.coefficient, row.sigma]
+                    for row in centres[(arc["timing_type"], table)]] for table in constraint_sigma.TABLES}
+    return sigma, full_rows, screened_rows, summaries, probe_centre
+
+
+def constraint_summary(point, result, verdict, full):
+    return {"slew": point.constrained_slew, "load": point.related_slew, "table": point.table,
+            "carrying": result["carrying"], "reference": result["reference"], "parameters": result["parameters"],
+            "runs_screened": result["runs"], "runs_full": full[1]["runs"] if full else None,
+            "shrunk": result["shrunk"], "direct": result["direct"], "recentred": result["recentred"],
+            "slope_step": result["slope_step"], "slope_settled": result["slope_settled"],
+            "probes": result["probes"],
+            "full": {key: full[1][key] for key in ("shrunk", "direct", "recentred", "slope_step")} if full else None,
+            "tables": {point.table: dict(verdict)} if verdict else {}}
+
+
+def centre_rows_from_record(entry, where):
+    """The full rows at the centre that signed the committed probes, per constraint table."""
+    written = entry.get("probe_centre") if isinstance(entry, dict) else None
+    if not isinstance(written, dict) or set(written) != set(constraint_sigma.TABLES):
+        raise StudyError(f"{where}: the record has no probe centre rows for both constraint tables")
+    centre = {}
+    for table, items in written.items():
+        rows = []
+        for item in items:
+            if (not isinstance(item, list) or len(item) != 4 or not all(isinstance(word, str) for word in item[:2])
+                    or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                               for value in item[2:])):
+                raise StudyError(f"{where}: garbled probe centre row {item!r} of {table}")
+            rows.append(sensitivitymod.Row("", table, 0.0, 0.0, item[0], item[1], float(item[2]), float(item[3]),
+                                           0.0))
+        centre[table] = rows
+    return centre
+
+
+# CONSTRAINT COMPARISON
+
+def committed_record(corner, cell):
+    path = _record_path(COMMITTED / corner / "records", cell)
+    if not path.is_file():
+        raise StudyError(f"{cell}: no committed record {path}; run evalsigma characterize first")
+    return json.loads(path.read_text())
+
+
+def _entries(setup, record):
+    entries = {entry["timing_type"]: entry for entry in record.get("constraint", [])}
+    for arc in setup.cell.description.get("constraint", []):
+        if arc["timing_type"] not in entries:
+            raise StudyError(f"{setup.cell.name}: the record has no {arc['timing_type']} constraint")
+    return entries
+
+
+def _record_t0(entry, table, constrained, related, where):
+    row = _index_of(entry["index_1"], constrained, "constrained slew")
+    column = _index_of(entry["index_2"], related, "related slew")
+    try:
+        return float(entry["tables"][table][row][column])
+    except (KeyError, IndexError, TypeError) as error:
+        raise StudyError(f"{where}: the record has no {table} value at {constrained:g} by {related:g} ps") from error
+
+
+def constraint_compared_point(setup, point, t0, n, full, screened):
+    """Full, screened and Monte Carlo sigma of one constraint point, with the playback and run counts."""
+    rows, counts = full
+    screened_rows, result = screened
+    verdict = compare_constraint(screened_rows, rows)
+    samples = constraint_sigma.run_samples(setup, point, t0, rows, n)
+    sigma_mc = montecarlo.sample_sigma(samples.values)
+    coefficients = montecarlo.coefficients(rows, constraint_sigma.arc_name(point), point.table,
+                                           point.constrained_slew, point.related_slew, setup.pairs)
+    replay = montecarlo.playback(coefficients, samples.draws, t0, samples.values, sigma_mc)
+    predicted = t0 + samples.draws @ np.asarray(coefficients)
+    return {"timing_type": point.timing_type, "table": point.table, "slew": point.constrained_slew,
+            "load": point.related_slew, "class": CONSTRAINT_CLASSES[(point.group, point.table)], "t0": t0,
+            "full": verdict["full"], "screened": verdict["screened"], "screened_error_pct": verdict["error_pct"],
+            "screened_pass": verdict["pass"], "misses": verdict["misses"], "monte_carlo": sigma_mc, "n": n,
+            "widened": samples.widened, "playback_worst": replay.worst, "playback_limit": replay.limit,
+            "playback_rms_over_sigma": replay.rms_over_sigma, "playback_passed": replay.passed,
+            "residuals": (samples.values - predicted).tolist(),
+            "carrying": result["carrying"], "reference": result["reference"], "parameters": result["parameters"],
+            "runs": {"full": counts["runs"], "screened": result["runs"], "monte_carlo": samples.runs},
+            "full_steps": {key: counts[key] for key in ("shrunk", "direct", "recentred", "slope_step",
+                                                         "slope_settled")},
+            "screened_steps": {key: result[key] for key in ("shrunk", "direct", "recentred", "slope_step",
+                                                             "slope_settled")}}
+
+
+def constraint_study(setup, record, n, chosen=None):
+    """Every constraint table at the compared points (or the chosen (timing_type, table, constrained,
+    related) points), with probes signed by the record's centre rows."""
+    entries = _entries(setup, record)
+    arcs = {arc["timing_type"]: arc for arc in setup.cell.description.get("constraint", [])}
+    if chosen is None:
+        chosen = [(timing_type, table, *point) for timing_type in arcs for table in constraint_sigma.TABLES
+                  for point in constraint_study_points()]
+    targets = []
+    centres = {}
+    for timing_type, table, constrained, related in chosen:
+        entry = entries[timing_type]
+        where = f"{setup.cell.name} {timing_type}"
+        point = constraint_point(setup, arcs[timing_type], table, constrained, related)
+        targets.append((point, _record_t0(entry, table, constrained, related, where)))
+        rows = centre_rows_from_record(entry, where)
+        centres.update({(timing_type, name): value for name, value in rows.items()})
+    full = full_constraint(setup, targets)
+    screened = screened_constraint(setup, targets, centres)
+    results = []
+    for point, t0 in targets:
+        print(f"{setup.cell.name} {point}: Monte Carlo", file=sys.stderr, flush=True)
+        results.append(constraint_compared_point(setup, point, t0, n, full[point], screened[point]))
+    return results
+
+
+def constraint_class_verdicts(results, m=None):
+    verdicts = {}
+    for name in CONSTRAINT_CLASSES.values():
+        items = [item for item in results if item["class"] == name]
+        if not items:
+            continue
+        points = [montecarlo.ComparedPoint(f"{item['timing_type']} {item['table']} {item['slew']:g} by "
+                                           f"{item['load']:g} ps", item["n"], item["monte_carlo"],
+                                           {"full": item["full"], "screened": item["screened"]}) for item in items]
+        verdicts[name] = montecarlo.check_class(name, points, m=m)
+    return verdicts
+
+
+def constraint_failures(results, verdicts):
+    failures = [f"{miss}" for verdict in verdicts.values() for miss in verdict.misses]
+    for item in results:
+        where = f"{item['timing_type']} {item['table']} at {item['slew']:g} by {item['load']:g} ps"
+        if not item["playback_passed"]:
+            failures.append(f"{where}: playback error {item['playback_worst']:.3f} ps over "
+                            f"{item['playback_limit']:.3f} ps")
+        if not item["screened_pass"]:
+            failures.append(f"{where}: screened sigma {item['screened_error_pct']:+.2f} % from full, over "
+                            f"{screening.BOUND:g} %")
+    return failures
+
+
+def check_constraint_sigma(setup, record, tolerance, failures, lines):
+    """Full, screened and Monte Carlo sigma of the CI constraint tables at the CI point, and the committed
+    sigma there against the fresh screened one."""
+    constrained, related = (float(value) for value in grids()["ci"]["constraint_point"])
+    chosen = [(timing_type, table, constrained, related) for timing_type, table in grids()["ci"]["constraint_tables"]]
+    count = int(grids()["ci"]["constraint_samples"])
+    entries = _entries(setup, record)
+    results = constraint_study(setup, record, count, chosen)
+    verdicts = constraint_class_verdicts(results)
+    for item in results:
+        entry = entries[item["timing_type"]]
+        where = f"{setup.cell.name} {item['timing_type']} {item['table']} at {constrained:g} by {related:g} ps"
+        written = (entry.get("sigma") or {}).get(item["table"])
+        if written is None:
+            failures.append(f"{where}: the record has no sigma table")
+        else:
+            row = _index_of(entry["index_1"], constrained, "constrained slew")
+            column = _index_of(entry["index_2"], related, "related slew")
+            _compare(failures, lines, f"{where} sigma", written[row][column], item["screened"], tolerance)
+        verdict = verdicts[item["class"]]
+        lines.append(f"{where}: full {item['full']:.4f} ps, screened {item['screened']:.4f} ps "
+                     f"({item['screened_error_pct']:+.2f} %), Monte Carlo {item['monte_carlo']:.4f} ps (n {count}, "
+                     f"{item['widened']} widened), class bound {verdict.bound:.4f} ps, playback worst "
+                     f"{item['playback_worst']:.3f} ps of {item['playback_limit']:.3f} ps; runs full "
+                     f"{item['runs']['full']}, screened {item['runs']['screened']}, Monte Carlo "
+                     f"{item['runs']['monte_carlo']}")
+        for transistor, parameter, share in item["misses"]:
+            lines.append(f"  screening miss: {where} {transistor} {parameter} holds {share * 100:.1f} % of the "
+                         f"full variance")
+    failures.extend(f"{setup.cell.name} {line}" for line in constraint_failures(results, verdicts))
+
+
+# THINNED CONSTRAINT SIGMA GRID
+
+def thinned(entry, table):
+    """The sigma table on every other index of both axes."""
+    first = entry["index_1"][::2]
+    second = entry["index_2"][::2]
+    values = [row[::2] for row in entry["sigma"][table][::2]]
+    return {"index_1": first, "index_2": second, "sigma": {table: values}}
+
+
+def thinning_study(setup, record):
+    """Written and thinned sigma tables interpolated between points against a direct screened run."""
+    wanted = [tuple(float(value) for value in point) for point in grids()["between"]["constraint_points"]]
+    entries = _entries(setup, record)
+    arcs = {arc["timing_type"]: arc for arc in setup.cell.description.get("constraint", [])}
+    points = [constraint_point(setup, arcs[timing_type], table, *point) for timing_type in arcs
+              for table in constraint_sigma.TABLES for point in wanted]
+    searched = constraint.search_points(setup.runner, points)
+    centres = {}
+    for timing_type, entry in entries.items():
+        for table, rows in centre_rows_from_record(entry, f"{setup.cell.name} {timing_type}").items():
+            centres[(timing_type, table)] = rows
+    screened = screened_constraint(setup, [(point, result["value"]) for point, result in zip(points, searched)],
+                                   centres)
+    results = []
+    for point in points:
+        entry = entries[point.timing_type]
+        where = f"{setup.cell.name} {point.timing_type}"
+        if point.table not in (entry.get("sigma") or {}):
+            raise StudyError(f"{where}: the record has no {point.table} sigma table")
+        direct = sensitivitymod.sigma(screened[point][0])
+        full_grid = interpolated(entry, "sigma", point.table, point.constrained_slew, point.related_slew, where)
+        sparse = interpolated(thinned(entry, point.table), "sigma", point.table, point.constrained_slew,
+                              point.related_slew, where)
+        limit = between_limit(direct, SIGMA_BETWEEN)
+        results.append({"timing_type": point.timing_type, "table": point.table, "slew": point.constrained_slew,
+                        "load": point.related_slew, "direct": direct, "full_grid": full_grid, "thinned": sparse,
+                        "limit": limit, "full_grid_pass": abs(full_grid - direct) <= limit,
+                        "thinned_pass": abs(sparse - direct) <= limit})
+    return results
