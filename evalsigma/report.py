@@ -5,8 +5,9 @@ import subprocess
 import time
 
 from . import montecarlo, screening, variation
-from .study import DELAY_CLASSES
 from .cells import ROOT
+from .config import grids
+from .study import DELAY_CLASSES, SIGMA_BETWEEN
 
 REPORTS = ROOT / "reports"
 STARTED = time.time()
@@ -23,7 +24,7 @@ def _commit():
     return result.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 
-def _histograms(path, results):
+def _histograms(path, results, constraints=()):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -33,6 +34,7 @@ def _histograms(path, results):
     for method in ("full", "screened"):
         errors = [(values[method] / values["monte_carlo"] - 1) * 100
                   for items in results.values() for item in items for values in item["tables"].values()]
+        errors += [(item[method] / item["monte_carlo"] - 1) * 100 for item in constraints]
         axes[0].hist(errors, bins=12, alpha=0.6, label=method)
     axes[0].set_xlabel("sigma against Monte Carlo (%)")
     axes[0].set_ylabel("points and tables")
@@ -40,6 +42,7 @@ def _histograms(path, results):
     residuals = [residual / values["monte_carlo"]
                  for items in results.values() for item in items for values in item["tables"].values()
                  for residual in values["residuals"]]
+    residuals += [residual / item["monte_carlo"] for item in constraints for residual in item["residuals"]]
     axes[1].hist(residuals, bins=40)
     axes[1].set_xlabel("playback residual over Monte Carlo sigma")
     axes[1].set_ylabel("samples")
@@ -92,7 +95,89 @@ def _forward_lines(items):
     return lines
 
 
-def write(setup, results, verdicts, failures, simulated, retries):
+def _level_lines():
+    section = grids()["montecarlo"]
+    m = montecarlo.release_comparisons()
+    count = ", ".join(f"{cell.split('_')[0]} {tables}" for cell, tables in section["tables"].items())
+    study_n = int(grids()["study"]["delay_samples"])
+    low, high = montecarlo.interval(study_n, m)
+    low_five, high_five = montecarlo.interval(study_n, 5)
+    return ["", "## Monte Carlo level", "",
+            f"Every class is judged at the level 0.05 / m with m = {m}, the count of Monte Carlo intervals of the "
+            f"release: {section['points']} compared points of each grid, times the sigma tables of each cell "
+            f"({count}), times {section['corners']} corners (config/grids.toml). At n = {study_n} the true sigma "
+            f"then lies between {low:.3f} and {high:.3f} times the sample sigma, against {low_five:.3f} to "
+            f"{high_five:.3f} when the five points of one class were the whole count, so the intervals and class "
+            "bounds below are wider than in the first study."]
+
+
+def _constraint_lines(constraints, verdicts, thinning):
+    lines = ["", "## Setup and hold", "",
+             "The constraint t0 is the committed NLDM value. Sensitivities come from the implicit function theorem, "
+             "dt/dP = -(dF/dP) / (dF/dt), with safe steps: a pair whose run loses the capture or leaves the band "
+             "where the nominal slope holds is run again at half the step, down to a sixteenth of sigma, and then "
+             "searched directly. Every Monte Carlo sample is searched directly from its linear prediction plus and "
+             "minus 4 sigma, widened in 2 sigma steps up to five times. Sigma in ps; the points are the "
+             "constrained (D) slew by the related (CLK) slew.", "",
+             "| class | arc | point | t0 | full | screened | screened against full | Monte Carlo (n) | interval | "
+             "widened samples | verdict |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    missed = {(miss.arc_class, miss.point) for verdict in verdicts.values() for miss in verdict.misses}
+    for item in constraints:
+        verdict = verdicts[item["class"]]
+        name = f"{item['timing_type']} {item['table']} {item['slew']:g} by {item['load']:g} ps"
+        low, high = montecarlo.interval(item["n"], verdict.points)
+        ok = ((item["class"], name) not in missed and item["screened_pass"] and item["playback_passed"])
+        lines.append(f"| {item['class']} | {item['timing_type']} {item['table']} | {item['slew']:g} by "
+                     f"{item['load']:g} ps | {item['t0']:.3f} | {item['full']:.3f} | {item['screened']:.3f} | "
+                     f"{item['screened_error_pct']:+.2f} % | {item['monte_carlo']:.3f} ({item['n']}) | "
+                     f"{low * item['monte_carlo']:.3f} to {high * item['monte_carlo']:.3f} | {item['widened']} | "
+                     f"{'pass' if ok else 'MISS'} |")
+    lines += ["", "### Constraint class bounds", "",
+              "| class | bound (ps) | n | level | m | set by |", "|---|---|---|---|---|---|"]
+    for name, verdict in verdicts.items():
+        lines.append(f"| {name} | {verdict.bound:.3f} | {verdict.bound_n} | {verdict.level:.2e} | {verdict.points} | "
+                     f"{verdict.bound_point} |")
+    lines += ["", "### Constraint runs and steps", "",
+              "Runs of each method at a point as it would need them on its own. Shrunk counts the pairs whose "
+              "step was halved at least once, direct the pairs searched directly, recentred the direct searches "
+              "that left the predicted bracket for the nominal one. The slope step is the h at which the two "
+              "one-sided slopes of dF/dt agreed within 10 % (unsettled where none did, so every pair was searched "
+              "directly).", "",
+              "| arc | point | runs full, screened, Monte Carlo | full shrunk, direct, recentred | "
+              "screened shrunk, direct, recentred | slope step (ps) | kept transistors | kept parameters |",
+              "|---|---|---|---|---|---|---|---|"]
+    for item in constraints:
+        full, screened = item["full_steps"], item["screened_steps"]
+        step = f"{full['slope_step']:g}" + ("" if full["slope_settled"] else " (unsettled)")
+        lines.append(f"| {item['timing_type']} {item['table']} | {item['slew']:g} by {item['load']:g} ps | "
+                     f"{item['runs']['full']}, {item['runs']['screened']}, {item['runs']['monte_carlo']} | "
+                     f"{full['shrunk']}, {full['direct']}, {full['recentred']} | "
+                     f"{screened['shrunk']}, {screened['direct']}, {screened['recentred']} | {step} | "
+                     f"{len(item['carrying'])} | {', '.join(item['parameters'])} |")
+    lines += ["", "### Constraint playback", "",
+              "| arc | point | worst error (ps) | limit (ps) | RMS residual over sigma |", "|---|---|---|---|---|"]
+    for item in constraints:
+        lines.append(f"| {item['timing_type']} {item['table']} | {item['slew']:g} by {item['load']:g} ps | "
+                     f"{item['playback_worst']:.3f} | {item['playback_limit']:.3f} | "
+                     f"{item['playback_rms_over_sigma']:.3f} |")
+    lines += ["", "### Thinning the constraint sigma grid", "",
+              "The written sigma table (7 by 7) and the same table on every other index (5, 20, 80 and 320 ps on "
+              "both axes), each interpolated bilinearly, against a direct screened run at a point no table was "
+              f"built on. The limit is {SIGMA_BETWEEN[0]:g} % or {SIGMA_BETWEEN[1]:g} ps, whichever is larger.", "",
+              "| arc | point | direct | 7 by 7 | error | every other index | error | limit |",
+              "|---|---|---|---|---|---|---|---|"]
+    for item in thinning:
+        lines.append(f"| {item['timing_type']} {item['table']} | {item['slew']:g} by {item['load']:g} ps | "
+                     f"{item['direct']:.3f} | {item['full_grid']:.3f} | "
+                     f"{(item['full_grid'] / item['direct'] - 1) * 100:+.2f} % "
+                     f"{'pass' if item['full_grid_pass'] else 'MISS'} | {item['thinned']:.3f} | "
+                     f"{(item['thinned'] / item['direct'] - 1) * 100:+.2f} % "
+                     f"{'pass' if item['thinned_pass'] else 'MISS'} | {item['limit']:.3f} |")
+    return lines
+
+
+def write(setup, results, verdicts, failures, simulated, retries, constraints=(), constraint_verdicts=None,
+          thinning=()):
     corner = setup.kit.corner
     name = setup.cell.name
     # The commit is read before any report file is written, which would mark the tree as changed.
@@ -100,7 +185,7 @@ def write(setup, results, verdicts, failures, simulated, retries):
     REPORTS.mkdir(parents=True, exist_ok=True)
     stem = REPORTS / f"study_{corner}_{name}"
     picture = stem.with_name(stem.name + "_errors.png")
-    _histograms(picture, results)
+    _histograms(picture, results, constraints)
 
     with stem.with_suffix(".csv").open("w", newline="") as handle:
         writer = csv.writer(handle)
@@ -122,6 +207,26 @@ def write(setup, results, verdicts, failures, simulated, retries):
                                      f"{values['playback_rms_over_sigma']:.5f}", item["runs"]["full"],
                                      item["runs"]["screened"], item["runs"]["monte_carlo"]])
 
+    if constraints:
+        with stem.with_name(stem.name + "_constraint.csv").open("w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["timing_type", "table", "constrained_slew_ps", "related_slew_ps", "t0_ps", "full_ps",
+                             "screened_ps", "monte_carlo_ps", "n", "interval_low_ps", "interval_high_ps",
+                             "class_bound_ps", "screened_error_pct", "widened_samples", "playback_worst_ps",
+                             "playback_limit_ps", "playback_rms_over_sigma", "runs_full", "runs_screened",
+                             "runs_monte_carlo"])
+            for item in constraints:
+                verdict = constraint_verdicts[item["class"]]
+                low, high = montecarlo.interval(item["n"], verdict.points)
+                writer.writerow([item["timing_type"], item["table"], f"{item['slew']:g}", f"{item['load']:g}",
+                                 f"{item['t0']:.4f}", f"{item['full']:.5f}", f"{item['screened']:.5f}",
+                                 f"{item['monte_carlo']:.5f}", item["n"], f"{low * item['monte_carlo']:.5f}",
+                                 f"{high * item['monte_carlo']:.5f}", f"{verdict.bound:.5f}",
+                                 f"{item['screened_error_pct']:.4f}", item["widened"],
+                                 f"{item['playback_worst']:.5f}", f"{item['playback_limit']:.5f}",
+                                 f"{item['playback_rms_over_sigma']:.5f}", item["runs"]["full"],
+                                 item["runs"]["screened"], item["runs"]["monte_carlo"]])
+
     lines = [f"# Study of {name} at {corner.upper()}", "",
              f"Made by `evalsigma study --corner {corner} --cell {name}` at commit {commit}. This "
              f"invocation took {time.time() - STARTED:.0f} s of wall time on {setup.runner.workers} workers "
@@ -134,6 +239,7 @@ def write(setup, results, verdicts, failures, simulated, retries):
              "every sigma by nearly that factor.", "",
              "| parameter | one-fin sigma |", "|---|---|"]
     lines += [f"| {parameter} | {text} |" for parameter, text in variation.describe().items()]
+    lines += _level_lines()
     for arc, items in results.items():
         lines += ["", f"## {arc}", "",
                   "Sigma in ps. The interval is the Monte Carlo sigma's chi-square interval at the class's "
@@ -154,9 +260,9 @@ def write(setup, results, verdicts, failures, simulated, retries):
                              f"{low * values['monte_carlo']:.3f} to {high * values['monte_carlo']:.3f} | "
                              f"{'pass' if ok else 'MISS'} |")
         lines += ["", "### Class bounds", "",
-                  "| class | bound (ps) | n | level | points | set by |", "|---|---|---|---|---|---|"]
+                  "| class | bound (ps) | n | level | m | set by |", "|---|---|---|---|---|---|"]
         for class_name, verdict in verdicts[arc].items():
-            lines.append(f"| {class_name} | {verdict.bound:.3f} | {verdict.bound_n} | {verdict.level:.4f} | "
+            lines.append(f"| {class_name} | {verdict.bound:.3f} | {verdict.bound_n} | {verdict.level:.2e} | "
                          f"{verdict.points} | {verdict.bound_point} |")
         lines += ["", "### Runs per method and screen", "",
                   "Each method's runs at a point as it would need them on its own. The screened count is "
@@ -187,22 +293,25 @@ def write(setup, results, verdicts, failures, simulated, retries):
             for table, values in item["tables"].items():
                 lines.append(f"| {table} | {item['slew']:g} ps {item['load']:g} fF | {values['playback_worst']:.3f} | "
                              f"{values['playback_limit']:.3f} | {values['playback_rms_over_sigma']:.3f} |")
+    if constraints:
+        lines += _constraint_lines(constraints, constraint_verdicts, thinning)
     lines += ["", "## Screening misses", "",
               "A screening miss is a dropped pair holding at least 1 % of the full variance at its point."]
     summary = _screening_summary(setup)
     if summary:
         lines += ["The full method runs at the compared points only, so the list covers the compared points of "
                   "the last `evalsigma characterize`.", ""]
-        found = [(arc, table, point["slew"], point["load"], values["misses"], values["error_pct"])
+        found = [(arc, table, _where(point), values["misses"], values["error_pct"])
                  for arc, points in summary.items() for point in points
                  for table, values in point["tables"].items()]
     else:
         lines += ["No characterisation summary was found in the build, so only the compared points are listed.", ""]
-        found = [(arc, table, item["slew"], item["load"], values["misses"], values["screened_error_pct"])
+        found = [(arc, table, _where(item), values["misses"], values["screened_error_pct"])
                  for arc, items in results.items() for item in items for table, values in item["tables"].items()]
-    rows = [f"| {arc} | {table} | {slew:g} ps {load:g} fF | {transistor} | {parameter} | {share * 100:.2f} % | "
-            f"{error:+.2f} % |"
-            for arc, table, slew, load, misses, error in found for transistor, parameter, share in misses]
+        found += [(item["timing_type"], item["table"], _where(item), item["misses"], item["screened_error_pct"])
+                  for item in constraints]
+    rows = [f"| {arc} | {table} | {where} | {transistor} | {parameter} | {share * 100:.2f} % | {error:+.2f} % |"
+            for arc, table, where, misses, error in found for transistor, parameter, share in misses]
     lines += ["| arc | table | point | transistor | parameter | share | screened against full |",
               "|---|---|---|---|---|---|---|"] + (rows or ["| none | | | | | | |"])
     lines += ["", "## Misses of the bounds", ""]
@@ -211,6 +320,12 @@ def write(setup, results, verdicts, failures, simulated, retries):
     lines += ["", f"![errors]({picture.name})", ""]
     stem.with_suffix(".md").write_text("\n".join(lines))
     return stem.with_suffix(".md"), all_failures
+
+
+def _where(point):
+    if "table" in point:
+        return f"{point['slew']:g} by {point['load']:g} ps"
+    return f"{point['slew']:g} ps {point['load']:g} fF"
 
 
 def _class(table):

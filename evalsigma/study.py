@@ -488,6 +488,7 @@ def check(corner, requested, workers):
         check_constraint_between(setup, record, failures, lines)
         check_constraint(setup, record, tolerance, failures, lines)
         check_constraint_sigma(setup, record, tolerance, failures, lines)
+        check_constraint_sigma_between(setup, record, failures, lines)
         check_capacitance(setup, record, tolerance, failures, lines)
     lines += [f"MISS {failure}" for failure in failures] or ["CHECK PASS"]
     (BUILD / corner).mkdir(parents=True, exist_ok=True)
@@ -927,6 +928,35 @@ def check_constraint_sigma(setup, record, tolerance, failures, lines):
     failures.extend(f"{setup.cell.name} {line}" for line in constraint_failures(results, verdicts))
 
 
+def _direct_constraint_sigma(setup, record, wanted):
+    """Screened sigma of every constraint table at each wanted (constrained, related) point, at a constraint
+    searched there, with probes signed by the record's centre rows; {point: sigma}."""
+    entries = _entries(setup, record)
+    arcs = {arc["timing_type"]: arc for arc in setup.cell.description.get("constraint", [])}
+    points = [constraint_point(setup, arcs[timing_type], table, *point) for timing_type in arcs
+              for table in constraint_sigma.TABLES for point in wanted]
+    searched = constraint.search_points(setup.runner, points)
+    centres = {}
+    for timing_type, entry in entries.items():
+        for table, rows in centre_rows_from_record(entry, f"{setup.cell.name} {timing_type}").items():
+            centres[(timing_type, table)] = rows
+    screened = screened_constraint(setup, [(point, result["value"]) for point, result in zip(points, searched)],
+                                   centres)
+    return {point: sensitivitymod.sigma(screened[point][0]) for point in points}, entries
+
+
+def check_constraint_sigma_between(setup, record, failures, lines):
+    """Bilinear interpolation of the written constraint sigma tables against a direct screened run at the first
+    constraint between point."""
+    wanted = [tuple(float(value) for value in grids()["between"]["constraint_points"][0])]
+    direct, entries = _direct_constraint_sigma(setup, record, wanted)
+    for point, value in direct.items():
+        where = f"{setup.cell.name} {point.timing_type}"
+        written = interpolated(entries[point.timing_type], "sigma", point.table, point.constrained_slew,
+                               point.related_slew, where)
+        compare_between(failures, lines, f"{point} sigma between points", written, value, SIGMA_BETWEEN)
+
+
 # THINNED CONSTRAINT SIGMA GRID
 
 def thinned(entry, table):
@@ -940,24 +970,13 @@ def thinned(entry, table):
 def thinning_study(setup, record):
     """Written and thinned sigma tables interpolated between points against a direct screened run."""
     wanted = [tuple(float(value) for value in point) for point in grids()["between"]["constraint_points"]]
-    entries = _entries(setup, record)
-    arcs = {arc["timing_type"]: arc for arc in setup.cell.description.get("constraint", [])}
-    points = [constraint_point(setup, arcs[timing_type], table, *point) for timing_type in arcs
-              for table in constraint_sigma.TABLES for point in wanted]
-    searched = constraint.search_points(setup.runner, points)
-    centres = {}
-    for timing_type, entry in entries.items():
-        for table, rows in centre_rows_from_record(entry, f"{setup.cell.name} {timing_type}").items():
-            centres[(timing_type, table)] = rows
-    screened = screened_constraint(setup, [(point, result["value"]) for point, result in zip(points, searched)],
-                                   centres)
+    found, entries = _direct_constraint_sigma(setup, record, wanted)
     results = []
-    for point in points:
+    for point, direct in found.items():
         entry = entries[point.timing_type]
         where = f"{setup.cell.name} {point.timing_type}"
         if point.table not in (entry.get("sigma") or {}):
             raise StudyError(f"{where}: the record has no {point.table} sigma table")
-        direct = sensitivitymod.sigma(screened[point][0])
         full_grid = interpolated(entry, "sigma", point.table, point.constrained_slew, point.related_slew, where)
         sparse = interpolated(thinned(entry, point.table), "sigma", point.table, point.constrained_slew,
                               point.related_slew, where)

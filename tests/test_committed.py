@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from evalsigma import sensitivity, study
+from evalsigma import constraint_sigma, sensitivity, study
 from evalsigma.runner import cores
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -51,6 +51,30 @@ def test_written_centre_sigma_matches_hand_calculation():
                 hand = sensitivity.point_sigma(rows, arc, table, slew, load)
                 value = float(written.get_array("values")[len(slews) // 2][len(loads) // 2])
                 assert value == pytest.approx(hand, rel=1e-3), f"{record['cell']} {arc} {table}"
+
+
+def test_written_centre_constraint_sigma_matches_hand_calculation():
+    library = parse_liberty(LIBRARY.read_text())
+    checked = 0
+    for record in records():
+        rows = sensitivity.read(COMMITTED / "records" / f"{record['cell']}.centre.csv")
+        cell = cell_group(library, record["cell"])
+        for entry in record["constraint"]:
+            arc = study.constraint_arc_name(entry)
+            pin = [group for group in cell.get_groups("pin") if str(group.args[0]) == entry["pin"]][0]
+            timing = [group for group in pin.get_groups("timing")
+                      if str(group["timing_type"]).strip('"') == entry["timing_type"]][0]
+            for table in constraint_sigma.TABLES:
+                written = timing.get_groups(f"ocv_sigma_{table}")
+                assert written, f"{record['cell']} {entry['timing_type']} has no ocv_sigma_{table}"
+                first = [float(value) for value in written[0].get_array("index_1").flatten()]
+                second = [float(value) for value in written[0].get_array("index_2").flatten()]
+                constrained, related = first[len(first) // 2], second[len(second) // 2]
+                hand = sensitivity.point_sigma(rows, arc, table, constrained, related)
+                value = float(written[0].get_array("values")[len(first) // 2][len(second) // 2])
+                assert value == pytest.approx(hand, rel=1e-3), f"{record['cell']} {arc} {table}"
+                checked += 1
+    assert checked
 
 
 @pytest.mark.spice

@@ -9,6 +9,7 @@ from evalsigma import kit as kitmod
 from evalsigma.constraint import TOLERANCE
 from evalsigma.runner import Job, run_key
 from evalsigma.config import indexes
+from evalsigma.sensitivity import Row
 from evalsigma.study import StudyError, _compare, _index_of, cell_names
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
@@ -399,3 +400,106 @@ def test_forward_verdict_of_no_points_fails():
 
     with pytest.raises(ValueError, match="no compared points"):
         forward_verdict([])
+
+
+# CONSTRAINT SIGMA
+
+def constraint_rows(terms):
+    """Rows of one constraint point from (transistor, parameter, term in ps) with sigma 1."""
+    variance = sum(term ** 2 for _, _, term in terms)
+    return [Row("CLK_D_setup_rising", "rise_constraint", 40.0, 40.0, transistor, parameter, term, 1.0,
+                term ** 2 / variance) for transistor, parameter, term in terms]
+
+
+FULL = constraint_rows([("NM2", "threshold_voltage", 3.0), ("NM0", "threshold_voltage", -2.0),
+                        ("NM3", "mobility", 0.5), ("NM4", "gate_length", 0.35)])
+
+
+def test_constraint_screen_lists_every_dropped_pair_at_one_percent():
+    kept = [row for row in FULL if row.transistor in ("NM2", "NM0")]
+    verdict = study.compare_constraint(kept, FULL)
+    # NM3 mobility holds 1.81 % and NM4 gate length 0.89 %
+    assert [(transistor, parameter) for transistor, parameter, _ in verdict["misses"]] == [("NM3", "mobility")]
+    assert verdict["error_pct"] == pytest.approx((math.sqrt(13) / math.sqrt(13.3725) - 1) * 100)
+
+
+@pytest.mark.parametrize("dropped, passed", [(0.25, True), (0.2515, False)])
+def test_constraint_screen_bound_of_three_percent(dropped, passed):
+    full = constraint_rows([("NM2", "threshold_voltage", 1.0), ("NM0", "mobility", dropped)])
+    assert study.compare_constraint(full[:1], full)["pass"] is passed
+
+
+def test_constraint_screen_inside_the_bound_passes():
+    kept = [row for row in FULL if row.transistor != "NM4"]
+    verdict = study.compare_constraint(kept, FULL)
+    assert verdict["pass"] and verdict["misses"] == []
+
+
+def test_constraint_screen_without_full_rows_fails():
+    with pytest.raises(StudyError):
+        study.compare_constraint(FULL, [])
+
+
+def test_thinned_table_keeps_every_other_index():
+    index = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
+    values = [[row * 10 + column for column in range(7)] for row in range(7)]
+    entry = {"index_1": index, "index_2": index, "sigma": {"rise_constraint": values}}
+    thin = study.thinned(entry, "rise_constraint")
+    assert thin["index_1"] == thin["index_2"] == [5.0, 20.0, 80.0, 320.0]
+    assert thin["sigma"]["rise_constraint"][3] == [60, 62, 64, 66]
+
+
+def centre_entry(rise=None, fall=None):
+    row = ["NM2", "threshold_voltage", -0.5, 0.025]
+    return {"probe_centre": {"rise_constraint": rise or [row], "fall_constraint": fall or [row]}}
+
+
+def test_probe_centre_rows_are_read_from_the_record():
+    centre = study.centre_rows_from_record(centre_entry(), "record")
+    assert centre["rise_constraint"][0].term == pytest.approx(-0.0125)
+
+
+@pytest.mark.parametrize("entry", [
+    {}, {"probe_centre": {"rise_constraint": []}}, centre_entry(rise=[["NM2", "threshold_voltage", -0.5]]),
+    centre_entry(fall=[["NM2", "threshold_voltage", "x", 0.025]]), centre_entry(rise=[["NM2", 3, -0.5, 0.025]]),
+    centre_entry(rise=[["NM2", "threshold_voltage", True, 0.025]]),
+])
+def test_garbled_probe_centre_fails(entry):
+    with pytest.raises(StudyError, match="record"):
+        study.centre_rows_from_record(entry, "record")
+
+
+def constraint_item(name, sigma, monte_carlo, table="rise_constraint", timing_type="setup_rising"):
+    return {"timing_type": timing_type, "table": table, "slew": name[0], "load": name[1],
+            "class": study.CONSTRAINT_CLASSES[(timing_type.split("_")[0], table)], "full": sigma,
+            "screened": sigma, "monte_carlo": monte_carlo, "n": 200, "screened_pass": True, "playback_passed": True,
+            "screened_error_pct": 0.0, "playback_worst": 0.1, "playback_limit": 2.0}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_constraint_class_bound_is_set_by_the_wider_point_in_either_order(order):
+    items = [constraint_item((5.0, 5.0), 1.0, 1.0), constraint_item((320.0, 320.0), 10.0, 10.0)][::order]
+    verdict = study.constraint_class_verdicts(items, 1230)["setup rise"]
+    assert verdict.bound_point == "setup_rising rise_constraint 320 by 320 ps"
+    assert verdict.points == 1230 and verdict.passed
+
+
+def test_constraint_sigma_doubled_at_a_small_point_fails_its_own_interval():
+    items = [constraint_item((5.0, 5.0), 2.0, 1.0), constraint_item((320.0, 320.0), 10.0, 10.0)]
+    verdicts = study.constraint_class_verdicts(items, 1230)
+    failures = study.constraint_failures(items, verdicts)
+    assert any("5 by 5 ps" in line and "own interval" in line for line in failures)
+
+
+def test_constraint_classes_are_kept_apart_by_table():
+    items = [constraint_item((40.0, 40.0), 1.0, 1.0), constraint_item((40.0, 40.0), 1.0, 1.0, "fall_constraint",
+                                                                     "hold_rising")]
+    assert set(study.constraint_class_verdicts(items)) == {"setup rise", "hold fall"}
+
+
+def test_constraint_sigma_left_out_names_its_point_in_ps():
+    values = {"rise_constraint": [[1.0]], "fall_constraint": [[1.0]]}
+    verdicts = {(320.0, 5.0): {"rise_constraint": {"error_pct": 3.5}, "fall_constraint": {"error_pct": -1.0}}}
+    kept, misses = study.passing_sigma(values, verdicts, ("ps", "ps"))
+    assert list(kept) == ["fall_constraint"]
+    assert misses == ["ocv_sigma_rise_constraint: screened sigma 3.50 % from the full one at 320 ps 5 ps, over 3 %"]

@@ -1,6 +1,6 @@
 # evalsigma
 
-evalsigma computes LVF sigma for ASAP7 sequential cells from the intra-cell model of the SSTA article (Improve SSTA library characterisation, the section on intra-cell variation). Each transistor carries its own perturbation of threshold voltage, mobility, gate length and fin thickness, with a declared sigma. The sensitivities are found by central finite differences in ngspice, and the sigma is taken analytically as sqrt(sum (C s)^2). The screened method keeps only the transistors that carry the arc, by the channel charge each conducts in the nominal run, and the parameters that dominate at each point, found by two coherent probes a parameter and output edge. Its sigma is the one written at every grid point, and the full method runs at the compared points to judge it. A seeded Monte Carlo run on the same points is the reference for both. The tool writes one Liberty file per corner with NLDM tables and ocv_sigma tables that OpenSTA and Yosys read.
+evalsigma computes LVF sigma for ASAP7 sequential cells from the intra-cell model of the SSTA article (Improve SSTA library characterisation, the section on intra-cell variation). Each transistor carries its own perturbation of threshold voltage, mobility, gate length and fin thickness, with a declared sigma. The sensitivities are found by central finite differences in ngspice, and the sigma is taken analytically as sqrt(sum (C s)^2). The screened method keeps only the transistors that carry the arc, by the channel charge each conducts in the nominal run, and the parameters that dominate at each point, found by two coherent probes a parameter and output edge. Its sigma is the one written at every grid point, and the full method runs at the compared points to judge it. Setup and hold sigma use the same screen on the run at the nominal constraint, with sensitivities by the implicit function theorem, dt/dP = -(dF/dP) / (dF/dt), on the criterion F of the arc, and steps that shrink (or fall back to a direct search) where a perturbed run would lose the capture. A seeded Monte Carlo run on the same points is the reference for both, and it searches every sample's constraint directly. The tool writes one Liberty file per corner with NLDM tables and ocv_sigma tables that OpenSTA and Yosys read.
 
 Everything runs on the kit's own files: the RVT SPICE netlist (the extracted .sp), BSIM-CMG through bsimcmg.osdi, the corner's model card, and the header of the kit's SEQ RVT Liberty for units, thresholds and indexes. No table value is copied from a shipped library.
 
@@ -10,14 +10,14 @@ Both commands do all set-up on a fresh machine (a venv made from /usr/bin/python
 
 | command | what it does |
 |---|---|
-| `make characterize` | `evalsigma characterize --corner tt` on every described cell: nominal, constraint and capacitance tables, full sensitivity at the compared points, screened sensitivity at every grid point, the records in liberty/tt/records and the Liberty in build/lib/tt and liberty/tt |
+| `make characterize` | `evalsigma characterize --corner tt` on every described cell: nominal, constraint and capacitance tables, full sensitivity at the compared points, screened sensitivity at every grid point of the delay and constraint sigma tables, the records in liberty/tt/records and the Liberty in build/lib/tt and liberty/tt |
 | `make test` | the tests, including fresh ngspice runs at the CI points compared with the committed records |
 
 `make liberty` writes build/lib/tt/evalsigma_tt.lib from the committed records, and `make check` repeats the fresh runs at the CI points outside pytest. Further commands of the package serve the study and its gates:
 
 | command | what it does |
 |---|---|
-| `evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R` | full, screened and Monte Carlo sigma (n = 200) at the compared points, with class bounds, per-point intervals, playback and run counts, in reports/study_tt_CELL.md, .csv and a PNG of the errors |
+| `evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R` | full, screened and Monte Carlo sigma (n = 200) at the compared points of every delay and constraint table, with class bounds at the release-wide Bonferroni level, per-point intervals, playback, widened samples, shrunk steps, direct searches and run counts, and the constraint sigma grid thinned to every other index, in reports/study_tt_CELL.md, two CSV files and a PNG of the errors |
 | `evalsigma screen --corner tt --cell CELL --slew 40 --load 5.76` | full and screened sensitivity at one point; it fails on a screening miss, and signoff's planted fault runs it |
 | `python -m evalsigma.timestep --steps 0.5 0.75 0.875 1 1.5 2 --workers 5 --report reports/timestep_tt_DFFHQNx1_ASAP7_75t_R.md` | nominal runs and full sensitivity of CLK to QN at the compared points for each largest internal step, against a 0.5 ps run, with Newton iterations and retries per step |
 | `evalsigma timed-path` | the timed path gate: two DFFHQNx1 through a loaded net (40 ps and 10 fF, 160 ps and 40 fF), the arrival at the second D from OpenSTA on the committed library against one ngspice transient, within 10 % |
@@ -33,6 +33,8 @@ The tests run three accuracy gates of the specification, and a miss fails CI. No
 | committed tables against fresh runs at the CI points | 0.5 % | `evalsigma check`, run by tests/test_committed.py |
 | written sigma tables between grid points (28 ps, 8.0 fF) against a direct screened run | 5 % or 0.1 ps | the same |
 | written constraint tables between grid points (28 by 28 ps and 240 by 240 ps) against a direct signed search | 5 % or 2 ps | the same |
+| written constraint sigma tables between grid points (28 by 28 ps) against a direct screened run | 5 % or 0.1 ps | the same |
+| setup (D rising) and hold (D falling) sigma at 40 by 40 ps: screened against full, and both against a Monte Carlo of 50 directly searched samples | 3 %, and the class bound and own interval | the same |
 | whole timed path in OpenSTA against ngspice | 10 % | tests/test_timed_path.py |
 
 CI prints the tables of the last two runs from build/tt/check.txt and build/timed_path.txt.
