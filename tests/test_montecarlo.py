@@ -2,15 +2,18 @@ import json
 import os
 import subprocess
 import sys
+import tomllib
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from evalsigma import study, variation
-from evalsigma.montecarlo import (BATCH, ComparedPoint, MonteCarloError, check_class, coefficients, configured_seed,
-                                  draws, interval, measurements, playback, run_samples, sample_jobs,
-                                  sample_perturbations, sample_sigma)
+from evalsigma import montecarlo, study, variation
+from evalsigma.cells import ROOT
+from evalsigma.config import GRIDS, grids
+from evalsigma.montecarlo import (ALPHA, BATCH, ComparedPoint, MonteCarloError, check_class, coefficients,
+                                  configured_seed, draws, interval, measurements, playback, release_comparisons,
+                                  run_samples, sample_jobs, sample_perturbations, sample_sigma)
 from evalsigma.nominal import Context, nominal_delays
 from evalsigma.runner import Runner
 from evalsigma.sensitivity import DELAY_TABLES, Row
@@ -262,6 +265,82 @@ def test_bad_class_input_fails():
 def test_non_finite_method_sigma_is_a_miss():
     verdict = check_class("nan", [ComparedPoint("a", 50, 1.0, {"full": float("nan")})])
     assert {miss.check for miss in verdict.misses} == {"class bound", "own interval"}
+
+
+def test_bonferroni_count_widens_the_interval():
+    def upper(m):
+        lower, high = interval(50, m)
+        return min(high, 1.0 + (high - lower) / 2)
+
+    inside, past = upper(1230) * (1 - SHIFT), upper(1230) * (1 + SHIFT)
+    assert inside > upper(5)
+
+    def verdict(value, m):
+        return check_class("setup rise", [ComparedPoint("40 by 40 ps", 50, 1.0, {"full": value})], m=m)
+
+    wide = verdict(inside, 1230)
+    assert wide.passed and (wide.points, wide.level) == (1230, pytest.approx(ALPHA / 1230))
+    assert not verdict(inside, 5).passed
+    assert not verdict(past, 1230).passed
+
+
+def test_bonferroni_count_covers_every_point():
+    points = [ComparedPoint("a", 50, 1.0, {"full": 1.0}), ComparedPoint("b", 50, 1.0, {"full": 1.0})]
+    assert check_class("pair", points, m=2).passed
+    with pytest.raises(MonteCarloError, match="Bonferroni count of 1 cannot cover 2 points"):
+        check_class("pair", points, m=1)
+
+
+@pytest.mark.parametrize("m", [True, 5.0])
+def test_bonferroni_count_must_be_an_integer(m):
+    with pytest.raises(MonteCarloError, match="Bonferroni count"):
+        check_class("one", [ComparedPoint("a", 50, 1.0, {"full": 1.0})], m=m)
+
+
+# RELEASE-WIDE COUNT
+
+def test_release_count_and_tables_follow_the_config_and_cells():
+    section = tomllib.loads(GRIDS.read_text())["montecarlo"]
+    assert release_comparisons() == section["comparisons"]
+    described = sorted((ROOT / "cells").glob("*.toml"))
+    assert described
+    for path in described:
+        cell = tomllib.loads(path.read_text())
+        expected = 4 * len(cell.get("delay", [])) + 2 * len(cell.get("constraint", []))
+        assert section["tables"][cell["cell"]] == expected, path.name
+
+
+def garbled(monkeypatch, **changes):
+    config = grids()
+    section = {key: value for key, value in {**config["montecarlo"], **changes}.items() if value is not None}
+    monkeypatch.setattr(montecarlo, "grids", lambda: {**config, "montecarlo": section})
+    return section
+
+
+def test_written_count_must_equal_its_own_count(monkeypatch):
+    written = garbled(monkeypatch)["comparisons"]
+    for wrong in (written - 1, written + 1):
+        garbled(monkeypatch, comparisons=wrong)
+        with pytest.raises(MonteCarloError, match=f"comparisons is {wrong}"):
+            release_comparisons()
+
+
+def test_one_corner_counts_and_none_fails(monkeypatch):
+    tables = sum(grids()["montecarlo"]["tables"].values())
+    points = grids()["montecarlo"]["points"]
+    garbled(monkeypatch, corners=1, comparisons=tables * points)
+    assert release_comparisons() == tables * points
+    garbled(monkeypatch, corners=0, comparisons=0)
+    with pytest.raises(MonteCarloError, match="needs tables per cell"):
+        release_comparisons()
+
+
+@pytest.mark.parametrize("changes", [{"tables": None}, {"tables": {}}, {"points": None}],
+                         ids=["no tables", "empty tables", "no points"])
+def test_missing_section_fails(monkeypatch, changes):
+    garbled(monkeypatch, **changes)
+    with pytest.raises(MonteCarloError, match="needs tables per cell"):
+        release_comparisons()
 
 
 # PLAYBACK
