@@ -89,12 +89,10 @@ def full_task(session, cache, task):
 def probe_run(pairs, kept, signs, parameter, factor):
     """perturbed(scale) of one parameter on every kept transistor at once, each by factor times its own
     sigma and the sign of its coefficient."""
-    chosen = [pair for pair in pairs if pair.parameter == parameter and pair.transistor in kept]
-    if not chosen:
-        raise ConstraintSigmaError(f"{parameter}: no kept transistor to probe")
-    missing = [pair.transistor for pair in chosen if (pair.transistor, parameter) not in signs]
-    if missing:
-        raise ConstraintSigmaError(f"{parameter}: no probe sign for {', '.join(missing)}")
+    try:
+        chosen = screening.probed(pairs, kept, signs, parameter)
+    except screening.ScreeningError as error:
+        raise ConstraintSigmaError(str(error)) from error
 
     def perturbed(scale):
         return tuple((pair.transistor, pair.instance_parameter,

@@ -121,15 +121,21 @@ def probe_signs(rows, arc, slew, load):
     return signs
 
 
-def probe_runs(pairs, kept, signs, parameter):
-    """Plus and minus perturbation sets of one parameter on every kept transistor at once, each by its own
-    sigma and the sign of its coefficient."""
+def probed(pairs, kept, signs, parameter):
+    """The pairs of one parameter on the kept transistors, each with a probe sign."""
     chosen = [pair for pair in pairs if pair.parameter == parameter and pair.transistor in kept]
     if not chosen:
         raise ScreeningError(f"{parameter}: no kept transistor to probe")
     missing = [pair.transistor for pair in chosen if (pair.transistor, parameter) not in signs]
     if missing:
         raise ScreeningError(f"{parameter}: no probe sign for {', '.join(missing)}")
+    return chosen
+
+
+def probe_runs(pairs, kept, signs, parameter):
+    """Plus and minus perturbation sets of one parameter on every kept transistor at once, each by its own
+    sigma and the sign of its coefficient."""
+    chosen = probed(pairs, kept, signs, parameter)
     return tuple(tuple((pair.transistor, pair.instance_parameter,
                         pair.nominal + direction * signs[(pair.transistor, parameter)] * pair.sigma)
                        for pair in chosen) for direction in (1, -1))

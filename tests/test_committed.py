@@ -33,48 +33,53 @@ def test_committed_library_says_it_is_generated():
     assert "sigma method" in first and "DELVTRAND" in first
 
 
+def timing_group(cell, pin_name, key, value):
+    pin = [group for group in cell.get_groups("pin") if str(group.args[0]) == pin_name][0]
+    return [group for group in pin.get_groups("timing") if str(group[key]).strip('"') == value][0]
+
+
+def centre_misses(timing, rows, arc, tables, where):
+    """Sigma tables of one timing group whose written centre is more than 0.1 % from the hand value."""
+    misses = []
+    for table in tables:
+        written = timing.get_groups(f"ocv_sigma_{table}")
+        if not written:
+            misses.append(f"{where} has no ocv_sigma_{table}")
+            continue
+        first = [float(value) for value in written[0].get_array("index_1").flatten()]
+        second = [float(value) for value in written[0].get_array("index_2").flatten()]
+        hand = sensitivity.point_sigma(rows, arc, table, first[len(first) // 2], second[len(second) // 2])
+        value = float(written[0].get_array("values")[len(first) // 2][len(second) // 2])
+        if value != pytest.approx(hand, rel=1e-3):
+            misses.append(f"{where} {table}: written {value}, hand {hand}")
+    return misses
+
+
 def test_written_centre_sigma_matches_hand_calculation():
     library = parse_liberty(LIBRARY.read_text())
+    misses = []
     for record in records():
         rows = sensitivity.read(COMMITTED / "records" / f"{record['cell']}.centre.csv")
         cell = cell_group(library, record["cell"])
         for delay in record["delay"]:
-            arc = study.arc_name(delay)
-            pin = [group for group in cell.get_groups("pin") if str(group.args[0]) == delay["pin"]][0]
-            timing = [group for group in pin.get_groups("timing")
-                      if str(group["related_pin"]).strip('"') == delay["related"]][0]
-            for table in sensitivity.DELAY_TABLES:
-                written = timing.get_groups(f"ocv_sigma_{table}")[0]
-                slews = [float(value) for value in written.get_array("index_1").flatten()]
-                loads = [float(value) for value in written.get_array("index_2").flatten()]
-                slew, load = slews[len(slews) // 2], loads[len(loads) // 2]
-                hand = sensitivity.point_sigma(rows, arc, table, slew, load)
-                value = float(written.get_array("values")[len(slews) // 2][len(loads) // 2])
-                assert value == pytest.approx(hand, rel=1e-3), f"{record['cell']} {arc} {table}"
+            timing = timing_group(cell, delay["pin"], "related_pin", delay["related"])
+            misses += centre_misses(timing, rows, study.arc_name(delay), sensitivity.DELAY_TABLES,
+                                    f"{record['cell']} {study.arc_name(delay)}")
+    assert misses == []
 
 
 def test_written_centre_constraint_sigma_matches_hand_calculation():
     library = parse_liberty(LIBRARY.read_text())
-    checked = 0
+    misses = []
     for record in records():
         rows = sensitivity.read(COMMITTED / "records" / f"{record['cell']}.centre.csv")
         cell = cell_group(library, record["cell"])
+        assert record["constraint"], f"{record['cell']} has no constraint arcs"
         for entry in record["constraint"]:
-            arc = study.constraint_arc_name(entry)
-            pin = [group for group in cell.get_groups("pin") if str(group.args[0]) == entry["pin"]][0]
-            timing = [group for group in pin.get_groups("timing")
-                      if str(group["timing_type"]).strip('"') == entry["timing_type"]][0]
-            for table in constraint_sigma.TABLES:
-                written = timing.get_groups(f"ocv_sigma_{table}")
-                assert written, f"{record['cell']} {entry['timing_type']} has no ocv_sigma_{table}"
-                first = [float(value) for value in written[0].get_array("index_1").flatten()]
-                second = [float(value) for value in written[0].get_array("index_2").flatten()]
-                constrained, related = first[len(first) // 2], second[len(second) // 2]
-                hand = sensitivity.point_sigma(rows, arc, table, constrained, related)
-                value = float(written[0].get_array("values")[len(first) // 2][len(second) // 2])
-                assert value == pytest.approx(hand, rel=1e-3), f"{record['cell']} {arc} {table}"
-                checked += 1
-    assert checked
+            timing = timing_group(cell, entry["pin"], "timing_type", entry["timing_type"])
+            misses += centre_misses(timing, rows, study.constraint_arc_name(entry), constraint_sigma.TABLES,
+                                    f"{record['cell']} {entry['timing_type']}")
+    assert misses == []
 
 
 @pytest.mark.spice
