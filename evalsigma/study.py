@@ -865,7 +865,7 @@ def constraint_study(setup, record, n, chosen=None):
     screened = screened_constraint(setup, targets, centres)
     results = []
     for point, t0 in targets:
-        print(f"{setup.cell.name} {point}: Monte Carlo", file=sys.stderr, flush=True)
+        print(f"{point}: Monte Carlo", file=sys.stderr, flush=True)
         results.append(constraint_compared_point(setup, point, t0, n, full[point], screened[point]))
     return results
 
