@@ -68,10 +68,17 @@ def main(argv=None):
             if failures:
                 return 1
         elif arguments.command == "study":
-            path, failures = report.write(*study.run_study(arguments.corner, arguments.cell, arguments.workers))
+            found = study.run_study(arguments.corner, arguments.cell, arguments.workers)
+            path, failures = report.write(*found)
             print(f"wrote {path}")
             for line in failures:
                 print(f"MISS {line}")
+            _, results, verdicts, _, _, _, constraints, constraint_verdicts, _ = found
+            left_out = study.left_out_tables(results, verdicts, constraints, constraint_verdicts)
+            print(f"wrote {study.write_left_out(arguments.corner, arguments.cell, left_out)}")
+            for item in left_out:
+                print(f"LEFT OUT {item['kind']} {item['arc']} ocv_sigma_{item['table']}: {item['reasons'][0]}")
+            study.publish(arguments.corner)
     except (study.StudyError, RuntimeError, ValueError) as error:
         print(f"evalsigma: {error}", file=sys.stderr)
         return 2

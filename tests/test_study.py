@@ -503,3 +503,44 @@ def test_constraint_sigma_left_out_names_its_point_in_ps():
     kept, misses = study.passing_sigma(values, verdicts, ("ps", "ps"))
     assert list(kept) == ["fall_constraint"]
     assert misses == ["ocv_sigma_rise_constraint: screened sigma 3.50 % from the full one at 320 ps 5 ps, over 3 %"]
+
+
+# TABLES LEFT OUT BY THE STUDY
+
+def made_up_record():
+    sigma = {"rise_constraint": [[1.0]], "fall_constraint": [[2.0]]}
+    return {"delay": [{"related": "CLK", "pin": "QN", "sigma": {"cell_rise": [[1.0]], "cell_fall": [[1.0]]}}],
+            "constraint": [{"timing_type": "setup_rising", "sigma": dict(sigma)},
+                           {"timing_type": "hold_rising", "sigma": dict(sigma)}]}
+
+
+def test_left_out_tables_are_dropped_from_a_copy_of_the_record():
+    record = made_up_record()
+    left_out = {"tables": [{"kind": "constraint", "arc": "setup_rising", "table": "rise_constraint", "reasons": []},
+                           {"kind": "delay", "arc": "CLK_QN", "table": "cell_fall", "reasons": []}]}
+    written = study.apply_left_out(record, left_out, "left out")
+    assert list(written["constraint"][0]["sigma"]) == ["fall_constraint"]
+    assert list(written["constraint"][1]["sigma"]) == ["rise_constraint", "fall_constraint"]
+    assert list(written["delay"][0]["sigma"]) == ["cell_rise"]
+    assert list(record["constraint"][0]["sigma"]) == ["rise_constraint", "fall_constraint"]
+
+
+@pytest.mark.parametrize("left_out", [
+    {}, {"tables": {}}, {"tables": [{"kind": "timing", "arc": "CLK_QN", "table": "cell_rise"}]},
+    {"tables": [{"kind": "constraint", "arc": "recovery_rising", "table": "rise_constraint"}]},
+    {"tables": [{"kind": "delay", "arc": "CLK_QN", "table": "rise_transition"}]},
+])
+def test_garbled_or_unknown_left_out_entry_fails(left_out):
+    with pytest.raises(StudyError, match="left out"):
+        study.apply_left_out(made_up_record(), left_out, "left out")
+
+
+def test_left_out_tables_follow_the_constraint_misses():
+    passing = constraint_item((40.0, 40.0), 1.0, 1.0)
+    failing = dict(constraint_item((320.0, 5.0), 7.0, 7.0), playback_passed=False, playback_worst=2.3)
+    held = constraint_item((40.0, 40.0), 1.0, 1.0, "fall_constraint", "hold_rising")
+    items = [passing, failing, held]
+    verdicts = study.constraint_class_verdicts(items, 1230)
+    tables = study.left_out_tables({}, {}, items, verdicts)
+    assert [(item["arc"], item["table"]) for item in tables] == [("setup_rising", "rise_constraint")]
+    assert "playback error 2.300 ps" in tables[0]["reasons"][0]
