@@ -25,7 +25,11 @@ First round
      - The criterion follows the correct output behaviour (push-out, D to Q push-out from D, or output
        excursion), and only sensitising side states are searched.
      - Flip-flop push-out criterion: tests/test_constraint.py (search against a made-up F, ngspice
-       searches of DFFHQNx1 setup and hold). Latch, ICG and scan criteria: not built yet.
+       searches of DFFHQNx1 setup and hold). The implicit-function sensitivity takes the criterion as an
+       input (evalsigma/implicit.py). tests/test_implicit.py drives it with made-up criteria, and
+       tests/test_constraint_sigma.py compares it in ngspice with two direct searches of the push-out
+       criterion: NM2 threshold voltage at 320 by 5 ps gave -6.642 against -6.646 ps a sigma, and NM0
+       at 40 by 40 ps 1.228 against 1.233. Latch, ICG and scan criteria: not built yet.
    * - R2
      - GCLK fall of ICGx1 measured from the CLK rising edge, or in a gated cycle.
      - high
@@ -40,7 +44,8 @@ First round
        whose reason begins with 'tool:'.
      - tests/test_pocv.py: the POCV arrival moves by 3 times the written cell sigma within 1 %, a
        standard ocv_sigma_rise_constraint in a copy of the library leaves setup slack unchanged, and the
-       misspelled group moves it. Constraint sigma itself is not written yet.
+       misspelled group moves it. DFFHQNx1's constraint sigma tables are written with the standard names,
+       and the 'tool:' row stays on signoff/pending.
    * - R4
      - The switching screen keeps most of the flip-flop, so the screened method can cost more than the
        full one.
@@ -91,14 +96,17 @@ First round
      - The search runs over signed offsets with a bracket of the two slews and a margin, widened a fixed
        number of times.
      - tests/test_constraint.py (signed bracket, widening, the DFFHQNx1 hold searches at 40 by 40 ps and
-       320 by 5 ps).
+       320 by 5 ps). Every Monte Carlo sample of the study is searched over signed offsets from its own
+       linear prediction (tests/test_constraint.py, centred bracket).
    * - R10
      - The Monte Carlo constraint bracket of plus and minus 4 sigma is too narrow for some samples.
      - medium
      - The bracket widens in 2 sigma steps up to five times, the report counts widened samples, and a
        sample with no crossing fails the run.
-     - Not built yet (the constraint Monte Carlo is not built, and the delay Monte Carlo needs no
-       search).
+     - evalsigma/constraint_sigma.py (sample_task). tests/test_implicit.py: samples 3.9, 4.1, 6.5 and
+       13.9 sigma from their prediction widen 0, 1, 2 and 5 times and are counted, and one at 14.1 sigma
+       or with no crossing fails with the sample named. The study report counts the widened samples of
+       every compared point.
 
 Second round
 ------------
@@ -118,7 +126,11 @@ Second round
      - not graded
      - Both steps shrink until F stays defined and locally linear, and the perturbed constraint is
        searched directly where that fails.
-     - Not built yet (constraint sensitivity). signoff/pending carries study:constraint_steps.
+     - evalsigma/implicit.py. tests/test_implicit.py: a cliff inside the first step shrinks the step, one
+       closer than a sixteenth of sigma falls back to the direct search, a lost capture never enters a
+       coefficient, and h of dF/dt halves until the one-sided slopes agree. tests/test_constraint_sigma.py
+       compares the result with direct searches in ngspice. The study report counts shrunk steps, direct
+       searches and searches that left the predicted bracket, per table and point.
    * - 2
      - ICG hold with the enable falling has no criterion, and push-out accepts a clipped GCLK pulse.
      - not graded
@@ -143,8 +155,11 @@ Second round
        one class.
      - not graded
      - The correction must cover every point, class, cell and corner of the release, with n raised.
-     - Not built yet. The delay Monte Carlo uses the per-class Bonferroni split, which passed at all five
-       compared points of DFFHQNx1 CLK to QN. signoff/pending carries study:montecarlo_correction.
+     - config/grids.toml writes m = 1230 with its count (5 compared points, the sigma tables of the six
+       cells, 3 corners). tests/test_montecarlo.py checks the count against cells/*.toml and that the
+       interval widens with m. The study judges every delay and constraint class at 0.05 / 1230, where
+       n = 200 gives 0.826 to 1.250 of the sample sigma, and n stays at 200. CI judges its single points
+       at the class's own count, m = 1.
 
 Review of the built DFFHQNx1 chain
 ----------------------------------
@@ -208,7 +223,9 @@ Third round
      - high
      - No lost capture enters a derivative, steps are halved down to one sixteenth of sigma, then a
        direct search. All four corners and the centre of every constraint grid are compared points.
-     - Not built yet (constraint sensitivity). signoff/pending carries study:constraint_steps.
+     - As the second round's case 1. Constraint probes are scaled to a predicted shift of 0.3 ps from
+       the centre's full coefficients (tests/test_implicit.py, probe_factor). The study compares all four
+       corners and the centre of every constraint table at n = 200.
    * - T2
      - The output-stage exclusion of the charge screen excluded nothing, and dropped NM0.
      - high
@@ -222,8 +239,10 @@ Third round
      - The window opens at the earliest input ramp and closes at the end of the measurement: the output's
        last slew point for a delay, the end of the trial window for an excursion.
      - Delay arcs: tests/test_screening.py computes the window of the clock-to-output measurement on a
-       made-up waveform (from the clock ramp start to the output's 90 % point). Constraint arcs: not
-       built yet (the constraint screen).
+       made-up waveform (from the clock ramp start to the output's 90 % point). Flip-flop constraint
+       arcs: tests/test_constraint.py integrates a made-up trial from the earlier of the data and clock
+       ramp starts to the output's far slew crossing, and fails where the trial has no such crossing or
+       lost the capture. Excursion criteria: not built yet (latch hold, ICG).
    * - T4
      - One sign vector for the coherent probes cannot serve four tables.
      - medium
@@ -236,7 +255,9 @@ Third round
      - Budgets and the CI sample were undercounted.
      - medium
      - The budget tables are recomputed, and CI reads probe signs from the committed records.
-     - Not built yet. The CI time on two cores stands in doc/budget.md.
+     - CI reads the delay probe signs and the constraint probe centre rows from the committed records
+       (evalsigma/study.py, signs_from_record and centre_rows_from_record, with tests of garbled
+       records). The CI time on two cores stands in doc/budget.md.
 
 Listed misses
 -------------
