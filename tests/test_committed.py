@@ -39,7 +39,8 @@ def timing_group(cell, pin_name, key, value):
 
 
 def centre_misses(timing, rows, arc, tables, where):
-    """Sigma tables of one timing group whose written centre is more than 0.1 % from the hand value."""
+    """Sigma tables of one timing group whose written centre is more than 0.1 % from the hand value, or
+    that are not written."""
     misses = []
     for table in tables:
         written = timing.get_groups(f"ocv_sigma_{table}")
@@ -71,15 +72,20 @@ def test_written_centre_sigma_matches_hand_calculation():
 def test_written_centre_constraint_sigma_matches_hand_calculation():
     library = parse_liberty(LIBRARY.read_text())
     misses = []
+    checked = 0
     for record in records():
         rows = sensitivity.read(COMMITTED / "records" / f"{record['cell']}.centre.csv")
         cell = cell_group(library, record["cell"])
         assert record["constraint"], f"{record['cell']} has no constraint arcs"
         for entry in record["constraint"]:
             timing = timing_group(cell, entry["pin"], "timing_type", entry["timing_type"])
-            misses += centre_misses(timing, rows, study.constraint_arc_name(entry), constraint_sigma.TABLES,
+            # A table that the characterisation left out stands on signoff/pending, so only the record's
+            # sigma tables are written.
+            tables = [table for table in constraint_sigma.TABLES if table in entry["sigma"]]
+            checked += len(tables)
+            misses += centre_misses(timing, rows, study.constraint_arc_name(entry), tables,
                                     f"{record['cell']} {entry['timing_type']}")
-    assert misses == []
+    assert misses == [] and checked
 
 
 @pytest.mark.spice
