@@ -87,10 +87,16 @@ def record_signs(signs):
             for edge, by_pair in signs.items()}
 
 
+def _written(entry, key, names, where, what):
+    """One mapping of a record entry, which must hold exactly the given names."""
+    written = entry.get(key) if isinstance(entry, dict) else None
+    if not isinstance(written, dict) or set(written) != set(names):
+        raise StudyError(f"{where}: the record has no {what}")
+    return written
+
+
 def signs_from_record(entry, where):
-    written = entry.get("probe_signs") if isinstance(entry, dict) else None
-    if not isinstance(written, dict) or set(written) != set(screening.EDGE_DELAY):
-        raise StudyError(f"{where}: the record has no probe signs for both edges")
+    written = _written(entry, "probe_signs", screening.EDGE_DELAY, where, "probe signs for both edges")
     signs = {}
     for edge, items in written.items():
         signs[edge] = {}
@@ -847,9 +853,8 @@ def constraint_summary(point, result, verdict, full):
 
 def centre_rows_from_record(entry, where):
     """The full rows at the centre that signed the committed probes, per constraint table."""
-    written = entry.get("probe_centre") if isinstance(entry, dict) else None
-    if not isinstance(written, dict) or set(written) != set(constraint_sigma.TABLES):
-        raise StudyError(f"{where}: the record has no probe centre rows for both constraint tables")
+    written = _written(entry, "probe_centre", constraint_sigma.TABLES, where,
+                       "probe centre rows for both constraint tables")
     centre = {}
     for table, items in written.items():
         rows = []

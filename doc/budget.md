@@ -34,6 +34,20 @@ The study that followed (`evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_
 
 The earlier characterisation, with the swing screen and full sensitivity at all 49 points, needed 9 457 full runs and 3 185 screening runs for the same arc.
 
+## Constraint sigma of DFFHQNx1 at TT
+
+`evalsigma characterize --corner tt --workers 8` at commit 4927145 (the constraint testbench with the wider set-up and restore pulses) read the delay runs from the store and simulated every constraint run anew. It took 5 380 s of wall time on 8 workers, with a Monte Carlo job at nice 19 on the same cores for most of it.
+
+| work | runs |
+|---|---|
+| NLDM constraints, 4 tables of 49 points, signed searches | 196 searches, 220 s |
+| full implicit-function sensitivity at the 20 compared constraint points | 6 910 (211 to 1 337 a point) |
+| screened constraint sigma at 196 points | 36 243 |
+
+The screened runs per table were 14 641 for hold with D rising (159 to 578 a point), 6 131 for hold with D falling (80 to 172), 8 499 for setup with D rising (96 to 346) and 6 972 for setup with D falling (100 to 229). Hold with D rising is dear because its criterion is steep next to the capture cliff at large clock slews. At 11 of its 49 points the two one-sided slopes of dF/dt never agreed within 10 %, so every kept pair there was searched directly (426 direct searches in that table). The architecture priced the screened constraint sigma at about 150 runs a point, 29 400 in all, and the measured 36 243 is 23 % over that.
+
+An earlier characterisation of the same work, on the testbench with a 40 ps restore pulse, was stopped after its Monte Carlo lost the restore capture in 36 of 200 samples of setup with D falling at 40 by 40 ps, so none of its runs is used.
+
 ## Study of DFFHQNx1 CLK to QN at TT
 
 `evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R --workers 6` was run again at commit 3150e09 in a fresh clone with an empty point store, pinned to six cores while CI ran on the other two. It simulated 2 055 runs (nominal, full and screened sensitivity and 200 Monte Carlo samples at each of the five compared points) in 616 s, and its CSV and picture equal the committed ones.
