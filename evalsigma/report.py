@@ -167,6 +167,10 @@ def _constraint_lines(constraints, verdicts, thinning):
               "| arc | point | direct | 7 by 7 | error | every other index | error | limit |",
               "|---|---|---|---|---|---|---|---|"]
     for item in thinning:
+        if not item["written"]:
+            lines.append(f"| {item['timing_type']} {item['table']} | {item['slew']:g} by {item['load']:g} ps | "
+                         f"{item['direct']:.3f} | not written (left out at characterisation) | | | | |")
+            continue
         lines.append(f"| {item['timing_type']} {item['table']} | {item['slew']:g} by {item['load']:g} ps | "
                      f"{item['direct']:.3f} | {item['full_grid']:.3f} | "
                      f"{(item['full_grid'] / item['direct'] - 1) * 100:+.2f} % "

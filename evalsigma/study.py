@@ -1029,6 +1029,10 @@ def check_constraint_sigma_between(setup, record, failures, lines):
     direct, entries = _direct_constraint_sigma(setup, record, wanted)
     for point, value in direct.items():
         where = f"{setup.cell.name} {point.timing_type}"
+        if point.table not in (entries[point.timing_type].get("sigma") or {}):
+            lines.append(f"{point} sigma between points: not written, the characterisation left it out "
+                         f"(signoff/pending)")
+            continue
         written = interpolated(entries[point.timing_type], "sigma", point.table, point.constrained_slew,
                                point.related_slew, where)
         compare_between(failures, lines, f"{point} sigma between points", written, value, SIGMA_BETWEEN)
@@ -1053,13 +1057,15 @@ def thinning_study(setup, record):
         entry = entries[point.timing_type]
         where = f"{setup.cell.name} {point.timing_type}"
         if point.table not in (entry.get("sigma") or {}):
-            raise StudyError(f"{where}: the record has no {point.table} sigma table")
+            results.append({"timing_type": point.timing_type, "table": point.table, "slew": point.constrained_slew,
+                            "load": point.related_slew, "direct": direct, "written": False})
+            continue
         full_grid = interpolated(entry, "sigma", point.table, point.constrained_slew, point.related_slew, where)
         sparse = interpolated(thinned(entry, point.table), "sigma", point.table, point.constrained_slew,
                               point.related_slew, where)
         limit = between_limit(direct, SIGMA_BETWEEN)
         results.append({"timing_type": point.timing_type, "table": point.table, "slew": point.constrained_slew,
                         "load": point.related_slew, "direct": direct, "full_grid": full_grid, "thinned": sparse,
-                        "limit": limit, "full_grid_pass": abs(full_grid - direct) <= limit,
+                        "limit": limit, "written": True, "full_grid_pass": abs(full_grid - direct) <= limit,
                         "thinned_pass": abs(sparse - direct) <= limit})
     return results

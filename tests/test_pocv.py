@@ -131,8 +131,9 @@ def sigma_at(library, name, timed):
 
 
 def with_constraint_sigma(folder, spelling):
-    """A copy of the library whose D setup group also holds constraint sigma of 10 ps everywhere."""
-    text = LIBRARY.read_text()
+    """A copy of the library whose D setup group holds constraint sigma of 10 ps everywhere, in place of the
+    written constraint sigma of every group."""
+    text = re.sub(r"\n\s*ocv_sigma_(?:rise|fall)_constraint \([^)]*\) \{[^{}]*\}", "", LIBRARY.read_text())
     pin = text.index("pin (D)")
     marker = text.index("timing_type : setup_rising;", pin) + len("timing_type : setup_rising;")
     index_1, index_2, _ = table(timing_group(parse_liberty(text), "D", "setup_rising"), "rise_constraint")
