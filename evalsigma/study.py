@@ -317,11 +317,14 @@ def apply_left_out(record, left_out, where):
             raise StudyError(f"{where}: garbled entry {item!r}")
         if item["kind"] == "delay":
             entries = [entry for entry in record["delay"] if arc_name(entry) == item.get("arc")]
+            names = sensitivitymod.DELAY_TABLES
         else:
             entries = [entry for entry in record["constraint"] if entry["timing_type"] == item.get("arc")]
-        if len(entries) != 1 or item.get("table") not in entries[0].get("sigma", {}):
+            names = constraint_sigma.TABLES
+        if len(entries) != 1 or item.get("table") not in names:
             raise StudyError(f"{where}: the record has no {item.get('arc')} {item.get('table')} sigma to leave out")
-        del entries[0]["sigma"][item["table"]]
+        # A table that the characterisation already left out is not in the record.
+        entries[0].get("sigma", {}).pop(item["table"], None)
     return record
 
 

@@ -528,7 +528,8 @@ def test_left_out_tables_are_dropped_from_a_copy_of_the_record():
 @pytest.mark.parametrize("left_out", [
     {}, {"tables": {}}, {"tables": [{"kind": "timing", "arc": "CLK_QN", "table": "cell_rise"}]},
     {"tables": [{"kind": "constraint", "arc": "recovery_rising", "table": "rise_constraint"}]},
-    {"tables": [{"kind": "delay", "arc": "CLK_QN", "table": "rise_transition"}]},
+    {"tables": [{"kind": "delay", "arc": "CLK_QN", "table": "rise_slew"}]},
+    {"tables": [{"kind": "delay", "arc": "CLK_D", "table": "cell_rise"}]},
 ])
 def test_garbled_or_unknown_left_out_entry_fails(left_out):
     with pytest.raises(StudyError, match="left out"):
@@ -544,3 +545,9 @@ def test_left_out_tables_follow_the_constraint_misses():
     tables = study.left_out_tables({}, {}, items, verdicts)
     assert [(item["arc"], item["table"]) for item in tables] == [("setup_rising", "rise_constraint")]
     assert "playback error 2.300 ps" in tables[0]["reasons"][0]
+
+
+def test_table_left_out_at_characterisation_is_left_out_once():
+    left_out = {"tables": [{"kind": "delay", "arc": "CLK_QN", "table": "rise_transition", "reasons": []}]}
+    assert study.apply_left_out(made_up_record(), left_out, "left out")["delay"][0]["sigma"] == \
+        made_up_record()["delay"][0]["sigma"]
