@@ -273,7 +273,7 @@ These test cases fail and stay in as expected failures, so they do not fail CI.
      - measured
    * - DFFHQNx1 hold, D rising, D 320 ps by CLK 5 ps (tests/test_constraint.py)
      - near -20 ps, from the first review's own decks
-     - -27.9 ps with the 10 % push-out criterion
+     - -27.8 ps with the 10 % push-out criterion
    * - Monte Carlo interval table, n = 50 and m = 2 (tests/test_montecarlo.py)
      - 0.82 to 1.29, as the first review gave it
      - 0.81 to 1.29 from the chi-square quantiles

@@ -232,11 +232,11 @@ def test_failed_trial_capture_with_devices_fails():
 TOLERANCE_PS = 3.0          # how near the measured hold must be to the architecture's figure
 
 # The architecture's hold figures match the D rising (rise_constraint) table of hold_rising.
-# Measured: -4.7 ps at 40 by 40 and -27.9 ps at 320 by 5.
+# Measured: -4.7 ps at 40 by 40 and -27.8 ps at 320 by 5.
 HOLD_CASES = [
     pytest.param(40.0, 40.0, -4.0, id="40x40"),
     pytest.param(320.0, 5.0, -20.0, id="320x5", marks=pytest.mark.xfail(
-        strict=False, reason="listed miss: measured -27.9 ps")),
+        strict=False, reason="listed miss: measured -27.8 ps")),
 ]
 
 
