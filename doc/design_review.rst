@@ -106,7 +106,7 @@ First round
      - evalsigma/constraint_sigma.py (sample_task). tests/test_implicit.py: samples 3.9, 4.1, 6.5 and
        13.9 sigma from their prediction widen 0, 1, 2 and 5 times and are counted, and one at 14.1 sigma
        or with no crossing fails with the sample named. The study report counts the widened samples of
-       every compared point.
+       every compared point: none of the 4 000 samples of the DFFHQNx1 study needed a wider bracket.
 
 Second round
 ------------
@@ -159,7 +159,8 @@ Second round
        cells, 3 corners). tests/test_montecarlo.py checks the count against cells/*.toml and that the
        interval widens with m. The study judges every delay and constraint class at 0.05 / 1230, where
        n = 200 gives 0.826 to 1.250 of the sample sigma, and n stays at 200. CI judges its single points
-       at the class's own count, m = 1.
+       at the class's own count, m = 1. In the DFFHQNx1 study every full and screened sigma of CLK to QN
+       and of the four constraint classes lies inside its class bound and its own interval at that level.
 
 Review of the built DFFHQNx1 chain
 ----------------------------------
@@ -225,7 +226,10 @@ Third round
        direct search. All four corners and the centre of every constraint grid are compared points.
      - As the second round's case 1. Constraint probes are scaled to a predicted shift of 0.3 ps from
        the centre's full coefficients (tests/test_implicit.py, probe_factor). The study compares all four
-       corners and the centre of every constraint table at n = 200.
+       corners and the centre of every constraint table at n = 200. There the full sigma at 320 by 5 ps
+       and 5 by 320 ps lies within 10 % of the Monte Carlo sigma in all four tables, and the playback of
+       the linear model misses 5 % or 2 ps at 320 by 5 ps and 320 by 320 ps, so those tables are left out
+       of the library (signoff/pending).
    * - T2
      - The output-stage exclusion of the charge screen excluded nothing, and dropped NM0.
      - high

@@ -69,23 +69,33 @@ def test_written_centre_sigma_matches_hand_calculation():
     assert misses == []
 
 
+def study_left_out(cell):
+    path = COMMITTED / "records" / study.LEFT_OUT / f"{cell}.json"
+    if not path.is_file():
+        return set()
+    return {(item["kind"], item["arc"], item["table"]) for item in json.loads(path.read_text())["tables"]}
+
+
 def test_written_centre_constraint_sigma_matches_hand_calculation():
     library = parse_liberty(LIBRARY.read_text())
     misses = []
-    checked = 0
     for record in records():
         rows = sensitivity.read(COMMITTED / "records" / f"{record['cell']}.centre.csv")
         cell = cell_group(library, record["cell"])
+        left_out = study_left_out(record["cell"])
         assert record["constraint"], f"{record['cell']} has no constraint arcs"
         for entry in record["constraint"]:
             timing = timing_group(cell, entry["pin"], "timing_type", entry["timing_type"])
-            # A table that the characterisation left out stands on signoff/pending, so only the record's
-            # sigma tables are written.
-            tables = [table for table in constraint_sigma.TABLES if table in entry["sigma"]]
-            checked += len(tables)
+            # A table that the characterisation or the study left out stands on signoff/pending, so only
+            # the record's other sigma tables are written.
+            tables = [table for table in constraint_sigma.TABLES
+                      if table in entry["sigma"] and ("constraint", entry["timing_type"], table) not in left_out]
             misses += centre_misses(timing, rows, study.constraint_arc_name(entry), tables,
                                     f"{record['cell']} {entry['timing_type']}")
-    assert misses == [] and checked
+            for table in set(constraint_sigma.TABLES) - set(tables):
+                if timing.get_groups(f"ocv_sigma_{table}"):
+                    misses.append(f"{record['cell']} {entry['timing_type']} ocv_sigma_{table} is written but left out")
+    assert misses == []
 
 
 @pytest.mark.spice

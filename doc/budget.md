@@ -48,6 +48,8 @@ The screened runs per table were 14 641 for hold with D rising (159 to 578 a poi
 
 An earlier characterisation of the same work, on the testbench with a 40 ps restore pulse, was stopped after its Monte Carlo lost the restore capture in 36 of 200 samples of setup with D falling at 40 by 40 ps, so none of its runs is used.
 
+The study that followed (`evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R --workers 8`, at commit e7a45e7) read the constraint Monte Carlo samples from the store, where a separate job with the same seeds had run them: 20 points of 200 samples, 1 013 to 2 155 runs a point, 28 053 in all, 7.0 runs a sample. The invocation itself took 716 s on 8 workers and simulated 3 334 runs, mostly the last Monte Carlo points and the screened runs of the thinning measurement.
+
 ## Study of DFFHQNx1 CLK to QN at TT
 
 `evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R --workers 6` was run again at commit 3150e09 in a fresh clone with an empty point store, pinned to six cores while CI ran on the other two. It simulated 2 055 runs (nominal, full and screened sensitivity and 200 Monte Carlo samples at each of the five compared points) in 616 s, and its CSV and picture equal the committed ones.
