@@ -65,3 +65,4 @@ CI runs the tests, builds the library from the committed records and runs signof
 | `bash .ci/run` with the timed path gate, the constraint tables between points and the start-state fix, at commit d75c1f6 in a fresh clone, by `env -i PATH="$PATH" PDK_ROOT=$PDK_ROOT FLOW_HOME=$FLOW_HOME PDK=$PDK HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` | 2 | 494 s, of which pytest 269 s (475 passed, 3 expected failures) and signoff's faults check 187 s |
 | `bash .ci/run` with the charge screen, the 0.75 ps largest step and the .nodeset retry, at commit c80a7b8 in a fresh clone, by the same command | 2 | 461 s, of which pytest 281 s (550 passed, 3 expected failures) and signoff's faults check 146 s |
 | the same, at commit 1a66131 after the sensitivity rows were folded into one builder | 2 | 450 s, of which pytest 271 s (550 passed, 3 expected failures) and signoff's faults check 146 s |
+| the same, at commit ed6a7ec with the constraint sigma sample (setup with D rising and hold with D falling at 40 by 40 ps, full, screened and 50 Monte Carlo samples) and the constraint sigma tables between points at 28 by 28 ps | 2 | 1 250 s, of which pytest 1 001 s (670 passed, 3 expected failures) and signoff's faults check 203 s |
