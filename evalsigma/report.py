@@ -1,8 +1,10 @@
 import csv
 import json
+import math
 import os
 import subprocess
 import time
+from pathlib import Path
 
 from . import montecarlo, screening, variation
 from .cells import ROOT
@@ -186,6 +188,7 @@ def write(setup, results, verdicts, failures, simulated, retries, constraints=()
     name = setup.cell.name
     # The commit is read before any report file is written, which would mark the tree as changed.
     commit = _commit()
+    sibling = read_sibling(setup)
     REPORTS.mkdir(parents=True, exist_ok=True)
     stem = REPORTS / f"study_{corner}_{name}"
     picture = stem.with_name(stem.name + "_errors.png")
@@ -196,7 +199,7 @@ def write(setup, results, verdicts, failures, simulated, retries, constraints=()
         writer.writerow(["arc", "table", "slew_ps", "load_ff", "full_ps", "screened_ps", "monte_carlo_ps", "n",
                          "interval_low_ps", "interval_high_ps", "class_bound_ps", "screened_error_pct",
                          "playback_worst_ps", "playback_limit_ps", "playback_rms_over_sigma",
-                         "runs_full", "runs_screened", "runs_monte_carlo"])
+                         "runs_full", "runs_screened", "runs_monte_carlo", "kept_transistors", "kept_parameters"])
         for arc, items in results.items():
             for item in items:
                 for table, values in item["tables"].items():
@@ -209,7 +212,8 @@ def write(setup, results, verdicts, failures, simulated, retries, constraints=()
                                      f"{verdict.bound:.5f}", f"{values['screened_error_pct']:.4f}",
                                      f"{values['playback_worst']:.5f}", f"{values['playback_limit']:.5f}",
                                      f"{values['playback_rms_over_sigma']:.5f}", item["runs"]["full"],
-                                     item["runs"]["screened"], item["runs"]["monte_carlo"]])
+                                     item["runs"]["screened"], item["runs"]["monte_carlo"], len(item["kept"]),
+                                     " ".join(item["parameters"][table])])
 
     if constraints:
         with stem.with_name(stem.name + "_constraint.csv").open("w", newline="") as handle:
@@ -297,6 +301,8 @@ def write(setup, results, verdicts, failures, simulated, retries, constraints=()
             for table, values in item["tables"].items():
                 lines.append(f"| {table} | {item['slew']:g} ps {item['load']:g} fF | {values['playback_worst']:.3f} | "
                              f"{values['playback_limit']:.3f} | {values['playback_rms_over_sigma']:.3f} |")
+    if sibling:
+        lines += _sibling_lines(name, sibling[0], sibling_rows(results, sibling[1]), sibling[2])
     if constraints:
         lines += _constraint_lines(constraints, constraint_verdicts, thinning)
     lines += ["", "## Screening misses", "",
@@ -324,6 +330,101 @@ def write(setup, results, verdicts, failures, simulated, retries, constraints=()
     lines += ["", f"![errors]({picture.name})", ""]
     stem.with_suffix(".md").write_text("\n".join(lines))
     return stem.with_suffix(".md"), all_failures
+
+
+# AGAINST THE SIBLING DRIVE
+
+class ReportError(RuntimeError):
+    pass
+
+
+SIBLING_COLUMNS = ("arc", "table", "slew_ps", "load_ff", "full_ps", "screened_ps", "monte_carlo_ps",
+                   "interval_low_ps", "interval_high_ps", "runs_full", "runs_screened", "kept_transistors",
+                   "kept_parameters")
+
+
+def read_study_csv(path):
+    """Rows of a committed study CSV, keyed by (arc, table, slew, load); every figure must parse."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"no study CSV {path}: run the study of that cell first")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = [name for name in SIBLING_COLUMNS if name not in (reader.fieldnames or [])]
+        if missing:
+            raise ReportError(f"{path} has no column {', '.join(missing)}")
+        found = {}
+        for number, row in enumerate(reader, start=2):
+            try:
+                key = (row["arc"], row["table"], float(row["slew_ps"]), float(row["load_ff"]))
+                values = {name: float(row[name]) for name in ("full_ps", "screened_ps", "monte_carlo_ps",
+                                                              "interval_low_ps", "interval_high_ps")}
+                values.update({name: int(row[name]) for name in ("runs_full", "runs_screened", "kept_transistors")})
+            except (TypeError, ValueError) as error:
+                raise ReportError(f"{path} line {number}: {error}") from error
+            if not all(math.isfinite(value) and value > 0 for value in values.values()):
+                raise ReportError(f"{path} line {number}: a figure is not a positive number")
+            values["kept_parameters"] = row["kept_parameters"].split()
+            found[key] = values
+    if not found:
+        raise ReportError(f"{path} holds no rows")
+    return found
+
+
+def read_sibling(setup):
+    """(name, rows, source) of the sibling drive that the cell's description names for its study, or None."""
+    name = setup.cell.description.get("study", {}).get("sibling")
+    if name is None:
+        return None
+    if not isinstance(name, str) or not name:
+        raise ReportError(f"{setup.cell.name}: [study] sibling must be a cell name, not {name!r}")
+    source = REPORTS / f"study_{setup.kit.corner}_{name}.csv"
+    return name, read_study_csv(source), source.relative_to(ROOT).as_posix()
+
+
+def sibling_rows(results, sibling):
+    """This cell's delay sigma beside the sibling's at each compared point, with the points where this
+    cell's screened sigma is the larger."""
+    rows = []
+    for arc, items in results.items():
+        for item in items:
+            for table, values in item["tables"].items():
+                key = (arc, table, float(item["slew"]), float(item["load"]))
+                if key not in sibling:
+                    raise ReportError(f"the sibling's study has no {arc} {table} at {item['slew']:g} ps "
+                                      f"{item['load']:g} fF")
+                other = sibling[key]
+                rows.append({"arc": arc, "table": table, "slew": item["slew"], "load": item["load"],
+                             "this": values, "sibling": other, "ratio": values["screened"] / other["screened_ps"],
+                             "monte_carlo_ratio": values["monte_carlo"] / other["monte_carlo_ps"],
+                             "larger": values["screened"] > other["screened_ps"],
+                             "kept": (len(item["kept"]), other["kept_transistors"]),
+                             "parameters": (item["parameters"][table], other["kept_parameters"]),
+                             "runs": ((item["runs"]["full"], item["runs"]["screened"]),
+                                      (other["runs_full"], other["runs_screened"]))})
+    return rows
+
+
+def _sibling_lines(name, sibling_name, rows, source):
+    lines = ["", f"## Against {sibling_name}", "",
+             f"Screened, full and Monte Carlo sigma (ps) of both cells at the same compared points. The figures "
+             f"of {sibling_name} are read from its committed study, {source}.", "",
+             f"| table | point | {sibling_name} screened, full, Monte Carlo | this cell | screened ratio | "
+             "Monte Carlo ratio | kept transistors (sibling, this) | kept parameters (sibling; this) | "
+             "full and screened runs (sibling; this) |", "|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        other, this = row["sibling"], row["this"]
+        lines.append(f"| {row['table']} | {row['slew']:g} ps {row['load']:g} fF | {other['screened_ps']:.3f}, "
+                     f"{other['full_ps']:.3f}, {other['monte_carlo_ps']:.3f} | {this['screened']:.3f}, "
+                     f"{this['full']:.3f}, {this['monte_carlo']:.3f} | {row['ratio']:.3f} | "
+                     f"{row['monte_carlo_ratio']:.3f} | {row['kept'][1]}, {row['kept'][0]} | "
+                     f"{' '.join(row['parameters'][1])}; {' '.join(row['parameters'][0])} | "
+                     f"{row['runs'][1][0]} {row['runs'][1][1]}; {row['runs'][0][0]} {row['runs'][0][1]} |")
+    larger = [row for row in rows if row["larger"]]
+    lines += ["", f"Points where the screened sigma of {name} is the larger: "
+              + ("; ".join(f"{row['table']} at {row['slew']:g} ps {row['load']:g} fF ({row['ratio']:.3f}, "
+                           f"Monte Carlo {row['monte_carlo_ratio']:.3f})" for row in larger) or "none") + "."]
+    return lines
 
 
 def _where(point):

@@ -549,6 +549,45 @@ def check_capacitance(setup, record, tolerance, failures, lines):
                      tolerance)
 
 
+def check_delay_sample(setup, record, tolerance, failures, lines):
+    """Nominal tables and the screened sigma at the CI delay point against the record, the screen signed by the
+    record's probe signs; no full method and no Monte Carlo."""
+    slew, load = grids()["ci"]["delay_point"]
+    point = (float(slew), float(load))
+    nominal = nominal_delays(setup, [point])
+    for delay, entry in zip(setup.cell.description["delay"], record["delay"]):
+        where = f"{setup.cell.name} {arc_name(delay)}"
+        screens, screened = screened_points(setup, delay, [point], nominal, signs_from_record(entry, where))
+        sigma = screening.screened_sigma(screens[point], screened[point])
+        row = _index_of(entry["index_1"], point[0], "slew")
+        column = _index_of(entry["index_2"], point[1], "load")
+        for table in sensitivitymod.DELAY_TABLES:
+            what = f"{where} {table} at {slew:g} ps {load:g} fF"
+            _compare(failures, lines, what, entry["tables"][table][row][column], nominal[point][table], tolerance)
+            written = (entry.get("sigma") or {}).get(table)
+            if written is None:
+                lines.append(f"{what} sigma: not written, the study left it out (signoff/pending)")
+                continue
+            _compare(failures, lines, f"{what} sigma", written[row][column], sigma[table], tolerance)
+
+
+def ci_checks(cell):
+    """The checks of config/grids.toml [ci.checks] for one cell, each a name of CHECKS."""
+    table = grids()["ci"].get("checks")
+    if not isinstance(table, dict):
+        raise StudyError("config/grids.toml has no [ci.checks] table")
+    chosen = table.get(cell)
+    if not isinstance(chosen, list) or not chosen:
+        raise StudyError(f"config/grids.toml [ci.checks] names no checks for {cell}")
+    unknown = [name for name in chosen if name not in CHECKS]
+    if unknown:
+        raise StudyError(f"config/grids.toml [ci.checks] {cell}: unknown check {', '.join(map(repr, unknown))}; "
+                         f"known: {', '.join(CHECKS)}")
+    if len(set(chosen)) != len(chosen):
+        raise StudyError(f"config/grids.toml [ci.checks] {cell} names a check twice")
+    return list(chosen)
+
+
 def check(corner, requested, workers):
     kit = kitmod.locate("asap7", corner)
     tolerance = float(grids()["ci"]["tolerance_percent"])
@@ -564,13 +603,8 @@ def check(corner, requested, workers):
         fresh = BUILD / corner / "fresh" / name
         shutil.rmtree(fresh, ignore_errors=True)
         setup = Setup(corner, name, workers, runs=fresh)
-        check_delay(setup, record, tolerance, failures, lines)
-        check_between(setup, record, failures, lines)
-        check_constraint_between(setup, record, failures, lines)
-        check_constraint(setup, record, tolerance, failures, lines)
-        check_constraint_sigma(setup, record, tolerance, failures, lines)
-        check_constraint_sigma_between(setup, record, failures, lines)
-        check_capacitance(setup, record, tolerance, failures, lines)
+        for chosen in ci_checks(name):
+            CHECKS[chosen](setup, record, tolerance, failures, lines)
     lines += [f"MISS {failure}" for failure in failures] or ["CHECK PASS"]
     (BUILD / corner).mkdir(parents=True, exist_ok=True)
     (BUILD / corner / "check.txt").write_text("\n".join(lines) + "\n")
@@ -1008,13 +1042,17 @@ def check_constraint_sigma(setup, record, tolerance, failures, lines):
     failures.extend(f"{setup.cell.name} {line}" for line in constraint_failures(results, verdicts))
 
 
-def _direct_constraint_sigma(setup, record, wanted):
-    """Screened sigma of every constraint table at each wanted (constrained, related) point, at a constraint
-    searched there, with probes signed by the record's centre rows; {point: sigma}."""
+def _direct_constraint_sigma(setup, record, wanted, chosen=None):
+    """Screened sigma of every constraint table (or of the chosen (timing_type, table)) at each wanted
+    (constrained, related) point, at a constraint searched there, with probes signed by the record's centre
+    rows; {point: sigma}."""
     entries = _entries(setup, record)
     arcs = {arc["timing_type"]: arc for arc in setup.cell.description.get("constraint", [])}
     points = [constraint_point(setup, arcs[timing_type], table, *point) for timing_type in arcs
-              for table in constraint_sigma.TABLES for point in wanted]
+              for table in constraint_sigma.TABLES for point in wanted
+              if chosen is None or (timing_type, table) in chosen]
+    if not points:
+        return {}, entries
     searched = constraint.search_points(setup.runner, points)
     centres = {}
     for timing_type, entry in entries.items():
@@ -1029,16 +1067,20 @@ def check_constraint_sigma_between(setup, record, failures, lines):
     """Bilinear interpolation of the written constraint sigma tables against a direct screened run at the first
     constraint between point."""
     wanted = [tuple(float(value) for value in grids()["between"]["constraint_points"][0])]
-    direct, entries = _direct_constraint_sigma(setup, record, wanted)
+    entries = _entries(setup, record)
+    written = {(timing_type, table) for timing_type, entry in entries.items()
+               for table in constraint_sigma.TABLES if table in (entry.get("sigma") or {})}
+    for timing_type in entries:
+        for table in constraint_sigma.TABLES:
+            if (timing_type, table) not in written:
+                lines.append(f"{setup.cell.name} {timing_type} {table} sigma between points: not written, left "
+                             f"out (signoff/pending); not run")
+    direct, entries = _direct_constraint_sigma(setup, record, wanted, written)
     for point, value in direct.items():
         where = f"{setup.cell.name} {point.timing_type}"
-        if point.table not in (entries[point.timing_type].get("sigma") or {}):
-            lines.append(f"{point} sigma between points: not written, the characterisation left it out "
-                         f"(signoff/pending)")
-            continue
-        written = interpolated(entries[point.timing_type], "sigma", point.table, point.constrained_slew,
-                               point.related_slew, where)
-        compare_between(failures, lines, f"{point} sigma between points", written, value, SIGMA_BETWEEN)
+        table = interpolated(entries[point.timing_type], "sigma", point.table, point.constrained_slew,
+                             point.related_slew, where)
+        compare_between(failures, lines, f"{point} sigma between points", table, value, SIGMA_BETWEEN)
 
 
 # THINNED CONSTRAINT SIGMA GRID
@@ -1072,3 +1114,22 @@ def thinning_study(setup, record):
                         "limit": limit, "written": True, "full_grid_pass": abs(full_grid - direct) <= limit,
                         "thinned_pass": abs(sparse - direct) <= limit})
     return results
+
+
+# CI CHECKS BY NAME
+
+def _without_tolerance(function):
+    return lambda setup, record, tolerance, failures, lines: function(setup, record, failures, lines)
+
+
+# The checks that CI runs on a cell's record, by their names in config/grids.toml [ci.checks].
+CHECKS = {
+    "delay": check_delay,
+    "delay_sample": check_delay_sample,
+    "between": _without_tolerance(check_between),
+    "constraint": check_constraint,
+    "constraint_between": _without_tolerance(check_constraint_between),
+    "constraint_sigma": check_constraint_sigma,
+    "constraint_sigma_between": _without_tolerance(check_constraint_sigma_between),
+    "capacitance": check_capacitance,
+}

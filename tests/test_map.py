@@ -15,6 +15,7 @@ CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "synth" / "map.ys"
 DESIGN = CASES / "two_flops.v"
 CELL = "DFFHQNx1_ASAP7_75t_R"
+SECOND = "DFFHQNx2_ASAP7_75t_R"
 COMMAND = "pytest tests/test_map.py"
 
 pytestmark = pytest.mark.tools
@@ -39,14 +40,27 @@ def warnings(output):
     return [line for line in output.splitlines() if "warning" in line.lower() or "error" in line.lower()]
 
 
+def fragment(folder, name, record):
+    description = tomllib.loads((CELLS / f"{name}.toml").read_text())
+    return liberty.write_fragment(folder / f"{name}.lib", record, description, COMMAND)
+
+
 @pytest.fixture(scope="module")
 def library(tmp_path_factory):
     """evalsigma.lib written from the made-up test record with the kit's header."""
     folder = tmp_path_factory.mktemp("library")
     record = json.loads((CASES / "made_up_DFFHQNx1_record.json").read_text())
-    description = tomllib.loads((CELLS / f"{CELL}.toml").read_text())
-    fragment = liberty.write_fragment(folder / f"{CELL}.lib", record, description, COMMAND)
-    return liberty.merge(folder / "evalsigma.lib", kit.locate().header, [fragment], COMMAND)
+    return liberty.merge(folder / "evalsigma.lib", kit.locate().header, [fragment(folder, CELL, record)], COMMAND)
+
+
+def both_flops(folder, order, areas):
+    """evalsigma.lib with DFFHQNx1 and DFFHQNx2, in the given order. The x2 record is the made-up x1 record
+    under the x2 name, so the two cells differ in the areas given only."""
+    record = json.loads((CASES / "made_up_DFFHQNx1_record.json").read_text())
+    records = {CELL: {**record, "area": areas[CELL]}, SECOND: {**record, "cell": SECOND, "area": areas[SECOND]}}
+    fragments = [fragment(folder, name, records[name]) for name in order]
+    return liberty.merge(folder / "evalsigma.lib", kit.locate().header, fragments, COMMAND)
+
 
 
 @pytest.fixture
@@ -98,3 +112,20 @@ def test_mapped_design_is_equivalent_to_the_source(mapped):
     ])
     output = run([tool("yosys"), "-Q", "-T", "-p", commands], folder)
     assert "Equivalence successfully proven!" in output
+
+
+KIT_AREAS = {name: kit.locate().area(name) for name in (CELL, SECOND)}
+SWAPPED_AREAS = {CELL: KIT_AREAS[SECOND], SECOND: KIT_AREAS[CELL]}
+
+
+@pytest.mark.parametrize("order", [(CELL, SECOND), (SECOND, CELL)])
+@pytest.mark.parametrize("areas, picked", [(KIT_AREAS, CELL), (SWAPPED_AREAS, SECOND)])
+def test_with_both_flops_yosys_picks_the_smaller(tmp_path, order, areas, picked):
+    # dfflibmap takes the matching cell of least area, whichever comes first in the library. With the kit's
+    # areas (0.2916 against 0.30618 um2) that is DFFHQNx1; with the two areas swapped it is DFFHQNx2.
+    both_flops(tmp_path, order, areas)
+    output = run([tool("yosys"), "-Q", "-T", "-s", str(SCRIPT), str(DESIGN)], tmp_path)
+    assert warnings(output) == []
+    cells = json.loads((tmp_path / "mapped_stat.json").read_text())["design"]["num_cells_by_type"]
+    assert cells.get(picked) == 2
+    assert set(cells) == {picked, "$_NOT_"}

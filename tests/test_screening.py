@@ -72,6 +72,9 @@ def test_every_described_cell_has_an_output_stage(name):
     assert stage
     if name == "DFFHQNx1_ASAP7_75t_R":
         assert stage == ["NM11", "NM23"]
+    if name == "DFFHQNx2_ASAP7_75t_R":
+        # The x2 output stage is two devices of each kind, read from the kit's netlist.
+        assert stage == ["NM11", "NM12", "NM24", "NM25"]
 
 
 # CHANNEL CHARGE

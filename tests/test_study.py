@@ -100,7 +100,7 @@ def kit():
 
 
 def test_all_gives_the_described_cells(kit):
-    assert cell_names(kit, "all") == cell_names(kit, None) == cells.known_cells() == [CELL]
+    assert cell_names(kit, "all") == cell_names(kit, None) == cells.known_cells() == [CELL, "DFFHQNx2_ASAP7_75t_R"]
 
 
 def test_all_lists_every_description_in_order(kit, tmp_path, monkeypatch):
@@ -130,6 +130,47 @@ def test_cell_the_kit_lacks_is_refused(kit, requested):
 def test_empty_cell_list_is_refused(kit, requested):
     with pytest.raises(StudyError):
         cell_names(kit, requested)
+
+
+# CI CHECKS OF EACH CELL
+
+def with_checks(monkeypatch, checks):
+    configured = study.grids()
+    configured["ci"]["checks"] = checks
+    monkeypatch.setattr(study, "grids", lambda: configured)
+
+
+def test_every_described_cell_has_known_ci_checks(kit):
+    for name in cells.known_cells():
+        assert set(study.ci_checks(name)) <= set(study.CHECKS)
+
+
+def test_the_whole_set_and_the_sample_as_configured():
+    assert study.ci_checks(CELL) == ["delay", "between", "constraint_between", "constraint", "constraint_sigma",
+                                     "constraint_sigma_between", "capacitance"]
+    assert study.ci_checks("DFFHQNx2_ASAP7_75t_R") == ["delay_sample", "constraint", "constraint_between",
+                                                       "constraint_sigma_between", "capacitance"]
+
+
+@pytest.mark.parametrize("checks, message", [
+    ({CELL: ["delay", "nokit_check"]}, "unknown check 'nokit_check'"),
+    ({CELL: []}, "names no checks"),
+    ({CELL: "delay"}, "names no checks"),
+    ({"DFFHQNx2_ASAP7_75t_R": ["delay"]}, f"names no checks for {CELL}"),
+    ({CELL: ["delay", "delay"]}, "names a check twice"),
+])
+def test_garbled_ci_checks_fail(monkeypatch, checks, message):
+    with_checks(monkeypatch, checks)
+    with pytest.raises(StudyError, match=message):
+        study.ci_checks(CELL)
+
+
+def test_missing_ci_checks_table_fails(monkeypatch):
+    configured = study.grids()
+    del configured["ci"]["checks"]
+    monkeypatch.setattr(study, "grids", lambda: configured)
+    with pytest.raises(StudyError, match=r"no \[ci.checks\] table"):
+        study.ci_checks(CELL)
 
 
 # TABLE INDEXES
