@@ -237,7 +237,8 @@ def write(setup, results, verdicts, failures, simulated, retries, constraints=()
 
     lines = [f"# Study of {name} at {corner.upper()}", "",
              f"Made by `evalsigma study --corner {corner} --cell {name}` at commit {commit}. This "
-             f"invocation took {time.time() - STARTED:.0f} s of wall time on {setup.runner.workers} workers "
+             f"invocation took {time.time() - STARTED:.0f} s of wall time on {setup.runner.workers} "
+             f"worker{'' if setup.runner.workers == 1 else 's'} "
              f"({os.cpu_count()} cores on the machine) and simulated {simulated} runs; every other run was read "
              f"from the point store of earlier invocations. The file is written by evalsigma/report.py.", "",
              "Runs of the study, simulated now or read from the store, that needed a retry, by kind: "
