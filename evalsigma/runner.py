@@ -54,13 +54,19 @@ def _stored(cache, job, perturbation):
     return Path(cache) / f"{run_key(job, perturbation)}.json"
 
 
+# Runs simulated (not read from the store) in this process; execute and call hand the change to the runner.
+_simulated = 0
+
+
 def simulate(session, cache, job, perturbation=()):
     """One run of a job's deck under one perturbation set, read from the point store when it is there."""
+    global _simulated
     stored = _stored(cache, job, perturbation)
     if stored.exists():
         result = json.loads(stored.read_text())
         result.pop(STATISTICS, None)
         return result
+    _simulated += 1
     session.load(job.deck)
     nominal = {(instance, parameter): value for instance, parameter, value in job.nominal}
     session.alter([_alter(*item) for item in perturbation])
@@ -92,15 +98,21 @@ def statistics(cache, job, perturbation=()):
 
 
 def execute(job, folder, osdi, cache):
-    """Runs a job in this worker process; returns one result dict per perturbation set."""
+    """Runs a job in this worker process; returns one result dict per perturbation set, and the count of
+    runs simulated rather than read from the store."""
     session = worker_session(folder, osdi)
-    return [simulate(session, cache, job, perturbation) for perturbation in job.perturbations]
+    before = _simulated
+    results = [simulate(session, cache, job, perturbation) for perturbation in job.perturbations]
+    return results, _simulated - before
 
 
 def call(function, argument, folder, osdi, cache):
-    """Runs function(session, cache, argument) in this worker process, for work that steers its own runs."""
+    """Runs function(session, cache, argument) in this worker process, for work that steers its own runs;
+    returns its result and the count of runs simulated rather than read from the store."""
     session = worker_session(folder, osdi)
-    return _measure_function(function)(session, Path(cache), argument)
+    before = _simulated
+    result = _measure_function(function)(session, Path(cache), argument)
+    return result, _simulated - before
 
 
 @dataclass
@@ -110,6 +122,7 @@ class Runner:
     workers: int = field(default_factory=cores)
     quiet: bool = False
     retried: dict = field(default_factory=dict, init=False)     # run key -> the retry that got it through
+    simulated: int = field(default=0, init=False)               # runs simulated, not read from the store
 
     @property
     def retries(self):
@@ -150,7 +163,8 @@ class Runner:
         run_folder = self.folder / "run"
         if self.workers <= 1 or len(items) == 1:
             for index, item in enumerate(items):
-                results[index] = target(*item, run_folder, self.osdi, self.cache)
+                results[index], simulated = target(*item, run_folder, self.osdi, self.cache)
+                self.simulated += simulated
                 self._progress(title, index + 1, len(items), labels[index], started)
             return results
         context = multiprocessing.get_context("spawn")
@@ -161,11 +175,12 @@ class Runner:
             for future in as_completed(futures):
                 index = futures[future]
                 try:
-                    results[index] = future.result()
+                    results[index], simulated = future.result()
                 except Exception:
                     for other in futures:
                         other.cancel()
                     raise
+                self.simulated += simulated
                 done += 1
                 self._progress(title, done, len(items), labels[index], started)
         return results

@@ -704,7 +704,6 @@ def run_study(corner, cell, workers):
     """Full, screened and Monte Carlo sigma at the compared points; the setup, results, class verdicts,
     failures per arc, the count of runs simulated and their retries, for report.write."""
     setup = Setup(corner, cell, workers)
-    stored = set(setup.runner.cache.glob("*.json"))
     count = int(grids()["study"]["delay_samples"])
     results = {}
     for delay in setup.cell.description["delay"]:
@@ -724,8 +723,7 @@ def run_study(corner, cell, workers):
     constraint_verdicts = constraint_class_verdicts(constraints, m)
     failures["constraint"] = constraint_failures(constraints, constraint_verdicts)
     thinning = thinning_study(setup, record)
-    new = set(setup.runner.cache.glob("*.json")) - stored
-    return (setup, results, verdicts, failures, len(new), dict(setup.runner.retries), constraints,
+    return (setup, results, verdicts, failures, setup.runner.simulated, dict(setup.runner.retries), constraints,
             constraint_verdicts, thinning)
 
 

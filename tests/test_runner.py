@@ -87,3 +87,26 @@ def test_runner_counts_runs_per_retry(tmp_path, monkeypatch):
     runner.run([made_up])
     assert runner.retries == {"reload": 2, "gear": 1}
     assert len(session.calls) == 4
+
+
+def made_up_steered(session, cache, argument):
+    """Stands in for work that steers its own runs: one run for each threshold step it is given."""
+    steered = job(nominal=(("NM5", "delvtrand", 0.0),))
+    return [simulate(session, cache, steered, (("NM5", "delvtrand", step),))["value"] for step in argument]
+
+
+def test_runner_counts_runs_simulated_not_read(tmp_path, monkeypatch):
+    session = MadeUpSession([])
+    monkeypatch.setattr(runnermod, "worker_session", lambda folder, osdi: session)
+    made_up = job(perturbations=((), (("NM0", "delvtrand", 0.01),)), nominal=(("NM0", "delvtrand", 0.0),))
+    runner = Runner(tmp_path, osdi=None, workers=1, quiet=True)
+    runner.run([made_up])
+    assert runner.simulated == 2
+    runner.run([made_up])
+    assert runner.simulated == 2
+    # A run that another runner (or another invocation) stored is read, not counted.
+    other = Runner(tmp_path, osdi=None, workers=1, quiet=True)
+    other.run([made_up])
+    assert other.simulated == 0
+    assert other.map("test_runner:made_up_steered", [(0.01, 0.02), (0.01,)], ["one", "two"]) == [[1.4, 1.4], [1.4]]
+    assert other.simulated == 2
