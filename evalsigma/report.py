@@ -239,8 +239,11 @@ def write(setup, results, verdicts, failures, simulated, retries, constraints=()
              f"Made by `evalsigma study --corner {corner} --cell {name}` at commit {commit}. This "
              f"invocation took {time.time() - STARTED:.0f} s of wall time on {setup.runner.workers} "
              f"worker{'' if setup.runner.workers == 1 else 's'} "
-             f"({os.cpu_count()} cores on the machine) and simulated {simulated} runs; every other run was read "
-             f"from the point store of earlier invocations. The file is written by evalsigma/report.py.", "",
+             f"({os.cpu_count()} cores on the machine) and "
+             + (f"simulated {simulated} runs; every other run was read" if simulated else
+                "simulated no run; every run was read")
+             + " from the point store of earlier invocations, so the time is not that of the study's runs. "
+             "The file is written by evalsigma/report.py.", "",
              "Runs of the study, simulated now or read from the store, that needed a retry, by kind: "
              + (", ".join(f"{kind} {count}" for kind, count in sorted(retries.items())) or "none") + ".", "",
              "## Declared sigmas", "",
