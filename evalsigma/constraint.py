@@ -260,6 +260,8 @@ def _charges(vectors, output_wave, output_far, output_edge, trial, opens, device
 
 def measure_flip_flop(vectors, clock, output, clock_level, output_level, clock_edge, output_edge,
                       reference, trial, stored, devices=(), opens=None, output_far=None):
+    if devices and (opens is None or output_far is None):
+        raise MeasureError("a charge window needs its opening time and the output's far slew level")
     time = vectors["time"]
     clock_wave = vectors[clock.lower()]
     output_wave = vectors[output.lower()]

@@ -9,8 +9,8 @@ HALVINGS = 4                # steps are halved down to one sixteenth
 DIRECT_TOLERANCE = 0.01     # ps, direct search of a perturbed constraint
 DIRECT_WIDTH = 0.5          # ps, least half-width of the bracket around the linear prediction
 DIRECT_SHARE = 0.5          # of the predicted shift, half-width of that bracket
-UNKNOWN_WIDTH = 2.0         # ps, half-width around t0 when no stepped run gave a prediction
-WIDTH_UNKNOWN = 20.0        # ps, half-width of the nominal bracket when the caller gives none
+UNPREDICTED_WIDTH = 2.0     # ps, half-width around t0 when no stepped run gave a prediction
+NOMINAL_WIDTH = 20.0        # ps, half-width of the nominal bracket when the caller gives none
 
 
 class ImplicitError(RuntimeError):
@@ -65,7 +65,7 @@ def slope(criterion, t0, f0, where, first=FIRST_STEP, halvings=HALVINGS, agreeme
     return Slope(last[0], last[1], False, runs)
 
 
-def coefficient(criterion, perturbed, t0, f0, gradient, sigma, where, width=WIDTH_UNKNOWN, halvings=HALVINGS):
+def coefficient(criterion, perturbed, t0, f0, gradient, sigma, where, width=NOMINAL_WIDTH, halvings=HALVINGS):
     """dt/dP of one perturbation by the implicit function theorem, dt/dP = -(dF/dP) / (dF/dt).
 
     criterion(t, perturbation) runs the criterion; perturbed(scale) is the perturbation at the nominal
@@ -108,7 +108,7 @@ def _direct(criterion, perturbed, t0, sigma, predicted, width, where, runs):
             return criterion(offset, perturbation)
 
         if predicted is None:
-            centre, half = t0, UNKNOWN_WIDTH
+            centre, half = t0, UNPREDICTED_WIDTH
         else:
             centre = t0 + sign * predicted
             half = max(DIRECT_WIDTH, DIRECT_SHARE * abs(predicted))

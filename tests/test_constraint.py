@@ -220,6 +220,16 @@ def test_unsaved_channel_current_fails_with_the_device_named():
         charged(vectors, ("NM2", "NM9"))
 
 
+@pytest.mark.parametrize("missing", ["opens", "output_far"])
+def test_charge_window_without_its_ends_fails(missing):
+    vectors = waveforms(50e-12, 60e-12)
+    vectors[current_vector("NM2")] = np.zeros_like(vectors["time"])
+    ends = {"opens": OPENS, "output_far": FAR, missing: None}
+    with pytest.raises(MeasureError, match="charge window needs"):
+        measure_flip_flop(vectors, "CLK", "QN", VDD / 2, VDD / 2, "rise", "fall", WINDOWS["reference"],
+                          WINDOWS["trial"], WINDOWS["stored"], devices=("NM2",), **ends)
+
+
 def test_failed_trial_capture_with_devices_fails():
     vectors = waveforms(50e-12, None)
     vectors[current_vector("NM2")] = np.zeros_like(vectors["time"])

@@ -8,7 +8,7 @@ from evalsigma.constraint import FAILED, TOLERANCE, Point, SearchError
 from evalsigma.constraint_sigma import (SAMPLE_STEP, SAMPLE_WIDENINGS, SAMPLE_WIDTH, ConstraintSigmaError,
                                         SampleTask, merge_full, probe_factor, probe_run, probe_setting, rows_of,
                                         sample_task)
-from evalsigma.implicit import (DIRECT_TOLERANCE, FIRST_STEP, HALVINGS, ImplicitError, Slope, UNKNOWN_WIDTH,
+from evalsigma.implicit import (DIRECT_TOLERANCE, FIRST_STEP, HALVINGS, ImplicitError, Slope, UNPREDICTED_WIDTH,
                                 coefficient, slope)
 from evalsigma.sensitivity import Row
 from evalsigma.variation import PARAMETERS, Perturbation
@@ -170,7 +170,7 @@ def test_response_past_the_band_at_every_step_is_searched_around_its_shift():
 def test_unsettled_slope_goes_straight_to_the_direct_search():
     response = Response()
     result = implicit(response, gradient=Slope(-A, LAST_STEP, False, 10), width=5.0)
-    assert [offset for offset, _, _ in response.calls[:2]] == [T0 - UNKNOWN_WIDTH, T0 + UNKNOWN_WIDTH]
+    assert [offset for offset, _, _ in response.calls[:2]] == [T0 - UNPREDICTED_WIDTH, T0 + UNPREDICTED_WIDTH]
     assert {abs(perturbation) for _, perturbation, _ in response.calls} == {SIGMA}
     assert result.direct and result.scale == 0.0
     assert result.value == pytest.approx(C, abs=DIRECT_TOLERANCE / (2 * SIGMA))

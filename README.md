@@ -37,6 +37,8 @@ The tests run three accuracy gates of the specification, and a miss fails CI. No
 | setup (D rising) and hold (D falling) sigma at 40 by 40 ps: screened against full, and both against a Monte Carlo of 50 directly searched samples | 3 %, and the class bound and own interval | the same |
 | whole timed path in OpenSTA against ngspice | 10 % | tests/test_timed_path.py |
 
+Which of the fresh-run checks a cell takes is listed per cell in config/grids.toml [ci.checks]: DFFHQNx1 takes all of them, DFFHQNx2 a sample (nominal and screened sigma at 40 ps and 5.76 fF with no full method or Monte Carlo, the constraint tables at 40 by 40 ps and between points, the constraint sigma tables between points and the pin capacitance). A cell with a record and no entry there fails the check.
+
 CI prints the tables of the last two runs from build/tt/check.txt and build/timed_path.txt.
 
 ## Sign-off
