@@ -267,6 +267,28 @@ def publish(corner):
 LEFT_OUT = "left_out"       # folder of the records folder that holds the study's verdicts per cell
 
 
+def playback_miss(where, values):
+    """The line of a playback error over its limit, or None."""
+    if values["playback_passed"]:
+        return None
+    return f"{where}: playback error {values['playback_worst']:.3f} ps over {values['playback_limit']:.3f} ps"
+
+
+def screened_miss(where, values):
+    """The line of a screened sigma past the bound from the full one, or None."""
+    if values["screened_pass"]:
+        return None
+    return f"{where}: screened sigma {values['screened_error_pct']:+.2f} % from full, over {screening.BOUND:g} %"
+
+
+def _where_delay(table, item):
+    return f"{table} at {item['slew']:g} ps {item['load']:g} fF"
+
+
+def _where_constraint(item):
+    return f"{item['timing_type']} {item['table']} at {item['slew']:g} by {item['load']:g} ps"
+
+
 def left_out_tables(results, verdicts, constraints, constraint_verdicts):
     """Every sigma table with a miss at a compared point (class bound, own interval, playback or screened
     against full), with its reasons."""
@@ -275,23 +297,16 @@ def left_out_tables(results, verdicts, constraints, constraint_verdicts):
         for table, name in DELAY_CLASSES.items():
             reasons = [str(miss) for miss in verdicts[arc][name].misses]
             for item in items:
+                where = _where_delay(table, item)
                 values = item["tables"][table]
-                where = f"{table} at {item['slew']:g} ps {item['load']:g} fF"
-                if not values["playback_passed"]:
-                    reasons.append(f"{where}: playback error {values['playback_worst']:.3f} ps over "
-                                   f"{values['playback_limit']:.3f} ps")
-                if not values["screened_pass"]:
-                    reasons.append(f"{where}: screened sigma {values['screened_error_pct']:+.2f} % from full")
+                reasons += [line for line in (playback_miss(where, values), screened_miss(where, values)) if line]
             if reasons:
                 found[("delay", arc, table)] = reasons
     for item in constraints:
-        where = f"{item['timing_type']} {item['table']} {item['slew']:g} by {item['load']:g} ps"
-        reasons = [str(miss) for miss in constraint_verdicts[item["class"]].misses if miss.point == where]
-        if not item["playback_passed"]:
-            reasons.append(f"{where}: playback error {item['playback_worst']:.3f} ps over "
-                           f"{item['playback_limit']:.3f} ps")
-        if not item["screened_pass"]:
-            reasons.append(f"{where}: screened sigma {item['screened_error_pct']:+.2f} % from full")
+        point = f"{item['timing_type']} {item['table']} {item['slew']:g} by {item['load']:g} ps"
+        where = _where_constraint(item)
+        reasons = [str(miss) for miss in constraint_verdicts[item["class"]].misses if miss.point == point]
+        reasons += [line for line in (playback_miss(where, item), screened_miss(where, item)) if line]
         if reasons:
             found.setdefault(("constraint", item["timing_type"], item["table"]), []).extend(reasons)
     return [{"kind": kind, "arc": arc, "table": table, "reasons": reasons}
@@ -688,16 +703,13 @@ def monte_carlo_failures(results, verdicts):
     failures = [f"{miss}" for verdict in verdicts.values() for miss in verdict.misses]
     for item in results:
         for table, values in item["tables"].items():
-            if not values["playback_passed"]:
-                failures.append(f"{table} at {item['slew']:g} ps {item['load']:g} fF: playback error "
-                                f"{values['playback_worst']:.3f} ps over {values['playback_limit']:.3f} ps")
+            failures += [line for line in [playback_miss(_where_delay(table, item), values)] if line]
     return failures
 
 
 def screened_failures(results):
-    return [f"{table} at {item['slew']:g} ps {item['load']:g} fF: screened sigma "
-            f"{values['screened_error_pct']:+.2f} % from full, over {screening.BOUND:g} %"
-            for item in results for table, values in item["tables"].items() if not values["screened_pass"]]
+    return [line for item in results for table, values in item["tables"].items()
+            for line in [screened_miss(_where_delay(table, item), values)] if line]
 
 
 def run_study(corner, cell, workers):
@@ -998,13 +1010,8 @@ def constraint_class_verdicts(results, m=None):
 def constraint_failures(results, verdicts):
     failures = [f"{miss}" for verdict in verdicts.values() for miss in verdict.misses]
     for item in results:
-        where = f"{item['timing_type']} {item['table']} at {item['slew']:g} by {item['load']:g} ps"
-        if not item["playback_passed"]:
-            failures.append(f"{where}: playback error {item['playback_worst']:.3f} ps over "
-                            f"{item['playback_limit']:.3f} ps")
-        if not item["screened_pass"]:
-            failures.append(f"{where}: screened sigma {item['screened_error_pct']:+.2f} % from full, over "
-                            f"{screening.BOUND:g} %")
+        where = _where_constraint(item)
+        failures += [line for line in (playback_miss(where, item), screened_miss(where, item)) if line]
     return failures
 
 
