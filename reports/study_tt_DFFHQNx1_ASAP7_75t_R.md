@@ -1,6 +1,6 @@
 # Study of DFFHQNx1_ASAP7_75t_R at TT
 
-Made by `evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R` at commit 1be6a03. This invocation took 26 s of wall time on 1 worker (8 cores on the machine) and simulated no run; every run was read from the point store of earlier invocations, so the time is not that of the study's runs. The file is written by evalsigma/report.py.
+Made by `evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R` at commit 130b76d. This invocation took 32 s of wall time on 1 worker (8 cores on the machine) and simulated no run; every run was read from the point store of earlier invocations, so the time is not that of the study's runs. The file is written by evalsigma/report.py.
 
 Runs of the study, simulated now or read from the store, that needed a retry, by kind: nodeset 1, shunt 7.
 
