@@ -235,8 +235,9 @@ Third round
      - high
      - The output stage is found from the ports of the output net's parasitic subcircuit instance.
      - tests/test_screening.py: a made-up netlist gives its stage from the output net's instance, a cell
-       with no stage fails, every described cell has a stage (NM11 and NM23 on DFFHQNx1), and at 320 ps
-       and 46.08 fF an ngspice run gives a reference transistor outside the stage and keeps NM0.
+       with no stage fails, every described cell has a stage (NM11 and NM23 on DFFHQNx1, NM11, NM12,
+       NM24 and NM25 on DFFHQNx2), and at 320 ps and 46.08 fF an ngspice run gives a reference
+       transistor outside the stage and keeps NM0.
    * - T3
      - The charge window of an excursion criterion has no end.
      - high
