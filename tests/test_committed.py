@@ -62,11 +62,37 @@ def test_written_centre_sigma_matches_hand_calculation():
     for record in records():
         rows = sensitivity.read(COMMITTED / "records" / f"{record['cell']}.centre.csv")
         cell = cell_group(library, record["cell"])
+        left_out = study_left_out(record["cell"])
         for delay in record["delay"]:
             timing = timing_group(cell, delay["pin"], "related_pin", delay["related"])
-            misses += centre_misses(timing, rows, study.arc_name(delay), sensitivity.DELAY_TABLES,
+            tables = [table for table in sensitivity.DELAY_TABLES
+                      if ("delay", study.arc_name(delay), table) not in left_out]
+            misses += centre_misses(timing, rows, study.arc_name(delay), tables,
                                     f"{record['cell']} {study.arc_name(delay)}")
+            for table in set(sensitivity.DELAY_TABLES) - set(tables):
+                if timing.get_groups(f"ocv_sigma_{table}"):
+                    misses.append(f"{record['cell']} {study.arc_name(delay)} ocv_sigma_{table} is written but left out")
     assert misses == []
+
+
+def pending_rows():
+    rows = {}
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            key, _, reason = line.partition(" ")
+            rows[key] = reason.strip()
+    return rows
+
+
+def test_every_left_out_table_stands_on_pending():
+    rows = pending_rows()
+    missing = []
+    for path in sorted((COMMITTED / "records" / study.LEFT_OUT).glob("*.json")):
+        for item in json.loads(path.read_text())["tables"]:
+            key = f"lvf:{path.stem}/tt/{item['arc']}"
+            if f"ocv_sigma_{item['table']}" not in rows.get(key, ""):
+                missing.append(f"{key} does not name ocv_sigma_{item['table']}")
+    assert missing == []
 
 
 def study_left_out(cell):
