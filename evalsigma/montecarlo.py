@@ -15,6 +15,7 @@ BATCH = 5                   # samples in one job
 GROUP = "clock_to_output"   # one transient gives all four delay tables
 RELATIVE_LIMIT = 0.05       # playback error, of the simulated value
 ABSOLUTE_LIMIT = 2.0        # ps, playback error floor
+FITTED_PAIRS = 12           # pairs of the least-squares linear fit on the samples
 
 
 class MonteCarloError(RuntimeError):
@@ -282,3 +283,35 @@ def playback(coefficients, draws, nominal, simulated, sigma):
     worst = int(np.argmax(errors / limits))
     return Playback(float(errors[worst]), worst, float(limits[worst]),
                     float(np.sqrt(np.mean(residual ** 2)) / sigma))
+
+
+# BEST LINEAR FIT ON THE SAMPLES
+
+def fitted_playback(coefficients, sigmas, draws, simulated, count=FITTED_PAIRS):
+    """Playback of the least-squares linear fit, on the samples themselves, of the simulated values in the
+    count pairs of largest |C s| and a constant. It fits the very samples it is judged on, so its RMS residual
+    is the least that any linear model in those pairs reaches on them. It is a measure of how far the samples
+    lie from every such model, not a check of the sensitivity model."""
+    coefficients = np.asarray(coefficients, dtype=float)
+    sigmas = np.asarray(sigmas, dtype=float)
+    draws = np.asarray(draws, dtype=float)
+    simulated = np.asarray(simulated, dtype=float)
+    if coefficients.shape != sigmas.shape or draws.shape != (simulated.size, coefficients.size):
+        raise MonteCarloError(f"draws of shape {draws.shape} do not match {simulated.size} samples of "
+                              f"{coefficients.size} pairs")
+    if not 0 < count <= coefficients.size:
+        raise MonteCarloError(f"a fit on {count} pairs needs between 1 and {coefficients.size}")
+    if simulated.size <= count + 1:
+        raise MonteCarloError(f"{simulated.size} samples cannot judge a fit of {count + 1} terms")
+    if not (np.all(np.isfinite(draws)) and np.all(np.isfinite(simulated))):
+        raise MonteCarloError("the fit holds a non-finite value")
+    # Ties go to the earlier pair, so the choice does not depend on the sort's stability.
+    chosen = sorted(range(coefficients.size), key=lambda index: (-abs(coefficients[index] * sigmas[index]), index))
+    terms = np.column_stack([np.ones(simulated.size), draws[:, chosen[:count]]])
+    solution, *_ = np.linalg.lstsq(terms, simulated, rcond=None)
+    residual = terms @ solution - simulated
+    errors = np.abs(residual)
+    limits = np.maximum(RELATIVE_LIMIT * np.abs(simulated), ABSOLUTE_LIMIT)
+    worst = int(np.argmax(errors / limits))
+    return Playback(float(errors[worst]), worst, float(limits[worst]),
+                    float(np.sqrt(np.mean(residual ** 2)) / sample_sigma(simulated)))

@@ -157,11 +157,17 @@ def _constraint_lines(constraints, verdicts, thinning):
                      f"{screened['shrunk']}, {screened['direct']}, {screened['recentred']} | {step} | "
                      f"{len(item['carrying'])} | {', '.join(item['parameters'])} |")
     lines += ["", "### Constraint playback", "",
-              "| arc | point | worst error (ps) | limit (ps) | RMS residual over sigma |", "|---|---|---|---|---|"]
+              "The sensitivity model's linear prediction of each sample against its searched value, and beside "
+              f"it a least-squares fit of the same samples in a constant and the {montecarlo.FITTED_PAIRS} pairs "
+              "of largest |C s|. The fit is made on the samples it is measured on, so it shows how far they lie "
+              "from any linear model in those pairs, and it is no check of the written sigma.", "",
+              "| arc | point | worst error (ps) | limit (ps) | RMS residual over sigma | fit's worst error (ps) | "
+              "fit's limit (ps) | fit's RMS residual over sigma |", "|---|---|---|---|---|---|---|---|"]
     for item in constraints:
         lines.append(f"| {item['timing_type']} {item['table']} | {item['slew']:g} by {item['load']:g} ps | "
                      f"{item['playback_worst']:.3f} | {item['playback_limit']:.3f} | "
-                     f"{item['playback_rms_over_sigma']:.3f} |")
+                     f"{item['playback_rms_over_sigma']:.3f} | {item['fitted_worst']:.3f} | "
+                     f"{item['fitted_limit']:.3f} | {item['fitted_rms_over_sigma']:.3f} |")
     lines += ["", "### Thinning the constraint sigma grid", "",
               "The written sigma table (7 by 7) and the same table on every other index (5, 20, 80 and 320 ps on "
               "both axes), each interpolated bilinearly, against a direct screened run at a point no table was "
@@ -222,7 +228,7 @@ def write(setup, results, verdicts, failures, simulated, retries, constraints=()
                              "screened_ps", "monte_carlo_ps", "n", "interval_low_ps", "interval_high_ps",
                              "class_bound_ps", "screened_error_pct", "widened_samples", "playback_worst_ps",
                              "playback_limit_ps", "playback_rms_over_sigma", "runs_full", "runs_screened",
-                             "runs_monte_carlo"])
+                             "runs_monte_carlo", "fitted_worst_ps", "fitted_limit_ps"])
             for item in constraints:
                 verdict = constraint_verdicts[item["class"]]
                 low, high = montecarlo.interval(item["n"], verdict.points)
@@ -233,7 +239,8 @@ def write(setup, results, verdicts, failures, simulated, retries, constraints=()
                                  f"{item['screened_error_pct']:.4f}", item["widened"],
                                  f"{item['playback_worst']:.5f}", f"{item['playback_limit']:.5f}",
                                  f"{item['playback_rms_over_sigma']:.5f}", item["runs"]["full"],
-                                 item["runs"]["screened"], item["runs"]["monte_carlo"]])
+                                 item["runs"]["screened"], item["runs"]["monte_carlo"],
+                                 f"{item['fitted_worst']:.5f}", f"{item['fitted_limit']:.5f}"])
 
     lines = [f"# Study of {name} at {corner.upper()}", "",
              f"Made by `evalsigma study --corner {corner} --cell {name}` at commit {commit}. This "

@@ -952,6 +952,8 @@ def constraint_compared_point(setup, point, t0, n, full, screened):
     coefficients = montecarlo.coefficients(rows, constraint_sigma.arc_name(point), point.table,
                                            point.constrained_slew, point.related_slew, setup.pairs)
     replay = montecarlo.playback(coefficients, samples.draws, t0, samples.values, sigma_mc)
+    fitted = montecarlo.fitted_playback(coefficients, [pair.sigma for pair in setup.pairs], samples.draws,
+                                        samples.values)
     predicted = t0 + samples.draws @ np.asarray(coefficients)
     return {"timing_type": point.timing_type, "table": point.table, "slew": point.constrained_slew,
             "load": point.related_slew, "class": CONSTRAINT_CLASSES[(point.group, point.table)], "t0": t0,
@@ -959,6 +961,7 @@ def constraint_compared_point(setup, point, t0, n, full, screened):
             "screened_pass": verdict["pass"], "misses": verdict["misses"], "monte_carlo": sigma_mc, "n": n,
             "widened": samples.widened, "playback_worst": replay.worst, "playback_limit": replay.limit,
             "playback_rms_over_sigma": replay.rms_over_sigma, "playback_passed": replay.passed,
+            "fitted_worst": fitted.worst, "fitted_limit": fitted.limit, "fitted_rms_over_sigma": fitted.rms_over_sigma,
             "residuals": (samples.values - predicted).tolist(),
             "carrying": result["carrying"], "reference": result["reference"], "parameters": result["parameters"],
             "runs": {"full": counts["runs"], "screened": result["runs"], "monte_carlo": samples.runs},

@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import subprocess
 import sys
@@ -506,3 +507,66 @@ def test_split_jobs_keep_sample_order(sampled):
     values = measurements(setup.runner.run(jobs), SAMPLES)
     for table in DELAY_TABLES:
         assert values[table].tolist() == samples.values[table].tolist()
+
+
+# LEAST-SQUARES FIT ON THE SAMPLES
+
+def fit_case(interaction=0.0, order=(0, 1, 2)):
+    # Three pairs with C s of 5, 3 and 0.1 ps; the response is linear in them plus an optional product of
+    # the first two in sigma units.
+    generator = np.random.default_rng(7)
+    sigmas = np.array([0.01, 0.02, 0.01])
+    coefficients = np.array([500.0, 150.0, 10.0])
+    draws = generator.normal(size=(200, 3)) * sigmas
+    units = draws / sigmas
+    simulated = 20.0 + draws @ coefficients + interaction * units[:, 0] * units[:, 1]
+    index = list(order)
+    return coefficients[index], sigmas[index], draws[:, index], simulated
+
+
+def test_linear_response_fits_exactly_but_for_the_dropped_pair():
+    fitted = montecarlo.fitted_playback(*fit_case(), count=3)
+    assert fitted.worst == pytest.approx(0.0, abs=1e-9)
+    # Without the third pair (0.1 ps a sigma) the fit misses by about its own spread.
+    fitted = montecarlo.fitted_playback(*fit_case(), count=2)
+    assert 0.1 < fitted.worst < 0.5
+    assert fitted.rms_over_sigma == pytest.approx(0.1 / math.sqrt(25 + 9 + 0.01), rel=0.2)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_fit_takes_the_largest_pairs_in_any_order(order):
+    assert montecarlo.fitted_playback(*fit_case(order=order), count=2).worst == pytest.approx(
+        montecarlo.fitted_playback(*fit_case(), count=2).worst)
+
+
+def test_product_of_two_pairs_stays_in_the_fit_residual():
+    # A product term of 0.5 ps per sigma squared reaches about 0.5 times the largest |z1 z2| of 200
+    # samples, which no linear term can take up.
+    coefficients, sigmas, draws, simulated = fit_case(interaction=0.5)
+    units = draws / sigmas
+    fitted = montecarlo.fitted_playback(coefficients, sigmas, draws, simulated, count=3)
+    largest = 0.5 * np.max(np.abs(units[:, 0] * units[:, 1]))
+    assert 0.7 * largest < fitted.worst < 1.3 * largest
+    assert fitted.limit == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("count", [0, 4])
+def test_fit_on_no_pair_or_more_pairs_than_drawn_fails(count):
+    with pytest.raises(MonteCarloError, match="needs between 1 and 3"):
+        montecarlo.fitted_playback(*fit_case(), count=count)
+
+
+def test_fit_with_too_few_samples_or_a_non_finite_value_fails():
+    coefficients, sigmas, draws, simulated = fit_case()
+    with pytest.raises(MonteCarloError, match="cannot judge"):
+        montecarlo.fitted_playback(coefficients, sigmas, draws[:3], simulated[:3], count=2)
+    simulated = simulated.copy()
+    simulated[4] = np.nan
+    with pytest.raises(MonteCarloError, match="non-finite"):
+        montecarlo.fitted_playback(coefficients, sigmas, draws, simulated, count=2)
+
+
+def test_fit_of_mismatched_draws_fails():
+    coefficients, sigmas, draws, simulated = fit_case()
+    with pytest.raises(MonteCarloError, match="do not match"):
+        montecarlo.fitted_playback(coefficients, sigmas, draws[:, :2], simulated)
