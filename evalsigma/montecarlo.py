@@ -287,11 +287,11 @@ def playback(coefficients, draws, nominal, simulated, sigma):
 
 # BEST LINEAR FIT ON THE SAMPLES
 
-def fitted_playback(coefficients, sigmas, draws, simulated, count=FITTED_PAIRS):
-    """Playback of the least-squares linear fit, on the samples themselves, of the simulated values in the
-    count pairs of largest |C s| and a constant. It fits the very samples it is judged on, so its RMS residual
-    is the least that any linear model in those pairs reaches on them. It is a measure of how far the samples
-    lie from every such model, not a check of the sensitivity model."""
+def fitted_playback(coefficients, sigmas, draws, nominal, simulated, count=FITTED_PAIRS):
+    """Playback of the sensitivity model with its constant and the coefficients of its count pairs of largest
+    |C s| refitted by least squares on the samples themselves; the other coefficients stay. The model is one
+    of the candidates of the fit, so the fit's RMS residual is never above the model's. It measures how far the
+    samples lie from any linear model near the sensitivity model, and it is no check of that model."""
     coefficients = np.asarray(coefficients, dtype=float)
     sigmas = np.asarray(sigmas, dtype=float)
     draws = np.asarray(draws, dtype=float)
@@ -303,13 +303,14 @@ def fitted_playback(coefficients, sigmas, draws, simulated, count=FITTED_PAIRS):
         raise MonteCarloError(f"a fit on {count} pairs needs between 1 and {coefficients.size}")
     if simulated.size <= count + 1:
         raise MonteCarloError(f"{simulated.size} samples cannot judge a fit of {count + 1} terms")
-    if not (np.all(np.isfinite(draws)) and np.all(np.isfinite(simulated))):
+    if not (np.all(np.isfinite(draws)) and np.all(np.isfinite(simulated)) and math.isfinite(nominal)):
         raise MonteCarloError("the fit holds a non-finite value")
     # Ties go to the earlier pair, so the choice does not depend on the sort's stability.
     chosen = sorted(range(coefficients.size), key=lambda index: (-abs(coefficients[index] * sigmas[index]), index))
     terms = np.column_stack([np.ones(simulated.size), draws[:, chosen[:count]]])
-    solution, *_ = np.linalg.lstsq(terms, simulated, rcond=None)
-    residual = terms @ solution - simulated
+    model = simulated - (nominal + draws @ coefficients)
+    solution, *_ = np.linalg.lstsq(terms, model, rcond=None)
+    residual = terms @ solution - model
     errors = np.abs(residual)
     limits = np.maximum(RELATIVE_LIMIT * np.abs(simulated), ABSOLUTE_LIMIT)
     worst = int(np.argmax(errors / limits))

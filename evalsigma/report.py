@@ -157,10 +157,11 @@ def _constraint_lines(constraints, verdicts, thinning):
                      f"{screened['shrunk']}, {screened['direct']}, {screened['recentred']} | {step} | "
                      f"{len(item['carrying'])} | {', '.join(item['parameters'])} |")
     lines += ["", "### Constraint playback", "",
-              "The sensitivity model's linear prediction of each sample against its searched value, and beside "
-              f"it a least-squares fit of the same samples in a constant and the {montecarlo.FITTED_PAIRS} pairs "
-              "of largest |C s|. The fit is made on the samples it is measured on, so it shows how far they lie "
-              "from any linear model in those pairs, and it is no check of the written sigma.", "",
+              "The sensitivity model's linear prediction of each sample against its searched value. Beside it "
+              f"is the same model with its constant and its {montecarlo.FITTED_PAIRS} coefficients of largest "
+              "|C s| refitted by least squares on the same samples. The fit is made on the samples it is measured "
+              "on, so it shows how far they lie from any linear model near the sensitivity model, and it is no "
+              "check of the written sigma.", "",
               "| arc | point | worst error (ps) | limit (ps) | RMS residual over sigma | fit's worst error (ps) | "
               "fit's limit (ps) | fit's RMS residual over sigma |", "|---|---|---|---|---|---|---|---|"]
     for item in constraints:

@@ -952,7 +952,7 @@ def constraint_compared_point(setup, point, t0, n, full, screened):
     coefficients = montecarlo.coefficients(rows, constraint_sigma.arc_name(point), point.table,
                                            point.constrained_slew, point.related_slew, setup.pairs)
     replay = montecarlo.playback(coefficients, samples.draws, t0, samples.values, sigma_mc)
-    fitted = montecarlo.fitted_playback(coefficients, [pair.sigma for pair in setup.pairs], samples.draws,
+    fitted = montecarlo.fitted_playback(coefficients, [pair.sigma for pair in setup.pairs], samples.draws, t0,
                                         samples.values)
     predicted = t0 + samples.draws @ np.asarray(coefficients)
     return {"timing_type": point.timing_type, "table": point.table, "slew": point.constrained_slew,

@@ -511,43 +511,61 @@ def test_split_jobs_keep_sample_order(sampled):
 
 # LEAST-SQUARES FIT ON THE SAMPLES
 
-def fit_case(interaction=0.0, order=(0, 1, 2)):
-    # Three pairs with C s of 5, 3 and 0.1 ps; the response is linear in them plus an optional product of
-    # the first two in sigma units.
+NOMINAL = 20.0
+SIGMAS = np.array([0.01, 0.02, 0.01])
+TRUE = np.array([500.0, 150.0, 10.0])      # C s of 5, 3 and 0.1 ps
+
+
+def fit_case(model=TRUE, interaction=0.0, order=(0, 1, 2)):
+    # The response is linear in three pairs, plus an optional product of the first two in sigma units;
+    # model gives the coefficients that the sensitivity model holds.
     generator = np.random.default_rng(7)
-    sigmas = np.array([0.01, 0.02, 0.01])
-    coefficients = np.array([500.0, 150.0, 10.0])
-    draws = generator.normal(size=(200, 3)) * sigmas
-    units = draws / sigmas
-    simulated = 20.0 + draws @ coefficients + interaction * units[:, 0] * units[:, 1]
+    draws = generator.normal(size=(200, 3)) * SIGMAS
+    units = draws / SIGMAS
+    simulated = NOMINAL + draws @ TRUE + interaction * units[:, 0] * units[:, 1]
     index = list(order)
-    return coefficients[index], sigmas[index], draws[:, index], simulated
+    return np.asarray(model)[index], SIGMAS[index], draws[:, index], NOMINAL, simulated
 
 
-def test_linear_response_fits_exactly_but_for_the_dropped_pair():
-    fitted = montecarlo.fitted_playback(*fit_case(), count=3)
-    assert fitted.worst == pytest.approx(0.0, abs=1e-9)
-    # Without the third pair (0.1 ps a sigma) the fit misses by about its own spread.
-    fitted = montecarlo.fitted_playback(*fit_case(), count=2)
+def test_exact_model_fits_with_no_residual():
+    assert montecarlo.fitted_playback(*fit_case(), count=2).worst == pytest.approx(0.0, abs=1e-9)
+
+
+def test_wrong_large_coefficients_are_refitted():
+    # The model's two largest coefficients are 10 % off; the fit takes both back.
+    case = fit_case(model=TRUE * [1.1, 0.9, 1.0])
+    played = montecarlo.playback(case[0], case[2], NOMINAL, case[4], montecarlo.sample_sigma(case[4]))
+    assert played.worst > 1.0
+    assert montecarlo.fitted_playback(*case, count=2).worst == pytest.approx(0.0, abs=1e-9)
+
+
+def test_wrong_small_coefficient_stays_when_left_out_of_the_fit():
+    # The third pair's coefficient is 0 in the model (0.1 ps a sigma); a fit on two pairs keeps that error.
+    case = fit_case(model=TRUE * [1.0, 1.0, 0.0])
+    fitted = montecarlo.fitted_playback(*case, count=2)
     assert 0.1 < fitted.worst < 0.5
     assert fitted.rms_over_sigma == pytest.approx(0.1 / math.sqrt(25 + 9 + 0.01), rel=0.2)
+    assert montecarlo.fitted_playback(*case, count=3).worst == pytest.approx(0.0, abs=1e-9)
 
 
 @pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
 def test_fit_takes_the_largest_pairs_in_any_order(order):
-    assert montecarlo.fitted_playback(*fit_case(order=order), count=2).worst == pytest.approx(
-        montecarlo.fitted_playback(*fit_case(), count=2).worst)
+    model = TRUE * [1.0, 1.0, 0.0]
+    assert montecarlo.fitted_playback(*fit_case(model=model, order=order), count=2).worst == pytest.approx(
+        montecarlo.fitted_playback(*fit_case(model=model), count=2).worst)
 
 
 def test_product_of_two_pairs_stays_in_the_fit_residual():
     # A product term of 0.5 ps per sigma squared reaches about 0.5 times the largest |z1 z2| of 200
-    # samples, which no linear term can take up.
-    coefficients, sigmas, draws, simulated = fit_case(interaction=0.5)
+    # samples, which no linear term can take up; the fit's RMS is never above the model's.
+    coefficients, sigmas, draws, nominal, simulated = fit_case(interaction=0.5)
     units = draws / sigmas
-    fitted = montecarlo.fitted_playback(coefficients, sigmas, draws, simulated, count=3)
+    fitted = montecarlo.fitted_playback(coefficients, sigmas, draws, nominal, simulated, count=3)
+    played = montecarlo.playback(coefficients, draws, nominal, simulated, montecarlo.sample_sigma(simulated))
     largest = 0.5 * np.max(np.abs(units[:, 0] * units[:, 1]))
     assert 0.7 * largest < fitted.worst < 1.3 * largest
     assert fitted.limit == pytest.approx(2.0)
+    assert fitted.rms_over_sigma <= played.rms_over_sigma
 
 
 @pytest.mark.parametrize("count", [0, 4])
@@ -557,16 +575,16 @@ def test_fit_on_no_pair_or_more_pairs_than_drawn_fails(count):
 
 
 def test_fit_with_too_few_samples_or_a_non_finite_value_fails():
-    coefficients, sigmas, draws, simulated = fit_case()
+    coefficients, sigmas, draws, nominal, simulated = fit_case()
     with pytest.raises(MonteCarloError, match="cannot judge"):
-        montecarlo.fitted_playback(coefficients, sigmas, draws[:3], simulated[:3], count=2)
+        montecarlo.fitted_playback(coefficients, sigmas, draws[:3], nominal, simulated[:3], count=2)
     simulated = simulated.copy()
     simulated[4] = np.nan
     with pytest.raises(MonteCarloError, match="non-finite"):
-        montecarlo.fitted_playback(coefficients, sigmas, draws, simulated, count=2)
+        montecarlo.fitted_playback(coefficients, sigmas, draws, nominal, simulated, count=2)
 
 
 def test_fit_of_mismatched_draws_fails():
-    coefficients, sigmas, draws, simulated = fit_case()
+    coefficients, sigmas, draws, nominal, simulated = fit_case()
     with pytest.raises(MonteCarloError, match="do not match"):
-        montecarlo.fitted_playback(coefficients, sigmas, draws[:, :2], simulated)
+        montecarlo.fitted_playback(coefficients, sigmas, draws[:, :2], nominal, simulated)
