@@ -1,6 +1,6 @@
 # Study of DFFHQNx1_ASAP7_75t_R at TT
 
-Made by `evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R` at commit 130b76d. This invocation took 32 s of wall time on 1 worker (8 cores on the machine) and simulated no run; every run was read from the point store of earlier invocations, so the time is not that of the study's runs. The file is written by evalsigma/report.py.
+Made by `evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R` at commit f102e4f. This invocation took 23 s of wall time on 1 worker (8 cores on the machine) and simulated no run; every run was read from the point store of earlier invocations, so the time is not that of the study's runs. The file is written by evalsigma/report.py.
 
 Runs of the study, simulated now or read from the store, that needed a retry, by kind: nodeset 1, shunt 7.
 
@@ -194,28 +194,30 @@ Runs of each method at a point as it would need them on its own. Shrunk counts t
 
 ### Constraint playback
 
-| arc | point | worst error (ps) | limit (ps) | RMS residual over sigma |
-|---|---|---|---|---|
-| setup_rising rise_constraint | 5 by 5 ps | 1.361 | 2.000 | 0.196 |
-| setup_rising rise_constraint | 5 by 320 ps | 1.885 | 2.000 | 0.041 |
-| setup_rising rise_constraint | 320 by 5 ps | 2.295 | 2.000 | 0.069 |
-| setup_rising rise_constraint | 320 by 320 ps | 1.732 | 2.000 | 0.045 |
-| setup_rising rise_constraint | 40 by 40 ps | 1.714 | 2.000 | 0.135 |
-| setup_rising fall_constraint | 5 by 5 ps | 1.298 | 2.000 | 0.165 |
-| setup_rising fall_constraint | 5 by 320 ps | 1.260 | 2.000 | 0.042 |
-| setup_rising fall_constraint | 320 by 5 ps | 1.551 | 2.174 | 0.059 |
-| setup_rising fall_constraint | 320 by 320 ps | 2.738 | 2.000 | 0.045 |
-| setup_rising fall_constraint | 40 by 40 ps | 1.374 | 2.000 | 0.107 |
-| hold_rising rise_constraint | 5 by 5 ps | 0.188 | 2.000 | 0.072 |
-| hold_rising rise_constraint | 5 by 320 ps | 1.507 | 2.000 | 0.047 |
-| hold_rising rise_constraint | 320 by 5 ps | 2.115 | 2.000 | 0.068 |
-| hold_rising rise_constraint | 320 by 320 ps | 2.811 | 2.000 | 0.054 |
-| hold_rising rise_constraint | 40 by 40 ps | 0.256 | 2.000 | 0.039 |
-| hold_rising fall_constraint | 5 by 5 ps | 0.307 | 2.000 | 0.100 |
-| hold_rising fall_constraint | 5 by 320 ps | 1.627 | 2.000 | 0.046 |
-| hold_rising fall_constraint | 320 by 5 ps | 4.667 | 2.000 | 0.114 |
-| hold_rising fall_constraint | 320 by 320 ps | 3.920 | 2.000 | 0.084 |
-| hold_rising fall_constraint | 40 by 40 ps | 0.604 | 2.000 | 0.063 |
+The sensitivity model's linear prediction of each sample against its searched value. Beside it is the same model with its constant and its 12 coefficients of largest |C s| refitted by least squares on the same samples. The fit is made on the samples it is measured on, so it shows how far they lie from any linear model near the sensitivity model, and it is no check of the written sigma.
+
+| arc | point | worst error (ps) | limit (ps) | RMS residual over sigma | fit's worst error (ps) | fit's limit (ps) | fit's RMS residual over sigma |
+|---|---|---|---|---|---|---|---|
+| setup_rising rise_constraint | 5 by 5 ps | 1.361 | 2.000 | 0.196 | 1.009 | 2.000 | 0.140 |
+| setup_rising rise_constraint | 5 by 320 ps | 1.885 | 2.000 | 0.041 | 1.406 | 2.000 | 0.038 |
+| setup_rising rise_constraint | 320 by 5 ps | 2.295 | 2.000 | 0.069 | 1.659 | 2.000 | 0.048 |
+| setup_rising rise_constraint | 320 by 320 ps | 1.732 | 2.000 | 0.045 | 1.550 | 2.000 | 0.039 |
+| setup_rising rise_constraint | 40 by 40 ps | 1.714 | 2.000 | 0.135 | 1.301 | 2.000 | 0.100 |
+| setup_rising fall_constraint | 5 by 5 ps | 1.298 | 2.000 | 0.165 | 0.860 | 2.000 | 0.127 |
+| setup_rising fall_constraint | 5 by 320 ps | 1.260 | 2.000 | 0.042 | 1.215 | 2.000 | 0.038 |
+| setup_rising fall_constraint | 320 by 5 ps | 1.551 | 2.174 | 0.059 | 1.392 | 2.174 | 0.049 |
+| setup_rising fall_constraint | 320 by 320 ps | 2.738 | 2.000 | 0.045 | 2.278 | 2.000 | 0.043 |
+| setup_rising fall_constraint | 40 by 40 ps | 1.374 | 2.000 | 0.107 | 1.069 | 2.000 | 0.085 |
+| hold_rising rise_constraint | 5 by 5 ps | 0.188 | 2.000 | 0.072 | 0.158 | 2.000 | 0.066 |
+| hold_rising rise_constraint | 5 by 320 ps | 1.507 | 2.000 | 0.047 | 1.013 | 2.000 | 0.034 |
+| hold_rising rise_constraint | 320 by 5 ps | 2.115 | 2.000 | 0.068 | 1.918 | 2.000 | 0.057 |
+| hold_rising rise_constraint | 320 by 320 ps | 2.811 | 2.000 | 0.054 | 2.734 | 2.000 | 0.053 |
+| hold_rising rise_constraint | 40 by 40 ps | 0.256 | 2.000 | 0.039 | 0.211 | 2.000 | 0.029 |
+| hold_rising fall_constraint | 5 by 5 ps | 0.307 | 2.000 | 0.100 | 0.246 | 2.000 | 0.082 |
+| hold_rising fall_constraint | 5 by 320 ps | 1.627 | 2.000 | 0.046 | 1.283 | 2.000 | 0.033 |
+| hold_rising fall_constraint | 320 by 5 ps | 4.667 | 2.000 | 0.114 | 3.332 | 2.000 | 0.087 |
+| hold_rising fall_constraint | 320 by 320 ps | 3.920 | 2.000 | 0.084 | 2.703 | 2.000 | 0.054 |
+| hold_rising fall_constraint | 40 by 40 ps | 0.604 | 2.000 | 0.063 | 0.583 | 2.000 | 0.061 |
 
 ### Thinning the constraint sigma grid
 
