@@ -27,11 +27,27 @@ class Session:
         self.ngspice = NgSpiceShared.new_instance()
         self.ngspice.exec_command("set num_threads=1")
         self.ngspice.exec_command(f"osdi {osdi}")
+        # NgSpiceShared gives one instance a process, so a new session first removes an earlier one's circuits.
+        for _ in range(len(self.circuits())):
+            self.ngspice.exec_command("remcirc")
         self.deck = None
+        self.loaded = False     # whether ngspice holds a circuit, which the next load removes
         self.log = []
         self.altered = {}       # device and parameter -> the last alter command, to replay on a reload
         self.retry = None       # how the last transient got through, where it needed a retry
         self.statistics = {}    # Newton iterations, time points and seconds of the last transient
+
+    def circuits(self):
+        """The circuits that ngspice holds, a line each as setcirc lists them."""
+        from InSpice.Spice.NgSpice.Shared import NgSpiceCommandError
+
+        try:
+            listing = self.ngspice.exec_command("setcirc")
+        except NgSpiceCommandError as error:
+            if "aren't any circuits" in self.ngspice.stderr:
+                return []
+            raise SimulationError(f"ngspice refused 'setcirc': {self.ngspice.stderr.strip()[-400:]}") from error
+        return [line for line in listing.splitlines() if line.strip() and "circuits loaded" not in line.lower()]
 
     def _command(self, command):
         from InSpice.Spice.NgSpice.Shared import NgSpiceCommandError
@@ -51,7 +67,12 @@ class Session:
         self.log = []
         self.altered = {}
         self.ngspice.exec_command("destroy all")
+        # ngspice keeps every circuit it was given, about 1.4 MB each for a flip-flop deck, so a worker
+        # that runs thousands of decks would run out of memory.
+        if self.loaded:
+            self.ngspice.exec_command("remcirc")
         self.ngspice.load_circuit(deck)
+        self.loaded = True
         errors = self.ngspice.stdout.lower()
         if "error" in errors:
             raise SimulationError(f"ngspice could not load {self.folder / 'deck.sp'}: {errors[-400:]}")

@@ -63,4 +63,4 @@ It simulates the written library again (logic, arcs, constraints and capacitance
 | sta/ | OpenSTA scripts of the POCV path and the timed path gate |
 | reports/ | committed study reports |
 | tests/ | pytest, with tests/cases (our own inputs), tests/fixtures (tool output kept as printed) and tests/faults (planted bugs) |
-| doc/ | design review table (design_review.rst) and budget |
+| doc/ | design review table (design_review.rst), budget, and the x2 drive against x1 (drive.md) |

@@ -50,6 +50,20 @@ An earlier characterisation of the same work, on the testbench with a 40 ps rest
 
 The study that followed (`evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R --workers 8`, at commit e7a45e7) read the constraint Monte Carlo samples from the store, where a separate job with the same seeds had run them: 20 points of 200 samples, 1 013 to 2 155 runs a point, 28 053 in all, 7.0 runs a sample. The invocation itself took 716 s on 8 workers and simulated 3 334 runs, mostly the last Monte Carlo points and the screened runs of the thinning measurement.
 
+## Characterisation of DFFHQNx2 at TT
+
+`evalsigma characterize --corner tt --cells DFFHQNx2_ASAP7_75t_R --workers 7`, at commit 713058c with the x2 description added, started from a point store that held no DFFHQNx2 run. It took 7 134 s of wall time on 7 workers, while a job on the eighth core ran Monte Carlo samples of the study ahead of it.
+
+| work | runs |
+|---|---|
+| screened sensitivity of CLK to QN at 49 points | 7 135 (113 to 161 a point) |
+| full implicit-function sensitivity at the 20 compared constraint points | 9 083 |
+| screened constraint sigma at 196 points | 41 862 (104 to 666 a point) |
+
+The screened constraint runs are 16 % over those of DFFHQNx1 (36 243) and 42 % over the architecture's 29 400 for one cell. The x2 cell has two more transistors, and hold is again the dearer arc, 23 422 runs over its two tables against 20 772 for x1.
+
+The study that followed (`evalsigma study --corner tt --cell DFFHQNx2_ASAP7_75t_R --workers 7`, at commit 5125d85) took 3 091 s of wall time and simulated 25 587 runs. A job on the eighth core had run ahead of it the 1 000 delay samples and the constraint samples of setup at 320 by 320 ps (both tables) and of hold with D falling at 320 by 320 ps and 320 by 5 ps, which the study read from the store. Another such job, which ran every run in its own process, was stopped by the kernel at 6.3 GB, because ngspice kept every circuit that it had been given (about 1.4 MB each). The session now removes the old circuit before it loads a deck (tests/test_spice_session.py), and memory then stayed at 185 MB over 80 constraint runs of new decks where it had grown by 112 MB.
+
 ## Study of DFFHQNx1 CLK to QN at TT
 
 `evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R --workers 6` was run again at commit 3150e09 in a fresh clone with an empty point store, pinned to six cores while CI ran on the other two. It simulated 2 055 runs (nominal, full and screened sensitivity and 200 Monte Carlo samples at each of the five compared points) in 616 s, and its CSV and picture equal the committed ones.
