@@ -15,7 +15,7 @@ BATCH = 5                   # samples in one job
 GROUP = "clock_to_output"   # one transient gives all four delay tables
 RELATIVE_LIMIT = 0.05       # playback error, of the simulated value
 ABSOLUTE_LIMIT = 2.0        # ps, playback error floor
-FITTED_PAIRS = 12           # pairs of the least-squares linear fit on the samples
+FITTED_PAIRS = 12           # largest pairs whose coefficients the playback fit refits on the samples
 
 
 class MonteCarloError(RuntimeError):

@@ -414,8 +414,7 @@ def screening_lines(cell, arc, point, screen, verdict):
 
 def check_delay(setup, record, tolerance, failures, lines):
     """Nominal, screened and full sigma and the Monte Carlo comparison at the CI delay point."""
-    slew, load = grids()["ci"]["delay_point"]
-    point = (float(slew), float(load))
+    point = tuple(float(value) for value in grids()["ci"]["delay_point"])
     count = int(grids()["ci"]["delay_samples"])
     nominal = nominal_delays(setup, [point])
     for delay, entry in zip(setup.cell.description["delay"], record["delay"]):
@@ -423,14 +422,9 @@ def check_delay(setup, record, tolerance, failures, lines):
         found = screening_lines(setup.cell.name, arc_name(delay), point, *screened[1:3])
         lines.extend(found)
         failures.extend(line.strip() for line in found if "screening miss" in line)
-        row = _index_of(entry["index_1"], point[0], "slew")
-        column = _index_of(entry["index_2"], point[1], "load")
-        for table in sensitivitymod.DELAY_TABLES:
-            where = f"{setup.cell.name} {arc_name(delay)} {table} at {slew:g} ps {load:g} fF"
-            _compare(failures, lines, where, entry["tables"][table][row][column],
-                     nominal[point][table], tolerance)
-            _compare(failures, lines, f"{where} sigma", entry["sigma"][table][row][column],
-                     screened[2][table]["screened"], tolerance)
+        _compare_delay_entry(f"{setup.cell.name} {arc_name(delay)}", entry, point, nominal[point],
+                             {table: screened[2][table]["screened"] for table in sensitivitymod.DELAY_TABLES},
+                             tolerance, failures, lines)
 
         result = compared_point(setup, delay, point, count, screened)
         verdicts = class_verdicts([result])
@@ -564,26 +558,30 @@ def check_capacitance(setup, record, tolerance, failures, lines):
                      tolerance)
 
 
+def _compare_delay_entry(where, entry, point, nominal, sigma, tolerance, failures, lines):
+    """The record's nominal and sigma tables of one delay arc at a grid point against fresh values."""
+    row = _index_of(entry["index_1"], point[0], "slew")
+    column = _index_of(entry["index_2"], point[1], "load")
+    for table in sensitivitymod.DELAY_TABLES:
+        what = f"{where} {table} at {point[0]:g} ps {point[1]:g} fF"
+        _compare(failures, lines, what, entry["tables"][table][row][column], nominal[table], tolerance)
+        written = (entry.get("sigma") or {}).get(table)
+        if written is None:
+            failures.append(f"{what}: the record has no sigma table")
+            continue
+        _compare(failures, lines, f"{what} sigma", written[row][column], sigma[table], tolerance)
+
+
 def check_delay_sample(setup, record, tolerance, failures, lines):
     """Nominal tables and the screened sigma at the CI delay point against the record, the screen signed by the
     record's probe signs; no full method and no Monte Carlo."""
-    slew, load = grids()["ci"]["delay_point"]
-    point = (float(slew), float(load))
+    point = tuple(float(value) for value in grids()["ci"]["delay_point"])
     nominal = nominal_delays(setup, [point])
     for delay, entry in zip(setup.cell.description["delay"], record["delay"]):
         where = f"{setup.cell.name} {arc_name(delay)}"
         screens, screened = screened_points(setup, delay, [point], nominal, signs_from_record(entry, where))
-        sigma = screening.screened_sigma(screens[point], screened[point])
-        row = _index_of(entry["index_1"], point[0], "slew")
-        column = _index_of(entry["index_2"], point[1], "load")
-        for table in sensitivitymod.DELAY_TABLES:
-            what = f"{where} {table} at {slew:g} ps {load:g} fF"
-            _compare(failures, lines, what, entry["tables"][table][row][column], nominal[point][table], tolerance)
-            written = (entry.get("sigma") or {}).get(table)
-            if written is None:
-                lines.append(f"{what} sigma: not written, the study left it out (signoff/pending)")
-                continue
-            _compare(failures, lines, f"{what} sigma", written[row][column], sigma[table], tolerance)
+        _compare_delay_entry(where, entry, point, nominal[point],
+                             screening.screened_sigma(screens[point], screened[point]), tolerance, failures, lines)
 
 
 def ci_checks(cell):
@@ -1083,7 +1081,7 @@ def check_constraint_sigma_between(setup, record, failures, lines):
             if (timing_type, table) not in written:
                 lines.append(f"{setup.cell.name} {timing_type} {table} sigma between points: not written, left "
                              f"out (signoff/pending); not run")
-    direct, entries = _direct_constraint_sigma(setup, record, wanted, written)
+    direct, _ = _direct_constraint_sigma(setup, record, wanted, written)
     for point, value in direct.items():
         where = f"{setup.cell.name} {point.timing_type}"
         table = interpolated(entries[point.timing_type], "sigma", point.table, point.constrained_slew,

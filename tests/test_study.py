@@ -134,6 +134,44 @@ def test_empty_cell_list_is_refused(kit, requested):
 
 # CI CHECKS OF EACH CELL
 
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def delay_entry(sigma=True):
+    # 2 by 2 tables whose corners all differ; the CI point is index (1, 0).
+    entry = {"index_1": [5.0, 40.0], "index_2": [5.76, 11.52],
+             "tables": {table: [[10.0, 11.0], [12.0 + number, 13.0]] for number, table in enumerate(TABLES)}}
+    if sigma:
+        entry["sigma"] = {table: [[1.0, 1.1], [1.2 + number, 1.3]] for number, table in enumerate(TABLES)}
+    return entry
+
+
+def compared_entry(entry, nominal, sigma):
+    failures, lines = [], []
+    study._compare_delay_entry("cell arc", entry, (40.0, 5.76), nominal, sigma, LIMIT, failures, lines)
+    return failures, lines
+
+
+def test_delay_entry_inside_the_limit_passes():
+    nominal = {table: 12.0 + number for number, table in enumerate(TABLES)}
+    sigma = {table: 1.2 + number for number, table in enumerate(TABLES)}
+    failures, lines = compared_entry(delay_entry(), nominal, sigma)
+    assert failures == [] and len(lines) == 8
+
+
+def test_delay_entry_past_the_limit_fails_with_the_table_named():
+    nominal = {table: 12.0 + number for number, table in enumerate(TABLES)}
+    sigma = {table: 1.2 + number for number, table in enumerate(TABLES)}
+    sigma["cell_fall"] = 2.2 * 1.006
+    failures, _ = compared_entry(delay_entry(), nominal, sigma)
+    assert len(failures) == 1 and "cell_fall at 40 ps 5.76 fF sigma" in failures[0]
+
+
+def test_delay_entry_without_sigma_tables_fails():
+    nominal = {table: 12.0 + number for number, table in enumerate(TABLES)}
+    failures, _ = compared_entry(delay_entry(sigma=False), nominal, {table: 1.0 for table in TABLES})
+    assert len(failures) == 4 and all("the record has no sigma table" in line for line in failures)
+
 def with_checks(monkeypatch, checks):
     configured = study.grids()
     configured["ci"]["checks"] = checks
