@@ -4,6 +4,8 @@ from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
+from . import kit as kitmod
+
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
 DECKS = ROOT / "decks"
@@ -84,15 +86,59 @@ def initial_state(cell, captured, vdd, instance="xdut", nets=None):
     return ".ic " + " ".join(terms)
 
 
+# RESISTOR FLOOR
+
+# The kit's extracted netlists hold a few 10 micro-ohm resistors. Raising them to the floor keeps KLU
+# well conditioned (SDFHx1 r17 on N_M18_s took about 9 Newton iterations a time point and rejected points).
+RESISTOR_FLOOR = 1e-2       # ohm
+
+
+def floor_resistors(name, text):
+    """The subcircuit text with every resistor below RESISTOR_FLOOR raised to it, and the count raised."""
+    lines = []
+    raised = 0
+    subcircuit = name
+    for line in text.splitlines():
+        tokens = line.split()
+        if tokens and tokens[0].lower() == ".subckt":
+            subcircuit = tokens[1]
+        if tokens and tokens[0][0] in "rR":
+            where = f"{name}: resistor '{line}' in {subcircuit}"
+            if len(tokens) < 4:
+                raise CellError(f"{where} has no value")
+            try:
+                value = kitmod.parse_value(tokens[3])
+            except kitmod.KitError as error:
+                raise CellError(f"{where}: {error}") from error
+            if value <= 0:
+                raise CellError(f"{where} is not a positive resistance")
+            if value < RESISTOR_FLOOR:
+                tokens[3] = f"{RESISTOR_FLOOR:g}"
+                line = " ".join(tokens)
+                raised += 1
+        lines.append(line)
+    return "\n".join(lines) + "\n", raised
+
+
+# NETLIST
+
 def _digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
 
 
-def write_netlist(cell, folder):
+def write_netlist(cell, folder, floored=True):
+    """The cell's netlist for the testbenches. Unfloored, the extracted resistors keep the kit's values,
+    which only the floor comparison of evalsigma.price uses."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{cell.name}.sp"
-    text = f"* {cell.name} from the kit's RVT SPICE netlist, M devices as OSDI N instances\n" + cell.subcircuit.text
+    if floored:
+        body, raised = floor_resistors(cell.name, cell.subcircuit.text)
+        floor = f"{RESISTOR_FLOOR * 1e3:g} milliohm"
+        resistors = f"{raised} extracted resistor{'' if raised == 1 else 's'} below {floor} raised to {floor}"
+    else:
+        body, resistors = cell.subcircuit.text, "extracted resistors as in the kit"
+    text = f"* {cell.name} from the kit's RVT SPICE netlist, M devices as OSDI N instances, {resistors}\n" + body
     if not path.exists() or path.read_text() != text:
         path.write_text(text)
     return path

@@ -1,6 +1,7 @@
 import os
 import re
 from dataclasses import dataclass, field
+from decimal import Decimal
 from functools import lru_cache
 from pathlib import Path
 
@@ -132,13 +133,17 @@ def subcircuit_names(path):
                      if line.lower().startswith(".subckt") and not line.split()[1].startswith("PM_"))
 
 
-def _parse_value(token):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]?)", token)
+SUFFIXES = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "meg": 6, "g": 9, "t": 12}   # power of ten
+
+
+def parse_value(token):
+    """A SPICE number with an optional scale suffix. Any other trailing letter is refused, because SPICE
+    would drop it and read a garbled value as a plausible one."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", token, re.I)
     if not match:
         raise KitError(f"cannot read the number '{token}'")
-    value = float(match.group(1))
-    return value * scale.get(match.group(2).lower(), 1.0)
+    # Decimal keeps a suffixed value such as 10m exactly equal to 0.01
+    return float(Decimal(match.group(1)).scaleb(SUFFIXES.get((match.group(2) or "").lower(), 0)))
 
 
 def extract_subcircuit(path, cell):
@@ -171,7 +176,7 @@ def extract_subcircuit(path, cell):
             transistors.append(Transistor(
                 name=name, polarity="n" if model.startswith("n") else "p",
                 drain=drain, gate=gate, source=source, model=model,
-                length=_parse_value(params["l"]), nfin=int(params["nfin"])))
+                length=parse_value(params["l"]), nfin=int(params["nfin"])))
             rest = " ".join(f"{key.upper() if key == 'l' else key}={value}" for key, value in params.items())
             line = f"{name} {drain} {gate} {source} {bulk} {model} {rest}"
         out.append(line)

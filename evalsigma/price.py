@@ -1,9 +1,13 @@
 import argparse
 import subprocess
 import time
+from dataclasses import replace
 
-from . import nominal, study
+from . import cells, nominal, study
+from .sensitivity import DELAY_TABLES
 from .spice import worker_session
+
+FLOOR_POINTS = ((40.0, 5.76), (320.0, 46.08))   # ps, fF
 
 
 def batch_deck(job):
@@ -13,17 +17,61 @@ def batch_deck(job):
             ".control\nset num_threads=1\nrun\n.endc\n.end\n")
 
 
+# RESISTOR FLOOR
+
+def floor_runs(setup, points):
+    """The nominal clock-to-output run at each point with the extracted resistors as in the kit and with
+    the floor, each with its measurement and ngspice's counts."""
+    folder = study.BUILD / setup.kit.corner / "price" / "netlists"
+    netlists = (("as extracted", cells.write_netlist(setup.cell, folder, floored=False)),
+                ("floored", setup.context.netlist))
+    runs = []
+    for slew, load in points:
+        for resistors, netlist in netlists:
+            job = nominal.clock_to_output_job(replace(setup.context, netlist=netlist), slew, load)
+            result = setup.runner.run([job], title=f"{resistors} {slew:g} ps {load:g} fF")[0][0]
+            runs.append((slew, load, resistors, result, setup.runner.statistics(job)[0]))
+    return runs
+
+
+def floor_table(runs):
+    """Both runs of each point, then what the floor moved, in the order floor_runs gives them."""
+    lines = ["| slew (ps) | load (fF) | resistors | Newton iterations | per accepted point | rejected points "
+             "| retry | " + " | ".join(f"{table} (ps)" for table in DELAY_TABLES) + " |",
+             "|---|---|---|---|---|---|---|" + "---|" * len(DELAY_TABLES)]
+    for extracted, floored in zip(runs[::2], runs[1::2]):
+        for slew, load, resistors, result, counts in (extracted, floored):
+            values = " | ".join(f"{result[table]:.5f}" for table in DELAY_TABLES)
+            lines.append(f"| {slew:g} | {load:g} | {resistors} | {counts['iterations']} | "
+                         f"{counts['iterations'] / counts['points']:.2f} | {counts['rejected']} | "
+                         f"{counts.get('retry') or 'none'} | {values} |")
+        moved = " | ".join(f"{floored[3][table] - extracted[3][table]:+.5f}" for table in DELAY_TABLES)
+        lines.append(f"| {slew:g} | {load:g} | moved by the floor | | | | | {moved} |")
+    return lines
+
+
+# COMMAND
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m evalsigma.price",
-                                     description="price of one DFFHQNx1 run, in process and as ngspice -b")
+                                     description="price of one clock-to-output run, in process and as ngspice -b")
+    parser.add_argument("--cell", default="DFFHQNx1_ASAP7_75t_R")
     parser.add_argument("--runs", type=int, default=10)
     parser.add_argument("--slew", type=float, default=40.0)
     parser.add_argument("--load", type=float, default=5.76)
+    parser.add_argument("--floor", action="store_true",
+                        help="instead of the price, the nominal run with and without the resistor floor at "
+                        + " and ".join(f"{slew:g} ps by {load:g} fF" for slew, load in FLOOR_POINTS))
     arguments = parser.parse_args(argv)
     if arguments.runs < 1:
         parser.error("--runs must be at least 1")
 
-    setup = study.Setup("tt", "DFFHQNx1_ASAP7_75t_R", workers=1)
+    setup = study.Setup("tt", arguments.cell, workers=1)
+    if arguments.floor:
+        print(setup.context.netlist.read_text().splitlines()[0])
+        print("\n".join(floor_table(floor_runs(setup, FLOOR_POINTS))))
+        return
+
     job = nominal.clock_to_output_job(setup.context, arguments.slew, arguments.load)
     folder = study.BUILD / "tt" / "price"
     folder.mkdir(parents=True, exist_ok=True)

@@ -2,7 +2,7 @@
 
 evalsigma computes LVF sigma for ASAP7 sequential cells from the intra-cell model of the SSTA article (Improve SSTA library characterisation, the section on intra-cell variation). Each transistor carries its own perturbation of threshold voltage, mobility, gate length and fin thickness, with a declared sigma. The sensitivities are found by central finite differences in ngspice, and the sigma is taken analytically as sqrt(sum (C s)^2). The screened method keeps only the transistors that carry the arc, by the channel charge each conducts in the nominal run, and the parameters that dominate at each point, found by two coherent probes a parameter and output edge. Its sigma is the one written at every grid point, and the full method runs at the compared points to judge it. Setup and hold sigma use the same screen on the run at the nominal constraint, with sensitivities by the implicit function theorem, dt/dP = -(dF/dP) / (dF/dt), on the criterion F of the arc, and steps that shrink (or fall back to a direct search) where a perturbed run would lose the capture. A seeded Monte Carlo run on the same points is the reference for both, and it searches every sample's constraint directly. The tool writes one Liberty file per corner with NLDM tables and ocv_sigma tables that OpenSTA and Yosys read.
 
-Everything runs on the kit's own files: the RVT SPICE netlist (the extracted .sp), BSIM-CMG through bsimcmg.osdi, the corner's model card, and the header of the kit's SEQ RVT Liberty for units, thresholds and indexes. No table value is copied from a shipped library.
+Everything runs on the kit's own files: the RVT SPICE netlist (the extracted .sp), BSIM-CMG through bsimcmg.osdi, the corner's model card, and the header of the kit's SEQ RVT Liberty for units, thresholds and indexes. No table value is copied from a shipped library. The one change made to the kit's netlist is a floor on its extracted resistors. Every resistor below 10 milliohm is written as 10 milliohm, because one of the kit's 10 micro-ohm resistors (r17 of SDFHx1) leaves the KLU solution ill-conditioned, and the header of each written netlist gives the count (doc/budget.md).
 
 ## Commands
 
