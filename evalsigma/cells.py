@@ -94,9 +94,10 @@ RESISTOR_FLOOR = 1e-2       # ohm
 
 
 def floor_resistors(name, text):
-    """The subcircuit text with every resistor below RESISTOR_FLOOR raised to it, and the count raised."""
+    """The subcircuit text with every resistor below RESISTOR_FLOOR raised to it, and the raised resistors
+    as (subcircuit, resistor) pairs."""
     lines = []
-    raised = 0
+    raised = []
     subcircuit = name
     for line in text.splitlines():
         tokens = line.split()
@@ -115,7 +116,7 @@ def floor_resistors(name, text):
             if value < RESISTOR_FLOOR:
                 tokens[3] = f"{RESISTOR_FLOOR:g}"
                 line = " ".join(tokens)
-                raised += 1
+                raised.append((subcircuit, tokens[0]))
         lines.append(line)
     return "\n".join(lines) + "\n", raised
 
@@ -135,7 +136,8 @@ def write_netlist(cell, folder, floored=True):
     if floored:
         body, raised = floor_resistors(cell.name, cell.subcircuit.text)
         floor = f"{RESISTOR_FLOOR * 1e3:g} milliohm"
-        resistors = f"{raised} extracted resistor{'' if raised == 1 else 's'} below {floor} raised to {floor}"
+        count = len(raised)
+        resistors = f"{count} extracted resistor{'' if count == 1 else 's'} below {floor} raised to {floor}"
     else:
         body, resistors = cell.subcircuit.text, "extracted resistors as in the kit"
     text = f"* {cell.name} from the kit's RVT SPICE netlist, M devices as OSDI N instances, {resistors}\n" + body

@@ -69,6 +69,8 @@ def main(argv=None):
     setup = study.Setup("tt", arguments.cell, workers=1)
     if arguments.floor:
         print(setup.context.netlist.read_text().splitlines()[0])
+        raised = cells.floor_resistors(setup.cell.name, setup.cell.subcircuit.text)[1]
+        print("raised: " + ", ".join(f"{resistor} in {subcircuit}" for subcircuit, resistor in raised))
         print("\n".join(floor_table(floor_runs(setup, FLOOR_POINTS))))
         return
 

@@ -41,7 +41,8 @@ def test_unfloored_netlist_keeps_the_kit_values(tmp_path):
 
 def test_kit_flip_flop_has_three_resistors_under_the_floor():
     text = kit.locate().subcircuit("DFFHQNx1_ASAP7_75t_R").text
-    assert cells.floor_resistors("DFFHQNx1_ASAP7_75t_R", text)[1] == 3
+    assert sorted(cells.floor_resistors("DFFHQNx1_ASAP7_75t_R", text)[1]) == [
+        ("PM_DFFHQNx1_ASAP7_75t_R%12", "r5"), ("PM_DFFHQNx1_ASAP7_75t_R%4", "r63"), ("PM_DFFHQNx1_ASAP7_75t_R%4", "r64")]
 
 
 @pytest.mark.parametrize("line, message", [
