@@ -18,6 +18,23 @@ These prices were taken before the start-state fix. Since then the set-up edge o
 
 The largest internal step is now 0.75 ps, the largest that keeps the five compared points within 0.03 ps and 1 % of a 0.5 ps run (reports/timestep_tt_DFFHQNx1_ASAP7_75t_R.md). In that study a worker ran 0.83 times as many runs per second at 0.75 ps as at 1 ps, so a run now costs about 1.2 times the prices above.
 
+## Resistor floor
+
+The netlist writer raises every extracted resistor below 10 milliohm to 10 milliohm (RESISTOR_FLOOR in evalsigma/cells.py). In DFFHQNx1 it raises three resistors of 10 micro-ohm: r63 and r64 in PM_DFFHQNx1_ASAP7_75t_R%4, the net driven by the CLK inverter, and r5 in PM_DFFHQNx1_ASAP7_75t_R%12 on N_M2_d. We ran the nominal clock-to-output testbench with the kit's values and with the floor on one worker, at commit ededec8, by
+
+    .venv/bin/python -m evalsigma.price --floor
+
+| slew (ps) | load (fF) | resistors | Newton iterations | per accepted point | rejected points | cell_rise (ps) | cell_fall (ps) | rise_transition (ps) | fall_transition (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| 40 | 5.76 | as extracted | 3742 | 2.83 | 0 | 85.99445 | 85.65175 | 62.21208 | 55.21230 |
+| 40 | 5.76 | floored | 3571 | 2.71 | 0 | 85.99445 | 85.65175 | 62.21208 | 55.21230 |
+| 320 | 46.08 | as extracted | 12687 | 2.41 | 0 | 288.85093 | 265.66552 | 413.03803 | 326.36078 |
+| 320 | 46.08 | floored | 12506 | 2.38 | 0 | 288.85088 | 265.66566 | 413.03802 | 326.36081 |
+
+Newton iterations are ngspice's total for the run, operating point included, and neither run needed a retry. Both runs of a point accept the same number of time points (1 320 and 5 262), because the largest internal step sets them. The floor saves 4.6 % of the iterations at 40 ps by 5.76 fF and 1.4 % at 320 ps by 46.08 fF. At 40 ps by 5.76 fF both delays moved by 0.00001 ps and the transitions by less. At 320 ps by 46.08 fF cell_rise moved by -0.00005 ps, cell_fall by +0.00014 ps, rise_transition by -0.00002 ps and fall_transition by +0.00004 ps.
+
+SDFHx1 is not in the comparison. The testbench takes the cell's pins, clock, data pin and storage nodes from its description in cells/, and SDFHx1 has none yet.
+
 ## Characterisation of DFFHQNx1 at TT
 
 `evalsigma characterize --corner tt --workers 8` with the charge screen and the 0.75 ps largest step, from an empty point store (every earlier run had another key), took 1 322 s of wall time on 8 workers with no other load.
