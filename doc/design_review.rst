@@ -261,7 +261,7 @@ Third round
      - medium
      - The budget tables are recomputed, and CI reads probe signs from the committed records.
      - CI reads the delay probe signs and the constraint probe centre rows from the committed records
-       (evalsigma/study.py, signs_from_record and centre_rows_from_record, with tests of garbled
+       (evalsigma/common.py, signs_from_record and centre_rows_from_record, with tests of garbled
        records). The CI time on two cores stands in doc/budget.md.
 
 Listed misses

@@ -1,7 +1,9 @@
 import argparse
 import sys
 
-from . import report, study, timed_path
+from . import characterize as characterizemod
+from . import check as checkmod
+from . import common, report, study, timed_path
 from .runner import cores
 
 
@@ -47,16 +49,16 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "characterize":
-            study.characterize(arguments.corner, arguments.cells, arguments.workers)
+            characterizemod.characterize(arguments.corner, arguments.cells, arguments.workers)
         elif arguments.command == "liberty":
-            path = study.write_library(arguments.corner, study.COMMITTED / arguments.corner / "records")
+            path = characterizemod.write_library(arguments.corner, common.COMMITTED / arguments.corner / "records")
             print(f"wrote {path}")
         elif arguments.command == "check":
-            if study.check(arguments.corner, arguments.cells, arguments.workers):
+            if checkmod.check(arguments.corner, arguments.cells, arguments.workers):
                 return 1
         elif arguments.command == "screen":
-            lines, misses = study.screen_check(arguments.corner, arguments.cell, arguments.slew,
-                                               arguments.load, arguments.workers)
+            lines, misses = checkmod.screen_check(arguments.corner, arguments.cell, arguments.slew,
+                                                  arguments.load, arguments.workers)
             print("\n".join(lines))
             if misses:
                 print(f"SCREEN FAIL: {len(misses)} screening miss(es)")
@@ -69,19 +71,19 @@ def main(argv=None):
                 return 1
         elif arguments.command == "study":
             # The sibling's study is read first, so a missing one fails before the runs.
-            report.read_sibling(study.Setup(arguments.corner, arguments.cell, 1, quiet=True))
+            report.read_sibling(common.Setup(arguments.corner, arguments.cell, 1, quiet=True))
             found = study.run_study(arguments.corner, arguments.cell, arguments.workers)
             path, failures = report.write(*found)
             print(f"wrote {path}")
             for line in failures:
                 print(f"MISS {line}")
             _, results, verdicts, _, _, _, constraints, constraint_verdicts, _ = found
-            left_out = study.left_out_tables(results, verdicts, constraints, constraint_verdicts)
-            print(f"wrote {study.write_left_out(arguments.corner, arguments.cell, left_out)}")
+            left_out = characterizemod.left_out_tables(results, verdicts, constraints, constraint_verdicts)
+            print(f"wrote {characterizemod.write_left_out(arguments.corner, arguments.cell, left_out)}")
             for item in left_out:
                 print(f"LEFT OUT {item['kind']} {item['arc']} ocv_sigma_{item['table']}: {item['reasons'][0]}")
-            study.publish(arguments.corner)
-    except (study.StudyError, RuntimeError, ValueError) as error:
+            characterizemod.publish(arguments.corner)
+    except (common.StudyError, RuntimeError, ValueError) as error:
         print(f"evalsigma: {error}", file=sys.stderr)
         return 2
     return 0

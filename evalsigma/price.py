@@ -2,7 +2,7 @@ import argparse
 import subprocess
 import time
 
-from . import nominal, study
+from . import common, nominal
 from .spice import worker_session
 
 
@@ -23,9 +23,9 @@ def main(argv=None):
     if arguments.runs < 1:
         parser.error("--runs must be at least 1")
 
-    setup = study.Setup("tt", "DFFHQNx1_ASAP7_75t_R", workers=1)
+    setup = common.Setup("tt", "DFFHQNx1_ASAP7_75t_R", workers=1)
     job = nominal.clock_to_output_job(setup.context, arguments.slew, arguments.load)
-    folder = study.BUILD / "tt" / "price"
+    folder = common.BUILD / "tt" / "price"
     folder.mkdir(parents=True, exist_ok=True)
     simulated_ns = job.stop * 1e9
 

@@ -9,7 +9,7 @@ from pathlib import Path
 from . import montecarlo, screening, variation
 from .cells import ROOT
 from .config import grids
-from .study import DELAY_CLASSES, SIGMA_BETWEEN
+from .common import DELAY_CLASSES, SIGMA_BETWEEN
 
 REPORTS = ROOT / "reports"
 STARTED = time.time()

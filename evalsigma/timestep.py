@@ -12,7 +12,7 @@ from .cells import ROOT
 from .runner import cores
 from .sensitivity import DELAY_TABLES
 from .stimulus import PS
-from .study import Setup, arc_name, study_points
+from .common import Setup, arc_name, study_points
 
 REFERENCE = 0.5             # ps, largest step of the runs every candidate is compared with
 DELAY_BOUND = 0.03          # ps, on every figure of the nominal run

@@ -16,3 +16,8 @@ def testbench(tmp_path_factory):
     netlist = cells.write_netlist(cell, folder / "netlists")
     runner = Runner(folder=folder, osdi=kit.osdi, workers=2, quiet=True)
     return kit, cell, netlist, runner, folder
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return kitmod.locate()

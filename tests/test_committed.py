@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from evalsigma import constraint_sigma, sensitivity, study
+from evalsigma import characterize, check, common, constraint_sigma, sensitivity
 from evalsigma.runner import cores
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -66,12 +66,13 @@ def test_written_centre_sigma_matches_hand_calculation():
         for delay in record["delay"]:
             timing = timing_group(cell, delay["pin"], "related_pin", delay["related"])
             tables = [table for table in sensitivity.DELAY_TABLES
-                      if ("delay", study.arc_name(delay), table) not in left_out]
-            misses += centre_misses(timing, rows, study.arc_name(delay), tables,
-                                    f"{record['cell']} {study.arc_name(delay)}")
+                      if ("delay", common.arc_name(delay), table) not in left_out]
+            misses += centre_misses(timing, rows, common.arc_name(delay), tables,
+                                    f"{record['cell']} {common.arc_name(delay)}")
             for table in set(sensitivity.DELAY_TABLES) - set(tables):
                 if timing.get_groups(f"ocv_sigma_{table}"):
-                    misses.append(f"{record['cell']} {study.arc_name(delay)} ocv_sigma_{table} is written but left out")
+                    misses.append(f"{record['cell']} {common.arc_name(delay)} ocv_sigma_{table} is written but "
+                                  "left out")
     assert misses == []
 
 
@@ -87,7 +88,7 @@ def pending_rows():
 def test_every_left_out_table_stands_on_pending():
     rows = pending_rows()
     missing = []
-    for path in sorted((COMMITTED / "records" / study.LEFT_OUT).glob("*.json")):
+    for path in sorted((COMMITTED / "records" / characterize.LEFT_OUT).glob("*.json")):
         for item in json.loads(path.read_text())["tables"]:
             key = f"lvf:{path.stem}/tt/{item['arc']}"
             if f"ocv_sigma_{item['table']}" not in rows.get(key, ""):
@@ -96,7 +97,7 @@ def test_every_left_out_table_stands_on_pending():
 
 
 def study_left_out(cell):
-    path = COMMITTED / "records" / study.LEFT_OUT / f"{cell}.json"
+    path = COMMITTED / "records" / characterize.LEFT_OUT / f"{cell}.json"
     if not path.is_file():
         return set()
     return {(item["kind"], item["arc"], item["table"]) for item in json.loads(path.read_text())["tables"]}
@@ -116,7 +117,7 @@ def test_written_centre_constraint_sigma_matches_hand_calculation():
             # the record's other sigma tables are written.
             tables = [table for table in constraint_sigma.TABLES
                       if table in entry["sigma"] and ("constraint", entry["timing_type"], table) not in left_out]
-            misses += centre_misses(timing, rows, study.constraint_arc_name(entry), tables,
+            misses += centre_misses(timing, rows, characterize.constraint_arc_name(entry), tables,
                                     f"{record['cell']} {entry['timing_type']}")
             for table in set(constraint_sigma.TABLES) - set(tables):
                 if timing.get_groups(f"ocv_sigma_{table}"):
@@ -126,5 +127,5 @@ def test_written_centre_constraint_sigma_matches_hand_calculation():
 
 @pytest.mark.spice
 def test_ci_points_simulated_afresh_match_the_records():
-    failures = study.check("tt", "all", WORKERS)
+    failures = check.check("tt", "all", WORKERS)
     assert failures == []

@@ -8,7 +8,7 @@ from evalsigma.constraint import FAILED, Point, context_of, evaluate, search, se
 from evalsigma.constraint_sigma import Task, full_task
 from evalsigma.implicit import FIRST_STEP, ImplicitError
 from evalsigma.spice import worker_session
-from evalsigma.study import restore_of
+from evalsigma.common import restore_of
 
 AGREEMENT = 0.05            # implicit against direct coefficient, relative
 DIRECT_TOLERANCE = 0.01     # ps

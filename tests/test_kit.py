@@ -1,6 +1,6 @@
 import pytest
 
-from evalsigma import cells, kit, study
+from evalsigma import cells, common, kit
 from evalsigma.cli import main
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
@@ -56,8 +56,8 @@ def test_cell_the_kit_lacks_is_named(capsys):
 
 
 def test_kit_cell_without_description_is_named():
-    with pytest.raises(study.StudyError, match="DFFHQNx3_ASAP7_75t_R .*no description"):
-        study.cell_names(kit.locate(), "DFFHQNx3_ASAP7_75t_R")
+    with pytest.raises(common.StudyError, match="DFFHQNx3_ASAP7_75t_R .*no description"):
+        common.cell_names(kit.locate(), "DFFHQNx3_ASAP7_75t_R")
 
 
 def test_cell_description_must_match_the_netlist_ports(tmp_path, monkeypatch):

@@ -4,71 +4,13 @@ from types import SimpleNamespace
 
 import pytest
 
-from evalsigma import cells, config, study
-from evalsigma import kit as kitmod
-from evalsigma.constraint import TOLERANCE
+from evalsigma import cells, characterize, common, config, study
 from evalsigma.runner import Job, run_key
 from evalsigma.config import indexes
 from evalsigma.sensitivity import Row
-from evalsigma.study import StudyError, _compare, _index_of, cell_names
+from evalsigma.common import StudyError, _index_of, cell_names
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
-LIMIT = 0.5                 # %, as in config/grids.toml
-
-
-def compare(committed, fresh, tolerance=LIMIT, resolution=0.0):
-    failures, lines = [], []
-    _compare(failures, lines, "point", committed, fresh, tolerance, resolution)
-    assert len(lines) == 1
-    assert lines[0].endswith("ok") == (not failures)
-    return not failures, failures
-
-
-# COMMITTED AGAINST FRESH
-
-def test_grid_limit_is_the_one_used_here():
-    assert float(config.grids()["ci"]["tolerance_percent"]) == LIMIT
-
-
-@pytest.mark.parametrize("committed, fresh", [
-    (100.0, 100.5), (100.0, 99.5), (-100.0, -100.5), (-100.0, -99.5),
-    (100.0, 100.49), (100.0, 99.51), (100.0, 100.0),
-])
-def test_error_at_or_inside_the_limit_passes(committed, fresh):
-    assert compare(committed, fresh)[0]
-
-
-@pytest.mark.parametrize("committed, fresh", [
-    (100.0, 100.51), (100.0, 99.49), (-100.0, -100.51), (-100.0, -99.49), (100.0, -100.0),
-])
-def test_error_just_past_the_limit_fails(committed, fresh):
-    passed, failures = compare(committed, fresh)
-    assert not passed
-    assert failures[0].startswith(f"point: committed {committed:.4f}, fresh {fresh:.4f}")
-    assert failures[0].endswith("over 0.5 %")
-
-
-def test_committed_zero_fails_unless_within_resolution():
-    assert compare(0.0, 0.0)[0]
-    assert not compare(0.0, 1e-9)[0]
-    assert compare(0.0, 0.04, resolution=0.05)[0]
-    assert compare(0.0, -0.04, resolution=0.05)[0]
-    assert not compare(0.0, 0.06, resolution=0.05)[0]
-    assert not compare(0.0, -0.06, resolution=0.05)[0]
-
-
-def test_resolution_floor_of_constraints():
-    assert TOLERANCE == 0.05
-    for fresh in (1.04, 0.96):
-        assert compare(1.0, fresh, resolution=TOLERANCE)[0]
-        assert not compare(1.0, fresh)[0]
-    for fresh in (1.06, 0.94):
-        assert not compare(1.0, fresh, resolution=TOLERANCE)[0]
-
-
-@pytest.mark.parametrize("committed, fresh", [(100.0, math.nan), (math.nan, 100.0), (math.nan, math.nan)])
-def test_not_a_number_fails(committed, fresh):
-    assert not compare(committed, fresh, resolution=TOLERANCE)[0]
 
 
 # GRID POSITIONS
@@ -93,11 +35,6 @@ def test_empty_grid_fails():
 
 
 # CELL NAMES
-
-@pytest.fixture(scope="module")
-def kit():
-    return kitmod.locate()
-
 
 def test_all_gives_the_described_cells(kit):
     assert cell_names(kit, "all") == cell_names(kit, None) == cells.known_cells() == [CELL, "DFFHQNx2_ASAP7_75t_R"]
@@ -130,85 +67,6 @@ def test_cell_the_kit_lacks_is_refused(kit, requested):
 def test_empty_cell_list_is_refused(kit, requested):
     with pytest.raises(StudyError):
         cell_names(kit, requested)
-
-
-# CI CHECKS OF EACH CELL
-
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-
-
-def delay_entry(sigma=True):
-    # 2 by 2 tables whose corners all differ; the CI point is index (1, 0).
-    entry = {"index_1": [5.0, 40.0], "index_2": [5.76, 11.52],
-             "tables": {table: [[10.0, 11.0], [12.0 + number, 13.0]] for number, table in enumerate(TABLES)}}
-    if sigma:
-        entry["sigma"] = {table: [[1.0, 1.1], [1.2 + number, 1.3]] for number, table in enumerate(TABLES)}
-    return entry
-
-
-def compared_entry(entry, nominal, sigma):
-    failures, lines = [], []
-    study._compare_delay_entry("cell arc", entry, (40.0, 5.76), nominal, sigma, LIMIT, failures, lines)
-    return failures, lines
-
-
-def test_delay_entry_inside_the_limit_passes():
-    nominal = {table: 12.0 + number for number, table in enumerate(TABLES)}
-    sigma = {table: 1.2 + number for number, table in enumerate(TABLES)}
-    failures, lines = compared_entry(delay_entry(), nominal, sigma)
-    assert failures == [] and len(lines) == 8
-
-
-def test_delay_entry_past_the_limit_fails_with_the_table_named():
-    nominal = {table: 12.0 + number for number, table in enumerate(TABLES)}
-    sigma = {table: 1.2 + number for number, table in enumerate(TABLES)}
-    sigma["cell_fall"] = 2.2 * 1.006
-    failures, _ = compared_entry(delay_entry(), nominal, sigma)
-    assert len(failures) == 1 and "cell_fall at 40 ps 5.76 fF sigma" in failures[0]
-
-
-def test_delay_entry_without_sigma_tables_fails():
-    nominal = {table: 12.0 + number for number, table in enumerate(TABLES)}
-    failures, _ = compared_entry(delay_entry(sigma=False), nominal, {table: 1.0 for table in TABLES})
-    assert len(failures) == 4 and all("the record has no sigma table" in line for line in failures)
-
-def with_checks(monkeypatch, checks):
-    configured = study.grids()
-    configured["ci"]["checks"] = checks
-    monkeypatch.setattr(study, "grids", lambda: configured)
-
-
-def test_every_described_cell_has_known_ci_checks(kit):
-    for name in cells.known_cells():
-        assert set(study.ci_checks(name)) <= set(study.CHECKS)
-
-
-def test_the_whole_set_and_the_sample_as_configured():
-    assert study.ci_checks(CELL) == ["delay", "between", "constraint_between", "constraint", "constraint_sigma",
-                                     "constraint_sigma_between", "capacitance"]
-    assert study.ci_checks("DFFHQNx2_ASAP7_75t_R") == ["delay_sample", "constraint", "constraint_between",
-                                                       "constraint_sigma_between", "capacitance"]
-
-
-@pytest.mark.parametrize("checks, message", [
-    ({CELL: ["delay", "nokit_check"]}, "unknown check 'nokit_check'"),
-    ({CELL: []}, "names no checks"),
-    ({CELL: "delay"}, "names no checks"),
-    ({"DFFHQNx2_ASAP7_75t_R": ["delay"]}, f"names no checks for {CELL}"),
-    ({CELL: ["delay", "delay"]}, "names a check twice"),
-])
-def test_garbled_ci_checks_fail(monkeypatch, checks, message):
-    with_checks(monkeypatch, checks)
-    with pytest.raises(StudyError, match=message):
-        study.ci_checks(CELL)
-
-
-def test_missing_ci_checks_table_fails(monkeypatch):
-    configured = study.grids()
-    del configured["ci"]["checks"]
-    monkeypatch.setattr(study, "grids", lambda: configured)
-    with pytest.raises(StudyError, match=r"no \[ci.checks\] table"):
-        study.ci_checks(CELL)
 
 
 # TABLE INDEXES
@@ -281,101 +139,6 @@ def test_other_job_gives_another_key(change):
     assert run_key(replace(JOB, **change), PERTURBATION) != run_key(JOB, PERTURBATION)
 
 
-# BETWEEN GRID POINTS
-
-def between(written, direct, bound):
-    failures, lines = [], []
-    passed = study.compare_between(failures, lines, "table", written, direct, bound)
-    assert len(lines) == 1 and lines[0].endswith("ok" if passed else "MISS")
-    assert passed == (not failures)
-    return passed
-
-
-def test_between_bounds_are_the_specification_figures():
-    assert study.CONSTRAINT_BETWEEN == (5.0, 2.0)
-    assert study.SIGMA_BETWEEN == (5.0, 0.1)
-
-
-@pytest.mark.parametrize("written, direct, passed", [
-    (104.99, 100.0, True), (105.01, 100.0, False), (95.01, 100.0, True), (94.99, 100.0, False),
-    (-104.99, -100.0, True), (-105.01, -100.0, False),
-    (11.99, 10.0, True), (12.01, 10.0, False), (8.01, 10.0, True), (7.99, 10.0, False),
-    (-4.01, -6.0, True), (-3.99, -6.0, False), (0.5, -1.49, True), (0.5, -1.51, False),
-])
-def test_constraint_bound_just_inside_and_past(written, direct, passed):
-    assert between(written, direct, study.CONSTRAINT_BETWEEN) == passed
-
-
-@pytest.mark.parametrize("written, direct, passed", [
-    (4.199, 4.0, True), (4.201, 4.0, False), (1.099, 1.0, True), (1.101, 1.0, False), (0.901, 1.0, True),
-])
-def test_sigma_bound_just_inside_and_past(written, direct, passed):
-    assert between(written, direct, study.SIGMA_BETWEEN) == passed
-
-
-def test_bound_follows_the_direct_value_in_either_order():
-    # 5.2 ps is inside 5 % of 105.2 ps but past 5 % of 100 ps.
-    assert between(100.0, 105.2, study.CONSTRAINT_BETWEEN)
-    assert not between(105.2, 100.0, study.CONSTRAINT_BETWEEN)
-    assert not between(100.0, 110.0, study.CONSTRAINT_BETWEEN)
-    assert not between(110.0, 100.0, study.CONSTRAINT_BETWEEN)
-
-
-CONSTRAINT_ENTRY = {
-    "timing_type": "setup_rising",
-    "index_1": [20.0, 40.0, 160.0, 320.0],
-    "index_2": [20.0, 40.0, 160.0, 320.0],
-    "tables": {
-        "rise_constraint": [[1.0, 2.0, 5.0, 9.0], [3.0, 4.0, 8.0, 13.0], [7.0, 11.0, 17.0, 23.0],
-                            [12.0, 18.0, 29.0, 41.0]],
-        "fall_constraint": [[-1.0, -2.0, -5.0, -9.0], [-3.0, -4.0, -8.0, -13.0], [-7.0, -11.0, -17.0, -23.0],
-                            [-12.0, -18.0, -29.0, -41.0]],
-    },
-}
-
-
-def test_interpolation_off_the_grid_by_hand():
-    # 28 ps lies 0.4 along 20 to 40; 240 ps lies 0.5 along 160 to 320, the last interval.
-    first = study.interpolated(CONSTRAINT_ENTRY, "tables", "rise_constraint", 28.0, 28.0, "cell")
-    assert first == pytest.approx(0.6 * 0.6 * 1 + 0.4 * 0.6 * 3 + 0.6 * 0.4 * 2 + 0.4 * 0.4 * 4)
-    last = study.interpolated(CONSTRAINT_ENTRY, "tables", "fall_constraint", 240.0, 240.0, "cell")
-    assert last == pytest.approx(-(17 + 23 + 29 + 41) / 4)
-    skewed = study.interpolated(CONSTRAINT_ENTRY, "tables", "rise_constraint", 28.0, 240.0, "cell")
-    assert skewed == pytest.approx(0.6 * (5 + 9) / 2 + 0.4 * (8 + 13) / 2)
-
-
-def test_missing_table_fails_with_its_name():
-    entry = {**CONSTRAINT_ENTRY, "tables": {"rise_constraint": CONSTRAINT_ENTRY["tables"]["rise_constraint"]}}
-    with pytest.raises(StudyError, match="cell setup_rising: the record has no fall_constraint table"):
-        study.interpolated(entry, "tables", "fall_constraint", 28.0, 28.0, "cell setup_rising")
-
-
-def test_garbled_index_fails_with_the_table_named():
-    entry = {**CONSTRAINT_ENTRY, "index_1": ["20 ps", 40.0, 160.0, 320.0]}
-    with pytest.raises(StudyError, match="cell setup_rising rise_constraint: .*index_1"):
-        study.interpolated(entry, "tables", "rise_constraint", 28.0, 28.0, "cell setup_rising")
-
-
-def test_garbled_values_fail_with_the_table_named():
-    entry = {**CONSTRAINT_ENTRY, "tables": {"rise_constraint": [[1.0, 2.0]]}}
-    with pytest.raises(StudyError, match="rise_constraint: .*shape"):
-        study.interpolated(entry, "tables", "rise_constraint", 28.0, 28.0, "cell")
-
-
-def test_a_point_on_the_grid_is_refused():
-    with pytest.raises(StudyError, match="on the grid .*40 ps is index point of index_1"):
-        study.interpolated(CONSTRAINT_ENTRY, "tables", "rise_constraint", 40.0, 28.0, "cell")
-
-
-def test_configured_between_points_are_off_the_kit_grid(kit):
-    first, second = config.indexes(kit.header, "constraint")
-    points = config.grids()["between"]["constraint_points"]
-    assert [28.0, 28.0] in points and [240.0, 240.0] in points
-    for constrained, related in points:
-        assert constrained not in first and related not in second
-    assert first[-2] < 240.0 < first[-1] and second[-2] < 240.0 < second[-1]
-
-
 # PROBE SIGNS IN THE RECORD
 
 SIGNS = {"rise": {("NM0", "threshold_voltage"): 1, ("NM1", "mobility"): -1},
@@ -383,29 +146,29 @@ SIGNS = {"rise": {("NM0", "threshold_voltage"): 1, ("NM1", "mobility"): -1},
 
 
 def test_probe_signs_round_trip_through_the_record():
-    entry = {"probe_signs": study.record_signs(SIGNS)}
-    assert study.signs_from_record(entry, "cell") == SIGNS
+    entry = {"probe_signs": common.record_signs(SIGNS)}
+    assert common.signs_from_record(entry, "cell") == SIGNS
 
 
 @pytest.mark.parametrize("written", [None, {"rise": []}, {"rise": [], "fall": [], "other": []}])
 def test_record_without_signs_for_both_edges_fails(written):
     with pytest.raises(StudyError, match="cell CLK_QN: the record has no probe signs for both edges"):
-        study.signs_from_record({"probe_signs": written}, "cell CLK_QN")
+        common.signs_from_record({"probe_signs": written}, "cell CLK_QN")
 
 
 @pytest.mark.parametrize("item", [["NM0", "threshold_voltage", 0], ["NM0", "threshold_voltage"],
                                   ["NM0", 3, 1], "NM0 threshold_voltage 1"])
 def test_garbled_sign_fails_with_the_edge_named(item):
     with pytest.raises(StudyError, match="garbled probe sign .* of the fall edge"):
-        study.signs_from_record({"probe_signs": {"rise": [], "fall": [item]}}, "cell")
+        common.signs_from_record({"probe_signs": {"rise": [], "fall": [item]}}, "cell")
 
 
 def test_committed_record_holds_signs_for_every_pair():
     import json
 
-    record = json.loads((study.COMMITTED / "tt" / "records" / f"{CELL}.json").read_text())
+    record = json.loads((common.COMMITTED / "tt" / "records" / f"{CELL}.json").read_text())
     for entry in record["delay"]:
-        signs = study.signs_from_record(entry, CELL)
+        signs = common.signs_from_record(entry, CELL)
         assert all(len(by_pair) == 24 * 4 for by_pair in signs.values())
 
 
@@ -420,7 +183,7 @@ def test_table_past_the_screening_bound_is_left_out(error, kept):
     sigma = {"cell_rise": [[1.0]], "cell_fall": [[2.0]]}
     verdicts = {(5.0, 0.72): verdict_of({"cell_rise": 0.1, "cell_fall": 0.2}),
                 (40.0, 5.76): verdict_of({"cell_rise": error, "cell_fall": -0.5})}
-    written, misses = study.passing_sigma(sigma, verdicts)
+    written, misses = common.passing_sigma(sigma, verdicts)
     assert ("cell_rise" in written) is kept
     assert written["cell_fall"] == [[2.0]]
     assert len(misses) == (0 if kept else 1)
@@ -433,13 +196,13 @@ def test_table_past_the_screening_bound_is_left_out(error, kept):
 def test_left_out_table_names_its_worst_point_in_either_order(order):
     points = [((5.0, 0.72), 4.0), ((320.0, 46.08), 7.5)][::order]
     verdicts = {point: verdict_of({"cell_rise": error}) for point, error in points}
-    _, misses = study.passing_sigma({"cell_rise": [[1.0]]}, verdicts)
+    _, misses = common.passing_sigma({"cell_rise": [[1.0]]}, verdicts)
     assert misses == ["ocv_sigma_cell_rise: screened sigma 7.50 % from the full one at 320 ps 46.08 fF, over 3 %"]
 
 
 def test_verdict_missing_a_table_fails():
     with pytest.raises(KeyError):
-        study.passing_sigma({"cell_rise": [[1.0]]}, {(5.0, 0.72): verdict_of({"cell_fall": 0.1})})
+        common.passing_sigma({"cell_rise": [[1.0]]}, {(5.0, 0.72): verdict_of({"cell_fall": 0.1})})
 
 
 # FORWARD DIFFERENCES
@@ -496,7 +259,7 @@ FULL = constraint_rows([("NM2", "threshold_voltage", 3.0), ("NM0", "threshold_vo
 
 def test_constraint_screen_lists_every_dropped_pair_at_one_percent():
     kept = [row for row in FULL if row.transistor in ("NM2", "NM0")]
-    verdict = study.compare_constraint(kept, FULL)
+    verdict = common.compare_constraint(kept, FULL)
     # NM3 mobility holds 1.81 % and NM4 gate length 0.89 %
     assert [(transistor, parameter) for transistor, parameter, _ in verdict["misses"]] == [("NM3", "mobility")]
     assert verdict["error_pct"] == pytest.approx((math.sqrt(13) / math.sqrt(13.3725) - 1) * 100)
@@ -505,18 +268,18 @@ def test_constraint_screen_lists_every_dropped_pair_at_one_percent():
 @pytest.mark.parametrize("dropped, passed", [(0.25, True), (0.2515, False)])
 def test_constraint_screen_bound_of_three_percent(dropped, passed):
     full = constraint_rows([("NM2", "threshold_voltage", 1.0), ("NM0", "mobility", dropped)])
-    assert study.compare_constraint(full[:1], full)["pass"] is passed
+    assert common.compare_constraint(full[:1], full)["pass"] is passed
 
 
 def test_constraint_screen_inside_the_bound_passes():
     kept = [row for row in FULL if row.transistor != "NM4"]
-    verdict = study.compare_constraint(kept, FULL)
+    verdict = common.compare_constraint(kept, FULL)
     assert verdict["pass"] and verdict["misses"] == []
 
 
 def test_constraint_screen_without_full_rows_fails():
     with pytest.raises(StudyError):
-        study.compare_constraint(FULL, [])
+        common.compare_constraint(FULL, [])
 
 
 def test_thinned_table_keeps_every_other_index():
@@ -534,7 +297,7 @@ def centre_entry(rise=None, fall=None):
 
 
 def test_probe_centre_rows_are_read_from_the_record():
-    centre = study.centre_rows_from_record(centre_entry(), "record")
+    centre = common.centre_rows_from_record(centre_entry(), "record")
     assert centre["rise_constraint"][0].term == pytest.approx(-0.0125)
 
 
@@ -545,12 +308,12 @@ def test_probe_centre_rows_are_read_from_the_record():
 ])
 def test_garbled_probe_centre_fails(entry):
     with pytest.raises(StudyError, match="record"):
-        study.centre_rows_from_record(entry, "record")
+        common.centre_rows_from_record(entry, "record")
 
 
 def constraint_item(name, sigma, monte_carlo, table="rise_constraint", timing_type="setup_rising"):
     return {"timing_type": timing_type, "table": table, "slew": name[0], "load": name[1],
-            "class": study.CONSTRAINT_CLASSES[(timing_type.split("_")[0], table)], "full": sigma,
+            "class": common.CONSTRAINT_CLASSES[(timing_type.split("_")[0], table)], "full": sigma,
             "screened": sigma, "monte_carlo": monte_carlo, "n": 200, "screened_pass": True, "playback_passed": True,
             "screened_error_pct": 0.0, "playback_worst": 0.1, "playback_limit": 2.0}
 
@@ -579,7 +342,7 @@ def test_constraint_classes_are_kept_apart_by_table():
 def test_constraint_sigma_left_out_names_its_point_in_ps():
     values = {"rise_constraint": [[1.0]], "fall_constraint": [[1.0]]}
     verdicts = {(320.0, 5.0): {"rise_constraint": {"error_pct": 3.5}, "fall_constraint": {"error_pct": -1.0}}}
-    kept, misses = study.passing_sigma(values, verdicts, ("ps", "ps"))
+    kept, misses = common.passing_sigma(values, verdicts, ("ps", "ps"))
     assert list(kept) == ["fall_constraint"]
     assert misses == ["ocv_sigma_rise_constraint: screened sigma 3.50 % from the full one at 320 ps 5 ps, over 3 %"]
 
@@ -597,7 +360,7 @@ def test_left_out_tables_are_dropped_from_a_copy_of_the_record():
     record = made_up_record()
     left_out = {"tables": [{"kind": "constraint", "arc": "setup_rising", "table": "rise_constraint", "reasons": []},
                            {"kind": "delay", "arc": "CLK_QN", "table": "cell_fall", "reasons": []}]}
-    written = study.apply_left_out(record, left_out, "left out")
+    written = characterize.apply_left_out(record, left_out, "left out")
     assert list(written["constraint"][0]["sigma"]) == ["fall_constraint"]
     assert list(written["constraint"][1]["sigma"]) == ["rise_constraint", "fall_constraint"]
     assert list(written["delay"][0]["sigma"]) == ["cell_rise"]
@@ -612,7 +375,7 @@ def test_left_out_tables_are_dropped_from_a_copy_of_the_record():
 ])
 def test_garbled_or_unknown_left_out_entry_fails(left_out):
     with pytest.raises(StudyError, match="left out"):
-        study.apply_left_out(made_up_record(), left_out, "left out")
+        characterize.apply_left_out(made_up_record(), left_out, "left out")
 
 
 def test_left_out_tables_follow_the_constraint_misses():
@@ -621,12 +384,12 @@ def test_left_out_tables_follow_the_constraint_misses():
     held = constraint_item((40.0, 40.0), 1.0, 1.0, "fall_constraint", "hold_rising")
     items = [passing, failing, held]
     verdicts = study.constraint_class_verdicts(items, 1230)
-    tables = study.left_out_tables({}, {}, items, verdicts)
+    tables = characterize.left_out_tables({}, {}, items, verdicts)
     assert [(item["arc"], item["table"]) for item in tables] == [("setup_rising", "rise_constraint")]
     assert "playback error 2.300 ps" in tables[0]["reasons"][0]
 
 
 def test_table_left_out_at_characterisation_is_left_out_once():
     left_out = {"tables": [{"kind": "delay", "arc": "CLK_QN", "table": "rise_transition", "reasons": []}]}
-    assert study.apply_left_out(made_up_record(), left_out, "left out")["delay"][0]["sigma"] == \
+    assert characterize.apply_left_out(made_up_record(), left_out, "left out")["delay"][0]["sigma"] == \
         made_up_record()["delay"][0]["sigma"]

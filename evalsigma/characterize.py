@@ -1,0 +1,303 @@
+import json
+import shutil
+import sys
+from pathlib import Path
+
+from . import capacitance, constraint, constraint_sigma, liberty
+from . import cells as cellmod
+from . import kit as kitmod
+from . import sensitivity as sensitivitymod
+from . import screening, variation
+from .common import (BUILD, COMMITTED, DELAY_CLASSES, Setup, StudyError, _centre, _index_of, _record_path,
+                     _where_constraint, _where_delay, arc_name, cell_names, centre_point, compare_constraint,
+                     constraint_point, constraint_study_points, full_constraint, full_rows, nominal_delays,
+                     passing_sigma, playback_miss, record_signs, screened_constraint, screened_miss, screened_points,
+                     signs_of, study_points, write_json)
+from .config import indexes
+
+def delay_record(setup, delay):
+    header = setup.kit.header
+    slews, loads = indexes(header, "delay")
+    points = [(slew, load) for slew in slews for load in loads]
+    compared = study_points()
+    missing = [point for point in compared + [centre_point(header)] if point not in points]
+    if missing:
+        raise StudyError(f"compared points {missing} are not on the delay grid")
+    nominal = nominal_delays(setup, points)
+    rows = full_rows(setup, delay, compared, nominal)
+    signs = signs_of(setup, delay, rows)
+    screens, screened = screened_points(setup, delay, points, nominal, signs)
+    tables = {table: [[nominal[(slew, load)][table] for load in loads] for slew in slews]
+              for table in sensitivitymod.DELAY_TABLES}
+    sigma = {table: [[sensitivitymod.sigma([row for row in screened[(slew, load)] if row.table == table])
+                      for load in loads] for slew in slews]
+             for table in sensitivitymod.DELAY_TABLES}
+    verdicts = {point: screening.compare(screens[point], [row for row in rows if (row.slew, row.load) == point])
+                for point in compared}
+    sigma, misses = passing_sigma(sigma, verdicts)
+    for line in misses:
+        print(f"{setup.cell.name} {arc_name(delay)}: left out of the library: {line}", file=sys.stderr)
+    entry = {key: delay[key] for key in ("related", "pin", "timing_type", "timing_sense")}
+    entry.update(index_1=slews, index_2=loads, tables=tables, sigma=sigma, probe_signs=record_signs(signs))
+    summary = [screening_summary(screens[point], verdicts.get(point), len(setup.pairs)) for point in points]
+    return entry, rows, summary, [row for point in points for row in screened[point]]
+
+
+def screening_summary(screen, verdict, pair_count):
+    return {
+        "slew": screen.slew, "load": screen.load,
+        "carrying": screen.carrying,
+        "references": screen.references,
+        "parameters": screen.parameters,
+        "runs_screened": screen.runs, "runs_full": 2 * pair_count + 1,
+        "tables": {table: dict(item) for table, item in verdict.items()} if verdict else {},
+    }
+
+
+# CHARACTERISATION
+
+GENERATOR = "evalsigma liberty --corner {corner}"
+
+
+def characterize_cell(setup):
+    header = setup.kit.header
+    description = setup.cell.description
+    delays = []
+    rows = []
+    summaries = {}
+    screened = []
+    for delay in description["delay"]:
+        entry, delay_rows, summary, screened_rows = delay_record(setup, delay)
+        delays.append(entry)
+        rows.extend(delay_rows)
+        screened.extend(screened_rows)
+        summaries[arc_name(delay)] = summary
+    tables = constraint.constraint_tables(setup.kit, setup.cell, setup.context.netlist, setup.runner)
+    slews, related = indexes(header, "constraint")
+    sigma, constraint_rows, constraint_screened, constraint_summary, centres = constraint_record(setup, tables)
+    rows.extend(constraint_rows)
+    screened.extend(constraint_screened)
+    summaries.update(constraint_summary)
+    constraints = []
+    for item in description.get("constraint", []):
+        constraints.append({"pin": item["pin"], "related": item["related"], "timing_type": item["timing_type"],
+                            "index_1": slews, "index_2": related,
+                            "tables": tables[item["timing_type"]], "sigma": sigma[item["timing_type"]],
+                            "probe_centre": centres[item["timing_type"]]})
+    record = {
+        "cell": setup.cell.name,
+        "corner": setup.kit.corner,
+        "area": setup.cell.area,
+        "capacitance": capacitance.pin_capacitance(setup.kit, setup.cell, setup.context.netlist, setup.runner),
+        "delay": delays,
+        "constraint": constraints,
+        "sigma_method": "screened",
+        "sigmas": variation.describe(),
+    }
+    return record, rows, screened, summaries
+
+
+def characterize(corner, requested, workers):
+    kit = kitmod.locate("asap7", corner)
+    names = cell_names(kit, requested)
+    records = COMMITTED / corner / "records"
+    for name in names:
+        setup = Setup(corner, name, workers)
+        record, rows, screened, summaries = characterize_cell(setup)
+        sensitivitymod.write(rows, setup.folder / "sensitivity" / f"{name}.csv")
+        write_json(setup.folder / "screening" / f"{name}.json", summaries)
+        write_json(_record_path(setup.folder / "records", name), record)
+        write_json(_record_path(records, name), record)
+        slews, loads = indexes(kit.header, "delay")
+        first, second = indexes(kit.header, "constraint")
+        # The committed centre table holds the pairs behind the written (screened) sigma.
+        centre = [row for row in screened
+                  if (row.table in sensitivitymod.DELAY_TABLES and row.slew == _centre(slews)
+                      and row.load == _centre(loads))
+                  or (row.table in constraint_sigma.TABLES and row.slew == _centre(first)
+                      and row.load == _centre(second))]
+        sensitivitymod.write(centre, records / f"{name}.centre.csv")
+        print(f"{name}: record written to {_record_path(records, name)}", file=sys.stderr)
+    publish(corner)
+
+
+def publish(corner):
+    """The library and its fragments from the committed records, written to the build and to liberty/."""
+    path = write_library(corner, COMMITTED / corner / "records")
+    committed = COMMITTED / corner / f"evalsigma_{corner}.lib"
+    shutil.copyfile(path, committed)
+    (COMMITTED / corner / "cells").mkdir(parents=True, exist_ok=True)
+    for fragment in sorted((BUILD / corner / "cells").glob("*.lib")):
+        shutil.copyfile(fragment, COMMITTED / corner / "cells" / fragment.name)
+    print(f"wrote {path} and {committed}", file=sys.stderr)
+
+
+# TABLES LEFT OUT BY THE STUDY
+
+LEFT_OUT = "left_out"       # folder of the records folder that holds the study's verdicts per cell
+
+
+def left_out_tables(results, verdicts, constraints, constraint_verdicts):
+    """Every sigma table with a miss at a compared point (class bound, own interval, playback or screened
+    against full), with its reasons."""
+    found = {}
+    for arc, items in results.items():
+        for table, name in DELAY_CLASSES.items():
+            reasons = [str(miss) for miss in verdicts[arc][name].misses]
+            for item in items:
+                where = _where_delay(table, item)
+                values = item["tables"][table]
+                reasons += [line for line in (playback_miss(where, values), screened_miss(where, values)) if line]
+            if reasons:
+                found[("delay", arc, table)] = reasons
+    for item in constraints:
+        point = f"{item['timing_type']} {item['table']} {item['slew']:g} by {item['load']:g} ps"
+        where = _where_constraint(item)
+        reasons = [str(miss) for miss in constraint_verdicts[item["class"]].misses if miss.point == point]
+        reasons += [line for line in (playback_miss(where, item), screened_miss(where, item)) if line]
+        if reasons:
+            found.setdefault(("constraint", item["timing_type"], item["table"]), []).extend(reasons)
+    return [{"kind": kind, "arc": arc, "table": table, "reasons": reasons}
+            for (kind, arc, table), reasons in sorted(found.items())]
+
+
+def write_left_out(corner, cell, tables):
+    path = COMMITTED / corner / "records" / LEFT_OUT / f"{cell}.json"
+    write_json(path, {"generated_by": f"evalsigma study --corner {corner} --cell {cell}",
+                      "note": "Generated by the study; sigma tables listed here are left out of the written library.",
+                      "tables": tables})
+    return path
+
+
+def apply_left_out(record, left_out, where):
+    """A copy of the record without the sigma tables that the study left out."""
+    record = json.loads(json.dumps(record))
+    tables = left_out.get("tables") if isinstance(left_out, dict) else None
+    if not isinstance(tables, list):
+        raise StudyError(f"{where}: no list of tables")
+    for item in tables:
+        if not isinstance(item, dict) or item.get("kind") not in ("delay", "constraint"):
+            raise StudyError(f"{where}: garbled entry {item!r}")
+        if item["kind"] == "delay":
+            entries = [entry for entry in record["delay"] if arc_name(entry) == item.get("arc")]
+            names = sensitivitymod.DELAY_TABLES
+        else:
+            entries = [entry for entry in record["constraint"] if entry["timing_type"] == item.get("arc")]
+            names = constraint_sigma.TABLES
+        if len(entries) != 1 or item.get("table") not in names:
+            raise StudyError(f"{where}: the record has no {item.get('arc')} {item.get('table')} sigma to leave out")
+        # A table that the characterisation already left out is not in the record.
+        entries[0].get("sigma", {}).pop(item["table"], None)
+    return record
+
+
+def write_library(corner, records):
+    """Fragments and the merged library, written from the records in the folder records, without the sigma
+    tables that the study left out."""
+    kit = kitmod.locate("asap7", corner)
+    command = GENERATOR.format(corner=corner)
+    paths = sorted(Path(records).glob("*.json"))
+    if not paths:
+        raise StudyError(f"no characterisation records in {records}")
+    fragments = []
+    for path in paths:
+        record = json.loads(path.read_text())
+        left_out = Path(records) / LEFT_OUT / path.name
+        if left_out.is_file():
+            record = apply_left_out(record, json.loads(left_out.read_text()), str(left_out))
+        description = cellmod.load(kit, record["cell"]).description
+        fragment = BUILD / corner / "cells" / f"{record['cell']}.lib"
+        liberty.write_fragment(fragment, record, description, command)
+        fragments.append(fragment)
+    return liberty.merge(BUILD / "lib" / corner / f"evalsigma_{corner}.lib", kit.header, fragments, command)
+
+
+# CONSTRAINT SIGMA
+
+def constraint_centre(header):
+    first, second = indexes(header, "constraint")
+    return (_centre(first), _centre(second))
+
+
+def constraint_arc_name(entry):
+    return f"{entry['related']}_{entry['pin']}_{entry['timing_type']}"
+
+
+def _t0(tables, timing_type, table, first, second, constrained, related):
+    return tables[timing_type][table][_index_of(first, constrained, "constrained slew")][
+        _index_of(second, related, "related slew")]
+
+
+def constraint_record(setup, tables):
+    """Screened sigma of every constraint table at every grid point, the full method at the compared points
+    and the screen's verdict there; returns the passing sigma tables per timing type, the full rows, the
+    screened rows, a summary per arc and the centre rows that signed the probes."""
+    header = setup.kit.header
+    first, second = indexes(header, "constraint")
+    arcs = setup.cell.description.get("constraint", [])
+    compared = constraint_study_points()
+    centre = constraint_centre(header)
+    grid = [(constrained, related) for constrained in first for related in second]
+    missing = [point for point in compared + [centre] if point not in grid]
+    if missing:
+        raise StudyError(f"compared points {missing} are not on the constraint grid")
+
+    targets = [(constraint_point(setup, arc, table, *point), _t0(tables, arc["timing_type"], table, first, second,
+                                                                 *point))
+               for arc in arcs for table in constraint_sigma.TABLES for point in compared]
+    full = full_constraint(setup, targets)
+    centres = {(point.timing_type, point.table): rows for point, (rows, _) in full.items()
+               if (point.constrained_slew, point.related_slew) == centre}
+
+    everywhere = [(constraint_point(setup, arc, table, *point), _t0(tables, arc["timing_type"], table, first,
+                                                                    second, *point))
+                  for arc in arcs for table in constraint_sigma.TABLES for point in grid]
+    screened = screened_constraint(setup, everywhere, centres)
+
+    sigma = {}
+    summaries = {}
+    full_rows = []
+    screened_rows = []
+    for arc in arcs:
+        timing_type = arc["timing_type"]
+        values = {}
+        verdicts = {}
+        summary = []
+        for table in constraint_sigma.TABLES:
+            values[table] = []
+            for constrained in first:
+                line = []
+                for related in second:
+                    point = constraint_point(setup, arc, table, constrained, related)
+                    rows, result = screened[point]
+                    line.append(sensitivitymod.sigma(rows))
+                    screened_rows.extend(rows)
+                    verdict = None
+                    if point in full:
+                        verdict = compare_constraint(rows, full[point][0])
+                        verdicts.setdefault((constrained, related), {})[table] = verdict
+                        full_rows.extend(full[point][0])
+                    summary.append(constraint_summary(point, result, verdict, full.get(point)))
+                values[table].append(line)
+        kept, misses = passing_sigma(values, verdicts, ("ps", "ps"))
+        for line in misses:
+            print(f"{setup.cell.name} {timing_type}: left out of the library: {line}", file=sys.stderr)
+        sigma[timing_type] = kept
+        summaries[f"{arc['related']}_{arc['pin']}_{timing_type}"] = summary
+    probe_centre = {}
+    for arc in arcs:
+        probe_centre[arc["timing_type"]] = {
+            table: [[row.transistor, row.parameter, row.coefficient, row.sigma]
+                    for row in centres[(arc["timing_type"], table)]] for table in constraint_sigma.TABLES}
+    return sigma, full_rows, screened_rows, summaries, probe_centre
+
+
+def constraint_summary(point, result, verdict, full):
+    return {"slew": point.constrained_slew, "load": point.related_slew, "table": point.table,
+            "carrying": result["carrying"], "reference": result["reference"], "parameters": result["parameters"],
+            "runs_screened": result["runs"], "runs_full": full[1]["runs"] if full else None,
+            "shrunk": result["shrunk"], "direct": result["direct"], "recentred": result["recentred"],
+            "slope_step": result["slope_step"], "slope_settled": result["slope_settled"],
+            "probes": result["probes"],
+            "full": {key: full[1][key] for key in ("shrunk", "direct", "recentred", "slope_step")} if full else None,
+            "tables": {point.table: dict(verdict)} if verdict else {}}
