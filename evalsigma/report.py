@@ -189,19 +189,8 @@ def _constraint_lines(constraints, verdicts, thinning):
     return lines
 
 
-def write(setup, results, verdicts, failures, simulated, retries, constraints=(), constraint_verdicts=None,
-          thinning=()):
-    corner = setup.kit.corner
-    name = setup.cell.name
-    # The commit is read before any report file is written, which would mark the tree as changed.
-    commit = _commit()
-    sibling = read_sibling(setup)
-    REPORTS.mkdir(parents=True, exist_ok=True)
-    stem = REPORTS / f"study_{corner}_{name}"
-    picture = stem.with_name(stem.name + "_errors.png")
-    _histograms(picture, results, constraints)
-
-    with stem.with_suffix(".csv").open("w", newline="") as handle:
+def _write_csv(path, results, verdicts):
+    with path.open("w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["arc", "table", "slew_ps", "load_ff", "full_ps", "screened_ps", "monte_carlo_ps", "n",
                          "interval_low_ps", "interval_high_ps", "class_bound_ps", "screened_error_pct",
@@ -222,27 +211,32 @@ def write(setup, results, verdicts, failures, simulated, retries, constraints=()
                                      item["runs"]["screened"], item["runs"]["monte_carlo"], len(item["kept"]),
                                      " ".join(item["parameters"][table])])
 
-    if constraints:
-        with stem.with_name(stem.name + "_constraint.csv").open("w", newline="") as handle:
-            writer = csv.writer(handle)
-            writer.writerow(["timing_type", "table", "constrained_slew_ps", "related_slew_ps", "t0_ps", "full_ps",
-                             "screened_ps", "monte_carlo_ps", "n", "interval_low_ps", "interval_high_ps",
-                             "class_bound_ps", "screened_error_pct", "widened_samples", "playback_worst_ps",
-                             "playback_limit_ps", "playback_rms_over_sigma", "runs_full", "runs_screened",
-                             "runs_monte_carlo", "fitted_worst_ps", "fitted_limit_ps"])
-            for item in constraints:
-                verdict = constraint_verdicts[item["class"]]
-                low, high = montecarlo.interval(item["n"], verdict.points)
-                writer.writerow([item["timing_type"], item["table"], f"{item['slew']:g}", f"{item['load']:g}",
-                                 f"{item['t0']:.4f}", f"{item['full']:.5f}", f"{item['screened']:.5f}",
-                                 f"{item['monte_carlo']:.5f}", item["n"], f"{low * item['monte_carlo']:.5f}",
-                                 f"{high * item['monte_carlo']:.5f}", f"{verdict.bound:.5f}",
-                                 f"{item['screened_error_pct']:.4f}", item["widened"],
-                                 f"{item['playback_worst']:.5f}", f"{item['playback_limit']:.5f}",
-                                 f"{item['playback_rms_over_sigma']:.5f}", item["runs"]["full"],
-                                 item["runs"]["screened"], item["runs"]["monte_carlo"],
-                                 f"{item['fitted_worst']:.5f}", f"{item['fitted_limit']:.5f}"])
 
+def _write_constraint_csv(path, constraints, constraint_verdicts):
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["timing_type", "table", "constrained_slew_ps", "related_slew_ps", "t0_ps", "full_ps",
+                         "screened_ps", "monte_carlo_ps", "n", "interval_low_ps", "interval_high_ps",
+                         "class_bound_ps", "screened_error_pct", "widened_samples", "playback_worst_ps",
+                         "playback_limit_ps", "playback_rms_over_sigma", "runs_full", "runs_screened",
+                         "runs_monte_carlo", "fitted_worst_ps", "fitted_limit_ps"])
+        for item in constraints:
+            verdict = constraint_verdicts[item["class"]]
+            low, high = montecarlo.interval(item["n"], verdict.points)
+            writer.writerow([item["timing_type"], item["table"], f"{item['slew']:g}", f"{item['load']:g}",
+                             f"{item['t0']:.4f}", f"{item['full']:.5f}", f"{item['screened']:.5f}",
+                             f"{item['monte_carlo']:.5f}", item["n"], f"{low * item['monte_carlo']:.5f}",
+                             f"{high * item['monte_carlo']:.5f}", f"{verdict.bound:.5f}",
+                             f"{item['screened_error_pct']:.4f}", item["widened"],
+                             f"{item['playback_worst']:.5f}", f"{item['playback_limit']:.5f}",
+                             f"{item['playback_rms_over_sigma']:.5f}", item["runs"]["full"],
+                             item["runs"]["screened"], item["runs"]["monte_carlo"],
+                             f"{item['fitted_worst']:.5f}", f"{item['fitted_limit']:.5f}"])
+
+
+def _header_lines(setup, commit, simulated, retries):
+    corner = setup.kit.corner
+    name = setup.cell.name
     lines = [f"# Study of {name} at {corner.upper()}", "",
              f"Made by `evalsigma study --corner {corner} --cell {name}` at commit {commit}. This "
              f"invocation took {time.time() - STARTED:.0f} s of wall time on {setup.runner.workers} "
@@ -253,72 +247,85 @@ def write(setup, results, verdicts, failures, simulated, retries, constraints=()
              + " from the point store of earlier invocations, so the time is not that of the study's runs. "
              "The file is written by evalsigma/report.py.", "",
              "Runs of the study, simulated now or read from the store, that needed a retry, by kind: "
-             + (", ".join(f"{kind} {count}" for kind, count in sorted(retries.items())) or "none") + ".", "",
-             "## Declared sigmas", "",
+             + (", ".join(f"{kind} {count}" for kind, count in sorted(retries.items())) or "none") + "."]
+    return lines
+
+
+def _declared_lines():
+    lines = ["", "## Declared sigmas", "",
              "These are assumptions of the study, not kit data. Scaling all of them by one factor scales "
              "every sigma by nearly that factor.", "",
              "| parameter | one-fin sigma |", "|---|---|"]
     lines += [f"| {parameter} | {text} |" for parameter, text in variation.describe().items()]
-    lines += _level_lines()
-    for arc, items in results.items():
-        lines += ["", f"## {arc}", "",
-                  "Sigma in ps. The interval is the Monte Carlo sigma's chi-square interval at the class's "
-                  "Bonferroni-corrected level, and every full and screened sigma must lie inside it and within "
-                  "the class bound of the Monte Carlo sigma.", "",
-                  "| table | point | full | screened | screened against full | Monte Carlo (n) | interval | "
-                  "verdict |", "|---|---|---|---|---|---|---|---|"]
-        missed = {(miss.arc_class, miss.point) for verdict in verdicts[arc].values() for miss in verdict.misses}
-        for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            verdict = verdicts[arc][_class(table)]
-            for item in items:
-                values = item["tables"][table]
-                point = f"{item['slew']:g} ps {item['load']:g} fF"
-                low, high = montecarlo.interval(values["n"], verdict.points)
-                ok = (_class(table), point) not in missed and abs(values["screened_error_pct"]) <= screening.BOUND
-                lines.append(f"| {table} | {point} | {values['full']:.3f} | {values['screened']:.3f} | "
-                             f"{values['screened_error_pct']:+.2f} % | {values['monte_carlo']:.3f} ({values['n']}) | "
-                             f"{low * values['monte_carlo']:.3f} to {high * values['monte_carlo']:.3f} | "
-                             f"{'pass' if ok else 'MISS'} |")
-        lines += ["", "### Class bounds", "",
-                  "| class | bound (ps) | n | level | m | set by |", "|---|---|---|---|---|---|"]
-        for class_name, verdict in verdicts[arc].items():
-            lines.append(f"| {class_name} | {verdict.bound:.3f} | {verdict.bound_n} | {verdict.level:.2e} | "
-                         f"{verdict.points} | {verdict.bound_point} |")
-        lines += ["", "### Runs per method and screen", "",
-                  "Each method's runs at a point as it would need them on its own. The screened count is "
-                  "1 + 4 M + 2 S D: the charge run, a plus and a minus probe of each parameter and edge, and the "
-                  "central differences of the kept pairs. A transistor is kept when its channel charge on either "
-                  f"edge reaches {screening.charge_fraction():g} of the largest charge of a transistor outside the "
-                  "output stage on that edge.",
-                  "", "| point | full | screened | screened over full | kept (rise, fall, all) | "
-                  "reference (rise, fall) | kept parameters |", "|---|---|---|---|---|---|---|"]
+    return lines
+
+
+def _arc_lines(arc, items, verdicts):
+    lines = ["", f"## {arc}", "",
+             "Sigma in ps. The interval is the Monte Carlo sigma's chi-square interval at the class's "
+             "Bonferroni-corrected level, and every full and screened sigma must lie inside it and within "
+             "the class bound of the Monte Carlo sigma.", "",
+             "| table | point | full | screened | screened against full | Monte Carlo (n) | interval | "
+             "verdict |", "|---|---|---|---|---|---|---|---|"]
+    missed = {(miss.arc_class, miss.point) for verdict in verdicts[arc].values() for miss in verdict.misses}
+    for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        verdict = verdicts[arc][_class(table)]
         for item in items:
-            kept = "; ".join(f"{table}: {', '.join(names)}" for table, names in item["parameters"].items())
-            references = ", ".join(f"{item['references'][edge][0]} {item['references'][edge][1]:.3f} fC"
-                                   for edge in ("rise", "fall"))
-            lines.append(f"| {item['slew']:g} ps {item['load']:g} fF | {item['runs']['full']} | "
-                         f"{item['runs']['screened']} | {item['runs']['screened'] / item['runs']['full']:.3f} | "
-                         f"{len(item['carrying']['rise'])}, {len(item['carrying']['fall'])}, {len(item['kept'])} | "
-                         f"{references} | {kept} |")
-        lines += ["", "Kept transistors, and the share of the full variance that all four parameters of the kept "
-                  "transistors hold:", ""]
-        for item in items:
-            held = ", ".join(f"{table} {share * 100:.2f} %" for table, share in item["held"].items())
-            lines.append(f"- {item['slew']:g} ps {item['load']:g} fF: rise {' '.join(item['carrying']['rise'])}; "
-                         f"fall {' '.join(item['carrying']['fall'])}; held {held}")
-        lines += _forward_lines(items)
-        lines += ["", "### Playback of the sensitivity model", "",
-                  "| table | point | worst error (ps) | limit (ps) | RMS residual over sigma |", "|---|---|---|---|---|"]
-        for item in items:
-            for table, values in item["tables"].items():
-                lines.append(f"| {table} | {item['slew']:g} ps {item['load']:g} fF | {values['playback_worst']:.3f} | "
-                             f"{values['playback_limit']:.3f} | {values['playback_rms_over_sigma']:.3f} |")
-    if sibling:
-        lines += _sibling_lines(name, sibling[0], sibling_rows(results, sibling[1]), sibling[2])
-    if constraints:
-        lines += _constraint_lines(constraints, constraint_verdicts, thinning)
-    lines += ["", "## Screening misses", "",
-              "A screening miss is a dropped pair holding at least 1 % of the full variance at its point."]
+            values = item["tables"][table]
+            point = f"{item['slew']:g} ps {item['load']:g} fF"
+            low, high = montecarlo.interval(values["n"], verdict.points)
+            ok = (_class(table), point) not in missed and abs(values["screened_error_pct"]) <= screening.BOUND
+            lines.append(f"| {table} | {point} | {values['full']:.3f} | {values['screened']:.3f} | "
+                         f"{values['screened_error_pct']:+.2f} % | {values['monte_carlo']:.3f} ({values['n']}) | "
+                         f"{low * values['monte_carlo']:.3f} to {high * values['monte_carlo']:.3f} | "
+                         f"{'pass' if ok else 'MISS'} |")
+    lines += ["", "### Class bounds", "",
+              "| class | bound (ps) | n | level | m | set by |", "|---|---|---|---|---|---|"]
+    for class_name, verdict in verdicts[arc].items():
+        lines.append(f"| {class_name} | {verdict.bound:.3f} | {verdict.bound_n} | {verdict.level:.2e} | "
+                     f"{verdict.points} | {verdict.bound_point} |")
+    return lines
+
+
+def _runs_lines(items):
+    lines = ["", "### Runs per method and screen", "",
+             "Each method's runs at a point as it would need them on its own. The screened count is "
+             "1 + 4 M + 2 S D: the charge run, a plus and a minus probe of each parameter and edge, and the "
+             "central differences of the kept pairs. A transistor is kept when its channel charge on either "
+             f"edge reaches {screening.charge_fraction():g} of the largest charge of a transistor outside the "
+             "output stage on that edge.",
+             "", "| point | full | screened | screened over full | kept (rise, fall, all) | "
+             "reference (rise, fall) | kept parameters |", "|---|---|---|---|---|---|---|"]
+    for item in items:
+        kept = "; ".join(f"{table}: {', '.join(names)}" for table, names in item["parameters"].items())
+        references = ", ".join(f"{item['references'][edge][0]} {item['references'][edge][1]:.3f} fC"
+                               for edge in ("rise", "fall"))
+        lines.append(f"| {item['slew']:g} ps {item['load']:g} fF | {item['runs']['full']} | "
+                     f"{item['runs']['screened']} | {item['runs']['screened'] / item['runs']['full']:.3f} | "
+                     f"{len(item['carrying']['rise'])}, {len(item['carrying']['fall'])}, {len(item['kept'])} | "
+                     f"{references} | {kept} |")
+    lines += ["", "Kept transistors, and the share of the full variance that all four parameters of the kept "
+              "transistors hold:", ""]
+    for item in items:
+        held = ", ".join(f"{table} {share * 100:.2f} %" for table, share in item["held"].items())
+        lines.append(f"- {item['slew']:g} ps {item['load']:g} fF: rise {' '.join(item['carrying']['rise'])}; "
+                     f"fall {' '.join(item['carrying']['fall'])}; held {held}")
+    return lines
+
+
+def _playback_lines(items):
+    lines = ["", "### Playback of the sensitivity model", "",
+             "| table | point | worst error (ps) | limit (ps) | RMS residual over sigma |", "|---|---|---|---|---|"]
+    for item in items:
+        for table, values in item["tables"].items():
+            lines.append(f"| {table} | {item['slew']:g} ps {item['load']:g} fF | {values['playback_worst']:.3f} | "
+                         f"{values['playback_limit']:.3f} | {values['playback_rms_over_sigma']:.3f} |")
+    return lines
+
+
+def _screening_miss_lines(setup, results, constraints):
+    lines = ["", "## Screening misses", "",
+             "A screening miss is a dropped pair holding at least 1 % of the full variance at its point."]
     summary = _screening_summary(setup)
     if summary:
         lines += ["The full method runs at the compared points only, so the list covers the compared points of "
@@ -336,9 +343,45 @@ def write(setup, results, verdicts, failures, simulated, retries, constraints=()
             for arc, table, where, misses, error in found for transistor, parameter, share in misses]
     lines += ["| arc | table | point | transistor | parameter | share | screened against full |",
               "|---|---|---|---|---|---|---|"] + (rows or ["| none | | | | | | |"])
-    lines += ["", "## Misses of the bounds", ""]
-    all_failures = [f"- {arc}: {line}" for arc, items in failures.items() for line in items]
+    return lines
+
+
+def _failure_lines(all_failures):
+    lines = ["", "## Misses of the bounds", ""]
     lines += all_failures or ["None at the compared points."]
+    return lines
+
+
+def write(setup, results, verdicts, failures, simulated, retries, constraints=(), constraint_verdicts=None,
+          thinning=()):
+    corner = setup.kit.corner
+    name = setup.cell.name
+    # The commit is read before any report file is written, which would mark the tree as changed.
+    commit = _commit()
+    sibling = read_sibling(setup)
+    REPORTS.mkdir(parents=True, exist_ok=True)
+    stem = REPORTS / f"study_{corner}_{name}"
+    picture = stem.with_name(stem.name + "_errors.png")
+    _histograms(picture, results, constraints)
+    _write_csv(stem.with_suffix(".csv"), results, verdicts)
+    if constraints:
+        _write_constraint_csv(stem.with_name(stem.name + "_constraint.csv"), constraints, constraint_verdicts)
+
+    lines = _header_lines(setup, commit, simulated, retries)
+    lines += _declared_lines()
+    lines += _level_lines()
+    for arc, items in results.items():
+        lines += _arc_lines(arc, items, verdicts)
+        lines += _runs_lines(items)
+        lines += _forward_lines(items)
+        lines += _playback_lines(items)
+    if sibling:
+        lines += _sibling_lines(name, sibling[0], sibling_rows(results, sibling[1]), sibling[2])
+    if constraints:
+        lines += _constraint_lines(constraints, constraint_verdicts, thinning)
+    lines += _screening_miss_lines(setup, results, constraints)
+    all_failures = [f"- {arc}: {line}" for arc, items in failures.items() for line in items]
+    lines += _failure_lines(all_failures)
     lines += ["", f"![errors]({picture.name})", ""]
     stem.with_suffix(".md").write_text("\n".join(lines))
     return stem.with_suffix(".md"), all_failures
