@@ -3,7 +3,7 @@ import subprocess
 import time
 from dataclasses import replace
 
-from . import cells, nominal, study
+from . import cells, common, nominal
 from .sensitivity import DELAY_TABLES
 from .spice import worker_session
 
@@ -22,7 +22,7 @@ def batch_deck(job):
 def floor_runs(setup, points):
     """The nominal clock-to-output run at each point with the extracted resistors as in the kit and with
     the floor, each with its measurement and ngspice's counts."""
-    folder = study.BUILD / setup.kit.corner / "price" / "netlists"
+    folder = common.BUILD / setup.kit.corner / "price" / "netlists"
     netlists = (("as extracted", cells.write_netlist(setup.cell, folder, floored=False)),
                 ("floored", setup.context.netlist))
     runs = []
@@ -66,7 +66,7 @@ def main(argv=None):
     if arguments.runs < 1:
         parser.error("--runs must be at least 1")
 
-    setup = study.Setup("tt", arguments.cell, workers=1)
+    setup = common.Setup("tt", arguments.cell, workers=1)
     if arguments.floor:
         print(setup.context.netlist.read_text().splitlines()[0])
         raised = cells.floor_resistors(setup.cell.name, setup.cell.subcircuit.text)[1]
@@ -75,7 +75,7 @@ def main(argv=None):
         return
 
     job = nominal.clock_to_output_job(setup.context, arguments.slew, arguments.load)
-    folder = study.BUILD / "tt" / "price"
+    folder = common.BUILD / "tt" / "price"
     folder.mkdir(parents=True, exist_ok=True)
     simulated_ns = job.stop * 1e9
 
