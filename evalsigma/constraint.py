@@ -19,6 +19,7 @@ ITERATIONS = 30
 PUSH_OUT = 1.10
 FAILED = 1.0                # criterion of a trial that captured the wrong value
 FC = 1e15                   # fC per coulomb
+GAP = 100.0                 # ps from the set-up pulse's falling clock edge to the trial
 
 
 class SearchError(RuntimeError):
@@ -37,6 +38,7 @@ class Point:
     data_rising: bool
     constrained_slew: float
     related_slew: float
+    gap: float = GAP
 
     @property
     def group(self):
@@ -154,7 +156,7 @@ def _half(slew, header, rising):
 
 
 def flip_flop_waves(context, point, offset):
-    """Set-up capture, reference capture, restore capture and trial capture on one run.
+    """Set-up capture, trial capture, restore capture and reference capture on one run.
 
     Offsets are signed so that a larger offset gives more margin (clock minus data for setup,
     data minus clock for hold).
@@ -168,6 +170,7 @@ def flip_flop_waves(context, point, offset):
     clock_edges = []
     data_edges = []
     clock_half = _half(point.related_slew, header, active_rise)
+    data_half = _half(point.constrained_slew, header, point.data_rising)
 
     # A set-up or restore pulse stays high for the output settle time. A 40 ps pulse, shorter than the
     # clock-to-output delay, lost the restore capture in 36 of 200 Monte Carlo samples of setup with
@@ -185,22 +188,17 @@ def flip_flop_waves(context, point, offset):
         clock_edges.append(Edge(end, not active_rise, FAST_SLEW))
         return clock_50 - 1.0, end
 
-    # Set-up capture of the opposite value
+    # Set-up capture of the opposite value. The trial comes first because the data pin then holds its
+    # old level from the operating point on. The node between the data and clock devices of the master's
+    # input stack charges by subthreshold current and had not settled 1.3 ns after a restore, so a trial
+    # after a restore moved by 0.1 ps for every doubling of the restore-to-trial gap.
     ready = pulse(20.0)
-    data_edges.append(Edge(80.0, captured, FAST_SLEW))
-
-    # Reference capture with settled data
-    reference = capture(max(80.0 + EARLY, ready) + clock_half)
-
-    # Restore, which for hold is also the late data change of the reference. The trial starts 40 ps
-    # after the restore pulse falls.
-    restore = reference[1]
-    data_edges.append(Edge(restore + 30.0, not captured, FAST_SLEW))
-    pulse(restore + 60.0)
-    free = restore + 60.0 + width + 40.0
+    free = 20.0 + width + point.gap
+    if free < ready:
+        raise ValueError(f"{point}: a gap of {point.gap:g} ps starts the trial before the set-up capture "
+                         f"has settled at {ready:g} ps")
 
     # Trial capture
-    data_half = _half(point.constrained_slew, header, point.data_rising)
     if setup:
         clock_50 = max(free + 20.0 + clock_half, free + data_half + offset)
         data_edges.append(Edge(clock_50 - offset, point.data_rising, point.constrained_slew))
@@ -210,17 +208,27 @@ def flip_flop_waves(context, point, offset):
         clock_50 = max(free + EARLY + clock_half, settled + data_half - offset)
         data_edges.append(Edge(clock_50 + offset, point.data_rising, point.constrained_slew))
     trial = capture(clock_50)
+    data_start = data_edges[-1].time - data_half
+
+    # Restore after the trial and its data edge, whichever ends later
+    restore = max(trial[1], data_edges[-1].time + data_half)
+    if point.data_rising == captured:
+        data_edges.append(Edge(restore + 30.0, not captured, FAST_SLEW))
+    ready = pulse(restore + 60.0)
+    data_edges.append(Edge(restore + 120.0, captured, FAST_SLEW))
+
+    # Reference capture with settled data
+    reference = capture(max(restore + 120.0 + EARLY, ready) + clock_half)
 
     waves = {cell["clock"]: (0 if active_rise else 1, clock_edges),
              point.pin: (int(not captured), data_edges)}
-    data_start = data_edges[-1].time - data_half
     windows = {
         "reference": (reference[0] * PS, reference[1] * PS),
         "trial": (trial[0] * PS, trial[1] * PS),
         "stored": (clock_50 - clock_half) * PS,
         "opens": min(data_start, clock_50 - clock_half) * PS,
     }
-    return waves, windows, "rise" if output_rises else "fall", trial[1]
+    return waves, windows, "rise" if output_rises else "fall", reference[1]
 
 
 def _capture_delay(time, clock, output, clock_level, output_level, clock_edge, output_edge, window):

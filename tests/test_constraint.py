@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from evalsigma.constraint import (FAILED, PUSH_OUT, TOLERANCE, Point, SearchError, context_of, evaluate,
+from evalsigma.constraint import (FAILED, GAP, PUSH_OUT, TOLERANCE, Point, SearchError, context_of, evaluate,
                                   measure_flip_flop, search, search_points)
 from evalsigma.measure import MeasureError
 from evalsigma.nominal import current_vector
@@ -299,3 +299,30 @@ def test_perturbation_moves_the_criterion_at_the_hold(testbench, holds):
     assert moved["reference_delay"] < base["reference_delay"]
     assert moved["criterion"] != pytest.approx(base["criterion"], abs=1e-4)
     assert later["criterion"] < base["criterion"] < earlier["criterion"]
+
+
+# TRIAL HISTORY
+
+GAP_CASES = [("setup_rising", True, 40.0, 40.0), ("setup_rising", True, 320.0, 5.0),
+             ("hold_rising", False, 40.0, 40.0), ("hold_rising", False, 320.0, 5.0)]
+GAP_AGREEMENT = 0.05        # ps
+
+
+@pytest.fixture(scope="module")
+def gaps(testbench):
+    """Each case searched with the set-up-to-trial gap at two and at four times its chosen value."""
+    kit, cell, netlist, runner, _ = testbench
+    points = [Point(kit.name, kit.corner, cell.name, str(netlist), timing_type, "D", "CLK", data_rising,
+                    constrained, related, factor * GAP)
+              for timing_type, data_rising, constrained, related in GAP_CASES for factor in (2, 4)]
+    values = [result["value"] for result in search_points(runner, points)]
+    return dict(zip(GAP_CASES, zip(values[::2], values[1::2])))
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("case", GAP_CASES, ids=[f"{case[0]}-{'rise' if case[1] else 'fall'}-{case[2]:g}x{case[3]:g}"
+                                                 for case in GAP_CASES])
+def test_constraint_does_not_move_with_the_gap_before_the_trial(gaps, case):
+    twice, four_times = gaps[case]
+    print(f"{case}: {twice:.4f} ps at {2 * GAP:g} ps, {four_times:.4f} ps at {4 * GAP:g} ps")
+    assert four_times == pytest.approx(twice, abs=GAP_AGREEMENT)

@@ -10,7 +10,7 @@ from evalsigma import kit as kitmod
 from evalsigma.capacitance import LOAD as CAPACITANCE_LOAD
 from evalsigma.capacitance import capacitance_waves
 from evalsigma.constraint import LOAD as CONSTRAINT_LOAD
-from evalsigma.constraint import Point, flip_flop_job, flip_flop_waves
+from evalsigma.constraint import GAP, Point, flip_flop_job, flip_flop_waves
 from evalsigma.kit import Subcircuit, Transistor
 from evalsigma.nominal import (EARLY, Context, clock_to_output_job, clock_to_output_waves,
                                measure_clock_to_output_job, settle, setup_settle)
@@ -116,13 +116,48 @@ def test_first_measured_clock_ramp_waits_for_the_setup_edge(context, slew, load)
 
 
 @pytest.mark.parametrize("group, data_rising", [("setup", True), ("setup", False), ("hold", True), ("hold", False)])
-def test_constraint_reference_waits_for_the_setup_edge(context, group, data_rising):
+def test_constraint_trial_and_reference_wait_for_their_setup_edges(context, group, data_rising):
     point = Point("asap7", "tt", CELL, str(context.netlist), f"{group}_rising", "D", "CLK", data_rising, 40.0, 40.0)
-    waves, windows, _, _ = flip_flop_waves(context, point, 10.0)
+    waves, windows, _, stop = flip_flop_waves(context, point, 10.0)
     clock_edges = sorted(waves["CLK"][1], key=lambda edge: edge.time)
-    start = ends(clock_edges[2], context.header.thresholds, context.header.slew_derate)[0]
-    assert start >= _setup_end(context.header) + setup_settle(CONSTRAINT_LOAD)
-    assert windows["reference"][0] / PS == pytest.approx(clock_edges[2].time - 1.0)
+    assert len(clock_edges) == 8
+    thresholds, derate = context.header.thresholds, context.header.slew_derate
+
+    # Set-up pulse, trial, restore pulse, reference
+    trial = ends(clock_edges[2], thresholds, derate)[0]
+    assert trial >= _setup_end(context.header) + setup_settle(CONSTRAINT_LOAD)
+    assert windows["trial"][0] / PS == pytest.approx(clock_edges[2].time - 1.0)
+    restore_end = ends(clock_edges[4], thresholds, derate)[1]
+    reference = ends(clock_edges[6], thresholds, derate)[0]
+    assert reference >= restore_end + setup_settle(CONSTRAINT_LOAD)
+    assert windows["reference"][0] / PS == pytest.approx(clock_edges[6].time - 1.0)
+    assert stop == pytest.approx(windows["reference"][1] / PS)
+
+    # The data pin holds the trial's old level from time 0 until the trial
+    data = sorted(waves["D"][1], key=lambda edge: edge.time)
+    assert data[0].time > clock_edges[1].time
+    assert data[-1].time + EARLY <= reference + 1e-9
+
+
+def _first_settled_gap(context):
+    """The shortest gap after the set-up pulse that lets the set-up capture settle."""
+    width = ends(Edge(0.0, True, FAST_SLEW), context.header.thresholds, context.header.slew_derate)[1] + settle(CONSTRAINT_LOAD)
+    return _setup_end(context.header) + setup_settle(CONSTRAINT_LOAD) - 20.0 - width
+
+
+@pytest.mark.parametrize("margin, fails", [(-0.01, True), (0.0, False), (0.01, False)])
+def test_trial_before_the_setup_capture_has_settled_is_refused(context, margin, fails):
+    gap = _first_settled_gap(context) + margin
+    point = Point("asap7", "tt", CELL, str(context.netlist), "setup_rising", "D", "CLK", True, 40.0, 40.0, gap)
+    if fails:
+        with pytest.raises(ValueError, match="setup_rising rise_constraint D 40 ps CLK 40 ps: a gap of"):
+            flip_flop_waves(context, point, 10.0)
+    else:
+        flip_flop_waves(context, point, 10.0)
+
+
+def test_chosen_gap_lets_the_setup_capture_settle(context):
+    assert GAP >= _first_settled_gap(context)
 
 
 @pytest.mark.parametrize("pin", ["CLK", "D"])
@@ -194,15 +229,25 @@ def test_other_stored_state_gives_the_regular_edges(other_state, table):
 def test_sample_whose_clamped_operating_point_fails_runs_with_nodeset(testbench):
     """A Monte Carlo sample of the DFFHQNx1 study at 320 ps by 46.08 fF whose operating point ngspice could
     not solve with the storage nodes clamped by .ic, through every earlier retry. The .nodeset retry must
-    give the edges that the same sample gives on a deck without .ic."""
-    kit, cell, netlist, runner, folder = testbench
+    give the edges that the same sample gives on a deck without .ic. The sample was drawn on the kit's
+    resistors, and with the resistor floor its operating point solves at the first try, so the retry is
+    run on the netlist without the floor."""
+    kit, cell, _, runner, folder = testbench
     case = json.loads((Path(__file__).parent / "cases" / "clamped_operating_point_sample.json").read_text())
     perturbation = tuple(tuple(item) for item in case["perturbation"])
-    context = Context(kit, cell, netlist)
     restore = tuple(sorted({(pair.transistor, pair.instance_parameter, pair.nominal)
                             for pair in perturbations(kit, cell.transistors)}))
-    job = clock_to_output_job(context, *case["point"], (perturbation,), restore)
     session = worker_session(folder / "run", kit.osdi)
+
+    # Floored netlist
+    floored = clock_to_output_job(Context(kit, cell, testbench[2]), *case["point"], (perturbation,), restore)
+    (folder / "floored").mkdir()
+    assert "retry" not in simulate(session, folder / "floored", floored, perturbation)
+
+    # Kit's resistors
+    netlist = cells.write_netlist(cell, folder / "unfloored", floored=False)
+    context = Context(kit, cell, netlist)
+    job = clock_to_output_job(context, *case["point"], (perturbation,), restore)
     (folder / "clamped").mkdir()
     result = simulate(session, folder / "clamped", job, perturbation)
     assert result["retry"] == "nodeset"
