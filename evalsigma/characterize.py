@@ -9,8 +9,8 @@ from . import kit as kitmod
 from . import sensitivity as sensitivitymod
 from . import screening, variation
 from .common import (BUILD, COMMITTED, DELAY_CLASSES, Setup, StudyError, _centre, _index_of, _record_path,
-                     _where_constraint, _where_delay, arc_name, cell_names, centre_point, compare_constraint,
-                     constraint_point, constraint_study_points, full_constraint, full_rows, nominal_delays,
+                     _where_constraint, _where_delay, arc_name, cell_names, centre_point, committed_record,
+                     compare_constraint, constraint_point, constraint_study_points, full_constraint, full_rows, nominal_delays,
                      passing_sigma, playback_miss, record_signs, screened_constraint, screened_miss, screened_points,
                      signs_of, study_points, write_json)
 from .config import indexes
@@ -59,8 +59,29 @@ def screening_summary(screen, verdict, pair_count):
 GENERATOR = "evalsigma liberty --corner {corner}"
 
 
+PARTS = ("all", "constraint", "constraint_tables")
+
+
+def constraint_entries(setup, with_sigma=True):
+    """The constraint entries of a record, with their sigma tables and probe centre rows unless with_sigma
+    is false; also the full and screened rows and the screen summaries."""
+    description = setup.cell.description
+    tables = constraint.constraint_tables(setup.kit, setup.cell, setup.context.netlist, setup.runner)
+    slews, related = indexes(setup.kit.header, "constraint")
+    rows, screened, summaries = [], [], {}
+    if with_sigma:
+        sigma, rows, screened, summaries, centres = constraint_record(setup, tables)
+    entries = []
+    for item in description.get("constraint", []):
+        entry = {"pin": item["pin"], "related": item["related"], "timing_type": item["timing_type"],
+                 "index_1": slews, "index_2": related, "tables": tables[item["timing_type"]]}
+        if with_sigma:
+            entry.update(sigma=sigma[item["timing_type"]], probe_centre=centres[item["timing_type"]])
+        entries.append(entry)
+    return entries, rows, screened, summaries
+
+
 def characterize_cell(setup):
-    header = setup.kit.header
     description = setup.cell.description
     delays = []
     rows = []
@@ -72,18 +93,10 @@ def characterize_cell(setup):
         rows.extend(delay_rows)
         screened.extend(screened_rows)
         summaries[arc_name(delay)] = summary
-    tables = constraint.constraint_tables(setup.kit, setup.cell, setup.context.netlist, setup.runner)
-    slews, related = indexes(header, "constraint")
-    sigma, constraint_rows, constraint_screened, constraint_summary, centres = constraint_record(setup, tables)
+    constraints, constraint_rows, constraint_screened, constraint_summary = constraint_entries(setup)
     rows.extend(constraint_rows)
     screened.extend(constraint_screened)
     summaries.update(constraint_summary)
-    constraints = []
-    for item in description.get("constraint", []):
-        constraints.append({"pin": item["pin"], "related": item["related"], "timing_type": item["timing_type"],
-                            "index_1": slews, "index_2": related,
-                            "tables": tables[item["timing_type"]], "sigma": sigma[item["timing_type"]],
-                            "probe_centre": centres[item["timing_type"]]})
     record = {
         "cell": setup.cell.name,
         "corner": setup.kit.corner,
@@ -97,25 +110,51 @@ def characterize_cell(setup):
     return record, rows, screened, summaries
 
 
-def characterize(corner, requested, workers):
+def characterize_part(setup, record, part):
+    """The committed record with its constraint entries made again: tables and sigma, or the tables alone,
+    which drops the sigma tables and probe centre rows that were made on the old tables."""
+    constraints, rows, screened, summaries = constraint_entries(setup, with_sigma=part == "constraint")
+    if part == "constraint_tables":
+        print(f"{setup.cell.name}: constraint tables made again; their sigma tables and probe centre rows are "
+              f"left out of the record", file=sys.stderr)
+    record = dict(record, constraint=constraints)
+    return record, rows, screened, summaries
+
+
+def _centre_rows(kit, rows):
+    slews, loads = indexes(kit.header, "delay")
+    first, second = indexes(kit.header, "constraint")
+    return [row for row in rows
+            if (row.table in sensitivitymod.DELAY_TABLES and row.slew == _centre(slews) and row.load == _centre(loads))
+            or (row.table in constraint_sigma.TABLES and row.slew == _centre(first) and row.load == _centre(second))]
+
+
+def characterize(corner, requested, workers, part="all"):
+    if part not in PARTS:
+        raise StudyError(f"unknown part {part!r}; known: {', '.join(PARTS)}")
     kit = kitmod.locate("asap7", corner)
     names = cell_names(kit, requested)
     records = COMMITTED / corner / "records"
+    committed = {}
+    if part != "all":
+        # Every record is read before the first run, so a missing one fails at once
+        for name in names:
+            committed[name] = committed_record(corner, name)
     for name in names:
         setup = Setup(corner, name, workers)
-        record, rows, screened, summaries = characterize_cell(setup)
+        if part == "all":
+            record, rows, screened, summaries = characterize_cell(setup)
+            centre = _centre_rows(kit, screened)
+        else:
+            record, rows, screened, summaries = characterize_part(setup, committed[name], part)
+            path = records / f"{name}.centre.csv"
+            kept = [row for row in sensitivitymod.read(path) if row.table in sensitivitymod.DELAY_TABLES]
+            centre = kept + _centre_rows(kit, screened)
         sensitivitymod.write(rows, setup.folder / "sensitivity" / f"{name}.csv")
         write_json(setup.folder / "screening" / f"{name}.json", summaries)
         write_json(_record_path(setup.folder / "records", name), record)
         write_json(_record_path(records, name), record)
-        slews, loads = indexes(kit.header, "delay")
-        first, second = indexes(kit.header, "constraint")
         # The committed centre table holds the pairs behind the written (screened) sigma.
-        centre = [row for row in screened
-                  if (row.table in sensitivitymod.DELAY_TABLES and row.slew == _centre(slews)
-                      and row.load == _centre(loads))
-                  or (row.table in constraint_sigma.TABLES and row.slew == _centre(first)
-                      and row.load == _centre(second))]
         sensitivitymod.write(centre, records / f"{name}.centre.csv")
         print(f"{name}: record written to {_record_path(records, name)}", file=sys.stderr)
     publish(corner)

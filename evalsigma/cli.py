@@ -22,6 +22,9 @@ def main(argv=None):
     characterize.add_argument("--corner", default="tt")
     characterize.add_argument("--cells", default="all", help="comma-separated cell names, or all")
     characterize.add_argument("--workers", type=_workers, default=cores())
+    characterize.add_argument("--part", choices=characterizemod.PARTS, default="all",
+                              help="all, or only the constraint tables and their sigma (constraint), or only the "
+                              "constraint tables (constraint_tables), kept with the rest of the committed record")
 
     liberty = commands.add_parser("liberty", help="write the Liberty from the committed records")
     liberty.add_argument("--corner", default="tt")
@@ -49,7 +52,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "characterize":
-            characterizemod.characterize(arguments.corner, arguments.cells, arguments.workers)
+            characterizemod.characterize(arguments.corner, arguments.cells, arguments.workers, arguments.part)
         elif arguments.command == "liberty":
             path = characterizemod.write_library(arguments.corner, common.COMMITTED / arguments.corner / "records")
             print(f"wrote {path}")
