@@ -1,6 +1,7 @@
 PYTHON ?= /usr/bin/python3.13
 VENV := .venv
 CORNER ?= tt
+CELLS ?= all
 WORKERS ?= $(shell nproc)
 
 .PHONY: characterize test liberty check
@@ -12,7 +13,7 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 characterize: $(VENV)/installed
-	$(VENV)/bin/evalsigma characterize --corner $(CORNER) --workers $(WORKERS)
+	$(VENV)/bin/evalsigma characterize --corner $(CORNER) --cells $(CELLS) --workers $(WORKERS)
 
 liberty: $(VENV)/installed
 	$(VENV)/bin/evalsigma liberty --corner $(CORNER)

@@ -10,7 +10,7 @@ Both commands do all set-up on a fresh machine (a venv made from /usr/bin/python
 
 | command | what it does |
 |---|---|
-| `make characterize` | `evalsigma characterize --corner tt` on every described cell: nominal, constraint and capacitance tables, full sensitivity at the compared points, screened sensitivity at every grid point of the delay and constraint sigma tables, the records in liberty/tt/records and the Liberty in build/lib/tt and liberty/tt |
+| `make characterize` | `evalsigma characterize --corner tt` on every described cell (or on the cells named by `CELLS`): nominal, constraint and capacitance tables, full sensitivity at the compared points, screened sensitivity at every grid point of the delay and constraint sigma tables, the records in liberty/tt/records and the Liberty in build/lib/tt and liberty/tt |
 | `make test` | the tests, including fresh ngspice runs at the CI points compared with the committed records |
 
 `make liberty` writes build/lib/tt/evalsigma_tt.lib from the committed records, and `make check` repeats the fresh runs at the CI points outside pytest. Further commands of the package serve the study and its gates:
@@ -23,6 +23,24 @@ Both commands do all set-up on a fresh machine (a venv made from /usr/bin/python
 | `evalsigma timed-path` | the timed path gate: two DFFHQNx1 through a loaded net (40 ps and 10 fF, 160 ps and 40 fF), the arrival at the second D from OpenSTA on the committed library against one ngspice transient, within 10 % |
 
 Every command takes `--workers N` (default: the number of cores, two for the timed path) and prints progress per point. Runs are stored under build/tt/points, so a stopped characterisation resumes where it stopped.
+
+## Run time of a characterisation
+
+`make characterize` runs both described cells, DFFHQNx1_ASAP7_75t_R and DFFHQNx2_ASAP7_75t_R, and from an empty point store it takes hours on eight cores. One cell is characterised by naming it, and `CELLS` also takes a comma-separated list:
+
+    make characterize CELLS=DFFHQNx1_ASAP7_75t_R WORKERS=8
+
+We have not timed `make characterize` on both cells from an empty store. The wall times below are from doc/budget.md. Each is a separate invocation, and the last column gives what ran beside it.
+
+| cell | work of the invocation | workers | wall time | invocation | beside it |
+|---|---|---|---|---|---|
+| DFFHQNx1 | NLDM delay, transition and constraint tables, CLK to QN sigma and pin capacitance, from an empty store | 8 | 1 322 s | `evalsigma characterize --corner tt --workers 8`, with no commit given (the figure came into doc/budget.md with d815217) | no other load |
+| DFFHQNx1 | constraint tables and constraint sigma, every constraint run simulated anew and the delay runs read from the store | 8 | 5 380 s | `evalsigma characterize --corner tt --workers 8` at commit 4927145 | a Monte Carlo job at nice 19 on the same cores for most of the run |
+| DFFHQNx2 | the whole cell, from a store that held no DFFHQNx2 run | 7 | 7 134 s | `evalsigma characterize --corner tt --cells DFFHQNx2_ASAP7_75t_R --workers 7` at commit 713058c with the DFFHQNx2 description added | a job running Monte Carlo samples on the eighth core |
+
+The three figures add up to 13 836 s (3 h 51 min). That sum is not a measurement, because the runs were made at different commits with other work on the machine. All three runs also predate the resistor floor (commit dc6e524).
+
+A stopped characterisation resumes from build/tt/points, and only the runs that are missing there are simulated. A run is stored under a key of its whole deck, with the netlist and the model card by their content, so a changed netlist or deck template starts every affected run over. The floor, for example, changed every written netlist.
 
 ## Accuracy gates
 
