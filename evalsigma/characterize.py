@@ -6,6 +6,7 @@ from pathlib import Path
 from . import capacitance, constraint, constraint_sigma, liberty
 from . import cells as cellmod
 from . import kit as kitmod
+from . import progress as progressmod
 from . import sensitivity as sensitivitymod
 from . import screening, variation
 from .common import (BUILD, COMMITTED, DELAY_CLASSES, Setup, StudyError, _centre, _index_of, _record_path,
@@ -99,10 +100,11 @@ def characterize_cell(setup):
 
 def characterize(corner, requested, workers):
     kit = kitmod.locate("asap7", corner)
-    names = cell_names(kit, requested)
+    setups = [Setup(corner, name, workers) for name in cell_names(kit, requested)]
+    progressmod.start(setups, lambda setup, *found: progressmod.characterize_runs(*found))
     records = COMMITTED / corner / "records"
-    for name in names:
-        setup = Setup(corner, name, workers)
+    for setup in setups:
+        name = setup.cell.name
         record, rows, screened, summaries = characterize_cell(setup)
         sensitivitymod.write(rows, setup.folder / "sensitivity" / f"{name}.csv")
         write_json(setup.folder / "screening" / f"{name}.json", summaries)

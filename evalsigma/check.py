@@ -3,6 +3,7 @@ import shutil
 
 from . import capacitance, constraint, constraint_sigma
 from . import kit as kitmod
+from . import progress as progressmod
 from . import sensitivity as sensitivitymod
 from . import screening
 from .common import (BUILD, COMMITTED, CONSTRAINT_BETWEEN, DELAY_CLASSES, SIGMA_BETWEEN, Setup, StudyError,
@@ -162,6 +163,7 @@ def check(corner, requested, workers):
     tolerance = float(grids()["ci"]["tolerance_percent"])
     failures = []
     lines = []
+    checked = {}
     for name in cell_names(kit, requested):
         path = _record_path(COMMITTED / corner / "records", name)
         if not path.is_file():
@@ -171,9 +173,16 @@ def check(corner, requested, workers):
         # The check keeps its own point store and empties it first, so nothing is read from earlier runs.
         fresh = BUILD / corner / "fresh" / name
         shutil.rmtree(fresh, ignore_errors=True)
-        setup = Setup(corner, name, workers, runs=fresh)
-        for chosen in ci_checks(name):
-            CHECKS[chosen](setup, record, tolerance, failures, lines)
+        checked[name] = (Setup(corner, name, workers, runs=fresh), record, ci_checks(name))
+
+    def estimate(setup, *found):
+        _, record, chosen = checked[setup.cell.name]
+        return progressmod.check_runs(*found, chosen, len(written_sigma(_entries(setup, record))))
+
+    progressmod.start([setup for setup, _, _ in checked.values()], estimate)
+    for setup, record, chosen in checked.values():
+        for name in chosen:
+            CHECKS[name](setup, record, tolerance, failures, lines)
     lines += [f"MISS {failure}" for failure in failures] or ["CHECK PASS"]
     (BUILD / corner).mkdir(parents=True, exist_ok=True)
     (BUILD / corner / "check.txt").write_text("\n".join(lines) + "\n")
@@ -263,13 +272,18 @@ def check_constraint_between(setup, record, failures, lines):
                         CONSTRAINT_BETWEEN)
 
 
+def written_sigma(entries):
+    """(timing_type, table) of every constraint sigma table that a record's entries hold."""
+    return {(timing_type, table) for timing_type, entry in entries.items()
+            for table in constraint_sigma.TABLES if table in (entry.get("sigma") or {})}
+
+
 def check_constraint_sigma_between(setup, record, failures, lines):
     """Bilinear interpolation of the written constraint sigma tables against a direct screened run at the first
     constraint between point."""
     wanted = [tuple(float(value) for value in grids()["between"]["constraint_points"][0])]
     entries = _entries(setup, record)
-    written = {(timing_type, table) for timing_type, entry in entries.items()
-               for table in constraint_sigma.TABLES if table in (entry.get("sigma") or {})}
+    written = written_sigma(entries)
     for timing_type in entries:
         for table in constraint_sigma.TABLES:
             if (timing_type, table) not in written:

@@ -54,13 +54,16 @@ def _stored(cache, job, perturbation):
     return Path(cache) / f"{run_key(job, perturbation)}.json"
 
 
-# Runs simulated (not read from the store) in this process; execute and call hand the change to the runner.
+# Runs handled in this process, read from the store or simulated, and those simulated; execute and call hand
+# the change to the runner.
+_handled = 0
 _simulated = 0
 
 
 def simulate(session, cache, job, perturbation=()):
     """One run of a job's deck under one perturbation set, read from the point store when it is there."""
-    global _simulated
+    global _handled, _simulated
+    _handled += 1
     stored = _stored(cache, job, perturbation)
     if stored.exists():
         result = json.loads(stored.read_text())
@@ -97,22 +100,26 @@ def statistics(cache, job, perturbation=()):
     return record[STATISTICS]
 
 
+def _counted(work):
+    """work() with the runs it handled and the runs it simulated."""
+    handled, simulated = _handled, _simulated
+    result = work()
+    return result, _handled - handled, _simulated - simulated
+
+
 def execute(job, folder, osdi, cache):
-    """Runs a job in this worker process; returns one result dict per perturbation set, and the count of
-    runs simulated rather than read from the store."""
+    """Runs a job in this worker process; returns one result dict per perturbation set, the count of runs
+    handled and the count of runs simulated rather than read from the store."""
     session = worker_session(folder, osdi)
-    before = _simulated
-    results = [simulate(session, cache, job, perturbation) for perturbation in job.perturbations]
-    return results, _simulated - before
+    return _counted(lambda: [simulate(session, cache, job, perturbation) for perturbation in job.perturbations])
 
 
 def call(function, argument, folder, osdi, cache):
     """Runs function(session, cache, argument) in this worker process, for work that steers its own runs;
-    returns its result and the count of runs simulated rather than read from the store."""
+    returns its result, the count of runs handled and the count of runs simulated rather than read from the
+    store."""
     session = worker_session(folder, osdi)
-    before = _simulated
-    result = _measure_function(function)(session, Path(cache), argument)
-    return result, _simulated - before
+    return _counted(lambda: _measure_function(function)(session, Path(cache), argument))
 
 
 @dataclass
@@ -121,7 +128,9 @@ class Runner:
     osdi: Path
     workers: int = field(default_factory=cores)
     quiet: bool = False
+    progress: object = None     # the whole job's progress.Progress, shared by its runners
     retried: dict = field(default_factory=dict, init=False)     # run key -> the retry that got it through
+    handled: int = field(default=0, init=False)                 # runs simulated or read from the store
     simulated: int = field(default=0, init=False)               # runs simulated, not read from the store
 
     @property
@@ -163,8 +172,8 @@ class Runner:
         run_folder = self.folder / "run"
         if self.workers <= 1 or len(items) == 1:
             for index, item in enumerate(items):
-                results[index], simulated = target(*item, run_folder, self.osdi, self.cache)
-                self.simulated += simulated
+                results[index], *counts = target(*item, run_folder, self.osdi, self.cache)
+                self._count(*counts)
                 self._progress(title, index + 1, len(items), labels[index], started)
             return results
         context = multiprocessing.get_context("spawn")
@@ -175,18 +184,27 @@ class Runner:
             for future in as_completed(futures):
                 index = futures[future]
                 try:
-                    results[index], simulated = future.result()
+                    results[index], *counts = future.result()
                 except Exception:
                     for other in futures:
                         other.cancel()
                     raise
-                self.simulated += simulated
+                self._count(*counts)
                 done += 1
                 self._progress(title, done, len(items), labels[index], started)
         return results
+
+    def _count(self, handled, simulated):
+        self.handled += handled
+        self.simulated += simulated
+        if self.progress is not None:
+            self.progress.count(handled, simulated)
 
     def _progress(self, title, done, total, label, started):
         if self.quiet:
             return
         elapsed = time.time() - started
-        print(f"[{title}] {done}/{total} {label} ({elapsed:.0f} s)", file=sys.stderr, flush=True)
+        line = f"[{title}] {done}/{total} {label} ({elapsed:.0f} s)"
+        if self.progress is not None:
+            line += f", {self.progress.line()}"
+        print(line, file=sys.stderr, flush=True)

@@ -3,6 +3,7 @@ import sys
 import numpy as np
 
 from . import constraint, constraint_sigma, montecarlo
+from . import progress as progressmod
 from . import sensitivity as sensitivitymod
 from . import screening
 from .common import (CONSTRAINT_CLASSES, DELAY_CLASSES, SIGMA_BETWEEN, Setup, _entries, _record_t0,
@@ -94,6 +95,7 @@ def run_study(corner, cell, workers):
     """Full, screened and Monte Carlo sigma at the compared points; the setup, results, class verdicts,
     failures per arc, the count of runs simulated and their retries, for report.write."""
     setup = Setup(corner, cell, workers)
+    progressmod.start([setup], lambda setup, *found: progressmod.study_runs(*found))
     count = int(grids()["study"]["delay_samples"])
     results = {}
     for delay in setup.cell.description["delay"]:

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from evalsigma import runner as runnermod
+from evalsigma.progress import Progress
 from evalsigma.runner import STATISTICS, Job, Runner, run_key, simulate, statistics
 
 
@@ -110,3 +111,26 @@ def test_runner_counts_runs_simulated_not_read(tmp_path, monkeypatch):
     assert other.simulated == 0
     assert other.map("test_runner:made_up_steered", [(0.01, 0.02), (0.01,)], ["one", "two"]) == [[1.4, 1.4], [1.4]]
     assert other.simulated == 2
+
+
+def test_runner_counts_runs_read_from_the_store_as_handled(tmp_path, monkeypatch):
+    monkeypatch.setattr(runnermod, "worker_session", lambda folder, osdi: MadeUpSession([]))
+    made_up = job(perturbations=((), (("NM0", "delvtrand", 0.01),)), nominal=(("NM0", "delvtrand", 0.0),))
+    whole = Progress(10)
+    runner = Runner(tmp_path, osdi=None, workers=1, quiet=True, progress=whole)
+    runner.run([made_up])
+    runner.run([made_up])
+    assert (runner.handled, runner.simulated) == (4, 2)
+    other = Runner(tmp_path, osdi=None, workers=1, quiet=True, progress=whole)
+    other.map("test_runner:made_up_steered", [(0.01,), (0.01, 0.02)], ["one", "two"])
+    assert (other.handled, other.simulated) == (3, 2)
+    assert (whole.handled, whole.simulated) == (7, 4)
+
+
+def test_progress_line_carries_the_whole_job(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(runnermod, "worker_session", lambda folder, osdi: MadeUpSession([]))
+    Runner(tmp_path, osdi=None, workers=1).run([job()], title="alone")
+    Runner(tmp_path, osdi=None, workers=1, progress=Progress(5)).run([job()], title="shared")
+    lines = capsys.readouterr().err.splitlines()
+    assert lines[0].startswith("[alone] 1/1 made up (") and lines[0].endswith(" s)")
+    assert lines[1].endswith(" s), job 1 of 5 runs, 4 left, time left not known yet")

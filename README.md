@@ -42,6 +42,8 @@ The three figures add up to 13 836 s (3 h 51 min). That sum is not a measurement
 
 A stopped characterisation resumes from build/tt/points, and only the runs that are missing there are simulated. A run is stored under a key of its whole deck, with the netlist and the model card by their content, so a changed netlist or deck template starts every affected run over. The floor, for example, changed every written netlist.
 
+The progress lines of `evalsigma characterize`, `study` and `check` end with the whole job: runs handled (simulated or read from the store) of the job's estimated total, the runs left and the time left. The estimate counts the known runs of each step from the cell descriptions, the grids and the pairs of the full method, and takes the mean runs of the steps whose count is known only after they have run from config/grids.toml `[progress]`. The time left is taken from the rate of runs simulated in this invocation, so the fast reads of a resumed job do not shorten it. The line says when no run has been simulated yet, and when the job has passed its estimate.
+
 ## Accuracy gates
 
 The tests run three accuracy gates of the specification, and a miss fails CI. None of them may stand on signoff/pending.
@@ -74,7 +76,7 @@ It simulates the written library again (logic, arcs, constraints and capacitance
 | evalsigma/ | the package |
 | decks/ | SPICE deck templates |
 | cells/ | one TOML per cell with pins, function, arcs and the storage nodes that the testbenches set with .ic |
-| config/ | declared sigmas (variation.toml) and grids, CI points and seeds (grids.toml) |
+| config/ | declared sigmas (variation.toml), and grids, CI points, seeds and the mean runs of the progress estimate (grids.toml) |
 | liberty/tt/ | generated Liberty, per-cell fragments and the records it is written from |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | synth/ | Yosys mapping script |
