@@ -6,6 +6,7 @@ from pathlib import Path
 from . import capacitance, constraint, constraint_sigma, liberty
 from . import cells as cellmod
 from . import kit as kitmod
+from . import progress as progressmod
 from . import sensitivity as sensitivitymod
 from . import screening, variation
 from .common import (BUILD, COMMITTED, DELAY_CLASSES, Setup, StudyError, _centre, _index_of, _record_path,
@@ -133,15 +134,16 @@ def characterize(corner, requested, workers, part="all"):
     if part not in PARTS:
         raise StudyError(f"unknown part {part!r}; known: {', '.join(PARTS)}")
     kit = kitmod.locate("asap7", corner)
-    names = cell_names(kit, requested)
+    setups = [Setup(corner, name, workers) for name in cell_names(kit, requested)]
+    progressmod.start(setups, lambda setup, *found: progressmod.characterize_runs(*found, part=part))
     records = COMMITTED / corner / "records"
     committed = {}
     if part != "all":
         # Every record is read before the first run, so a missing one fails at once
-        for name in names:
-            committed[name] = committed_record(corner, name)
-    for name in names:
-        setup = Setup(corner, name, workers)
+        for setup in setups:
+            committed[setup.cell.name] = committed_record(corner, setup.cell.name)
+    for setup in setups:
+        name = setup.cell.name
         if part == "all":
             record, rows, screened, summaries = characterize_cell(setup)
             centre = _centre_rows(kit, screened)
