@@ -24,6 +24,8 @@ Both commands do all set-up on a fresh machine (a venv made from /usr/bin/python
 
 Every command takes `--workers N` (default: the number of cores, two for the timed path) and prints progress per point. Runs are stored under build/tt/points, so a stopped characterisation resumes where it stopped.
 
+`evalsigma characterize --part constraint` makes only the constraint tables and their sigma of a committed record again, for example after a change to the constraint testbench, and keeps its delay tables and capacitance. `--part constraint_tables` makes only the constraint tables, and the record then loses its constraint sigma tables and the probe centre rows that were made on the old tables.
+
 ## Run time of a characterisation
 
 `make characterize` runs both described cells, DFFHQNx1_ASAP7_75t_R and DFFHQNx2_ASAP7_75t_R, and from an empty point store it takes hours on eight cores. One cell is characterised by naming it, and `CELLS` also takes a comma-separated list:
@@ -83,4 +85,4 @@ It simulates the written library again (logic, arcs, constraints and capacitance
 | sta/ | OpenSTA scripts of the POCV path and the timed path gate |
 | reports/ | committed study reports |
 | tests/ | pytest, with tests/cases (our own inputs), tests/fixtures (tool output kept as printed) and tests/faults (planted bugs) |
-| doc/ | design review table (design_review.rst), budget, and the x2 drive against x1 (drive.md) |
+| doc/ | design review table (design_review.rst), budget, the x2 drive against x1 (drive.md), and the history of the constraint testbench (testbench_history.md) |
