@@ -11,9 +11,9 @@ from . import sensitivity as sensitivitymod
 from . import screening, variation
 from .common import (BUILD, COMMITTED, DELAY_CLASSES, Setup, StudyError, _centre, _index_of, _record_path,
                      _where_constraint, _where_delay, arc_name, cell_names, centre_point, committed_record,
-                     compare_constraint, constraint_point, constraint_study_points, full_constraint, full_rows, nominal_delays,
-                     passing_sigma, playback_miss, record_signs, screened_constraint, screened_miss, screened_points,
-                     signs_of, study_points, write_json)
+                     compare_constraint, constraint_point, constraint_study_points, full_constraint, full_rows,
+                     nominal_delays, passing_sigma, playback_miss, record_signs, screened_constraint, screened_miss,
+                     screened_points, signs_of, study_points, write_json)
 from .config import indexes
 
 def delay_record(setup, delay):
@@ -63,15 +63,16 @@ GENERATOR = "evalsigma liberty --corner {corner}"
 PARTS = ("all", "constraint", "constraint_tables")
 
 
-def constraint_entries(setup, with_sigma=True):
-    """The constraint entries of a record, with their sigma tables and probe centre rows unless with_sigma
-    is false; also the full and screened rows and the screen summaries."""
+def constraint_entries(setup, with_sigma=True, chosen=None):
+    """The constraint entries of a record, with their sigma tables (all, or the chosen (timing_type, table)
+    pairs) and probe centre rows unless with_sigma is false; also the full and screened rows and the screen
+    summaries."""
     description = setup.cell.description
     tables = constraint.constraint_tables(setup.kit, setup.cell, setup.context.netlist, setup.runner)
     slews, related = indexes(setup.kit.header, "constraint")
     rows, screened, summaries = [], [], {}
     if with_sigma:
-        sigma, rows, screened, summaries, centres = constraint_record(setup, tables)
+        sigma, rows, screened, summaries, centres = constraint_record(setup, tables, chosen)
     entries = []
     for item in description.get("constraint", []):
         entry = {"pin": item["pin"], "related": item["related"], "timing_type": item["timing_type"],
@@ -111,10 +112,11 @@ def characterize_cell(setup):
     return record, rows, screened, summaries
 
 
-def characterize_part(setup, record, part):
-    """The committed record with its constraint entries made again: tables and sigma, or the tables alone,
-    which drops the sigma tables and probe centre rows that were made on the old tables."""
-    constraints, rows, screened, summaries = constraint_entries(setup, with_sigma=part == "constraint")
+def characterize_part(setup, record, part, chosen=None):
+    """The committed record with its constraint entries made again: tables and sigma (all sigma tables, or
+    the chosen ones), or the tables alone, which drops the sigma tables and probe centre rows that were made
+    on the old tables."""
+    constraints, rows, screened, summaries = constraint_entries(setup, part == "constraint", chosen)
     if part == "constraint_tables":
         print(f"{setup.cell.name}: constraint tables made again; their sigma tables and probe centre rows are "
               f"left out of the record", file=sys.stderr)
@@ -130,12 +132,32 @@ def _centre_rows(kit, rows):
             or (row.table in constraint_sigma.TABLES and row.slew == _centre(first) and row.load == _centre(second))]
 
 
-def characterize(corner, requested, workers, part="all"):
+def sigma_tables(text):
+    """(timing_type, table) pairs from 'setup_rising:rise_constraint,hold_rising:fall_constraint'."""
+    chosen = set()
+    for item in text.split(","):
+        timing_type, _, table = item.strip().partition(":")
+        if not timing_type or table not in constraint_sigma.TABLES:
+            raise StudyError(f"constraint sigma table {item.strip()!r} is not TIMING_TYPE:TABLE with TABLE one of "
+                             f"{', '.join(constraint_sigma.TABLES)}")
+        chosen.add((timing_type, table))
+    return chosen
+
+
+def characterize(corner, requested, workers, part="all", chosen=None):
     if part not in PARTS:
         raise StudyError(f"unknown part {part!r}; known: {', '.join(PARTS)}")
+    if chosen is not None and part != "constraint":
+        raise StudyError("constraint sigma tables can be chosen only with the part constraint")
     kit = kitmod.locate("asap7", corner)
     setups = [Setup(corner, name, workers) for name in cell_names(kit, requested)]
-    progressmod.start(setups, lambda setup, *found: progressmod.characterize_runs(*found, part=part))
+    for setup in setups:
+        arcs = {arc["timing_type"] for arc in setup.cell.description.get("constraint", [])}
+        unknown = sorted(timing_type for timing_type, _ in chosen or () if timing_type not in arcs)
+        if unknown:
+            raise StudyError(f"{setup.cell.name} has no constraint arc {', '.join(unknown)}")
+    progressmod.start(setups, lambda setup, *found: progressmod.characterize_runs(
+        *found, part=part, chosen=None if chosen is None else len(chosen)))
     records = COMMITTED / corner / "records"
     committed = {}
     if part != "all":
@@ -148,7 +170,7 @@ def characterize(corner, requested, workers, part="all"):
             record, rows, screened, summaries = characterize_cell(setup)
             centre = _centre_rows(kit, screened)
         else:
-            record, rows, screened, summaries = characterize_part(setup, committed[name], part)
+            record, rows, screened, summaries = characterize_part(setup, committed[name], part, chosen)
             path = records / f"{name}.centre.csv"
             kept = [row for row in sensitivitymod.read(path) if row.table in sensitivitymod.DELAY_TABLES]
             centre = kept + _centre_rows(kit, screened)
@@ -269,10 +291,12 @@ def _t0(tables, timing_type, table, first, second, constrained, related):
         _index_of(second, related, "related slew")]
 
 
-def constraint_record(setup, tables):
-    """Screened sigma of every constraint table at every grid point, the full method at the compared points
-    and the screen's verdict there; returns the passing sigma tables per timing type, the full rows, the
-    screened rows, a summary per arc and the centre rows that signed the probes."""
+def constraint_record(setup, tables, chosen=None):
+    """Screened sigma of every constraint table (or of the chosen (timing_type, table) pairs) at every grid
+    point, the full method at the compared points and the screen's verdict there; returns the passing sigma
+    tables per timing type, the full rows, the screened rows, a summary per arc and the centre rows that
+    signed the probes. The full method runs at the centre of every table, because the probe centre rows of
+    a timing type hold both of its tables."""
     header = setup.kit.header
     first, second = indexes(header, "constraint")
     arcs = setup.cell.description.get("constraint", [])
@@ -283,16 +307,21 @@ def constraint_record(setup, tables):
     if missing:
         raise StudyError(f"compared points {missing} are not on the constraint grid")
 
+    def wanted(timing_type, table):
+        return chosen is None or (timing_type, table) in chosen
+
     targets = [(constraint_point(setup, arc, table, *point), _t0(tables, arc["timing_type"], table, first, second,
                                                                  *point))
-               for arc in arcs for table in constraint_sigma.TABLES for point in compared]
+               for arc in arcs for table in constraint_sigma.TABLES
+               for point in (compared if wanted(arc["timing_type"], table) else [centre])]
     full = full_constraint(setup, targets)
     centres = {(point.timing_type, point.table): rows for point, (rows, _) in full.items()
                if (point.constrained_slew, point.related_slew) == centre}
 
     everywhere = [(constraint_point(setup, arc, table, *point), _t0(tables, arc["timing_type"], table, first,
                                                                     second, *point))
-                  for arc in arcs for table in constraint_sigma.TABLES for point in grid]
+                  for arc in arcs for table in constraint_sigma.TABLES for point in grid
+                  if wanted(arc["timing_type"], table)]
     screened = screened_constraint(setup, everywhere, centres)
 
     sigma = {}
@@ -305,6 +334,9 @@ def constraint_record(setup, tables):
         verdicts = {}
         summary = []
         for table in constraint_sigma.TABLES:
+            if not wanted(timing_type, table):
+                full_rows.extend(centres[(timing_type, table)])
+                continue
             values[table] = []
             for constrained in first:
                 line = []

@@ -14,6 +14,13 @@ def _workers(value):
     return number
 
 
+def _sigma_tables(value):
+    try:
+        return characterizemod.sigma_tables(value)
+    except common.StudyError as error:
+        raise argparse.ArgumentTypeError(str(error)) from error
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="evalsigma", description="LVF sigma of ASAP7 sequential cells")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -25,6 +32,9 @@ def main(argv=None):
     characterize.add_argument("--part", choices=characterizemod.PARTS, default="all",
                               help="all, or only the constraint tables and their sigma (constraint), or only the "
                               "constraint tables (constraint_tables), kept with the rest of the committed record")
+    characterize.add_argument("--sigma-tables", type=_sigma_tables, default=None,
+                              help="with --part constraint, only these constraint sigma tables, as "
+                              "TIMING_TYPE:TABLE,... (for example setup_rising:rise_constraint)")
 
     liberty = commands.add_parser("liberty", help="write the Liberty from the committed records")
     liberty.add_argument("--corner", default="tt")
@@ -52,7 +62,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "characterize":
-            characterizemod.characterize(arguments.corner, arguments.cells, arguments.workers, arguments.part)
+            characterizemod.characterize(arguments.corner, arguments.cells, arguments.workers, arguments.part,
+                                         arguments.sigma_tables)
         elif arguments.command == "liberty":
             path = characterizemod.write_library(arguments.corner, common.COMMITTED / arguments.corner / "records")
             print(f"wrote {path}")

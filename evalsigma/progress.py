@@ -84,9 +84,10 @@ def _constraint_tables(shape):
     return shape.constraint_arcs * len(CONSTRAINT_TABLES)
 
 
-def characterize_runs(shape, config, measured, part="all"):
+def characterize_runs(shape, config, measured, part="all", chosen=None):
     """Runs that evalsigma characterize handles for one cell, or for the part of its record that is made
-    again (constraint: tables and sigma, constraint_tables: the tables alone)."""
+    again (constraint: tables and sigma, of chosen tables where given, constraint_tables: the tables alone).
+    A table whose sigma is not chosen still takes the full method at its centre."""
     compared = len(config["study"]["delay_points"])
     delay = (shape.delay_points + compared * _full(shape)
              + shape.delay_points * measured["screened_delay_point"])
@@ -94,8 +95,9 @@ def characterize_runs(shape, config, measured, part="all"):
     searches = tables * shape.constraint_points * measured["constraint_search"]
     if part == "constraint_tables":
         return round(searches)
-    grid = tables * shape.constraint_points * measured["screened_constraint_point"]
-    full = tables * len(config["study"]["constraint_points"]) * measured["full_constraint_point"]
+    sigma = tables if chosen is None else min(chosen, tables)
+    grid = sigma * shape.constraint_points * measured["screened_constraint_point"]
+    full = (sigma * len(config["study"]["constraint_points"]) + tables - sigma) * measured["full_constraint_point"]
     if part == "constraint":
         return round(searches + grid + full)
     if part != "all":

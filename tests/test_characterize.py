@@ -7,6 +7,8 @@ from evalsigma import characterize, common
 from evalsigma import sensitivity as sensitivitymod
 from evalsigma.common import StudyError
 from evalsigma.config import indexes
+from evalsigma.constraint_sigma import TABLES
+from evalsigma.sensitivity import Row
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
 
@@ -56,7 +58,7 @@ def test_part_replaces_only_the_constraint_entries(committed, monkeypatch, part,
     centre_before = sensitivitymod.read(committed / f"{CELL}.centre.csv")
     asked = []
 
-    def entries(setup, with_sigma=True):
+    def entries(setup, with_sigma=True, chosen=None):
         asked.append(with_sigma)
         return made_up_entries(setup, with_sigma)
 
@@ -75,3 +77,76 @@ def test_part_replaces_only_the_constraint_entries(committed, monkeypatch, part,
     centre = sensitivitymod.read(committed / f"{CELL}.centre.csv")
     assert centre == [row for row in centre_before if row.table in sensitivitymod.DELAY_TABLES]
     assert len(centre) < len(centre_before)
+
+
+# CHOSEN CONSTRAINT SIGMA TABLES
+
+STEPS = {"shrunk": 0, "direct": 0, "recentred": 0, "slope_step": 0.5, "slope_settled": True}
+
+
+def fake_rows(point, value):
+    return [Row(f"{point.related}_{point.pin}_{point.timing_type}", point.table, point.constrained_slew,
+                point.related_slew, "NM0", "threshold_voltage", value, 1.0, 1.0)]
+
+
+@pytest.fixture
+def fake_runs(committed, monkeypatch):
+    """Full and screened constraint runs replaced by made-up rows; the targets each was given."""
+    given = {"full": [], "screened": []}
+
+    def full(setup, targets):
+        given["full"] += [point for point, _ in targets]
+        return {point: (fake_rows(point, 2.0), dict(STEPS, runs=10)) for point, _ in targets}
+
+    def screened(setup, targets, centres):
+        given["screened"] += [point for point, _ in targets]
+        result = dict(STEPS, carrying=["NM0"], reference=1.0, parameters=["threshold_voltage"], runs=5, probes={})
+        return {point: (fake_rows(point, 2.0), result) for point, _ in targets}
+
+    monkeypatch.setattr(characterize, "full_constraint", full)
+    monkeypatch.setattr(characterize, "screened_constraint", screened)
+    return given
+
+
+@pytest.mark.parametrize("order", [("setup_rising:rise_constraint", "hold_rising:fall_constraint"),
+                                   ("hold_rising:fall_constraint", "setup_rising:rise_constraint")])
+def test_chosen_sigma_tables_are_read_in_either_order(order):
+    assert characterize.sigma_tables(",".join(order)) == {("setup_rising", "rise_constraint"),
+                                                           ("hold_rising", "fall_constraint")}
+
+
+@pytest.mark.parametrize("text", ["setup_rising:rise", "setup_rising", ":rise_constraint", ""])
+def test_garbled_chosen_sigma_table_fails(text):
+    with pytest.raises(StudyError, match="is not TIMING_TYPE:TABLE"):
+        characterize.sigma_tables(text)
+
+
+def test_only_the_chosen_sigma_tables_are_made(fake_runs):
+    setup = common.Setup("tt", CELL, 1)
+    first, second = indexes(setup.kit.header, "constraint")
+    tables = {arc["timing_type"]: {table: [[1.0] * len(second) for _ in first] for table in TABLES}
+              for arc in setup.cell.description["constraint"]}
+    chosen = {("setup_rising", "rise_constraint")}
+    sigma, _, _, _, centres = characterize.constraint_record(setup, tables, chosen)
+    assert {timing_type: set(values) for timing_type, values in sigma.items()} == \
+        {"setup_rising": {"rise_constraint"}, "hold_rising": set()}
+    assert all(set(by_table) == set(TABLES) for by_table in centres.values())
+
+    # Screened runs of the chosen table only, full runs at its compared points and at every table's centre
+    centre = characterize.constraint_centre(setup.kit.header)
+    assert {(point.timing_type, point.table) for point in fake_runs["screened"]} == chosen
+    assert len(fake_runs["screened"]) == len(first) * len(second)
+    unchosen = [point for point in fake_runs["full"] if (point.timing_type, point.table) not in chosen]
+    assert len(unchosen) == 3
+    assert {(point.constrained_slew, point.related_slew) for point in unchosen} == {centre}
+    assert len(fake_runs["full"]) == 3 + len(common.constraint_study_points())
+
+
+def test_chosen_sigma_tables_need_the_constraint_part():
+    with pytest.raises(StudyError, match="only with the part constraint"):
+        characterize.characterize("tt", CELL, 1, part="constraint_tables", chosen={("setup_rising", "rise_constraint")})
+
+
+def test_chosen_sigma_table_of_an_arc_the_cell_lacks_fails(committed):
+    with pytest.raises(StudyError, match="has no constraint arc setup_falling"):
+        characterize.characterize("tt", CELL, 1, part="constraint", chosen={("setup_falling", "rise_constraint")})

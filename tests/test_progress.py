@@ -45,6 +45,13 @@ def test_characterize_estimate_of_a_part(part, expected):
     assert characterize_runs(SHAPE, CONFIG, MEASURED, part=part) == expected
 
 
+@pytest.mark.parametrize("chosen, expected", [(1, 2 * 4 * 3 + 1 * 4 * 6 + (1 + 1) * 10),
+                                              (2, 2 * 4 * (3 + 6) + 2 * 10), (3, 2 * 4 * (3 + 6) + 2 * 10)])
+def test_characterize_estimate_of_chosen_sigma_tables(chosen, expected):
+    # a table whose sigma is not chosen still takes the full method at its centre
+    assert characterize_runs(SHAPE, CONFIG, MEASURED, part="constraint", chosen=chosen) == expected
+
+
 def test_characterize_estimate_of_an_unknown_part_fails():
     with pytest.raises(ProgressError, match="no run estimate for the part 'delay'"):
         characterize_runs(SHAPE, CONFIG, MEASURED, part="delay")
