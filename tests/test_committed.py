@@ -115,8 +115,9 @@ def test_written_centre_constraint_sigma_matches_hand_calculation():
             timing = timing_group(cell, entry["pin"], "timing_type", entry["timing_type"])
             # A table that the characterisation or the study left out stands on signoff/pending, so only
             # the record's other sigma tables are written.
+            written = entry.get("sigma") or {}
             tables = [table for table in constraint_sigma.TABLES
-                      if table in entry["sigma"] and ("constraint", entry["timing_type"], table) not in left_out]
+                      if table in written and ("constraint", entry["timing_type"], table) not in left_out]
             misses += centre_misses(timing, rows, characterize.constraint_arc_name(entry), tables,
                                     f"{record['cell']} {entry['timing_type']}")
             for table in set(constraint_sigma.TABLES) - set(tables):
