@@ -81,6 +81,17 @@ The screened constraint runs are 16 % over those of DFFHQNx1 (36 243) and 42 % o
 
 The study that followed (`evalsigma study --corner tt --cell DFFHQNx2_ASAP7_75t_R --workers 7`, at commit 5125d85) took 3 091 s of wall time and simulated 25 587 runs. A job on the eighth core had run ahead of it the 1 000 delay samples and the constraint samples of setup at 320 by 320 ps (both tables) and of hold with D falling at 320 by 320 ps and 320 by 5 ps, which the study read from the store. Another such job, which ran every run in its own process, was stopped by the kernel at 6.3 GB, because ngspice kept every circuit that it had been given (about 1.4 MB each). The session now removes the old circuit before it loads a deck (tests/test_spice_session.py), and memory then stayed at 185 MB over 80 constraint runs of new decks where it had grown by 112 MB.
 
+## Constraints on the trial-first testbench
+
+The trial-first constraint testbench (doc/testbench_history.md) and the resistor floor changed every constraint deck, so no stored constraint run was reused. The constraint parts of both records were made again with `evalsigma characterize --part`, which keeps the delay tables, the CLK to QN sigma and the capacitance of the committed record.
+
+| invocation | commit | work | workers | wall time |
+|---|---|---|---|---|
+| `--cells DFFHQNx2_ASAP7_75t_R --part constraint_tables` | 6afc49c | 196 signed searches; the record keeps no constraint sigma table | 3 | 600 s, after a first invocation on 2 workers had stored 47 of the searches |
+| `--cells DFFHQNx1_ASAP7_75t_R --part constraint --sigma-tables setup_rising:rise_constraint,hold_rising:fall_constraint` | ace1a79 | 196 signed searches, the full method at the 10 compared points of the two tables and at the centre of the other two, and the screened sigma of the two tables at their 98 points: 22 144 runs handled, against an estimate of 26 752 | 6 | 2 027 s, after a first invocation on 3 workers had stored the searches and part of the full method; a study of the restore-first testbench ran on 2 more workers beside it |
+
+The two sigma tables are those that CI compares at 40 by 40 ps. The other two constraint sigma tables of DFFHQNx1 and all four of DFFHQNx2 are not in the records until the next characterisation of the constraint sigma.
+
 ## Study of DFFHQNx1 CLK to QN at TT
 
 `evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R --workers 6` was run again at commit 3150e09 in a fresh clone with an empty point store, pinned to six cores while CI ran on the other two. It simulated 2 055 runs (nominal, full and screened sensitivity and 200 Monte Carlo samples at each of the five compared points) in 616 s, and its CSV and picture equal the committed ones.
