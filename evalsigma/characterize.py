@@ -132,6 +132,21 @@ def _centre_rows(kit, rows):
             or (row.table in constraint_sigma.TABLES and row.slew == _centre(first) and row.load == _centre(second))]
 
 
+def _kept_build(setup, rows, summaries):
+    """The new constraint rows and summaries with the delay rows and summaries that an earlier whole
+    characterisation left in the build folder, so a part made again loses none of them."""
+    name = setup.cell.name
+    table = setup.folder / "sensitivity" / f"{name}.csv"
+    screening = setup.folder / "screening" / f"{name}.json"
+    if table.is_file():
+        rows = [row for row in sensitivitymod.read(table) if row.table in sensitivitymod.DELAY_TABLES] + rows
+    if screening.is_file():
+        delays = {arc_name(delay) for delay in setup.cell.description["delay"]}
+        earlier = json.loads(screening.read_text())
+        summaries = {**{arc: value for arc, value in earlier.items() if arc in delays}, **summaries}
+    return rows, summaries
+
+
 def sigma_tables(text):
     """(timing_type, table) pairs from 'setup_rising:rise_constraint,hold_rising:fall_constraint'."""
     chosen = set()
@@ -174,6 +189,7 @@ def characterize(corner, requested, workers, part="all", chosen=None):
             path = records / f"{name}.centre.csv"
             kept = [row for row in sensitivitymod.read(path) if row.table in sensitivitymod.DELAY_TABLES]
             centre = kept + _centre_rows(kit, screened)
+            rows, summaries = _kept_build(setup, rows, summaries)
         sensitivitymod.write(rows, setup.folder / "sensitivity" / f"{name}.csv")
         write_json(setup.folder / "screening" / f"{name}.json", summaries)
         write_json(_record_path(setup.folder / "records", name), record)

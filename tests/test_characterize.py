@@ -24,7 +24,7 @@ def committed(tmp_path, monkeypatch):
     return folder / "tt" / "records"
 
 
-def made_up_entries(setup, with_sigma=True):
+def made_up_entries(setup, with_sigma=True, chosen=None):
     """Constraint entries as constraint_entries gives them, with no run."""
     first, second = indexes(setup.kit.header, "constraint")
 
@@ -150,3 +150,15 @@ def test_chosen_sigma_tables_need_the_constraint_part():
 def test_chosen_sigma_table_of_an_arc_the_cell_lacks_fails(committed):
     with pytest.raises(StudyError, match="has no constraint arc setup_falling"):
         characterize.characterize("tt", CELL, 1, part="constraint", chosen={("setup_falling", "rise_constraint")})
+
+
+def test_part_keeps_the_delay_rows_of_the_build(committed, monkeypatch):
+    setup = common.Setup("tt", CELL, 1)
+    delay = Row("CLK_QN", "cell_rise", 40.0, 5.76, "NM0", "threshold_voltage", 1.0, 0.025, 1.0)
+    old = Row("CLK_D_setup_rising", "rise_constraint", 40.0, 40.0, "NM1", "mobility", 1.0, 0.04, 1.0)
+    sensitivitymod.write([delay, old], setup.folder / "sensitivity" / f"{CELL}.csv")
+    common.write_json(setup.folder / "screening" / f"{CELL}.json", {"CLK_QN": [1], "CLK_D_setup_rising": [2]})
+    monkeypatch.setattr(characterize, "constraint_entries", made_up_entries)
+    characterize.characterize("tt", CELL, 1, part="constraint_tables")
+    assert sensitivitymod.read(setup.folder / "sensitivity" / f"{CELL}.csv") == [delay]
+    assert json.loads((setup.folder / "screening" / f"{CELL}.json").read_text()) == {"CLK_QN": [1]}
