@@ -96,9 +96,11 @@ The two sigma tables are those that CI compares at 40 by 40 ps. The other two co
 
 `evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R --workers 6` was run again at commit 3150e09 in a fresh clone with an empty point store, pinned to six cores while CI ran on the other two. It simulated 2 055 runs (nominal, full and screened sensitivity and 200 Monte Carlo samples at each of the five compared points) in 616 s, and its CSV and picture equal the committed ones.
 
-## Study of DFFHQNx1 made again at a8ee126
+## Studies made again at a8ee126
 
 To compare the split of study.py, `evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R` was run at a8ee126 in a clone with an empty point store, on the restore-first testbench and without the resistor floor. It was stopped and resumed three times to share the cores with other work, on 6, 2, 6 and 8 workers, and its last invocation took 2 261 s on 8 workers and simulated 13 632 runs. Its CSV files and picture equal the committed ones byte for byte. Its Markdown differs from the committed one in the header and in the screening-miss section only. The committed report was made where a characterisation had left build/tt/screening/DFFHQNx1_ASAP7_75t_R.json, and with that file the section lists the same four misses with the same figures under the arc names of the characterisation (CLK_D_hold_rising) and in another order. The split code at 04b9518, run on the same store, simulated no run in 157 s on 8 workers, and its report, CSV files, picture and left-out list equal those of the run at a8ee126 but for the header's commit, time and run count.
+
+The same was done for DFFHQNx2 at a8ee126, from an empty store after its first 13 compared constraint tasks had run on 4 workers. Its last invocation took 5 285 s on 8 workers and simulated 40 562 runs. Its CSV files and picture equal the committed ones, and its Markdown differs in the header and the screening-miss section only, which lists the same six misses. The split code at 04b9518 read it back in 132 s and simulated no run, and its report, CSV files, picture and left-out list equal the a8ee126 run's but for the header.
 
 ## CI
 
