@@ -132,6 +132,10 @@ def _centre_rows(kit, rows):
             or (row.table in constraint_sigma.TABLES and row.slew == _centre(first) and row.load == _centre(second))]
 
 
+def _delay_rows(path):
+    return [row for row in sensitivitymod.read(path) if row.table in sensitivitymod.DELAY_TABLES]
+
+
 def _kept_build(setup, rows, summaries):
     """The new constraint rows and summaries with the delay rows and summaries that an earlier whole
     characterisation left in the build folder, so a part made again loses none of them."""
@@ -139,7 +143,7 @@ def _kept_build(setup, rows, summaries):
     table = setup.folder / "sensitivity" / f"{name}.csv"
     screening = setup.folder / "screening" / f"{name}.json"
     if table.is_file():
-        rows = [row for row in sensitivitymod.read(table) if row.table in sensitivitymod.DELAY_TABLES] + rows
+        rows = _delay_rows(table) + rows
     if screening.is_file():
         delays = {arc_name(delay) for delay in setup.cell.description["delay"]}
         earlier = json.loads(screening.read_text())
@@ -186,9 +190,7 @@ def characterize(corner, requested, workers, part="all", chosen=None):
             centre = _centre_rows(kit, screened)
         else:
             record, rows, screened, summaries = characterize_part(setup, committed[name], part, chosen)
-            path = records / f"{name}.centre.csv"
-            kept = [row for row in sensitivitymod.read(path) if row.table in sensitivitymod.DELAY_TABLES]
-            centre = kept + _centre_rows(kit, screened)
+            centre = _delay_rows(records / f"{name}.centre.csv") + _centre_rows(kit, screened)
             rows, summaries = _kept_build(setup, rows, summaries)
         sensitivitymod.write(rows, setup.folder / "sensitivity" / f"{name}.csv")
         write_json(setup.folder / "screening" / f"{name}.json", summaries)
