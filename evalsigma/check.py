@@ -197,7 +197,7 @@ def check_constraint_sigma(setup, record, tolerance, failures, lines):
     chosen = [(timing_type, table, constrained, related) for timing_type, table in grids()["ci"]["constraint_tables"]]
     count = int(grids()["ci"]["constraint_samples"])
     entries = _entries(setup, record)
-    results = constraint_study(setup, record, count, chosen)
+    results = constraint_study(setup, record, count, chosen, score=False)
     verdicts = constraint_class_verdicts(results)
     for item in results:
         entry = entries[item["timing_type"]]
@@ -216,6 +216,13 @@ def check_constraint_sigma(setup, record, tolerance, failures, lines):
                      f"{item['playback_worst']:.3f} ps of {item['playback_limit']:.3f} ps; runs full "
                      f"{item['runs']['full']}, screened {item['runs']['screened']}, Monte Carlo "
                      f"{item['runs']['monte_carlo']}")
+        if item.get("chosen"):
+            figures = item["second_order"][item["chosen"]]
+            lines.append(f"{where}: second-order model {item['chosen']}, playback worst {figures['worst']:.3f} ps of "
+                         f"{figures['limit']:.3f} ps, sigma {figures['sigma']:.4f} ps "
+                         f"({figures['sigma_error_pct']:+.2f} % from first order), mean shift "
+                         f"{figures['mean_shift']:+.3f} ps against the samples' {item['samples_own']['nonlinear_mean']:+.3f} "
+                         f"ps; runs {figures['runs']}")
         for transistor, parameter, share in item["misses"]:
             lines.append(f"  screening miss: {where} {transistor} {parameter} holds {share * 100:.1f} % of the "
                          f"full variance")

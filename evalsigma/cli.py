@@ -3,7 +3,7 @@ import sys
 
 from . import characterize as characterizemod
 from . import check as checkmod
-from . import common, report, study, timed_path
+from . import common, report, second_order, study, timed_path
 from .runner import cores
 
 
@@ -94,6 +94,8 @@ def main(argv=None):
             _, results, verdicts, _, _, _, constraints, constraint_verdicts, _ = found
             left_out = characterizemod.left_out_tables(results, verdicts, constraints, constraint_verdicts)
             print(f"wrote {characterizemod.write_left_out(arguments.corner, arguments.cell, left_out)}")
+            chosen = second_order.settings()["chosen"]
+            print(f"wrote {characterizemod.write_second_order(arguments.corner, arguments.cell, constraints, chosen)}")
             for item in left_out:
                 print(f"LEFT OUT {item['kind']} {item['arc']} ocv_sigma_{item['table']}: {item['reasons'][0]}")
             characterizemod.publish(arguments.corner)

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from . import cells as cellmod
-from . import constraint, constraint_sigma
+from . import constraint, constraint_sigma, second_order
 from . import kit as kitmod
 from . import nominal as nominalmod
 from . import sensitivity as sensitivitymod
@@ -167,6 +167,23 @@ def playback_miss(where, values):
     if values["playback_passed"]:
         return None
     return f"{where}: playback error {values['playback_worst']:.3f} ps over {values['playback_limit']:.3f} ps"
+
+
+def second_order_miss(where, item):
+    """The lines of a constraint point's playback miss: of the chosen second-order model where the study built
+    one, with its sigma against the first-order one, else of the linear model."""
+    chosen = item.get("chosen")
+    if not chosen:
+        return (playback_miss(where, item),)
+    figures = item["second_order"][chosen]
+    lines = []
+    if not figures["passed"]:
+        lines.append(f"{where}: second-order ({chosen}) playback error {figures['worst']:.3f} ps over "
+                     f"{figures['limit']:.3f} ps")
+    if not figures["sigma_agrees"]:
+        lines.append(f"{where}: second-order ({chosen}) sigma {figures['sigma_error_pct']:+.2f} % from the "
+                     f"first-order one, over {second_order.SIGMA_AGREEMENT:g} %")
+    return tuple(lines) or (None,)
 
 
 def screened_miss(where, values):

@@ -275,7 +275,21 @@ def playback(coefficients, draws, nominal, simulated, sigma):
         raise MonteCarloError("no samples to play back")
     if not (math.isfinite(sigma) and sigma > 0):
         raise MonteCarloError(f"Monte Carlo sigma must be positive, not {sigma!r}")
-    residual = nominal + draws @ coefficients - simulated
+    return predicted_playback(nominal + draws @ coefficients, simulated, sigma)
+
+
+def predicted_playback(predicted, simulated, sigma):
+    """Any model's prediction of every sample against its simulated value; the limit follows each sample's
+    value."""
+    predicted = np.asarray(predicted, dtype=float)
+    simulated = np.asarray(simulated, dtype=float)
+    if predicted.shape != simulated.shape or simulated.ndim != 1:
+        raise MonteCarloError(f"{predicted.size} predictions for {simulated.size} samples")
+    if simulated.size == 0:
+        raise MonteCarloError("no samples to play back")
+    if not (math.isfinite(sigma) and sigma > 0):
+        raise MonteCarloError(f"Monte Carlo sigma must be positive, not {sigma!r}")
+    residual = predicted - simulated
     if not np.all(np.isfinite(residual)):
         raise MonteCarloError("playback holds a non-finite value")
     errors = np.abs(residual)

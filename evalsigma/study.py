@@ -2,15 +2,15 @@ import sys
 
 import numpy as np
 
-from . import constraint, constraint_sigma, montecarlo
+from . import constraint, constraint_sigma, montecarlo, second_order
 from . import progress as progressmod
 from . import sensitivity as sensitivitymod
 from . import screening
 from .common import (CONSTRAINT_CLASSES, DELAY_CLASSES, SIGMA_BETWEEN, Setup, _entries, _record_t0,
                      _where_constraint, _where_delay, arc_name, between_limit, centre_rows_from_record,
                      committed_record, compare_constraint, constraint_point, constraint_study_points,
-                     full_constraint, interpolated, nominal_delays, playback_miss, screened_at, screened_constraint,
-                     screened_miss, signs_of, study_points)
+                     full_constraint, interpolated, nominal_delays, playback_miss, restore_of, screened_at,
+                     screened_constraint, screened_miss, second_order_miss, signs_of, study_points)
 from .config import grids
 
 
@@ -114,6 +114,12 @@ def run_study(corner, cell, workers):
     constraints = constraint_study(setup, record, int(grids()["study"]["constraint_samples"]))
     constraint_verdicts = constraint_class_verdicts(constraints, m)
     failures["constraint"] = constraint_failures(constraints, constraint_verdicts)
+    picked, passing = choice(constraints)
+    named = second_order.settings()["chosen"]
+    if picked != named:
+        failures["constraint"].append(f"second-order model: config/grids.toml names {named}, but the rule picks "
+                                      f"{picked or 'no candidate'} from what was built (passing at the scored "
+                                      f"points: {', '.join(passing) or 'none'})")
     thinning = thinning_study(setup, record)
     return (setup, results, verdicts, failures, setup.runner.simulated, dict(setup.runner.retries), constraints,
             constraint_verdicts, thinning)
@@ -147,12 +153,15 @@ def constraint_compared_point(setup, point, t0, n, full, screened):
             "full_steps": {key: counts[key] for key in ("shrunk", "direct", "recentred", "slope_step",
                                                          "slope_settled")},
             "screened_steps": {key: result[key] for key in ("shrunk", "direct", "recentred", "slope_step",
-                                                             "slope_settled")}}
+                                                             "slope_settled")},
+            "samples": samples, "rows": rows, "kept_pairs": sorted({(row.transistor, row.parameter)
+                                                                    for row in screened_rows})}
 
 
-def constraint_study(setup, record, n, chosen=None):
+def constraint_study(setup, record, n, chosen=None, score=True):
     """Every constraint table at the compared points (or the chosen (timing_type, table, constrained,
-    related) points), with probes signed by the record's centre rows."""
+    related) points), with probes signed by the record's centre rows; every second-order candidate is built at
+    the scored points when score holds, and the chosen one everywhere."""
     entries = _entries(setup, record)
     arcs = {arc["timing_type"]: arc for arc in setup.cell.description.get("constraint", [])}
     if chosen is None:
@@ -173,7 +182,94 @@ def constraint_study(setup, record, n, chosen=None):
     for point, t0 in targets:
         print(f"{point}: Monte Carlo", file=sys.stderr, flush=True)
         results.append(constraint_compared_point(setup, point, t0, n, full[point], screened[point]))
+    found = second_order.settings()
+    if not score:
+        found = dict(found, scored=[])
+    second_order_study(setup, [point for point, _ in targets], results, found)
+    for item in results:
+        # The samples and rows served the second-order terms; the report reads the figures only.
+        del item["samples"], item["rows"]
     return results
+
+
+# SECOND-ORDER CONSTRAINT MODEL
+
+def _model_figures(model, item, units, values, sigma_mc):
+    predicted = model.predict(units)
+    replay = montecarlo.predicted_playback(predicted, values, sigma_mc)
+    found = model.moments()
+    return {"worst": replay.worst, "limit": replay.limit, "passed": replay.passed,
+            "rms_over_sigma": replay.rms_over_sigma, "sigma": found["sigma"],
+            "sigma_error_pct": (found["sigma"] / item["full"] - 1) * 100,
+            "sigma_agrees": second_order.sigma_agrees(found["sigma"], item["full"]),
+            "mean_shift": found["mean_shift"], "skewness": found["third"] / found["sigma"] ** 3,
+            "runs": model.runs, "searches": model.searches, "shift": model.shift,
+            "terms": [(int(a), int(b), float(value)) for a, b, value in model.terms],
+            "g": [float(value) for value in model.g]}
+
+
+def second_order_study(setup, points, results, chosen_settings=None):
+    """Every candidate at the scored points and the chosen one at every compared point, each played back on
+    the point's own Monte Carlo samples; the figures go into each result under 'second_order' and the
+    chosen model's under 'chosen'."""
+    found = chosen_settings or second_order.settings()
+    scored = set(found["scored"])
+    sigmas = np.array([pair.sigma for pair in setup.pairs])
+    targets = []
+    for point, item in zip(points, results):
+        key = (point.timing_type, point.table, point.constrained_slew, point.related_slew)
+        names = tuple(second_order.CANDIDATES) if key in scored else ()
+        if found["chosen"] != "none" and found["chosen"] not in names:
+            names += (found["chosen"],)
+        item["scored"] = key in scored
+        if not names:
+            continue
+        coefficients = montecarlo.coefficients(item["rows"], constraint_sigma.arc_name(point), point.table,
+                                               point.constrained_slew, point.related_slew, setup.pairs)
+        targets.append(second_order.Target(point, item["t0"], tuple(float(value) for value in
+                                                                     np.asarray(coefficients) * sigmas),
+                                           tuple(item["kept_pairs"]), names))
+    models = second_order.build(setup.runner, setup.pairs, restore_of(setup), targets, found["fit_seed"])
+    for point, item in zip(points, results):
+        samples = item["samples"]
+        coefficients = montecarlo.coefficients(item["rows"], constraint_sigma.arc_name(point), point.table,
+                                               point.constrained_slew, point.related_slew, setup.pairs)
+        item["samples_own"] = second_order.sample_moments(samples.values,
+                                                          item["t0"] + samples.draws @ np.asarray(coefficients))
+        units = samples.draws / sigmas
+        item["second_order"] = {name: _model_figures(model, item, units, samples.values, item["monte_carlo"])
+                                for name, model in models.get(point, {}).items()}
+        item["chosen"] = found["chosen"] if found["chosen"] in item["second_order"] else None
+        item["pair_names"] = [(pair.transistor, pair.parameter) for pair in setup.pairs]
+    return results
+
+
+def choice(constraints, found=None):
+    """The candidate that the rule picks from what was run: the cheapest (total runs at the scored points) that
+    plays back within the limit at every scored point and costs fewer runs than the Monte Carlo there, and
+    then passes at every compared point where it was built; with the candidates passing at the scored points
+    in order of cost."""
+    scored = [item for item in constraints if item.get("scored")]
+    if not scored:
+        return None, []
+    costs = {}
+    for name in second_order.CANDIDATES:
+        figures = [item["second_order"].get(name) for item in scored]
+        if any(value is None for value in figures):
+            continue
+        if all(value["passed"] and value["runs"] < item["runs"]["monte_carlo"]
+               for value, item in zip(figures, scored)):
+            costs[name] = sum(value["runs"] for value in figures)
+    passing = sorted(costs, key=lambda name: (costs[name], second_order.CANDIDATES.index(name)))
+    for name in passing:
+        built = [item for item in constraints if name in item.get("second_order", {})]
+        if len(built) == len(constraints) and all(
+                item["second_order"][name]["passed"] and item["second_order"][name]["runs"] < item["runs"]["monte_carlo"]
+                for item in built):
+            return name, passing
+        if len(built) < len(constraints):
+            return None, passing
+    return None, passing
 
 
 def constraint_class_verdicts(results, m=None):
@@ -193,7 +289,7 @@ def constraint_failures(results, verdicts):
     failures = [f"{miss}" for verdict in verdicts.values() for miss in verdict.misses]
     for item in results:
         where = _where_constraint(item)
-        failures += [line for line in (playback_miss(where, item), screened_miss(where, item)) if line]
+        failures += [line for line in (*second_order_miss(where, item), screened_miss(where, item)) if line]
     return failures
 
 

@@ -8,7 +8,8 @@ PACKAGE = Path(__file__).resolve().parent.parent / "evalsigma"
 # Each module may import only modules before it, so every import points down the chain.
 CHAIN = ("kit", "cells", "config", "spice", "runner", "stimulus", "measure", "table", "nominal", "capacitance",
          "constraint", "implicit", "variation", "sensitivity", "screening", "montecarlo", "constraint_sigma",
-         "liberty", "common", "progress", "characterize", "study", "check", "report", "timed_path", "price", "timestep", "cli")
+         "second_order", "liberty", "common", "progress", "characterize", "study", "check", "report", "timed_path",
+         "price", "timestep", "cli")
 
 
 class LayerError(AssertionError):
