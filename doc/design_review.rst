@@ -155,12 +155,14 @@ Second round
        one class.
      - not graded
      - The correction must cover every point, class, cell and corner of the release, with n raised.
-     - config/grids.toml writes m = 1230 with its count (5 compared points, the sigma tables of the six
-       cells, 3 corners). tests/test_montecarlo.py checks the count against cells/*.toml and that the
-       interval widens with m. The study judges every delay and constraint class at 0.05 / 1230, where
-       n = 200 gives 0.826 to 1.250 of the sample sigma, and n stays at 200. CI judges its single points
-       at the class's own count, m = 1. In the DFFHQNx1 study every full and screened sigma of CLK to QN
-       and of the four constraint classes lies inside its class bound and its own interval at that level.
+     - config/grids.toml writes m = 1374 with its count (5 compared points on delay grids and 6 on
+       constraint grids, the delay and constraint sigma tables of the six cells, 3 corners).
+       tests/test_montecarlo.py checks the count against cells/*.toml and that the interval widens
+       with m. The study judges every delay and constraint class at 0.05 / 1374, where n = 200 gives
+       0.825 to 1.251 of the sample sigma, and n stays at 200. CI judges its single points at the
+       class's own count, m = 1. The DFFHQNx1 study was judged at the earlier m = 1230, and there every
+       full and screened sigma of CLK to QN and of the four constraint classes lies inside its class
+       bound and its own interval.
 
 Review of the built DFFHQNx1 chain
 ----------------------------------

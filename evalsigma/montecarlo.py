@@ -180,16 +180,39 @@ def _half_width(point, m, alpha):
     return (upper - lower) / 2 * point.monte_carlo
 
 
+def _whole(value):
+    return isinstance(value, int) and not isinstance(value, bool) and value > 0
+
+
 def release_comparisons():
     """m of the release-wide Bonferroni split, as config/grids.toml writes it, checked against its count."""
     section = grids().get("montecarlo", {})
-    written, tables, corners = section.get("comparisons"), section.get("tables"), section.get("corners")
-    points = section.get("points")
-    if not (isinstance(tables, dict) and tables and all(isinstance(value, int) and value > 0 for value in tables.values())
-            and isinstance(corners, int) and corners > 0 and isinstance(points, int) and points > 0):
-        raise MonteCarloError("config/grids.toml [montecarlo] needs tables per cell, corners and points")
-    counted = sum(tables.values()) * points * corners
-    if written != counted:
+
+    tables = {}
+    for kind in ("delay", "constraint"):
+        counts = section.get(f"{kind}_tables")
+        if not (isinstance(counts, dict) and counts):
+            raise MonteCarloError(f"config/grids.toml needs [montecarlo.{kind}_tables] with a count per cell")
+        garbled = sorted(cell for cell, value in counts.items() if not _whole(value))
+        if garbled:
+            raise MonteCarloError(f"config/grids.toml [montecarlo.{kind}_tables] needs a positive whole count for "
+                                  f"{', '.join(garbled)}")
+        tables[kind] = counts
+    for kind, other in (("delay", "constraint"), ("constraint", "delay")):
+        missing = sorted(set(tables[other]) - set(tables[kind]))
+        if missing:
+            raise MonteCarloError(f"config/grids.toml [montecarlo.{kind}_tables] has no count for "
+                                  f"{', '.join(missing)}, which [montecarlo.{other}_tables] counts")
+
+    for key in ("delay_points", "constraint_points", "corners"):
+        if not _whole(section.get(key)):
+            raise MonteCarloError(f"config/grids.toml [montecarlo] needs {key} as a positive whole number, not "
+                                  f"{section.get(key)!r}")
+
+    counted = (sum(tables["delay"].values()) * section["delay_points"]
+               + sum(tables["constraint"].values()) * section["constraint_points"]) * section["corners"]
+    written = section.get("comparisons")
+    if not _whole(written) or written != counted:
         raise MonteCarloError(f"config/grids.toml [montecarlo] comparisons is {written!r}, but its count gives "
                               f"{counted}")
     return counted

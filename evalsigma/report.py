@@ -100,14 +100,16 @@ def _forward_lines(items):
 def _level_lines():
     section = grids()["montecarlo"]
     m = montecarlo.release_comparisons()
-    count = ", ".join(f"{cell.split('_')[0]} {tables}" for cell, tables in section["tables"].items())
+    count = ", ".join(f"{cell.split('_')[0]} {tables} and {section['constraint_tables'][cell]}"
+                      for cell, tables in section["delay_tables"].items())
     study_n = int(grids()["study"]["delay_samples"])
     low, high = montecarlo.interval(study_n, m)
     low_five, high_five = montecarlo.interval(study_n, 5)
     return ["", "## Monte Carlo level", "",
             f"Every class is judged at the level 0.05 / m with m = {m}, the count of Monte Carlo intervals of the "
-            f"release: {section['points']} compared points of each grid, times the sigma tables of each cell "
-            f"({count}), times {section['corners']} corners (config/grids.toml). At n = {study_n} the true sigma "
+            f"release: {section['delay_points']} compared points on delay grids and {section['constraint_points']} "
+            f"on constraint grids, times the delay and constraint sigma tables of each cell ({count}), times "
+            f"{section['corners']} corners (config/grids.toml). At n = {study_n} the true sigma "
             f"then lies between {low:.3f} and {high:.3f} times the sample sigma, against {low_five:.3f} to "
             f"{high_five:.3f} when the five points of one class were the whole count, so the intervals and class "
             "bounds below are wider than in the first study."]

@@ -300,15 +300,20 @@ def test_bonferroni_count_must_be_an_integer(m):
 
 # RELEASE-WIDE COUNT
 
-def test_release_count_and_tables_follow_the_config_and_cells():
-    section = tomllib.loads(GRIDS.read_text())["montecarlo"]
-    assert release_comparisons() == section["comparisons"]
-    described = sorted((ROOT / "cells").glob("*.toml"))
-    assert described
-    for path in described:
-        cell = tomllib.loads(path.read_text())
-        expected = 4 * len(cell.get("delay", [])) + 2 * len(cell.get("constraint", []))
-        assert section["tables"][cell["cell"]] == expected, path.name
+CELL = "DFFHQNx1_ASAP7_75t_R"
+COUNTS = ("delay_tables", "constraint_tables", "delay_points", "constraint_points", "corners")
+
+
+def by_hand(section):
+    return (sum(section["delay_tables"].values()) * section["delay_points"]
+            + sum(section["constraint_tables"].values()) * section["constraint_points"]) * section["corners"]
+
+
+def with_count(section, key, value):
+    """The change that sets one count: a whole key, or CELL's entry in one of the two tables."""
+    if key.endswith("_tables"):
+        return {key: {**section[key], CELL: value}}
+    return {key: value}
 
 
 def garbled(monkeypatch, **changes):
@@ -318,29 +323,94 @@ def garbled(monkeypatch, **changes):
     return section
 
 
+def test_release_count_and_tables_follow_the_config_and_cells():
+    section = tomllib.loads(GRIDS.read_text())["montecarlo"]
+    assert release_comparisons() == section["comparisons"] == by_hand(section)
+    assert set(section["delay_tables"]) == set(section["constraint_tables"])
+    described = sorted((ROOT / "cells").glob("*.toml"))
+    assert described
+    for path in described:
+        cell = tomllib.loads(path.read_text())
+        assert section["delay_tables"][cell["cell"]] == 4 * len(cell.get("delay", [])), path.name
+        assert section["constraint_tables"][cell["cell"]] == 2 * len(cell.get("constraint", [])), path.name
+
+
+def test_count_of_a_made_up_section(monkeypatch):
+    # (4 + 8) delay tables at 5 points and (2 + 4) constraint tables at 6 points, at 3 corners
+    monkeypatch.setattr(montecarlo, "grids", lambda: {"montecarlo": {
+        "delay_points": 5, "constraint_points": 6, "corners": 3, "comparisons": 288,
+        "delay_tables": {"A": 4, "B": 8}, "constraint_tables": {"A": 2, "B": 4}}})
+    assert release_comparisons() == 288
+
+
 def test_written_count_must_equal_its_own_count(monkeypatch):
     written = garbled(monkeypatch)["comparisons"]
-    for wrong in (written - 1, written + 1):
+    for wrong in (written - 1, written + 1, float(written)):
         garbled(monkeypatch, comparisons=wrong)
-        with pytest.raises(MonteCarloError, match=f"comparisons is {wrong}"):
+        with pytest.raises(MonteCarloError, match=f"comparisons is {wrong}, but its count gives {written}"):
             release_comparisons()
 
 
-def test_one_corner_counts_and_none_fails(monkeypatch):
-    tables = sum(grids()["montecarlo"]["tables"].values())
-    points = grids()["montecarlo"]["points"]
-    garbled(monkeypatch, corners=1, comparisons=tables * points)
-    assert release_comparisons() == tables * points
-    garbled(monkeypatch, corners=0, comparisons=0)
-    with pytest.raises(MonteCarloError, match="needs tables per cell"):
+@pytest.mark.parametrize("key", COUNTS)
+def test_a_count_of_one_counts_and_zero_fails(monkeypatch, key):
+    section = grids()["montecarlo"]
+    one = {**section, **with_count(section, key, 1)}
+    garbled(monkeypatch, **with_count(section, key, 1), comparisons=by_hand(one))
+    assert release_comparisons() == by_hand(one)
+
+    zero = {**section, **with_count(section, key, 0)}
+    garbled(monkeypatch, **with_count(section, key, 0), comparisons=by_hand(zero))
+    with pytest.raises(MonteCarloError, match=r"config/grids.toml \[montecarlo.*positive whole"):
         release_comparisons()
 
 
-@pytest.mark.parametrize("changes", [{"tables": None}, {"tables": {}}, {"points": None}],
-                         ids=["no tables", "empty tables", "no points"])
-def test_missing_section_fails(monkeypatch, changes):
+@pytest.mark.parametrize("value", [4.0, "4", -4, True], ids=["float", "string", "negative", "bool"])
+@pytest.mark.parametrize("key", COUNTS)
+def test_garbled_count_fails(monkeypatch, key, value):
+    garbled(monkeypatch, **with_count(grids()["montecarlo"], key, value))
+    with pytest.raises(MonteCarloError, match=r"config/grids.toml \[montecarlo.*positive whole"):
+        release_comparisons()
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"delay_tables": None}, r"needs \[montecarlo.delay_tables\]"),
+    ({"constraint_tables": {}}, r"needs \[montecarlo.constraint_tables\]"),
+    ({"delay_points": None}, "needs delay_points"),
+    ({"constraint_points": None}, "needs constraint_points"),
+    ({"corners": None}, "needs corners"),
+    ({"comparisons": None}, "comparisons is None"),
+    ({"delay_tables": None, "constraint_tables": None, "delay_points": None, "constraint_points": None,
+      "tables": {CELL: 8}, "points": 5}, r"needs \[montecarlo.delay_tables\]"),
+], ids=["no delay tables", "empty constraint tables", "no delay points", "no constraint points", "no corners",
+        "no comparisons", "old shape"])
+def test_missing_entry_fails(monkeypatch, changes, message):
     garbled(monkeypatch, **changes)
-    with pytest.raises(MonteCarloError, match="needs tables per cell"):
+    with pytest.raises(MonteCarloError, match=f"config/grids.toml.*{message}"):
+        release_comparisons()
+
+
+def test_missing_section_fails(monkeypatch):
+    monkeypatch.setattr(montecarlo, "grids", lambda: {})
+    with pytest.raises(MonteCarloError, match=r"config/grids.toml needs \[montecarlo.delay_tables\]"):
+        release_comparisons()
+
+
+@pytest.mark.parametrize("kind, other", [("delay_tables", "constraint_tables"), ("constraint_tables", "delay_tables")])
+def test_cell_counted_in_one_table_only_fails(monkeypatch, kind, other):
+    section = grids()["montecarlo"]
+    counts = {cell: value for cell, value in section[kind].items() if cell != "SDFHx1_ASAP7_75t_R"}
+    garbled(monkeypatch, **{kind: counts}, comparisons=by_hand({**section, kind: counts}))
+    with pytest.raises(MonteCarloError, match=rf"\[montecarlo.{kind}\] has no count for SDFHx1_ASAP7_75t_R, "
+                                              rf"which \[montecarlo.{other}\] counts"):
+        release_comparisons()
+
+
+def test_tables_that_name_different_cells_fail(monkeypatch):
+    section = grids()["montecarlo"]
+    delay = {("DHLx2_ASAP7_75t_R" if cell == "DHLx1_ASAP7_75t_R" else cell): value
+             for cell, value in section["delay_tables"].items()}
+    garbled(monkeypatch, delay_tables=delay, comparisons=by_hand({**section, "delay_tables": delay}))
+    with pytest.raises(MonteCarloError, match=r"delay_tables\] has no count for DHLx1_ASAP7_75t_R"):
         release_comparisons()
 
 
