@@ -209,6 +209,13 @@ def release_comparisons():
             raise MonteCarloError(f"config/grids.toml [montecarlo] needs {key} as a positive whole number, not "
                                   f"{section.get(key)!r}")
 
+    study = grids().get("study", {})
+    for key in ("delay_points", "constraint_points"):
+        listed = study.get(key)
+        if not isinstance(listed, list) or len(listed) != section[key]:
+            raise MonteCarloError(f"config/grids.toml [montecarlo] counts {section[key]} {key.replace('_', ' ')}, "
+                                  f"but [study] lists {len(listed) if isinstance(listed, list) else listed!r}")
+
     counted = (sum(tables["delay"].values()) * section["delay_points"]
                + sum(tables["constraint"].values()) * section["constraint_points"]) * section["corners"]
     written = section.get("comparisons")

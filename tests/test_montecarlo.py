@@ -316,11 +316,28 @@ def with_count(section, key, value):
     return {key: value}
 
 
-def garbled(monkeypatch, **changes):
+def garbled(monkeypatch, study=None, **changes):
+    """The config with [montecarlo] changed; [study] lists as many compared points as the section counts,
+    unless study gives its own lists."""
     config = grids()
     section = {key: value for key, value in {**config["montecarlo"], **changes}.items() if value is not None}
-    monkeypatch.setattr(montecarlo, "grids", lambda: {**config, "montecarlo": section})
+    if study is None:
+        study = dict(config["study"])
+        for key in ("delay_points", "constraint_points"):
+            count = section.get(key)
+            if isinstance(count, int) and not isinstance(count, bool) and count > 0:
+                study[key] = [[40.0, 40.0]] * count
+    monkeypatch.setattr(montecarlo, "grids", lambda: {**config, "montecarlo": section, "study": study})
     return section
+
+
+@pytest.mark.parametrize("key", ["delay_points", "constraint_points"])
+def test_a_count_of_compared_points_unlike_the_study_list_fails(monkeypatch, key):
+    config = grids()
+    study = dict(config["study"], **{key: config["study"][key][:-1]})
+    garbled(monkeypatch, study=study)
+    with pytest.raises(MonteCarloError, match=f"but \\[study\\] lists {len(study[key])}"):
+        release_comparisons()
 
 
 def test_release_count_and_tables_follow_the_config_and_cells():
@@ -339,7 +356,8 @@ def test_count_of_a_made_up_section(monkeypatch):
     # (4 + 8) delay tables at 5 points and (2 + 4) constraint tables at 6 points, at 3 corners
     monkeypatch.setattr(montecarlo, "grids", lambda: {"montecarlo": {
         "delay_points": 5, "constraint_points": 6, "corners": 3, "comparisons": 288,
-        "delay_tables": {"A": 4, "B": 8}, "constraint_tables": {"A": 2, "B": 4}}})
+        "delay_tables": {"A": 4, "B": 8}, "constraint_tables": {"A": 2, "B": 4}},
+        "study": {"delay_points": [[5.0, 0.72]] * 5, "constraint_points": [[5.0, 5.0]] * 6}})
     assert release_comparisons() == 288
 
 
