@@ -10,7 +10,7 @@ from .screening import EDGE_TABLES
 from .variation import PARAMETERS
 
 MEANS = ("screened_delay_point", "constraint_search", "full_constraint_point", "screened_constraint_point",
-         "constraint_sample")
+         "constraint_sample", "second_order_point", "scored_constraint_point")
 PROBES = 2 * len(PARAMETERS) * len(EDGE_TABLES)     # coherent probe runs of a screened delay point
 
 # A screened delay point runs the charge run, the probes and at least one kept pair with the nominal run
@@ -117,7 +117,13 @@ def study_runs(shape, config, measured):
         + int(study["constraint_samples"]) * measured["constraint_sample"])
     thinning = tables * len(config["between"]["constraint_points"]) * (
         measured["constraint_search"] + measured["screened_constraint_point"])
-    return round(shape.delay_arcs * delay + constraint + thinning)
+    terms = config.get("second_order", {})
+    scored = len(terms.get("scored_points", []))
+    chosen = terms.get("chosen", "none") != "none"
+    second = scored * measured["scored_constraint_point"]
+    if chosen:
+        second += (tables * len(study["constraint_points"]) - scored) * measured["second_order_point"]
+    return round(shape.delay_arcs * delay + constraint + thinning + second)
 
 
 def check_runs(shape, config, measured, checks, written):
@@ -138,7 +144,9 @@ def check_runs(shape, config, measured, checks, written):
         "constraint_between": tables * len(config["between"]["constraint_points"]) * search,
         "constraint_sigma": len(ci["constraint_tables"]) * (
             measured["full_constraint_point"] + measured["screened_constraint_point"]
-            + int(ci["constraint_samples"]) * measured["constraint_sample"]),
+            + int(ci["constraint_samples"]) * measured["constraint_sample"]
+            + (measured["second_order_point"] if config.get("second_order", {}).get("chosen", "none") != "none"
+               else 0)),
         "constraint_sigma_between": written * (search + measured["screened_constraint_point"]),
         "capacitance": shape.pins,
     }

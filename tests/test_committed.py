@@ -130,3 +130,26 @@ def test_written_centre_constraint_sigma_matches_hand_calculation():
 def test_ci_points_simulated_afresh_match_the_records():
     failures = check.check("tt", "all", WORKERS)
     assert failures == []
+
+
+def test_report_second_order_sigma_matches_hand_calculation():
+    # One compared point, by loops over the committed rows, apart from second_order.moments.
+    import csv
+    import math
+    path = COMMITTED / "records" / characterize.SECOND_ORDER / "DFFHQNx1_ASAP7_75t_R.json"
+    data = json.loads(path.read_text())
+    if data["model"] == "none":
+        pytest.fail(f"{path} names no chosen second-order model")
+    point = [item for item in data["points"] if (item["timing_type"], item["table"], item["constrained"],
+                                                 item["related"]) == ("hold_rising", "fall_constraint", 320.0, 5.0)]
+    assert len(point) == 1, "no second-order rows at hold_rising fall_constraint 320 by 5 ps"
+    variance = sum(value ** 2 for *_, value in point[0]["first_order"])
+    squares = sum((1 if (a, b) == (c, d) else 2) * value ** 2 for a, b, c, d, value in point[0]["second_order"])
+    by_hand = math.sqrt(variance + squares / 2)
+    report = ROOT / "reports" / "study_tt_DFFHQNx1_ASAP7_75t_R_second_order.csv"
+    with report.open() as handle:
+        rows = [row for row in csv.DictReader(handle)
+                if (row["timing_type"], row["table"], row["constrained_slew_ps"], row["related_slew_ps"],
+                    row["chosen"]) == ("hold_rising", "fall_constraint", "320", "5", "1")]
+    assert len(rows) == 1, f"{report} has no chosen row at hold_rising fall_constraint 320 by 5 ps"
+    assert float(rows[0]["sigma_ps"]) == pytest.approx(by_hand, rel=0.001)
