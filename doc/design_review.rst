@@ -157,8 +157,8 @@ Second round
      - The correction must cover every point, class, cell and corner of the release, with n raised.
      - config/grids.toml writes m = 1374 with its count (5 compared points on delay grids and 6 on
        constraint grids, the delay and constraint sigma tables of the six cells, 3 corners).
-       tests/test_montecarlo.py checks the count against cells/*.toml and that the interval widens
-       with m. The study judges every delay and constraint class at 0.05 / 1374, where n = 200 gives
+       tests/test_montecarlo.py checks the count against the cell descriptions in cells/ and that the
+       interval widens with m. The study judges every delay and constraint class at 0.05 / 1374, where n = 200 gives
        0.825 to 1.251 of the sample sigma, and n stays at 200. CI judges its single points at the
        class's own count, m = 1. The DFFHQNx1 study was judged at the earlier m = 1230, and there every
        full and screened sigma of CLK to QN and of the four constraint classes lies inside its class
@@ -265,6 +265,61 @@ Third round
      - CI reads the delay probe signs and the constraint probe centre rows from the committed records
        (evalsigma/common.py, signs_from_record and centre_rows_from_record, with tests of garbled
        records). The CI time on two cores stands in doc/budget.md.
+
+Fourth round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - Q1
+     - The run past the cliff was not defined.
+     - high
+     - The screen's second run past the cliff, located by bisection to 0.1 ps.
+     - Not built yet. The dropped pairs stand on signoff/pending (study:screening_miss and the hold rows).
+   * - Q2
+     - Terms at five points let a whole table in.
+     - high
+     - The written sigma stays the first-order screened sigma. A table enters only when, at every compared
+       point, the chosen second-order model plays back within the limit and its sigma lies within 1 % of the
+       first-order one. Every constraint table gains the compared point 320 by 40 ps.
+     - tests/test_second_order.py: a made-up table whose second-order sigma is 2 % over stays out, a sigma
+       just past 1 % misses, the chosen model's playback gates the table in place of the linear one, and
+       320 by 40 ps is a compared point of every table. The DFFHQNx1 study plays the chosen model back at
+       all 24 compared constraint points (reports/study_tt_DFFHQNx1_ASAP7_75t_R.md, "Where the constraint
+       model breaks").
+   * - Q3
+     - k was chosen on the samples that judge it.
+     - high
+     - Five named candidates are built from direct searches or designed runs, never from the samples, and
+       scored at the compared points where the linear playback missed. The rule in config/grids.toml picks
+       the cheapest that passes everywhere at fewer runs than the Monte Carlo, and the study fails when the
+       configured model is not the one the rule picks. DFFHQNx2 is the cell it was not chosen on.
+     - tests/test_second_order.py: the cheaper passing candidate wins with the costs in either order, a miss
+       at one scored point or a cost equal to the Monte Carlo's rules a candidate out, and unequal
+       magnitudes of C s in both orders pick the same pairs. The DFFHQNx1 study scores every candidate at seven points.
+       DFFHQNx2 is not played back with the chosen model yet (signoff/pending).
+   * - Q4
+     - The budget contradicted its own measurements.
+     - medium
+     - doc/budget.md records the counts of each characterisation and study with the commit that made them.
+     - doc/budget.md, with the second-order runs per candidate.
+   * - Q5
+     - No check could catch a factor of two in H or in the moments.
+     - medium
+     - The plus and minus 2 sigma formulas and the moments have their own checks, and the report's
+       second-order sigma is recomputed from the committed rows.
+     - tests/test_second_order.py: a made-up quadratic criterion gives every H term back within 1 % and is
+       played back exactly, the sigma, mean shift and third moment of a two-pair case match a hand
+       calculation and a million numpy draws within 1 %, and a halved H or a doubled shift is seen.
+       tests/test_committed.py recomputes the report's second-order sigma at hold with D falling, 320 by
+       5 ps, from liberty/tt/records/second_order/ by loops, to 0.1 %.
 
 Listed misses
 -------------

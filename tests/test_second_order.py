@@ -293,3 +293,22 @@ def test_an_empty_h_list_fails_with_the_point_named(tmp_path):
     item = scored_item({"top8": figures(terms=())}, chosen="top8")
     with pytest.raises(StudyError, match="320 by 5 ps: no first-order or H rows"):
         characterize.read_second_order(_record(tmp_path, [item]), [KEY])
+
+
+def test_every_constraint_table_is_compared_at_320_by_40_ps_and_the_scored_points_are_compared_points():
+    points = common.constraint_study_points()
+    assert (320.0, 40.0) in points and len(points) == 6
+    found = second_order.settings()
+    assert all((constrained, related) in points for _, _, constrained, related in found["scored"])
+    assert found["chosen"] in (*second_order.CANDIDATES, "none")
+
+
+@pytest.mark.parametrize("change, message", [({"fit_seed": -1}, "fit_seed"), ({"fit_seed": True}, "fit_seed"),
+                                             ({"chosen": "nokind"}, "chosen is 'nokind'"),
+                                             ({"scored_points": [["hold_rising", 320.0]]}, "scored_points")])
+def test_a_garbled_second_order_section_fails(monkeypatch, change, message):
+    from evalsigma.config import grids
+    config = grids()
+    monkeypatch.setattr(second_order, "grids", lambda: {**config, "second_order": {**config["second_order"], **change}})
+    with pytest.raises(SecondOrderError, match=message):
+        second_order.settings()
