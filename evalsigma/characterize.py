@@ -330,6 +330,20 @@ def read_second_order(path, wanted):
     return result
 
 
+def left_out_constraints(corner, cell):
+    """(timing_type, table) of every constraint sigma table that the study left out of the cell's library."""
+    path = COMMITTED / corner / "records" / LEFT_OUT / f"{cell}.json"
+    if not path.is_file():
+        return set()
+    try:
+        tables = json.loads(path.read_text()).get("tables")
+    except (OSError, json.JSONDecodeError, AttributeError) as error:
+        raise StudyError(f"{path}: no readable list of left-out tables ({error})") from error
+    if not isinstance(tables, list) or not all(isinstance(item, dict) and "kind" in item for item in tables):
+        raise StudyError(f"{path}: garbled list of left-out tables")
+    return {(item.get("arc"), item.get("table")) for item in tables if item["kind"] == "constraint"}
+
+
 def apply_left_out(record, left_out, where):
     """A copy of the record without the sigma tables that the study left out."""
     record = json.loads(json.dumps(record))

@@ -9,6 +9,7 @@ from . import screening
 from .common import (BUILD, COMMITTED, CONSTRAINT_BETWEEN, DELAY_CLASSES, SIGMA_BETWEEN, Setup, StudyError,
                      _entries, _index_of, _record_path, arc_name, between_limit, cell_names, interpolated,
                      nominal_delays, screened_at, screened_points, signs_from_record)
+from .characterize import left_out_constraints
 from .config import grids
 from .study import (_direct_constraint_sigma, class_verdicts, compared_point, constraint_class_verdicts,
                     constraint_failures, constraint_study, monte_carlo_failures)
@@ -199,6 +200,7 @@ def check_constraint_sigma(setup, record, tolerance, failures, lines):
     entries = _entries(setup, record)
     results = constraint_study(setup, record, count, chosen, score=False)
     verdicts = constraint_class_verdicts(results)
+    left_out = left_out_constraints(setup.kit.corner, setup.cell.name)
     for item in results:
         entry = entries[item["timing_type"]]
         where = f"{setup.cell.name} {item['timing_type']} {item['table']} at {constrained:g} by {related:g} ps"
@@ -223,10 +225,14 @@ def check_constraint_sigma(setup, record, tolerance, failures, lines):
                          f"({figures['sigma_error_pct']:+.2f} % from first order), mean shift "
                          f"{figures['mean_shift']:+.3f} ps against the samples' {item['samples_own']['nonlinear_mean']:+.3f} "
                          f"ps; runs {figures['runs']}")
+            if (item["timing_type"], item["table"]) in left_out and not figures["sigma_agrees"]:
+                lines.append(f"  listed: {where} is left out of the library by the study, so its second-order "
+                             f"sigma, {figures['sigma_error_pct']:+.2f} % from the first-order one, does not gate here")
         for transistor, parameter, share in item["misses"]:
             lines.append(f"  screening miss: {where} {transistor} {parameter} holds {share * 100:.1f} % of the "
                          f"full variance")
-    failures.extend(f"{setup.cell.name} {line}" for line in constraint_failures(results, verdicts))
+    written = {(item["timing_type"], item["table"]) for item in results} - left_out
+    failures.extend(f"{setup.cell.name} {line}" for line in constraint_failures(results, verdicts, written))
 
 
 # BETWEEN GRID POINTS

@@ -169,9 +169,9 @@ def playback_miss(where, values):
     return f"{where}: playback error {values['playback_worst']:.3f} ps over {values['playback_limit']:.3f} ps"
 
 
-def second_order_miss(where, item):
+def second_order_miss(where, item, agreement=True):
     """The lines of a constraint point's playback miss: of the chosen second-order model where the study built
-    one, with its sigma against the first-order one, else of the linear model."""
+    one, with its sigma against the first-order one unless agreement is False, else of the linear model."""
     chosen = item.get("chosen")
     if not chosen:
         return (playback_miss(where, item),)
@@ -180,7 +180,7 @@ def second_order_miss(where, item):
     if not figures["passed"]:
         lines.append(f"{where}: second-order ({chosen}) playback error {figures['worst']:.3f} ps over "
                      f"{figures['limit']:.3f} ps")
-    if not figures["sigma_agrees"]:
+    if agreement and not figures["sigma_agrees"]:
         lines.append(f"{where}: second-order ({chosen}) sigma {figures['sigma_error_pct']:+.2f} % from the "
                      f"first-order one, over {second_order.SIGMA_AGREEMENT:g} %")
     return tuple(lines) or (None,)

@@ -24,7 +24,8 @@ FIT_SPREAD = 1.5            # sigma of the designed runs of the fitted surface
 FIT_RATIO = 2               # designed runs per unknown of the fitted surface
 SIGMA_AGREEMENT = 1.0       # percent, second-order sigma against the first-order one
 
-CANDIDATES = ("top8", "top12", "threshold_kept", "diagonal_kept", "fitted8")
+CANDIDATES = ("top8", "top12", "threshold_kept", "diagonal_kept", "fitted8", "held8")
+FITTED = ("fitted8", "held8")       # candidates that share the designed runs
 DESCRIPTIONS = {
     "top8": "diagonal and mixed terms among the 8 pairs of largest |C s|",
     "top12": "diagonal and mixed terms among the 12 pairs of largest |C s|",
@@ -32,6 +33,8 @@ DESCRIPTIONS = {
     "diagonal_kept": "the diagonal of every kept pair, with mixed terms among the 8 pairs of largest |C s|",
     "fitted8": "a quadratic surface in the 8 pairs of largest |C s|, fitted by least squares on designed runs "
                "(twice as many as its 45 unknowns)",
+    "held8": "the constant and the second-order terms of the 8 pairs of largest |C s|, fitted by least squares on "
+             "the designed runs of fitted8 with the first-order terms held at the full method's C s (37 unknowns)",
 }
 
 
@@ -80,6 +83,14 @@ def design(name, g, pairs, kept_pairs, seed=None):
     if name == "top12":
         chosen = top(g, 12)
         return Design(tuple(chosen), all_mixed(chosen))
+    if name in FITTED:
+        if seed is None:
+            raise SecondOrderError(f"{name} needs the seed of its designed runs")
+        chosen = top(g, 8)
+        count = FIT_RATIO * unknowns(len(chosen))
+        generator = np.random.default_rng(seed)
+        rows = generator.standard_normal((count, len(chosen))) * FIT_SPREAD
+        return Design((), (), tuple(tuple(float(x) for x in row) for row in rows), tuple(chosen))
     kept = [index for index, pair in enumerate(pairs) if (pair.transistor, pair.parameter) in set(kept_pairs)]
     if not kept:
         raise SecondOrderError(f"{name}: the screen kept no pair")
@@ -90,14 +101,6 @@ def design(name, g, pairs, kept_pairs, seed=None):
         return Design(tuple(chosen), all_mixed(chosen))
     if name == "diagonal_kept":
         return Design(tuple(sorted(set(kept) | set(top(g, 8)))), all_mixed(top(g, 8)))
-    if name == "fitted8":
-        if seed is None:
-            raise SecondOrderError("fitted8 needs the seed of its designed runs")
-        chosen = top(g, 8)
-        count = FIT_RATIO * unknowns(len(chosen))
-        generator = np.random.default_rng(seed)
-        rows = generator.standard_normal((count, len(chosen))) * FIT_SPREAD
-        return Design((), (), tuple(tuple(float(x) for x in row) for row in rows), tuple(chosen))
     raise SecondOrderError(f"unknown second-order candidate {name!r}; known: {', '.join(CANDIDATES)}")
 
 
@@ -269,10 +272,15 @@ def built_model(name, item, t0, t0_fine, g, found, runs):
     if item.designed:
         keys = [steps_key(zip(item.fit_pairs, row)) for row in item.designed]
         used += keys
-        shift, linear, fitted = fit_surface(np.asarray(item.designed), [_found(found, key) - t0_fine for key in keys])
+        units = np.asarray(item.designed)
+        values = np.array([_found(found, key) - t0_fine for key in keys])
+        if name == "held8":
+            shift, fitted = fit_quadratic(units, values - units @ g[list(item.fit_pairs)])
+        else:
+            shift, linear, fitted = fit_surface(units, values)
+            for position, index in enumerate(item.fit_pairs):
+                g[index] = linear[position]
         shift += t0_fine - t0
-        for position, index in enumerate(item.fit_pairs):
-            g[index] = linear[position]
         for (p, q), value in fitted.items():
             a, b = item.fit_pairs[p], item.fit_pairs[q]
             hessian[a, b] = hessian[b, a] = value
@@ -287,27 +295,39 @@ def _found(found, steps):
     return found[steps]
 
 
-def fit_surface(units, values):
-    """Least-squares quadratic y = c + sum b P + 1/2 P' H P over designed runs; (c, b, {(p, q): H_pq})."""
+def _least_squares(units, values, linear):
     units = np.asarray(units, dtype=float)
     values = np.asarray(values, dtype=float)
     count, size = units.shape
-    if values.shape != (count,) or count < FIT_RATIO * unknowns(size):
-        raise SecondOrderError(f"{count} designed runs for {unknowns(size)} unknowns; at least "
-                               f"{FIT_RATIO} runs an unknown are needed")
-    columns = [np.ones(count)] + [units[:, p] for p in range(size)]
+    wanted = unknowns(size) - (0 if linear else size)
+    if values.shape != (count,) or count < FIT_RATIO * wanted:
+        raise SecondOrderError(f"{count} designed runs for {wanted} unknowns; at least {FIT_RATIO} runs an "
+                               f"unknown are needed")
+    columns = [np.ones(count)] + ([units[:, p] for p in range(size)] if linear else [])
     keys = []
     for p in range(size):
         for q in range(p, size):
             columns.append(units[:, p] * units[:, q])
             keys.append((p, q))
     solution, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+    first = 1 + (size if linear else 0)
     quadratic = {}
-    for key, value in zip(keys, solution[1 + size:]):
+    for key, value in zip(keys, solution[first:]):
         p, q = key
         # 1/2 H_pp P_p^2 and H_pq P_p P_q (both orders of the symmetric sum) give these coefficients.
         quadratic[key] = 2 * value if p == q else value
-    return float(solution[0]), solution[1:1 + size], quadratic
+    return float(solution[0]), solution[1:first], quadratic
+
+
+def fit_surface(units, values):
+    """Least-squares quadratic y = c + sum b P + 1/2 P' H P over designed runs; (c, b, {(p, q): H_pq})."""
+    return _least_squares(units, values, linear=True)
+
+
+def fit_quadratic(units, values):
+    """Least-squares y = c + 1/2 P' H P over designed runs, the linear part already taken out; (c, {(p, q): H_pq})."""
+    constant, _, quadratic = _least_squares(units, values, linear=False)
+    return constant, quadratic
 
 
 # PLAYBACK AND THE SAMPLES' OWN MOMENTS
@@ -377,13 +397,13 @@ def settings():
 
 def fit_seed(point, base_seed):
     key = (point.corner, point.cell, f"{point.related}_{point.pin}_{point.timing_type}", point.table,
-           point.constrained_slew, point.related_slew, "fitted8")
+           point.constrained_slew, point.related_slew, "fitted8")    # held8 fits the same runs
     return montecarlo.seed_sequence(key, base_seed)
 
 
 def _designs(target, pairs, base_seed):
     return {name: design(name, target.g, pairs, target.kept_pairs,
-                         fit_seed(target.point, base_seed) if name == "fitted8" else None)
+                         fit_seed(target.point, base_seed) if name in FITTED else None)
             for name in target.names}
 
 

@@ -285,11 +285,15 @@ def constraint_class_verdicts(results, m=None):
     return verdicts
 
 
-def constraint_failures(results, verdicts):
+def constraint_failures(results, verdicts, written=None):
+    """Class, playback and screening misses; the second-order sigma's agreement with the first-order one counts
+    for every table, or only for the (timing_type, table) in written where given."""
     failures = [f"{miss}" for verdict in verdicts.values() for miss in verdict.misses]
     for item in results:
         where = _where_constraint(item)
-        failures += [line for line in (*second_order_miss(where, item), screened_miss(where, item)) if line]
+        agreement = written is None or (item["timing_type"], item["table"]) in written
+        failures += [line for line in (*second_order_miss(where, item, agreement), screened_miss(where, item))
+                     if line]
     return failures
 
 

@@ -312,3 +312,50 @@ def test_a_garbled_second_order_section_fails(monkeypatch, change, message):
     monkeypatch.setattr(second_order, "grids", lambda: {**config, "second_order": {**config["second_order"], **change}})
     with pytest.raises(SecondOrderError, match=message):
         second_order.settings()
+
+
+def test_the_held_fit_recovers_the_quadratic_part_and_shares_the_designed_runs():
+    rng = np.random.default_rng(7)
+    units = rng.standard_normal((2 * (1 + 10), 4)) * 1.5
+    constant, quadratic = second_order.fit_quadratic(units, [exact(row) - T0 - G @ row for row in units])
+    assert constant == pytest.approx(0.0, abs=1e-9)
+    for (p, q), value in quadratic.items():
+        assert value == pytest.approx(H[p, q], abs=1e-9)
+    with pytest.raises(SecondOrderError, match="21 designed runs for 11 unknowns"):
+        second_order.fit_quadratic(units[:-1], [0.0] * 21)
+    g = np.arange(12.0, 0.0, -1.0)
+    pairs = [Perturbation(f"NM{index}", "mobility", "u0mult", 1.0, 0.01) for index in range(12)]
+    assert design("fitted8", g, pairs, (), seed=3) == design("held8", g, pairs, (), seed=3)
+
+
+def _gated_item(**changes):
+    return dict(scored_item({"fitted8": figures(**changes)}, chosen="fitted8"), **{
+        "class": "hold fall", "full": 1.0, "screened": 1.0, "monte_carlo": 1.0, "n": 200, "screened_pass": True,
+        "screened_error_pct": 0.0, "table": "fall_constraint"})
+
+
+def test_the_sigma_agreement_gates_written_tables_and_playback_gates_every_table():
+    item = _gated_item(sigma_error=2.6)
+    verdicts = study.constraint_class_verdicts([item], 1374)
+    assert study.constraint_failures([item], verdicts) != []
+    assert study.constraint_failures([item], verdicts, written=set()) == []
+    assert study.constraint_failures([item], verdicts, written={("hold_rising", "fall_constraint")}) != []
+    missed = _gated_item(worst=2.1)
+    assert study.constraint_failures([missed], study.constraint_class_verdicts([missed], 1374), written=set()) != []
+
+
+def test_left_out_constraint_tables_are_read_and_a_garbled_list_fails(monkeypatch, tmp_path):
+    folder = tmp_path / "tt" / "records" / characterize.LEFT_OUT
+    folder.mkdir(parents=True)
+    monkeypatch.setattr(characterize, "COMMITTED", tmp_path)
+    assert characterize.left_out_constraints("tt", "nocell") == set()
+    (folder / "A.json").write_text(json.dumps({"tables": [
+        {"kind": "constraint", "arc": "hold_rising", "table": "fall_constraint", "reasons": []},
+        {"kind": "delay", "arc": "CLK_QN", "table": "cell_rise", "reasons": []}]}))
+    assert characterize.left_out_constraints("tt", "A") == {("hold_rising", "fall_constraint")}
+    (folder / "B.json").write_text(json.dumps({"tables": [{"arc": "hold_rising"}]}))
+    with pytest.raises(StudyError, match="garbled"):
+        characterize.left_out_constraints("tt", "B")
+    (folder / "C.json").write_text("{")
+    with pytest.raises(StudyError, match="no readable"):
+        characterize.left_out_constraints("tt", "C")
