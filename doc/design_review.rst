@@ -297,8 +297,10 @@ Fourth round
    * - Q3
      - k was chosen on the samples that judge it.
      - high
-     - Five named candidates are built from direct searches or designed runs, never from the samples, and
-       scored at the compared points where the linear playback missed. The rule in config/grids.toml picks
+     - The four candidates that the architecture names (the top 8 and 12 pairs, the threshold voltages of
+       the kept transistors, the diagonal of the kept pairs, a fitted surface) and one of our own (the
+       fitted surface with its first-order terms held) are built from direct searches or designed runs,
+       never from the samples, and scored at the compared points where the linear playback missed. The rule in config/grids.toml picks
        the cheapest that passes everywhere at fewer runs than the Monte Carlo, and the study fails when the
        configured model is not the one the rule picks. DFFHQNx2 is the cell it was not chosen on.
      - tests/test_second_order.py: the cheaper passing candidate wins with the costs in either order, a miss
