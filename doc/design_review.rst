@@ -297,7 +297,7 @@ Fourth round
    * - Q3
      - k was chosen on the samples that judge it.
      - high
-     - The four candidates that the architecture names (the top 8 and 12 pairs, the threshold voltages of
+     - The candidates that the architecture names (the top 8 and 12 pairs, the threshold voltages of
        the kept transistors, the diagonal of the kept pairs, a fitted surface) and one of our own (the
        fitted surface with its first-order terms held) are built from direct searches or designed runs,
        never from the samples, and scored at the compared points where the linear playback missed. The rule in config/grids.toml picks
