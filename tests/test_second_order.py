@@ -359,3 +359,14 @@ def test_left_out_constraint_tables_are_read_and_a_garbled_list_fails(monkeypatc
     (folder / "C.json").write_text("{")
     with pytest.raises(StudyError, match="no readable"):
         characterize.left_out_constraints("tt", "C")
+
+
+def test_the_written_second_order_record_reads_back(monkeypatch, tmp_path):
+    monkeypatch.setattr(characterize, "COMMITTED", tmp_path)
+    items = [scored_item({"top8": figures(g=(1.23456789,), terms=((0, 0, 0.6),))}, chosen="top8"),
+             scored_item({"top8": figures()}, chosen="top8", name=(320.0, 320.0))]
+    path = characterize.write_second_order("tt", "A", items, "top8")
+    data = json.loads(path.read_text())
+    assert data["model"] == "top8" and len(data["points"]) == 2
+    names, g, hessian, *_ = characterize.read_second_order(path, [KEY])[KEY]
+    assert g.tolist() == [1.234568] and hessian.tolist() == [[0.6]]
