@@ -1,5 +1,4 @@
 import csv
-import json
 import math
 import os
 import subprocess
@@ -52,13 +51,6 @@ def _histograms(path, results, constraints=()):
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     pyplot.close(figure)
-
-
-def _screening_summary(setup):
-    path = setup.folder / "screening" / f"{setup.cell.name}.json"
-    if not path.is_file():
-        return None
-    return json.loads(path.read_text())
 
 
 FORWARD_TO_CENTRAL = 1.0    # percent, forward against central screened sigma
@@ -429,22 +421,16 @@ def _playback_lines(items):
     return lines
 
 
-def _screening_miss_lines(setup, results, constraints):
+def _screening_miss_lines(results, constraints):
+    # The study's own compared points only, so the section does not depend on what a characterisation left in
+    # the build folder.
     lines = ["", "## Screening misses", "",
-             "A screening miss is a dropped pair holding at least 1 % of the full variance at its point."]
-    summary = _screening_summary(setup)
-    if summary:
-        lines += ["The full method runs at the compared points only, so the list covers the compared points of "
-                  "the last `evalsigma characterize`.", ""]
-        found = [(arc, table, _where(point), values["misses"], values["error_pct"])
-                 for arc, points in summary.items() for point in points
-                 for table, values in point["tables"].items()]
-    else:
-        lines += ["No characterisation summary was found in the build, so only the compared points are listed.", ""]
-        found = [(arc, table, _where(item), values["misses"], values["screened_error_pct"])
-                 for arc, items in results.items() for item in items for table, values in item["tables"].items()]
-        found += [(item["timing_type"], item["table"], _where(item), item["misses"], item["screened_error_pct"])
-                  for item in constraints]
+             "A screening miss is a dropped pair holding at least 1 % of the full variance at its point. The list "
+             "covers the compared points of this study.", ""]
+    found = [(arc, table, _where(item), values["misses"], values["screened_error_pct"])
+             for arc, items in results.items() for item in items for table, values in item["tables"].items()]
+    found += [(item["timing_type"], item["table"], _where(item), item["misses"], item["screened_error_pct"])
+              for item in constraints]
     rows = [f"| {arc} | {table} | {where} | {transistor} | {parameter} | {share * 100:.2f} % | {error:+.2f} % |"
             for arc, table, where, misses, error in found for transistor, parameter, share in misses]
     lines += ["| arc | table | point | transistor | parameter | share | screened against full |",
@@ -486,7 +472,7 @@ def write(setup, results, verdicts, failures, simulated, retries, constraints=()
         lines += _sibling_lines(name, sibling[0], sibling_rows(results, sibling[1]), sibling[2])
     if constraints:
         lines += _constraint_lines(constraints, constraint_verdicts, thinning)
-    lines += _screening_miss_lines(setup, results, constraints)
+    lines += _screening_miss_lines(results, constraints)
     all_failures = [f"- {arc}: {line}" for arc, items in failures.items() for line in items]
     lines += _failure_lines(all_failures)
     lines += ["", f"![errors]({picture.name})", ""]

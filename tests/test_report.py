@@ -114,3 +114,11 @@ def test_sibling_without_a_study_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(report, "ROOT", tmp_path)
     with pytest.raises(ReportError, match="study_tt_nokit_cell.csv"):
         read_sibling(setup_of({"study": {"sibling": "nokit_cell"}}))
+
+
+def test_screening_misses_list_the_studys_own_points():
+    constraints = [{"timing_type": "hold_rising", "table": "rise_constraint", "slew": 5.0, "load": 5.0,
+                    "misses": [("NM18", "threshold_voltage", 0.113)], "screened_error_pct": -6.72}]
+    lines = report._screening_miss_lines({}, constraints)
+    assert "| hold_rising | rise_constraint | 5 by 5 ps | NM18 | threshold_voltage | 11.30 % | -6.72 % |" in lines
+    assert report._screening_miss_lines({}, [])[-1] == "| none | | | | | | |"
