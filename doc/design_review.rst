@@ -158,11 +158,11 @@ Second round
      - config/grids.toml writes m = 1374 with its count (5 compared points on delay grids and 6 on
        constraint grids, the delay and constraint sigma tables of the six cells, 3 corners).
        tests/test_montecarlo.py checks the count against the cell descriptions in cells/ and that the
-       interval widens with m. The study judges every delay and constraint class at 0.05 / 1374, where n = 200 gives
-       0.825 to 1.251 of the sample sigma, and n stays at 200. CI judges its single points at the
-       class's own count, m = 1. The DFFHQNx1 study was judged at the earlier m = 1230, and there every
-       full and screened sigma of CLK to QN and of the four constraint classes lies inside its class
-       bound and its own interval.
+       interval widens with m. The study judges every delay and constraint class at 0.05 / 1374, where
+       n = 200 gives 0.825 to 1.251 of the sample sigma, and n stays at 200. CI judges its single points at the
+       class's own count, m = 1. The DFFHQNx1 study on the trial-first testbench was judged at
+       m = 1374, and there every full and screened sigma of CLK to QN and of the four constraint classes
+       lies inside its class bound and its own interval.
 
 Review of the built DFFHQNx1 chain
 ----------------------------------
@@ -228,10 +228,11 @@ Third round
        direct search. All four corners and the centre of every constraint grid are compared points.
      - As the second round's case 1. Constraint probes are scaled to a predicted shift of 0.3 ps from
        the centre's full coefficients (tests/test_implicit.py, probe_factor). The study compares all four
-       corners and the centre of every constraint table at n = 200. There the full sigma at 320 by 5 ps
-       and 5 by 320 ps lies within 10 % of the Monte Carlo sigma in all four tables, and the playback of
-       the linear model misses 5 % or 2 ps at 320 by 5 ps and 320 by 320 ps, so those tables are left out
-       of the library (signoff/pending).
+       corners and the centre of every constraint table at n = 200. On the trial-first testbench the full sigma
+       at 320 by 5 ps and 5 by 320 ps lies within 10.1 % of the Monte Carlo sigma in all four tables
+       (the largest at setup with D falling, 320 by 5 ps), inside each point's interval. The playback of the
+       linear model misses 5 % or 2 ps at 320 by 5 ps, 320 by 320 ps and 320 by 40 ps, so the tables are
+       judged by the second-order model (Q2), and those that it does not let in stand on signoff/pending.
    * - T2
      - The output-stage exclusion of the charge screen excluded nothing, and dropped NM0.
      - high

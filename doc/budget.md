@@ -102,6 +102,32 @@ To compare the split of study.py, `evalsigma study --corner tt --cell DFFHQNx1_A
 
 The same was done for DFFHQNx2 at a8ee126, from an empty store after its first 13 compared constraint tasks had run on 4 workers. Its last invocation took 5 285 s on 8 workers and simulated 40 562 runs. Its CSV files and picture equal the committed ones, and its Markdown differs in the header and the screening-miss section only, which lists the same six misses. The split code at 04b9518 read it back in 132 s and simulated no run, and its report, CSV files, picture and left-out list equal the a8ee126 run's but for the header.
 
+## Second-order constraint model of DFFHQNx1 at TT
+
+The study of the constraint model was made on the trial-first testbench with the compared point 320 by 40 ps added to every constraint table. `evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R --workers 8` ran at b8e8b97 with that one change to config/grids.toml, before the second-order code, and took 7 419 s of wall time and simulated 37 979 runs. Three side jobs shared the eight cores with it and wrote into the same point store: the candidates at the scored points (4 and then 2 workers), the Monte Carlo samples of five hold points (3 workers) and the chosen model at every compared point (4 and then 6 workers). The study at b5aa3e2 then read every run back from the store in 127 s and simulated none, and the committed report is that run's.
+
+Runs at the 24 compared constraint points:
+
+| work | runs |
+|---|---|
+| full implicit-function sensitivity | 8 878 |
+| screened sigma | 4 920 |
+| Monte Carlo, 200 samples a point | 33 676 (1 014 to 2 145 a point) |
+| the chosen model, fitted8 | 14 184 (465 to 800 a point, 91 searches each) |
+
+Runs a point of each candidate at the nine scored points, counted as the candidate would need them alone (the candidates share many searches, so the sum over candidates overstates the work):
+
+| candidate | searches a point | runs a point | runs at the nine points |
+|---|---|---|---|
+| top8 | 45 | 229 to 298 | 2 250 |
+| top12 | 91 | 463 to 555 | 4 437 |
+| threshold_kept | 78 to 153 | 396 to 870 | 5 208 |
+| diagonal_kept | 81 to 115 | 427 to 588 | 4 569 |
+| fitted8 | 91 | 475 to 787 | 5 270 |
+| held8 (the runs of fitted8) | 91 | 475 to 787 | 5 270 |
+
+On average a direct search at 0.01 ps took 5.1 to 8.8 runs, by point. The architecture priced the second-order terms at 300 to 900 runs a point, 7 200 to 21 600 for 24 points, and the chosen model took 14 184.
+
 ## CI
 
 CI runs the tests, builds the library from the committed records and runs signoff whole. The tests simulate afresh at the CI points of every built cell, in a point store that is emptied first: the full and screened sensitivity and 50 Monte Carlo samples at 40 ps and 5.76 fF, a direct screened run at 28 ps and 8.0 fF against the written tables, the four constraint searches at 40 by 40 ps, eight direct constraint searches at 28 by 28 ps and 240 by 240 ps against the written tables, and both input capacitances. The timed path gate simulates two flip-flops through a loaded net twice in ngspice and runs OpenSTA four times. signoff's faults check runs the planted screening fault on a clean and a patched copy.

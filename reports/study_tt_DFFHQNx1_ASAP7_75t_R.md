@@ -1,8 +1,8 @@
 # Study of DFFHQNx1_ASAP7_75t_R at TT
 
-Made by `evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R` at commit f102e4f. This invocation took 23 s of wall time on 1 worker (8 cores on the machine) and simulated no run; every run was read from the point store of earlier invocations, so the time is not that of the study's runs. The file is written by evalsigma/report.py.
+Made by `evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R` at commit b5aa3e2. This invocation took 127 s of wall time on 8 workers (8 cores on the machine) and simulated no run; every run was read from the point store of earlier invocations, so the time is not that of the study's runs. The file is written by evalsigma/report.py.
 
-Runs of the study, simulated now or read from the store, that needed a retry, by kind: nodeset 1, shunt 7.
+Runs of the study, simulated now or read from the store, that needed a retry, by kind: none.
 
 ## Declared sigmas
 
@@ -17,7 +17,7 @@ These are assumptions of the study, not kit data. Scaling all of them by one fac
 
 ## Monte Carlo level
 
-Every class is judged at the level 0.05 / m with m = 1230, the count of Monte Carlo intervals of the release: 5 compared points of each grid, times the sigma tables of each cell (DFFHQNx1 8, DFFHQNx2 8, DHLx1 12, DLLx1 12, ICGx1 14, SDFHx1 28), times 3 corners (config/grids.toml). At n = 200 the true sigma then lies between 0.826 and 1.250 times the sample sigma, against 0.885 to 1.147 when the five points of one class were the whole count, so the intervals and class bounds below are wider than in the first study.
+Every class is judged at the level 0.05 / m with m = 1374, the count of Monte Carlo intervals of the release: 5 compared points on delay grids and 6 on constraint grids, times the delay and constraint sigma tables of each cell (DFFHQNx1 4 and 4, DFFHQNx2 4 and 4, DHLx1 8 and 4, DLLx1 8 and 4, ICGx1 6 and 8, SDFHx1 4 and 24), times 3 corners (config/grids.toml). At n = 200 the true sigma then lies between 0.825 and 1.251 times the sample sigma, against 0.885 to 1.147 when the five points of one class were the whole count, so the intervals and class bounds below are wider than in the first study.
 
 ## CLK_QN
 
@@ -25,35 +25,35 @@ Sigma in ps. The interval is the Monte Carlo sigma's chi-square interval at the 
 
 | table | point | full | screened | screened against full | Monte Carlo (n) | interval | verdict |
 |---|---|---|---|---|---|---|---|
-| cell_rise | 5 ps 0.72 fF | 1.882 | 1.869 | -0.70 % | 1.908 (200) | 1.576 to 2.384 | pass |
-| cell_rise | 5 ps 46.08 fF | 9.542 | 9.524 | -0.20 % | 10.035 (200) | 8.289 to 12.540 | pass |
-| cell_rise | 320 ps 0.72 fF | 9.151 | 9.134 | -0.18 % | 9.094 (200) | 7.512 to 11.363 | pass |
-| cell_rise | 320 ps 46.08 fF | 13.093 | 13.011 | -0.63 % | 13.276 (200) | 10.967 to 16.590 | pass |
-| cell_rise | 40 ps 5.76 fF | 2.858 | 2.840 | -0.61 % | 2.726 (200) | 2.252 to 3.407 | pass |
-| cell_fall | 5 ps 0.72 fF | 2.657 | 2.644 | -0.50 % | 2.681 (200) | 2.215 to 3.350 | pass |
-| cell_fall | 5 ps 46.08 fF | 8.221 | 8.220 | -0.01 % | 8.511 (200) | 7.031 to 10.636 | pass |
-| cell_fall | 320 ps 0.72 fF | 9.569 | 9.551 | -0.19 % | 9.706 (200) | 8.017 to 12.128 | pass |
-| cell_fall | 320 ps 46.08 fF | 12.344 | 12.295 | -0.40 % | 11.689 (200) | 9.656 to 14.607 | pass |
-| cell_fall | 40 ps 5.76 fF | 3.521 | 3.503 | -0.50 % | 3.822 (200) | 3.157 to 4.776 | pass |
-| rise_transition | 5 ps 0.72 fF | 0.705 | 0.701 | -0.58 % | 0.698 (200) | 0.577 to 0.872 | pass |
-| rise_transition | 5 ps 46.08 fF | 16.185 | 16.160 | -0.15 % | 17.321 (200) | 14.308 to 21.644 | pass |
-| rise_transition | 320 ps 0.72 fF | 0.705 | 0.702 | -0.45 % | 0.705 (200) | 0.582 to 0.881 | pass |
-| rise_transition | 320 ps 46.08 fF | 16.184 | 16.160 | -0.15 % | 16.088 (200) | 13.289 to 20.103 | pass |
-| rise_transition | 40 ps 5.76 fF | 2.153 | 2.150 | -0.15 % | 2.225 (200) | 1.838 to 2.780 | pass |
-| fall_transition | 5 ps 0.72 fF | 1.079 | 1.074 | -0.53 % | 1.098 (200) | 0.907 to 1.372 | pass |
-| fall_transition | 5 ps 46.08 fF | 11.049 | 11.049 | -0.00 % | 11.120 (200) | 9.186 to 13.896 | pass |
-| fall_transition | 320 ps 0.72 fF | 1.032 | 1.025 | -0.63 % | 1.054 (200) | 0.871 to 1.317 | pass |
-| fall_transition | 320 ps 46.08 fF | 11.049 | 11.049 | -0.00 % | 10.952 (200) | 9.047 to 13.686 | pass |
-| fall_transition | 40 ps 5.76 fF | 1.559 | 1.559 | -0.00 % | 1.613 (200) | 1.332 to 2.015 | pass |
+| cell_rise | 5 ps 0.72 fF | 1.882 | 1.869 | -0.70 % | 1.908 (200) | 1.574 to 2.388 | pass |
+| cell_rise | 5 ps 46.08 fF | 9.542 | 9.524 | -0.20 % | 10.035 (200) | 8.280 to 12.558 | pass |
+| cell_rise | 320 ps 0.72 fF | 9.151 | 9.134 | -0.18 % | 9.094 (200) | 7.503 to 11.380 | pass |
+| cell_rise | 320 ps 46.08 fF | 13.093 | 13.011 | -0.63 % | 13.276 (200) | 10.954 to 16.614 | pass |
+| cell_rise | 40 ps 5.76 fF | 2.858 | 2.840 | -0.61 % | 2.726 (200) | 2.250 to 3.412 | pass |
+| cell_fall | 5 ps 0.72 fF | 2.657 | 2.644 | -0.50 % | 2.681 (200) | 2.212 to 3.355 | pass |
+| cell_fall | 5 ps 46.08 fF | 8.221 | 8.220 | -0.01 % | 8.511 (200) | 7.023 to 10.652 | pass |
+| cell_fall | 320 ps 0.72 fF | 9.569 | 9.551 | -0.19 % | 9.706 (200) | 8.008 to 12.146 | pass |
+| cell_fall | 320 ps 46.08 fF | 12.344 | 12.295 | -0.40 % | 11.689 (200) | 9.645 to 14.629 | pass |
+| cell_fall | 40 ps 5.76 fF | 3.521 | 3.503 | -0.50 % | 3.822 (200) | 3.154 to 4.783 | pass |
+| rise_transition | 5 ps 0.72 fF | 0.705 | 0.701 | -0.58 % | 0.698 (200) | 0.576 to 0.873 | pass |
+| rise_transition | 5 ps 46.08 fF | 16.185 | 16.160 | -0.15 % | 17.321 (200) | 14.292 to 21.676 | pass |
+| rise_transition | 320 ps 0.72 fF | 0.705 | 0.702 | -0.45 % | 0.705 (200) | 0.582 to 0.882 | pass |
+| rise_transition | 320 ps 46.08 fF | 16.184 | 16.160 | -0.15 % | 16.088 (200) | 13.275 to 20.133 | pass |
+| rise_transition | 40 ps 5.76 fF | 2.153 | 2.150 | -0.15 % | 2.225 (200) | 1.836 to 2.784 | pass |
+| fall_transition | 5 ps 0.72 fF | 1.079 | 1.074 | -0.53 % | 1.098 (200) | 0.906 to 1.374 | pass |
+| fall_transition | 5 ps 46.08 fF | 11.049 | 11.049 | -0.00 % | 11.120 (200) | 9.176 to 13.916 | pass |
+| fall_transition | 320 ps 0.72 fF | 1.032 | 1.025 | -0.63 % | 1.054 (200) | 0.870 to 1.319 | pass |
+| fall_transition | 320 ps 46.08 fF | 11.049 | 11.049 | -0.00 % | 10.952 (200) | 9.037 to 13.706 | pass |
+| fall_transition | 40 ps 5.76 fF | 1.559 | 1.559 | -0.00 % | 1.613 (200) | 1.331 to 2.018 | pass |
 
 ### Class bounds
 
 | class | bound (ps) | n | level | m | set by |
 |---|---|---|---|---|---|
-| clock_to_output rise | 2.811 | 200 | 4.07e-05 | 1230 | 320 ps 46.08 fF |
-| clock_to_output fall | 2.475 | 200 | 4.07e-05 | 1230 | 320 ps 46.08 fF |
-| transition rise | 3.668 | 200 | 4.07e-05 | 1230 | 5 ps 46.08 fF |
-| transition fall | 2.355 | 200 | 4.07e-05 | 1230 | 5 ps 46.08 fF |
+| clock_to_output rise | 2.830 | 200 | 3.64e-05 | 1374 | 320 ps 46.08 fF |
+| clock_to_output fall | 2.492 | 200 | 3.64e-05 | 1374 | 320 ps 46.08 fF |
+| transition rise | 3.692 | 200 | 3.64e-05 | 1374 | 5 ps 46.08 fF |
+| transition fall | 2.370 | 200 | 3.64e-05 | 1374 | 5 ps 46.08 fF |
 
 ### Runs per method and screen
 
@@ -84,21 +84,21 @@ The screened sigma by one-sided differences (one run a pair at plus one sigma) b
 | cell_rise | 5 ps 0.72 fF | 1.8687 | 1.8032 | -3.50 % | -4.18 % | 137, 77 |
 | cell_fall | 5 ps 0.72 fF | 2.6442 | 2.5435 | -3.81 % | -4.29 % | 137, 77 |
 | rise_transition | 5 ps 0.72 fF | 0.7013 | 0.6616 | -5.67 % | -6.22 % | 137, 77 |
-| fall_transition | 5 ps 0.72 fF | 1.0738 | 1.0098 | -5.95 % | -6.45 % | 137, 77 |
+| fall_transition | 5 ps 0.72 fF | 1.0737 | 1.0098 | -5.95 % | -6.45 % | 137, 77 |
 | cell_rise | 5 ps 46.08 fF | 9.5237 | 9.0811 | -4.65 % | -4.83 % | 145, 81 |
 | cell_fall | 5 ps 46.08 fF | 8.2199 | 7.8426 | -4.59 % | -4.60 % | 145, 81 |
 | rise_transition | 5 ps 46.08 fF | 16.1602 | 15.4129 | -4.62 % | -4.77 % | 145, 81 |
-| fall_transition | 5 ps 46.08 fF | 11.0489 | 10.5018 | -4.95 % | -4.95 % | 145, 81 |
+| fall_transition | 5 ps 46.08 fF | 11.0488 | 10.5018 | -4.95 % | -4.95 % | 145, 81 |
 | cell_rise | 320 ps 0.72 fF | 9.1340 | 9.0199 | -1.25 % | -1.43 % | 129, 73 |
 | cell_fall | 320 ps 0.72 fF | 9.5510 | 9.4396 | -1.17 % | -1.35 % | 129, 73 |
 | rise_transition | 320 ps 0.72 fF | 0.7020 | 0.6668 | -5.01 % | -5.44 % | 129, 73 |
-| fall_transition | 320 ps 0.72 fF | 1.0253 | 0.9751 | -4.90 % | -5.50 % | 129, 73 |
+| fall_transition | 320 ps 0.72 fF | 1.0253 | 0.9751 | -4.90 % | -5.49 % | 129, 73 |
 | cell_rise | 320 ps 46.08 fF | 13.0108 | 12.6202 | -3.00 % | -3.61 % | 137, 77 |
-| cell_fall | 320 ps 46.08 fF | 12.2947 | 11.9778 | -2.58 % | -2.97 % | 137, 77 |
+| cell_fall | 320 ps 46.08 fF | 12.2947 | 11.9782 | -2.57 % | -2.97 % | 137, 77 |
 | rise_transition | 320 ps 46.08 fF | 16.1599 | 15.4129 | -4.62 % | -4.77 % | 137, 77 |
-| fall_transition | 320 ps 46.08 fF | 11.0486 | 10.5012 | -4.95 % | -4.95 % | 137, 77 |
+| fall_transition | 320 ps 46.08 fF | 11.0486 | 10.5013 | -4.95 % | -4.95 % | 137, 77 |
 | cell_rise | 40 ps 5.76 fF | 2.8403 | 2.7509 | -3.15 % | -3.74 % | 137, 77 |
-| cell_fall | 40 ps 5.76 fF | 3.5034 | 3.3707 | -3.79 % | -4.27 % | 137, 77 |
+| cell_fall | 40 ps 5.76 fF | 3.5033 | 3.3707 | -3.79 % | -4.27 % | 137, 77 |
 | rise_transition | 40 ps 5.76 fF | 2.1498 | 2.0595 | -4.20 % | -4.34 % | 137, 77 |
 | fall_transition | 40 ps 5.76 fF | 1.5591 | 1.5017 | -3.68 % | -3.68 % | 137, 77 |
 
@@ -121,9 +121,9 @@ Worst against central: 5.95 % (fall_transition at 5 ps 0.72 fF). Worst against f
 | rise_transition | 320 ps 0.72 fF | 0.406 | 2.000 | 0.155 |
 | fall_transition | 320 ps 0.72 fF | 0.995 | 2.000 | 0.194 |
 | cell_rise | 320 ps 46.08 fF | 6.636 | 12.532 | 0.097 |
-| cell_fall | 320 ps 46.08 fF | 2.804 | 12.393 | 0.086 |
+| cell_fall | 320 ps 46.08 fF | 2.803 | 12.393 | 0.086 |
 | rise_transition | 320 ps 46.08 fF | 11.632 | 17.830 | 0.101 |
-| fall_transition | 320 ps 46.08 fF | 4.018 | 14.920 | 0.097 |
+| fall_transition | 320 ps 46.08 fF | 4.020 | 14.920 | 0.097 |
 | cell_rise | 40 ps 5.76 fF | 1.848 | 4.677 | 0.120 |
 | cell_fall | 40 ps 5.76 fF | 1.114 | 3.799 | 0.107 |
 | rise_transition | 40 ps 5.76 fF | 0.913 | 2.839 | 0.106 |
@@ -135,35 +135,39 @@ The constraint t0 is the committed NLDM value. Sensitivities come from the impli
 
 | class | arc | point | t0 | full | screened | screened against full | Monte Carlo (n) | interval | widened samples | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
-| setup rise | setup_rising rise_constraint | 5 by 5 ps | 10.027 | 1.417 | 1.392 | -1.70 % | 1.305 (200) | 1.078 to 1.631 | 0 | pass |
-| setup rise | setup_rising rise_constraint | 5 by 320 ps | -13.452 | 8.771 | 8.735 | -0.41 % | 8.717 (200) | 7.201 to 10.893 | 0 | pass |
-| setup rise | setup_rising rise_constraint | 320 by 5 ps | 41.947 | 7.161 | 7.121 | -0.56 % | 7.147 (200) | 5.904 to 8.931 | 0 | MISS |
-| setup rise | setup_rising rise_constraint | 320 by 320 ps | 9.490 | 11.056 | 11.008 | -0.43 % | 11.003 (200) | 9.089 to 13.749 | 0 | pass |
-| setup rise | setup_rising rise_constraint | 40 by 40 ps | 9.413 | 1.900 | 1.886 | -0.70 % | 1.808 (200) | 1.493 to 2.259 | 0 | pass |
-| setup fall | setup_rising fall_constraint | 5 by 5 ps | 2.207 | 1.905 | 1.897 | -0.39 % | 1.926 (200) | 1.591 to 2.407 | 0 | pass |
-| setup fall | setup_rising fall_constraint | 5 by 320 ps | -47.588 | 9.348 | 9.307 | -0.44 % | 8.528 (200) | 7.045 to 10.657 | 0 | pass |
-| setup fall | setup_rising fall_constraint | 320 by 5 ps | 42.368 | 7.060 | 7.040 | -0.27 % | 6.408 (200) | 5.293 to 8.007 | 0 | pass |
-| setup fall | setup_rising fall_constraint | 320 by 320 ps | -14.524 | 12.305 | 12.276 | -0.24 % | 11.552 (200) | 9.542 to 14.435 | 0 | MISS |
-| setup fall | setup_rising fall_constraint | 40 by 40 ps | -0.934 | 2.324 | 2.306 | -0.79 % | 2.523 (200) | 2.084 to 3.153 | 0 | pass |
-| hold rise | hold_rising rise_constraint | 5 by 5 ps | -3.992 | 0.514 | 0.480 | -6.72 % | 0.522 (200) | 0.431 to 0.652 | 0 | MISS |
-| hold rise | hold_rising rise_constraint | 5 by 320 ps | 15.659 | 8.622 | 8.593 | -0.33 % | 8.576 (200) | 7.084 to 10.717 | 0 | pass |
-| hold rise | hold_rising rise_constraint | 320 by 5 ps | -27.830 | 6.887 | 6.833 | -0.78 % | 7.176 (200) | 5.928 to 8.967 | 0 | MISS |
-| hold rise | hold_rising rise_constraint | 320 by 320 ps | -4.954 | 10.814 | 10.777 | -0.34 % | 10.520 (200) | 8.690 to 13.146 | 0 | MISS |
-| hold rise | hold_rising rise_constraint | 40 by 40 ps | -4.728 | 1.762 | 1.732 | -1.74 % | 1.709 (200) | 1.412 to 2.136 | 0 | pass |
-| hold fall | hold_rising fall_constraint | 5 by 5 ps | 11.536 | 0.981 | 0.973 | -0.86 % | 0.936 (200) | 0.773 to 1.170 | 0 | pass |
-| hold fall | hold_rising fall_constraint | 5 by 320 ps | 55.615 | 8.879 | 8.840 | -0.44 % | 9.194 (200) | 7.595 to 11.489 | 0 | pass |
-| hold fall | hold_rising fall_constraint | 320 by 5 ps | -8.312 | 7.983 | 7.941 | -0.52 % | 8.387 (200) | 6.928 to 10.481 | 0 | MISS |
-| hold fall | hold_rising fall_constraint | 320 by 320 ps | 43.568 | 12.124 | 12.042 | -0.67 % | 11.518 (200) | 9.514 to 14.392 | 0 | MISS |
-| hold fall | hold_rising fall_constraint | 40 by 40 ps | 15.715 | 2.095 | 2.082 | -0.60 % | 2.020 (200) | 1.669 to 2.525 | 0 | pass |
+| setup rise | setup_rising rise_constraint | 5 by 5 ps | 10.604 | 1.431 | 1.406 | -1.72 % | 1.312 (200) | 1.082 to 1.641 | 0 | MISS |
+| setup rise | setup_rising rise_constraint | 5 by 320 ps | -11.976 | 8.769 | 8.734 | -0.40 % | 8.726 (200) | 7.200 to 10.920 | 0 | pass |
+| setup rise | setup_rising rise_constraint | 320 by 5 ps | 42.510 | 7.327 | 7.308 | -0.26 % | 7.306 (200) | 6.028 to 9.143 | 0 | pass |
+| setup rise | setup_rising rise_constraint | 320 by 320 ps | 10.523 | 11.165 | 11.117 | -0.43 % | 11.111 (200) | 9.168 to 13.904 | 0 | pass |
+| setup rise | setup_rising rise_constraint | 40 by 40 ps | 10.551 | 1.905 | 1.891 | -0.73 % | 1.818 (200) | 1.500 to 2.275 | 0 | MISS |
+| setup rise | setup_rising rise_constraint | 320 by 40 ps | 32.309 | 7.362 | 7.343 | -0.25 % | 7.673 (200) | 6.331 to 9.603 | 0 | pass |
+| setup fall | setup_rising fall_constraint | 5 by 5 ps | 2.577 | 2.024 | 2.017 | -0.37 % | 1.962 (200) | 1.619 to 2.456 | 0 | MISS |
+| setup fall | setup_rising fall_constraint | 5 by 320 ps | -47.142 | 9.340 | 9.298 | -0.44 % | 8.527 (200) | 7.036 to 10.672 | 0 | pass |
+| setup fall | setup_rising fall_constraint | 320 by 5 ps | 42.477 | 7.069 | 7.050 | -0.27 % | 6.420 (200) | 5.297 to 8.034 | 0 | pass |
+| setup fall | setup_rising fall_constraint | 320 by 320 ps | -14.425 | 12.317 | 12.287 | -0.24 % | 11.561 (200) | 9.539 to 14.468 | 0 | pass |
+| setup fall | setup_rising fall_constraint | 40 by 40 ps | -0.566 | 2.340 | 2.322 | -0.79 % | 2.543 (200) | 2.099 to 3.183 | 0 | MISS |
+| setup fall | setup_rising fall_constraint | 320 by 40 ps | 30.851 | 7.186 | 7.165 | -0.29 % | 7.177 (200) | 5.922 to 8.982 | 0 | pass |
+| hold rise | hold_rising rise_constraint | 5 by 5 ps | -3.992 | 0.515 | 0.480 | -6.72 % | 0.522 (200) | 0.430 to 0.653 | 0 | MISS |
+| hold rise | hold_rising rise_constraint | 5 by 320 ps | 15.669 | 8.622 | 8.593 | -0.34 % | 8.576 (200) | 7.076 to 10.732 | 0 | pass |
+| hold rise | hold_rising rise_constraint | 320 by 5 ps | -27.828 | 6.886 | 6.833 | -0.78 % | 7.176 (200) | 5.921 to 8.980 | 0 | pass |
+| hold rise | hold_rising rise_constraint | 320 by 320 ps | -4.956 | 10.815 | 10.778 | -0.35 % | 10.519 (200) | 8.680 to 13.164 | 0 | pass |
+| hold rise | hold_rising rise_constraint | 40 by 40 ps | -4.729 | 1.762 | 1.731 | -1.74 % | 1.709 (200) | 1.410 to 2.139 | 0 | pass |
+| hold rise | hold_rising rise_constraint | 320 by 40 ps | -21.035 | 6.972 | 6.917 | -0.79 % | 6.271 (200) | 5.174 to 7.847 | 0 | pass |
+| hold fall | hold_rising fall_constraint | 5 by 5 ps | 11.548 | 0.980 | 0.972 | -0.86 % | 0.936 (200) | 0.773 to 1.172 | 0 | MISS |
+| hold fall | hold_rising fall_constraint | 5 by 320 ps | 55.617 | 8.881 | 8.842 | -0.44 % | 9.194 (200) | 7.586 to 11.506 | 0 | pass |
+| hold fall | hold_rising fall_constraint | 320 by 5 ps | -8.236 | 7.998 | 7.956 | -0.52 % | 8.403 (200) | 6.933 to 10.516 | 0 | MISS |
+| hold fall | hold_rising fall_constraint | 320 by 320 ps | 43.577 | 12.126 | 12.044 | -0.67 % | 11.518 (200) | 9.504 to 14.414 | 0 | pass |
+| hold fall | hold_rising fall_constraint | 40 by 40 ps | 15.727 | 2.095 | 2.082 | -0.60 % | 2.020 (200) | 1.667 to 2.528 | 0 | pass |
+| hold fall | hold_rising fall_constraint | 320 by 40 ps | 0.843 | 8.540 | 8.495 | -0.52 % | 7.990 (200) | 6.593 to 9.999 | 0 | pass |
 
 ### Constraint class bounds
 
 | class | bound (ps) | n | level | m | set by |
 |---|---|---|---|---|---|
-| setup rise | 2.330 | 200 | 4.07e-05 | 1230 | setup_rising rise_constraint 320 by 320 ps |
-| setup fall | 2.446 | 200 | 4.07e-05 | 1230 | setup_rising fall_constraint 320 by 320 ps |
-| hold rise | 2.228 | 200 | 4.07e-05 | 1230 | hold_rising rise_constraint 320 by 320 ps |
-| hold fall | 2.439 | 200 | 4.07e-05 | 1230 | hold_rising fall_constraint 320 by 320 ps |
+| setup rise | 2.368 | 200 | 3.64e-05 | 1374 | setup_rising rise_constraint 320 by 320 ps |
+| setup fall | 2.464 | 200 | 3.64e-05 | 1374 | setup_rising fall_constraint 320 by 320 ps |
+| hold rise | 2.242 | 200 | 3.64e-05 | 1374 | hold_rising rise_constraint 320 by 320 ps |
+| hold fall | 2.455 | 200 | 3.64e-05 | 1374 | hold_rising fall_constraint 320 by 320 ps |
 
 ### Constraint runs and steps
 
@@ -171,26 +175,30 @@ Runs of each method at a point as it would need them on its own. Shrunk counts t
 
 | arc | point | runs full, screened, Monte Carlo | full shrunk, direct, recentred | screened shrunk, direct, recentred | slope step (ps) | kept transistors | kept parameters |
 |---|---|---|---|---|---|---|---|
-| setup_rising rise_constraint | 5 by 5 ps | 211, 104, 1129 | 4, 0, 0 | 4, 0, 0 | 0.25 | 12 | threshold_voltage, mobility, gate_length |
-| setup_rising rise_constraint | 5 by 320 ps | 365, 250, 1750 | 19, 4, 0 | 10, 4, 0 | 0.0625 | 14 | threshold_voltage, fin_thickness |
-| setup_rising rise_constraint | 320 by 5 ps | 217, 98, 1356 | 5, 0, 0 | 5, 0, 0 | 0.5 | 14 | threshold_voltage, fin_thickness |
-| setup_rising rise_constraint | 320 by 320 ps | 456, 333, 1711 | 25, 7, 0 | 10, 7, 0 | 0.0625 | 15 | threshold_voltage, fin_thickness |
-| setup_rising rise_constraint | 40 by 40 ps | 239, 142, 1220 | 10, 0, 0 | 9, 0, 0 | 0.125 | 12 | threshold_voltage, mobility, fin_thickness |
-| setup_rising fall_constraint | 5 by 5 ps | 223, 128, 1160 | 7, 0, 0 | 7, 0, 0 | 0.25 | 10 | threshold_voltage, mobility, gate_length, fin_thickness |
-| setup_rising fall_constraint | 5 by 320 ps | 367, 216, 1622 | 21, 4, 0 | 7, 4, 0 | 0.0625 | 12 | threshold_voltage, fin_thickness |
-| setup_rising fall_constraint | 320 by 5 ps | 219, 122, 1285 | 7, 0, 0 | 7, 0, 0 | 0.5 | 14 | threshold_voltage, mobility, gate_length |
-| setup_rising fall_constraint | 320 by 320 ps | 305, 212, 1389 | 16, 2, 0 | 14, 2, 0 | 0.25 | 13 | threshold_voltage, fin_thickness, mobility |
-| setup_rising fall_constraint | 40 by 40 ps | 223, 102, 1154 | 6, 0, 0 | 6, 0, 0 | 0.25 | 9 | threshold_voltage, mobility, fin_thickness |
-| hold_rising rise_constraint | 5 by 5 ps | 261, 166, 1013 | 14, 0, 0 | 12, 0, 0 | 0.03125 | 13 | threshold_voltage, mobility, fin_thickness |
-| hold_rising rise_constraint | 5 by 320 ps | 1337, 546, 2155 | 0, 96, 0 | 0, 30, 0 | 0.03125 (unsettled) | 15 | threshold_voltage, fin_thickness |
-| hold_rising rise_constraint | 320 by 5 ps | 282, 159, 1441 | 15, 1, 0 | 10, 1, 0 | 0.125 | 14 | threshold_voltage, fin_thickness |
-| hold_rising rise_constraint | 320 by 320 ps | 624, 485, 2144 | 29, 11, 4 | 11, 10, 4 | 0.03125 | 16 | threshold_voltage, fin_thickness |
-| hold_rising rise_constraint | 40 by 40 ps | 339, 232, 1138 | 20, 2, 0 | 13, 2, 0 | 0.03125 | 12 | threshold_voltage, fin_thickness, mobility |
-| hold_rising fall_constraint | 5 by 5 ps | 227, 118, 1081 | 8, 0, 0 | 8, 0, 0 | 0.125 | 11 | threshold_voltage, mobility, gate_length |
-| hold_rising fall_constraint | 5 by 320 ps | 284, 155, 1472 | 14, 1, 0 | 9, 1, 0 | 0.125 | 12 | threshold_voltage, fin_thickness |
-| hold_rising fall_constraint | 320 by 5 ps | 233, 108, 1316 | 10, 0, 0 | 9, 0, 0 | 0.5 | 13 | threshold_voltage, mobility |
+| setup_rising rise_constraint | 5 by 5 ps | 211, 104, 1132 | 4, 0, 0 | 4, 0, 0 | 0.25 | 12 | threshold_voltage, mobility, gate_length |
+| setup_rising rise_constraint | 5 by 320 ps | 1106, 455, 1764 | 0, 96, 0 | 0, 28, 0 | 0.03125 (unsettled) | 14 | threshold_voltage, fin_thickness |
+| setup_rising rise_constraint | 320 by 5 ps | 217, 126, 1340 | 5, 0, 0 | 5, 0, 0 | 0.5 | 14 | threshold_voltage, fin_thickness, mobility |
+| setup_rising rise_constraint | 320 by 320 ps | 475, 351, 1750 | 25, 8, 0 | 10, 8, 0 | 0.0625 | 15 | threshold_voltage, fin_thickness |
+| setup_rising rise_constraint | 40 by 40 ps | 239, 142, 1228 | 10, 0, 0 | 9, 0, 0 | 0.125 | 12 | threshold_voltage, fin_thickness, mobility |
+| setup_rising rise_constraint | 320 by 40 ps | 253, 162, 1381 | 8, 1, 0 | 7, 1, 0 | 0.25 | 13 | threshold_voltage, fin_thickness, mobility |
+| setup_rising fall_constraint | 5 by 5 ps | 247, 160, 1186 | 11, 0, 0 | 11, 0, 0 | 0.125 | 10 | threshold_voltage, mobility, gate_length, fin_thickness |
+| setup_rising fall_constraint | 5 by 320 ps | 365, 214, 1696 | 21, 4, 0 | 7, 4, 0 | 0.0625 | 12 | threshold_voltage, fin_thickness |
+| setup_rising fall_constraint | 320 by 5 ps | 219, 122, 1286 | 7, 0, 0 | 7, 0, 0 | 0.5 | 14 | threshold_voltage, mobility, gate_length |
+| setup_rising fall_constraint | 320 by 320 ps | 304, 211, 1380 | 16, 2, 0 | 14, 2, 0 | 0.25 | 13 | threshold_voltage, fin_thickness, mobility |
+| setup_rising fall_constraint | 40 by 40 ps | 223, 102, 1155 | 6, 0, 0 | 6, 0, 0 | 0.25 | 9 | threshold_voltage, mobility, fin_thickness |
+| setup_rising fall_constraint | 320 by 40 ps | 256, 157, 1314 | 10, 1, 0 | 8, 1, 0 | 0.25 | 13 | threshold_voltage, mobility, gate_length |
+| hold_rising rise_constraint | 5 by 5 ps | 261, 166, 1014 | 14, 0, 0 | 12, 0, 0 | 0.03125 | 13 | threshold_voltage, mobility, fin_thickness |
+| hold_rising rise_constraint | 5 by 320 ps | 1414, 558, 2145 | 0, 96, 0 | 0, 30, 0 | 0.03125 (unsettled) | 15 | threshold_voltage, fin_thickness |
+| hold_rising rise_constraint | 320 by 5 ps | 282, 159, 1444 | 15, 1, 0 | 10, 1, 0 | 0.125 | 14 | threshold_voltage, fin_thickness |
+| hold_rising rise_constraint | 320 by 320 ps | 621, 482, 2142 | 29, 11, 4 | 11, 10, 4 | 0.03125 | 16 | threshold_voltage, fin_thickness |
+| hold_rising rise_constraint | 40 by 40 ps | 339, 232, 1137 | 20, 2, 0 | 13, 2, 0 | 0.03125 | 12 | threshold_voltage, fin_thickness, mobility |
+| hold_rising rise_constraint | 320 by 40 ps | 370, 245, 1514 | 21, 4, 0 | 10, 4, 0 | 0.0625 | 14 | threshold_voltage, fin_thickness |
+| hold_rising fall_constraint | 5 by 5 ps | 227, 118, 1080 | 8, 0, 0 | 8, 0, 0 | 0.125 | 11 | threshold_voltage, mobility, gate_length |
+| hold_rising fall_constraint | 5 by 320 ps | 283, 154, 1458 | 14, 1, 0 | 9, 1, 0 | 0.125 | 12 | threshold_voltage, fin_thickness |
+| hold_rising fall_constraint | 320 by 5 ps | 233, 108, 1314 | 10, 0, 0 | 9, 0, 0 | 0.5 | 13 | threshold_voltage, mobility |
 | hold_rising fall_constraint | 320 by 320 ps | 275, 168, 1407 | 13, 2, 0 | 10, 2, 0 | 0.5 | 11 | threshold_voltage, mobility, fin_thickness |
-| hold_rising fall_constraint | 40 by 40 ps | 223, 114, 1110 | 7, 0, 0 | 7, 0, 0 | 0.25 | 11 | threshold_voltage, mobility, gate_length |
+| hold_rising fall_constraint | 40 by 40 ps | 223, 114, 1108 | 7, 0, 0 | 7, 0, 0 | 0.25 | 11 | threshold_voltage, mobility, gate_length |
+| hold_rising fall_constraint | 320 by 40 ps | 235, 110, 1301 | 12, 0, 0 | 11, 0, 0 | 0.5 | 13 | threshold_voltage, mobility |
 
 ### Constraint playback
 
@@ -198,26 +206,142 @@ The sensitivity model's linear prediction of each sample against its searched va
 
 | arc | point | worst error (ps) | limit (ps) | RMS residual over sigma | fit's worst error (ps) | fit's limit (ps) | fit's RMS residual over sigma |
 |---|---|---|---|---|---|---|---|
-| setup_rising rise_constraint | 5 by 5 ps | 1.361 | 2.000 | 0.196 | 1.009 | 2.000 | 0.140 |
-| setup_rising rise_constraint | 5 by 320 ps | 1.885 | 2.000 | 0.041 | 1.406 | 2.000 | 0.038 |
-| setup_rising rise_constraint | 320 by 5 ps | 2.295 | 2.000 | 0.069 | 1.659 | 2.000 | 0.048 |
-| setup_rising rise_constraint | 320 by 320 ps | 1.732 | 2.000 | 0.045 | 1.550 | 2.000 | 0.039 |
-| setup_rising rise_constraint | 40 by 40 ps | 1.714 | 2.000 | 0.135 | 1.301 | 2.000 | 0.100 |
-| setup_rising fall_constraint | 5 by 5 ps | 1.298 | 2.000 | 0.165 | 0.860 | 2.000 | 0.127 |
-| setup_rising fall_constraint | 5 by 320 ps | 1.260 | 2.000 | 0.042 | 1.215 | 2.000 | 0.038 |
-| setup_rising fall_constraint | 320 by 5 ps | 1.551 | 2.174 | 0.059 | 1.392 | 2.174 | 0.049 |
-| setup_rising fall_constraint | 320 by 320 ps | 2.738 | 2.000 | 0.045 | 2.278 | 2.000 | 0.043 |
-| setup_rising fall_constraint | 40 by 40 ps | 1.374 | 2.000 | 0.107 | 1.069 | 2.000 | 0.085 |
-| hold_rising rise_constraint | 5 by 5 ps | 0.188 | 2.000 | 0.072 | 0.158 | 2.000 | 0.066 |
-| hold_rising rise_constraint | 5 by 320 ps | 1.507 | 2.000 | 0.047 | 1.013 | 2.000 | 0.034 |
-| hold_rising rise_constraint | 320 by 5 ps | 2.115 | 2.000 | 0.068 | 1.918 | 2.000 | 0.057 |
-| hold_rising rise_constraint | 320 by 320 ps | 2.811 | 2.000 | 0.054 | 2.734 | 2.000 | 0.053 |
-| hold_rising rise_constraint | 40 by 40 ps | 0.256 | 2.000 | 0.039 | 0.211 | 2.000 | 0.029 |
-| hold_rising fall_constraint | 5 by 5 ps | 0.307 | 2.000 | 0.100 | 0.246 | 2.000 | 0.082 |
-| hold_rising fall_constraint | 5 by 320 ps | 1.627 | 2.000 | 0.046 | 1.283 | 2.000 | 0.033 |
-| hold_rising fall_constraint | 320 by 5 ps | 4.667 | 2.000 | 0.114 | 3.332 | 2.000 | 0.087 |
-| hold_rising fall_constraint | 320 by 320 ps | 3.920 | 2.000 | 0.084 | 2.703 | 2.000 | 0.054 |
-| hold_rising fall_constraint | 40 by 40 ps | 0.604 | 2.000 | 0.063 | 0.583 | 2.000 | 0.061 |
+| setup_rising rise_constraint | 5 by 5 ps | 1.352 | 2.000 | 0.198 | 0.995 | 2.000 | 0.140 |
+| setup_rising rise_constraint | 5 by 320 ps | 1.895 | 2.000 | 0.042 | 1.435 | 2.000 | 0.038 |
+| setup_rising rise_constraint | 320 by 5 ps | 2.718 | 2.000 | 0.075 | 1.961 | 2.000 | 0.053 |
+| setup_rising rise_constraint | 320 by 320 ps | 1.828 | 2.000 | 0.048 | 1.522 | 2.000 | 0.040 |
+| setup_rising rise_constraint | 40 by 40 ps | 1.632 | 2.000 | 0.125 | 1.246 | 2.000 | 0.096 |
+| setup_rising rise_constraint | 320 by 40 ps | 1.913 | 2.000 | 0.082 | 1.476 | 2.000 | 0.052 |
+| setup_rising fall_constraint | 5 by 5 ps | 1.122 | 2.000 | 0.164 | 0.803 | 2.000 | 0.123 |
+| setup_rising fall_constraint | 5 by 320 ps | 1.315 | 2.000 | 0.045 | 1.229 | 2.000 | 0.038 |
+| setup_rising fall_constraint | 320 by 5 ps | 1.697 | 2.189 | 0.061 | 1.504 | 2.189 | 0.050 |
+| setup_rising fall_constraint | 320 by 320 ps | 2.971 | 2.000 | 0.046 | 2.448 | 2.000 | 0.043 |
+| setup_rising fall_constraint | 40 by 40 ps | 1.376 | 2.000 | 0.108 | 1.064 | 2.000 | 0.085 |
+| setup_rising fall_constraint | 320 by 40 ps | 2.456 | 2.000 | 0.070 | 2.015 | 2.000 | 0.053 |
+| hold_rising rise_constraint | 5 by 5 ps | 0.188 | 2.000 | 0.073 | 0.159 | 2.000 | 0.066 |
+| hold_rising rise_constraint | 5 by 320 ps | 1.514 | 2.000 | 0.045 | 1.031 | 2.000 | 0.034 |
+| hold_rising rise_constraint | 320 by 5 ps | 2.117 | 2.000 | 0.067 | 1.918 | 2.000 | 0.057 |
+| hold_rising rise_constraint | 320 by 320 ps | 2.819 | 2.000 | 0.054 | 2.733 | 2.000 | 0.053 |
+| hold_rising rise_constraint | 40 by 40 ps | 0.255 | 2.000 | 0.039 | 0.211 | 2.000 | 0.029 |
+| hold_rising rise_constraint | 320 by 40 ps | 1.209 | 2.000 | 0.053 | 1.090 | 2.000 | 0.045 |
+| hold_rising fall_constraint | 5 by 5 ps | 0.305 | 2.000 | 0.099 | 0.243 | 2.000 | 0.082 |
+| hold_rising fall_constraint | 5 by 320 ps | 1.630 | 2.000 | 0.046 | 1.280 | 2.000 | 0.033 |
+| hold_rising fall_constraint | 320 by 5 ps | 4.656 | 2.000 | 0.113 | 3.326 | 2.000 | 0.087 |
+| hold_rising fall_constraint | 320 by 320 ps | 3.933 | 2.000 | 0.083 | 2.710 | 2.000 | 0.055 |
+| hold_rising fall_constraint | 40 by 40 ps | 0.603 | 2.000 | 0.062 | 0.583 | 2.000 | 0.061 |
+| hold_rising fall_constraint | 320 by 40 ps | 2.829 | 2.000 | 0.105 | 2.250 | 2.000 | 0.080 |
+
+### Where the constraint model breaks
+
+At every compared constraint point the model gains second-order terms, with P in sigma units: t = t0 + sum C P + 1/2 sum H_ab P_a P_b over a chosen set of pairs. H_aa = (t(+2) + t(-2) - 2 t0) / 4 comes from direct searches at plus and minus 2 sigma of pair a, and H_ab = (t(+2, +2) - t(+2, 0) - t(0, +2) + t0) / 4 from one more search with both pairs at plus 2 sigma. Those searches start from the second-order prediction and stop at 0.01 ps, and t0 is searched again at that tolerance for the differences. The fitted surface is a least-squares quadratic on designed runs of its own seed. No term reads a Monte Carlo sample. The second-order sigma is sqrt(sum (C s)^2 + tr(H^2) / 2), its mean shift tr(H) / 2 and its skewness (3 g'Hg + tr(H^3)) / sigma^3 with g = C s. The mean shift is compared with the samples' nonlinear mean, the mean of t - t0 - sum C P, and the skewness with the samples' own, each with a 95 % normal interval for reading (no check uses them). Runs count every run of the candidate's searches as it would need them alone, with the searches in parentheses. The written sigma stays the first-order screened sigma; a table enters the library when the chosen model plays back within the limit at every compared point and its sigma lies within 1 % of the first-order full sigma.
+
+| candidate | terms |
+|---|---|
+| top8 | diagonal and mixed terms among the 8 pairs of largest |C s| |
+| top12 | diagonal and mixed terms among the 12 pairs of largest |C s| |
+| threshold_kept | diagonal and mixed terms among the threshold voltages of every kept transistor |
+| diagonal_kept | the diagonal of every kept pair, with mixed terms among the 8 pairs of largest |C s| |
+| fitted8 | a quadratic surface in the 8 pairs of largest |C s|, fitted by least squares on designed runs (twice as many as its 45 unknowns) |
+| held8 | the constant and the second-order terms of the 8 pairs of largest |C s|, fitted by least squares on the designed runs of fitted8 with the first-order terms held at the full method's C s (37 unknowns) |
+
+#### Every candidate at the scored points
+
+| arc | point | model | worst error (ps) | RMS residual over sigma | sigma (against first order) | mean shift (ps) | skewness | runs (searches) | samples' nonlinear mean (ps) | samples' skewness | Monte Carlo runs |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| setup_rising rise_constraint | 320 by 5 ps | linear | 2.718 MISS | 0.075 | 7.327 | 0 | 0 | 217 | +0.352 (+0.293 to +0.411) | -0.008 (-0.345 to +0.329) | 1340 |
+| setup_rising rise_constraint | 320 by 5 ps | top8 | 0.382 pass | 0.016 | 7.338 (+0.15 %) | +0.321 | +0.069 | 236 (45) | +0.352 (+0.293 to +0.411) | -0.008 (-0.345 to +0.329) | 1340 |
+| setup_rising rise_constraint | 320 by 5 ps | top12 | 0.441 pass | 0.015 | 7.338 (+0.15 %) | +0.340 | +0.069 | 478 (91) | +0.352 (+0.293 to +0.411) | -0.008 (-0.345 to +0.329) | 1340 |
+| setup_rising rise_constraint | 320 by 5 ps | threshold_kept | 0.538 pass | 0.017 | 7.338 (+0.15 %) | +0.323 | +0.064 | 629 (120) | +0.352 (+0.293 to +0.411) | -0.008 (-0.345 to +0.329) | 1340 |
+| setup_rising rise_constraint | 320 by 5 ps | diagonal_kept | 0.381 pass | 0.014 | 7.338 (+0.15 %) | +0.347 | +0.069 | 588 (115) | +0.352 (+0.293 to +0.411) | -0.008 (-0.345 to +0.329) | 1340 |
+| setup_rising rise_constraint | 320 by 5 ps | fitted8 | 0.443 pass | 0.017 | 7.332 (+0.07 %) | +0.296 | +0.062 | 559 (91) | +0.352 (+0.293 to +0.411) | -0.008 (-0.345 to +0.329) | 1340 |
+| setup_rising rise_constraint | 320 by 5 ps | held8 | 0.434 pass | 0.018 | 7.337 (+0.13 %) | +0.308 | +0.074 | 559 (91) | +0.352 (+0.293 to +0.411) | -0.008 (-0.345 to +0.329) | 1340 |
+| setup_rising fall_constraint | 320 by 320 ps | linear | 2.971 MISS | 0.046 | 12.317 | 0 | 0 | 304 | +0.129 (+0.057 to +0.200) | +0.051 (-0.286 to +0.388) | 1380 |
+| setup_rising fall_constraint | 320 by 320 ps | top8 | 1.837 pass | 0.025 | 12.327 (+0.08 %) | -0.006 | +0.001 | 266 (45) | +0.129 (+0.057 to +0.200) | +0.051 (-0.286 to +0.388) | 1380 |
+| setup_rising fall_constraint | 320 by 320 ps | top12 | 1.894 pass | 0.022 | 12.328 (+0.09 %) | +0.028 | +0.002 | 519 (91) | +0.129 (+0.057 to +0.200) | +0.051 (-0.286 to +0.388) | 1380 |
+| setup_rising fall_constraint | 320 by 320 ps | threshold_kept | 1.479 pass | 0.019 | 12.328 (+0.09 %) | +0.077 | +0.002 | 591 (105) | +0.129 (+0.057 to +0.200) | +0.051 (-0.286 to +0.388) | 1380 |
+| setup_rising fall_constraint | 320 by 320 ps | diagonal_kept | 1.890 pass | 0.024 | 12.327 (+0.09 %) | +0.049 | +0.001 | 576 (107) | +0.129 (+0.057 to +0.200) | +0.051 (-0.286 to +0.388) | 1380 |
+| setup_rising fall_constraint | 320 by 320 ps | fitted8 | 1.564 pass | 0.029 | 12.387 (+0.57 %) | +0.052 | +0.001 | 652 (91) | +0.129 (+0.057 to +0.200) | +0.051 (-0.286 to +0.388) | 1380 |
+| setup_rising fall_constraint | 320 by 320 ps | held8 | 1.841 pass | 0.030 | 12.328 (+0.09 %) | +0.088 | -0.005 | 652 (91) | +0.129 (+0.057 to +0.200) | +0.051 (-0.286 to +0.388) | 1380 |
+| setup_rising fall_constraint | 320 by 40 ps | linear | 2.456 MISS | 0.070 | 7.186 | 0 | 0 | 256 | +0.317 (+0.262 to +0.371) | +0.181 (-0.156 to +0.518) | 1314 |
+| setup_rising fall_constraint | 320 by 40 ps | top8 | 0.502 pass | 0.014 | 7.193 (+0.10 %) | +0.280 | +0.052 | 237 (45) | +0.317 (+0.262 to +0.371) | +0.181 (-0.156 to +0.518) | 1314 |
+| setup_rising fall_constraint | 320 by 40 ps | top12 | 0.384 pass | 0.011 | 7.194 (+0.11 %) | +0.297 | +0.051 | 474 (91) | +0.317 (+0.262 to +0.371) | +0.181 (-0.156 to +0.518) | 1314 |
+| setup_rising fall_constraint | 320 by 40 ps | threshold_kept | 0.425 pass | 0.014 | 7.193 (+0.10 %) | +0.277 | +0.051 | 547 (105) | +0.317 (+0.262 to +0.371) | +0.181 (-0.156 to +0.518) | 1314 |
+| setup_rising fall_constraint | 320 by 40 ps | diagonal_kept | 0.495 pass | 0.014 | 7.193 (+0.10 %) | +0.279 | +0.052 | 550 (107) | +0.317 (+0.262 to +0.371) | +0.181 (-0.156 to +0.518) | 1314 |
+| setup_rising fall_constraint | 320 by 40 ps | fitted8 | 0.586 pass | 0.015 | 7.224 (+0.53 %) | +0.287 | +0.043 | 539 (91) | +0.317 (+0.262 to +0.371) | +0.181 (-0.156 to +0.518) | 1314 |
+| setup_rising fall_constraint | 320 by 40 ps | held8 | 0.473 pass | 0.014 | 7.194 (+0.11 %) | +0.302 | +0.043 | 539 (91) | +0.317 (+0.262 to +0.371) | +0.181 (-0.156 to +0.518) | 1314 |
+| hold_rising rise_constraint | 320 by 5 ps | linear | 2.117 MISS | 0.067 | 6.886 | 0 | 0 | 282 | -0.235 (-0.294 to -0.176) | +0.149 (-0.188 to +0.486) | 1444 |
+| hold_rising rise_constraint | 320 by 5 ps | top8 | 0.432 pass | 0.015 | 6.893 (+0.09 %) | -0.177 | -0.055 | 253 (45) | -0.235 (-0.294 to -0.176) | +0.149 (-0.188 to +0.486) | 1444 |
+| hold_rising rise_constraint | 320 by 5 ps | top12 | 0.373 pass | 0.012 | 6.893 (+0.09 %) | -0.160 | -0.055 | 493 (91) | -0.235 (-0.294 to -0.176) | +0.149 (-0.188 to +0.486) | 1444 |
+| hold_rising rise_constraint | 320 by 5 ps | threshold_kept | 0.571 pass | 0.017 | 6.892 (+0.09 %) | -0.139 | -0.051 | 637 (120) | -0.235 (-0.294 to -0.176) | +0.149 (-0.188 to +0.486) | 1444 |
+| hold_rising rise_constraint | 320 by 5 ps | diagonal_kept | 0.443 pass | 0.015 | 6.893 (+0.09 %) | -0.147 | -0.055 | 484 (91) | -0.235 (-0.294 to -0.176) | +0.149 (-0.188 to +0.486) | 1444 |
+| hold_rising rise_constraint | 320 by 5 ps | fitted8 | 0.353 pass | 0.014 | 6.904 (+0.25 %) | -0.199 | -0.052 | 599 (91) | -0.235 (-0.294 to -0.176) | +0.149 (-0.188 to +0.486) | 1444 |
+| hold_rising rise_constraint | 320 by 5 ps | held8 | 0.349 pass | 0.015 | 6.893 (+0.10 %) | -0.196 | -0.056 | 599 (91) | -0.235 (-0.294 to -0.176) | +0.149 (-0.188 to +0.486) | 1444 |
+| hold_rising rise_constraint | 320 by 320 ps | linear | 2.819 MISS | 0.054 | 10.815 | 0 | 0 | 621 | -0.007 (-0.086 to +0.072) | +0.090 (-0.247 to +0.427) | 2142 |
+| hold_rising rise_constraint | 320 by 320 ps | top8 | 0.798 pass | 0.018 | 10.825 (+0.09 %) | -0.060 | +0.010 | 298 (45) | -0.007 (-0.086 to +0.072) | +0.090 (-0.247 to +0.427) | 2142 |
+| hold_rising rise_constraint | 320 by 320 ps | top12 | 0.750 pass | 0.015 | 10.826 (+0.10 %) | -0.069 | +0.009 | 555 (91) | -0.007 (-0.086 to +0.072) | +0.090 (-0.247 to +0.427) | 2142 |
+| hold_rising rise_constraint | 320 by 320 ps | threshold_kept | 0.672 pass | 0.015 | 10.826 (+0.10 %) | -0.037 | +0.008 | 870 (153) | -0.007 (-0.086 to +0.072) | +0.090 (-0.247 to +0.427) | 2142 |
+| hold_rising rise_constraint | 320 by 320 ps | diagonal_kept | 0.675 pass | 0.017 | 10.826 (+0.09 %) | -0.030 | +0.010 | 523 (93) | -0.007 (-0.086 to +0.072) | +0.090 (-0.247 to +0.427) | 2142 |
+| hold_rising rise_constraint | 320 by 320 ps | fitted8 | 0.566 pass | 0.017 | 10.836 (+0.19 %) | -0.063 | +0.007 | 787 (91) | -0.007 (-0.086 to +0.072) | +0.090 (-0.247 to +0.427) | 2142 |
+| hold_rising rise_constraint | 320 by 320 ps | held8 | 0.705 pass | 0.018 | 10.826 (+0.10 %) | -0.089 | +0.009 | 787 (91) | -0.007 (-0.086 to +0.072) | +0.090 (-0.247 to +0.427) | 2142 |
+| hold_rising fall_constraint | 320 by 5 ps | linear | 4.656 MISS | 0.113 | 7.998 | 0 | 0 | 233 | +0.507 (+0.395 to +0.619) | +0.093 (-0.243 to +0.430) | 1314 |
+| hold_rising fall_constraint | 320 by 5 ps | top8 | 1.794 pass | 0.053 | 8.028 (+0.38 %) | +0.382 | +0.133 | 237 (45) | +0.507 (+0.395 to +0.619) | +0.093 (-0.243 to +0.430) | 1314 |
+| hold_rising fall_constraint | 320 by 5 ps | top12 | 1.755 pass | 0.047 | 8.030 (+0.40 %) | +0.483 | +0.141 | 476 (91) | +0.507 (+0.395 to +0.619) | +0.093 (-0.243 to +0.430) | 1314 |
+| hold_rising fall_constraint | 320 by 5 ps | threshold_kept | 1.729 pass | 0.045 | 8.030 (+0.41 %) | +0.469 | +0.138 | 555 (105) | +0.507 (+0.395 to +0.619) | +0.093 (-0.243 to +0.430) | 1314 |
+| hold_rising fall_constraint | 320 by 5 ps | diagonal_kept | 1.571 pass | 0.049 | 8.029 (+0.39 %) | +0.477 | +0.133 | 432 (83) | +0.507 (+0.395 to +0.619) | +0.093 (-0.243 to +0.430) | 1314 |
+| hold_rising fall_constraint | 320 by 5 ps | fitted8 | 1.519 pass | 0.049 | 8.143 (+1.82 %) | +0.345 | +0.128 | 522 (91) | +0.507 (+0.395 to +0.619) | +0.093 (-0.243 to +0.430) | 1314 |
+| hold_rising fall_constraint | 320 by 5 ps | held8 | 2.127 MISS | 0.057 | 8.020 (+0.28 %) | +0.375 | +0.109 | 522 (91) | +0.507 (+0.395 to +0.619) | +0.093 (-0.243 to +0.430) | 1314 |
+| hold_rising fall_constraint | 320 by 320 ps | linear | 3.933 MISS | 0.083 | 12.126 | 0 | 0 | 275 | +0.689 (+0.596 to +0.782) | +0.100 (-0.237 to +0.437) | 1407 |
+| hold_rising fall_constraint | 320 by 320 ps | top8 | 2.228 MISS | 0.047 | 12.136 (+0.09 %) | +0.514 | +0.045 | 253 (45) | +0.689 (+0.596 to +0.782) | +0.100 (-0.237 to +0.437) | 1407 |
+| hold_rising fall_constraint | 320 by 320 ps | top12 | 2.034 MISS | 0.040 | 12.138 (+0.10 %) | +0.583 | +0.049 | 496 (91) | +0.689 (+0.596 to +0.782) | +0.100 (-0.237 to +0.437) | 1407 |
+| hold_rising fall_constraint | 320 by 320 ps | threshold_kept | 2.228 MISS | 0.044 | 12.137 (+0.10 %) | +0.556 | +0.045 | 425 (78) | +0.689 (+0.596 to +0.782) | +0.100 (-0.237 to +0.437) | 1407 |
+| hold_rising fall_constraint | 320 by 320 ps | diagonal_kept | 2.032 MISS | 0.043 | 12.137 (+0.09 %) | +0.632 | +0.045 | 506 (95) | +0.689 (+0.596 to +0.782) | +0.100 (-0.237 to +0.437) | 1407 |
+| hold_rising fall_constraint | 320 by 320 ps | fitted8 | 1.627 pass | 0.046 | 12.035 (-0.75 %) | +0.527 | +0.051 | 584 (91) | +0.689 (+0.596 to +0.782) | +0.100 (-0.237 to +0.437) | 1407 |
+| hold_rising fall_constraint | 320 by 320 ps | held8 | 2.374 MISS | 0.053 | 12.134 (+0.07 %) | +0.473 | +0.037 | 584 (91) | +0.689 (+0.596 to +0.782) | +0.100 (-0.237 to +0.437) | 1407 |
+| hold_rising fall_constraint | 40 by 40 ps | linear | 0.603 pass | 0.062 | 2.095 | 0 | 0 | 223 | -0.005 (-0.022 to +0.013) | -0.111 (-0.448 to +0.226) | 1108 |
+| hold_rising fall_constraint | 40 by 40 ps | top8 | 0.418 pass | 0.051 | 2.097 (+0.07 %) | -0.049 | -0.058 | 229 (45) | -0.005 (-0.022 to +0.013) | -0.111 (-0.448 to +0.226) | 1108 |
+| hold_rising fall_constraint | 40 by 40 ps | top12 | 0.403 pass | 0.042 | 2.097 (+0.09 %) | -0.023 | -0.060 | 463 (91) | -0.005 (-0.022 to +0.013) | -0.111 (-0.448 to +0.226) | 1108 |
+| hold_rising fall_constraint | 40 by 40 ps | threshold_kept | 0.444 pass | 0.042 | 2.097 (+0.10 %) | -0.032 | -0.059 | 396 (78) | -0.005 (-0.022 to +0.013) | -0.111 (-0.448 to +0.226) | 1108 |
+| hold_rising fall_constraint | 40 by 40 ps | diagonal_kept | 0.424 pass | 0.045 | 2.097 (+0.09 %) | -0.032 | -0.057 | 483 (95) | -0.005 (-0.022 to +0.013) | -0.111 (-0.448 to +0.226) | 1108 |
+| hold_rising fall_constraint | 40 by 40 ps | fitted8 | 0.359 pass | 0.048 | 2.105 (+0.45 %) | -0.047 | -0.052 | 475 (91) | -0.005 (-0.022 to +0.013) | -0.111 (-0.448 to +0.226) | 1108 |
+| hold_rising fall_constraint | 40 by 40 ps | held8 | 0.396 pass | 0.051 | 2.097 (+0.09 %) | -0.047 | -0.063 | 475 (91) | -0.005 (-0.022 to +0.013) | -0.111 (-0.448 to +0.226) | 1108 |
+| hold_rising fall_constraint | 320 by 40 ps | linear | 2.829 MISS | 0.105 | 8.540 | 0 | 0 | 235 | +0.509 (+0.417 to +0.601) | +0.005 (-0.332 to +0.342) | 1301 |
+| hold_rising fall_constraint | 320 by 40 ps | top8 | 1.865 pass | 0.048 | 8.576 (+0.41 %) | +0.551 | +0.185 | 241 (45) | +0.509 (+0.417 to +0.601) | +0.005 (-0.332 to +0.342) | 1301 |
+| hold_rising fall_constraint | 320 by 40 ps | top12 | 0.805 pass | 0.037 | 8.579 (+0.45 %) | +0.655 | +0.196 | 483 (91) | +0.509 (+0.417 to +0.601) | +0.005 (-0.332 to +0.342) | 1301 |
+| hold_rising fall_constraint | 320 by 40 ps | threshold_kept | 0.899 pass | 0.035 | 8.579 (+0.46 %) | +0.647 | +0.193 | 558 (105) | +0.509 (+0.417 to +0.601) | +0.005 (-0.332 to +0.342) | 1301 |
+| hold_rising fall_constraint | 320 by 40 ps | diagonal_kept | 1.226 pass | 0.042 | 8.577 (+0.43 %) | +0.657 | +0.185 | 427 (81) | +0.509 (+0.417 to +0.601) | +0.005 (-0.332 to +0.342) | 1301 |
+| hold_rising fall_constraint | 320 by 40 ps | fitted8 | 1.714 pass | 0.050 | 8.604 (+0.74 %) | +0.530 | +0.119 | 553 (91) | +0.509 (+0.417 to +0.601) | +0.005 (-0.332 to +0.342) | 1301 |
+| hold_rising fall_constraint | 320 by 40 ps | held8 | 1.733 pass | 0.049 | 8.567 (+0.31 %) | +0.521 | +0.124 | 553 (91) | +0.509 (+0.417 to +0.601) | +0.005 (-0.332 to +0.342) | 1301 |
+
+The rule: the cheapest candidate that plays back within the limit at every compared point wins, as long as it costs fewer runs than the Monte Carlo at that point. Candidates that pass at every scored point, cheapest first: fitted8. The rule picks fitted8; config/grids.toml names fitted8.
+
+#### The chosen model (fitted8) at every compared point
+
+| arc | point | linear worst error (ps) | worst error (ps) | limit (ps) | RMS residual over sigma | sigma (against first order) | mean shift (ps) | skewness | runs (searches) | samples' nonlinear mean (ps) | samples' skewness | Monte Carlo runs |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| setup_rising rise_constraint | 5 by 5 ps | 1.352 | 0.443 pass | 2.000 | 0.090 | 1.453 (+1.56 %) | +0.121 | +0.337 | 501 (91) | +0.170 (+0.143 to +0.198) | +1.072 (+0.735 to +1.409) | 1132 |
+| setup_rising rise_constraint | 5 by 320 ps | 1.895 | 0.366 pass | 2.000 | 0.015 | 8.798 (+0.32 %) | -0.173 | -0.041 | 717 (91) | -0.106 (-0.154 to -0.058) | -0.500 (-0.837 to -0.163) | 1764 |
+| setup_rising rise_constraint | 320 by 5 ps | 2.718 | 0.443 pass | 2.420 | 0.017 | 7.332 (+0.07 %) | +0.296 | +0.062 | 559 (91) | +0.352 (+0.293 to +0.411) | -0.008 (-0.345 to +0.329) | 1340 |
+| setup_rising rise_constraint | 320 by 320 ps | 1.828 | 0.800 pass | 2.000 | 0.023 | 11.196 (+0.28 %) | +0.119 | +0.004 | 665 (91) | +0.257 (+0.192 to +0.322) | -0.120 (-0.457 to +0.217) | 1750 |
+| setup_rising rise_constraint | 40 by 40 ps | 1.632 | 0.516 pass | 2.000 | 0.069 | 1.954 (+2.58 %) | +0.073 | +0.069 | 513 (91) | +0.131 (+0.105 to +0.157) | +0.154 (-0.183 to +0.490) | 1228 |
+| setup_rising rise_constraint | 320 by 40 ps | 1.913 | 0.492 pass | 2.000 | 0.020 | 7.358 (-0.04 %) | +0.379 | +0.062 | 564 (91) | +0.469 (+0.411 to +0.527) | +0.183 (-0.154 to +0.520) | 1381 |
+| setup_rising fall_constraint | 5 by 5 ps | 1.122 | 0.361 pass | 2.000 | 0.056 | 1.977 (-2.33 %) | +0.211 | +0.408 | 505 (91) | +0.202 (+0.168 to +0.237) | +0.878 (+0.541 to +1.215) | 1186 |
+| setup_rising fall_constraint | 5 by 320 ps | 1.315 | 0.685 pass | 2.000 | 0.017 | 9.386 (+0.50 %) | -0.225 | -0.026 | 672 (91) | -0.178 (-0.224 to -0.131) | -0.071 (-0.408 to +0.266) | 1696 |
+| setup_rising fall_constraint | 320 by 5 ps | 1.697 | 0.390 pass | 2.000 | 0.018 | 7.107 (+0.54 %) | +0.226 | +0.047 | 530 (91) | +0.211 (+0.164 to +0.257) | -0.033 (-0.370 to +0.304) | 1286 |
+| setup_rising fall_constraint | 320 by 320 ps | 2.971 | 1.564 pass | 2.000 | 0.029 | 12.387 (+0.57 %) | +0.052 | +0.001 | 652 (91) | +0.129 (+0.057 to +0.200) | +0.051 (-0.286 to +0.388) | 1380 |
+| setup_rising fall_constraint | 40 by 40 ps | 1.376 | 0.613 pass | 2.000 | 0.060 | 2.421 (+3.46 %) | +0.076 | +0.118 | 518 (91) | +0.148 (+0.116 to +0.180) | +0.054 (-0.283 to +0.391) | 1155 |
+| setup_rising fall_constraint | 320 by 40 ps | 2.456 | 0.586 pass | 2.000 | 0.015 | 7.224 (+0.53 %) | +0.287 | +0.043 | 539 (91) | +0.317 (+0.262 to +0.371) | +0.181 (-0.156 to +0.518) | 1314 |
+| hold_rising rise_constraint | 5 by 5 ps | 0.188 | 0.093 pass | 2.000 | 0.056 | 0.519 (+0.88 %) | -0.009 | -0.003 | 631 (91) | +0.010 (+0.005 to +0.015) | +0.083 (-0.254 to +0.420) | 1014 |
+| hold_rising rise_constraint | 5 by 320 ps | 1.514 | 0.334 pass | 2.000 | 0.013 | 8.660 (+0.45 %) | +0.215 | +0.050 | 800 (91) | +0.237 (+0.194 to +0.280) | +0.276 (-0.061 to +0.613) | 2145 |
+| hold_rising rise_constraint | 320 by 5 ps | 2.117 | 0.353 pass | 2.000 | 0.014 | 6.904 (+0.25 %) | -0.199 | -0.052 | 599 (91) | -0.235 (-0.294 to -0.176) | +0.149 (-0.188 to +0.486) | 1444 |
+| hold_rising rise_constraint | 320 by 320 ps | 2.819 | 0.566 pass | 2.000 | 0.017 | 10.836 (+0.19 %) | -0.063 | +0.007 | 787 (91) | -0.007 (-0.086 to +0.072) | +0.090 (-0.247 to +0.427) | 2142 |
+| hold_rising rise_constraint | 40 by 40 ps | 0.255 | 0.172 pass | 2.000 | 0.026 | 1.761 (-0.08 %) | +0.022 | +0.016 | 593 (91) | +0.041 (+0.034 to +0.049) | +0.071 (-0.266 to +0.408) | 1137 |
+| hold_rising rise_constraint | 320 by 40 ps | 1.209 | 0.275 pass | 2.000 | 0.016 | 6.980 (+0.11 %) | -0.209 | -0.044 | 622 (91) | -0.148 (-0.189 to -0.106) | -0.012 (-0.349 to +0.325) | 1514 |
+| hold_rising fall_constraint | 5 by 5 ps | 0.305 | 0.342 pass | 2.000 | 0.082 | 1.016 (+3.63 %) | +0.036 | -0.075 | 465 (91) | +0.042 (+0.031 to +0.054) | +0.165 (-0.172 to +0.502) | 1080 |
+| hold_rising fall_constraint | 5 by 320 ps | 1.630 | 0.474 pass | 2.858 | 0.012 | 8.881 (-0.00 %) | +0.250 | +0.062 | 618 (91) | +0.265 (+0.218 to +0.311) | -0.095 (-0.432 to +0.242) | 1458 |
+| hold_rising fall_constraint | 320 by 5 ps | 4.656 | 1.519 pass | 2.000 | 0.049 | 8.143 (+1.82 %) | +0.345 | +0.128 | 522 (91) | +0.507 (+0.395 to +0.619) | +0.093 (-0.243 to +0.430) | 1314 |
+| hold_rising fall_constraint | 320 by 320 ps | 3.933 | 1.627 pass | 2.000 | 0.046 | 12.035 (-0.75 %) | +0.527 | +0.051 | 584 (91) | +0.689 (+0.596 to +0.782) | +0.100 (-0.237 to +0.437) | 1407 |
+| hold_rising fall_constraint | 40 by 40 ps | 0.603 | 0.359 pass | 2.000 | 0.048 | 2.105 (+0.45 %) | -0.047 | -0.052 | 475 (91) | -0.005 (-0.022 to +0.013) | -0.111 (-0.448 to +0.226) | 1108 |
+| hold_rising fall_constraint | 320 by 40 ps | 2.829 | 1.714 pass | 2.000 | 0.050 | 8.604 (+0.74 %) | +0.530 | +0.119 | 553 (91) | +0.509 (+0.417 to +0.601) | +0.005 (-0.332 to +0.342) | 1301 |
 
 ### Thinning the constraint sigma grid
 
@@ -225,35 +349,34 @@ The written sigma table (7 by 7) and the same table on every other index (5, 20,
 
 | arc | point | direct | 7 by 7 | error | every other index | error | limit |
 |---|---|---|---|---|---|---|---|
-| setup_rising rise_constraint | 28 by 28 ps | 1.522 | 1.586 | +4.24 % pass | 1.666 | +9.45 % MISS | 0.100 |
-| setup_rising rise_constraint | 240 by 240 ps | 8.525 | 8.652 | +1.49 % pass | 8.877 | +4.12 % pass | 0.426 |
-| setup_rising fall_constraint | 28 by 28 ps | 2.004 | 2.064 | +2.97 % pass | 2.166 | +8.07 % MISS | 0.100 |
-| setup_rising fall_constraint | 240 by 240 ps | 9.422 | 9.575 | +1.63 % pass | 9.725 | +3.22 % pass | 0.471 |
-| hold_rising rise_constraint | 28 by 28 ps | 1.268 | not written (left out at characterisation) | | | | |
-| hold_rising rise_constraint | 240 by 240 ps | 8.339 | not written (left out at characterisation) | | | | |
-| hold_rising fall_constraint | 28 by 28 ps | 1.629 | 1.689 | +3.70 % pass | 1.769 | +8.58 % MISS | 0.100 |
-| hold_rising fall_constraint | 240 by 240 ps | 9.361 | 9.570 | +2.23 % pass | 9.814 | +4.84 % pass | 0.468 |
+| setup_rising rise_constraint | 28 by 28 ps | 1.522 | 1.588 | +4.35 % pass | 1.676 | +10.14 % MISS | 0.100 |
+| setup_rising rise_constraint | 240 by 240 ps | 8.597 | 8.763 | +1.93 % pass | 8.972 | +4.37 % pass | 0.430 |
+| setup_rising fall_constraint | 28 by 28 ps | 2.026 | not written (left out at characterisation) | | | | |
+| setup_rising fall_constraint | 240 by 240 ps | 9.441 | not written (left out at characterisation) | | | | |
+| hold_rising rise_constraint | 28 by 28 ps | 1.271 | not written (left out at characterisation) | | | | |
+| hold_rising rise_constraint | 240 by 240 ps | 8.338 | not written (left out at characterisation) | | | | |
+| hold_rising fall_constraint | 28 by 28 ps | 1.629 | 1.689 | +3.70 % pass | 1.770 | +8.67 % MISS | 0.100 |
+| hold_rising fall_constraint | 240 by 240 ps | 9.361 | 9.574 | +2.27 % pass | 9.816 | +4.86 % pass | 0.468 |
 
 ## Screening misses
 
-A screening miss is a dropped pair holding at least 1 % of the full variance at its point.
-The full method runs at the compared points only, so the list covers the compared points of the last `evalsigma characterize`.
+A screening miss is a dropped pair holding at least 1 % of the full variance at its point. The list covers the compared points of this study.
 
 | arc | table | point | transistor | parameter | share | screened against full |
 |---|---|---|---|---|---|---|
-| CLK_D_hold_rising | rise_constraint | 5 by 5 ps | NM18 | threshold_voltage | 11.33 % | -6.72 % |
-| CLK_D_hold_rising | rise_constraint | 40 by 40 ps | NM18 | threshold_voltage | 2.61 % | -1.74 % |
-| CLK_D_setup_rising | rise_constraint | 5 by 5 ps | NM7 | threshold_voltage | 1.64 % | -1.70 % |
 | CLK_QN | cell_rise | 320 ps 46.08 fF | NM0 | fin_thickness | 1.03 % | -0.63 % |
+| setup_rising | rise_constraint | 5 by 5 ps | NM7 | threshold_voltage | 1.67 % | -1.72 % |
+| hold_rising | rise_constraint | 5 by 5 ps | NM18 | threshold_voltage | 11.33 % | -6.72 % |
+| hold_rising | rise_constraint | 40 by 40 ps | NM18 | threshold_voltage | 2.61 % | -1.74 % |
 
 ## Misses of the bounds
 
-- constraint: setup_rising rise_constraint at 320 by 5 ps: playback error 2.295 ps over 2.000 ps
-- constraint: setup_rising fall_constraint at 320 by 320 ps: playback error 2.738 ps over 2.000 ps
+- constraint: setup_rising rise_constraint at 5 by 5 ps: second-order (fitted8) sigma +1.56 % from the first-order one, over 1 %
+- constraint: setup_rising rise_constraint at 40 by 40 ps: second-order (fitted8) sigma +2.58 % from the first-order one, over 1 %
+- constraint: setup_rising fall_constraint at 5 by 5 ps: second-order (fitted8) sigma -2.33 % from the first-order one, over 1 %
+- constraint: setup_rising fall_constraint at 40 by 40 ps: second-order (fitted8) sigma +3.46 % from the first-order one, over 1 %
 - constraint: hold_rising rise_constraint at 5 by 5 ps: screened sigma -6.72 % from full, over 3 %
-- constraint: hold_rising rise_constraint at 320 by 5 ps: playback error 2.115 ps over 2.000 ps
-- constraint: hold_rising rise_constraint at 320 by 320 ps: playback error 2.811 ps over 2.000 ps
-- constraint: hold_rising fall_constraint at 320 by 5 ps: playback error 4.667 ps over 2.000 ps
-- constraint: hold_rising fall_constraint at 320 by 320 ps: playback error 3.920 ps over 2.000 ps
+- constraint: hold_rising fall_constraint at 5 by 5 ps: second-order (fitted8) sigma +3.63 % from the first-order one, over 1 %
+- constraint: hold_rising fall_constraint at 320 by 5 ps: second-order (fitted8) sigma +1.82 % from the first-order one, over 1 %
 
 ![errors](study_tt_DFFHQNx1_ASAP7_75t_R_errors.png)
