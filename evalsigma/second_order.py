@@ -1,10 +1,3 @@
-"""Second-order terms of the constraint model at a compared point, from direct constraint searches.
-
-With P in sigma units the model is t = t0 + sum g P + 1/2 sum H_ab P_a P_b, g = C s from the full method.
-H_aa = (t(+2) + t(-2) - 2 t0) / 4 and H_ab = (t(+2, +2) - t(+2, 0) - t(0, +2) + t0) / 4 come from direct
-searches; the fitted surface takes its terms from a least-squares fit on designed runs. None of them reads
-a Monte Carlo sample. The architecture gives the design (Full sensitivity).
-"""
 import itertools
 import math
 from dataclasses import dataclass, field
@@ -30,7 +23,8 @@ DESCRIPTIONS = {
     "top8": "diagonal and mixed terms among the 8 pairs of largest |C s|",
     "top12": "diagonal and mixed terms among the 12 pairs of largest |C s|",
     "threshold_kept": "diagonal and mixed terms among the threshold voltages of every kept transistor",
-    "diagonal_kept": "the diagonal of every kept pair, with mixed terms among the 8 pairs of largest |C s|",
+    "diagonal_kept": "the diagonal of every kept pair and of the 8 pairs of largest |C s|, with mixed terms among "
+                     "those 8",
     "fitted8": "a quadratic surface in the 8 pairs of largest |C s|, fitted by least squares on designed runs "
                "(twice as many as its 45 unknowns)",
     "held8": "the constant and the second-order terms of the 8 pairs of largest |C s|, fitted by least squares on "
