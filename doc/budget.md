@@ -104,7 +104,7 @@ The same was done for DFFHQNx2 at a8ee126, from an empty store after its first 1
 
 ## Second-order constraint model of DFFHQNx1 at TT
 
-The study of the constraint model was made on the trial-first testbench with the compared point 320 by 40 ps added to every constraint table. `evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R --workers 8` ran at b8e8b97 with that one change to config/grids.toml, before the second-order code, and took 7 419 s of wall time and simulated 37 979 runs. Three side jobs shared the eight cores with it and wrote into the same point store: the candidates at the scored points (4 and then 2 workers), the Monte Carlo samples of five hold points (3 workers) and the chosen model at every compared point (4 and then 6 workers). The study at b5aa3e2 then read every run back from the store in 127 s and simulated none, and the committed report is that run's.
+The study of the constraint model was made on the trial-first testbench with the compared point 320 by 40 ps added to every constraint table. `evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R --workers 8` ran at b8e8b97 with that one change to config/grids.toml, before the second-order code, and took 7 419 s of wall time and simulated 37 979 runs. Three side jobs shared the eight cores with it and wrote into the same point store: the candidates at the scored points (4 and then 2 workers), the Monte Carlo samples of five hold points (3 workers) and the chosen model at every compared point (4 and then 6 workers). The study at c9aa7f4 then read every run back from the store in 118 s on 6 workers and simulated none, and the committed report is that run's.
 
 Runs at the 24 compared constraint points:
 

@@ -1,6 +1,6 @@
 # Study of DFFHQNx1_ASAP7_75t_R at TT
 
-Made by `evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R` at commit b5aa3e2. This invocation took 127 s of wall time on 8 workers (8 cores on the machine) and simulated no run; every run was read from the point store of earlier invocations, so the time is not that of the study's runs. The file is written by evalsigma/report.py.
+Made by `evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R` at commit c9aa7f4. This invocation took 118 s of wall time on 6 workers (8 cores on the machine) and simulated no run; every run was read from the point store of earlier invocations, so the time is not that of the study's runs. The file is written by evalsigma/report.py.
 
 Runs of the study, simulated now or read from the store, that needed a retry, by kind: none.
 
@@ -240,7 +240,7 @@ At every compared constraint point the model gains second-order terms, with P in
 | top8 | diagonal and mixed terms among the 8 pairs of largest |C s| |
 | top12 | diagonal and mixed terms among the 12 pairs of largest |C s| |
 | threshold_kept | diagonal and mixed terms among the threshold voltages of every kept transistor |
-| diagonal_kept | the diagonal of every kept pair, with mixed terms among the 8 pairs of largest |C s| |
+| diagonal_kept | the diagonal of every kept pair and of the 8 pairs of largest |C s|, with mixed terms among those 8 |
 | fitted8 | a quadratic surface in the 8 pairs of largest |C s|, fitted by least squares on designed runs (twice as many as its 45 unknowns) |
 | held8 | the constant and the second-order terms of the 8 pairs of largest |C s|, fitted by least squares on the designed runs of fitted8 with the first-order terms held at the full method's C s (37 unknowns) |
 
