@@ -174,7 +174,7 @@ def second_order_miss(where, item, agreement=True):
     one, with its sigma against the first-order one unless agreement is False, else of the linear model."""
     chosen = item.get("chosen")
     if not chosen:
-        return (playback_miss(where, item),)
+        return [line for line in (playback_miss(where, item),) if line]
     figures = item["second_order"][chosen]
     lines = []
     if not figures["passed"]:
@@ -183,7 +183,7 @@ def second_order_miss(where, item, agreement=True):
     if agreement and not figures["sigma_agrees"]:
         lines.append(f"{where}: second-order ({chosen}) sigma {figures['sigma_error_pct']:+.2f} % from the "
                      f"first-order one, over {second_order.SIGMA_AGREEMENT:g} %")
-    return tuple(lines) or (None,)
+    return lines
 
 
 def screened_miss(where, values):

@@ -301,10 +301,6 @@ def playback(coefficients, draws, nominal, simulated, sigma):
     if draws.ndim != 2 or draws.shape != (simulated.size, coefficients.size):
         raise MonteCarloError(f"draws of shape {draws.shape} do not match {simulated.size} samples "
                               f"of {coefficients.size} pairs")
-    if simulated.size == 0:
-        raise MonteCarloError("no samples to play back")
-    if not (math.isfinite(sigma) and sigma > 0):
-        raise MonteCarloError(f"Monte Carlo sigma must be positive, not {sigma!r}")
     return predicted_playback(nominal + draws @ coefficients, simulated, sigma)
 
 

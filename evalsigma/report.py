@@ -10,6 +10,7 @@ from .cells import ROOT
 from .config import grids
 from . import second_order
 from .common import DELAY_CLASSES, SIGMA_BETWEEN, second_order_miss
+from .study import choice
 
 REPORTS = ROOT / "reports"
 STARTED = time.time()
@@ -203,7 +204,6 @@ def _own_cells(item):
 
 
 def _second_order_lines(constraints):
-    from .study import choice
     found = second_order.settings()
     lines = ["", "### Where the constraint model breaks", "",
              "At every compared constraint point the model gains second-order terms, with P in sigma units: "

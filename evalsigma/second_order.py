@@ -162,7 +162,7 @@ def search_task(session, cache, task):
     """Direct signed search of each perturbation to TOLERANCE, from its prediction, then, if that bracket finds
     no crossing, from the record's t0 with the nominal bracket."""
     context = constraint.context_of(task.point)
-    values, runs, recentred = [], [], []
+    values, runs = [], []
     for steps, predicted in task.searches:
         perturbation = tuple((task.pairs[index].transistor, task.pairs[index].instance_parameter,
                               task.pairs[index].nominal + multiple * task.pairs[index].sigma)
@@ -176,11 +176,9 @@ def search_task(session, cache, task):
 
         label = f"{task.point} second-order search {_describe(task.pairs, steps)}"
         width = T0_WIDTH if not steps else max(LEAST_WIDTH, SHARE * abs(predicted - task.t0))
-        again = 0
         try:
             value = search(trial, width, label, saturated=FAILED, tolerance=TOLERANCE, centre=predicted)
         except SearchError:
-            again = 1
             try:
                 value = search(trial, _width(task.point), label, saturated=FAILED, tolerance=TOLERANCE,
                                centre=task.t0)
@@ -188,8 +186,7 @@ def search_task(session, cache, task):
                 raise SecondOrderError(str(error)) from error
         values.append(value)
         runs.append(len(counted))
-        recentred.append(again)
-    return {"values": values, "runs": runs, "recentred": recentred}
+    return {"values": values, "runs": runs}
 
 
 def _describe(pairs, steps):
@@ -403,12 +400,11 @@ def _designs(target, pairs, base_seed):
 
 def _run(runner, pairs, restore, wanted, title):
     """{(point, steps): (value, runs)} of every (target, steps, prediction) searched by the runner."""
-    tasks, owners = [], []
+    tasks = []
     for target, items in wanted:
         for start in range(0, len(items), CHUNK):
             chunk = items[start:start + CHUNK]
             tasks.append(SearchTask(target.point, tuple(pairs), restore, tuple(chunk), target.t0))
-            owners.append(target)
     results = runner.map("evalsigma.second_order:search_task", tasks,
                          [f"{task.point} second-order searches" for task in tasks], title=title)
     found = {}
@@ -416,7 +412,7 @@ def _run(runner, pairs, restore, wanted, title):
         if len(result["values"]) != len(task.searches):
             raise SecondOrderError(f"{task.point}: {len(result['values'])} results for {len(task.searches)} searches")
         for (steps, _), value, runs in zip(task.searches, result["values"], result["runs"]):
-            found[(task.point, steps)] = (value, runs)
+            found.setdefault(task.point, {})[steps] = (value, runs)
     return found
 
 
@@ -434,15 +430,15 @@ def build(runner, pairs, restore, targets, base_seed):
     found = _run(runner, pairs, restore, first, "second-order searches, t0, diagonal and designed")
     second = []
     for target in targets:
-        values = {steps: value for (point, steps), (value, _) in found.items() if point == target.point}
-        t0_fine = values[()]
-        second.append((target, [(steps, mixed_prediction(values, t0_fine, steps))
+        values = {steps: value for steps, (value, _) in found[target.point].items()}
+        second.append((target, [(steps, mixed_prediction(values, values[()], steps))
                                 for steps in second_searches(designs[target.point].values())]))
-    found.update(_run(runner, pairs, restore, second, "second-order searches, mixed"))
+    for point, searched in _run(runner, pairs, restore, second, "second-order searches, mixed").items():
+        found[point].update(searched)
     models = {}
     for target in targets:
-        values = {steps: value for (point, steps), (value, _) in found.items() if point == target.point}
-        runs = {steps: count for (point, steps), (_, count) in found.items() if point == target.point}
+        values = {steps: value for steps, (value, _) in found[target.point].items()}
+        runs = {steps: count for steps, (_, count) in found[target.point].items()}
         if () not in values:
             raise SecondOrderError(f"{target.point}: t0 was not searched again")
         models[target.point] = {name: built_model(name, item, target.t0, values[()], target.g, values, runs)

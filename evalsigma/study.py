@@ -154,8 +154,8 @@ def constraint_compared_point(setup, point, t0, n, full, screened):
                                                          "slope_settled")},
             "screened_steps": {key: result[key] for key in ("shrunk", "direct", "recentred", "slope_step",
                                                              "slope_settled")},
-            "samples": samples, "rows": rows, "kept_pairs": sorted({(row.transistor, row.parameter)
-                                                                    for row in screened_rows})}
+            "samples": samples, "coefficients": coefficients,
+            "kept_pairs": sorted({(row.transistor, row.parameter) for row in screened_rows})}
 
 
 def constraint_study(setup, record, n, chosen=None, score=True):
@@ -187,8 +187,8 @@ def constraint_study(setup, record, n, chosen=None, score=True):
         found = dict(found, scored=[])
     second_order_study(setup, [point for point, _ in targets], results, found)
     for item in results:
-        # The samples and rows served the second-order terms; the report reads the figures only.
-        del item["samples"], item["rows"]
+        # The samples and coefficients served the second-order terms; the report reads the figures only.
+        del item["samples"], item["coefficients"]
     return results
 
 
@@ -224,18 +224,14 @@ def second_order_study(setup, points, results, chosen_settings=None):
         item["scored"] = key in scored
         if not names:
             continue
-        coefficients = montecarlo.coefficients(item["rows"], constraint_sigma.arc_name(point), point.table,
-                                               point.constrained_slew, point.related_slew, setup.pairs)
         targets.append(second_order.Target(point, item["t0"], tuple(float(value) for value in
-                                                                     np.asarray(coefficients) * sigmas),
+                                                                     np.asarray(item["coefficients"]) * sigmas),
                                            tuple(item["kept_pairs"]), names))
     models = second_order.build(setup.runner, setup.pairs, restore_of(setup), targets, found["fit_seed"])
     for point, item in zip(points, results):
         samples = item["samples"]
-        coefficients = montecarlo.coefficients(item["rows"], constraint_sigma.arc_name(point), point.table,
-                                               point.constrained_slew, point.related_slew, setup.pairs)
         item["samples_own"] = second_order.sample_moments(samples.values,
-                                                          item["t0"] + samples.draws @ np.asarray(coefficients))
+                                                          item["t0"] + samples.draws @ np.asarray(item["coefficients"]))
         units = samples.draws / sigmas
         item["second_order"] = {name: _model_figures(model, item, units, samples.values, item["monte_carlo"])
                                 for name, model in models.get(point, {}).items()}
@@ -244,7 +240,7 @@ def second_order_study(setup, points, results, chosen_settings=None):
     return results
 
 
-def choice(constraints, found=None):
+def choice(constraints):
     """The candidate that the rule picks from what was run: the cheapest (total runs at the scored points) that
     plays back within the limit at every scored point and costs fewer runs than the Monte Carlo there, and
     then passes at every compared point where it was built; with the candidates passing at the scored points

@@ -233,7 +233,7 @@ def test_a_candidate_not_built_at_every_compared_point_is_not_yet_chosen():
 
 def test_the_chosen_model_gates_the_table_and_its_sigma_must_agree():
     passing = scored_item({"top8": figures()}, chosen="top8")
-    assert common.second_order_miss("here", passing) == (None,)
+    assert common.second_order_miss("here", passing) == []
     over = scored_item({"top8": figures(sigma_error=2.0)}, chosen="top8", name=(320.0, 320.0))
     lines = common.second_order_miss("here", over)
     assert len(lines) == 1 and "sigma +2.00 % from the first-order one" in lines[0]
