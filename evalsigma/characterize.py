@@ -486,7 +486,10 @@ def constraint_record(setup, tables, chosen=None):
 
 def constraint_summary(point, result, verdict, full):
     return {"slew": point.constrained_slew, "load": point.related_slew, "table": point.table,
-            "carrying": result["carrying"], "reference": result["reference"], "parameters": result["parameters"],
+            "carrying": result["carrying"], "carrying_t0": result["carrying_t0"],
+            "carrying_past": result["carrying_past"], "reference": result["reference"],
+            "reference_past": result["reference_past"], "cliff": result["cliff"],
+            "parameters": result["parameters"],
             "runs_screened": result["runs"], "runs_full": full[1]["runs"] if full else None,
             "shrunk": result["shrunk"], "direct": result["direct"], "recentred": result["recentred"],
             "slope_step": result["slope_step"], "slope_settled": result["slope_settled"],

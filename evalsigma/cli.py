@@ -84,8 +84,9 @@ def main(argv=None):
             if failures:
                 return 1
         elif arguments.command == "study":
-            # The sibling's study is read first, so a missing one fails before the runs.
-            report.read_sibling(common.Setup(arguments.corner, arguments.cell, 1, quiet=True))
+            # The sibling's study and second-order record are read first, so a missing one fails before
+            # the runs.
+            report.read_sibling_terms(common.Setup(arguments.corner, arguments.cell, 1, quiet=True))
             found = study.run_study(arguments.corner, arguments.cell, arguments.workers)
             path, failures = report.write(*found)
             print(f"wrote {path}")

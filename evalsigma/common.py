@@ -280,13 +280,14 @@ def full_constraint(setup, targets):
     return found
 
 
-def screened_constraint(setup, targets, centres):
+def screened_constraint(setup, targets, centres, before=False):
     """The screen and its rows at each (point, t0); centres gives the full rows of each (timing_type, table)
-    at the centre point, which sign and scale the probes."""
+    at the centre point, which sign and scale the probes. With before, each result also holds the screen of
+    the t0 run alone."""
     stage = tuple(screening.output_stage(setup.cell))
     fraction = screening.charge_fraction()
     tasks = [constraint_sigma.Task(point, t0, tuple(setup.pairs), restore_of(setup),
-                                   tuple(centres[(point.timing_type, point.table)]), stage, fraction)
+                                   tuple(centres[(point.timing_type, point.table)]), stage, fraction, before)
              for point, t0 in _slowest_first(targets)]
     results = setup.runner.map("evalsigma.constraint_sigma:screened_task", tasks,
                                [str(task.point) for task in tasks], title=f"{setup.cell.name} constraint screen")

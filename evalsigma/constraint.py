@@ -246,30 +246,36 @@ def _capture_delay(time, clock, output, clock_level, output_level, clock_edge, o
     return float(times[-1]) - clock_time
 
 
-def _charges(vectors, output_wave, output_far, output_edge, trial, opens, devices):
-    """Channel charge (fC) of each device from the first input ramp of the trial to the output's last
-    crossing of its far slew level."""
-    time = vectors["time"]
+def _window_end(time, output_wave, output_far, output_edge, trial, opens):
+    """The output's last crossing (s) of its far slew level in the trial."""
     times = crossings(time, output_wave, output_far, output_edge)
     times = times[(times >= opens) & (times <= trial[1])]
     if times.size == 0:
         raise MeasureError(f"the trial capture has no {output_edge} crossing of {output_far:.4g} V to close "
                            f"the charge window")
+    return float(times[-1])
+
+
+def _charges(vectors, opens, closes, devices):
+    """Channel charge (fC) of each device from opens to closes (s)."""
+    time = vectors["time"]
     charges = {}
     for device in devices:
         name = current_vector(device)
         if name not in vectors:
             raise MeasureError(f"the channel current of {device} was not saved")
         current = np.abs(np.asarray(vectors[name], dtype=float))
-        charges[device] = capacitance.charge(time, current, opens, float(times[-1]),
-                                             what=f"{device} channel current") * FC
+        charges[device] = capacitance.charge(time, current, opens, closes, what=f"{device} channel current") * FC
     return charges
 
 
 def measure_flip_flop(vectors, clock, output, clock_level, output_level, clock_edge, output_edge,
-                      reference, trial, stored, devices=(), opens=None, output_far=None):
-    if devices and (opens is None or output_far is None):
-        raise MeasureError("a charge window needs its opening time and the output's far slew level")
+                      reference, trial, stored, devices=(), opens=None, output_far=None, closes=None):
+    """The criterion of one trial; with devices, their channel charges from opens to the output's last far
+    crossing in the trial, or to closes (s) where given, which a trial without an output edge needs."""
+    if devices and (opens is None or (output_far is None and closes is None)):
+        raise MeasureError("a charge window needs its opening time and the output's far slew level or a "
+                           "closing time")
     time = vectors["time"]
     clock_wave = vectors[clock.lower()]
     output_wave = vectors[output.lower()]
@@ -282,19 +288,28 @@ def measure_flip_flop(vectors, clock, output, clock_level, output_level, clock_e
         raise MeasureError(f"{output} did not return to its old level before the trial capture")
     trial_delay = _capture_delay(*arguments, tuple(trial))
     if trial_delay is None:
-        if devices:
-            raise MeasureError("the trial capture failed, so the charge window has no end")
-        return {"reference_delay": reference_delay / PS, "trial_delay": None,
-                "captured": False, "criterion": FAILED}
-    result = {"reference_delay": reference_delay / PS, "trial_delay": trial_delay / PS, "captured": True,
-              "criterion": trial_delay / (PUSH_OUT * reference_delay) - 1.0}
+        result = {"reference_delay": reference_delay / PS, "trial_delay": None, "captured": False,
+                  "criterion": FAILED}
+    else:
+        result = {"reference_delay": reference_delay / PS, "trial_delay": trial_delay / PS, "captured": True,
+                  "criterion": trial_delay / (PUSH_OUT * reference_delay) - 1.0}
     if devices:
-        result["charges"] = _charges(vectors, output_wave, output_far, output_edge, trial, opens, devices)
+        if closes is None:
+            if trial_delay is None:
+                raise MeasureError("the trial capture failed, so the charge window has no end")
+            closes = _window_end(time, output_wave, output_far, output_edge, trial, opens)
+        if not opens < closes <= trial[1]:
+            raise MeasureError(f"the charge window {opens / PS:.3f} to {closes / PS:.3f} ps does not lie inside "
+                               f"the trial, which ends at {trial[1] / PS:.3f} ps")
+        result["charges"] = _charges(vectors, opens, closes, devices)
+        result["opens"] = opens / PS
+        result["closes"] = closes / PS
     return result
 
 
-def flip_flop_job(context, point, offset, perturbations=((),), nominal=(), devices=()):
-    """devices are transistors whose channel current is saved and integrated over the trial."""
+def flip_flop_job(context, point, offset, perturbations=((),), nominal=(), devices=(), closes_after=None):
+    """devices are transistors whose channel current is saved and integrated over the trial; closes_after
+    (ps after the start of the trial's clock ramp) ends that window where given."""
     cell = context.cell.description
     header = context.header
     waves, windows, output_edge, stop = flip_flop_waves(context, point, offset)
@@ -315,11 +330,16 @@ def flip_flop_job(context, point, offset, perturbations=((),), nominal=(), devic
     )
     if devices:
         far = header.thresholds[f"slew_{'upper' if output_edge == 'rise' else 'lower'}_threshold_pct_{output_edge}"]
+        closes = None if closes_after is None else windows["stored"] + closes_after * PS
         settings += (("devices", tuple(devices)), ("opens", windows["opens"]),
-                     ("output_far", context.vdd * far / 100))
+                     ("output_far", context.vdd * far / 100), ("closes", closes))
+    elif closes_after is not None:
+        raise ValueError(f"{point}: a closing time needs the devices whose charge it closes")
     # Session.tran prints the stop time with six digits and then checks that the run reached it,
     # so the stop is rounded up to a whole picosecond.
-    return Job(label=f"{point} at {offset:+.3f} ps", deck=deck, identity=identity, step=STEP,
+    label = f"{point} at {offset:+.3f} ps" + (f", window closed {closes_after:.3f} ps after the clock ramp"
+                                              if closes_after is not None else "")
+    return Job(label=label, deck=deck, identity=identity, step=STEP,
                maximum_step=MAXIMUM_STEP, stop=math.ceil(stop) * PS,
                measure="evalsigma.constraint:measure_flip_flop", settings=settings,
                perturbations=tuple(perturbations), nominal=tuple(nominal))
@@ -330,18 +350,19 @@ CRITERIA = {"flip_flop": flip_flop_job}
 
 # CRITERION RUNS
 
-def criterion_job(context, point, offset, perturbations=((),), nominal=(), devices=()):
+def criterion_job(context, point, offset, perturbations=((),), nominal=(), devices=(), closes_after=None):
     storage = context.cell.description["storage"]
     if storage not in CRITERIA:
         raise cellmod.CellError(f"{point}: no constraint criterion for storage '{storage}'")
-    return CRITERIA[storage](context, point, offset, perturbations, nominal, devices)
+    return CRITERIA[storage](context, point, offset, perturbations, nominal, devices, closes_after)
 
 
-def evaluate(session, cache, context, point, offset, perturbation=(), nominal=(), devices=()):
+def evaluate(session, cache, context, point, offset, perturbation=(), nominal=(), devices=(), closes_after=None):
     """One run of the criterion at a signed offset (ps) under one perturbation set; the result holds
-    'criterion', which is negative where the arc passes, and with devices their channel charges."""
+    'criterion', which is negative where the arc passes, and with devices their channel charges and the
+    window's ends (ps)."""
     perturbation = tuple(tuple(item) for item in perturbation)
-    job = criterion_job(context, point, offset, (perturbation,), nominal, devices)
+    job = criterion_job(context, point, offset, (perturbation,), nominal, devices, closes_after)
     return simulate(session, cache, job, perturbation)
 
 

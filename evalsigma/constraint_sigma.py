@@ -13,6 +13,9 @@ CHUNK = 12                  # pairs of the full method in one task
 SAMPLE_WIDTH = 4.0          # sigma, half-width of a sample's first bracket
 SAMPLE_STEP = 2.0           # sigma, widening of that bracket
 SAMPLE_WIDENINGS = 5
+CLIFF_STEP = 0.8            # ps, first step from t0 towards less margin
+CLIFF_DOUBLINGS = 8         # doublings of that step before the search for a lost capture gives up
+CLIFF_TOLERANCE = 0.1       # ps, width of the final bracket around the cliff
 
 
 class ConstraintSigmaError(RuntimeError):
@@ -32,6 +35,7 @@ class Task:
     centre: tuple = ()      # screen: the full method's rows of this table at the centre point
     stage: tuple = ()       # screen: transistors of the output stage
     fraction: float = 0.0   # screen: share of the reference charge that keeps a transistor
+    before: bool = False    # screen: also the screen of the t0 run alone, for the study's comparison
 
 
 def _runs(session, cache, task):
@@ -108,16 +112,56 @@ def probe_factor(predicted):
     return min(1.0, PROBE_SHIFT / predicted) if predicted > 0 else 1.0
 
 
-def screened_task(session, cache, task):
-    """The charge screen, the coherent probes and the kept pairs' coefficients at one constraint point."""
-    context, criterion = _runs(session, cache, task)
-    devices = [transistor.name for transistor in context.cell.transistors]
-    charged = constraint.evaluate(session, cache, context, task.point, task.t0, (), task.restore, devices)
-    charges = {task.point.table: charged["charges"]}
-    kept, references = screening.carrying(charges, set(task.stage), task.fraction)
-    f0, gradient = _gradient(criterion, task)
-    signs, predicted = probe_setting(task.centre, task.point.table, kept)
+# CLIFF
 
+def locate_cliff(captured, start, step=CLIFF_STEP, doublings=CLIFF_DOUBLINGS, tolerance=CLIFF_TOLERANCE,
+                 where=""):
+    """The first trial past the cliff below start, where captured(offset) turns false: steps that double
+    from start until a capture is lost, then bisection to tolerance. start must capture. Returns the lost
+    offset, the last captured one and the runs taken."""
+    runs = 0
+    kept = start
+    lost = None
+    for _ in range(doublings + 1):
+        trial = start - step
+        runs += 1
+        if not captured(trial):
+            lost = trial
+            break
+        kept = trial
+        step *= 2
+    if lost is None:
+        raise ConstraintSigmaError(f"{where}: every trial down to {kept:.3f} ps still captures, so the cliff "
+                                   f"was not found")
+    while kept - lost > tolerance:
+        middle = 0.5 * (kept + lost)
+        runs += 1
+        if captured(middle):
+            kept = middle
+        else:
+            lost = middle
+    return lost, kept, runs
+
+
+def past_cliff(session, cache, context, task, devices, closes_after):
+    """The channel charges of the first trial past the cliff, with its window closed as long after the trial's
+    clock ramp starts as the t0 run's was."""
+    def captured(offset):
+        return constraint.evaluate(session, cache, context, task.point, offset, (), task.restore)["captured"]
+
+    lost, kept, runs = locate_cliff(captured, task.t0, where=str(task.point))
+    result = constraint.evaluate(session, cache, context, task.point, lost, (), task.restore, devices, closes_after)
+    if result["captured"]:
+        raise ConstraintSigmaError(f"{task.point}: the trial at {lost:.3f} ps captured when its charges were "
+                                   f"saved, but not without them")
+    return {"offset": lost, "captured_offset": kept, "runs": runs + 1, "charges": result["charges"]}
+
+
+# SCREEN
+
+def _screen(criterion, task, kept, f0, gradient):
+    """Coherent probes over the kept transistors, the dominant parameters and the kept pairs' coefficients."""
+    signs, predicted = probe_setting(task.centre, task.point.table, kept)
     estimates = {}
     probes = {}
     for parameter in PARAMETERS:
@@ -128,17 +172,58 @@ def screened_task(session, cache, task):
         probes[parameter] = {"factor": factor, "shift": item.value, "scale": item.scale, "direct": item.direct,
                              "runs": item.runs}
     parameters = screening.dominant(estimates)
-    ordered = [name for name in devices if name in kept]
     chosen = [pair for pair in task.pairs if pair.transistor in kept and pair.parameter in parameters]
     found = _coefficients(criterion, task, chosen, f0, gradient)
-    summary = _summary(gradient, found)
-    probe_runs = sum(item["runs"] for item in probes.values())
     return {"coefficients": [(pair.transistor, pair.parameter, item.value, pair.sigma, item.scale, item.direct)
                              for pair, item in found],
-            "carrying": ordered, "charges": charges[task.point.table],
-            "reference": list(references[task.point.table]), "parameters": parameters, "estimates": estimates,
-            "probes": probes, "runs": 1 + 1 + gradient.runs + probe_runs + summary["pair_runs"],
-            **summary}
+            "parameters": parameters, "estimates": estimates, "probes": probes, "found": found,
+            "probe_runs": sum(item["runs"] for item in probes.values())}
+
+
+def _kept(charges, stage, fraction, table):
+    try:
+        return screening.carrying({table: charges}, stage, fraction)
+    except screening.ScreeningError as error:
+        raise ConstraintSigmaError(str(error)) from error
+
+
+def screened_task(session, cache, task):
+    """The two-sided charge screen, the coherent probes and the kept pairs' coefficients at one constraint
+    point. A transistor is kept when its charge passes the fraction in the t0 run or in the first trial past
+    the cliff, where the capture is lost."""
+    context, criterion = _runs(session, cache, task)
+    devices = [transistor.name for transistor in context.cell.transistors]
+    table = task.point.table
+    stage = set(task.stage)
+    charged = constraint.evaluate(session, cache, context, task.point, task.t0, (), task.restore, devices)
+    waves = constraint.flip_flop_waves(context, task.point, task.t0)[1]
+    closes_after = charged["closes"] - waves["stored"] / constraint.PS
+    kept_t0, references_t0 = _kept(charged["charges"], stage, task.fraction, table)
+    past = past_cliff(session, cache, context, task, devices, closes_after)
+    kept_past, references_past = _kept(past["charges"], stage, task.fraction, table)
+    kept = kept_t0 | kept_past
+    f0, gradient = _gradient(criterion, task)
+
+    screen = _screen(criterion, task, kept, f0, gradient)
+    summary = _summary(gradient, screen["found"])
+    result = {"coefficients": screen["coefficients"],
+              "carrying": [name for name in devices if name in kept],
+              "carrying_t0": [name for name in devices if name in kept_t0],
+              "carrying_past": [name for name in devices if name in kept_past],
+              "charges": charged["charges"], "charges_past": past["charges"],
+              "reference": list(references_t0[table]), "reference_past": list(references_past[table]),
+              "cliff": {key: past[key] for key in ("offset", "captured_offset", "runs")},
+              "closes_after": closes_after,
+              "parameters": screen["parameters"], "estimates": screen["estimates"], "probes": screen["probes"],
+              "runs": 1 + past["runs"] + 1 + gradient.runs + screen["probe_runs"] + summary["pair_runs"],
+              **summary}
+    if task.before:
+        alone = _screen(criterion, task, kept_t0, f0, gradient)
+        result["before"] = {"coefficients": alone["coefficients"], "carrying": result["carrying_t0"],
+                            "parameters": alone["parameters"],
+                            "runs": 1 + 1 + gradient.runs + alone["probe_runs"]
+                            + _summary(gradient, alone["found"])["pair_runs"]}
+    return result
 
 
 def rows_of(point, coefficients):

@@ -10,7 +10,7 @@ from .screening import EDGE_TABLES
 from .variation import PARAMETERS
 
 MEANS = ("screened_delay_point", "constraint_search", "full_constraint_point", "screened_constraint_point",
-         "constraint_sample", "second_order_point", "scored_constraint_point")
+         "one_sided_constraint_point", "constraint_sample", "second_order_point", "scored_constraint_point")
 PROBES = 2 * len(PARAMETERS) * len(EDGE_TABLES)     # coherent probe runs of a screened delay point
 
 # A screened delay point runs the charge run, the probes and at least one kept pair with the nominal run
@@ -105,8 +105,9 @@ def characterize_runs(shape, config, measured, part="all", chosen=None):
     return round(shape.delay_arcs * delay + searches + grid + full + shape.pins)
 
 
-def study_runs(shape, config, measured):
-    """Runs that evalsigma study handles for one cell."""
+def study_runs(shape, config, measured, scoring=True):
+    """Runs that evalsigma study handles for one cell; scoring where the cell is the one that every
+    second-order candidate is scored on."""
     study = config["study"]
     per_point = (1 + _full(shape) + measured["screened_delay_point"] + _forward(measured)
                  + 1 + int(study["delay_samples"]))
@@ -114,11 +115,11 @@ def study_runs(shape, config, measured):
     tables = _constraint_tables(shape)
     constraint = tables * len(study["constraint_points"]) * (
         measured["full_constraint_point"] + measured["screened_constraint_point"]
-        + int(study["constraint_samples"]) * measured["constraint_sample"])
+        + measured["one_sided_constraint_point"] + int(study["constraint_samples"]) * measured["constraint_sample"])
     thinning = tables * len(config["between"]["constraint_points"]) * (
         measured["constraint_search"] + measured["screened_constraint_point"])
     terms = config.get("second_order", {})
-    scored = len(terms.get("scored_points", []))
+    scored = len(terms.get("scored_points", [])) if scoring else 0
     chosen = terms.get("chosen", "none") != "none"
     second = scored * measured["scored_constraint_point"]
     if chosen:

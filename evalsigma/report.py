@@ -5,11 +5,13 @@ import subprocess
 import time
 from pathlib import Path
 
-from . import montecarlo, screening, variation
+import numpy as np
+
+from . import characterize, constraint_sigma, montecarlo, screening, variation
 from .cells import ROOT
 from .config import grids
 from . import second_order
-from .common import DELAY_CLASSES, SIGMA_BETWEEN, second_order_miss
+from .common import DELAY_CLASSES, SIGMA_BETWEEN, constraint_study_points, second_order_miss
 from .study import choice
 
 REPORTS = ROOT / "reports"
@@ -153,6 +155,7 @@ def _constraint_lines(constraints, verdicts, thinning):
                      f"{full['shrunk']}, {full['direct']}, {full['recentred']} | "
                      f"{screened['shrunk']}, {screened['direct']}, {screened['recentred']} | {step} | "
                      f"{len(item['carrying'])} | {', '.join(item['parameters'])} |")
+    lines += _cliff_lines(constraints)
     lines += ["", "### Constraint playback", "",
               "The sensitivity model's linear prediction of each sample against its searched value. Beside it "
               f"is the same model with its constant and its {montecarlo.FITTED_PAIRS} coefficients of largest "
@@ -188,6 +191,28 @@ def _constraint_lines(constraints, verdicts, thinning):
 
 
 Z95 = 1.959964            # two-sided 95 % normal quantile of the reading intervals
+
+
+def _cliff_lines(constraints):
+    lines = ["", "### The screen on both sides of the cliff", "",
+             "The charge screen keeps a transistor whose channel charge reaches the fraction of the reference in "
+             "the t0 run or in the first trial past the cliff, where the capture is lost. The cliff is bracketed "
+             f"by steps from t0 that double from {constraint_sigma.CLIFF_STEP:g} ps and then bisected to "
+             f"{constraint_sigma.CLIFF_TOLERANCE:g} ps; the trial past it has no output edge, so its window closes "
+             "as long after its clock ramp starts as the t0 run's did. The screen of the t0 run alone is run beside "
+             "it for this table; the library uses the two-sided one.", "",
+             "| arc | point | t0 (ps) | trial past the cliff (ps) | cliff runs | kept, t0 run alone | kept, both runs "
+             "| kept only past the cliff | screened runs, t0 run alone | screened runs, both | screened against "
+             "full, t0 run alone | screened against full, both |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for item in constraints:
+        before = item["before"]
+        added = [name for name in item["carrying"] if name not in before["carrying"]]
+        lines.append(f"| {item['timing_type']} {item['table']} | {item['slew']:g} by {item['load']:g} ps | "
+                     f"{item['t0']:.3f} | {item['cliff']['offset']:.3f} | {item['cliff']['runs']} | "
+                     f"{len(before['carrying'])} | {len(item['carrying'])} | {' '.join(added) or 'none'} | "
+                     f"{before['runs']} | {item['runs']['screened']} | {before['screened_error_pct']:+.2f} % | "
+                     f"{item['screened_error_pct']:+.2f} % |")
+    return lines
 
 
 def _model_cells(figures):
@@ -317,7 +342,9 @@ def _write_constraint_csv(path, constraints, constraint_verdicts):
                          "screened_ps", "monte_carlo_ps", "n", "interval_low_ps", "interval_high_ps",
                          "class_bound_ps", "screened_error_pct", "widened_samples", "playback_worst_ps",
                          "playback_limit_ps", "playback_rms_over_sigma", "runs_full", "runs_screened",
-                         "runs_monte_carlo", "fitted_worst_ps", "fitted_limit_ps"])
+                         "runs_monte_carlo", "fitted_worst_ps", "fitted_limit_ps", "cliff_ps", "runs_cliff",
+                         "kept_transistors", "kept_transistors_t0_alone", "runs_screened_t0_alone",
+                         "screened_t0_alone_ps"])
         for item in constraints:
             verdict = constraint_verdicts[item["class"]]
             low, high = montecarlo.interval(item["n"], verdict.points)
@@ -329,7 +356,10 @@ def _write_constraint_csv(path, constraints, constraint_verdicts):
                              f"{item['playback_worst']:.5f}", f"{item['playback_limit']:.5f}",
                              f"{item['playback_rms_over_sigma']:.5f}", item["runs"]["full"],
                              item["runs"]["screened"], item["runs"]["monte_carlo"],
-                             f"{item['fitted_worst']:.5f}", f"{item['fitted_limit']:.5f}"])
+                             f"{item['fitted_worst']:.5f}", f"{item['fitted_limit']:.5f}",
+                             f"{item['cliff']['offset']:.4f}", item["cliff"]["runs"], len(item["carrying"]),
+                             len(item["before"]["carrying"]), item["before"]["runs"],
+                             f"{item['before']['screened']:.5f}"])
 
 
 def _header_lines(setup, commit, simulated, retries):
@@ -451,6 +481,7 @@ def write(setup, results, verdicts, failures, simulated, retries, constraints=()
     # The commit is read before any report file is written, which would mark the tree as changed.
     commit = _commit()
     sibling = read_sibling(setup)
+    terms = read_sibling_terms(setup) if constraints else None
     REPORTS.mkdir(parents=True, exist_ok=True)
     stem = REPORTS / f"study_{corner}_{name}"
     picture = stem.with_name(stem.name + "_errors.png")
@@ -472,6 +503,11 @@ def write(setup, results, verdicts, failures, simulated, retries, constraints=()
         lines += _sibling_lines(name, sibling[0], sibling_rows(results, sibling[1]), sibling[2])
     if constraints:
         lines += _constraint_lines(constraints, constraint_verdicts, thinning)
+        if terms:
+            sibling_name, mapping, found, source = terms
+            lines += _sibling_term_lines(name, sibling_name, mapping,
+                                         second_order_sibling_rows(constraints, mapping, found), source,
+                                         second_order.settings()["chosen"])
     lines += _screening_miss_lines(results, constraints)
     all_failures = [f"- {arc}: {line}" for arc, items in failures.items() for line in items]
     lines += _failure_lines(all_failures)
@@ -572,6 +608,122 @@ def _sibling_lines(name, sibling_name, rows, source):
     lines += ["", f"Points where the screened sigma of {name} is the larger: "
               + ("; ".join(f"{row['table']} at {row['slew']:g} ps {row['load']:g} fF ({row['ratio']:.3f}, "
                            f"Monte Carlo {row['monte_carlo_ratio']:.3f})" for row in larger) or "none") + "."]
+    return lines
+
+
+# SECOND-ORDER TERMS AGAINST THE SIBLING
+
+TERM_FLOOR = 0.1            # ps per sigma squared, a term that either cell must pass to be compared
+TERM_DIFFERENCE = 0.2       # share of the larger term that makes two terms differ
+VARIANCE_DEVICES = 3        # devices named per point for the largest change of full variance
+
+
+def sibling_devices(setup, sibling_names):
+    """The sibling's name of each device of this cell, from [study] sibling_devices of its description."""
+    mapping = setup.cell.description.get("study", {}).get("sibling_devices")
+    if not isinstance(mapping, dict) or not mapping:
+        raise ReportError(f"{setup.cell.name}: [study] sibling_devices must map every device to the sibling's")
+    devices = [transistor.name for transistor in setup.cell.transistors]
+    missing = [name for name in devices if name not in mapping]
+    extra = sorted(name for name in mapping if name not in devices)
+    unknown = sorted({value for value in mapping.values() if value not in sibling_names})
+    if missing or extra or unknown:
+        raise ReportError(f"{setup.cell.name}: [study] sibling_devices lacks {', '.join(missing) or 'nothing'}, "
+                          f"names devices the cell does not have ({', '.join(extra) or 'none'}) and sibling "
+                          f"devices that are not there ({', '.join(unknown) or 'none'})")
+    return dict(mapping)
+
+
+def read_sibling_terms(setup):
+    """(sibling name, device map, {point: (names, g, H, shift, t0)}, source) of the sibling's second-order
+    record at every compared constraint point, or None for a cell without a sibling or constraint arcs."""
+    found = read_sibling(setup)
+    arcs = setup.cell.description.get("constraint", [])
+    if found is None or not arcs:
+        return None
+    name = found[0]
+    path = characterize.COMMITTED / setup.kit.corner / "records" / characterize.SECOND_ORDER / f"{name}.json"
+    wanted = [(arc["timing_type"], table, *point) for arc in arcs for table in constraint_sigma.TABLES
+              for point in constraint_study_points()]
+    try:
+        terms = characterize.read_second_order(path, wanted)
+    except characterize.StudyError as error:
+        raise ReportError(str(error)) from error
+    names = {transistor for entry in terms.values() for transistor, _ in entry[0]}
+    return name, sibling_devices(setup, names), terms, path.relative_to(ROOT).as_posix()
+
+
+def _upper(terms, names):
+    """{((transistor, parameter), (transistor, parameter)): H} of the nonzero terms, each pair once."""
+    found = {}
+    for a, b, value in terms:
+        key = tuple(sorted((tuple(names[a]), tuple(names[b]))))
+        found[key] = found.get(key, 0.0) + value
+    return found
+
+
+def second_order_sibling_rows(constraints, mapping, terms):
+    """Per compared constraint point where this cell's chosen model was built: both full sigmas, the devices
+    whose full variance moved most, and every term over TERM_FLOOR in either cell that differs by more than
+    TERM_DIFFERENCE of the larger. This cell's devices go by the sibling's names."""
+    rows = []
+    for item in constraints:
+        name = item.get("chosen")
+        if not name:
+            continue
+        key = (item["timing_type"], item["table"], float(item["slew"]), float(item["load"]))
+        if key not in terms:
+            raise ReportError(f"the sibling's second-order record has no {key}")
+        names, g, hessian, _, _ = terms[key]
+        figures = item["second_order"][name]
+        these = [(mapping[transistor], parameter) for transistor, parameter in item["pair_names"]]
+        variance = {}
+        for (transistor, _), value in zip(these, figures["g"]):
+            variance.setdefault(transistor, [0.0, 0.0])[1] += value ** 2
+        for (transistor, _), value in zip(names, g):
+            variance.setdefault(transistor, [0.0, 0.0])[0] += value ** 2
+        moved = sorted(variance.items(), key=lambda entry: (-abs(entry[1][1] - entry[1][0]), entry[0]))
+        own = _upper(figures["terms"], these)
+        other = _upper([(a, b, hessian[a, b]) for a in range(len(names)) for b in range(a, len(names))
+                        if hessian[a, b] != 0.0], names)
+        differing = []
+        for pair in sorted(set(own) | set(other)):
+            first, second = other.get(pair, 0.0), own.get(pair, 0.0)
+            larger = max(abs(first), abs(second))
+            if larger > TERM_FLOOR and abs(second - first) > TERM_DIFFERENCE * larger:
+                differing.append((pair, first, second))
+        rows.append({"timing_type": item["timing_type"], "table": item["table"], "slew": item["slew"],
+                     "load": item["load"], "sibling_full": float(np.sqrt(np.sum(np.square(g)))),
+                     "full": item["full"], "moved": moved[:VARIANCE_DEVICES], "differing": differing,
+                     "compared": sum(1 for pair in set(own) | set(other)
+                                     if max(abs(own.get(pair, 0.0)), abs(other.get(pair, 0.0))) > TERM_FLOOR)})
+    return rows
+
+
+def _term(pair):
+    (a, p), (b, q) = pair
+    return f"{a} {p} with {b} {q}" if pair[0] != pair[1] else f"{a} {p} squared"
+
+
+def _sibling_term_lines(name, sibling, mapping, rows, source, model):
+    renamed = sorted(f"{own} as {other}" for own, other in mapping.items() if own != other)
+    lines = ["", f"### Second-order terms against {sibling}", "",
+             f"The chosen model ({model}) was chosen on {sibling}, so this cell is the one it was not chosen on. "
+             f"Its terms sit beside those of {sibling}, read from {source}. Devices go by the {sibling} names "
+             f"({'; '.join(renamed) or 'the same in both cells'}). A term is listed where either cell's |H| is over "
+             f"{TERM_FLOOR:g} ps per sigma squared and the two differ by more than {TERM_DIFFERENCE:.0%} of the "
+             f"larger; a term that one model lacks counts as 0. The devices are the {VARIANCE_DEVICES} whose full "
+             "variance (sum of (C s)^2 over their parameters, ps^2) moved most between the cells.", "",
+             f"| arc | point | full sigma, {sibling} and this cell (ratio) | devices whose variance moved most "
+             f"({sibling} to this cell) | terms over the floor | terms that differ ({sibling} to this cell) |",
+             "|---|---|---|---|---|---|"]
+    for row in rows:
+        moved = "; ".join(f"{device} {pair[0]:.4f} to {pair[1]:.4f}" for device, pair in row["moved"])
+        differing = "; ".join(f"{_term(pair)} {first:+.3f} to {second:+.3f}"
+                              for pair, first, second in row["differing"]) or "none"
+        lines.append(f"| {row['timing_type']} {row['table']} | {row['slew']:g} by {row['load']:g} ps | "
+                     f"{row['sibling_full']:.3f}, {row['full']:.3f} ({row['full'] / row['sibling_full']:.3f}) | "
+                     f"{moved} | {row['compared']} | {differing} |")
     return lines
 
 

@@ -367,7 +367,8 @@ class Target:
 
 
 def settings():
-    """[second_order] of config/grids.toml: the fit seed, the scored points, the chosen candidate and its rule."""
+    """[second_order] of config/grids.toml: the fit seed, the scored points, the chosen candidate, the cell it
+    is chosen on and its rule."""
     section = grids().get("second_order")
     if not isinstance(section, dict):
         raise SecondOrderError("config/grids.toml has no [second_order] section")
@@ -382,7 +383,10 @@ def settings():
             isinstance(item, list) and len(item) == 4 and all(isinstance(word, str) for word in item[:2])
             and all(isinstance(value, (int, float)) for value in item[2:]) for item in scored):
         raise SecondOrderError("[second_order] scored_points must list [timing_type, table, constrained, related]")
-    return {"fit_seed": seed, "chosen": chosen, "rule": str(section.get("rule", "")),
+    chosen_on = section.get("chosen_on")
+    if not isinstance(chosen_on, str) or not chosen_on:
+        raise SecondOrderError(f"[second_order] chosen_on must name the cell the model is chosen on, not {chosen_on!r}")
+    return {"fit_seed": seed, "chosen": chosen, "chosen_on": chosen_on, "rule": str(section.get("rule", "")),
             "scored": [(item[0], item[1], float(item[2]), float(item[3])) for item in scored]}
 
 

@@ -95,7 +95,8 @@ def run_study(corner, cell, workers):
     """Full, screened and Monte Carlo sigma at the compared points; the setup, results, class verdicts,
     failures per arc, the count of runs simulated and their retries, for report.write."""
     setup = Setup(corner, cell, workers)
-    progressmod.start([setup], lambda setup, *found: progressmod.study_runs(*found))
+    scoring = cell == second_order.settings()["chosen_on"]
+    progressmod.start([setup], lambda setup, *found: progressmod.study_runs(*found, scoring=scoring))
     count = int(grids()["study"]["delay_samples"])
     results = {}
     for delay in setup.cell.description["delay"]:
@@ -111,12 +112,13 @@ def run_study(corner, cell, workers):
                 for arc in results}
 
     record = committed_record(corner, cell)
-    constraints = constraint_study(setup, record, int(grids()["study"]["constraint_samples"]))
+    found = second_order.settings()
+    constraints = constraint_study(setup, record, int(grids()["study"]["constraint_samples"]), score=scoring)
     constraint_verdicts = constraint_class_verdicts(constraints, m)
     failures["constraint"] = constraint_failures(constraints, constraint_verdicts)
     picked, passing = choice(constraints)
-    named = second_order.settings()["chosen"]
-    if picked != named:
+    named = found["chosen"]
+    if scoring and picked != named:
         failures["constraint"].append(f"second-order model: config/grids.toml names {named}, but the rule picks "
                                       f"{picked or 'no candidate'} from what was built (passing at the scored "
                                       f"points: {', '.join(passing) or 'none'})")
@@ -149,6 +151,9 @@ def constraint_compared_point(setup, point, t0, n, full, screened):
             "fitted_worst": fitted.worst, "fitted_limit": fitted.limit, "fitted_rms_over_sigma": fitted.rms_over_sigma,
             "residuals": (samples.values - predicted).tolist(),
             "carrying": result["carrying"], "reference": result["reference"], "parameters": result["parameters"],
+            "carrying_t0": result["carrying_t0"], "carrying_past": result["carrying_past"],
+            "reference_past": result["reference_past"], "cliff": result["cliff"],
+            "before": _one_sided(point, result["before"], rows),
             "runs": {"full": counts["runs"], "screened": result["runs"], "monte_carlo": samples.runs},
             "full_steps": {key: counts[key] for key in ("shrunk", "direct", "recentred", "slope_step",
                                                          "slope_settled")},
@@ -156,6 +161,14 @@ def constraint_compared_point(setup, point, t0, n, full, screened):
                                                              "slope_settled")},
             "samples": samples, "coefficients": coefficients,
             "kept_pairs": sorted({(row.transistor, row.parameter) for row in screened_rows})}
+
+
+def _one_sided(point, before, full_rows):
+    """The screen of the t0 run alone at one point: kept transistors and parameters, runs and its sigma
+    against the full sigma."""
+    verdict = compare_constraint(constraint_sigma.rows_of(point, before["coefficients"]), full_rows)
+    return {"carrying": before["carrying"], "parameters": before["parameters"], "runs": before["runs"],
+            "screened": verdict["screened"], "screened_error_pct": verdict["error_pct"], "misses": verdict["misses"]}
 
 
 def constraint_study(setup, record, n, chosen=None, score=True):
@@ -177,7 +190,7 @@ def constraint_study(setup, record, n, chosen=None, score=True):
         rows = centre_rows_from_record(entry, where)
         centres.update({(timing_type, name): value for name, value in rows.items()})
     full = full_constraint(setup, targets)
-    screened = screened_constraint(setup, targets, centres)
+    screened = screened_constraint(setup, targets, centres, before=True)
     results = []
     for point, t0 in targets:
         print(f"{point}: Monte Carlo", file=sys.stderr, flush=True)

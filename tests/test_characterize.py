@@ -100,7 +100,9 @@ def fake_runs(committed, monkeypatch):
 
     def screened(setup, targets, centres):
         given["screened"] += [point for point, _ in targets]
-        result = dict(STEPS, carrying=["NM0"], reference=1.0, parameters=["threshold_voltage"], runs=5, probes={})
+        result = dict(STEPS, carrying=["NM0", "NM1"], carrying_t0=["NM0"], carrying_past=["NM1"], reference=1.0,
+                      reference_past=0.9, cliff={"offset": -1.0, "captured_offset": -0.95, "runs": 5},
+                      parameters=["threshold_voltage"], runs=5, probes={})
         return {point: (fake_rows(point, 2.0), result) for point, _ in targets}
 
     monkeypatch.setattr(characterize, "full_constraint", full)

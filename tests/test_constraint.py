@@ -237,6 +237,46 @@ def test_failed_trial_capture_with_devices_fails():
         charged(vectors, ("NM2",))
 
 
+def test_failed_trial_gets_the_given_closing_time_not_an_open_window():
+    # No output edge in the trial, so the window closes where the caller says (574 ps, the end that the
+    # captured trial above gets) and never at the trial's end. NM2's pulse of 42 aC lies inside it and
+    # its pulse from 600 to 640 ps outside.
+    vectors = waveforms(50e-12, None)
+    time = vectors["time"]
+    vectors[current_vector("NM2")] = pulse(time, 520, 540, 2e-6) + pulse(time, 600, 640, 2e-6)
+    result = measure_flip_flop(vectors, "CLK", "QN", VDD / 2, VDD / 2, "rise", "fall", WINDOWS["reference"],
+                               WINDOWS["trial"], WINDOWS["stored"], devices=("NM2",), opens=OPENS,
+                               output_far=FAR, closes=574e-12)
+    assert not result["captured"] and result["criterion"] == FAILED
+    assert result["charges"]["NM2"] == pytest.approx(0.042, rel=1e-6)
+    assert (result["opens"], result["closes"]) == (pytest.approx(480.0), pytest.approx(574.0))
+
+
+def test_captured_trial_reports_its_own_closing_time():
+    vectors = waveforms(50e-12, 60e-12)
+    vectors[current_vector("NM2")] = np.zeros_like(vectors["time"])
+    assert charged(vectors, ("NM2",))["closes"] == pytest.approx(574.0, abs=0.01)
+
+
+@pytest.mark.parametrize("closes", [OPENS, 650.5e-12])
+def test_closing_time_outside_the_trial_fails(closes):
+    vectors = waveforms(50e-12, None)
+    vectors[current_vector("NM2")] = np.zeros_like(vectors["time"])
+    with pytest.raises(MeasureError, match="does not lie inside the trial"):
+        measure_flip_flop(vectors, "CLK", "QN", VDD / 2, VDD / 2, "rise", "fall", WINDOWS["reference"],
+                          (500e-12, 650e-12), WINDOWS["stored"], devices=("NM2",), opens=OPENS, output_far=FAR,
+                          closes=closes)
+
+
+def test_closing_time_at_the_trial_end_is_taken():
+    vectors = waveforms(50e-12, None)
+    vectors[current_vector("NM2")] = np.full_like(vectors["time"], 1e-6)
+    result = measure_flip_flop(vectors, "CLK", "QN", VDD / 2, VDD / 2, "rise", "fall", WINDOWS["reference"],
+                               (500e-12, 650e-12), WINDOWS["stored"], devices=("NM2",), opens=OPENS,
+                               output_far=FAR, closes=650e-12)
+    assert result["charges"]["NM2"] == pytest.approx(0.17, rel=1e-6)
+
+
 # NGSPICE
 
 TOLERANCE_PS = 3.0          # how near the measured hold must be to the architecture's figure

@@ -117,3 +117,59 @@ def test_slope_runs_give_the_same_criterion_in_either_order(testbench, restore, 
     assert FAILED not in found["plus first"].values()
     for offset, value in found["plus first"].items():
         assert found["minus first"][offset] == pytest.approx(value, rel=1e-6)
+
+
+# CLIFF
+
+def cliff_at(edge):
+    """Captures at and above edge (ps), loses the capture below it; counts its calls."""
+    calls = []
+
+    def captured(offset):
+        calls.append(offset)
+        return offset >= edge
+    return captured, calls
+
+
+@pytest.mark.parametrize("edge", [11.95, 10.0, 9.2, 3.33, -40.0, -192.7])
+def test_located_run_lies_within_the_tolerance_past_the_cliff(edge):
+    captured, calls = cliff_at(edge)
+    lost, kept, runs = constraint_sigma.locate_cliff(captured, 12.0)
+    assert edge - constraint_sigma.CLIFF_TOLERANCE <= lost < edge <= kept
+    assert kept - lost <= constraint_sigma.CLIFF_TOLERANCE
+    assert runs == len(calls)
+
+
+def test_cliff_just_inside_the_step_takes_about_five_runs():
+    captured, calls = cliff_at(10.5)
+    lost, _, runs = constraint_sigma.locate_cliff(captured, 12.0)
+    assert runs <= 6
+    assert 10.4 <= lost < 10.5
+
+
+def test_cliff_just_past_the_last_doubling_fails_with_the_point_named():
+    reach = constraint_sigma.CLIFF_STEP * 2 ** constraint_sigma.CLIFF_DOUBLINGS
+    captured, _ = cliff_at(12.0 - reach + 0.01)
+    constraint_sigma.locate_cliff(captured, 12.0)
+    captured, _ = cliff_at(12.0 - reach)
+    with pytest.raises(constraint_sigma.ConstraintSigmaError, match="hold 5 by 5.*cliff was not found"):
+        constraint_sigma.locate_cliff(captured, 12.0, where="hold 5 by 5")
+
+
+def test_cliff_right_below_start_is_found():
+    captured, _ = cliff_at(12.0 - 1e-6)
+    lost, kept, _ = constraint_sigma.locate_cliff(captured, 12.0)
+    assert 12.0 - constraint_sigma.CLIFF_TOLERANCE <= lost < 12.0 - 1e-6 <= kept
+
+
+def test_past_cliff_run_that_captures_with_its_charges_saved_fails(monkeypatch):
+    # The bisection sees a lost capture at every offset below 11 ps, but the run with the currents saved
+    # captures, which must not pass as a run past the cliff.
+    point = Point("asap7", "tt", "DFFHQNx1_ASAP7_75t_R", "DFFHQNx1.sp", "hold_rising", "D", "CLK", True, 5.0, 5.0)
+
+    def evaluate(session, cache, context, point, offset, perturbation=(), nominal=(), devices=(), closes_after=None):
+        return {"captured": bool(devices) or offset >= 11.0, "charges": {"NM2": 1.0}}
+
+    monkeypatch.setattr(constraint_sigma.constraint, "evaluate", evaluate)
+    with pytest.raises(constraint_sigma.ConstraintSigmaError, match="captured when its charges were saved"):
+        constraint_sigma.past_cliff(None, None, None, Task(point, 12.0, (), ()), ("NM2",), 30.0)

@@ -9,8 +9,8 @@ from evalsigma.progress import (LEAST_SCREENED, MEANS, Progress, ProgressError, 
                                 check_runs, duration, means, study_runs)
 
 MEASURED = {"screened_delay_point": 20.0, "constraint_search": 3.0, "full_constraint_point": 10.0,
-            "screened_constraint_point": 6.0, "constraint_sample": 2.0, "second_order_point": 7.0,
-            "scored_constraint_point": 30.0}
+            "screened_constraint_point": 6.0, "one_sided_constraint_point": 4.0, "constraint_sample": 2.0,
+            "second_order_point": 7.0, "scored_constraint_point": 30.0}
 
 # Two pairs, one delay arc and one constraint arc on 2 by 2 grids
 SHAPE = Shape(pairs=2, delay_arcs=1, constraint_arcs=1, pins=2, delay_points=4, constraint_points=4,
@@ -63,7 +63,7 @@ def test_study_estimate_of_a_small_job():
     # Monte Carlo nominal and 3 samples
     point = 1 + 5 + 20 + 3 + 1 + 3
     delay = 1 + 5 + 2 * point
-    constraint = 2 * (10 + 6 + 2 * 2)
+    constraint = 2 * (10 + 6 + 4 + 2 * 2)
     thinning = 2 * (3 + 6)
     assert study_runs(SHAPE, CONFIG, MEASURED) == delay + constraint + thinning
 
@@ -72,6 +72,7 @@ def test_study_estimate_with_second_order_terms():
     # one scored point takes every candidate (30); the chosen one at the other compared point (7)
     terms = {"second_order": {"chosen": "top8", "scored_points": [["setup_rising", "rise_constraint", 40.0, 40.0]]}}
     assert study_runs(SHAPE, dict(CONFIG, **terms), MEASURED) == study_runs(SHAPE, CONFIG, MEASURED) + 30 + 7
+    assert study_runs(SHAPE, dict(CONFIG, **terms), MEASURED, scoring=False) == study_runs(SHAPE, CONFIG, MEASURED) + 2 * 7
     unchosen = {"second_order": dict(terms["second_order"], chosen="none")}
     assert study_runs(SHAPE, dict(CONFIG, **unchosen), MEASURED) == study_runs(SHAPE, CONFIG, MEASURED) + 30
     assert check_runs(SHAPE, dict(CONFIG, **terms), MEASURED, ["constraint_sigma"], 0) == 10 + 6 + 2 * 2 + 7

@@ -122,3 +122,96 @@ def test_screening_misses_list_the_studys_own_points():
     lines = report._screening_miss_lines({}, constraints)
     assert "| hold_rising | rise_constraint | 5 by 5 ps | NM18 | threshold_voltage | 11.30 % | -6.72 % |" in lines
     assert report._screening_miss_lines({}, [])[-1] == "| none | | | | | | |"
+
+
+# SECOND-ORDER TERMS AGAINST THE SIBLING
+
+SIBLING_NAMES = [("NM0", "threshold_voltage"), ("NM1", "threshold_voltage"), ("NM2", "mobility")]
+MAPPING = {"NM0": "NM0", "NM1": "NM1", "NM3": "NM2"}     # this cell's NM3 is the sibling's NM2
+KEY = ("hold_rising", "fall_constraint", 320.0, 5.0)
+
+
+def sibling_terms(h01, h22):
+    """The sibling's model at KEY: g and H over SIBLING_NAMES with one mixed and one square term."""
+    import numpy as np
+    hessian = np.zeros((3, 3))
+    hessian[0, 1] = hessian[1, 0] = h01
+    hessian[2, 2] = h22
+    return {KEY: (SIBLING_NAMES, np.array([0.6, 0.3, 0.2]), hessian, 0.0, -27.0)}
+
+
+def this_cell(h01, h22, g=(0.6, 0.3, 0.4)):
+    names = [("NM0", "threshold_voltage"), ("NM1", "threshold_voltage"), ("NM3", "mobility")]
+    return [{"timing_type": KEY[0], "table": KEY[1], "slew": KEY[2], "load": KEY[3], "chosen": "fitted8",
+             "full": float(sum(value ** 2 for value in g)) ** 0.5, "pair_names": names,
+             "second_order": {"fitted8": {"g": list(g), "terms": [(0, 1, h01), (2, 2, h22)]}}}]
+
+
+@pytest.mark.parametrize("sibling_value, this_value, named", [
+    (0.50, 0.401, False), (0.50, 0.399, True),          # just inside and just past 20 % of the larger
+    (0.401, 0.50, False), (0.399, 0.50, True),          # the same in the other order
+    (0.099, 0.05, False), (0.101, 0.05, True),          # just under and just over the floor
+])
+def test_terms_that_differ_are_named_in_either_order(sibling_value, this_value, named):
+    rows = report.second_order_sibling_rows(this_cell(this_value, 0.0), MAPPING, sibling_terms(sibling_value, 0.0))
+    differing = rows[0]["differing"]
+    assert bool(differing) == named
+    if named:
+        assert differing == [((("NM0", "threshold_voltage"), ("NM1", "threshold_voltage")), sibling_value,
+                              this_value)]
+
+
+def test_a_term_one_model_lacks_counts_as_zero_under_the_sibling_name():
+    rows = report.second_order_sibling_rows(this_cell(0.0, -0.3), MAPPING, sibling_terms(0.0, 0.0))
+    assert rows[0]["differing"] == [((("NM2", "mobility"), ("NM2", "mobility")), 0.0, -0.3)]
+    lines = report._sibling_term_lines("x2", "x1", MAPPING, rows, "liberty/x1.json", "fitted8")
+    assert any("NM2 mobility squared +0.000 to -0.300" in line for line in lines)
+    assert any("NM3 as NM2" in line for line in lines)
+
+
+def test_devices_whose_variance_moved_most_come_first():
+    # this cell's NM3 (the sibling's NM2) carries 0.16 ps^2 against 0.04
+    row = report.second_order_sibling_rows(this_cell(0.0, 0.0), MAPPING, sibling_terms(0.0, 0.0))[0]
+    assert row["moved"][0] == ("NM2", [pytest.approx(0.04), pytest.approx(0.16)])
+    assert row["sibling_full"] == pytest.approx(0.7)
+    assert row["full"] == pytest.approx((0.36 + 0.09 + 0.16) ** 0.5)
+
+
+def test_a_point_the_sibling_record_lacks_fails():
+    with pytest.raises(ReportError, match="no .*hold_rising"):
+        report.second_order_sibling_rows(this_cell(0.0, 0.0), MAPPING, {})
+
+
+def transistors(*names):
+    return [SimpleNamespace(name=name) for name in names]
+
+
+@pytest.mark.parametrize("mapping, message", [
+    (None, "must map every device"), ({}, "must map every device"),
+    ({"NM0": "NM0"}, "lacks NM3"), ({"NM0": "NM0", "NM3": "NM2", "NM9": "NM1"}, "does not have \\(NM9\\)"),
+    ({"NM0": "NM0", "NM3": "NM7"}, "not there \\(NM7\\)"),
+])
+def test_garbled_device_map_fails(mapping, message):
+    setup = SimpleNamespace(cell=SimpleNamespace(name="x2", description={"study": {"sibling_devices": mapping}},
+                                                 transistors=transistors("NM0", "NM3")))
+    with pytest.raises(ReportError, match=message):
+        report.sibling_devices(setup, {"NM0", "NM1", "NM2"})
+
+
+def test_the_x2_device_map_covers_every_device_and_names_x1_devices():
+    from evalsigma import cells, kit
+    found = kit.locate("asap7", "tt")
+    x1 = {transistor.name for transistor in cells.load(found, "DFFHQNx1_ASAP7_75t_R").transistors}
+    setup = SimpleNamespace(cell=cells.load(found, "DFFHQNx2_ASAP7_75t_R"))
+    mapping = report.sibling_devices(setup, x1)
+    assert mapping["NM19"] == "NM18" and mapping["NM12"] == mapping["NM11"] == "NM11"
+
+
+def test_cliff_table_names_the_devices_kept_only_past_the_cliff():
+    item = {"timing_type": "hold_rising", "table": "rise_constraint", "slew": 5.0, "load": 5.0, "t0": -3.992,
+            "cliff": {"offset": -4.592, "runs": 5}, "carrying": ["NM0", "NM4", "NM18"],
+            "before": {"carrying": ["NM0"], "runs": 166, "screened_error_pct": -6.72},
+            "runs": {"screened": 199}, "screened_error_pct": -0.4}
+    lines = report._cliff_lines([item])
+    assert lines[-1] == ("| hold_rising rise_constraint | 5 by 5 ps | -3.992 | -4.592 | 5 | 1 | 3 | NM4 NM18 | "
+                         "166 | 199 | -6.72 % | -0.40 % |")

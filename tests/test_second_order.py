@@ -305,6 +305,8 @@ def test_every_constraint_table_is_compared_at_320_by_40_ps_and_the_scored_point
 
 @pytest.mark.parametrize("change, message", [({"fit_seed": -1}, "fit_seed"), ({"fit_seed": True}, "fit_seed"),
                                              ({"chosen": "nokind"}, "chosen is 'nokind'"),
+                                             ({"chosen_on": ""}, "chosen_on must name"),
+                                             ({"chosen_on": 7}, "chosen_on must name"),
                                              ({"scored_points": [["hold_rising", 320.0]]}, "scored_points")])
 def test_a_garbled_second_order_section_fails(monkeypatch, change, message):
     from evalsigma.config import grids
