@@ -282,8 +282,17 @@ Fourth round
    * - Q1
      - The run past the cliff was not defined.
      - high
-     - The screen's second run past the cliff, located by bisection to 0.1 ps.
-     - Not built yet. The dropped pairs stand on signoff/pending (study:screening_miss and the hold rows).
+     - The screen's second run past the cliff. Steps from t0 that double from 0.8 ps find a lost capture,
+       bisection brackets the cliff to 0.1 ps, and the lost end is run with the currents saved. Its window
+       closes as long after its clock ramp starts as the t0 run's did, because on a hold arc the clock edge
+       moves with the offset. A transistor passing the fraction in either run is kept.
+     - tests/test_constraint_sigma.py: on made-up criteria with known cliffs (from just below t0 to just
+       inside the last doubling) the located run lies within 0.1 ps past the cliff, a cliff just past the
+       last doubling fails with the point named, and a located run that captures with its currents saved
+       fails. tests/test_constraint.py: a trial without an output edge takes the given closing time and never
+       an open window (it fails without one), and a closing time outside the trial fails. The studies of
+       both flip-flops give the kept transistors and runs of the t0 screen and of the two-sided one at every
+       compared constraint point.
    * - Q2
      - Terms at five points let a whole table in.
      - high

@@ -504,9 +504,9 @@ def write(setup, results, verdicts, failures, simulated, retries, constraints=()
     if constraints:
         lines += _constraint_lines(constraints, constraint_verdicts, thinning)
         if terms:
-            sibling_name, mapping, found, source = terms
+            sibling_name, mapping, found, full, source = terms
             lines += _sibling_term_lines(name, sibling_name, mapping,
-                                         second_order_sibling_rows(constraints, mapping, found), source,
+                                         second_order_sibling_rows(constraints, mapping, found, full), source,
                                          second_order.settings()["chosen"])
     lines += _screening_miss_lines(results, constraints)
     all_failures = [f"- {arc}: {line}" for arc, items in failures.items() for line in items]
@@ -635,8 +635,9 @@ def sibling_devices(setup, sibling_names):
 
 
 def read_sibling_terms(setup):
-    """(sibling name, device map, {point: (names, g, H, shift, t0)}, source) of the sibling's second-order
-    record at every compared constraint point, or None for a cell without a sibling or constraint arcs."""
+    """(sibling name, device map, {point: (names, g, H, shift, t0)}, {point: (names, C s)}, source) of the
+    sibling's second-order record at every compared constraint point, or None for a cell without a sibling or
+    constraint arcs."""
     found = read_sibling(setup)
     arcs = setup.cell.description.get("constraint", [])
     if found is None or not arcs:
@@ -647,10 +648,11 @@ def read_sibling_terms(setup):
               for point in constraint_study_points()]
     try:
         terms = characterize.read_second_order(path, wanted)
+        full = characterize.read_full_method(path, wanted)
     except characterize.StudyError as error:
         raise ReportError(str(error)) from error
     names = {transistor for entry in terms.values() for transistor, _ in entry[0]}
-    return name, sibling_devices(setup, names), terms, path.relative_to(ROOT).as_posix()
+    return name, sibling_devices(setup, names), terms, full, path.relative_to(ROOT).as_posix()
 
 
 def _upper(terms, names):
@@ -662,25 +664,26 @@ def _upper(terms, names):
     return found
 
 
-def second_order_sibling_rows(constraints, mapping, terms):
+def second_order_sibling_rows(constraints, mapping, terms, full):
     """Per compared constraint point where this cell's chosen model was built: both full sigmas, the devices
-    whose full variance moved most, and every term over TERM_FLOOR in either cell that differs by more than
-    TERM_DIFFERENCE of the larger. This cell's devices go by the sibling's names."""
+    whose full-method variance moved most, and every term over TERM_FLOOR in either cell that differs by more
+    than TERM_DIFFERENCE of the larger. This cell's devices go by the sibling's names."""
     rows = []
     for item in constraints:
         name = item.get("chosen")
         if not name:
             continue
         key = (item["timing_type"], item["table"], float(item["slew"]), float(item["load"]))
-        if key not in terms:
+        if key not in terms or key not in full:
             raise ReportError(f"the sibling's second-order record has no {key}")
-        names, g, hessian, _, _ = terms[key]
+        names, _, hessian, _, _ = terms[key]
+        full_names, full_values = full[key]
         figures = item["second_order"][name]
         these = [(mapping[transistor], parameter) for transistor, parameter in item["pair_names"]]
         variance = {}
-        for (transistor, _), value in zip(these, figures["g"]):
+        for (transistor, _), value in zip(these, item["full_method"]):
             variance.setdefault(transistor, [0.0, 0.0])[1] += value ** 2
-        for (transistor, _), value in zip(names, g):
+        for (transistor, _), value in zip(full_names, full_values):
             variance.setdefault(transistor, [0.0, 0.0])[0] += value ** 2
         moved = sorted(variance.items(), key=lambda entry: (-abs(entry[1][1] - entry[1][0]), entry[0]))
         own = _upper(figures["terms"], these)
@@ -693,7 +696,7 @@ def second_order_sibling_rows(constraints, mapping, terms):
             if larger > TERM_FLOOR and abs(second - first) > TERM_DIFFERENCE * larger:
                 differing.append((pair, first, second))
         rows.append({"timing_type": item["timing_type"], "table": item["table"], "slew": item["slew"],
-                     "load": item["load"], "sibling_full": float(np.sqrt(np.sum(np.square(g)))),
+                     "load": item["load"], "sibling_full": float(np.sqrt(np.sum(np.square(full_values)))),
                      "full": item["full"], "moved": moved[:VARIANCE_DEVICES], "differing": differing,
                      "compared": sum(1 for pair in set(own) | set(other)
                                      if max(abs(own.get(pair, 0.0)), abs(other.get(pair, 0.0))) > TERM_FLOOR)})

@@ -235,6 +235,7 @@ def second_order_study(setup, points, results, chosen_settings=None):
         if found["chosen"] != "none" and found["chosen"] not in names:
             names += (found["chosen"],)
         item["scored"] = key in scored
+        item["full_method"] = [float(value) for value in np.asarray(item["coefficients"]) * sigmas]
         if not names:
             continue
         targets.append(second_order.Target(point, item["t0"], tuple(float(value) for value in

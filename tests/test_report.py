@@ -137,14 +137,20 @@ def sibling_terms(h01, h22):
     hessian = np.zeros((3, 3))
     hessian[0, 1] = hessian[1, 0] = h01
     hessian[2, 2] = h22
-    return {KEY: (SIBLING_NAMES, np.array([0.6, 0.3, 0.2]), hessian, 0.0, -27.0)}
+    return {KEY: (SIBLING_NAMES, np.array([5.0, 5.0, 5.0]), hessian, 0.0, -27.0)}
 
 
 def this_cell(h01, h22, g=(0.6, 0.3, 0.4)):
+    # The fitted model's linear terms differ from the full method's C s; the variance comparison reads C s.
     names = [("NM0", "threshold_voltage"), ("NM1", "threshold_voltage"), ("NM3", "mobility")]
     return [{"timing_type": KEY[0], "table": KEY[1], "slew": KEY[2], "load": KEY[3], "chosen": "fitted8",
-             "full": float(sum(value ** 2 for value in g)) ** 0.5, "pair_names": names,
-             "second_order": {"fitted8": {"g": list(g), "terms": [(0, 1, h01), (2, 2, h22)]}}}]
+             "full": float(sum(value ** 2 for value in g)) ** 0.5, "pair_names": names, "full_method": list(g),
+             "second_order": {"fitted8": {"g": [9.0, 9.0, 9.0], "terms": [(0, 1, h01), (2, 2, h22)]}}}]
+
+
+def sibling_full():
+    import numpy as np
+    return {KEY: (SIBLING_NAMES, np.array([0.6, 0.3, 0.2]))}
 
 
 @pytest.mark.parametrize("sibling_value, this_value, named", [
@@ -153,7 +159,8 @@ def this_cell(h01, h22, g=(0.6, 0.3, 0.4)):
     (0.099, 0.05, False), (0.101, 0.05, True),          # just under and just over the floor
 ])
 def test_terms_that_differ_are_named_in_either_order(sibling_value, this_value, named):
-    rows = report.second_order_sibling_rows(this_cell(this_value, 0.0), MAPPING, sibling_terms(sibling_value, 0.0))
+    rows = report.second_order_sibling_rows(this_cell(this_value, 0.0), MAPPING, sibling_terms(sibling_value, 0.0),
+                                             sibling_full())
     differing = rows[0]["differing"]
     assert bool(differing) == named
     if named:
@@ -162,7 +169,7 @@ def test_terms_that_differ_are_named_in_either_order(sibling_value, this_value, 
 
 
 def test_a_term_one_model_lacks_counts_as_zero_under_the_sibling_name():
-    rows = report.second_order_sibling_rows(this_cell(0.0, -0.3), MAPPING, sibling_terms(0.0, 0.0))
+    rows = report.second_order_sibling_rows(this_cell(0.0, -0.3), MAPPING, sibling_terms(0.0, 0.0), sibling_full())
     assert rows[0]["differing"] == [((("NM2", "mobility"), ("NM2", "mobility")), 0.0, -0.3)]
     lines = report._sibling_term_lines("x2", "x1", MAPPING, rows, "liberty/x1.json", "fitted8")
     assert any("NM2 mobility squared +0.000 to -0.300" in line for line in lines)
@@ -171,7 +178,7 @@ def test_a_term_one_model_lacks_counts_as_zero_under_the_sibling_name():
 
 def test_devices_whose_variance_moved_most_come_first():
     # this cell's NM3 (the sibling's NM2) carries 0.16 ps^2 against 0.04
-    row = report.second_order_sibling_rows(this_cell(0.0, 0.0), MAPPING, sibling_terms(0.0, 0.0))[0]
+    row = report.second_order_sibling_rows(this_cell(0.0, 0.0), MAPPING, sibling_terms(0.0, 0.0), sibling_full())[0]
     assert row["moved"][0] == ("NM2", [pytest.approx(0.04), pytest.approx(0.16)])
     assert row["sibling_full"] == pytest.approx(0.7)
     assert row["full"] == pytest.approx((0.36 + 0.09 + 0.16) ** 0.5)
@@ -179,7 +186,7 @@ def test_devices_whose_variance_moved_most_come_first():
 
 def test_a_point_the_sibling_record_lacks_fails():
     with pytest.raises(ReportError, match="no .*hold_rising"):
-        report.second_order_sibling_rows(this_cell(0.0, 0.0), MAPPING, {})
+        report.second_order_sibling_rows(this_cell(0.0, 0.0), MAPPING, {}, {})
 
 
 def transistors(*names):

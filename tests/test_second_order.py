@@ -197,7 +197,7 @@ def scored_item(models, scored=True, monte_carlo_runs=1400, chosen=None, name=(3
     return {"timing_type": "hold_rising", "table": "fall_constraint", "slew": name[0], "load": name[1],
             "scored": scored, "second_order": models, "runs": {"monte_carlo": monte_carlo_runs}, "chosen": chosen,
             "playback_passed": False, "playback_worst": 4.2, "playback_limit": 2.0, "t0": -20.0,
-            "pair_names": [("NM0", "threshold_voltage")]}
+            "pair_names": [("NM0", "threshold_voltage")], "full_method": [1.25]}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -268,6 +268,24 @@ def test_second_order_rows_read_back(tmp_path):
     names, g, hessian, shift, t0 = characterize.read_second_order(_record(tmp_path, [item]), [KEY])[KEY]
     assert names == [("NM0", "threshold_voltage")] and g.tolist() == [1.5] and hessian.tolist() == [[0.6]]
     assert moments(g, hessian)["sigma"] == pytest.approx(math.sqrt(1.5 ** 2 + 0.6 ** 2 / 2))
+
+
+def test_full_method_rows_read_back_apart_from_the_models_own_linear_terms(tmp_path):
+    item = scored_item({"fitted8": figures(g=(1.5,))}, chosen="fitted8")
+    path = _record(tmp_path, [item])
+    names, values = characterize.read_full_method(path, [KEY])[KEY]
+    assert names == [("NM0", "threshold_voltage")] and values.tolist() == [1.25]
+    assert characterize.read_second_order(path, [KEY])[KEY][1].tolist() == [1.5]
+
+
+def test_a_record_without_full_method_rows_fails_with_the_point_named(tmp_path):
+    item = scored_item({"top8": figures()}, chosen="top8")
+    points = characterize.second_order_rows([item])
+    del points[0]["full_method"]
+    path = tmp_path / "second_order.json"
+    path.write_text(json.dumps({"points": points}))
+    with pytest.raises(StudyError, match="320 by 5 ps: no full-method rows"):
+        characterize.read_full_method(path, [KEY])
 
 
 def test_a_missing_second_order_point_fails_with_the_point_named(tmp_path):

@@ -1,6 +1,6 @@
 # evalsigma
 
-evalsigma computes LVF sigma for ASAP7 sequential cells from the intra-cell model of the SSTA article (Improve SSTA library characterisation, the section on intra-cell variation). Each transistor carries its own perturbation of threshold voltage, mobility, gate length and fin thickness, with a declared sigma. The sensitivities are found by central finite differences in ngspice, and the sigma is taken analytically as sqrt(sum (C s)^2). The screened method keeps only the transistors that carry the arc, by the channel charge each conducts in the nominal run, and the parameters that dominate at each point, found by two coherent probes a parameter and output edge. Its sigma is the one written at every grid point, and the full method runs at the compared points to judge it. Setup and hold sigma use the same screen on the run at the nominal constraint, with sensitivities by the implicit function theorem, dt/dP = -(dF/dP) / (dF/dt), on the criterion F of the arc, and steps that shrink (or fall back to a direct search) where a perturbed run would lose the capture. A seeded Monte Carlo run on the same points is the reference for both, and it searches every sample's constraint directly. The tool writes one Liberty file per corner with NLDM tables and ocv_sigma tables that OpenSTA and Yosys read.
+evalsigma computes LVF sigma for ASAP7 sequential cells from the intra-cell model of the SSTA article (Improve SSTA library characterisation, the section on intra-cell variation). Each transistor carries its own perturbation of threshold voltage, mobility, gate length and fin thickness, with a declared sigma. The sensitivities are found by central finite differences in ngspice, and the sigma is taken analytically as sqrt(sum (C s)^2). The screened method keeps only the transistors that carry the arc, by the channel charge each conducts in the nominal run, and the parameters that dominate at each point, found by two coherent probes a parameter and output edge. Its sigma is the one written at every grid point, and the full method runs at the compared points to judge it. Setup and hold sigma use the same screen on two runs, the one at the nominal constraint and the first trial past the cliff where the capture is lost, and keep a transistor that carries charge in either, with sensitivities by the implicit function theorem, dt/dP = -(dF/dP) / (dF/dt), on the criterion F of the arc, and steps that shrink (or fall back to a direct search) where a perturbed run would lose the capture. A seeded Monte Carlo run on the same points is the reference for both, and it searches every sample's constraint directly. The tool writes one Liberty file per corner with NLDM tables and ocv_sigma tables that OpenSTA and Yosys read.
 
 Everything runs on the kit's own files: the RVT SPICE netlist (the extracted .sp), BSIM-CMG through bsimcmg.osdi, the corner's model card, and the header of the kit's SEQ RVT Liberty for units, thresholds and indexes. No table value is copied from a shipped library. The one change made to the kit's netlist is a floor on its extracted resistors. Every resistor below 10 milliohm is written as 10 milliohm, because one of the kit's 10 micro-ohm resistors (r17 of SDFHx1) leaves the KLU solution ill-conditioned, and the header of each written netlist gives the count (doc/budget.md).
 
@@ -17,7 +17,7 @@ Both commands do all set-up on a fresh machine (a venv made from /usr/bin/python
 
 | command | what it does |
 |---|---|
-| `evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R` | full, screened and Monte Carlo sigma (n = 200) at the compared points of every delay and constraint table, with class bounds at the release-wide Bonferroni level, per-point intervals, playback, widened samples, shrunk steps, direct searches and run counts, the second-order constraint model (every candidate at the scored points, the chosen one at every compared constraint point, with its rows in liberty/tt/records/second_order/), and the constraint sigma grid thinned to every other index, in reports/study_tt_CELL.md, three CSV files and a PNG of the errors |
+| `evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R` | full, screened and Monte Carlo sigma (n = 200) at the compared points of every delay and constraint table, with class bounds at the release-wide Bonferroni level, per-point intervals, playback, widened samples, shrunk steps, direct searches and run counts, the kept transistors and runs of the constraint screen on the t0 run alone and on both runs, the second-order constraint model (on DFFHQNx1, where it was chosen, every candidate at the scored points; on every cell the chosen one at every compared constraint point, with its rows in liberty/tt/records/second_order/ and, on a cell with a sibling, its terms beside the sibling's), and the constraint sigma grid thinned to every other index, in reports/study_tt_CELL.md, three CSV files and a PNG of the errors |
 | `evalsigma screen --corner tt --cell CELL --slew 40 --load 5.76` | full and screened sensitivity at one point; it fails on a screening miss, and signoff's planted fault runs it |
 | `python -m evalsigma.timestep --steps 0.5 0.75 0.875 1 1.5 2 --workers 5 --report reports/timestep_tt_DFFHQNx1_ASAP7_75t_R.md` | nominal runs and full sensitivity of CLK to QN at the compared points for each largest internal step, against a 0.5 ps run, with Newton iterations and retries per step |
 | `evalsigma timed-path` | the timed path gate: two DFFHQNx1 through a loaded net (40 ps and 10 fF, 160 ps and 40 fF), the arrival at the second D from OpenSTA on the committed library against one ngspice transient, within 10 % |
