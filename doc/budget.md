@@ -128,6 +128,21 @@ Runs a point of each candidate at the nine scored points, counted as the candida
 
 On average a direct search at 0.01 ps took 5.1 to 8.8 runs, by point. The architecture priced the second-order terms at 300 to 900 runs a point, 7 200 to 21 600 for 24 points, and the chosen model took 14 184.
 
+## Constraint sigma of DFFHQNx1 with the two-sided screen
+
+The screen now also runs the first trial past the cliff at every constraint point, so all four constraint sigma tables of DFFHQNx1 were made again by `evalsigma characterize --corner tt --cells DFFHQNx1_ASAP7_75t_R --part constraint` at a23701d. The first invocation ran on 4 workers for about 2 750 s while 12 workers of DFFHQNx2 jobs shared the eight cores. It was stopped and run again on 8 workers with the DFFHQNx2 jobs paused, and that invocation read back what the first had stored and finished in about 1 800 s. Together they handled about 53 000 runs (the progress count), against an estimate of 51 152. The searches, the full method and many runs of the one-sided screen were read from the point store.
+
+| table | screened runs, 49 points | a point | cliff runs a point | kept transistors a point, t0 run alone and both runs |
+|---|---|---|---|---|
+| hold, D rising | 16 505 | 193 to 699 | 5 to 9 | 13.3 and 16.2 on average |
+| hold, D falling | 6 785 | 96 to 187 | 8 to 13 | 11.2 and 11.7 |
+| setup, D rising | 10 513 | 126 to 536 | 5 to 11 | 12.4 and 15.3 |
+| setup, D falling | 8 158 | 122 to 254 | 7 to 11 | 10.7 and 12.8 |
+
+The four tables took 41 961 screened runs, against 36 243 for the one-sided screen on the restore-first testbench. That is 29 runs a point more, of which 8.5 locate the cliff and run past it. The architecture allowed about 20 a point. On hold with D falling the cliff lies further from t0, so the doubling steps take more runs there than the five that the architecture expected.
+
+The study of DFFHQNx1 at 7ebe324 (`evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R --workers 8`) then took 336 s and simulated 1 566 runs, mostly the screen of the t0 run alone that it runs beside the two-sided one and the direct screened runs between grid points. Every other run, among them the Monte Carlo samples and the second-order terms, was read from the point store.
+
 ## CI
 
 CI runs the tests, builds the library from the committed records and runs signoff whole. The tests simulate afresh at the CI points of every built cell, in a point store that is emptied first: the full and screened sensitivity and 50 Monte Carlo samples at 40 ps and 5.76 fF, a direct screened run at 28 ps and 8.0 fF against the written tables, the four constraint searches at 40 by 40 ps, eight direct constraint searches at 28 by 28 ps and 240 by 240 ps against the written tables, and both input capacitances. The timed path gate simulates two flip-flops through a loaded net twice in ngspice and runs OpenSTA four times. signoff's faults check runs the planted screening fault on a clean and a patched copy.

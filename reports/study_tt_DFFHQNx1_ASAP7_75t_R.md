@@ -1,6 +1,6 @@
 # Study of DFFHQNx1_ASAP7_75t_R at TT
 
-Made by `evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R` at commit c9aa7f4. This invocation took 118 s of wall time on 6 workers (8 cores on the machine) and simulated no run; every run was read from the point store of earlier invocations, so the time is not that of the study's runs. The file is written by evalsigma/report.py.
+Made by `evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R` at commit 7ebe324. This invocation took 336 s of wall time on 8 workers (8 cores on the machine) and simulated 1566 runs; every other run was read from the point store of earlier invocations, so the time is not that of the study's runs. The file is written by evalsigma/report.py.
 
 Runs of the study, simulated now or read from the store, that needed a retry, by kind: none.
 
@@ -135,26 +135,26 @@ The constraint t0 is the committed NLDM value. Sensitivities come from the impli
 
 | class | arc | point | t0 | full | screened | screened against full | Monte Carlo (n) | interval | widened samples | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
-| setup rise | setup_rising rise_constraint | 5 by 5 ps | 10.604 | 1.431 | 1.406 | -1.72 % | 1.312 (200) | 1.082 to 1.641 | 0 | MISS |
-| setup rise | setup_rising rise_constraint | 5 by 320 ps | -11.976 | 8.769 | 8.734 | -0.40 % | 8.726 (200) | 7.200 to 10.920 | 0 | pass |
-| setup rise | setup_rising rise_constraint | 320 by 5 ps | 42.510 | 7.327 | 7.308 | -0.26 % | 7.306 (200) | 6.028 to 9.143 | 0 | pass |
-| setup rise | setup_rising rise_constraint | 320 by 320 ps | 10.523 | 11.165 | 11.117 | -0.43 % | 11.111 (200) | 9.168 to 13.904 | 0 | pass |
-| setup rise | setup_rising rise_constraint | 40 by 40 ps | 10.551 | 1.905 | 1.891 | -0.73 % | 1.818 (200) | 1.500 to 2.275 | 0 | MISS |
-| setup rise | setup_rising rise_constraint | 320 by 40 ps | 32.309 | 7.362 | 7.343 | -0.25 % | 7.673 (200) | 6.331 to 9.603 | 0 | pass |
-| setup fall | setup_rising fall_constraint | 5 by 5 ps | 2.577 | 2.024 | 2.017 | -0.37 % | 1.962 (200) | 1.619 to 2.456 | 0 | MISS |
-| setup fall | setup_rising fall_constraint | 5 by 320 ps | -47.142 | 9.340 | 9.298 | -0.44 % | 8.527 (200) | 7.036 to 10.672 | 0 | pass |
-| setup fall | setup_rising fall_constraint | 320 by 5 ps | 42.477 | 7.069 | 7.050 | -0.27 % | 6.420 (200) | 5.297 to 8.034 | 0 | pass |
-| setup fall | setup_rising fall_constraint | 320 by 320 ps | -14.425 | 12.317 | 12.287 | -0.24 % | 11.561 (200) | 9.539 to 14.468 | 0 | pass |
-| setup fall | setup_rising fall_constraint | 40 by 40 ps | -0.566 | 2.340 | 2.322 | -0.79 % | 2.543 (200) | 2.099 to 3.183 | 0 | MISS |
-| setup fall | setup_rising fall_constraint | 320 by 40 ps | 30.851 | 7.186 | 7.165 | -0.29 % | 7.177 (200) | 5.922 to 8.982 | 0 | pass |
-| hold rise | hold_rising rise_constraint | 5 by 5 ps | -3.992 | 0.515 | 0.480 | -6.72 % | 0.522 (200) | 0.430 to 0.653 | 0 | MISS |
-| hold rise | hold_rising rise_constraint | 5 by 320 ps | 15.669 | 8.622 | 8.593 | -0.34 % | 8.576 (200) | 7.076 to 10.732 | 0 | pass |
-| hold rise | hold_rising rise_constraint | 320 by 5 ps | -27.828 | 6.886 | 6.833 | -0.78 % | 7.176 (200) | 5.921 to 8.980 | 0 | pass |
-| hold rise | hold_rising rise_constraint | 320 by 320 ps | -4.956 | 10.815 | 10.778 | -0.35 % | 10.519 (200) | 8.680 to 13.164 | 0 | pass |
-| hold rise | hold_rising rise_constraint | 40 by 40 ps | -4.729 | 1.762 | 1.731 | -1.74 % | 1.709 (200) | 1.410 to 2.139 | 0 | pass |
-| hold rise | hold_rising rise_constraint | 320 by 40 ps | -21.035 | 6.972 | 6.917 | -0.79 % | 6.271 (200) | 5.174 to 7.847 | 0 | pass |
+| setup rise | setup_rising rise_constraint | 5 by 5 ps | 10.604 | 1.431 | 1.424 | -0.50 % | 1.312 (200) | 1.082 to 1.641 | 0 | MISS |
+| setup rise | setup_rising rise_constraint | 5 by 320 ps | -11.976 | 8.769 | 8.739 | -0.35 % | 8.726 (200) | 7.200 to 10.920 | 0 | pass |
+| setup rise | setup_rising rise_constraint | 320 by 5 ps | 42.510 | 7.327 | 7.312 | -0.20 % | 7.306 (200) | 6.028 to 9.143 | 0 | pass |
+| setup rise | setup_rising rise_constraint | 320 by 320 ps | 10.523 | 11.165 | 11.124 | -0.36 % | 11.111 (200) | 9.168 to 13.904 | 0 | pass |
+| setup rise | setup_rising rise_constraint | 40 by 40 ps | 10.551 | 1.905 | 1.897 | -0.43 % | 1.818 (200) | 1.500 to 2.275 | 0 | MISS |
+| setup rise | setup_rising rise_constraint | 320 by 40 ps | 32.309 | 7.362 | 7.347 | -0.20 % | 7.673 (200) | 6.331 to 9.603 | 0 | pass |
+| setup fall | setup_rising fall_constraint | 5 by 5 ps | 2.577 | 2.024 | 2.021 | -0.16 % | 1.962 (200) | 1.619 to 2.456 | 0 | MISS |
+| setup fall | setup_rising fall_constraint | 5 by 320 ps | -47.142 | 9.340 | 9.299 | -0.44 % | 8.527 (200) | 7.036 to 10.672 | 0 | pass |
+| setup fall | setup_rising fall_constraint | 320 by 5 ps | 42.477 | 7.069 | 7.052 | -0.24 % | 6.420 (200) | 5.297 to 8.034 | 0 | pass |
+| setup fall | setup_rising fall_constraint | 320 by 320 ps | -14.425 | 12.317 | 12.289 | -0.23 % | 11.561 (200) | 9.539 to 14.468 | 0 | pass |
+| setup fall | setup_rising fall_constraint | 40 by 40 ps | -0.566 | 2.340 | 2.326 | -0.63 % | 2.543 (200) | 2.099 to 3.183 | 0 | MISS |
+| setup fall | setup_rising fall_constraint | 320 by 40 ps | 30.851 | 7.186 | 7.167 | -0.26 % | 7.177 (200) | 5.922 to 8.982 | 0 | pass |
+| hold rise | hold_rising rise_constraint | 5 by 5 ps | -3.992 | 0.515 | 0.512 | -0.47 % | 0.522 (200) | 0.430 to 0.653 | 0 | pass |
+| hold rise | hold_rising rise_constraint | 5 by 320 ps | 15.669 | 8.622 | 8.593 | -0.33 % | 8.576 (200) | 7.076 to 10.732 | 0 | pass |
+| hold rise | hold_rising rise_constraint | 320 by 5 ps | -27.828 | 6.886 | 6.861 | -0.37 % | 7.176 (200) | 5.921 to 8.980 | 0 | pass |
+| hold rise | hold_rising rise_constraint | 320 by 320 ps | -4.956 | 10.815 | 10.779 | -0.34 % | 10.519 (200) | 8.680 to 13.164 | 0 | pass |
+| hold rise | hold_rising rise_constraint | 40 by 40 ps | -4.729 | 1.762 | 1.757 | -0.29 % | 1.709 (200) | 1.410 to 2.139 | 0 | pass |
+| hold rise | hold_rising rise_constraint | 320 by 40 ps | -21.035 | 6.972 | 6.946 | -0.37 % | 6.271 (200) | 5.174 to 7.847 | 0 | pass |
 | hold fall | hold_rising fall_constraint | 5 by 5 ps | 11.548 | 0.980 | 0.972 | -0.86 % | 0.936 (200) | 0.773 to 1.172 | 0 | MISS |
-| hold fall | hold_rising fall_constraint | 5 by 320 ps | 55.617 | 8.881 | 8.842 | -0.44 % | 9.194 (200) | 7.586 to 11.506 | 0 | pass |
+| hold fall | hold_rising fall_constraint | 5 by 320 ps | 55.617 | 8.881 | 8.844 | -0.42 % | 9.194 (200) | 7.586 to 11.506 | 0 | pass |
 | hold fall | hold_rising fall_constraint | 320 by 5 ps | -8.236 | 7.998 | 7.956 | -0.52 % | 8.403 (200) | 6.933 to 10.516 | 0 | MISS |
 | hold fall | hold_rising fall_constraint | 320 by 320 ps | 43.577 | 12.126 | 12.044 | -0.67 % | 11.518 (200) | 9.504 to 14.414 | 0 | pass |
 | hold fall | hold_rising fall_constraint | 40 by 40 ps | 15.727 | 2.095 | 2.082 | -0.60 % | 2.020 (200) | 1.667 to 2.528 | 0 | pass |
@@ -175,30 +175,61 @@ Runs of each method at a point as it would need them on its own. Shrunk counts t
 
 | arc | point | runs full, screened, Monte Carlo | full shrunk, direct, recentred | screened shrunk, direct, recentred | slope step (ps) | kept transistors | kept parameters |
 |---|---|---|---|---|---|---|---|
-| setup_rising rise_constraint | 5 by 5 ps | 211, 104, 1132 | 4, 0, 0 | 4, 0, 0 | 0.25 | 12 | threshold_voltage, mobility, gate_length |
-| setup_rising rise_constraint | 5 by 320 ps | 1106, 455, 1764 | 0, 96, 0 | 0, 28, 0 | 0.03125 (unsettled) | 14 | threshold_voltage, fin_thickness |
-| setup_rising rise_constraint | 320 by 5 ps | 217, 126, 1340 | 5, 0, 0 | 5, 0, 0 | 0.5 | 14 | threshold_voltage, fin_thickness, mobility |
-| setup_rising rise_constraint | 320 by 320 ps | 475, 351, 1750 | 25, 8, 0 | 10, 8, 0 | 0.0625 | 15 | threshold_voltage, fin_thickness |
-| setup_rising rise_constraint | 40 by 40 ps | 239, 142, 1228 | 10, 0, 0 | 9, 0, 0 | 0.125 | 12 | threshold_voltage, fin_thickness, mobility |
-| setup_rising rise_constraint | 320 by 40 ps | 253, 162, 1381 | 8, 1, 0 | 7, 1, 0 | 0.25 | 13 | threshold_voltage, fin_thickness, mobility |
-| setup_rising fall_constraint | 5 by 5 ps | 247, 160, 1186 | 11, 0, 0 | 11, 0, 0 | 0.125 | 10 | threshold_voltage, mobility, gate_length, fin_thickness |
-| setup_rising fall_constraint | 5 by 320 ps | 365, 214, 1696 | 21, 4, 0 | 7, 4, 0 | 0.0625 | 12 | threshold_voltage, fin_thickness |
-| setup_rising fall_constraint | 320 by 5 ps | 219, 122, 1286 | 7, 0, 0 | 7, 0, 0 | 0.5 | 14 | threshold_voltage, mobility, gate_length |
-| setup_rising fall_constraint | 320 by 320 ps | 304, 211, 1380 | 16, 2, 0 | 14, 2, 0 | 0.25 | 13 | threshold_voltage, fin_thickness, mobility |
-| setup_rising fall_constraint | 40 by 40 ps | 223, 102, 1155 | 6, 0, 0 | 6, 0, 0 | 0.25 | 9 | threshold_voltage, mobility, fin_thickness |
-| setup_rising fall_constraint | 320 by 40 ps | 256, 157, 1314 | 10, 1, 0 | 8, 1, 0 | 0.25 | 13 | threshold_voltage, mobility, gate_length |
-| hold_rising rise_constraint | 5 by 5 ps | 261, 166, 1014 | 14, 0, 0 | 12, 0, 0 | 0.03125 | 13 | threshold_voltage, mobility, fin_thickness |
-| hold_rising rise_constraint | 5 by 320 ps | 1414, 558, 2145 | 0, 96, 0 | 0, 30, 0 | 0.03125 (unsettled) | 15 | threshold_voltage, fin_thickness |
-| hold_rising rise_constraint | 320 by 5 ps | 282, 159, 1444 | 15, 1, 0 | 10, 1, 0 | 0.125 | 14 | threshold_voltage, fin_thickness |
-| hold_rising rise_constraint | 320 by 320 ps | 621, 482, 2142 | 29, 11, 4 | 11, 10, 4 | 0.03125 | 16 | threshold_voltage, fin_thickness |
-| hold_rising rise_constraint | 40 by 40 ps | 339, 232, 1137 | 20, 2, 0 | 13, 2, 0 | 0.03125 | 12 | threshold_voltage, fin_thickness, mobility |
-| hold_rising rise_constraint | 320 by 40 ps | 370, 245, 1514 | 21, 4, 0 | 10, 4, 0 | 0.0625 | 14 | threshold_voltage, fin_thickness |
-| hold_rising fall_constraint | 5 by 5 ps | 227, 118, 1080 | 8, 0, 0 | 8, 0, 0 | 0.125 | 11 | threshold_voltage, mobility, gate_length |
-| hold_rising fall_constraint | 5 by 320 ps | 283, 154, 1458 | 14, 1, 0 | 9, 1, 0 | 0.125 | 12 | threshold_voltage, fin_thickness |
-| hold_rising fall_constraint | 320 by 5 ps | 233, 108, 1314 | 10, 0, 0 | 9, 0, 0 | 0.5 | 13 | threshold_voltage, mobility |
-| hold_rising fall_constraint | 320 by 320 ps | 275, 168, 1407 | 13, 2, 0 | 10, 2, 0 | 0.5 | 11 | threshold_voltage, mobility, fin_thickness |
-| hold_rising fall_constraint | 40 by 40 ps | 223, 114, 1108 | 7, 0, 0 | 7, 0, 0 | 0.25 | 11 | threshold_voltage, mobility, gate_length |
-| hold_rising fall_constraint | 320 by 40 ps | 235, 110, 1301 | 12, 0, 0 | 11, 0, 0 | 0.5 | 13 | threshold_voltage, mobility |
+| setup_rising rise_constraint | 5 by 5 ps | 211, 126, 1132 | 4, 0, 0 | 4, 0, 0 | 0.25 | 14 | threshold_voltage, mobility, gate_length |
+| setup_rising rise_constraint | 5 by 320 ps | 1106, 536, 1764 | 0, 96, 0 | 0, 34, 0 | 0.03125 (unsettled) | 17 | threshold_voltage, fin_thickness |
+| setup_rising rise_constraint | 320 by 5 ps | 217, 149, 1340 | 5, 0, 0 | 5, 0, 0 | 0.5 | 16 | threshold_voltage, fin_thickness, mobility |
+| setup_rising rise_constraint | 320 by 320 ps | 475, 381, 1750 | 25, 8, 0 | 13, 8, 0 | 0.0625 | 18 | threshold_voltage, fin_thickness |
+| setup_rising rise_constraint | 40 by 40 ps | 239, 170, 1228 | 10, 0, 0 | 10, 0, 0 | 0.125 | 15 | threshold_voltage, fin_thickness, mobility |
+| setup_rising rise_constraint | 320 by 40 ps | 253, 185, 1381 | 8, 1, 0 | 7, 1, 0 | 0.25 | 15 | threshold_voltage, fin_thickness, mobility |
+| setup_rising fall_constraint | 5 by 5 ps | 247, 186, 1186 | 11, 0, 0 | 11, 0, 0 | 0.125 | 12 | threshold_voltage, mobility, fin_thickness, gate_length |
+| setup_rising fall_constraint | 5 by 320 ps | 365, 233, 1696 | 21, 4, 0 | 9, 4, 0 | 0.0625 | 14 | threshold_voltage, fin_thickness |
+| setup_rising fall_constraint | 320 by 5 ps | 219, 145, 1286 | 7, 0, 0 | 7, 0, 0 | 0.5 | 16 | threshold_voltage, mobility, gate_length |
+| setup_rising fall_constraint | 320 by 320 ps | 304, 233, 1380 | 16, 2, 0 | 14, 2, 0 | 0.25 | 15 | threshold_voltage, fin_thickness, mobility |
+| setup_rising fall_constraint | 40 by 40 ps | 223, 124, 1155 | 6, 0, 0 | 6, 0, 0 | 0.25 | 11 | threshold_voltage, mobility, fin_thickness |
+| setup_rising fall_constraint | 320 by 40 ps | 256, 180, 1314 | 10, 1, 0 | 8, 1, 0 | 0.25 | 15 | threshold_voltage, mobility, gate_length |
+| hold_rising rise_constraint | 5 by 5 ps | 261, 199, 1014 | 14, 0, 0 | 14, 0, 0 | 0.03125 | 16 | threshold_voltage, mobility, fin_thickness |
+| hold_rising rise_constraint | 5 by 320 ps | 1414, 617, 2145 | 0, 96, 0 | 0, 34, 0 | 0.03125 (unsettled) | 17 | threshold_voltage, fin_thickness |
+| hold_rising rise_constraint | 320 by 5 ps | 282, 193, 1444 | 15, 1, 0 | 12, 1, 0 | 0.125 | 18 | threshold_voltage, fin_thickness |
+| hold_rising rise_constraint | 320 by 320 ps | 621, 503, 2142 | 29, 11, 4 | 13, 10, 4 | 0.03125 | 18 | threshold_voltage, fin_thickness |
+| hold_rising rise_constraint | 40 by 40 ps | 339, 278, 1137 | 20, 2, 0 | 16, 2, 0 | 0.03125 | 16 | threshold_voltage, fin_thickness, mobility |
+| hold_rising rise_constraint | 320 by 40 ps | 370, 265, 1514 | 21, 4, 0 | 12, 4, 0 | 0.0625 | 17 | threshold_voltage, fin_thickness |
+| hold_rising fall_constraint | 5 by 5 ps | 227, 126, 1080 | 8, 0, 0 | 8, 0, 0 | 0.125 | 11 | threshold_voltage, mobility, gate_length |
+| hold_rising fall_constraint | 5 by 320 ps | 283, 173, 1458 | 14, 1, 0 | 10, 1, 0 | 0.125 | 14 | threshold_voltage, fin_thickness |
+| hold_rising fall_constraint | 320 by 5 ps | 233, 120, 1314 | 10, 0, 0 | 9, 0, 0 | 0.5 | 13 | threshold_voltage, mobility |
+| hold_rising fall_constraint | 320 by 320 ps | 275, 181, 1407 | 13, 2, 0 | 10, 2, 0 | 0.5 | 11 | threshold_voltage, mobility, fin_thickness |
+| hold_rising fall_constraint | 40 by 40 ps | 223, 125, 1108 | 7, 0, 0 | 7, 0, 0 | 0.25 | 11 | threshold_voltage, mobility, gate_length |
+| hold_rising fall_constraint | 320 by 40 ps | 235, 123, 1301 | 12, 0, 0 | 11, 0, 0 | 0.5 | 13 | threshold_voltage, mobility |
+
+### The screen on both sides of the cliff
+
+The charge screen keeps a transistor whose channel charge reaches the fraction of the reference in the t0 run or in the first trial past the cliff, where the capture is lost. The cliff is bracketed by steps from t0 that double from 0.8 ps and then bisected to 0.1 ps; the trial past it has no output edge, so its window closes as long after its clock ramp starts as the t0 run's did. The screen of the t0 run alone is run beside it for this table; the library uses the two-sided one.
+
+| arc | point | t0 (ps) | trial past the cliff (ps) | cliff runs | kept, t0 run alone | kept, both runs | kept only past the cliff | screened runs, t0 run alone | screened runs, both | screened against full, t0 run alone | screened against full, both |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| setup_rising rise_constraint | 5 by 5 ps | 10.604 | 7.204 | 10 | 12 | 14 | NM7 NM16 | 104 | 126 | -1.72 % | -0.50 % |
+| setup_rising rise_constraint | 5 by 320 ps | -11.976 | -12.576 | 5 | 14 | 17 | NM6 NM16 NM17 | 455 | 536 | -0.40 % | -0.35 % |
+| setup_rising rise_constraint | 320 by 5 ps | 42.510 | 36.760 | 11 | 14 | 16 | NM7 NM16 | 126 | 149 | -0.26 % | -0.20 % |
+| setup_rising rise_constraint | 320 by 320 ps | 10.523 | 9.423 | 6 | 15 | 18 | NM6 NM16 NM17 | 351 | 381 | -0.43 % | -0.36 % |
+| setup_rising rise_constraint | 40 by 40 ps | 10.551 | 8.751 | 8 | 12 | 15 | NM7 NM16 NM17 | 142 | 170 | -0.73 % | -0.43 % |
+| setup_rising rise_constraint | 320 by 40 ps | 32.309 | 28.359 | 11 | 13 | 15 | NM7 NM16 | 162 | 185 | -0.25 % | -0.20 % |
+| setup_rising fall_constraint | 5 by 5 ps | 2.577 | -1.423 | 10 | 10 | 12 | NM4 NM5 | 160 | 186 | -0.37 % | -0.16 % |
+| setup_rising fall_constraint | 5 by 320 ps | -47.142 | -48.742 | 7 | 12 | 14 | NM4 NM5 | 214 | 233 | -0.44 % | -0.44 % |
+| setup_rising fall_constraint | 320 by 5 ps | 42.477 | 36.877 | 11 | 14 | 16 | NM4 NM5 | 122 | 145 | -0.27 % | -0.24 % |
+| setup_rising fall_constraint | 320 by 320 ps | -14.425 | -19.025 | 10 | 13 | 15 | NM4 NM5 | 211 | 233 | -0.24 % | -0.23 % |
+| setup_rising fall_constraint | 40 by 40 ps | -0.566 | -4.166 | 10 | 9 | 11 | NM4 NM5 | 102 | 124 | -0.79 % | -0.63 % |
+| setup_rising fall_constraint | 320 by 40 ps | 30.851 | 25.651 | 11 | 13 | 15 | NM4 NM5 | 157 | 180 | -0.29 % | -0.26 % |
+| hold_rising rise_constraint | 5 by 5 ps | -3.992 | -4.592 | 5 | 13 | 16 | NM4 NM5 NM18 | 166 | 199 | -6.72 % | -0.47 % |
+| hold_rising rise_constraint | 5 by 320 ps | 15.669 | 15.369 | 5 | 15 | 17 | NM4 NM5 | 558 | 617 | -0.34 % | -0.33 % |
+| hold_rising rise_constraint | 320 by 5 ps | -27.828 | -30.028 | 8 | 14 | 18 | NM4 NM5 NM12 NM18 | 159 | 193 | -0.78 % | -0.37 % |
+| hold_rising rise_constraint | 320 by 320 ps | -4.956 | -5.356 | 5 | 16 | 18 | NM4 NM5 | 482 | 503 | -0.35 % | -0.34 % |
+| hold_rising rise_constraint | 40 by 40 ps | -4.729 | -5.379 | 6 | 12 | 16 | NM4 NM5 NM15 NM18 | 232 | 278 | -1.74 % | -0.29 % |
+| hold_rising rise_constraint | 320 by 40 ps | -21.035 | -22.635 | 6 | 14 | 17 | NM4 NM5 NM18 | 245 | 265 | -0.79 % | -0.37 % |
+| hold_rising fall_constraint | 5 by 5 ps | 11.548 | 8.648 | 8 | 11 | 11 | none | 118 | 126 | -0.86 % | -0.86 % |
+| hold_rising fall_constraint | 5 by 320 ps | 55.617 | 53.967 | 9 | 12 | 14 | NM6 NM16 | 154 | 173 | -0.44 % | -0.42 % |
+| hold_rising fall_constraint | 320 by 5 ps | -8.236 | -20.236 | 12 | 13 | 13 | none | 108 | 120 | -0.52 % | -0.52 % |
+| hold_rising fall_constraint | 320 by 320 ps | 43.577 | 35.127 | 13 | 11 | 11 | none | 168 | 181 | -0.67 % | -0.67 % |
+| hold_rising fall_constraint | 40 by 40 ps | 15.727 | 11.927 | 11 | 11 | 11 | none | 114 | 125 | -0.60 % | -0.60 % |
+| hold_rising fall_constraint | 320 by 40 ps | 0.843 | -10.107 | 13 | 13 | 13 | none | 110 | 123 | -0.52 % | -0.52 % |
 
 ### Constraint playback
 
@@ -251,36 +282,36 @@ At every compared constraint point the model gains second-order terms, with P in
 | setup_rising rise_constraint | 320 by 5 ps | linear | 2.718 MISS | 0.075 | 7.327 | 0 | 0 | 217 | +0.352 (+0.293 to +0.411) | -0.008 (-0.345 to +0.329) | 1340 |
 | setup_rising rise_constraint | 320 by 5 ps | top8 | 0.382 pass | 0.016 | 7.338 (+0.15 %) | +0.321 | +0.069 | 236 (45) | +0.352 (+0.293 to +0.411) | -0.008 (-0.345 to +0.329) | 1340 |
 | setup_rising rise_constraint | 320 by 5 ps | top12 | 0.441 pass | 0.015 | 7.338 (+0.15 %) | +0.340 | +0.069 | 478 (91) | +0.352 (+0.293 to +0.411) | -0.008 (-0.345 to +0.329) | 1340 |
-| setup_rising rise_constraint | 320 by 5 ps | threshold_kept | 0.538 pass | 0.017 | 7.338 (+0.15 %) | +0.323 | +0.064 | 629 (120) | +0.352 (+0.293 to +0.411) | -0.008 (-0.345 to +0.329) | 1340 |
-| setup_rising rise_constraint | 320 by 5 ps | diagonal_kept | 0.381 pass | 0.014 | 7.338 (+0.15 %) | +0.347 | +0.069 | 588 (115) | +0.352 (+0.293 to +0.411) | -0.008 (-0.345 to +0.329) | 1340 |
+| setup_rising rise_constraint | 320 by 5 ps | threshold_kept | 0.520 pass | 0.018 | 7.338 (+0.15 %) | +0.320 | +0.064 | 804 (153) | +0.352 (+0.293 to +0.411) | -0.008 (-0.345 to +0.329) | 1340 |
+| setup_rising rise_constraint | 320 by 5 ps | diagonal_kept | 0.366 pass | 0.014 | 7.338 (+0.15 %) | +0.344 | +0.069 | 648 (127) | +0.352 (+0.293 to +0.411) | -0.008 (-0.345 to +0.329) | 1340 |
 | setup_rising rise_constraint | 320 by 5 ps | fitted8 | 0.443 pass | 0.017 | 7.332 (+0.07 %) | +0.296 | +0.062 | 559 (91) | +0.352 (+0.293 to +0.411) | -0.008 (-0.345 to +0.329) | 1340 |
 | setup_rising rise_constraint | 320 by 5 ps | held8 | 0.434 pass | 0.018 | 7.337 (+0.13 %) | +0.308 | +0.074 | 559 (91) | +0.352 (+0.293 to +0.411) | -0.008 (-0.345 to +0.329) | 1340 |
 | setup_rising fall_constraint | 320 by 320 ps | linear | 2.971 MISS | 0.046 | 12.317 | 0 | 0 | 304 | +0.129 (+0.057 to +0.200) | +0.051 (-0.286 to +0.388) | 1380 |
 | setup_rising fall_constraint | 320 by 320 ps | top8 | 1.837 pass | 0.025 | 12.327 (+0.08 %) | -0.006 | +0.001 | 266 (45) | +0.129 (+0.057 to +0.200) | +0.051 (-0.286 to +0.388) | 1380 |
 | setup_rising fall_constraint | 320 by 320 ps | top12 | 1.894 pass | 0.022 | 12.328 (+0.09 %) | +0.028 | +0.002 | 519 (91) | +0.129 (+0.057 to +0.200) | +0.051 (-0.286 to +0.388) | 1380 |
-| setup_rising fall_constraint | 320 by 320 ps | threshold_kept | 1.479 pass | 0.019 | 12.328 (+0.09 %) | +0.077 | +0.002 | 591 (105) | +0.129 (+0.057 to +0.200) | +0.051 (-0.286 to +0.388) | 1380 |
-| setup_rising fall_constraint | 320 by 320 ps | diagonal_kept | 1.890 pass | 0.024 | 12.327 (+0.09 %) | +0.049 | +0.001 | 576 (107) | +0.129 (+0.057 to +0.200) | +0.051 (-0.286 to +0.388) | 1380 |
+| setup_rising fall_constraint | 320 by 320 ps | threshold_kept | 1.480 pass | 0.018 | 12.328 (+0.09 %) | +0.097 | +0.002 | 756 (136) | +0.129 (+0.057 to +0.200) | +0.051 (-0.286 to +0.388) | 1380 |
+| setup_rising fall_constraint | 320 by 320 ps | diagonal_kept | 1.896 pass | 0.024 | 12.327 (+0.09 %) | +0.068 | +0.001 | 636 (119) | +0.129 (+0.057 to +0.200) | +0.051 (-0.286 to +0.388) | 1380 |
 | setup_rising fall_constraint | 320 by 320 ps | fitted8 | 1.564 pass | 0.029 | 12.387 (+0.57 %) | +0.052 | +0.001 | 652 (91) | +0.129 (+0.057 to +0.200) | +0.051 (-0.286 to +0.388) | 1380 |
 | setup_rising fall_constraint | 320 by 320 ps | held8 | 1.841 pass | 0.030 | 12.328 (+0.09 %) | +0.088 | -0.005 | 652 (91) | +0.129 (+0.057 to +0.200) | +0.051 (-0.286 to +0.388) | 1380 |
 | setup_rising fall_constraint | 320 by 40 ps | linear | 2.456 MISS | 0.070 | 7.186 | 0 | 0 | 256 | +0.317 (+0.262 to +0.371) | +0.181 (-0.156 to +0.518) | 1314 |
 | setup_rising fall_constraint | 320 by 40 ps | top8 | 0.502 pass | 0.014 | 7.193 (+0.10 %) | +0.280 | +0.052 | 237 (45) | +0.317 (+0.262 to +0.371) | +0.181 (-0.156 to +0.518) | 1314 |
 | setup_rising fall_constraint | 320 by 40 ps | top12 | 0.384 pass | 0.011 | 7.194 (+0.11 %) | +0.297 | +0.051 | 474 (91) | +0.317 (+0.262 to +0.371) | +0.181 (-0.156 to +0.518) | 1314 |
-| setup_rising fall_constraint | 320 by 40 ps | threshold_kept | 0.425 pass | 0.014 | 7.193 (+0.10 %) | +0.277 | +0.051 | 547 (105) | +0.317 (+0.262 to +0.371) | +0.181 (-0.156 to +0.518) | 1314 |
-| setup_rising fall_constraint | 320 by 40 ps | diagonal_kept | 0.495 pass | 0.014 | 7.193 (+0.10 %) | +0.279 | +0.052 | 550 (107) | +0.317 (+0.262 to +0.371) | +0.181 (-0.156 to +0.518) | 1314 |
+| setup_rising fall_constraint | 320 by 40 ps | threshold_kept | 0.442 pass | 0.013 | 7.194 (+0.11 %) | +0.289 | +0.051 | 708 (136) | +0.317 (+0.262 to +0.371) | +0.181 (-0.156 to +0.518) | 1314 |
+| setup_rising fall_constraint | 320 by 40 ps | diagonal_kept | 0.462 pass | 0.014 | 7.193 (+0.10 %) | +0.291 | +0.052 | 610 (119) | +0.317 (+0.262 to +0.371) | +0.181 (-0.156 to +0.518) | 1314 |
 | setup_rising fall_constraint | 320 by 40 ps | fitted8 | 0.586 pass | 0.015 | 7.224 (+0.53 %) | +0.287 | +0.043 | 539 (91) | +0.317 (+0.262 to +0.371) | +0.181 (-0.156 to +0.518) | 1314 |
 | setup_rising fall_constraint | 320 by 40 ps | held8 | 0.473 pass | 0.014 | 7.194 (+0.11 %) | +0.302 | +0.043 | 539 (91) | +0.317 (+0.262 to +0.371) | +0.181 (-0.156 to +0.518) | 1314 |
 | hold_rising rise_constraint | 320 by 5 ps | linear | 2.117 MISS | 0.067 | 6.886 | 0 | 0 | 282 | -0.235 (-0.294 to -0.176) | +0.149 (-0.188 to +0.486) | 1444 |
 | hold_rising rise_constraint | 320 by 5 ps | top8 | 0.432 pass | 0.015 | 6.893 (+0.09 %) | -0.177 | -0.055 | 253 (45) | -0.235 (-0.294 to -0.176) | +0.149 (-0.188 to +0.486) | 1444 |
 | hold_rising rise_constraint | 320 by 5 ps | top12 | 0.373 pass | 0.012 | 6.893 (+0.09 %) | -0.160 | -0.055 | 493 (91) | -0.235 (-0.294 to -0.176) | +0.149 (-0.188 to +0.486) | 1444 |
-| hold_rising rise_constraint | 320 by 5 ps | threshold_kept | 0.571 pass | 0.017 | 6.892 (+0.09 %) | -0.139 | -0.051 | 637 (120) | -0.235 (-0.294 to -0.176) | +0.149 (-0.188 to +0.486) | 1444 |
-| hold_rising rise_constraint | 320 by 5 ps | diagonal_kept | 0.443 pass | 0.015 | 6.893 (+0.09 %) | -0.147 | -0.055 | 484 (91) | -0.235 (-0.294 to -0.176) | +0.149 (-0.188 to +0.486) | 1444 |
+| hold_rising rise_constraint | 320 by 5 ps | threshold_kept | 0.619 pass | 0.016 | 6.893 (+0.09 %) | -0.123 | -0.052 | 994 (190) | -0.235 (-0.294 to -0.176) | +0.149 (-0.188 to +0.486) | 1444 |
+| hold_rising rise_constraint | 320 by 5 ps | diagonal_kept | 0.454 pass | 0.015 | 6.893 (+0.09 %) | -0.142 | -0.055 | 554 (105) | -0.235 (-0.294 to -0.176) | +0.149 (-0.188 to +0.486) | 1444 |
 | hold_rising rise_constraint | 320 by 5 ps | fitted8 | 0.353 pass | 0.014 | 6.904 (+0.25 %) | -0.199 | -0.052 | 599 (91) | -0.235 (-0.294 to -0.176) | +0.149 (-0.188 to +0.486) | 1444 |
 | hold_rising rise_constraint | 320 by 5 ps | held8 | 0.349 pass | 0.015 | 6.893 (+0.10 %) | -0.196 | -0.056 | 599 (91) | -0.235 (-0.294 to -0.176) | +0.149 (-0.188 to +0.486) | 1444 |
 | hold_rising rise_constraint | 320 by 320 ps | linear | 2.819 MISS | 0.054 | 10.815 | 0 | 0 | 621 | -0.007 (-0.086 to +0.072) | +0.090 (-0.247 to +0.427) | 2142 |
 | hold_rising rise_constraint | 320 by 320 ps | top8 | 0.798 pass | 0.018 | 10.825 (+0.09 %) | -0.060 | +0.010 | 298 (45) | -0.007 (-0.086 to +0.072) | +0.090 (-0.247 to +0.427) | 2142 |
 | hold_rising rise_constraint | 320 by 320 ps | top12 | 0.750 pass | 0.015 | 10.826 (+0.10 %) | -0.069 | +0.009 | 555 (91) | -0.007 (-0.086 to +0.072) | +0.090 (-0.247 to +0.427) | 2142 |
-| hold_rising rise_constraint | 320 by 320 ps | threshold_kept | 0.672 pass | 0.015 | 10.826 (+0.10 %) | -0.037 | +0.008 | 870 (153) | -0.007 (-0.086 to +0.072) | +0.090 (-0.247 to +0.427) | 2142 |
-| hold_rising rise_constraint | 320 by 320 ps | diagonal_kept | 0.675 pass | 0.017 | 10.826 (+0.09 %) | -0.030 | +0.010 | 523 (93) | -0.007 (-0.086 to +0.072) | +0.090 (-0.247 to +0.427) | 2142 |
+| hold_rising rise_constraint | 320 by 320 ps | threshold_kept | 0.746 pass | 0.015 | 10.826 (+0.10 %) | -0.037 | +0.008 | 1063 (190) | -0.007 (-0.086 to +0.072) | +0.090 (-0.247 to +0.427) | 2142 |
+| hold_rising rise_constraint | 320 by 320 ps | diagonal_kept | 0.674 pass | 0.017 | 10.826 (+0.09 %) | -0.031 | +0.010 | 559 (101) | -0.007 (-0.086 to +0.072) | +0.090 (-0.247 to +0.427) | 2142 |
 | hold_rising rise_constraint | 320 by 320 ps | fitted8 | 0.566 pass | 0.017 | 10.836 (+0.19 %) | -0.063 | +0.007 | 787 (91) | -0.007 (-0.086 to +0.072) | +0.090 (-0.247 to +0.427) | 2142 |
 | hold_rising rise_constraint | 320 by 320 ps | held8 | 0.705 pass | 0.018 | 10.826 (+0.10 %) | -0.089 | +0.009 | 787 (91) | -0.007 (-0.086 to +0.072) | +0.090 (-0.247 to +0.427) | 2142 |
 | hold_rising fall_constraint | 320 by 5 ps | linear | 4.656 MISS | 0.113 | 7.998 | 0 | 0 | 233 | +0.507 (+0.395 to +0.619) | +0.093 (-0.243 to +0.430) | 1314 |
@@ -349,14 +380,14 @@ The written sigma table (7 by 7) and the same table on every other index (5, 20,
 
 | arc | point | direct | 7 by 7 | error | every other index | error | limit |
 |---|---|---|---|---|---|---|---|
-| setup_rising rise_constraint | 28 by 28 ps | 1.522 | 1.588 | +4.35 % pass | 1.676 | +10.14 % MISS | 0.100 |
-| setup_rising rise_constraint | 240 by 240 ps | 8.597 | 8.763 | +1.93 % pass | 8.972 | +4.37 % pass | 0.430 |
-| setup_rising fall_constraint | 28 by 28 ps | 2.026 | not written (left out at characterisation) | | | | |
-| setup_rising fall_constraint | 240 by 240 ps | 9.441 | not written (left out at characterisation) | | | | |
-| hold_rising rise_constraint | 28 by 28 ps | 1.271 | not written (left out at characterisation) | | | | |
-| hold_rising rise_constraint | 240 by 240 ps | 8.338 | not written (left out at characterisation) | | | | |
-| hold_rising fall_constraint | 28 by 28 ps | 1.629 | 1.689 | +3.70 % pass | 1.770 | +8.67 % MISS | 0.100 |
-| hold_rising fall_constraint | 240 by 240 ps | 9.361 | 9.574 | +2.27 % pass | 9.816 | +4.86 % pass | 0.468 |
+| setup_rising rise_constraint | 28 by 28 ps | 1.530 | 1.597 | +4.37 % pass | 1.686 | +10.19 % MISS | 0.100 |
+| setup_rising rise_constraint | 240 by 240 ps | 8.602 | 8.768 | +1.93 % pass | 8.978 | +4.37 % pass | 0.430 |
+| setup_rising fall_constraint | 28 by 28 ps | 2.031 | 2.088 | +2.85 % pass | 2.194 | +8.06 % MISS | 0.102 |
+| setup_rising fall_constraint | 240 by 240 ps | 9.443 | 9.592 | +1.58 % pass | 9.735 | +3.10 % pass | 0.472 |
+| hold_rising rise_constraint | 28 by 28 ps | 1.297 | 1.327 | +2.25 % pass | 1.355 | +4.45 % pass | 0.100 |
+| hold_rising rise_constraint | 240 by 240 ps | 8.339 | 8.470 | +1.58 % pass | 8.697 | +4.29 % pass | 0.417 |
+| hold_rising fall_constraint | 28 by 28 ps | 1.629 | 1.689 | +3.70 % pass | 1.770 | +8.68 % MISS | 0.100 |
+| hold_rising fall_constraint | 240 by 240 ps | 9.361 | 9.582 | +2.36 % pass | 9.817 | +4.87 % pass | 0.468 |
 
 ## Screening misses
 
@@ -365,9 +396,6 @@ A screening miss is a dropped pair holding at least 1 % of the full variance at 
 | arc | table | point | transistor | parameter | share | screened against full |
 |---|---|---|---|---|---|---|
 | CLK_QN | cell_rise | 320 ps 46.08 fF | NM0 | fin_thickness | 1.03 % | -0.63 % |
-| setup_rising | rise_constraint | 5 by 5 ps | NM7 | threshold_voltage | 1.67 % | -1.72 % |
-| hold_rising | rise_constraint | 5 by 5 ps | NM18 | threshold_voltage | 11.33 % | -6.72 % |
-| hold_rising | rise_constraint | 40 by 40 ps | NM18 | threshold_voltage | 2.61 % | -1.74 % |
 
 ## Misses of the bounds
 
@@ -375,7 +403,6 @@ A screening miss is a dropped pair holding at least 1 % of the full variance at 
 - constraint: setup_rising rise_constraint at 40 by 40 ps: second-order (fitted8) sigma +2.58 % from the first-order one, over 1 %
 - constraint: setup_rising fall_constraint at 5 by 5 ps: second-order (fitted8) sigma -2.33 % from the first-order one, over 1 %
 - constraint: setup_rising fall_constraint at 40 by 40 ps: second-order (fitted8) sigma +3.46 % from the first-order one, over 1 %
-- constraint: hold_rising rise_constraint at 5 by 5 ps: screened sigma -6.72 % from full, over 3 %
 - constraint: hold_rising fall_constraint at 5 by 5 ps: second-order (fitted8) sigma +3.63 % from the first-order one, over 1 %
 - constraint: hold_rising fall_constraint at 320 by 5 ps: second-order (fitted8) sigma +1.82 % from the first-order one, over 1 %
 
