@@ -288,11 +288,11 @@ Fourth round
        moves with the offset. A transistor passing the fraction in either run is kept.
      - tests/test_constraint_sigma.py: on made-up criteria with known cliffs (from just below t0 to just
        inside the last doubling) the located run lies within 0.1 ps past the cliff, a cliff just past the
-       last doubling fails with the point named, and a located run that captures with its currents saved
-       fails. tests/test_constraint.py: a trial without an output edge takes the given closing time and never
-       an open window (it fails without one), and a closing time outside the trial fails. The studies of
-       both flip-flops give the kept transistors and runs of the t0 screen and of the two-sided one at every
-       compared constraint point.
+       last doubling fails with the point named, a located run that captures with its currents saved
+       fails, and a transistor that passes the fraction in one run only is kept, whichever run it is. tests/test_constraint.py: a trial without an output edge takes the given closing time and never
+       an open window (it fails without one), and a closing time outside the trial fails. The study of
+       DFFHQNx1 gives the kept transistors, runs and screened error of the t0 screen and of the two-sided
+       one at every compared constraint point; DFFHQNx2's study with the two-sided screen is not run yet.
    * - Q2
      - Terms at five points let a whole table in.
      - high

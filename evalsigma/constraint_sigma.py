@@ -187,6 +187,14 @@ def _kept(charges, stage, fraction, table):
         raise ConstraintSigmaError(str(error)) from error
 
 
+def both_sides(charges, past, stage, fraction, table):
+    """Transistors kept by the t0 run's charges, by the charges past the cliff and by either, each run
+    against its own reference; also both references."""
+    kept_t0, references_t0 = _kept(charges, stage, fraction, table)
+    kept_past, references_past = _kept(past, stage, fraction, table)
+    return kept_t0 | kept_past, kept_t0, kept_past, references_t0[table], references_past[table]
+
+
 def screened_task(session, cache, task):
     """The two-sided charge screen, the coherent probes and the kept pairs' coefficients at one constraint
     point. A transistor is kept when its charge passes the fraction in the t0 run or in the first trial past
@@ -198,10 +206,9 @@ def screened_task(session, cache, task):
     charged = constraint.evaluate(session, cache, context, task.point, task.t0, (), task.restore, devices)
     waves = constraint.flip_flop_waves(context, task.point, task.t0)[1]
     closes_after = charged["closes"] - waves["stored"] / constraint.PS
-    kept_t0, references_t0 = _kept(charged["charges"], stage, task.fraction, table)
     past = past_cliff(session, cache, context, task, devices, closes_after)
-    kept_past, references_past = _kept(past["charges"], stage, task.fraction, table)
-    kept = kept_t0 | kept_past
+    kept, kept_t0, kept_past, reference_t0, reference_past = both_sides(charged["charges"], past["charges"], stage,
+                                                                        task.fraction, table)
     f0, gradient = _gradient(criterion, task)
 
     screen = _screen(criterion, task, kept, f0, gradient)
@@ -211,7 +218,7 @@ def screened_task(session, cache, task):
               "carrying_t0": [name for name in devices if name in kept_t0],
               "carrying_past": [name for name in devices if name in kept_past],
               "charges": charged["charges"], "charges_past": past["charges"],
-              "reference": list(references_t0[table]), "reference_past": list(references_past[table]),
+              "reference": list(reference_t0), "reference_past": list(reference_past),
               "cliff": {key: past[key] for key in ("offset", "captured_offset", "runs")},
               "closes_after": closes_after,
               "parameters": screen["parameters"], "estimates": screen["estimates"], "probes": screen["probes"],

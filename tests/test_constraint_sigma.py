@@ -173,3 +173,23 @@ def test_past_cliff_run_that_captures_with_its_charges_saved_fails(monkeypatch):
     monkeypatch.setattr(constraint_sigma.constraint, "evaluate", evaluate)
     with pytest.raises(constraint_sigma.ConstraintSigmaError, match="captured when its charges were saved"):
         constraint_sigma.past_cliff(None, None, None, Task(point, 12.0, (), ()), ("NM2",), 30.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_transistor_passing_in_either_run_is_kept(order):
+    # NM18 passes the fraction only past the cliff, NM7 only in the t0 run; each run has its own reference
+    # outside the output stage (NM0), and NM11 is the stage.
+    t0 = {"NM0": 1.0, "NM7": 0.15, "NM18": 0.077, "NM11": 5.0, "NM3": 0.05}
+    past = {"NM0": 0.9, "NM7": 0.02, "NM18": 0.124, "NM11": 0.1, "NM3": 0.05}
+    runs = (t0, past)[::order]
+    kept, first, second, reference_first, reference_second = constraint_sigma.both_sides(*runs, {"NM11"}, 0.1,
+                                                                                          "rise_constraint")
+    assert kept == {"NM0", "NM7", "NM18", "NM11"}
+    assert (first, second)[::order] == ({"NM0", "NM7", "NM11"}, {"NM0", "NM18", "NM11"})
+    assert (reference_first, reference_second)[::order] == (("NM0", 1.0), ("NM0", 0.9))
+
+
+def test_a_run_whose_devices_outside_the_stage_carry_nothing_fails():
+    past = {"NM0": 0.0, "NM11": 0.4}
+    with pytest.raises(constraint_sigma.ConstraintSigmaError, match="no transistor outside the output stage"):
+        constraint_sigma.both_sides({"NM0": 1.0, "NM11": 0.4}, past, {"NM11"}, 0.1, "rise_constraint")

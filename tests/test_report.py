@@ -180,6 +180,10 @@ def test_devices_whose_variance_moved_most_come_first():
     # this cell's NM3 (the sibling's NM2) carries 0.16 ps^2 against 0.04
     row = report.second_order_sibling_rows(this_cell(0.0, 0.0), MAPPING, sibling_terms(0.0, 0.0), sibling_full())[0]
     assert row["moved"][0] == ("NM2", [pytest.approx(0.04), pytest.approx(0.16)])
+    # and in the other order NM0 falls from 0.36 to 0.01 ps^2, which moves most
+    other = report.second_order_sibling_rows(this_cell(0.0, 0.0, g=(0.1, 0.3, 0.2)), MAPPING,
+                                             sibling_terms(0.0, 0.0), sibling_full())[0]
+    assert other["moved"][0] == ("NM0", [pytest.approx(0.36), pytest.approx(0.01)])
     assert row["sibling_full"] == pytest.approx(0.7)
     assert row["full"] == pytest.approx((0.36 + 0.09 + 0.16) ** 0.5)
 
