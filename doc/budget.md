@@ -159,3 +159,4 @@ CI runs the tests, builds the library from the committed records and runs signof
 | the same, at commit 1d4647a with the trial-first constraint testbench, its gap test, the resistor floor and the split of study.py, while a study ran on the other six cores | 2 | 1 104 s, of which pytest 898 s (836 passed, 3 expected failures) and signoff's faults check 172 s |
 | the same, at commit bf99962 with the second-order model (fitted8 built and played back at 40 by 40 ps in both CI tables, 513 and 475 runs) and the compared point 320 by 40 ps, with the cores otherwise idle but for a 2-minute read-back study on the other six | 2 | 1 520 s, of which pytest 1 286 s (928 passed, 3 expected failures) and signoff's faults check 197 s |
 | the same, at commit 7652d31 with the two-sided constraint screen (the CI constraint sigma sample and the between-point checks of all four DFFHQNx1 constraint sigma tables locate the cliff and run past it), while twelve workers of DFFHQNx2 runs used the other six cores | 2 | 1 687 s, of which pytest 1 466 s (975 passed, 3 expected failures) and signoff's faults check 186 s |
+| the same, at commit b79f31f with the DFFHQNx1 study of the two-sided screen committed | 2 | 1 803 s, of which pytest 1 572 s (975 passed, 3 expected failures) and signoff's faults check 188 s |
