@@ -39,8 +39,9 @@ We have not timed `make characterize` on both cells from an empty store. The wal
 | DFFHQNx1 | NLDM delay, transition and constraint tables, CLK to QN sigma and pin capacitance, from an empty store | 8 | 1 322 s | `evalsigma characterize --corner tt --workers 8`, with no commit given (the figure came into doc/budget.md with d815217) | no other load |
 | DFFHQNx1 | constraint tables and constraint sigma, every constraint run simulated anew and the delay runs read from the store | 8 | 5 380 s | `evalsigma characterize --corner tt --workers 8` at commit 4927145 | a Monte Carlo job at nice 19 on the same cores for most of the run |
 | DFFHQNx2 | the whole cell, from a store that held no DFFHQNx2 run | 7 | 7 134 s | `evalsigma characterize --corner tt --cells DFFHQNx2_ASAP7_75t_R --workers 7` at commit 713058c with the DFFHQNx2 description added | a job running Monte Carlo samples on the eighth core |
+| DFFHQNx2 | constraint sigma with the two-sided screen (the searches, the full method at the 24 compared points and the screen at all 196 constraint points), from an empty store | 8 | 6 520 s | `evalsigma characterize --corner tt --cells DFFHQNx2_ASAP7_75t_R --part constraint --workers 8` at commit b79f31f | no other load |
 
-The three figures add up to 13 836 s (3 h 51 min). That sum is not a measurement, because the runs were made at different commits with other work on the machine. All three runs also predate the resistor floor (commit dc6e524).
+The first three figures add up to 13 836 s (3 h 51 min). That sum is not a measurement, because the runs were made at different commits with other work on the machine. Those three runs also predate the resistor floor (commit dc6e524); the fourth does not, and it gives the constraint sigma of DFFHQNx2 alone.
 
 A stopped characterisation resumes from build/tt/points, and only the runs that are missing there are simulated. A run is stored under a key of its whole deck, with the netlist and the model card by their content, so a changed netlist or deck template starts every affected run over. The floor, for example, changed every written netlist.
 

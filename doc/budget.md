@@ -143,6 +143,19 @@ The four tables took 41 961 screened runs, against 36 243 for the one-sided scre
 
 The study of DFFHQNx1 at 7ebe324 (`evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R --workers 8`) then took 336 s and simulated 1 566 runs, mostly the screen of the t0 run alone that it runs beside the two-sided one and the direct screened runs between grid points. Every other run, among them the Monte Carlo samples and the second-order terms, was read from the point store.
 
+## Constraint sigma of DFFHQNx2 with the two-sided screen
+
+`evalsigma characterize --corner tt --cells DFFHQNx2_ASAP7_75t_R --part constraint --workers 8` ran at b79f31f from an empty point store, because the store was lost with the machine, with no other load on the eight cores. It took 6 520 s of wall time and handled 64 599 runs (the progress count), against an estimate of 54 092: the 196 signed searches took 251 s and 2 421 runs, the full method at the 24 compared points 1 621 s and 13 314 runs, and the screen at every grid point 4 646 s and 48 864 runs. Its searched constraint values equal those of the committed record to the last digit.
+
+| table | screened runs, 49 points | a point | cliff runs a point | kept transistors a point, t0 run alone and both runs |
+|---|---|---|---|---|
+| hold, D rising | 18 009 | 198 to 792 | 5 to 9 | 13.8 and 17.2 on average |
+| hold, D falling | 9 041 | 123 to 268 | 6 to 13 | 14.3 and 15.4 |
+| setup, D rising | 13 576 | 157 to 630 | 5 to 11 | 13.9 and 16.3 |
+| setup, D falling | 8 238 | 128 to 240 | 6 to 11 | 10.8 and 13.4 |
+
+At the 24 compared points the screened sigma lies 0.19 % to 0.80 % under the full one (build/tt/screening/DFFHQNx2_ASAP7_75t_R.json of that run).
+
 ## CI
 
 CI runs the tests, builds the library from the committed records and runs signoff whole. The tests simulate afresh at the CI points of every built cell, in a point store that is emptied first: the full and screened sensitivity and 50 Monte Carlo samples at 40 ps and 5.76 fF, a direct screened run at 28 ps and 8.0 fF against the written tables, the four constraint searches at 40 by 40 ps, eight direct constraint searches at 28 by 28 ps and 240 by 240 ps against the written tables, and both input capacitances. The timed path gate simulates two flip-flops through a loaded net twice in ngspice and runs OpenSTA four times. signoff's faults check runs the planted screening fault on a clean and a patched copy.
@@ -160,3 +173,4 @@ CI runs the tests, builds the library from the committed records and runs signof
 | the same, at commit bf99962 with the second-order model (fitted8 built and played back at 40 by 40 ps in both CI tables, 513 and 475 runs) and the compared point 320 by 40 ps, with the cores otherwise idle but for a 2-minute read-back study on the other six | 2 | 1 520 s, of which pytest 1 286 s (928 passed, 3 expected failures) and signoff's faults check 197 s |
 | the same, at commit 7652d31 with the two-sided constraint screen (the CI constraint sigma sample and the between-point checks of all four DFFHQNx1 constraint sigma tables locate the cliff and run past it), while twelve workers of DFFHQNx2 runs used the other six cores | 2 | 1 687 s, of which pytest 1 466 s (975 passed, 3 expected failures) and signoff's faults check 186 s |
 | the same, at commit b79f31f with the DFFHQNx1 study of the two-sided screen committed | 2 | 1 803 s, of which pytest 1 572 s (975 passed, 3 expected failures) and signoff's faults check 188 s |
+| the same, at commit c28d290 with the four DFFHQNx2 constraint sigma tables in the record (CI checks all four between points), while the DFFHQNx2 study ran eight workers on all eight cores | 2 | 2 487 s, of which pytest 2 224 s (975 passed, 3 expected failures) and signoff's faults check 228 s |
