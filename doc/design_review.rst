@@ -289,10 +289,11 @@ Fourth round
      - tests/test_constraint_sigma.py: on made-up criteria with known cliffs (from just below t0 to just
        inside the last doubling) the located run lies within 0.1 ps past the cliff, a cliff just past the
        last doubling fails with the point named, a located run that captures with its currents saved
-       fails, and a transistor that passes the fraction in one run only is kept, whichever run it is. tests/test_constraint.py: a trial without an output edge takes the given closing time and never
-       an open window (it fails without one), and a closing time outside the trial fails. The study of
-       DFFHQNx1 gives the kept transistors, runs and screened error of the t0 screen and of the two-sided
-       one at every compared constraint point; DFFHQNx2's study with the two-sided screen is not run yet.
+       fails, and a transistor that passes the fraction in one run only is kept, whichever run it is.
+       tests/test_constraint.py: a trial without an output edge takes the given closing time and never
+       an open window (it fails without one), and a closing time outside the trial fails. The studies of
+       DFFHQNx1 and DFFHQNx2 give the kept transistors, runs and screened error of the t0 screen and of
+       the two-sided one at every compared constraint point.
    * - Q2
      - Terms at five points let a whole table in.
      - high
@@ -315,8 +316,9 @@ Fourth round
        configured model is not the one the rule picks. DFFHQNx2 is the cell it was not chosen on.
      - tests/test_second_order.py: the cheaper passing candidate wins with the costs in either order, a miss
        at one scored point or a cost equal to the Monte Carlo's rules a candidate out, and unequal
-       magnitudes of C s in both orders pick the same pairs. The DFFHQNx1 study scores every candidate at seven points.
-       DFFHQNx2 is not played back with the chosen model yet (signoff/pending).
+       magnitudes of C s in both orders pick the same pairs. The DFFHQNx1 study scores every candidate at
+       seven points. The DFFHQNx2 study plays the chosen model back at its 24 compared points, unscored;
+       it misses at two of them (signoff/pending).
    * - Q4
      - The budget contradicted its own measurements.
      - medium
