@@ -156,6 +156,17 @@ The study of DFFHQNx1 at 7ebe324 (`evalsigma study --corner tt --cell DFFHQNx1_A
 
 At the 24 compared points the screened sigma lies 0.19 % to 0.80 % under the full one (build/tt/screening/DFFHQNx2_ASAP7_75t_R.json of that run).
 
+The study of DFFHQNx2 at c28d290 (`evalsigma study --corner tt --cell DFFHQNx2_ASAP7_75t_R --workers 8`) followed at once on the same store. It took 7 142 s of wall time on 8 workers and simulated 54 487 of the 81 317 runs it handled (the progress estimate was 68 636); the full method and the screened runs at the compared points were read from the characterisation's runs. CI ran on two of the eight cores for its first 41 minutes. At the 24 compared constraint points, by the report's constraint CSV:
+
+| method | runs, 24 points | a point |
+|---|---|---|
+| full | 11 906 | 235 to 1 496 |
+| screened, both runs | 6 911 | 137 to 732 |
+| of which locating the cliff | 200 | 5 to 13 |
+| screened, t0 run alone (run beside it for the report) | 6 058 | 108 to 610 |
+| Monte Carlo, 200 samples | 34 973 | 1 072 to 2 192 |
+| fitted8 | 14 400 | 467 to 820 |
+
 ## CI
 
 CI runs the tests, builds the library from the committed records and runs signoff whole. The tests simulate afresh at the CI points of every built cell, in a point store that is emptied first: the full and screened sensitivity and 50 Monte Carlo samples at 40 ps and 5.76 fF, a direct screened run at 28 ps and 8.0 fF against the written tables, the four constraint searches at 40 by 40 ps, eight direct constraint searches at 28 by 28 ps and 240 by 240 ps against the written tables, and both input capacitances. The timed path gate simulates two flip-flops through a loaded net twice in ngspice and runs OpenSTA four times. signoff's faults check runs the planted screening fault on a clean and a patched copy.
