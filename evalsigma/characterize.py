@@ -12,14 +12,15 @@ from . import kit as kitmod
 from . import progress as progressmod
 from . import sensitivity as sensitivitymod
 from . import screening, variation
-from .common import (BUILD, COMMITTED, DELAY_CLASSES, Setup, StudyError, _centre, _index_of, _record_path,
+from .common import (BUILD, COMMITTED, Setup, StudyError, _centre, _index_of, _record_path,
                      _where_constraint, _where_delay, arc_name, cell_names, centre_point, committed_record,
-                     compare_constraint, constraint_point, constraint_study_points, full_constraint, full_rows,
+                     compare_constraint, constraint_point, delay_classes, constraint_study_points, full_constraint, full_rows,
                      nominal_delays, passing_sigma, playback_miss, record_signs, screened_constraint, screened_miss,
                      screened_points, second_order_miss, signs_of, study_points, write_json)
 from .config import indexes
 
 def delay_record(setup, delay):
+    setup = setup.for_arc(delay)
     header = setup.kit.header
     slews, loads = indexes(header, "delay")
     points = [(slew, load) for slew in slews for load in loads]
@@ -86,7 +87,9 @@ def constraint_entries(setup, with_sigma=True, chosen=None):
     return entries, rows, screened, summaries
 
 
-def characterize_cell(setup):
+def characterize_cell(setup, chosen=None):
+    """The whole record of one cell, with the constraint sigma of every table or of the chosen (timing_type,
+    table) pairs."""
     description = setup.cell.description
     delays = []
     rows = []
@@ -98,7 +101,7 @@ def characterize_cell(setup):
         rows.extend(delay_rows)
         screened.extend(screened_rows)
         summaries[arc_name(delay)] = summary
-    constraints, constraint_rows, constraint_screened, constraint_summary = constraint_entries(setup)
+    constraints, constraint_rows, constraint_screened, constraint_summary = constraint_entries(setup, chosen=chosen)
     rows.extend(constraint_rows)
     screened.extend(constraint_screened)
     summaries.update(constraint_summary)
@@ -155,8 +158,11 @@ def _kept_build(setup, rows, summaries):
 
 
 def sigma_tables(text):
-    """(timing_type, table) pairs from 'setup_rising:rise_constraint,hold_rising:fall_constraint'."""
+    """(timing_type, table) pairs from 'setup_rising:rise_constraint,hold_rising:fall_constraint', or none from
+    'none'."""
     chosen = set()
+    if text.strip() == "none":
+        return chosen
     for item in text.split(","):
         timing_type, _, table = item.strip().partition(":")
         if not timing_type or table not in constraint_sigma.TABLES:
@@ -169,8 +175,9 @@ def sigma_tables(text):
 def characterize(corner, requested, workers, part="all", chosen=None):
     if part not in PARTS:
         raise StudyError(f"unknown part {part!r}; known: {', '.join(PARTS)}")
-    if chosen is not None and part != "constraint":
-        raise StudyError("constraint sigma tables can be chosen only with the part constraint")
+    if chosen is not None and part == "constraint_tables":
+        raise StudyError("constraint sigma tables cannot be chosen with the part constraint_tables, which makes "
+                         "no sigma")
     kit = kitmod.locate("asap7", corner)
     setups = [Setup(corner, name, workers) for name in cell_names(kit, requested)]
     for setup in setups:
@@ -189,7 +196,7 @@ def characterize(corner, requested, workers, part="all", chosen=None):
     for setup in setups:
         name = setup.cell.name
         if part == "all":
-            record, rows, screened, summaries = characterize_cell(setup)
+            record, rows, screened, summaries = characterize_cell(setup, chosen)
             centre = _centre_rows(kit, screened)
         else:
             record, rows, screened, summaries = characterize_part(setup, committed[name], part, chosen)
@@ -226,7 +233,7 @@ def left_out_tables(results, verdicts, constraints, constraint_verdicts):
     against full), with its reasons."""
     found = {}
     for arc, items in results.items():
-        for table, name in DELAY_CLASSES.items():
+        for table, name in delay_classes(items[0]["group"]).items():
             reasons = [str(miss) for miss in verdicts[arc][name].misses]
             for item in items:
                 where = _where_delay(table, item)

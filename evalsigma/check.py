@@ -6,8 +6,8 @@ from . import kit as kitmod
 from . import progress as progressmod
 from . import sensitivity as sensitivitymod
 from . import screening
-from .common import (BUILD, COMMITTED, CONSTRAINT_BETWEEN, DELAY_CLASSES, SIGMA_BETWEEN, Setup, StudyError,
-                     _entries, _index_of, _record_path, arc_name, between_limit, cell_names, interpolated,
+from .common import (BUILD, COMMITTED, CONSTRAINT_BETWEEN, SIGMA_BETWEEN, Setup, StudyError,
+                     _entries, _index_of, delay_classes, _record_path, arc_name, between_limit, cell_names, interpolated,
                      nominal_delays, screened_at, screened_points, signs_from_record)
 from .characterize import left_out_constraints
 from .config import grids
@@ -50,8 +50,8 @@ def check_delay(setup, record, tolerance, failures, lines):
     """Nominal, screened and full sigma and the Monte Carlo comparison at the CI delay point."""
     point = tuple(float(value) for value in grids()["ci"]["delay_point"])
     count = int(grids()["ci"]["delay_samples"])
-    nominal = nominal_delays(setup, [point])
     for delay, entry in zip(setup.cell.description["delay"], record["delay"]):
+        nominal = nominal_delays(setup.for_arc(delay), [point])
         screened = screened_at(setup, delay, point, nominal)
         found = screening_lines(setup.cell.name, arc_name(delay), point, *screened[1:3])
         lines.extend(found)
@@ -63,7 +63,7 @@ def check_delay(setup, record, tolerance, failures, lines):
         result = compared_point(setup, delay, point, count, screened)
         verdicts = class_verdicts([result])
         for table, values in result["tables"].items():
-            verdict = verdicts[DELAY_CLASSES[table]]
+            verdict = verdicts[delay_classes(delay['group'])[table]]
             lines.append(f"{setup.cell.name} {arc_name(delay)} {table}: full {values['full']:.4f} ps, screened "
                          f"{values['screened']:.4f} ps, Monte Carlo {values['monte_carlo']:.4f} ps (n {count}), "
                          f"class bound {verdict.bound:.4f} ps, playback worst {values['playback_worst']:.3f} ps "
@@ -76,9 +76,9 @@ def screen_check(corner, cell, slew, load, workers):
     """Full and screened sensitivity at one point; the lines and any screening miss."""
     setup = Setup(corner, cell, workers)
     point = (float(slew), float(load))
-    nominal = nominal_delays(setup, [point])
     lines = []
     for delay in setup.cell.description["delay"]:
+        nominal = nominal_delays(setup.for_arc(delay), [point])
         _, screen, verdict, _ = screened_at(setup, delay, point, nominal)
         lines.extend(screening_lines(setup.cell.name, arc_name(delay), point, screen, verdict))
     return lines, [line.strip() for line in lines if "screening miss" in line]
@@ -134,8 +134,8 @@ def check_delay_sample(setup, record, tolerance, failures, lines):
     """Nominal tables and the screened sigma at the CI delay point against the record, the screen signed by the
     record's probe signs; no full method and no Monte Carlo."""
     point = tuple(float(value) for value in grids()["ci"]["delay_point"])
-    nominal = nominal_delays(setup, [point])
     for delay, entry in zip(setup.cell.description["delay"], record["delay"]):
+        nominal = nominal_delays(setup.for_arc(delay), [point])
         where = f"{setup.cell.name} {arc_name(delay)}"
         screens, screened = screened_points(setup, delay, [point], nominal, signs_from_record(entry, where))
         _compare_delay_entry(where, entry, point, nominal[point],
@@ -254,8 +254,8 @@ def check_between(setup, record, failures, lines):
     """Bilinear interpolation of the written sigma tables against a direct screened run off the grid."""
     slew, load = (float(value) for value in grids()["between"]["delay_point"])
     point = (slew, load)
-    nominal = nominal_delays(setup, [point])
     for delay, entry in zip(setup.cell.description["delay"], record["delay"]):
+        nominal = nominal_delays(setup.for_arc(delay), [point])
         signs = signs_from_record(entry, f"{setup.cell.name} {arc_name(delay)}")
         screens, screened = screened_points(setup, delay, [point], nominal, signs)
         direct = screening.screened_sigma(screens[point], screened[point])

@@ -33,8 +33,9 @@ def main(argv=None):
                               help="all, or only the constraint tables and their sigma (constraint), or only the "
                               "constraint tables (constraint_tables), kept with the rest of the committed record")
     characterize.add_argument("--sigma-tables", type=_sigma_tables, default=None,
-                              help="with --part constraint, only these constraint sigma tables, as "
-                              "TIMING_TYPE:TABLE,... (for example setup_rising:rise_constraint)")
+                              help="only these constraint sigma tables, as TIMING_TYPE:TABLE,... (for example "
+                              "setup_rising:rise_constraint), or none; the full method still runs at the centre of "
+                              "every table for the probe signs")
 
     liberty = commands.add_parser("liberty", help="write the Liberty from the committed records")
     liberty.add_argument("--corner", default="tt")

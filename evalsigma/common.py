@@ -1,3 +1,5 @@
+import copy
+import dataclasses
 import json
 from pathlib import Path
 
@@ -53,6 +55,12 @@ class Setup:
         self.runner = Runner(runs or self.folder, self.kit.osdi, workers=workers, quiet=quiet)
         self.pairs = variation.perturbations(self.kit, self.cell.transistors)
 
+    def for_arc(self, delay):
+        """The same set-up, runner and pairs with its delay runs on one delay arc of the cell."""
+        other = copy.copy(self)
+        other.context = dataclasses.replace(self.context, arc=delay)
+        return other
+
 
 def nominal_delays(setup, points):
     return nominalmod.nominal_delays(setup.context, setup.runner, points)
@@ -68,7 +76,8 @@ def centre_point(header):
 
 
 def full_rows(setup, delay, points, nominal):
-    return sensitivitymod.full_clock_to_output(setup.context, setup.runner, points, setup.pairs, nominal,
+    setup = setup.for_arc(delay)
+    return sensitivitymod.full_delay(setup.context, setup.runner, points, setup.pairs, nominal,
                                                arc_name(delay))
 
 
@@ -76,7 +85,7 @@ def signs_of(setup, delay, centre_rows=None):
     """Probe signs from the full method's cell delay coefficients at the arc's centre point."""
     centre = centre_point(setup.kit.header)
     if centre_rows is None:
-        centre_rows = full_rows(setup, delay, [centre], nominal_delays(setup, [centre]))
+        centre_rows = full_rows(setup, delay, [centre], nominal_delays(setup.for_arc(delay), [centre]))
     return screening.probe_signs(centre_rows, arc_name(delay), *centre)
 
 
@@ -108,6 +117,7 @@ def signs_from_record(entry, where):
 
 def screened_points(setup, delay, points, nominal, signs):
     """The screen and the screened central-difference rows at each point."""
+    setup = setup.for_arc(delay)
     screens = screening.screen_points(setup, points, nominal, signs)
     return screens, screening.screened_sensitivity(setup, screens, nominal, arc_name(delay))
 
@@ -231,12 +241,10 @@ def interpolated(entry, kind, table, x1, x2, where):
 
 # CLASSES
 
-DELAY_CLASSES = {
-    "cell_rise": "clock_to_output rise",
-    "cell_fall": "clock_to_output fall",
-    "rise_transition": "transition rise",
-    "fall_transition": "transition fall",
-}
+def delay_classes(group):
+    """Arc class of each delay table of an arc of one group (clock_to_output or data_to_output)."""
+    return {"cell_rise": f"{group} rise", "cell_fall": f"{group} fall",
+            "rise_transition": "transition rise", "fall_transition": "transition fall"}
 
 
 CONSTRAINT_CLASSES = {("setup", "rise_constraint"): "setup rise", ("setup", "fall_constraint"): "setup fall",

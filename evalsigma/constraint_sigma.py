@@ -5,6 +5,7 @@ import numpy as np
 
 from . import constraint, implicit, montecarlo, screening
 from .sensitivity import Row, sigma
+from .stimulus import PS
 from .variation import PARAMETERS
 
 TABLES = ("rise_constraint", "fall_constraint")
@@ -204,8 +205,7 @@ def screened_task(session, cache, task):
     table = task.point.table
     stage = set(task.stage)
     charged = constraint.evaluate(session, cache, context, task.point, task.t0, (), task.restore, devices)
-    waves = constraint.flip_flop_waves(context, task.point, task.t0)[1]
-    closes_after = charged["closes"] - waves["stored"] / constraint.PS
+    closes_after = charged["closes"] - constraint.trial_windows(context, task.point, task.t0)["ramp"] / PS
     past = past_cliff(session, cache, context, task, devices, closes_after)
     kept, kept_t0, kept_past, reference_t0, reference_past = both_sides(charged["charges"], past["charges"], stage,
                                                                         task.fraction, table)

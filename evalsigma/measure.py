@@ -5,8 +5,8 @@ class MeasureError(RuntimeError):
     pass
 
 
-def crossings(time, value, level, direction):
-    """Times where value crosses level, by linear interpolation; direction 'rise' or 'fall'."""
+def waveform(time, value):
+    """time and value as float arrays, or MeasureError where they are missing or garbled."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape or time.size < 2:
@@ -15,6 +15,12 @@ def crossings(time, value, level, direction):
         raise MeasureError("waveform holds NaN or infinite samples")
     if np.any(np.diff(time) < 0):
         raise MeasureError("waveform time is not monotonic")
+    return time, value
+
+
+def crossings(time, value, level, direction):
+    """Times where value crosses level, by linear interpolation; direction 'rise' or 'fall'."""
+    time, value = waveform(time, value)
     above = value >= level
     if direction == "rise":
         index = np.nonzero(~above[:-1] & above[1:])[0]

@@ -77,11 +77,11 @@ def sample_perturbations(pairs, draws):
 
 def sample_jobs(context, slew, load, pairs, draws, nominal_result, batch=BATCH):
     """Clock-to-output jobs of a few samples each, every sample applying all its pairs at once."""
-    _, windows, _ = nominalmod.clock_to_output_waves(context, slew, load)
+    _, windows, _ = nominalmod.delay_waves(context, slew, load)
     stop = stop_after(nominal_result, windows)
     restore = tuple(sorted({(pair.transistor, pair.instance_parameter, pair.nominal) for pair in pairs}))
     runs = sample_perturbations(pairs, draws)
-    return [nominalmod.clock_to_output_job(context, slew, load, runs[start:start + batch], restore, stop=stop)
+    return [nominalmod.delay_job(context, slew, load, runs[start:start + batch], restore, stop=stop)
             for start in range(0, len(runs), batch)]
 
 

@@ -41,6 +41,7 @@ class Context:
     kit: object
     cell: object
     netlist: object
+    arc: dict = None        # delay arc of the runs; the cell's first delay arc when None
 
     @property
     def header(self):
@@ -77,6 +78,10 @@ def _edge_end(edge, header):
     return ends(edge, header.thresholds, header.slew_derate)[1]
 
 
+def delay_arc(context):
+    return context.arc or context.cell.description["delay"][0]
+
+
 def clock_to_output_waves(context, slew, load):
     """Two captures on one run: the output edge for data 1, then for data 0."""
     cell = context.cell.description
@@ -111,17 +116,65 @@ def clock_to_output_waves(context, slew, load):
     return waves, windows, windows[-1][3] / PS
 
 
+def transparent_waves(context, slew, load):
+    """The clock holds the latch open, and the data pin rises and then falls at the index slew."""
+    cell = context.cell.description
+    header = context.header
+    open_level = 1 if cell["active_edge"] == "rise" else 0
+    output_rises = not cell["inverting"]
+    windows = []
+    data_edges = []
+
+    # The open latch passes the data pin's low level from the operating point, which writes the old value.
+    time = 20.0
+    for rising in (True, False):
+        edge = Edge(time + _half(slew, header, rising), rising, slew)
+        data_edges.append(edge)
+        end = _edge_end(edge, header) + settle(load)
+        output_edge = "rise" if rising == output_rises else "fall"
+        windows.append((output_edge, "rise" if rising else "fall", (edge.time - 1.0) * PS, end * PS, time * PS))
+        time = end + 60.0
+    waves = {cell["clock"]: (open_level, []), cell["data"]: (0, data_edges)}
+    return waves, windows, windows[-1][3] / PS
+
+
 def _half(slew, header, rising):
     start, end = ends(Edge(0.0, rising, slew), header.thresholds, header.slew_derate)
     return end
 
 
-def measure_clock_to_output(vectors, vdd, thresholds, derate, clock, output, windows):
+# Stimulus families of the delay arcs, by the arc's group in the cell description
+BENCHES = {
+    "clock_to_output": ("clock_to_output.sp", clock_to_output_waves, "clock"),
+    "data_to_output": ("latch_transparent.sp", transparent_waves, "data"),
+}
+
+
+def bench(context):
+    """Deck template, waveform function and the reference pin of the context's delay arc."""
+    arc = delay_arc(context)
+    group = arc.get("group")
+    if group not in BENCHES:
+        raise cellmod.CellError(f"{context.cell.name} {arc.get('related')} to {arc.get('pin')}: no testbench for "
+                                f"delay group {group!r}; known: {', '.join(BENCHES)}")
+    template, waves, role = BENCHES[group]
+    reference = context.cell.description[role]
+    if arc.get("related") != reference:
+        raise cellmod.CellError(f"{context.cell.name}: the {group} arc is related to {arc.get('related')}, but its "
+                                f"testbench drives the edge from {reference}")
+    return template, waves, reference
+
+
+def delay_waves(context, slew, load):
+    return bench(context)[1](context, slew, load)
+
+
+def measure_delay(vectors, vdd, thresholds, derate, reference, output, windows):
     time = vectors["time"]
     result = {}
     for output_edge, reference_edge, after, before, *_ in windows:
         delay, transition, finish = edge_delay(
-            time, vectors[clock.lower()], vectors[output.lower()], vdd, thresholds,
+            time, vectors[reference.lower()], vectors[output.lower()], vdd, thresholds,
             reference_edge, output_edge, after, before, derate, what=output)
         result[f"cell_{output_edge}"] = delay / PS
         result[f"{output_edge}_transition"] = transition / PS
@@ -134,39 +187,41 @@ def current_vector(device):
     return f"@n.xdut.{device.lower()}[ids]"
 
 
-def clock_to_output_job(context, slew, load, perturbations=((),), nominal=(), stop=None, devices=(), state=0):
+def delay_job(context, slew, load, perturbations=((),), nominal=(), stop=None, devices=(), state=0):
     """devices are transistors whose channel current is saved and integrated (evalsigma.screening).
     state is the data value whose stored state is held at the operating point. The set-up capture
     writes 0, so a state of 1 starts the run in the other stored state."""
     cell = context.cell.description
-    waves, windows, end = clock_to_output_waves(context, slew, load)
-    saves = [f"v({cell['clock']})", f"v({cell['output']})"] + [current_vector(device) for device in devices]
+    template, waves_of, reference = bench(context)
+    waves, windows, end = waves_of(context, slew, load)
+    saves = [f"v({reference})", f"v({cell['output']})"] + [current_vector(device) for device in devices]
     initial = cellmod.initial_state(context.cell, state, context.vdd)
-    deck, identity = context.deck("clock_to_output.sp", waves, load, saves, initial)
+    deck, identity = context.deck(template, waves, load, saves, initial)
     header = context.header
     settings = (
-        ("clock", cell["clock"]),
         ("derate", header.slew_derate),
         ("output", cell["output"]),
+        ("reference", reference),
         ("thresholds", tuple(sorted(header.thresholds.items()))),
         ("vdd", context.vdd),
         ("windows", tuple(windows)),
     )
-    measure = "evalsigma.nominal:measure_clock_to_output_job"
+    measure = "evalsigma.nominal:measure_delay_job"
     if devices:
         measure = "evalsigma.screening:measure_charges"
         settings += (("devices", tuple(devices)),)
-    return Job(label=f"{context.cell.name} clock_to_output {slew:g} ps {load:g} fF",
+    arc = delay_arc(context)
+    return Job(label=f"{context.cell.name} {arc['related']} to {arc['pin']} {slew:g} ps {load:g} fF",
                deck=deck, identity=identity, step=STEP, maximum_step=MAXIMUM_STEP, stop=(stop or end) * PS,
                measure=measure, settings=settings, perturbations=tuple(perturbations), nominal=tuple(nominal))
 
 
-def measure_clock_to_output_job(vectors, vdd, thresholds, derate, clock, output, windows):
-    return measure_clock_to_output(vectors, vdd, dict(thresholds), derate, clock, output, windows)
+def measure_delay_job(vectors, vdd, thresholds, derate, reference, output, windows):
+    return measure_delay(vectors, vdd, dict(thresholds), derate, reference, output, windows)
 
 
 def nominal_delays(context, runner, points):
-    """Nominal clock-to-output measurements at each (slew, load) point."""
-    jobs = [clock_to_output_job(context, slew, load) for slew, load in points]
+    """Nominal measurements of the context's delay arc at each (slew, load) point."""
+    jobs = [delay_job(context, slew, load) for slew, load in points]
     results = runner.run(jobs, title=f"{context.cell.name} nominal delay")
     return {point: result[0] for point, result in zip(points, results)}

@@ -28,7 +28,7 @@ def floor_runs(setup, points):
     runs = []
     for slew, load in points:
         for resistors, netlist in netlists:
-            job = nominal.clock_to_output_job(replace(setup.context, netlist=netlist), slew, load)
+            job = nominal.delay_job(replace(setup.context, netlist=netlist), slew, load)
             result = setup.runner.run([job], title=f"{resistors} {slew:g} ps {load:g} fF")[0][0]
             runs.append((slew, load, resistors, result, setup.runner.statistics(job)[0]))
     return runs
@@ -74,7 +74,7 @@ def main(argv=None):
         print("\n".join(floor_table(floor_runs(setup, FLOOR_POINTS))))
         return
 
-    job = nominal.clock_to_output_job(setup.context, arguments.slew, arguments.load)
+    job = nominal.delay_job(setup.context, arguments.slew, arguments.load)
     folder = common.BUILD / "tt" / "price"
     folder.mkdir(parents=True, exist_ok=True)
     simulated_ns = job.stop * 1e9

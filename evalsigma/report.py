@@ -11,7 +11,7 @@ from . import characterize, constraint_sigma, montecarlo, screening, variation
 from .cells import ROOT
 from .config import grids
 from . import second_order
-from .common import DELAY_CLASSES, SIGMA_BETWEEN, constraint_study_points, second_order_miss
+from .common import SIGMA_BETWEEN, delay_classes, constraint_study_points, second_order_miss
 from .study import choice
 
 REPORTS = ROOT / "reports"
@@ -322,7 +322,7 @@ def _write_csv(path, results, verdicts):
         for arc, items in results.items():
             for item in items:
                 for table, values in item["tables"].items():
-                    verdict = verdicts[arc][_class(table)]
+                    verdict = verdicts[arc][_class(table, items)]
                     low, high = montecarlo.interval(values["n"], verdict.points)
                     writer.writerow([arc, table, f"{item['slew']:g}", f"{item['load']:g}",
                                      f"{values['full']:.5f}", f"{values['screened']:.5f}",
@@ -397,12 +397,12 @@ def _arc_lines(arc, items, verdicts):
              "verdict |", "|---|---|---|---|---|---|---|---|"]
     missed = {(miss.arc_class, miss.point) for verdict in verdicts[arc].values() for miss in verdict.misses}
     for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        verdict = verdicts[arc][_class(table)]
+        verdict = verdicts[arc][_class(table, items)]
         for item in items:
             values = item["tables"][table]
             point = f"{item['slew']:g} ps {item['load']:g} fF"
             low, high = montecarlo.interval(values["n"], verdict.points)
-            ok = (_class(table), point) not in missed and abs(values["screened_error_pct"]) <= screening.BOUND
+            ok = (_class(table, items), point) not in missed and abs(values["screened_error_pct"]) <= screening.BOUND
             lines.append(f"| {table} | {point} | {values['full']:.3f} | {values['screened']:.3f} | "
                          f"{values['screened_error_pct']:+.2f} % | {values['monte_carlo']:.3f} ({values['n']}) | "
                          f"{low * values['monte_carlo']:.3f} to {high * values['monte_carlo']:.3f} | "
@@ -736,5 +736,5 @@ def _where(point):
     return f"{point['slew']:g} ps {point['load']:g} fF"
 
 
-def _class(table):
-    return DELAY_CLASSES[table]
+def _class(table, items):
+    return delay_classes(items[0]["group"])[table]

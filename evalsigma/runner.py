@@ -10,6 +10,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .measure import MeasureError
 from .spice import worker_session
 
 STATISTICS = "ngspice"      # key of the run's counts in a stored run
@@ -78,7 +79,10 @@ def simulate(session, cache, job, perturbation=()):
     finally:
         session.alter([_alter(instance, parameter, nominal[(instance, parameter)])
                        for instance, parameter, _ in perturbation])
-    result = _measure_function(job.measure)(vectors, **dict(job.settings))
+    try:
+        result = _measure_function(job.measure)(vectors, **dict(job.settings))
+    except MeasureError as error:
+        raise MeasureError(f"{job.label}: {error}") from error
     if session.retry:
         result["retry"] = session.retry
     # The run's own counts are stored beside the measurement and left out of what callers get.

@@ -71,10 +71,10 @@ def charge(time, current, start, end, what="device"):
                               what=f"{what} channel current") * FC
 
 
-def measure_charges(vectors, vdd, thresholds, derate, clock, output, windows, devices):
+def measure_charges(vectors, vdd, thresholds, derate, reference, output, windows, devices):
     """The edge measurements, and per output edge the channel charge (fC) of each device over its window,
-    from the start of the clock ramp to the output's last slew point."""
-    result = nominalmod.measure_clock_to_output(vectors, vdd, dict(thresholds), derate, clock, output, windows)
+    from the start of the reference pin's ramp to the output's last slew point."""
+    result = nominalmod.measure_delay(vectors, vdd, dict(thresholds), derate, reference, output, windows)
     charges = {}
     for output_edge, _, _, _, opens in windows:
         finish = result[f"end_{output_edge}"] * nominalmod.PS
@@ -225,9 +225,9 @@ def screen_points(setup, points, nominal, signs):
     stops = {}
     charge_jobs = []
     for point in points:
-        _, windows, _ = nominalmod.clock_to_output_waves(setup.context, *point)
+        _, windows, _ = nominalmod.delay_waves(setup.context, *point)
         stops[point] = sensitivitymod.stop_after(nominal[point], windows)
-        charge_jobs.append(nominalmod.clock_to_output_job(setup.context, *point, ((),), _restore(setup.pairs),
+        charge_jobs.append(nominalmod.delay_job(setup.context, *point, ((),), _restore(setup.pairs),
                                                           stop=stops[point], devices=devices))
     measured = setup.runner.run(charge_jobs, title=f"{cell.name} channel charge")
 
@@ -238,7 +238,7 @@ def screen_points(setup, points, nominal, signs):
         kept_by_point[point] = (kept, references, result[0]["charges"])
         for edge in EDGE_TABLES:
             runs = [run for parameter in PARAMETERS for run in probe_runs(setup.pairs, kept, signs[edge], parameter)]
-            probe_jobs.append(nominalmod.clock_to_output_job(setup.context, *point, runs, _restore(setup.pairs),
+            probe_jobs.append(nominalmod.delay_job(setup.context, *point, runs, _restore(setup.pairs),
                                                              stop=stops[point]))
     probed = setup.runner.run(probe_jobs, title=f"{cell.name} probes")
 
@@ -268,7 +268,7 @@ def screened_sensitivity(setup, screens, nominal, arc):
     for point in points:
         if not wanted[point]:
             raise ScreeningError(f"the screen kept no pair at {point[0]:g} ps {point[1]:g} fF")
-    rows = sensitivitymod.full_clock_to_output(setup.context, setup.runner, points, None, nominal, arc,
+    rows = sensitivitymod.full_delay(setup.context, setup.runner, points, None, nominal, arc,
                                                pairs_by_point=wanted)
     return {point: screened_rows(screens[point], [row for row in rows if (row.slew, row.load) == point])
             for point in points}

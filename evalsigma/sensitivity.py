@@ -48,9 +48,9 @@ def stop_after(nominal_result, windows):
     return last + 0.25 * (last - start) + 5.0
 
 
-def clock_to_output_jobs(context, slew, load, pairs, nominal_result):
+def delay_jobs(context, slew, load, pairs, nominal_result):
     """The full set of runs for one point, split into jobs of CHUNK perturbed runs."""
-    _, windows, _ = nominalmod.clock_to_output_waves(context, slew, load)
+    _, windows, _ = nominalmod.delay_waves(context, slew, load)
     stop = stop_after(nominal_result, windows)
     restore = tuple(sorted({(pair.transistor, pair.instance_parameter, pair.nominal) for pair in pairs}))
     runs = [()]
@@ -59,7 +59,7 @@ def clock_to_output_jobs(context, slew, load, pairs, nominal_result):
             runs.append(((pair.transistor, pair.instance_parameter, pair.nominal + sign * pair.sigma),))
     jobs = []
     for start in range(0, len(runs), CHUNK):
-        jobs.append(nominalmod.clock_to_output_job(context, slew, load, runs[start:start + CHUNK],
+        jobs.append(nominalmod.delay_job(context, slew, load, runs[start:start + CHUNK],
                                                    restore, stop=stop))
     return jobs, runs
 
@@ -90,14 +90,14 @@ def rows_from_runs(arc, slew, load, pairs, runs, results):
         by_run[_plus(pair)][table], by_run[_minus(pair)][table], pair.sigma))
 
 
-def full_clock_to_output(context, runner, points, pairs, nominal_results, arc, pairs_by_point=None):
+def full_delay(context, runner, points, pairs, nominal_results, arc, pairs_by_point=None):
     """Central-difference sensitivity of every pair at every (slew, load) point; pairs_by_point gives
     each point its own pairs instead."""
     all_jobs = []
     spans = []
     for slew, load in points:
         chosen = pairs_by_point[(slew, load)] if pairs_by_point is not None else pairs
-        jobs, runs = clock_to_output_jobs(context, slew, load, chosen, nominal_results[(slew, load)])
+        jobs, runs = delay_jobs(context, slew, load, chosen, nominal_results[(slew, load)])
         spans.append((slew, load, chosen, runs, len(all_jobs), len(jobs)))
         all_jobs.extend(jobs)
     results = runner.run(all_jobs, title="sensitivity")

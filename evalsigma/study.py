@@ -6,8 +6,8 @@ from . import constraint, constraint_sigma, montecarlo, second_order
 from . import progress as progressmod
 from . import sensitivity as sensitivitymod
 from . import screening
-from .common import (CONSTRAINT_CLASSES, DELAY_CLASSES, SIGMA_BETWEEN, Setup, _entries, _record_t0,
-                     _where_constraint, _where_delay, arc_name, between_limit, centre_rows_from_record,
+from .common import (CONSTRAINT_CLASSES, SIGMA_BETWEEN, Setup, _entries, _record_t0,
+                     _where_constraint, _where_delay, arc_name, between_limit, centre_rows_from_record, delay_classes,
                      committed_record, compare_constraint, constraint_point, constraint_study_points,
                      full_constraint, interpolated, nominal_delays, playback_miss, restore_of, screened_at,
                      screened_constraint, screened_miss, second_order_miss, signs_of, study_points)
@@ -19,9 +19,10 @@ from .config import grids
 def forward_sigma(setup, delay, screen, nominal_result):
     """Screened sigma of every table by one-sided differences, from the plus runs of the central set,
     which the point store already holds."""
+    setup = setup.for_arc(delay)
     point = (screen.slew, screen.load)
     pairs = [pair for pair in setup.pairs if (pair.transistor, pair.parameter) in screen.pairs]
-    jobs, runs = sensitivitymod.clock_to_output_jobs(setup.context, *point, pairs, nominal_result)
+    jobs, runs = sensitivitymod.delay_jobs(setup.context, *point, pairs, nominal_result)
     results = [item for chunk in setup.runner.run(jobs, title="forward differences") for item in chunk]
     rows = screening.screened_rows(screen, sensitivitymod.forward_rows(arc_name(delay), *point, pairs, runs, results))
     return screening.screened_sigma(screen, rows)
@@ -30,6 +31,7 @@ def forward_sigma(setup, delay, screen, nominal_result):
 def compared_point(setup, delay, point, samples_count, screened=None, signs=None):
     """Full, screened (central and forward) and Monte Carlo sigma of every table at one point, with the
     playback and run counts; screened holds what screened_at returned where the caller has run it."""
+    setup = setup.for_arc(delay)
     nominal = nominal_delays(setup, [point])
     rows, screen, verdict, _ = screened or screened_at(setup, delay, point, nominal, signs)
     forward = forward_sigma(setup, delay, screen, nominal[point])
@@ -54,7 +56,7 @@ def compared_point(setup, delay, point, samples_count, screened=None, signs=None
     fraction = screening.charge_fraction()
     held = {table: sum(row.share for row in rows if row.table == table and row.transistor in screen.carrying)
             for table in sensitivitymod.DELAY_TABLES}
-    return {"slew": point[0], "load": point[1], "held": held,
+    return {"group": delay["group"], "slew": point[0], "load": point[1], "held": held,
             "carrying": {edge: screen.carrying_on(edge, fraction) for edge in screening.EDGE_TABLES},
             "kept": screen.carrying, "references": screen.references,
             "parameters": screen.parameters, "runs": {"full": 2 * len(setup.pairs) + 1,
@@ -67,7 +69,7 @@ def class_verdicts(results, m=None):
     """Class bound and per-point intervals of every delay class, over the compared points, at the level of
     m comparisons (the class's own points unless given)."""
     verdicts = {}
-    for table, name in DELAY_CLASSES.items():
+    for table, name in delay_classes(results[0]["group"]).items():
         points = [montecarlo.ComparedPoint(f"{item['slew']:g} ps {item['load']:g} fF", item["tables"][table]["n"],
                                            item["tables"][table]["monte_carlo"],
                                            {"full": item["tables"][table]["full"],

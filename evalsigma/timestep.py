@@ -135,14 +135,14 @@ def compare(reference_nominal, reference_rows, nominal, rows):
 def measure(context, runner, points, pairs, arc, steps):
     """Nominal run and full sensitivity at every point for every largest step (ps), keyed (step, point)."""
     plan = [(step, point) for step in steps for point in points]
-    nominal_jobs = [replace(nominalmod.clock_to_output_job(context, *point), maximum_step=step * PS)
+    nominal_jobs = [replace(nominalmod.delay_job(context, *point), maximum_step=step * PS)
                     for step, point in plan]
     nominal_results = runner.run(nominal_jobs, title="nominal")
 
     all_jobs = []
     spans = []
     for (step, point), result in zip(plan, nominal_results):
-        jobs, runs = sensitivitymod.clock_to_output_jobs(context, *point, pairs, result[0])
+        jobs, runs = sensitivitymod.delay_jobs(context, *point, pairs, result[0])
         spans.append((runs, len(all_jobs), len(jobs)))
         all_jobs.extend(replace(job, maximum_step=step * PS) for job in jobs)
     results = runner.run(all_jobs, title="sensitivity")

@@ -144,8 +144,12 @@ def test_only_the_chosen_sigma_tables_are_made(fake_runs):
     assert len(fake_runs["full"]) == 3 + len(common.constraint_study_points())
 
 
-def test_chosen_sigma_tables_need_the_constraint_part():
-    with pytest.raises(StudyError, match="only with the part constraint"):
+def test_none_chooses_no_sigma_table():
+    assert characterize.sigma_tables("none") == set()
+
+
+def test_chosen_sigma_tables_are_refused_with_the_tables_alone():
+    with pytest.raises(StudyError, match="cannot be chosen with the part constraint_tables"):
         characterize.characterize("tt", CELL, 1, part="constraint_tables", chosen={("setup_rising", "rise_constraint")})
 
 

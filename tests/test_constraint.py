@@ -3,8 +3,10 @@ import math
 import numpy as np
 import pytest
 
-from evalsigma.constraint import (FAILED, GAP, PUSH_OUT, TOLERANCE, Point, SearchError, context_of, evaluate,
-                                  measure_flip_flop, search, search_points)
+from evalsigma.constraint import (FAILED, GAP, TOLERANCE, Point, SearchError, context_of, evaluate, search,
+                                  search_points)
+from evalsigma.criteria.bench import PUSH_OUT
+from evalsigma.criteria import push_out
 from evalsigma.measure import MeasureError
 from evalsigma.nominal import current_vector
 from evalsigma.spice import worker_session
@@ -150,7 +152,7 @@ def waveforms(reference_delay, trial_delay, floor=0.0):
 
 
 def measured(vectors):
-    return measure_flip_flop(vectors, "CLK", "QN", VDD / 2, VDD / 2, "rise", "fall",
+    return push_out.measure(vectors, "CLK", "QN", VDD / 2, VDD / 2, "rise", "fall",
                              WINDOWS["reference"], WINDOWS["trial"], WINDOWS["stored"])
 
 
@@ -168,7 +170,7 @@ def test_wrong_capture_is_failed_not_a_delay():
 
 
 def test_reference_without_an_output_edge_is_undefined():
-    with pytest.raises(MeasureError, match="reference capture"):
+    with pytest.raises(MeasureError, match="reference has no fall edge of QN"):
         measured(waveforms(None, 60e-12))
 
 
@@ -184,7 +186,7 @@ def pulse(time, start, end, current):
 
 
 def charged(vectors, devices):
-    return measure_flip_flop(vectors, "CLK", "QN", VDD / 2, VDD / 2, "rise", "fall", WINDOWS["reference"],
+    return push_out.measure(vectors, "CLK", "QN", VDD / 2, VDD / 2, "rise", "fall", WINDOWS["reference"],
                              WINDOWS["trial"], WINDOWS["stored"], devices=devices, opens=OPENS, output_far=FAR)
 
 
@@ -226,7 +228,7 @@ def test_charge_window_without_its_ends_fails(missing):
     vectors[current_vector("NM2")] = np.zeros_like(vectors["time"])
     ends = {"opens": OPENS, "output_far": FAR, missing: None}
     with pytest.raises(MeasureError, match="charge window needs"):
-        measure_flip_flop(vectors, "CLK", "QN", VDD / 2, VDD / 2, "rise", "fall", WINDOWS["reference"],
+        push_out.measure(vectors, "CLK", "QN", VDD / 2, VDD / 2, "rise", "fall", WINDOWS["reference"],
                           WINDOWS["trial"], WINDOWS["stored"], devices=("NM2",), **ends)
 
 
@@ -244,7 +246,7 @@ def test_failed_trial_gets_the_given_closing_time_not_an_open_window():
     vectors = waveforms(50e-12, None)
     time = vectors["time"]
     vectors[current_vector("NM2")] = pulse(time, 520, 540, 2e-6) + pulse(time, 600, 640, 2e-6)
-    result = measure_flip_flop(vectors, "CLK", "QN", VDD / 2, VDD / 2, "rise", "fall", WINDOWS["reference"],
+    result = push_out.measure(vectors, "CLK", "QN", VDD / 2, VDD / 2, "rise", "fall", WINDOWS["reference"],
                                WINDOWS["trial"], WINDOWS["stored"], devices=("NM2",), opens=OPENS,
                                output_far=FAR, closes=574e-12)
     assert not result["captured"] and result["criterion"] == FAILED
@@ -263,7 +265,7 @@ def test_closing_time_outside_the_trial_fails(closes):
     vectors = waveforms(50e-12, None)
     vectors[current_vector("NM2")] = np.zeros_like(vectors["time"])
     with pytest.raises(MeasureError, match="does not lie inside the trial"):
-        measure_flip_flop(vectors, "CLK", "QN", VDD / 2, VDD / 2, "rise", "fall", WINDOWS["reference"],
+        push_out.measure(vectors, "CLK", "QN", VDD / 2, VDD / 2, "rise", "fall", WINDOWS["reference"],
                           (500e-12, 650e-12), WINDOWS["stored"], devices=("NM2",), opens=OPENS, output_far=FAR,
                           closes=closes)
 
@@ -271,7 +273,7 @@ def test_closing_time_outside_the_trial_fails(closes):
 def test_closing_time_at_the_trial_end_is_taken():
     vectors = waveforms(50e-12, None)
     vectors[current_vector("NM2")] = np.full_like(vectors["time"], 1e-6)
-    result = measure_flip_flop(vectors, "CLK", "QN", VDD / 2, VDD / 2, "rise", "fall", WINDOWS["reference"],
+    result = push_out.measure(vectors, "CLK", "QN", VDD / 2, VDD / 2, "rise", "fall", WINDOWS["reference"],
                                (500e-12, 650e-12), WINDOWS["stored"], devices=("NM2",), opens=OPENS,
                                output_far=FAR, closes=650e-12)
     assert result["charges"]["NM2"] == pytest.approx(0.17, rel=1e-6)

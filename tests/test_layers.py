@@ -6,8 +6,8 @@ import pytest
 PACKAGE = Path(__file__).resolve().parent.parent / "evalsigma"
 
 # Each module may import only modules before it, so every import points down the chain.
-CHAIN = ("kit", "cells", "config", "spice", "runner", "stimulus", "measure", "table", "nominal", "capacitance",
-         "constraint", "implicit", "variation", "sensitivity", "screening", "montecarlo", "constraint_sigma",
+CHAIN = ("kit", "cells", "config", "spice", "measure", "runner", "stimulus", "table", "nominal", "capacitance",
+         "criteria", "constraint", "implicit", "variation", "sensitivity", "screening", "montecarlo", "constraint_sigma",
          "second_order", "liberty", "common", "progress", "characterize", "study", "check", "report", "timed_path",
          "price", "timestep", "cli")
 
@@ -16,8 +16,9 @@ class LayerError(AssertionError):
     pass
 
 
-def imported(source, name):
-    """Package modules that the module source imports, at its top or inside a function."""
+def imported(source, name, top=1):
+    """Package modules that the module source imports, at its top or inside a function. top is the relative
+    level of the package in the module's own imports: 2 in a sub-package, whose own modules it leaves out."""
     try:
         tree = ast.parse(source, filename=name)
     except SyntaxError as error:
@@ -25,9 +26,9 @@ def imported(source, name):
     found = set()
     for node in ast.walk(tree):
         if isinstance(node, ast.ImportFrom):
-            if node.level == 1 and node.module:
+            if node.level == top and node.module:
                 found.add(node.module.split(".")[0])
-            elif node.level == 1:
+            elif node.level == top:
                 found.update(alias.name for alias in node.names)
             elif node.module and node.module.split(".")[0] == "evalsigma":
                 parts = node.module.split(".")
@@ -48,7 +49,7 @@ def upward(sources, chain=CHAIN):
     rank = {name: position for position, name in enumerate(chain)}
     lines = []
     for name, source in sorted(sources.items()):
-        for target in sorted(imported(source, name)):
+        for target in sorted(imported(source, name, 2 if sub_package(name) else 1)):
             if target not in rank:
                 raise LayerError(f"{name} imports {target}, which is not a module of the chain")
             if rank[target] >= rank[name]:
@@ -57,7 +58,15 @@ def upward(sources, chain=CHAIN):
 
 
 def package_sources():
-    return {path.stem: path.read_text() for path in PACKAGE.glob("*.py") if path.stem != "__init__"}
+    """Source of every module, a sub-package as one module whose imports are those of its files."""
+    sources = {path.stem: path.read_text() for path in PACKAGE.glob("*.py") if path.stem != "__init__"}
+    for folder in sorted(path for path in PACKAGE.iterdir() if (path / "__init__.py").is_file()):
+        sources[folder.name] = "".join(path.read_text() for path in sorted(folder.glob("*.py")))
+    return sources
+
+
+def sub_package(name):
+    return (PACKAGE / name / "__init__.py").is_file()
 
 
 def test_every_import_points_down_the_chain():
@@ -65,6 +74,11 @@ def test_every_import_points_down_the_chain():
 
 
 # THE CHECK ITSELF
+
+def test_sub_package_imports_reach_the_package_and_leave_its_own_modules_out():
+    source = "from .. import cells\nfrom ..measure import crossings\nfrom .bench import LOAD\nfrom . import push_out\n"
+    assert imported(source, "criteria", 2) == {"cells", "measure"}
+
 
 def test_imports_of_every_form_are_found():
     source = ("import numpy\nfrom . import kit, cells as cellmod\nfrom .measure import crossings\n"

@@ -415,3 +415,41 @@ def test_garbled_sensitivity_table_fails(tmp_path):
         read(garbled)
     with pytest.raises(SensitivityError, match="not found"):
         read(tmp_path / "absent.csv")
+
+
+# LATCH
+
+LATCH = "DHLx1_ASAP7_75t_R"
+
+
+def latch_record():
+    """The made-up flip-flop record as DHLx1: the CLK arc on Q, a D to Q arc whose tables are the CLK arc's
+    less 10 ps, and the constraints at the falling edge."""
+    record = load_record()
+    clock = dict(record["delay"][0], pin="Q")
+    data = dict(clock, related="D", timing_type="combinational", timing_sense="positive_unate")
+    data["tables"] = {name: [[value - 10.0 for value in row] for row in rows]
+                      for name, rows in clock["tables"].items()}
+    constraints = [dict(entry, timing_type=entry["timing_type"].replace("rising", "falling"))
+                   for entry in record["constraint"]]
+    return dict(record, cell=LATCH, delay=[clock, data], constraint=constraints)
+
+
+def test_latch_group_and_its_arcs(tmp_path):
+    record = latch_record()
+    path = write_library(tmp_path, record, made_up_header(), load_description(LATCH))
+    library = parse_liberty(path.read_text())
+    cell = library.get_groups("cell")[0]
+    storage = cell.get_groups("latch")
+    assert cell.get_groups("ff") == [] and len(storage) == 1 and storage[0].args == ["IQ", "IQN"]
+    assert text(storage[0]["enable"]) == "CLK" and text(storage[0]["data_in"]) == "D"
+    pins = {group.args[0]: group for group in cell.get_groups("pin")}
+    assert text(pins["Q"]["function"]) == "IQ"
+
+    clock = timing_group(library, "Q", "CLK", "rising_edge")
+    data = timing_group(library, "Q", "D", "combinational")
+    assert text(clock["timing_sense"]) == "non_unate" and text(data["timing_sense"]) == "positive_unate"
+    written = data.get_groups("cell_rise")[0].get_array("values")
+    assert written[3][3] == pytest.approx(record["delay"][0]["tables"]["cell_rise"][3][3] - 10.0)
+    for timing_type in ("setup_falling", "hold_falling"):
+        assert timing_group(library, "D", "CLK", timing_type).get_groups("rise_constraint")

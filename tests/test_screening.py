@@ -468,11 +468,11 @@ def test_compare_without_rows_for_a_table_fails(missing):
 def test_reference_at_the_largest_point_is_internal_and_keeps_nm0(testbench):
     """Design review T2: read naively, NM11's output charge set the reference at 320 ps by 46.08 fF and
     NM0, which holds about half the variance there, was dropped."""
-    from evalsigma.nominal import Context, clock_to_output_job
+    from evalsigma.nominal import Context, delay_job
 
     kit, cell, netlist, runner, _ = testbench
     devices = [transistor.name for transistor in cell.transistors]
-    job = clock_to_output_job(Context(kit, cell, netlist), 320.0, 46.08, devices=devices)
+    job = delay_job(Context(kit, cell, netlist), 320.0, 46.08, devices=devices)
     charges = runner.run([job])[0][0]["charges"]
     stage = output_stage(cell)
     kept, references = carrying(charges, stage, charge_fraction())

@@ -9,11 +9,12 @@ from evalsigma import cells
 from evalsigma import kit as kitmod
 from evalsigma.capacitance import LOAD as CAPACITANCE_LOAD
 from evalsigma.capacitance import capacitance_waves
-from evalsigma.constraint import LOAD as CONSTRAINT_LOAD
-from evalsigma.constraint import GAP, Point, flip_flop_job, flip_flop_waves
+from evalsigma.criteria.bench import LOAD as CONSTRAINT_LOAD
+from evalsigma.constraint import GAP, Point, criterion_job
+from evalsigma.criteria import push_out
 from evalsigma.kit import Subcircuit, Transistor
-from evalsigma.nominal import (EARLY, Context, clock_to_output_job, clock_to_output_waves,
-                               measure_clock_to_output_job, settle, setup_settle)
+from evalsigma.nominal import (EARLY, Context, delay_job, clock_to_output_waves,
+                               measure_delay_job, settle, setup_settle)
 from evalsigma.runner import _alter, simulate
 from evalsigma.spice import worker_session
 from evalsigma.stimulus import FAST_SLEW, PS, Edge, ends
@@ -118,7 +119,7 @@ def test_first_measured_clock_ramp_waits_for_the_setup_edge(context, slew, load)
 @pytest.mark.parametrize("group, data_rising", [("setup", True), ("setup", False), ("hold", True), ("hold", False)])
 def test_constraint_trial_and_reference_wait_for_their_setup_edges(context, group, data_rising):
     point = Point("asap7", "tt", CELL, str(context.netlist), f"{group}_rising", "D", "CLK", data_rising, 40.0, 40.0)
-    waves, windows, _, stop = flip_flop_waves(context, point, 10.0)
+    waves, windows, _, stop = push_out.waves(context, point, 10.0)
     clock_edges = sorted(waves["CLK"][1], key=lambda edge: edge.time)
     assert len(clock_edges) == 8
     thresholds, derate = context.header.thresholds, context.header.slew_derate
@@ -151,9 +152,9 @@ def test_trial_before_the_setup_capture_has_settled_is_refused(context, margin, 
     point = Point("asap7", "tt", CELL, str(context.netlist), "setup_rising", "D", "CLK", True, 40.0, 40.0, gap)
     if fails:
         with pytest.raises(ValueError, match="setup_rising rise_constraint D 40 ps CLK 40 ps: a gap of"):
-            flip_flop_waves(context, point, 10.0)
+            push_out.waves(context, point, 10.0)
     else:
-        flip_flop_waves(context, point, 10.0)
+        push_out.waves(context, point, 10.0)
 
 
 def test_chosen_gap_lets_the_setup_capture_settle(context):
@@ -178,8 +179,8 @@ def test_data_settles_before_every_measured_clock_ramp(context, slew, load):
 # DECKS
 
 def test_clock_to_output_deck_holds_the_state_of_the_setup_capture(context):
-    job = clock_to_output_job(context, 40.0, 5.76)
-    other = clock_to_output_job(context, 40.0, 5.76, state=1)
+    job = delay_job(context, 40.0, 5.76)
+    other = delay_job(context, 40.0, 5.76, state=1)
     assert cells.initial_state(context.cell, 0, context.vdd) in job.deck.splitlines()
     assert cells.initial_state(context.cell, 1, context.vdd) in other.deck.splitlines()
     assert job.identity != other.identity
@@ -189,7 +190,7 @@ def test_clock_to_output_deck_holds_the_state_of_the_setup_capture(context):
                                                          ("hold", True, 1), ("hold", False, 0)])
 def test_constraint_deck_holds_the_state_of_the_setup_capture(context, group, data_rising, written):
     point = Point("asap7", "tt", CELL, str(context.netlist), f"{group}_rising", "D", "CLK", data_rising, 40.0, 40.0)
-    job = flip_flop_job(context, point, 10.0)
+    job = criterion_job(context, point, 10.0)
     assert cells.initial_state(context.cell, written, context.vdd) in job.deck.splitlines()
 
 
@@ -200,10 +201,10 @@ def other_state(testbench):
     """Regular and other-state runs at 320 ps by 46.08 fF, and the levels at time 0 of the other one."""
     kit, cell, netlist, runner, folder = testbench
     context = Context(kit, cell, netlist)
-    jobs = [clock_to_output_job(context, 320.0, 46.08, state=state) for state in (0, 1)]
+    jobs = [delay_job(context, 320.0, 46.08, state=state) for state in (0, 1)]
     regular, other = (result[0] for result in runner.run(jobs, title="start state"))
     session = worker_session(folder / "run", kit.osdi)
-    deck = clock_to_output_job(context, 320.0, 46.08, state=1).deck
+    deck = delay_job(context, 320.0, 46.08, state=1).deck
     session.load(deck.replace(".save ", ".save v(xdut.n_m10_g) ", 1))
     vectors = session.tran(1e-12, 10e-12, "other state, first 10 ps")
     start = {name: float(vectors[name][0]) for name in ("qn", "xdut.n_m10_g")}
@@ -240,14 +241,14 @@ def test_sample_whose_clamped_operating_point_fails_runs_with_nodeset(testbench)
     session = worker_session(folder / "run", kit.osdi)
 
     # Floored netlist
-    floored = clock_to_output_job(Context(kit, cell, testbench[2]), *case["point"], (perturbation,), restore)
+    floored = delay_job(Context(kit, cell, testbench[2]), *case["point"], (perturbation,), restore)
     (folder / "floored").mkdir()
     assert "retry" not in simulate(session, folder / "floored", floored, perturbation)
 
     # Kit's resistors
     netlist = cells.write_netlist(cell, folder / "unfloored", floored=False)
     context = Context(kit, cell, netlist)
-    job = clock_to_output_job(context, *case["point"], (perturbation,), restore)
+    job = delay_job(context, *case["point"], (perturbation,), restore)
     (folder / "clamped").mkdir()
     result = simulate(session, folder / "clamped", job, perturbation)
     assert result["retry"] == "nodeset"
@@ -257,6 +258,6 @@ def test_sample_whose_clamped_operating_point_fails_runs_with_nodeset(testbench)
     session.alter([_alter(*item) for item in perturbation])
     vectors = session.tran(job.step, job.stop, "sample without .ic", job.maximum_step)
     assert session.retry is None
-    free = measure_clock_to_output_job(vectors, **dict(job.settings))
+    free = measure_delay_job(vectors, **dict(job.settings))
     for table in TABLES:
         assert result[table] == pytest.approx(free[table], abs=0.01), table

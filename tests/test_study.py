@@ -37,7 +37,8 @@ def test_empty_grid_fails():
 # CELL NAMES
 
 def test_all_gives_the_described_cells(kit):
-    assert cell_names(kit, "all") == cell_names(kit, None) == cells.known_cells() == [CELL, "DFFHQNx2_ASAP7_75t_R"]
+    assert cell_names(kit, "all") == cell_names(kit, None) == cells.known_cells() == [CELL, "DFFHQNx2_ASAP7_75t_R",
+                                                                                              "DHLx1_ASAP7_75t_R"]
 
 
 def test_all_lists_every_description_in_order(kit, tmp_path, monkeypatch):
@@ -105,7 +106,7 @@ def test_committed_grids_use_the_kit_index(kit):
 
 JOB = Job(label="DFFHQNx1 clock_to_output 40 ps 5.76 fF", deck="* deck\n.include /kit/models.pm\n",
           identity="* deck\n.include 0123456789abcdef\n", step=1e-12, maximum_step=1e-12, stop=400e-12,
-          measure="evalsigma.nominal:measure_clock_to_output_job", settings=(("vdd", 0.7),))
+          measure="evalsigma.nominal:measure_delay_job", settings=(("vdd", 0.7),))
 PERTURBATION = (("NMM3", "delvtrand", 0.0125),)
 
 

@@ -4,7 +4,7 @@ from dataclasses import replace
 
 import pytest
 
-from evalsigma.nominal import MAXIMUM_STEP, Context, clock_to_output_job
+from evalsigma.nominal import MAXIMUM_STEP, Context, delay_job
 from evalsigma.sensitivity import DELAY_TABLES, Row
 from evalsigma.stimulus import PS
 from evalsigma.spice import worker_session
@@ -214,7 +214,7 @@ def test_adopted_step_against_the_reference_at_the_centre(testbench):
 def test_gear_retry_runs_at_a_quarter_of_the_largest_step(testbench):
     # At this point a 5 ps largest step aborts with "timestep too small", also from a freshly loaded deck.
     kit, cell, netlist, runner, folder = testbench
-    job = replace(clock_to_output_job(Context(kit, cell, netlist), *POINT), maximum_step=5e-12)
+    job = replace(delay_job(Context(kit, cell, netlist), *POINT), maximum_step=5e-12)
     before = runner.retries["gear"]
     result = runner.run([job])[0][0]
     assert result["retry"] == "gear"

@@ -1,0 +1,342 @@
+import numpy as np
+import pytest
+
+from evalsigma import cells, criteria
+from evalsigma import kit as kitmod
+from evalsigma.cells import CellError
+from evalsigma.constraint import FAILED, Point, context_of, evaluate, search, search_points
+from evalsigma.criteria import latch_hold, latch_setup
+from evalsigma.criteria.bench import EXCURSION, LOAD, PUSH_OUT
+from evalsigma.implicit import coefficient, slope
+from evalsigma.measure import MeasureError
+from evalsigma.nominal import EARLY, Context, current_vector, delay_job, settle
+from evalsigma.runner import Runner, simulate
+from evalsigma.spice import worker_session
+from evalsigma.stimulus import PS
+from evalsigma.variation import perturbations
+
+CELL = "DHLx1_ASAP7_75t_R"
+VDD = 0.7
+
+
+@pytest.fixture(scope="module")
+def latch(tmp_path_factory):
+    """DHLx1 at TT with two workers and a point store of its own: kit, cell, netlist, runner, folder."""
+    folder = tmp_path_factory.mktemp("latch")
+    kit = kitmod.locate("asap7", "tt")
+    cell = cells.load(kit, CELL)
+    netlist = cells.write_netlist(cell, folder / "netlists")
+    return kit, cell, netlist, Runner(folder=folder, osdi=kit.osdi, workers=2, quiet=True), folder
+
+
+def point(latch, timing_type, data_rising=True, constrained=40.0, related=40.0):
+    kit, cell, netlist, _, _ = latch
+    return Point(kit.name, kit.corner, cell.name, str(netlist), timing_type, "D", "CLK", data_rising,
+                 constrained, related)
+
+
+def changed_arcs(cell, **values):
+    arcs = [dict(arc, **values) for arc in cell.description["constraint"]]
+    return cells.Cell(cell.name, dict(cell.description, constraint=arcs), cell.subcircuit, cell.area)
+
+
+# CHOICE OF CRITERION
+
+def test_each_arc_takes_the_criterion_its_description_names(latch):
+    cell = latch[1]
+    assert criteria.of(cell, point(latch, "setup_falling")) is latch_setup
+    assert criteria.of(cell, point(latch, "hold_falling")) is latch_hold
+
+
+@pytest.mark.parametrize("name", [None, "nokit_criterion"])
+def test_unknown_or_missing_criterion_fails_with_the_cell_named(latch, name):
+    with pytest.raises(CellError, match=f"description of {CELL} names the criterion {name!r}"):
+        criteria.of(changed_arcs(latch[1], criterion=name), point(latch, "setup_falling"))
+
+
+def test_arc_the_description_lacks_fails(latch):
+    with pytest.raises(CellError, match="0 constraint arcs setup_rising"):
+        criteria.of(latch[1], point(latch, "setup_rising"))
+
+
+# STIMULUS
+
+def context(latch):
+    kit, cell, netlist, _, _ = latch
+    return Context(kit, cell, netlist)
+
+
+@pytest.mark.parametrize("offset", [12.0, -47.0])
+def test_setup_trial_races_the_data_edge_against_the_closing_edge(latch, offset):
+    waves, windows, output_edge, stop = latch_setup.waves(context(latch), point(latch, "setup_falling"), offset)
+    clock, data = waves["CLK"][1], waves["D"][1]
+    assert waves["CLK"][0] == 0 and waves["D"][0] == 0 and output_edge == "rise"
+    opened, closed = clock[2], clock[3]
+    assert opened.rising and not closed.rising and closed.slew == 40.0
+    assert closed.time - data[0].time == pytest.approx(offset)
+    assert data[0].time - opened.time >= EARLY
+    assert windows["trial"][0] < data[0].time * PS < windows["trial"][1]
+    assert windows["ramp"] < closed.time * PS and windows["opens"] <= windows["ramp"]
+
+    # The reference's data edge passes through the latch settled open, and the latch closes after it
+    reference_open, reference_close = clock[-2], clock[-1]
+    assert data[-1].rising and data[-1].time - reference_open.time >= EARLY
+    assert reference_close.time * PS == pytest.approx(windows["reference"][1])
+    assert reference_close.time >= data[-1].time + settle(LOAD)
+    assert stop == pytest.approx(reference_close.time)
+
+
+@pytest.mark.parametrize("offset", [6.0, -33.0])
+def test_hold_trial_changes_the_data_after_the_closing_edge(latch, offset):
+    waves, windows, output_edge, stop = latch_hold.waves(context(latch), point(latch, "hold_falling"), offset)
+    clock, data = waves["CLK"][1], waves["D"][1]
+    closed = clock[-1]
+    assert waves["D"][0] == 0 and len(data) == 1 and data[0].rising and output_edge == "rise"
+    assert data[0].time - closed.time == pytest.approx(offset)
+    start, end = windows["trial"]
+    assert windows["opens"] == start and end == pytest.approx(stop * PS)
+    assert start <= min(closed.time - 20.0, data[0].time - 20.0) * PS
+    assert end >= (max(closed.time, data[0].time) + settle(LOAD)) * PS
+
+
+@pytest.mark.parametrize("timing_type", ["setup_rising", "hold_rising"])
+def test_latch_constraint_on_the_opening_edge_fails(latch, timing_type):
+    kit, cell, netlist, _, _ = latch
+    arcs = [dict(arc, timing_type=arc["timing_type"].replace("falling", "rising")) for arc in cell.description["constraint"]]
+    changed = cells.Cell(cell.name, dict(cell.description, constraint=arcs), cell.subcircuit, cell.area)
+    module = criteria.of(changed, point(latch, timing_type))
+    with pytest.raises(CellError, match="closes on the clock's fall"):
+        module.waves(Context(kit, changed, netlist), point(latch, timing_type), 0.0)
+
+
+# SETUP CRITERION ON HAND-MADE WAVEFORMS
+
+WINDOWS = {"reference": (100e-12, 300e-12), "trial": (500e-12, 700e-12), "stored": 500e-12}
+
+
+def ramp(time, middle, span=10e-12):
+    return np.clip((time - middle) / span + 0.5, 0.0, 1.0)
+
+
+def data_waves(reference_delay, trial_delay, floor=0.0):
+    """D rises at 110 and 510 ps; Q rises after each by the given delay, falls back at 400 ps and ends the
+    trial floor volts short of the rail."""
+    time = np.arange(0.0, 700e-12, 0.5e-12)
+    data = VDD * (ramp(time, 110e-12) - ramp(time, 200e-12) + ramp(time, 510e-12))
+    output = np.zeros_like(time)
+    if reference_delay is not None:
+        output += VDD * (ramp(time, 110e-12 + reference_delay) - ramp(time, 400e-12))
+    if trial_delay is not None:
+        output += (VDD - floor) * ramp(time, 510e-12 + trial_delay)
+    return {"time": time, "d": data, "q": output}
+
+
+def setup_measured(vectors, **charges):
+    return latch_setup.measure(vectors, "D", "Q", VDD / 2, VDD / 2, "rise", "rise", WINDOWS["reference"],
+                               WINDOWS["trial"], WINDOWS["stored"], **charges)
+
+
+@pytest.mark.parametrize("excess, sign", [(-0.05, -1), (0.05, 1)])
+def test_setup_just_either_side_of_the_push_out_limit(excess, sign):
+    result = setup_measured(data_waves(30e-12, (PUSH_OUT * 30.0 + excess) * 1e-12))
+    assert result["captured"]
+    assert result["reference_delay"] == pytest.approx(30.0, abs=0.01)
+    assert np.sign(result["criterion"]) == sign
+    assert result["criterion"] == pytest.approx(excess / (PUSH_OUT * 30.0), abs=2e-4)
+
+
+def test_setup_trial_that_loses_the_data_is_failed():
+    assert setup_measured(data_waves(30e-12, None)) == {
+        "reference_delay": pytest.approx(30.0, abs=0.01), "trial_delay": None, "captured": False, "criterion": FAILED}
+
+
+def test_setup_reference_without_an_output_edge_fails():
+    with pytest.raises(MeasureError, match="reference has no rise edge of Q"):
+        setup_measured(data_waves(None, 40e-12))
+
+
+def test_setup_output_away_from_its_old_level_before_the_trial_fails():
+    vectors = data_waves(30e-12, 40e-12)
+    vectors["q"] = vectors["q"] + VDD * (vectors["time"] > 450e-12)
+    with pytest.raises(MeasureError, match="did not hold its old level"):
+        setup_measured(vectors)
+
+
+def test_setup_charge_window_closes_at_the_far_crossing():
+    # Q passes 90 % at 554 ps in the trial, so the window from 505 ps holds 49 aC of a 1 uA current.
+    vectors = data_waves(30e-12, 40e-12)
+    vectors[current_vector("NM3")] = np.full_like(vectors["time"], 1e-6)
+    result = setup_measured(vectors, devices=("NM3",), opens=505e-12, output_far=0.9 * VDD)
+    assert result["closes"] == pytest.approx(554.0, abs=0.01)
+    assert result["charges"]["NM3"] == pytest.approx(0.049, rel=1e-3)
+
+
+def test_setup_trial_without_an_edge_needs_a_closing_time():
+    vectors = data_waves(30e-12, None)
+    vectors[current_vector("NM3")] = np.full_like(vectors["time"], 1e-6)
+    with pytest.raises(MeasureError, match="lost the data, so the charge window has no end"):
+        setup_measured(vectors, devices=("NM3",), opens=505e-12, output_far=0.9 * VDD)
+    result = setup_measured(vectors, devices=("NM3",), opens=505e-12, output_far=0.9 * VDD, closes=554e-12)
+    assert result["charges"]["NM3"] == pytest.approx(0.049, rel=1e-3)
+
+
+# HOLD CRITERION ON HAND-MADE WAVEFORMS
+
+TRIAL = (500e-12, 700e-12)
+
+
+def glitches(*heights, held=0.0, end=800e-12):
+    """Q held at held volts, with a triangular glitch of each height (share of VDD) towards the other rail, one
+    every 50 ps from 550 ps."""
+    time = np.arange(0.0, end, 0.5e-12)
+    output = np.full_like(time, held)
+    direction = 1.0 if held == 0.0 else -1.0
+    for index, height in enumerate(heights):
+        middle = 550e-12 + 50e-12 * index
+        output += direction * height * VDD * np.clip(1 - np.abs(time - middle) / 10e-12, 0.0, None)
+    return {"time": time, "q": output}
+
+
+def hold_measured(vectors, output_edge="rise", **charges):
+    return latch_hold.measure(vectors, "Q", output_edge, VDD / 2, TRIAL, VDD, **charges)
+
+
+@pytest.mark.parametrize("height, sign", [(EXCURSION - 0.001, -1), (EXCURSION + 0.001, 1)])
+def test_hold_just_either_side_of_the_excursion_limit(height, sign):
+    result = hold_measured(glitches(height))
+    assert result["captured"] and np.sign(result["criterion"]) == sign
+    assert result["excursion"] == pytest.approx(height * VDD, rel=1e-6)
+
+
+@pytest.mark.parametrize("heights", [(0.3, 0.05), (0.05, 0.3)])
+def test_hold_takes_the_largest_excursion_in_either_order(heights):
+    result = hold_measured(glitches(*heights))
+    assert result["criterion"] == pytest.approx(0.3 / EXCURSION - 1)
+
+
+def test_hold_of_a_high_output_measures_the_dip():
+    result = hold_measured(glitches(0.05, held=VDD), output_edge="fall")
+    assert result["captured"] and result["criterion"] == pytest.approx(0.05 / EXCURSION - 1)
+
+
+def test_hold_glitch_past_the_middle_that_returns_is_kept_but_fails():
+    result = hold_measured(glitches(0.6))
+    assert result["captured"] and result["criterion"] == pytest.approx(5.0)
+
+
+def test_hold_output_that_takes_the_new_value_is_failed():
+    vectors = glitches()
+    vectors["q"] = VDD * ramp(vectors["time"], 600e-12)
+    assert hold_measured(vectors) == {"excursion": pytest.approx(VDD), "captured": False, "criterion": FAILED}
+
+
+def test_hold_output_not_at_its_level_when_the_trial_starts_fails():
+    vectors = glitches()
+    vectors["q"] = vectors["q"] + 0.2 * VDD
+    with pytest.raises(MeasureError, match="was not at its held level"):
+        hold_measured(vectors)
+
+
+@pytest.mark.parametrize("damage", ["missing", "nan", "short"])
+def test_hold_missing_or_garbled_output_fails(damage):
+    vectors = glitches(0.05)
+    if damage == "missing":
+        del vectors["q"]
+    elif damage == "nan":
+        vectors["q"][100] = np.nan
+    else:
+        vectors = glitches(0.05, end=650e-12)
+    with pytest.raises(MeasureError):
+        hold_measured(vectors)
+
+
+def test_hold_charge_window_closes_at_the_end_of_the_trial():
+    vectors = glitches(0.05)
+    vectors[current_vector("NM3")] = np.full_like(vectors["time"], 1e-6)
+    result = hold_measured(vectors, devices=("NM3",), opens=520e-12)
+    assert (result["opens"], result["closes"]) == (pytest.approx(520.0), pytest.approx(700.0))
+    assert result["charges"]["NM3"] == pytest.approx(0.18, rel=1e-6)
+
+
+@pytest.mark.parametrize("closes, passes", [(790e-12, True), (801e-12, False)])
+def test_hold_charge_window_may_pass_the_trial_but_not_the_run(closes, passes):
+    vectors = glitches(0.05)
+    vectors[current_vector("NM3")] = np.full_like(vectors["time"], 1e-6)
+    if passes:
+        assert hold_measured(vectors, devices=("NM3",), opens=520e-12, closes=closes)["closes"] == pytest.approx(790.0)
+    else:
+        with pytest.raises(MeasureError, match="does not lie inside the trial"):
+            hold_measured(vectors, devices=("NM3",), opens=520e-12, closes=closes)
+
+
+# NGSPICE
+
+@pytest.fixture(scope="module")
+def constraints(latch):
+    """Setup and hold of D rising at 40 by 40 ps, searched."""
+    found = search_points(latch[3], [point(latch, "setup_falling"), point(latch, "hold_falling")])
+    return dict(zip(("setup_falling", "hold_falling"), found))
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("timing_type", ["setup_falling", "hold_falling"])
+def test_latch_works_at_its_constraint_and_fails_30_percent_short(latch, constraints, timing_type):
+    kit, _, _, runner, _ = latch
+    found = constraints[timing_type]
+    where = point(latch, timing_type)
+    session = worker_session(runner.folder / "run", kit.osdi)
+    short = evaluate(session, runner.cache, context_of(where), where, found["value"] - 0.3 * abs(found["value"]))
+    print(f"{where}: {found['value']:.3f} ps, criterion {found['criterion']:.4f}, 30 % short {short['criterion']:.4f}")
+    assert found["captured"] and found["criterion"] <= 0
+    assert short["criterion"] > 0
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("timing_type, transistor", [("setup_falling", "NM3"), ("hold_falling", "NM3")])
+def test_implicit_coefficient_against_a_direct_search(latch, constraints, timing_type, transistor):
+    kit, cell, _, runner, _ = latch
+    where = point(latch, timing_type)
+    pair = next(item for item in perturbations(kit, cell.transistors)
+                if item.transistor == transistor and item.parameter == "threshold_voltage")
+    restore = ((pair.transistor, pair.instance_parameter, pair.nominal),)
+    session = worker_session(runner.folder / "run", kit.osdi)
+    found = context_of(where)
+
+    def criterion(offset, perturbation=()):
+        return evaluate(session, runner.cache, found, where, offset, perturbation, restore)["criterion"]
+
+    def perturbed(scale):
+        return ((pair.transistor, pair.instance_parameter, pair.nominal + scale * pair.sigma),)
+
+    t0 = constraints[timing_type]["value"]
+    f0 = criterion(t0)
+    implicit = coefficient(criterion, perturbed, t0, f0, slope(criterion, t0, f0, str(where)), pair.sigma, str(where))
+    direct = [search(lambda offset, sign=sign: criterion(offset, perturbed(sign)), 20.0, str(where), saturated=FAILED,
+                     tolerance=0.01, centre=t0) for sign in (1, -1)]
+    shift = (direct[0] - direct[1]) / 2
+    print(f"{where} {transistor}: implicit {implicit.value * pair.sigma:.4f} ps a sigma, direct {shift:.4f} ps")
+    assert abs(shift) > 0.1
+    assert implicit.value * pair.sigma == pytest.approx(shift, rel=0.03, abs=0.02)
+
+
+DEAD = (("NM7", "delvtrand", -0.5), ("NM15", "delvtrand", -0.5))     # output inverter held off
+ALIVE = (("NM7", "delvtrand", 0.0), ("NM15", "delvtrand", 0.0))
+
+
+@pytest.mark.spice
+def test_dead_output_stage_fails_the_constraint_run_with_the_point_named(latch):
+    kit, _, _, runner, _ = latch
+    where = point(latch, "setup_falling")
+    session = worker_session(runner.folder / "run", kit.osdi)
+    with pytest.raises(MeasureError, match=f"{where} at \\+10.000 ps: .*has no rise edge of Q"):
+        evaluate(session, runner.cache, context_of(where), where, 10.0, DEAD, ALIVE)
+
+
+@pytest.mark.spice
+def test_dead_output_stage_fails_the_transparent_delay_with_the_point_named(latch):
+    kit, cell, netlist, runner, _ = latch
+    arc = next(delay for delay in cell.description["delay"] if delay["related"] == "D")
+    job = delay_job(Context(kit, cell, netlist, arc), 40.0, 5.76, (DEAD,), ALIVE)
+    session = worker_session(runner.folder / "run", kit.osdi)
+    with pytest.raises(MeasureError, match=f"{CELL} D to Q 40 ps 5.76 fF: Q has no rise crossing"):
+        simulate(session, runner.cache, job, job.perturbations[0])
