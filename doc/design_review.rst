@@ -29,7 +29,14 @@ First round
        input (evalsigma/implicit.py). tests/test_implicit.py drives it with made-up criteria, and
        tests/test_constraint_sigma.py compares it in ngspice with two direct searches of the push-out
        criterion: NM2 threshold voltage at 320 by 5 ps gave -6.642 against -6.646 ps a sigma, and NM0
-       at 40 by 40 ps 1.228 against 1.233. Latch, ICG and scan criteria: not built yet.
+       at 40 by 40 ps 1.228 against 1.233. Latch criteria (evalsigma/criteria/latch_setup.py, D to Q
+       push-out from D, and latch_hold.py, output excursion): tests/test_latch.py drives both on made-up
+       waveforms just inside and just past their limits, fails a trial or reference without the output
+       edge it needs, and in ngspice on DHLx1 at 40 by 40 ps with D rising finds each constraint working
+       at its value and failing 30 % short of it. The implicit-function coefficient of NM3 threshold
+       voltage against two direct searches gave -0.3773 against -0.3715 ps a sigma (setup) and 0.2894
+       against 0.2902 (hold). A run whose output stage cannot switch fails with the point named. ICG and
+       scan criteria: not built yet.
    * - R2
      - GCLK fall of ICGx1 measured from the CLK rising edge, or in a gated cycle.
      - high
@@ -250,7 +257,11 @@ Third round
        made-up waveform (from the clock ramp start to the output's 90 % point). Flip-flop constraint
        arcs: tests/test_constraint.py integrates a made-up trial from the earlier of the data and clock
        ramp starts to the output's far slew crossing, and fails where the trial has no such crossing or
-       lost the capture. Excursion criteria: not built yet (latch hold, ICG).
+       lost the capture. Latch hold (excursion): tests/test_latch.py integrates a made-up trial from the
+       earlier of the data and clock ramp starts to the end of the trial window, takes a later closing
+       time within the run (the trial past the cliff, whose window is shorter) and fails one past the
+       run's end. The same file checks on the latch setup bench that the window closes at the output's
+       far crossing. ICG excursion criteria: not built yet.
    * - T4
      - One sign vector for the coherent probes cannot serve four tables.
      - medium

@@ -172,6 +172,17 @@ def sigma_tables(text):
     return chosen
 
 
+def described_sigma_tables(setup, chosen=None):
+    """The constraint sigma tables to make for one cell: the chosen (timing_type, table) pairs where given, else
+    those that its description's [characterize] constraint_sigma names, "all" (None, the default) or "none"."""
+    if chosen is not None:
+        return chosen
+    setting = setup.cell.description.get("characterize", {}).get("constraint_sigma", "all")
+    if setting not in ("all", "none"):
+        raise StudyError(f"{setup.cell.name}: [characterize] constraint_sigma is {setting!r}, not all or none")
+    return None if setting == "all" else set()
+
+
 def characterize(corner, requested, workers, part="all", chosen=None):
     if part not in PARTS:
         raise StudyError(f"unknown part {part!r}; known: {', '.join(PARTS)}")
@@ -185,8 +196,13 @@ def characterize(corner, requested, workers, part="all", chosen=None):
         unknown = sorted(timing_type for timing_type, _ in chosen or () if timing_type not in arcs)
         if unknown:
             raise StudyError(f"{setup.cell.name} has no constraint arc {', '.join(unknown)}")
-    progressmod.start(setups, lambda setup, *found: progressmod.characterize_runs(
-        *found, part=part, chosen=None if chosen is None else len(chosen)))
+    tables = {setup.cell.name: described_sigma_tables(setup, chosen) for setup in setups}
+
+    def estimate(setup, *found):
+        wanted = tables[setup.cell.name]
+        return progressmod.characterize_runs(*found, part=part, chosen=None if wanted is None else len(wanted))
+
+    progressmod.start(setups, estimate)
     records = COMMITTED / corner / "records"
     committed = {}
     if part != "all":
@@ -196,10 +212,10 @@ def characterize(corner, requested, workers, part="all", chosen=None):
     for setup in setups:
         name = setup.cell.name
         if part == "all":
-            record, rows, screened, summaries = characterize_cell(setup, chosen)
+            record, rows, screened, summaries = characterize_cell(setup, tables[name])
             centre = _centre_rows(kit, screened)
         else:
-            record, rows, screened, summaries = characterize_part(setup, committed[name], part, chosen)
+            record, rows, screened, summaries = characterize_part(setup, committed[name], part, tables[name])
             centre = _delay_rows(records / f"{name}.centre.csv") + _centre_rows(kit, screened)
             rows, summaries = _kept_build(setup, rows, summaries)
         sensitivitymod.write(rows, setup.folder / "sensitivity" / f"{name}.csv")

@@ -47,6 +47,7 @@ def slope(criterion, t0, f0, where, first=FIRST_STEP, halvings=HALVINGS, agreeme
     step = first
     runs = 0
     last = None
+    cliff = None            # the passing side's slope where only the minus run lost the capture
     for _ in range(halvings + 1):
         plus, minus = criterion(t0 + step), criterion(t0 - step)
         runs += 2
@@ -59,10 +60,15 @@ def slope(criterion, t0, f0, where, first=FIRST_STEP, halvings=HALVINGS, agreeme
             if right < 0 and left < 0 and abs(right - left) <= agreement * max(abs(right), abs(left)):
                 return Slope(central, step, True, runs)
             last = (central, step)
+        elif not lost(plus) and cliff is None:
+            cliff = ((plus - f0) / step, step)
         step /= 2
-    if last is None:
+    if last is None and cliff is None:
         raise ImplicitError(f"{where}: every run of dF/dt lost the capture, down to a step of {2 * step:g} ps")
-    return Slope(last[0], last[1], False, runs)
+
+    # Where the capture is lost within the last step short of t0, the constraint is the cliff itself and F has
+    # no slope across it, so the slope is left unsettled and every coefficient is searched directly.
+    return Slope(*(last or cliff), False, runs)
 
 
 def coefficient(criterion, perturbed, t0, f0, gradient, sigma, where, width=NOMINAL_WIDTH, halvings=HALVINGS):

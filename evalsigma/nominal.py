@@ -125,8 +125,9 @@ def transparent_waves(context, slew, load):
     windows = []
     data_edges = []
 
-    # The open latch passes the data pin's low level from the operating point, which writes the old value.
-    time = 20.0
+    # The open latch passes the data pin's low level from the operating point on, and the first edge waits as
+    # long as a set-up edge would, so a run started in the other stored state has written the old value by then.
+    time = 20.0 + setup_settle(load)
     for rising in (True, False):
         edge = Edge(time + _half(slew, header, rising), rising, slew)
         data_edges.append(edge)

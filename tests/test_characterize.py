@@ -1,5 +1,6 @@
 import json
 import shutil
+from dataclasses import replace
 
 import pytest
 
@@ -168,3 +169,22 @@ def test_part_keeps_the_delay_rows_of_the_build(committed, monkeypatch):
     characterize.characterize("tt", CELL, 1, part="constraint_tables")
     assert sensitivitymod.read(setup.folder / "sensitivity" / f"{CELL}.csv") == [delay]
     assert json.loads((setup.folder / "screening" / f"{CELL}.json").read_text()) == {"CLK_QN": [1]}
+
+
+@pytest.mark.parametrize("setting, expected", [(None, None), ("all", None), ("none", set())])
+def test_description_names_the_constraint_sigma_tables(setting, expected):
+    setup = common.Setup("tt", CELL, 1, quiet=True)
+    description = dict(setup.cell.description)
+    if setting is not None:
+        description["characterize"] = {"constraint_sigma": setting}
+    setup.cell = replace(setup.cell, description=description)
+    assert characterize.described_sigma_tables(setup) == expected
+    chosen = {("setup_rising", "rise_constraint")}
+    assert characterize.described_sigma_tables(setup, chosen) == chosen
+
+
+def test_garbled_constraint_sigma_setting_fails():
+    setup = common.Setup("tt", CELL, 1, quiet=True)
+    setup.cell = replace(setup.cell, description=dict(setup.cell.description, characterize={"constraint_sigma": "some"}))
+    with pytest.raises(StudyError, match="constraint_sigma is 'some', not all or none"):
+        characterize.described_sigma_tables(setup)

@@ -77,6 +77,29 @@ def test_lost_capture_at_the_minus_step_halves_it(edge, step):
     assert (result.value, result.step, result.settled) == (pytest.approx(-A), step, True)
 
 
+@pytest.mark.parametrize("edge", [0.01, 0.02])
+def test_capture_lost_just_short_of_the_constraint_leaves_the_slope_unsettled(edge):
+    # The criterion only reaches -0.01 before the capture is lost, as on DHLx1 setup with D falling.
+    def criterion(offset):
+        return FAILED if offset < T0 - edge else -0.01 - A * (offset - T0)
+
+    result = slope(criterion, T0, -0.01, WHERE)
+    assert (result.value, result.step, result.settled, result.runs) == (pytest.approx(-A), FIRST_STEP, False,
+                                                                        2 * (HALVINGS + 1))
+
+
+def test_unsettled_slope_at_a_cliff_searches_every_coefficient_directly():
+    def criterion(offset, perturbation=()):
+        shift = sum(value for *_, value in perturbation)
+        return FAILED if offset < T0 + C * shift - 0.01 else -A * (offset - T0 - C * shift)
+
+    gradient = slope(lambda offset: criterion(offset), T0, 0.0, WHERE)
+    found = coefficient(criterion, lambda scale: (("NM2", "delvtrand", scale * SIGMA),), T0, 0.0, gradient, SIGMA,
+                        WHERE)
+    assert not gradient.settled and found.direct
+    assert found.value == pytest.approx(C, abs=2 * DIRECT_TOLERANCE / SIGMA)
+
+
 def test_slope_with_every_run_lost_fails():
     with pytest.raises(ImplicitError, match=re.escape(WHERE) + ".*every run"):
         slope(lambda offset: FAILED, T0, 0.0, WHERE)

@@ -2,7 +2,6 @@ import numpy as np
 import pytest
 
 from evalsigma import cells, criteria
-from evalsigma import kit as kitmod
 from evalsigma.cells import CellError
 from evalsigma.constraint import FAILED, Point, context_of, evaluate, search, search_points
 from evalsigma.criteria import latch_hold, latch_setup
@@ -10,10 +9,12 @@ from evalsigma.criteria.bench import EXCURSION, LOAD, PUSH_OUT
 from evalsigma.implicit import coefficient, slope
 from evalsigma.measure import MeasureError
 from evalsigma.nominal import EARLY, Context, current_vector, delay_job, settle
-from evalsigma.runner import Runner, simulate
+from evalsigma.runner import simulate
 from evalsigma.spice import worker_session
 from evalsigma.stimulus import PS
 from evalsigma.variation import perturbations
+
+from conftest import make_testbench
 
 CELL = "DHLx1_ASAP7_75t_R"
 VDD = 0.7
@@ -21,12 +22,7 @@ VDD = 0.7
 
 @pytest.fixture(scope="module")
 def latch(tmp_path_factory):
-    """DHLx1 at TT with two workers and a point store of its own: kit, cell, netlist, runner, folder."""
-    folder = tmp_path_factory.mktemp("latch")
-    kit = kitmod.locate("asap7", "tt")
-    cell = cells.load(kit, CELL)
-    netlist = cells.write_netlist(cell, folder / "netlists")
-    return kit, cell, netlist, Runner(folder=folder, osdi=kit.osdi, workers=2, quiet=True), folder
+    return make_testbench(tmp_path_factory, CELL)
 
 
 def point(latch, timing_type, data_rising=True, constrained=40.0, related=40.0):
@@ -340,3 +336,17 @@ def test_dead_output_stage_fails_the_transparent_delay_with_the_point_named(latc
     session = worker_session(runner.folder / "run", kit.osdi)
     with pytest.raises(MeasureError, match=f"{CELL} D to Q 40 ps 5.76 fF: Q has no rise crossing"):
         simulate(session, runner.cache, job, job.perturbations[0])
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("related", ["CLK", "D"])
+def test_delay_bench_writes_its_state_before_the_measured_edges(latch, related):
+    # A run started in the other stored state must measure the same edges: the set-up pulse of the CLK bench
+    # and the open latch of the D bench write the old value first.
+    kit, cell, netlist, runner, _ = latch
+    arc = next(delay for delay in cell.description["delay"] if delay["related"] == related)
+    found = Context(kit, cell, netlist, arc)
+    results = runner.run([delay_job(found, 320.0, 46.08, state=state) for state in (0, 1)])
+    regular, other = (result[0] for result in results)
+    for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        assert other[table] == pytest.approx(regular[table], abs=0.1)

@@ -26,9 +26,27 @@ Every command takes `--workers N` (default: the number of cores, two for the tim
 
 `evalsigma characterize --part constraint` makes only the constraint tables and their sigma of a committed record again, for example after a change to the constraint testbench, and keeps its delay tables and capacitance. `--part constraint_tables` makes only the constraint tables, and the record then loses its constraint sigma tables and the probe centre rows that were made on the old tables.
 
+A cell description can hold `[characterize] constraint_sigma = "none"`, and `--sigma-tables none` does the same for one invocation. The record then has no constraint sigma table, and the full method runs at the centre of each constraint table only, for the probe signs of the study's screen. DHLx1 is characterised so, because its written constraint sigma is to be the chosen second-order model's at every grid point, which is not built.
+
+## Testbenches and criteria
+
+Each delay arc in a cell description names its group, and the group picks the testbench: clock_to_output (decks/clock_to_output.sp) for CLK to QN of the flip-flops and CLK to Q of the latches, and data_to_output (decks/latch_transparent.sp) for D to Q of the latches. The latch's CLK to Q is the opening edge. Its testbench is the flip-flop's, with D changed while the latch is closed, so Q moves only when the clock opens it. The transparent testbench holds the latch open, waits as long as after a set-up edge, and then ramps D up and down at the index slew, measuring both Q edges from D.
+
+Each constraint arc names its criterion, a module of evalsigma/criteria:
+
+| criterion | arcs | correct behaviour | F |
+|---|---|---|---|
+| push_out | flip-flop setup and hold | QN captures the trial's value | clock-to-output delay over 1.10 times that of a reference capture with settled data, minus 1 |
+| latch_setup | latch setup at the closing edge | Q follows a D edge that comes before the closing edge | D to Q delay, measured from D, over 1.10 times the transparent delay of a reference in the same run, minus 1 |
+| latch_hold | latch hold at the closing edge | Q keeps its level while D changes after the closing edge | largest excursion of Q over 10 % of the swing, minus 1 |
+
+A trial that loses the correct behaviour gets F = 1, which the search uses for bracketing only. The latch hold run ends with its trial, so the charge window of its screen closes at the end of the trial window, and the run past the cliff is extended to the t0 run's closing time.
+
+On DHLx1, setup with D falling is set by the cliff and not by the push-out. At 40 by 40 ps the D to Q delay grows to 1.088 times the transparent one at 15.72 ps, and at 15.70 ps the latch loses the data. dF/dt has no value across such a cliff, so the slope is left unsettled there and every coefficient is searched directly.
+
 ## Run time of a characterisation
 
-`make characterize` runs both described cells, DFFHQNx1_ASAP7_75t_R and DFFHQNx2_ASAP7_75t_R, and from an empty point store it takes hours on eight cores. One cell is characterised by naming it, and `CELLS` also takes a comma-separated list:
+`make characterize` runs every described cell, DFFHQNx1_ASAP7_75t_R, DFFHQNx2_ASAP7_75t_R and DHLx1_ASAP7_75t_R, and from an empty point store it takes hours on eight cores. One cell is characterised by naming it, and `CELLS` also takes a comma-separated list:
 
     make characterize CELLS=DFFHQNx1_ASAP7_75t_R WORKERS=8
 
@@ -60,7 +78,7 @@ The tests run three accuracy gates of the specification, and a miss fails CI. No
 | setup (D rising) and hold (D falling) sigma at 40 by 40 ps: screened against full, and both against a Monte Carlo of 50 directly searched samples | 3 %, and the class bound and own interval | the same |
 | whole timed path in OpenSTA against ngspice | 10 % | tests/test_timed_path.py |
 
-Which of the fresh-run checks a cell takes is listed per cell in config/grids.toml [ci.checks]: DFFHQNx1 takes all of them, DFFHQNx2 a sample (nominal and screened sigma at 40 ps and 5.76 fF with no full method or Monte Carlo, the constraint tables at 40 by 40 ps and between points, the constraint sigma tables between points and the pin capacitance). A cell with a record and no entry there fails the check.
+Which of the fresh-run checks a cell takes is listed per cell in config/grids.toml [ci.checks]: DFFHQNx1 takes all of them, DFFHQNx2 a sample (nominal and screened sigma at 40 ps and 5.76 fF with no full method or Monte Carlo, the constraint tables at 40 by 40 ps and between points, the constraint sigma tables between points and the pin capacitance), and DHLx1 the same sample on both its delay arcs without the constraint sigma tables, which it does not write. A cell with a record and no entry there fails the check.
 
 CI prints the tables of the last two runs from build/tt/check.txt and build/timed_path.txt.
 
