@@ -7,7 +7,7 @@ from . import progress as progressmod
 from . import sensitivity as sensitivitymod
 from . import screening
 from .common import (BUILD, COMMITTED, CONSTRAINT_BETWEEN, SIGMA_BETWEEN, Setup, StudyError,
-                     _entries, _index_of, delay_classes, _record_path, arc_name, between_limit, cell_names, interpolated,
+                     _entries, _index_of, delay_classes, delay_entries, _record_path, arc_name, between_limit, cell_names, interpolated,
                      nominal_delays, screened_at, screened_points, signs_from_record)
 from .characterize import left_out_constraints
 from .config import grids
@@ -50,7 +50,7 @@ def check_delay(setup, record, tolerance, failures, lines):
     """Nominal, screened and full sigma and the Monte Carlo comparison at the CI delay point."""
     point = tuple(float(value) for value in grids()["ci"]["delay_point"])
     count = int(grids()["ci"]["delay_samples"])
-    for delay, entry in zip(setup.cell.description["delay"], record["delay"]):
+    for delay, entry in delay_entries(setup, record):
         nominal = nominal_delays(setup.for_arc(delay), [point])
         screened = screened_at(setup, delay, point, nominal)
         found = screening_lines(setup.cell.name, arc_name(delay), point, *screened[1:3])
@@ -134,7 +134,7 @@ def check_delay_sample(setup, record, tolerance, failures, lines):
     """Nominal tables and the screened sigma at the CI delay point against the record, the screen signed by the
     record's probe signs; no full method and no Monte Carlo."""
     point = tuple(float(value) for value in grids()["ci"]["delay_point"])
-    for delay, entry in zip(setup.cell.description["delay"], record["delay"]):
+    for delay, entry in delay_entries(setup, record):
         nominal = nominal_delays(setup.for_arc(delay), [point])
         where = f"{setup.cell.name} {arc_name(delay)}"
         screens, screened = screened_points(setup, delay, [point], nominal, signs_from_record(entry, where))
@@ -254,7 +254,7 @@ def check_between(setup, record, failures, lines):
     """Bilinear interpolation of the written sigma tables against a direct screened run off the grid."""
     slew, load = (float(value) for value in grids()["between"]["delay_point"])
     point = (slew, load)
-    for delay, entry in zip(setup.cell.description["delay"], record["delay"]):
+    for delay, entry in delay_entries(setup, record):
         nominal = nominal_delays(setup.for_arc(delay), [point])
         signs = signs_from_record(entry, f"{setup.cell.name} {arc_name(delay)}")
         screens, screened = screened_points(setup, delay, [point], nominal, signs)

@@ -102,6 +102,18 @@ def _written(entry, key, names, where, what):
     return written
 
 
+def delay_entries(setup, record):
+    """Each delay arc of the cell's description with the record's entry of the same pins."""
+    entries = {(entry.get("related"), entry.get("pin")): entry for entry in record.get("delay") or []}
+    found = []
+    for delay in setup.cell.description["delay"]:
+        key = (delay["related"], delay["pin"])
+        if key not in entries:
+            raise StudyError(f"{setup.cell.name}: the record has no {key[0]} to {key[1]} delay arc")
+        found.append((delay, entries[key]))
+    return found
+
+
 def signs_from_record(entry, where):
     written = _written(entry, "probe_signs", screening.EDGE_DELAY, where, "probe signs for both edges")
     signs = {}

@@ -24,7 +24,8 @@ def lost(value):
 @dataclass(frozen=True)
 class Slope:
     value: float            # dF/dt per ps at t0
-    step: float             # ps, the offset step at which the one-sided slopes agreed, or the last tried
+    step: float             # ps, the offset step at which the one-sided slopes agreed, else the last with both
+                            # sides kept, else the first whose plus side was kept
     settled: bool           # False when no step agreed, so every coefficient is searched directly
     runs: int
 
@@ -61,7 +62,11 @@ def slope(criterion, t0, f0, where, first=FIRST_STEP, halvings=HALVINGS, agreeme
                 return Slope(central, step, True, runs)
             last = (central, step)
         elif not lost(plus) and cliff is None:
-            cliff = ((plus - f0) / step, step)
+            right = (plus - f0) / step
+            if not (math.isfinite(right) and right < 0):
+                raise ImplicitError(f"{where}: dF/dt is {right!r} per ps on the passing side at a step of "
+                                    f"{step:g} ps; the criterion must fall as the margin grows")
+            cliff = (right, step)
         step /= 2
     if last is None and cliff is None:
         raise ImplicitError(f"{where}: every run of dF/dt lost the capture, down to a step of {2 * step:g} ps")

@@ -79,7 +79,13 @@ def _edge_end(edge, header):
 
 
 def delay_arc(context):
-    return context.arc or context.cell.description["delay"][0]
+    """The context's delay arc; a context without one serves a cell of one delay arc only."""
+    if context.arc is not None:
+        return context.arc
+    arcs = context.cell.description["delay"]
+    if len(arcs) != 1:
+        raise cellmod.CellError(f"{context.cell.name} has {len(arcs)} delay arcs, so its runs need the arc named")
+    return arcs[0]
 
 
 def clock_to_output_waves(context, slew, load):

@@ -66,7 +66,9 @@ def main(argv=None):
     if arguments.runs < 1:
         parser.error("--runs must be at least 1")
 
+    # The price and the floor comparison are taken on the cell's first delay arc.
     setup = common.Setup("tt", arguments.cell, workers=1)
+    setup = setup.for_arc(setup.cell.description["delay"][0])
     if arguments.floor:
         print(setup.context.netlist.read_text().splitlines()[0])
         raised = cells.floor_resistors(setup.cell.name, setup.cell.subcircuit.text)[1]

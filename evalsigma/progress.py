@@ -137,10 +137,10 @@ def check_runs(shape, config, measured, checks, written):
     tables = _constraint_tables(shape)
     search = measured["constraint_search"]
     by_check = {
-        "delay": 1 + shape.delay_arcs * (full + signs + screened + 1 + _forward(measured) + 1
-                                         + int(ci["delay_samples"])),
-        "delay_sample": 1 + shape.delay_arcs * screened,
-        "between": 1 + shape.delay_arcs * screened,
+        "delay": shape.delay_arcs * (1 + full + signs + screened + 1 + _forward(measured) + 1
+                                     + int(ci["delay_samples"])),
+        "delay_sample": shape.delay_arcs * (1 + screened),
+        "between": shape.delay_arcs * (1 + screened),
         "constraint": tables * search,
         "constraint_between": tables * len(config["between"]["constraint_points"]) * search,
         "constraint_sigma": len(ci["constraint_tables"]) * (

@@ -111,7 +111,7 @@ def _level_lines():
             "bounds below are wider than in the first study."]
 
 
-def _constraint_lines(constraints, verdicts, thinning):
+def _constraint_lines(constraints, verdicts, thinning, sigma_written=True):
     lines = ["", "## Setup and hold", "",
              "The constraint t0 is the committed NLDM value. Sensitivities come from the implicit function theorem, "
              "dt/dP = -(dF/dP) / (dF/dt), with safe steps: a pair whose run loses the capture or leaves the band "
@@ -169,7 +169,7 @@ def _constraint_lines(constraints, verdicts, thinning):
                      f"{item['playback_worst']:.3f} | {item['playback_limit']:.3f} | "
                      f"{item['playback_rms_over_sigma']:.3f} | {item['fitted_worst']:.3f} | "
                      f"{item['fitted_limit']:.3f} | {item['fitted_rms_over_sigma']:.3f} |")
-    lines += _second_order_lines(constraints)
+    lines += _second_order_lines(constraints, sigma_written)
     lines += ["", "### Thinning the constraint sigma grid", "",
               "The written sigma table (7 by 7) and the same table on every other index (5, 20, 80 and 320 ps on "
               "both axes), each interpolated bilinearly, against a direct screened run at a point no table was "
@@ -199,7 +199,7 @@ def _cliff_lines(constraints):
              "the t0 run or in the first trial past the cliff, where the capture is lost. The cliff is bracketed "
              f"by steps from t0 that double from {constraint_sigma.CLIFF_STEP:g} ps and then bisected to "
              f"{constraint_sigma.CLIFF_TOLERANCE:g} ps; the trial past it has no output edge, so its window closes "
-             "as long after its clock ramp starts as the t0 run's did. The screen of the t0 run alone is run beside "
+             "as long after its related ramp starts as the t0 run's did. The screen of the t0 run alone is run beside "
              "it for this table; the library uses the two-sided one.", "",
              "| arc | point | t0 (ps) | trial past the cliff (ps) | cliff runs | kept, t0 run alone | kept, both runs "
              "| kept only past the cliff | screened runs, t0 run alone | screened runs, both | screened against "
@@ -228,7 +228,7 @@ def _own_cells(item):
     return f"{mean:+.3f} ({mean - spread:+.3f} to {mean + spread:+.3f}) | {skew:+.3f} ({skew - skew_spread:+.3f} to {skew + skew_spread:+.3f})"
 
 
-def _second_order_lines(constraints):
+def _second_order_lines(constraints, sigma_written=True):
     found = second_order.settings()
     lines = ["", "### Where the constraint model breaks", "",
              "At every compared constraint point the model gains second-order terms, with P in sigma units: "
@@ -242,9 +242,13 @@ def _second_order_lines(constraints):
              "The mean shift is compared with the samples' nonlinear mean, the mean of t - t0 - sum C P, and the "
              "skewness with the samples' own, each with a 95 % normal interval for reading (no check uses them). "
              "Runs count every run of the candidate's searches as it would need them alone, with the searches in "
-             "parentheses. The written sigma stays the first-order screened sigma; a table enters the library when "
-             "the chosen model plays back within the limit at every compared point and its sigma lies within "
-             f"{second_order.SIGMA_AGREEMENT:g} % of the first-order full sigma.", "",
+             "parentheses. "
+             + ("The written sigma stays the first-order screened sigma; a table enters the library when the chosen "
+                "model plays back within the limit at every compared point and its sigma lies within "
+                f"{second_order.SIGMA_AGREEMENT:g} % of the first-order full sigma." if sigma_written else
+                "This cell's record holds no constraint sigma table, because its written constraint sigma is to be "
+                "the chosen model's own at every grid point, which is not built. The figures below judge the model "
+                "at the compared points only."), "",
              "| candidate | terms |", "|---|---|"]
     lines += [f"| {name} | {second_order.DESCRIPTIONS[name]} |" for name in second_order.CANDIDATES]
     lines += ["", "#### Every candidate at the scored points", "",
@@ -441,6 +445,29 @@ def _runs_lines(items):
     return lines
 
 
+def kept_counts(results, constraints):
+    """Per arc, the least and most transistors that the charge screen kept at the compared points, and the
+    transistors it kept at none of them."""
+    found = {}
+    for arc, items in results.items():
+        found[arc] = [set(item["kept"]) for item in items]
+    for item in constraints:
+        found.setdefault(f"{item['timing_type']} {item['table']}", []).append(set(item["carrying"]))
+    return {arc: (min(map(len, kept)), max(map(len, kept)), set().union(*kept)) for arc, kept in found.items()}
+
+
+def _kept_lines(setup, results, constraints):
+    devices = [transistor.name for transistor in setup.cell.transistors]
+    lines = ["", "## Transistors kept by the charge screen", "",
+             f"The least and most of the {len(devices)} transistors kept at the compared points of each arc, and "
+             "those kept at none of them. A constraint point keeps the transistors of its t0 run and of its first "
+             "trial past the cliff.", "", "| arc | kept | never kept |", "|---|---|---|"]
+    for arc, (least, most, kept) in kept_counts(results, constraints).items():
+        counts = f"{least}" if least == most else f"{least} to {most}"
+        lines.append(f"| {arc} | {counts} | {' '.join(name for name in devices if name not in kept) or 'none'} |")
+    return lines
+
+
 def _playback_lines(items):
     lines = ["", "### Playback of the sensitivity model", "",
              "| table | point | worst error (ps) | limit (ps) | RMS residual over sigma |", "|---|---|---|---|---|"]
@@ -501,8 +528,10 @@ def write(setup, results, verdicts, failures, simulated, retries, constraints=()
         lines += _playback_lines(items)
     if sibling:
         lines += _sibling_lines(name, sibling[0], sibling_rows(results, sibling[1]), sibling[2])
+    lines += _kept_lines(setup, results, constraints)
     if constraints:
-        lines += _constraint_lines(constraints, constraint_verdicts, thinning)
+        written = characterize.described_sigma_tables(setup) != set()
+        lines += _constraint_lines(constraints, constraint_verdicts, thinning, written)
         if terms:
             sibling_name, mapping, found, full, source = terms
             lines += _sibling_term_lines(name, sibling_name, mapping,

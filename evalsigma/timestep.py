@@ -355,7 +355,8 @@ def main(argv=None):
     steps = sorted(set(arguments.steps) | {REFERENCE})
     setup = Setup(arguments.corner, arguments.cell, arguments.workers)
     delays = setup.cell.description["delay"]
-    measured = measure(setup.context, setup.runner, points, setup.pairs, arc_name(delays[0]), steps)
+    measured = measure(setup.for_arc(delays[0]).context, setup.runner, points, setup.pairs, arc_name(delays[0]),
+                       steps)
     comparisons = {(step, point): compare(measured[(REFERENCE, point)].nominal, measured[(REFERENCE, point)].rows,
                                           measured[(step, point)].nominal, measured[(step, point)].rows)
                    for step in steps if step != REFERENCE for point in points}

@@ -383,3 +383,11 @@ def test_sample_bracket_needs_a_positive_sigma(monkeypatch):
     monkeypatch.setattr(constraint_sigma, "_runs", lambda session, cache, task: (None, None))
     with pytest.raises(ConstraintSigmaError, match="positive sigma"):
         sample_task(None, None, SampleTask(POINT, T0, SAMPLE_PAIRS, (), DRAWS, TRUE, 0.0))
+
+
+def test_cliff_whose_passing_side_rises_fails_with_the_point_named():
+    def criterion(offset):
+        return FAILED if offset < T0 - 0.01 else -0.01 + A * (offset - T0)
+
+    with pytest.raises(ImplicitError, match=re.escape(WHERE) + ".*on the passing side"):
+        slope(criterion, T0, -0.01, WHERE)

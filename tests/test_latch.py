@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from evalsigma import cells, criteria
+from evalsigma import cells, common, criteria, nominal
 from evalsigma.cells import CellError
 from evalsigma.constraint import FAILED, Point, context_of, evaluate, search, search_points
 from evalsigma.criteria import latch_hold, latch_setup
@@ -242,7 +242,8 @@ def test_hold_missing_or_garbled_output_fails(damage):
         vectors["q"][100] = np.nan
     else:
         vectors = glitches(0.05, end=650e-12)
-    with pytest.raises(MeasureError):
+    message = {"missing": "no time or Q vector", "nan": "NaN", "short": "does not cover the trial window"}[damage]
+    with pytest.raises(MeasureError, match=message):
         hold_measured(vectors)
 
 
@@ -261,7 +262,7 @@ def test_hold_charge_window_may_pass_the_trial_but_not_the_run(closes, passes):
     if passes:
         assert hold_measured(vectors, devices=("NM3",), opens=520e-12, closes=closes)["closes"] == pytest.approx(790.0)
     else:
-        with pytest.raises(MeasureError, match="does not lie inside the trial"):
+        with pytest.raises(MeasureError, match="does not lie inside the run"):
             hold_measured(vectors, devices=("NM3",), opens=520e-12, closes=closes)
 
 
@@ -350,3 +351,100 @@ def test_delay_bench_writes_its_state_before_the_measured_edges(latch, related):
     regular, other = (result[0] for result in results)
     for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         assert other[table] == pytest.approx(regular[table], abs=0.1)
+
+
+# REVIEW CASES
+
+def test_two_arcs_of_one_timing_type_fail(latch):
+    cell = latch[1]
+    doubled = cells.Cell(cell.name, dict(cell.description, constraint=cell.description["constraint"] * 2),
+                         cell.subcircuit, cell.area)
+    with pytest.raises(CellError, match="has 2 constraint arcs setup_falling on D, not one"):
+        criteria.of(doubled, point(latch, "setup_falling"))
+
+
+@pytest.mark.parametrize("offset", [15.7, -20.0])
+def test_setup_trial_with_the_data_falling(latch, offset):
+    waves, windows, output_edge, _ = latch_setup.waves(context(latch), point(latch, "setup_falling", False), offset)
+    data = waves["D"][1]
+    assert waves["D"][0] == 1 and output_edge == "fall"
+    assert not data[0].rising and data[1].rising and not data[-1].rising
+    assert waves["CLK"][1][3].time - data[0].time == pytest.approx(offset)
+
+
+def test_hold_trial_with_the_data_falling(latch):
+    waves, _, output_edge, _ = latch_hold.waves(context(latch), point(latch, "hold_falling", False), -10.0)
+    assert waves["D"][0] == 1 and not waves["D"][1][0].rising and output_edge == "fall"
+    assert waves["D"][1][0].time - waves["CLK"][1][-1].time == pytest.approx(-10.0)
+
+
+def test_setup_without_its_data_vector_fails():
+    vectors = data_waves(30e-12, 40e-12)
+    del vectors["d"]
+    with pytest.raises(MeasureError, match="the run has no d vector"):
+        setup_measured(vectors)
+
+
+@pytest.mark.parametrize("damage, message", [("time", "no time or Q vector"), ("order", "not monotonic")])
+def test_hold_without_time_or_with_time_out_of_order_fails(damage, message):
+    vectors = glitches(0.05)
+    if damage == "time":
+        del vectors["time"]
+    else:
+        vectors["time"] = vectors["time"][::-1].copy()
+    with pytest.raises(MeasureError, match=message):
+        hold_measured(vectors)
+
+
+def test_hold_counts_no_move_away_from_the_other_rail():
+    vectors = glitches(0.05)
+    vectors["q"] = vectors["q"] - 0.15 * VDD * np.clip(1 - np.abs(vectors["time"] - 650e-12) / 10e-12, 0.0, None)
+    assert hold_measured(vectors)["criterion"] == pytest.approx(0.05 / EXCURSION - 1)
+
+
+# DELAY BENCHES
+
+def test_transparent_bench_waits_a_set_up_settle_and_measures_both_edges_from_d(latch):
+    kit, cell, netlist, _, _ = latch
+    arc = next(delay for delay in cell.description["delay"] if delay["related"] == "D")
+    waves, windows, end = nominal.delay_waves(Context(kit, cell, netlist, arc), 40.0, 5.76)
+    assert waves["CLK"] == (1, [])
+    first, second = waves["D"][1]
+    assert first.rising and not second.rising and first.slew == second.slew == 40.0
+    ramp_start = windows[0][4] / PS
+    assert ramp_start == pytest.approx(20.0 + nominal.setup_settle(5.76))
+    assert [window[:2] for window in windows] == [("rise", "rise"), ("fall", "fall")]
+    assert windows[0][3] / PS < second.time and end == pytest.approx(windows[1][3] / PS)
+
+
+def test_two_arc_cell_needs_its_arc_named(latch):
+    kit, cell, netlist, _, _ = latch
+    with pytest.raises(CellError, match="has 2 delay arcs, so its runs need the arc named"):
+        nominal.delay_job(Context(kit, cell, netlist), 40.0, 5.76)
+
+
+@pytest.mark.parametrize("change, message", [({"group": "nokit_group"}, "no testbench for delay group 'nokit_group'"),
+                                             ({"related": "CLK"}, "related to CLK, but its testbench drives")])
+def test_bench_of_an_unknown_group_or_the_wrong_pin_fails(latch, change, message):
+    kit, cell, netlist, _, _ = latch
+    arc = dict(next(delay for delay in cell.description["delay"] if delay["related"] == "D"), **change)
+    with pytest.raises(CellError, match=message):
+        nominal.delay_job(Context(kit, cell, netlist, arc), 40.0, 5.76)
+
+
+def test_each_arc_gets_its_own_context_and_class():
+    setup = common.Setup("tt", CELL, 1, quiet=True)
+    clock, data = setup.cell.description["delay"]
+    arc = setup.for_arc(data)
+    assert arc.context.arc is data and setup.context.arc is None and arc.runner is setup.runner
+    assert common.delay_classes(data["group"])["cell_fall"] == "data_to_output fall"
+    assert common.delay_classes(clock["group"])["rise_transition"] == "transition rise"
+
+
+def test_record_entries_are_matched_by_their_pins():
+    setup = common.Setup("tt", CELL, 1, quiet=True)
+    record = {"delay": [{"related": "D", "pin": "Q", "tables": "d"}, {"related": "CLK", "pin": "Q", "tables": "c"}]}
+    assert [(delay["related"], entry["tables"]) for delay, entry in common.delay_entries(setup, record)] == [
+        ("CLK", "c"), ("D", "d")]
+    with pytest.raises(common.StudyError, match="the record has no D to Q delay arc"):
+        common.delay_entries(setup, {"delay": record["delay"][1:]})

@@ -226,3 +226,13 @@ def test_cliff_table_names_the_devices_kept_only_past_the_cliff():
     lines = report._cliff_lines([item])
     assert lines[-1] == ("| hold_rising rise_constraint | 5 by 5 ps | -3.992 | -4.592 | 5 | 1 | 3 | NM4 NM18 | "
                          "166 | 199 | -6.72 % | -0.40 % |")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_kept_counts_take_the_least_and_most_in_either_order(order):
+    results = {"D_Q": [{"kept": ["NM2", "NM3"]}, {"kept": ["NM2", "NM3", "NM7", "NM15"]}][::order]}
+    constraints = [{"timing_type": "hold_falling", "table": "rise_constraint", "carrying": names}
+                   for names in (["NM3"], ["NM3", "NM4", "NM5"])[::order]]
+    found = report.kept_counts(results, constraints)
+    assert found == {"D_Q": (2, 4, {"NM2", "NM3", "NM7", "NM15"}),
+                     "hold_falling rise_constraint": (1, 3, {"NM3", "NM4", "NM5"})}

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from evalsigma import runner as runnermod
+from evalsigma.measure import MeasureError
 from evalsigma.progress import Progress
 from evalsigma.runner import STATISTICS, Job, Runner, run_key, simulate, statistics
 
@@ -134,3 +135,16 @@ def test_progress_line_carries_the_whole_job(tmp_path, monkeypatch, capsys):
     lines = capsys.readouterr().err.splitlines()
     assert lines[0].startswith("[alone] 1/1 made up (") and lines[0].endswith(" s)")
     assert lines[1].endswith(" s), job 1 of 5 runs, 4 left, time left not known yet")
+
+
+def failing_measure(vectors, scale):
+    raise MeasureError("Q has no rise crossing")
+
+
+def test_measurement_failure_names_the_run_and_stores_nothing(tmp_path):
+    failing = Job(label="DHLx1 D to Q 40 ps 5.76 fF", deck="* made up\n.end\n", identity="* made up\n.end\n",
+                  step=1e-12, maximum_step=0.75e-12, stop=100e-12, measure="test_runner:failing_measure",
+                  settings=(("scale", 2.0),))
+    with pytest.raises(MeasureError, match="^DHLx1 D to Q 40 ps 5.76 fF: Q has no rise crossing$"):
+        simulate(MadeUpSession([]), tmp_path, failing)
+    assert list(tmp_path.iterdir()) == []

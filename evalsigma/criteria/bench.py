@@ -4,7 +4,7 @@ import numpy as np
 
 from .. import capacitance
 from .. import cells as cellmod
-from ..measure import MeasureError, crossings, first_crossing
+from ..measure import MeasureError, crossings, first_crossing, last_crossing, levels
 from ..nominal import MAXIMUM_STEP, STEP, current_vector
 from ..runner import Job
 from ..stimulus import PS, ramp
@@ -21,16 +21,21 @@ def half(slew, header, rising):
     return ramp(slew, header.thresholds, rising, header.slew_derate) / 2
 
 
-def level(context, edge, key="output_threshold_pct"):
-    return context.vdd * context.header.thresholds[f"{key}_{edge}"] / 100
+def input_level(context, edge):
+    return context.vdd * context.header.thresholds[f"input_threshold_pct_{edge}"] / 100
+
+
+def output_level(context, edge):
+    return levels(context.vdd, context.header.thresholds, edge)[0]
 
 
 def far_level(context, edge):
-    bound = "upper" if edge == "rise" else "lower"
-    return level(context, edge, f"slew_{bound}_threshold_pct")
+    """The output's slew level at the far end of its edge (the upper one of a rising edge)."""
+    _, lower, upper = levels(context.vdd, context.header.thresholds, edge)
+    return upper if edge == "rise" else lower
 
 
-def related_edge(point, cell):
+def related_edge(point):
     """Edge of the related pin that the timing type names (setup_rising: rise)."""
     suffix = point.timing_type.rsplit("_", 1)[-1]
     if suffix not in ("rising", "falling"):
@@ -40,7 +45,7 @@ def related_edge(point, cell):
 
 # MEASUREMENT
 
-def edge_delay(time, reference, output, reference_level, output_level, reference_edge, output_edge, window):
+def capture_delay(time, reference, output, reference_level, output_level, reference_edge, output_edge, window):
     """Delay (s) from the reference pin's crossing to the output's last crossing in the window, or None when
     the output does not end the window past its 50 % level."""
     start, end = window
@@ -58,12 +63,8 @@ def edge_delay(time, reference, output, reference_level, output_level, reference
 
 def window_end(time, output_wave, output_far, output_edge, trial, opens):
     """The output's last crossing (s) of its far slew level in the trial."""
-    times = crossings(time, output_wave, output_far, output_edge)
-    times = times[(times >= opens) & (times <= trial[1])]
-    if times.size == 0:
-        raise MeasureError(f"the trial has no {output_edge} crossing of {output_far:.4g} V to close the charge "
-                           f"window")
-    return float(times[-1])
+    return last_crossing(time, output_wave, output_far, output_edge, opens, trial[1],
+                         what="the trial's output, which closes the charge window,")
 
 
 def charges(vectors, opens, closes, devices):
@@ -79,11 +80,12 @@ def charges(vectors, opens, closes, devices):
     return found
 
 
-def add_charges(result, vectors, devices, opens, closes, latest):
-    """The channel charges of the devices over opens to closes (s), which must end by latest."""
+def add_charges(result, vectors, devices, opens, closes, latest, within="the trial"):
+    """The channel charges of the devices over opens to closes (s), which must end by latest, the end of
+    within."""
     if not opens < closes <= latest:
-        raise MeasureError(f"the charge window {opens / PS:.3f} to {closes / PS:.3f} ps does not lie inside the "
-                           f"trial, which ends at {latest / PS:.3f} ps")
+        raise MeasureError(f"the charge window {opens / PS:.3f} to {closes / PS:.3f} ps does not lie inside "
+                           f"{within}, which ends at {latest / PS:.3f} ps")
     result["charges"] = charges(vectors, opens, closes, devices)
     result["opens"] = opens / PS
     result["closes"] = closes / PS
@@ -99,16 +101,19 @@ def push_out(vectors, pin, output, pin_level, output_level, pin_edge, output_edg
     if devices and (opens is None or (output_far is None and closes is None)):
         raise MeasureError("a charge window needs its opening time and the output's far slew level or a "
                            "closing time")
+    missing = [name for name in ("time", pin.lower(), output.lower()) if name not in vectors]
+    if missing:
+        raise MeasureError(f"the run has no {' or '.join(missing)} vector")
     time = vectors["time"]
     output_wave = vectors[output.lower()]
     arguments = (time, vectors[pin.lower()], output_wave, pin_level, output_level, pin_edge, output_edge)
-    reference_delay = edge_delay(*arguments, tuple(reference))
+    reference_delay = capture_delay(*arguments, tuple(reference))
     if reference_delay is None:
         raise MeasureError(f"the reference has no {output_edge} edge of {output}")
     before = float(np.interp(stored, time, output_wave))
     if (before > output_level) == (output_edge == "rise"):
         raise MeasureError(f"{output} did not hold its old level before the trial")
-    trial_delay = edge_delay(*arguments, tuple(trial))
+    trial_delay = capture_delay(*arguments, tuple(trial))
     if trial_delay is None:
         result = {"reference_delay": reference_delay / PS, "trial_delay": None, "captured": False,
                   "criterion": FAILED}

@@ -1,7 +1,7 @@
 from .. import cells as cellmod
 from ..nominal import EARLY, settle, setup_settle
 from ..stimulus import FAST_SLEW, PS, Edge
-from .bench import GAP, LOAD, half, level, push_out, related_edge
+from .bench import LOAD, half, input_level, output_level, push_out, related_edge
 
 MEASURE = "evalsigma.criteria.latch_setup:measure"
 
@@ -9,7 +9,7 @@ MEASURE = "evalsigma.criteria.latch_setup:measure"
 def opening(context, point):
     """Whether the latch opens on a rising clock; the constrained edge must be the closing one."""
     open_rise = context.cell.description["active_edge"] == "rise"
-    if related_edge(point, context.cell.description) == open_rise:
+    if related_edge(point) == open_rise:
         raise cellmod.CellError(f"{point}: a latch constraint is related to the closing edge, and this latch "
                                 f"closes on the clock's {'fall' if open_rise else 'rise'}")
     return open_rise
@@ -27,7 +27,8 @@ def pulse_edges(context, time, open_rise):
 def waves(context, point, offset):
     """Set-up pulse, trial, restore pulse and reference on one run of a latch. The trial opens the latch, the
     data pin changes offset (ps) before the closing clock edge, and the output must follow it. The reference
-    is the same data edge with the latch settled open, so it is the transparent delay."""
+    is the same data edge EARLY after the latch opens, long before it closes, so it is the transparent delay.
+    The trial follows the set-up pulse once its output has settled, so the point's gap is not used."""
     cell = context.cell.description
     header = context.header
     open_rise = opening(context, point)
@@ -41,7 +42,7 @@ def waves(context, point, offset):
     # Set-up pulse writes the old value, which the data pin holds from the operating point on
     edges, ready = pulse_edges(context, 20.0, open_rise)
     clock_edges += edges
-    free = max(ready, 20.0 + GAP)
+    free = ready
 
     # Trial: the latch opens, settles, and the data edge races the closing edge
     clock_edges.append(Edge(free, open_rise, FAST_SLEW))
@@ -84,10 +85,10 @@ def settings(context, point, windows, output_edge):
     return (
         ("data", point.pin),
         ("data_edge", data_edge),
-        ("data_level", level(context, data_edge, "input_threshold_pct")),
+        ("data_level", input_level(context, data_edge)),
         ("output", context.cell.description["output"]),
         ("output_edge", output_edge),
-        ("output_level", level(context, output_edge)),
+        ("output_level", output_level(context, output_edge)),
         ("reference", windows["reference"]),
         ("stored", windows["stored"]),
         ("trial", windows["trial"]),

@@ -1,6 +1,6 @@
 from ..nominal import EARLY, settle, setup_settle
 from ..stimulus import FAST_SLEW, PS, Edge
-from .bench import GAP, LOAD, half, level, push_out
+from .bench import LOAD, half, input_level, output_level, push_out
 
 MEASURE = "evalsigma.criteria.push_out:measure"
 
@@ -92,10 +92,10 @@ def settings(context, point, windows, output_edge):
     return (
         ("clock", cell["clock"]),
         ("clock_edge", clock_suffix),
-        ("clock_level", level(context, clock_suffix, "input_threshold_pct")),
+        ("clock_level", input_level(context, clock_suffix)),
         ("output", cell["output"]),
         ("output_edge", output_edge),
-        ("output_level", level(context, output_edge)),
+        ("output_level", output_level(context, output_edge)),
         ("reference", windows["reference"]),
         ("stored", windows["stored"]),
         ("trial", windows["trial"]),

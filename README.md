@@ -58,6 +58,7 @@ We have not timed `make characterize` on both cells from an empty store. The wal
 | DFFHQNx1 | constraint tables and constraint sigma, every constraint run simulated anew and the delay runs read from the store | 8 | 5 380 s | `evalsigma characterize --corner tt --workers 8` at commit 4927145 | a Monte Carlo job at nice 19 on the same cores for most of the run |
 | DFFHQNx2 | the whole cell, from a store that held no DFFHQNx2 run | 7 | 7 134 s | `evalsigma characterize --corner tt --cells DFFHQNx2_ASAP7_75t_R --workers 7` at commit 713058c with the DFFHQNx2 description added | a job running Monte Carlo samples on the eighth core |
 | DFFHQNx2 | constraint sigma with the two-sided screen (the searches, the full method at the 24 compared points and the screen at all 196 constraint points), from an empty store | 8 | 6 520 s | `evalsigma characterize --corner tt --cells DFFHQNx2_ASAP7_75t_R --part constraint --workers 8` at commit b79f31f | no other load |
+| DHLx1 | the whole cell without constraint sigma tables (`constraint_sigma = "none"`), from the runs of a first invocation that stopped at the constraint centre of setup with D falling | 8 | about 620 s (the first invocation about 20 minutes) | `evalsigma characterize --corner tt --cells DHLx1_ASAP7_75t_R --workers 8` on the tree committed as dd15349 | no other load |
 
 The first three figures add up to 13 836 s (3 h 51 min). That sum is not a measurement, because the runs were made at different commits with other work on the machine. Those three runs also predate the resistor floor (commit dc6e524); the fourth does not, and it gives the constraint sigma of DFFHQNx2 alone.
 

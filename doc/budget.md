@@ -167,6 +167,20 @@ The study of DFFHQNx2 at c28d290 (`evalsigma study --corner tt --cell DFFHQNx2_A
 | Monte Carlo, 200 samples | 34 973 | 1 072 to 2 192 |
 | fitted8 | 14 400 | 467 to 820 |
 
+## Characterisation of DHLx1 at TT
+
+`evalsigma characterize --corner tt --cells DHLx1_ASAP7_75t_R --workers 8` ran twice on eight workers, from a point store that held no DHLx1 run, with nothing else on the cores. The first invocation (about 20 minutes) stopped at the full method at the centre of setup with D falling, where every run of dF/dt short of t0 lost the data (README, Testbenches and criteria). The second invocation, on the tree committed as dd15349 with the slope left unsettled at a cliff, read the runs of the first from the store and took about 620 s. It simulated the D to Q runs anew, because the transparent testbench had gained its settle time before the first D edge, and handled 15 606 runs against an estimate of 19 062. The description holds `constraint_sigma = "none"`, so no constraint sigma table was made.
+
+| work | runs |
+|---|---|
+| NLDM delay and transition, 2 arcs of 49 points | 98 |
+| full sensitivity of both arcs at the five compared points, 129 runs each | 1 290 |
+| screened sensitivity of CLK to Q at 49 points | 4 809 (97 to 105 a point, 10 or 11 of 16 transistors kept) |
+| screened sensitivity of D to Q at 49 points | 4 753 (97 a point, 10 transistors kept) |
+| constraints, 4 tables of 49 points | 196 signed searches, about 2 530 runs |
+| full implicit-function sensitivity at the centre of each constraint table, for the probe signs | about 2 030; setup with D falling searched every pair directly |
+| input capacitance | 2 |
+
 ## CI
 
 CI runs the tests, builds the library from the committed records and runs signoff whole. The tests simulate afresh at the CI points of every built cell, in a point store that is emptied first: the full and screened sensitivity and 50 Monte Carlo samples at 40 ps and 5.76 fF, a direct screened run at 28 ps and 8.0 fF against the written tables, the four constraint searches at 40 by 40 ps, eight direct constraint searches at 28 by 28 ps and 240 by 240 ps against the written tables, and both input capacitances. The timed path gate simulates two flip-flops through a loaded net twice in ngspice and runs OpenSTA four times. signoff's faults check runs the planted screening fault on a clean and a patched copy.
