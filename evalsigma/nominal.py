@@ -41,7 +41,7 @@ class Context:
     kit: object
     cell: object
     netlist: object
-    arc: dict = None        # delay arc of the runs; the cell's first delay arc when None
+    arc: dict = None        # delay arc of the runs; may be None for a cell of one delay arc
 
     @property
     def header(self):
