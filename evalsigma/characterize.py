@@ -234,8 +234,13 @@ def publish(corner):
     committed = COMMITTED / corner / f"evalsigma_{corner}.lib"
     shutil.copyfile(path, committed)
     (COMMITTED / corner / "cells").mkdir(parents=True, exist_ok=True)
-    for fragment in sorted((BUILD / corner / "cells").glob("*.lib")):
+    written = sorted((BUILD / corner / "cells").glob("*.lib"))
+    for fragment in written:
         shutil.copyfile(fragment, COMMITTED / corner / "cells" / fragment.name)
+    for fragment in sorted((COMMITTED / corner / "cells").glob("*.lib")):
+        if fragment.name not in {path.name for path in written}:
+            fragment.unlink()
+            print(f"removed {fragment}, whose cell is not in the library", file=sys.stderr)
     print(f"wrote {path} and {committed}", file=sys.stderr)
 
 
@@ -421,24 +426,36 @@ def apply_left_out(record, left_out, where):
     return record
 
 
+def studied(records, cell):
+    """Whether the study has judged the cell's record: its list of left-out tables, empty or not, is there."""
+    return (Path(records) / LEFT_OUT / f"{cell}.json").is_file()
+
+
 def write_library(corner, records):
-    """Fragments and the merged library, written from the records in the folder records, without the sigma
-    tables that the study left out."""
+    """Fragments and the merged library, written from the records in the folder records whose cell the study has
+    judged, without the sigma tables that the study left out. A cell enters the library only once its study
+    has run, because only the study sets its sigma against the Monte Carlo reference."""
     kit = kitmod.locate("asap7", corner)
     command = GENERATOR.format(corner=corner)
     paths = sorted(Path(records).glob("*.json"))
     if not paths:
         raise StudyError(f"no characterisation records in {records}")
     fragments = []
+    for stale in sorted((BUILD / corner / "cells").glob("*.lib")):
+        stale.unlink()
     for path in paths:
         record = json.loads(path.read_text())
+        if not studied(records, path.stem):
+            print(f"{path.stem}: left out of the library, because its study has not run", file=sys.stderr)
+            continue
         left_out = Path(records) / LEFT_OUT / path.name
-        if left_out.is_file():
-            record = apply_left_out(record, json.loads(left_out.read_text()), str(left_out))
+        record = apply_left_out(record, json.loads(left_out.read_text()), str(left_out))
         description = cellmod.load(kit, record["cell"]).description
         fragment = BUILD / corner / "cells" / f"{record['cell']}.lib"
         liberty.write_fragment(fragment, record, description, command)
         fragments.append(fragment)
+    if not fragments:
+        raise StudyError(f"no record in {records} has been judged by its study, so no cell enters the library")
     return liberty.merge(BUILD / "lib" / corner / f"evalsigma_{corner}.lib", kit.header, fragments, command)
 
 

@@ -188,3 +188,31 @@ def test_garbled_constraint_sigma_setting_fails():
     setup.cell = replace(setup.cell, description=dict(setup.cell.description, characterize={"constraint_sigma": "some"}))
     with pytest.raises(StudyError, match="constraint_sigma is 'some', not all or none"):
         characterize.described_sigma_tables(setup)
+
+
+def test_only_cells_their_study_judged_enter_the_library(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterize, "BUILD", tmp_path / "build")
+    records = tmp_path / "records"
+    (records / characterize.LEFT_OUT).mkdir(parents=True)
+    committed = characterize.COMMITTED / "tt" / "records"
+    for name in (CELL, "DFFHQNx2_ASAP7_75t_R"):
+        shutil.copy(committed / f"{name}.json", records)
+    shutil.copy(committed / characterize.LEFT_OUT / f"{CELL}.json", records / characterize.LEFT_OUT)
+    text = characterize.write_library("tt", records).read_text()
+    assert f"cell ({CELL})" in text and "DFFHQNx2_ASAP7_75t_R" not in text
+
+    (records / characterize.LEFT_OUT / f"{CELL}.json").unlink()
+    with pytest.raises(StudyError, match="no record in .* has been judged by its study"):
+        characterize.write_library("tt", records)
+
+
+def test_publishing_removes_the_fragment_of_a_cell_that_left_the_library(committed):
+    cells = committed.parent / "cells"
+    cells.mkdir(exist_ok=True)
+    (cells / "DHLx1_ASAP7_75t_R.lib").write_text("/* an earlier fragment */\n")
+    (committed / "DHLx1_ASAP7_75t_R.json").write_text((committed / f"{CELL}.json").read_text())
+    (committed / characterize.LEFT_OUT / "DHLx1_ASAP7_75t_R.json").unlink(missing_ok=True)
+    characterize.publish("tt")
+    assert not (cells / "DHLx1_ASAP7_75t_R.lib").exists()
+    assert (cells / f"{CELL}.lib").is_file()
+    assert "DHLx1_ASAP7_75t_R" not in (committed.parent / "evalsigma_tt.lib").read_text()

@@ -15,8 +15,10 @@ WORKERS = int(os.environ.get("EVALSIGMA_WORKERS", cores()))
 
 
 def records():
-    paths = sorted((COMMITTED / "records").glob("*.json"))
-    assert paths, "no committed records in liberty/tt/records"
+    """The committed records of the cells in the library, which are those their study has judged."""
+    paths = [path for path in sorted((COMMITTED / "records").glob("*.json"))
+             if characterize.studied(COMMITTED / "records", path.stem)]
+    assert paths, "no committed records of studied cells in liberty/tt/records"
     return [json.loads(path.read_text()) for path in paths]
 
 

@@ -13,7 +13,7 @@ Both commands do all set-up on a fresh machine (a venv made from /usr/bin/python
 | `make characterize` | `evalsigma characterize --corner tt` on every described cell (or on the cells named by `CELLS`): nominal, constraint and capacitance tables, full sensitivity at the compared points, screened sensitivity at every grid point of the delay and constraint sigma tables, the records in liberty/tt/records and the Liberty in build/lib/tt and liberty/tt |
 | `make test` | the tests, including fresh ngspice runs at the CI points compared with the committed records |
 
-`make liberty` writes build/lib/tt/evalsigma_tt.lib from the committed records, and `make check` repeats the fresh runs at the CI points outside pytest. Further commands of the package serve the study and its gates:
+`make liberty` writes build/lib/tt/evalsigma_tt.lib from the committed records of the cells whose study has run (their verdicts in liberty/tt/records/left_out/), because a cell enters the library only once its study has judged every class; a characterised cell that has not been studied stays out and stands on signoff/pending. `make check` repeats the fresh runs at the CI points outside pytest. Further commands of the package serve the study and its gates:
 
 | command | what it does |
 |---|---|
@@ -30,7 +30,7 @@ A cell description can hold `[characterize] constraint_sigma = "none"`, and `--s
 
 ## Testbenches and criteria
 
-Each delay arc in a cell description names its group, and the group picks the testbench: clock_to_output (decks/clock_to_output.sp) for CLK to QN of the flip-flops and CLK to Q of the latches, and data_to_output (decks/latch_transparent.sp) for D to Q of the latches. The latch's CLK to Q is the opening edge. Its testbench is the flip-flop's, with D changed while the latch is closed, so Q moves only when the clock opens it. The transparent testbench holds the latch open, waits as long as after a set-up edge, and then ramps D up and down at the index slew, measuring both Q edges from D.
+Each delay arc in a cell description names its group, and the group picks the testbench: clock_to_output (decks/clock_to_output.sp) for CLK to QN of the flip-flops and CLK to Q of the latches, and data_to_output (decks/latch_transparent.sp) for D to Q of the latches. The latch's CLK to Q is the opening edge. Its testbench is the flip-flop's, with D changed while the latch is closed, so Q moves only when the clock opens it. The transparent testbench holds the latch open, waits as long as after a set-up edge, and then ramps D up and down at the index slew, measuring both Q edges from D. The open latch has one operating point, so a regular run starts in the stored state that D writes. Started against it by an `.ic` of the other state, the run still gives cell_rise 0.38 ps short at 320 ps and 46.08 fF after that wait, a listed miss of tests/test_latch.py.
 
 Each constraint arc names its criterion, a module of evalsigma/criteria:
 
