@@ -38,7 +38,8 @@ def test_empty_grid_fails():
 
 def test_all_gives_the_described_cells(kit):
     assert cell_names(kit, "all") == cell_names(kit, None) == cells.known_cells() == [CELL, "DFFHQNx2_ASAP7_75t_R",
-                                                                                              "DHLx1_ASAP7_75t_R"]
+                                                                                              "DHLx1_ASAP7_75t_R",
+                                                                                              "DLLx1_ASAP7_75t_R"]
 
 
 def test_all_lists_every_description_in_order(kit, tmp_path, monkeypatch):

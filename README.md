@@ -26,7 +26,7 @@ Every command takes `--workers N` (default: the number of cores, two for the tim
 
 `evalsigma characterize --part constraint` makes only the constraint tables and their sigma of a committed record again, for example after a change to the constraint testbench, and keeps its delay tables and capacitance. `--part constraint_tables` makes only the constraint tables, and the record then loses its constraint sigma tables and the probe centre rows that were made on the old tables.
 
-A cell description can hold `[characterize] constraint_sigma = "none"`, and `--sigma-tables none` does the same for one invocation. The record then has no constraint sigma table, and the full method runs at the centre of each constraint table only, for the probe signs of the study's screen. DHLx1 is characterised so, because its written constraint sigma is to be the chosen second-order model's at every grid point, which is not built.
+A cell description can hold `[characterize] constraint_sigma = "none"`, and `--sigma-tables none` does the same for one invocation. The record then has no constraint sigma table, and the full method runs at the centre of each constraint table only, for the probe signs of the study's screen. DHLx1 and DLLx1 are characterised so, because their written constraint sigma is to be the chosen second-order model's at every grid point, which is not built.
 
 ## Testbenches and criteria
 
@@ -46,11 +46,11 @@ On DHLx1, setup with D falling is set by the cliff and not by the push-out. At 4
 
 ## Run time of a characterisation
 
-`make characterize` runs every described cell, DFFHQNx1_ASAP7_75t_R, DFFHQNx2_ASAP7_75t_R and DHLx1_ASAP7_75t_R, and from an empty point store it takes hours on eight cores. One cell is characterised by naming it, and `CELLS` also takes a comma-separated list:
+`make characterize` runs every described cell, DFFHQNx1_ASAP7_75t_R, DFFHQNx2_ASAP7_75t_R, DHLx1_ASAP7_75t_R and DLLx1_ASAP7_75t_R, and from an empty point store it takes hours on eight cores. One cell is characterised by naming it, and `CELLS` also takes a comma-separated list:
 
     make characterize CELLS=DFFHQNx1_ASAP7_75t_R WORKERS=8
 
-We have not timed `make characterize` on both cells from an empty store. The wall times below are from doc/budget.md. Each is a separate invocation, and the last column gives what ran beside it.
+We have not timed `make characterize` on all described cells from an empty store. The wall times below are from doc/budget.md. Each is a separate invocation, and the last column gives what ran beside it.
 
 | cell | work of the invocation | workers | wall time | invocation | beside it |
 |---|---|---|---|---|---|
@@ -59,6 +59,7 @@ We have not timed `make characterize` on both cells from an empty store. The wal
 | DFFHQNx2 | the whole cell, from a store that held no DFFHQNx2 run | 7 | 7 134 s | `evalsigma characterize --corner tt --cells DFFHQNx2_ASAP7_75t_R --workers 7` at commit 713058c with the DFFHQNx2 description added | a job running Monte Carlo samples on the eighth core |
 | DFFHQNx2 | constraint sigma with the two-sided screen (the searches, the full method at the 24 compared points and the screen at all 196 constraint points), from an empty store | 8 | 6 520 s | `evalsigma characterize --corner tt --cells DFFHQNx2_ASAP7_75t_R --part constraint --workers 8` at commit b79f31f | no other load |
 | DHLx1 | the whole cell without constraint sigma tables (`constraint_sigma = "none"`), from the runs of a first invocation that stopped at the constraint centre of setup with D falling | 8 | about 620 s (the first invocation about 20 minutes) | `evalsigma characterize --corner tt --cells DHLx1_ASAP7_75t_R --workers 8` on the tree committed as dd15349 | no other load |
+| DLLx1 | the whole cell without constraint sigma tables, from an empty store | 2 | about 75 minutes | `evalsigma characterize --corner tt --cells DLLx1_ASAP7_75t_R --workers 2` on commit 6679304 with the DLLx1 description added | the DHLx1 study on the other six cores |
 
 The first three figures add up to 13 836 s (3 h 51 min). That sum is not a measurement, because the runs were made at different commits with other work on the machine. Those three runs also predate the resistor floor (commit dc6e524); the fourth does not, and it gives the constraint sigma of DFFHQNx2 alone.
 
@@ -79,7 +80,7 @@ The tests run three accuracy gates of the specification, and a miss fails CI. No
 | setup (D rising) and hold (D falling) sigma at 40 by 40 ps: screened against full, and both against a Monte Carlo of 50 directly searched samples | 3 %, and the class bound and own interval | the same |
 | whole timed path in OpenSTA against ngspice | 10 % | tests/test_timed_path.py |
 
-Which of the fresh-run checks a cell takes is listed per cell in config/grids.toml [ci.checks]: DFFHQNx1 takes all of them, DFFHQNx2 a sample (nominal and screened sigma at 40 ps and 5.76 fF with no full method or Monte Carlo, the constraint tables at 40 by 40 ps and between points, the constraint sigma tables between points and the pin capacitance), and DHLx1 the same sample on both its delay arcs without the constraint sigma tables, which it does not write. A cell with a record and no entry there fails the check.
+Which of the fresh-run checks a cell takes is listed per cell in config/grids.toml [ci.checks]: DFFHQNx1 takes all of them, DFFHQNx2 a sample (nominal and screened sigma at 40 ps and 5.76 fF with no full method or Monte Carlo, the constraint tables at 40 by 40 ps and between points, the constraint sigma tables between points and the pin capacitance), and DHLx1 and DLLx1 the same sample on both their delay arcs without the constraint sigma tables, which they do not write. A cell with a record and no entry there fails the check.
 
 CI prints the tables of the last two runs from build/tt/check.txt and build/timed_path.txt.
 

@@ -181,6 +181,19 @@ The study of DFFHQNx2 at c28d290 (`evalsigma study --corner tt --cell DFFHQNx2_A
 | full implicit-function sensitivity at the centre of each constraint table, for the probe signs | about 2 030; setup with D falling searched every pair directly |
 | input capacitance | 2 |
 
+## Characterisation of DLLx1 at TT
+
+`taskset -c 0,1 evalsigma characterize --corner tt --cells DLLx1_ASAP7_75t_R --workers 2`, on commit 6679304 with cells/DLLx1_ASAP7_75t_R.toml added and no change to evalsigma/, started from a point store that held no DLLx1 run and took about 75 minutes on two workers, while the DHLx1 study ran six workers on the other six cores. It handled 15 801 runs against an estimate of 19 062, and the point store then held 14 801 distinct runs. The description holds `constraint_sigma = "none"`, as DHLx1's does. The progress lines give the work in the order it ran; the phases overlap in the job count, so the split below is read from the first and last job of each phase and is rounded.
+
+| work | runs |
+|---|---|
+| NLDM delay and transition of both arcs, full sensitivity at the five compared points of each, channel charge, probes and screened sensitivity at 49 points of each | about 11 030 |
+| constraints, 4 tables of 49 points | 196 signed searches, about 2 630 runs |
+| full implicit-function sensitivity at the centre of each constraint table, for the probe signs | about 2 090 |
+| input capacitance | 2 |
+
+Its CI sample (config/grids.toml [ci.checks]) ran alone in `taskset -c 0,1 evalsigma check --corner tt --cells DLLx1_ASAP7_75t_R --workers 2`, from an empty check store, in 114 s of wall time, with the DHLx1 study on the other six cores; every fresh value matched the record.
+
 ## CI
 
 CI runs the tests, builds the library from the committed records and runs signoff whole. The tests simulate afresh at the CI points of every built cell, in a point store that is emptied first: the full and screened sensitivity and 50 Monte Carlo samples at 40 ps and 5.76 fF, a direct screened run at 28 ps and 8.0 fF against the written tables, the four constraint searches at 40 by 40 ps, eight direct constraint searches at 28 by 28 ps and 240 by 240 ps against the written tables, and both input capacitances. The timed path gate simulates two flip-flops through a loaded net twice in ngspice and runs OpenSTA four times. signoff's faults check runs the planted screening fault on a clean and a patched copy.
