@@ -181,6 +181,12 @@ The study of DFFHQNx2 at c28d290 (`evalsigma study --corner tt --cell DFFHQNx2_A
 | full implicit-function sensitivity at the centre of each constraint table, for the probe signs | about 2 030; setup with D falling searched every pair directly |
 | input capacitance | 2 |
 
+## Study of DHLx1 at TT
+
+`evalsigma study --corner tt --cell DHLx1_ASAP7_75t_R` ran from an empty point store, because the machine had been shut down since the characterisation and the store was not kept. The first invocation, `taskset -c 2-7` with `--workers 6` at commit 7f37d30 (with the library gating of 6679304 uncommitted in the tree), ran from 18:57 to 21:15 UTC beside a .ci/run and then the DLLx1 characterisation on the other two cores. It had handled 79 133 runs, against an estimate of 71 256, and was 219 searches into the 552 second-order searches when it was stopped, to run again on all eight cores. The second invocation, `--workers 8` with the tree of 6679304 loaded (3994bba, which its report names, changed no file of evalsigma/), read those runs from the store and took 1 423 s, in which it simulated 11 493 runs; it handled 91 214 in all.
+
+The runs per method and point are in the report, Runs per method and screen and Constraint runs and steps. Setup with D falling is the dear arc: at the five of its six compared points where the slope stays unsettled at the cliff, all 64 pairs of the full method were searched directly, 1 330 to 1 439 runs a point, and its Monte Carlo took 2 015 to 2 762 runs a point of 200 samples.
+
 ## Characterisation of DLLx1 at TT
 
 `taskset -c 0,1 evalsigma characterize --corner tt --cells DLLx1_ASAP7_75t_R --workers 2`, on commit 6679304 with cells/DLLx1_ASAP7_75t_R.toml added and no change to evalsigma/, started from a point store that held no DLLx1 run and took about 75 minutes on two workers, while the DHLx1 study ran six workers on the other six cores. It handled 15 801 runs against an estimate of 19 062, and the point store then held 14 801 distinct runs. The description holds `constraint_sigma = "none"`, as DHLx1's does. The progress lines give the work in the order it ran; the phases overlap in the job count, so the split below is read from the first and last job of each phase and is rounded.
