@@ -218,3 +218,5 @@ CI runs the tests, builds the library from the committed records and runs signof
 | the same, at commit 7652d31 with the two-sided constraint screen (the CI constraint sigma sample and the between-point checks of all four DFFHQNx1 constraint sigma tables locate the cliff and run past it), while twelve workers of DFFHQNx2 runs used the other six cores | 2 | 1 687 s, of which pytest 1 466 s (975 passed, 3 expected failures) and signoff's faults check 186 s |
 | the same, at commit b79f31f with the DFFHQNx1 study of the two-sided screen committed | 2 | 1 803 s, of which pytest 1 572 s (975 passed, 3 expected failures) and signoff's faults check 188 s |
 | the same, at commit c28d290 with the four DFFHQNx2 constraint sigma tables in the record (CI checks all four between points), while the DFFHQNx2 study ran eight workers on all eight cores | 2 | 2 487 s, of which pytest 2 224 s (975 passed, 3 expected failures) and signoff's faults check 228 s |
+| the same, at commit 7f37d30 with DHLx1 in the library and its CI sample (nominal and screened sigma of both delay arcs at 40 ps and 5.76 fF, constraints at 40 by 40 ps and between points, capacitance), while the DHLx1 study ran six workers on the other six cores | 2 | 2 588 s, of which pytest 2 331 s (1 052 passed, 4 expected failures) and signoff's faults check 208 s |
+| the same, at commit 32b62c3 with the DHLx1 study committed and the DLLx1 record and its CI sample, with the other six cores idle but for about a minute of signoff trials on a scratch copy | 2 | 2 600 s, of which pytest 2 338 s (1 069 passed, 4 expected failures) and signoff's faults check 214 s |
