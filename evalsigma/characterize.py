@@ -234,11 +234,11 @@ def publish(corner):
     committed = COMMITTED / corner / f"evalsigma_{corner}.lib"
     shutil.copyfile(path, committed)
     (COMMITTED / corner / "cells").mkdir(parents=True, exist_ok=True)
-    written = sorted((BUILD / corner / "cells").glob("*.lib"))
-    for fragment in written:
-        shutil.copyfile(fragment, COMMITTED / corner / "cells" / fragment.name)
+    written = {fragment.name for fragment in (BUILD / corner / "cells").glob("*.lib")}
+    for name in sorted(written):
+        shutil.copyfile(BUILD / corner / "cells" / name, COMMITTED / corner / "cells" / name)
     for fragment in sorted((COMMITTED / corner / "cells").glob("*.lib")):
-        if fragment.name not in {path.name for path in written}:
+        if fragment.name not in written:
             fragment.unlink()
             print(f"removed {fragment}, whose cell is not in the library", file=sys.stderr)
     print(f"wrote {path} and {committed}", file=sys.stderr)
@@ -444,10 +444,10 @@ def write_library(corner, records):
     for stale in sorted((BUILD / corner / "cells").glob("*.lib")):
         stale.unlink()
     for path in paths:
-        record = json.loads(path.read_text())
         if not studied(records, path.stem):
             print(f"{path.stem}: left out of the library, because its study has not run", file=sys.stderr)
             continue
+        record = json.loads(path.read_text())
         left_out = Path(records) / LEFT_OUT / path.name
         record = apply_left_out(record, json.loads(left_out.read_text()), str(left_out))
         description = cellmod.load(kit, record["cell"]).description

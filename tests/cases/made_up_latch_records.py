@@ -43,8 +43,10 @@ def constraint(timing_type, surfaces, index):
 
 
 # RECORDS
-# Each record's arcs and timing types are those of the cell's description. Every DLLx1 table stands
-# 1.8 ps above DHLx1's, so a test that reads the other latch's tables misses by more than 1 %.
+# Each record's arcs and timing types are those of the cell's description. Every DLLx1 delay and
+# constraint stands 1.8 ps above DHLx1's. At the D to Q point that sta/latch_path.tcl times (28 ps, about
+# 8 fF) the made-up delays are about 57 ps rising and 48 ps falling, so there a reading of the other
+# latch's table misses by 3 % to 4 %; on the loaded corner of the grid, past 180 ps, the shift is under 1 %.
 
 SHIFTS = {"DHLx1_ASAP7_75t_R": 0.0, "DLLx1_ASAP7_75t_R": 1.8}
 located = kit.locate()
