@@ -87,13 +87,17 @@ def main(argv=None):
         elif arguments.command == "study":
             # The sibling's study and second-order record are read first, so a missing one fails before
             # the runs.
-            report.read_sibling_terms(common.Setup(arguments.corner, arguments.cell, 1, quiet=True))
+            named = common.Setup(arguments.corner, arguments.cell, 1, quiet=True)
+            report.read_sibling_terms(named)
+            mirror = report.read_mirror(named)
+            if mirror:
+                report.read_mirror_figures(named, mirror, ())
             found = study.run_study(arguments.corner, arguments.cell, arguments.workers)
             path, failures = report.write(*found)
             print(f"wrote {path}")
             for line in failures:
                 print(f"MISS {line}")
-            _, results, verdicts, _, _, _, constraints, constraint_verdicts, _ = found
+            _, results, verdicts, _, _, _, constraints, constraint_verdicts, _, _ = found
             left_out = characterizemod.left_out_tables(results, verdicts, constraints, constraint_verdicts)
             print(f"wrote {characterizemod.write_left_out(arguments.corner, arguments.cell, left_out)}")
             chosen = second_order.settings()["chosen"]

@@ -127,6 +127,12 @@ def study_runs(shape, config, measured, scoring=True):
     return round(shape.delay_arcs * delay + constraint + thinning + second)
 
 
+def mirror_runs(shape, config, measured, arcs):
+    """Runs of the mirror cell's full method (a nominal run and the central set) on arcs delay arcs at the
+    compared points, which the study sets beside its own."""
+    return arcs * len(config["study"]["delay_points"]) * (1 + _full(shape))
+
+
 def check_runs(shape, config, measured, checks, written):
     """Runs that evalsigma check handles for one cell's checks; written counts the constraint sigma tables
     of its record."""

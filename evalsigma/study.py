@@ -6,10 +6,10 @@ from . import constraint, constraint_sigma, montecarlo, second_order
 from . import progress as progressmod
 from . import sensitivity as sensitivitymod
 from . import screening
-from .common import (CONSTRAINT_CLASSES, SIGMA_BETWEEN, Setup, _entries, _record_t0,
+from .common import (CONSTRAINT_CLASSES, SIGMA_BETWEEN, Setup, StudyError, _entries, _record_t0,
                      _where_constraint, _where_delay, arc_name, between_limit, centre_rows_from_record, delay_classes,
                      committed_record, compare_constraint, constraint_point, constraint_study_points,
-                     full_constraint, interpolated, nominal_delays, playback_miss, restore_of, screened_at,
+                     full_constraint, full_rows, interpolated, nominal_delays, playback_miss, restore_of, screened_at,
                      screened_constraint, screened_miss, second_order_miss, signs_of, study_points)
 from .config import grids
 
@@ -56,13 +56,15 @@ def compared_point(setup, delay, point, samples_count, screened=None, signs=None
     fraction = screening.charge_fraction()
     held = {table: sum(row.share for row in rows if row.table == table and row.transistor in screen.carrying)
             for table in sensitivitymod.DELAY_TABLES}
+    contributions = {table: {(row.transistor, row.parameter): row.coefficient * row.sigma
+                             for row in rows if row.table == table} for table in sensitivitymod.DELAY_TABLES}
     return {"group": delay["group"], "slew": point[0], "load": point[1], "held": held,
             "carrying": {edge: screen.carrying_on(edge, fraction) for edge in screening.EDGE_TABLES},
             "kept": screen.carrying, "references": screen.references,
             "parameters": screen.parameters, "runs": {"full": 2 * len(setup.pairs) + 1,
                                                       "screened": screen.runs, "forward": screen.forward_runs,
                                                       "monte_carlo": samples_count},
-            "tables": tables}
+            "contributions": contributions, "tables": tables}
 
 
 def class_verdicts(results, m=None):
@@ -95,10 +97,15 @@ def screened_failures(results):
 
 def run_study(corner, cell, workers):
     """Full, screened and Monte Carlo sigma at the compared points; the setup, results, class verdicts,
-    failures per arc, the count of runs simulated and their retries, for report.write."""
+    failures per arc, the count of runs simulated and their retries, the constraint figures and the full-method
+    C s of the mirror cell where the description names one, for report.write."""
     setup = Setup(corner, cell, workers)
     scoring = cell == second_order.settings()["chosen_on"]
-    progressmod.start([setup], lambda setup, *found: progressmod.study_runs(*found, scoring=scoring))
+    mirror = mirror_setup(setup)
+    arcs = [arc_name(delay) for delay in setup.cell.description["delay"]]
+    progressmod.start([setup] + ([mirror] if mirror else []),
+                      lambda one, *found: (progressmod.study_runs(*found, scoring=scoring) if one is setup
+                                           else progressmod.mirror_runs(*found, len(arcs))))
     count = int(grids()["study"]["delay_samples"])
     results = {}
     for delay in setup.cell.description["delay"]:
@@ -125,8 +132,46 @@ def run_study(corner, cell, workers):
                                       f"{picked or 'no candidate'} from what was built (passing at the scored "
                                       f"points: {', '.join(passing) or 'none'})")
     thinning = thinning_study(setup, record)
-    return (setup, results, verdicts, failures, setup.runner.simulated, dict(setup.runner.retries), constraints,
-            constraint_verdicts, thinning)
+    mirrored = mirror_contributions(mirror, arcs) if mirror else None
+    simulated = setup.runner.simulated + (mirror.runner.simulated if mirror else 0)
+    retries = dict(setup.runner.retries)
+    for key, value in (mirror.runner.retries.items() if mirror else ()):
+        retries[key] = retries.get(key, 0) + value
+    return (setup, results, verdicts, failures, simulated, retries, constraints, constraint_verdicts, thinning,
+            mirrored)
+
+
+# AGAINST THE MIRROR CELL
+
+def mirror_setup(setup):
+    """The set-up of the mirror cell that the description's [study] mirror names, or None."""
+    name = setup.cell.description.get("study", {}).get("mirror")
+    if name is None:
+        return None
+    if not isinstance(name, str) or not name or name == setup.cell.name:
+        raise StudyError(f"{setup.cell.name}: [study] mirror must name another cell, not {name!r}")
+    return Setup(setup.kit.corner, name, setup.runner.workers)
+
+
+def mirror_contributions(mirror, arcs):
+    """C s (ps per sigma) of every pair from the full method of the mirror cell on each named delay arc at
+    the compared points; {(arc, table, slew, load): {(transistor, parameter): value}}. The point store serves
+    the runs of the mirror's own study where it holds them."""
+    delays = {arc_name(delay): delay for delay in mirror.cell.description["delay"]}
+    missing = [arc for arc in arcs if arc not in delays]
+    if missing:
+        raise StudyError(f"{mirror.cell.name} has no delay arc {', '.join(missing)} to set beside this cell's")
+    points = study_points()
+    found = {}
+    for arc in arcs:
+        delay = delays[arc]
+        print(f"{mirror.cell.name} {arc}: full method at the compared points, for the mirror section",
+              file=sys.stderr, flush=True)
+        nominal = nominal_delays(mirror.for_arc(delay), points)
+        for row in full_rows(mirror, delay, points, nominal):
+            key = (row.arc, row.table, float(row.slew), float(row.load))
+            found.setdefault(key, {})[(row.transistor, row.parameter)] = row.coefficient * row.sigma
+    return found
 
 
 # CONSTRAINT COMPARISON

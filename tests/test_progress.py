@@ -6,7 +6,7 @@ import pytest
 from evalsigma import check, progress
 from evalsigma.config import grids
 from evalsigma.progress import (LEAST_SCREENED, MEANS, Progress, ProgressError, Shape, characterize_runs,
-                                check_runs, duration, means, study_runs)
+                                check_runs, duration, means, mirror_runs, study_runs)
 
 MEASURED = {"screened_delay_point": 20.0, "constraint_search": 3.0, "full_constraint_point": 10.0,
             "screened_constraint_point": 6.0, "one_sided_constraint_point": 4.0, "constraint_sample": 2.0,
@@ -66,6 +66,11 @@ def test_study_estimate_of_a_small_job():
     constraint = 2 * (10 + 6 + 4 + 2 * 2)
     thinning = 2 * (3 + 6)
     assert study_runs(SHAPE, CONFIG, MEASURED) == delay + constraint + thinning
+
+
+def test_mirror_estimate_is_a_nominal_and_central_set_per_arc_and_point():
+    # two arcs at the two compared points, each a nominal run and 2 * 2 + 1 full runs
+    assert mirror_runs(SHAPE, CONFIG, MEASURED, 2) == 2 * 2 * (1 + 5)
 
 
 def test_study_estimate_with_second_order_terms():
