@@ -566,31 +566,37 @@ SIBLING_COLUMNS = ("arc", "table", "slew_ps", "load_ff", "full_ps", "screened_ps
                    "kept_parameters")
 
 
-def read_study_csv(path):
-    """Rows of a committed study CSV, keyed by (arc, table, slew, load); every figure must parse."""
+def _committed_rows(path, columns, what):
+    """(line number, row) of a committed study CSV that holds every named column."""
     path = Path(path)
     if not path.is_file():
-        raise ReportError(f"no study CSV {path}: run the study of that cell first")
+        raise ReportError(f"no {what} {path}: run the study of that cell first")
     with path.open(newline="") as handle:
         reader = csv.DictReader(handle)
-        missing = [name for name in SIBLING_COLUMNS if name not in (reader.fieldnames or [])]
+        missing = [name for name in columns if name not in (reader.fieldnames or [])]
         if missing:
             raise ReportError(f"{path} has no column {', '.join(missing)}")
-        found = {}
-        for number, row in enumerate(reader, start=2):
-            try:
-                key = (row["arc"], row["table"], float(row["slew_ps"]), float(row["load_ff"]))
-                values = {name: float(row[name]) for name in ("full_ps", "screened_ps", "monte_carlo_ps",
-                                                              "interval_low_ps", "interval_high_ps")}
-                values.update({name: int(row[name]) for name in ("runs_full", "runs_screened", "kept_transistors")})
-            except (TypeError, ValueError) as error:
-                raise ReportError(f"{path} line {number}: {error}") from error
-            if not all(math.isfinite(value) and value > 0 for value in values.values()):
-                raise ReportError(f"{path} line {number}: a figure is not a positive number")
-            values["kept_parameters"] = row["kept_parameters"].split()
-            found[key] = values
-    if not found:
+        rows = list(enumerate(reader, start=2))
+    if not rows:
         raise ReportError(f"{path} holds no rows")
+    return rows
+
+
+def read_study_csv(path):
+    """Rows of a committed study CSV, keyed by (arc, table, slew, load); every figure must parse."""
+    found = {}
+    for number, row in _committed_rows(path, SIBLING_COLUMNS, "study CSV"):
+        try:
+            key = (row["arc"], row["table"], float(row["slew_ps"]), float(row["load_ff"]))
+            values = {name: float(row[name]) for name in ("full_ps", "screened_ps", "monte_carlo_ps",
+                                                          "interval_low_ps", "interval_high_ps")}
+            values.update({name: int(row[name]) for name in ("runs_full", "runs_screened", "kept_transistors")})
+        except (TypeError, ValueError) as error:
+            raise ReportError(f"{path} line {number}: {error}") from error
+        if not all(math.isfinite(value) and value > 0 for value in values.values()):
+            raise ReportError(f"{path} line {number}: a figure is not a positive number")
+        values["kept_parameters"] = row["kept_parameters"].split()
+        found[key] = values
     return found
 
 
@@ -812,28 +818,18 @@ def read_mirror(setup):
 def read_constraint_csv(path):
     """t0 and sigma of a committed study's constraint CSV, keyed by (timing_type, table, constrained slew,
     related slew); every figure must parse."""
-    path = Path(path)
-    if not path.is_file():
-        raise ReportError(f"no constraint study CSV {path}: run the study of that cell first")
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        missing = [name for name in CONSTRAINT_COLUMNS if name not in (reader.fieldnames or [])]
-        if missing:
-            raise ReportError(f"{path} has no column {', '.join(missing)}")
-        found = {}
-        for number, row in enumerate(reader, start=2):
-            try:
-                key = (row["timing_type"], row["table"], float(row["constrained_slew_ps"]),
-                       float(row["related_slew_ps"]))
-                values = {name: float(row[name]) for name in CONSTRAINT_COLUMNS[4:]}
-            except (TypeError, ValueError) as error:
-                raise ReportError(f"{path} line {number}: {error}") from error
-            sigmas = [values[name] for name in ("full_ps", "screened_ps", "monte_carlo_ps")]
-            if not math.isfinite(values["t0_ps"]) or not all(math.isfinite(value) and value > 0 for value in sigmas):
-                raise ReportError(f"{path} line {number}: a figure is not a number or a sigma is not positive")
-            found[key] = values
-    if not found:
-        raise ReportError(f"{path} holds no rows")
+    found = {}
+    for number, row in _committed_rows(path, CONSTRAINT_COLUMNS, "constraint study CSV"):
+        try:
+            key = (row["timing_type"], row["table"], float(row["constrained_slew_ps"]),
+                   float(row["related_slew_ps"]))
+            values = {name: float(row[name]) for name in CONSTRAINT_COLUMNS[4:]}
+        except (TypeError, ValueError) as error:
+            raise ReportError(f"{path} line {number}: {error}") from error
+        sigmas = [values[name] for name in ("full_ps", "screened_ps", "monte_carlo_ps")]
+        if not math.isfinite(values["t0_ps"]) or not all(math.isfinite(value) and value > 0 for value in sigmas):
+            raise ReportError(f"{path} line {number}: a figure is not a number or a sigma is not positive")
+        found[key] = values
     return found
 
 
