@@ -1,5 +1,3 @@
-"""The study's section against the mirror cell: reading the mirror's committed figures, the 10 % rule,
-the pairs whose variance moved most, and the rows set side by side."""
 import csv
 import tomllib
 from types import SimpleNamespace
