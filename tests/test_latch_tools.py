@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 MAP = ROOT / "synth" / "map.ys"
 TIMING = ROOT / "sta" / "latch_path.tcl"
+COMMITTED = ROOT / "liberty" / "tt" / "evalsigma_tt.lib"
 HIGH = "DHLx1_ASAP7_75t_R"
 LOW = "DLLx1_ASAP7_75t_R"
 FLOP = "DFFHQNx1_ASAP7_75t_R"
@@ -63,13 +64,24 @@ def description(cell):
 
 
 @pytest.fixture(scope="module")
-def library(tmp_path_factory):
+def made_up_library(tmp_path_factory):
     """evalsigma.lib written from the made-up DHLx1, DLLx1 and DFFHQNx1 records with the kit's header."""
     folder = tmp_path_factory.mktemp("library")
     fragments = [liberty.write_fragment(folder / f"{name}.lib", json.loads(record.read_text()),
                                         description(name), COMMAND)
                  for name, record in RECORDS.items()]
     return liberty.merge(folder / "evalsigma.lib", kit.locate().header, fragments, COMMAND)
+
+
+@pytest.fixture(scope="module", params=["made_up", "committed"])
+def library(request, made_up_library):
+    """The made-up library, and the committed TT library, which holds both latches once their studies
+    have judged them."""
+    if request.param == "made_up":
+        return made_up_library
+    if not COMMITTED.is_file():
+        pytest.fail(f"{COMMITTED} is missing")
+    return COMMITTED
 
 
 # MADE-UP RECORD
@@ -256,10 +268,14 @@ def test_d_to_q_delay_is_the_interpolated_table(library, report, cell):
         assert delay == pytest.approx(expected, rel=0.01), f"{cell} {TABLES[edge]} at {slew} ps, {load} fF"
 
 
+# The committed D to Q delays of the two latches lie within 0.4 % of each other at the compared points
+# (DLLx1 against DHLx1, the section D to Q), so only the made-up records, whose tables differ, show that
+# the path takes its own latch's table.
 @pytest.mark.parametrize("cell, other", [(HIGH, LOW), (LOW, HIGH)])
-def test_d_to_q_delay_misses_the_other_latch_table(library, report, cell, other):
+def test_d_to_q_delay_misses_the_other_latch_table(made_up_library, cell, other):
+    report = time_latches(made_up_library)
     for edge, (slew, load, delay) in stages(report, INSTANCES[cell]).items():
-        wrong = interpolated(library, other, edge, slew, load)
+        wrong = interpolated(made_up_library, other, edge, slew, load)
         assert delay != pytest.approx(wrong, rel=0.01), f"{cell} {TABLES[edge]} matches {other}'s table"
 
 

@@ -65,7 +65,7 @@ The first three figures add up to 13 836 s (3 h 51 min). That sum is not a measu
 
 A stopped characterisation resumes from build/tt/points, and only the runs that are missing there are simulated. A run is stored under a key of its whole deck, with the netlist and the model card by their content, so a changed netlist or deck template starts every affected run over. The floor, for example, changed every written netlist.
 
-The progress lines of `evalsigma characterize`, `study` and `check` end with the whole job: runs handled (simulated or read from the store) of the job's estimated total, the runs left and the time left. The estimate counts the known runs of each step from the cell descriptions, the grids and the pairs of the full method, and takes the mean runs of the steps whose count is known only after they have run from config/grids.toml `[progress]`. The time left is taken from the rate of runs simulated in this invocation, so the fast reads of a resumed job do not shorten it. The line says when no run has been simulated yet, and when the job has passed its estimate.
+The progress lines of `evalsigma characterize`, `study` and `check` end with the whole job: runs handled (simulated or read from the store) of the job's estimated total, the runs left and the time left. The estimate counts the known runs of each step from the cell descriptions, the grids and the pairs of the full method, and takes the mean runs of the steps whose count is known only after they have run from config/grids.toml `[progress]`. The time left is taken from the rate of runs simulated in this invocation, so the fast reads of a resumed job do not shorten it. The line says when no run has been simulated yet, and when the job has passed its estimate. The estimate of a latch study falls short: the DLLx1 study handled 108 745 runs against an estimate of 72 556, most of the gap in its constraint Monte Carlo and second-order searches (doc/budget.md, Study of DLLx1 at TT).
 
 ## Accuracy gates
 

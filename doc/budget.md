@@ -200,6 +200,22 @@ The runs per method and point are in the report, Runs per method and screen and 
 
 Its CI sample (config/grids.toml [ci.checks]) ran alone in `taskset -c 0,1 evalsigma check --corner tt --cells DLLx1_ASAP7_75t_R --workers 2`, from an empty check store, in 114 s of wall time, with the DHLx1 study on the other six cores; every fresh value matched the record.
 
+## Study of DLLx1 at TT
+
+`evalsigma study --corner tt --cell DLLx1_ASAP7_75t_R --workers 8` ran from an empty point store, because the machine had been shut down during an earlier invocation and the store was not kept. It ran at commit 6e127a7, with a change to tests/test_latch_tools.py uncommitted and none to evalsigma/, from 01:55 to 04:34 UTC, 9 329 s of wall time, and its report names that commit. For its first 47 minutes its eight workers shared six cores (`taskset -c 2-7`), beside a .ci/run on the other two (the CI table below); for about 20 minutes after that a two-worker job on those two cores ran the control-variate points below, and from 03:15 the study had all eight cores. It simulated 85 529 runs and handled 108 745 in all, against an estimate of 72 556: the estimate counts the latch constraint searches too low, most of all the Monte Carlo searches and the second-order searches. No run needed a retry. The split by phase is read from the first and last job of each phase in the progress lines and is rounded:
+
+| work | runs |
+|---|---|
+| both delay arcs at the five compared points: nominal, full method (129 runs a point), channel charge, probes, screened and forward differences, and 200 Monte Carlo samples | about 5 400 |
+| full implicit-function sensitivity at the 24 compared constraint points | about 16 200 |
+| the constraint screen at those points, on the t0 run alone and on both sides of the cliff | about 22 100 |
+| constraint Monte Carlo, 200 samples at each of the 24 points, every sample searched directly | about 42 900 (1 115 to 3 023 a point) |
+| second-order searches, t0, diagonal and designed runs of every candidate built (552 searches) | about 17 350 |
+| thinning: direct screened runs at 28 by 28 and 240 by 240 ps of the four constraint tables | about 3 240 |
+| the full method of DHLx1 on both delay arcs at the five compared points, for the mirror section | 1 300 |
+
+Beside the study, `taskset -c 0,1` ran `study.compared_point` of DFFHQNx1 CLK to QN with 200 samples at 5 ps 0.72 fF and at 320 ps 46.08 fF, with two workers, on the control-variate work of the branch then being built (about 10 minutes and several hundred runs each), to reproduce two figures of a second route: at 5 ps 0.72 fF on the base seed 20261222, full 1.8818 ps against sigma_cv 1.9125 ps (95 %, delta method: 1.8868 to 1.9379 ps) on cell_rise, and full 0.7054 against 0.7320 ps (0.7180 to 0.7457 ps) on rise_transition; at 320 ps 46.08 fF every full sigma lay inside the 95 % interval. The second route gave the same sigma_cv figures with bootstrap intervals of 1.8873 to 1.9378 ps and 0.7192 to 0.7464 ps.
+
 ## CI
 
 CI runs the tests, builds the library from the committed records and runs signoff whole. The tests simulate afresh at the CI points of every built cell, in a point store that is emptied first: the full and screened sensitivity and 50 Monte Carlo samples at 40 ps and 5.76 fF, a direct screened run at 28 ps and 8.0 fF against the written tables, the four constraint searches at 40 by 40 ps, eight direct constraint searches at 28 by 28 ps and 240 by 240 ps against the written tables, and both input capacitances. The timed path gate simulates two flip-flops through a loaded net twice in ngspice and runs OpenSTA four times. signoff's faults check runs the planted screening fault on a clean and a patched copy.
@@ -220,3 +236,4 @@ CI runs the tests, builds the library from the committed records and runs signof
 | the same, at commit c28d290 with the four DFFHQNx2 constraint sigma tables in the record (CI checks all four between points), while the DFFHQNx2 study ran eight workers on all eight cores | 2 | 2 487 s, of which pytest 2 224 s (975 passed, 3 expected failures) and signoff's faults check 228 s |
 | the same, at commit 7f37d30 with DHLx1 in the library and its CI sample (nominal and screened sigma of both delay arcs at 40 ps and 5.76 fF, constraints at 40 by 40 ps and between points, capacitance), while the DHLx1 study ran six workers on the other six cores | 2 | 2 588 s, of which pytest 2 331 s (1 052 passed, 4 expected failures) and signoff's faults check 208 s |
 | the same, at commit 32b62c3 with the DHLx1 study committed and the DLLx1 record and its CI sample, with the other six cores idle but for about a minute of signoff trials on a scratch copy | 2 | 2 600 s, of which pytest 2 338 s (1 069 passed, 4 expected failures) and signoff's faults check 214 s |
+| the same, at commit 6e127a7 on a new machine, with the DLLx1 study running eight workers on the other six cores (`taskset -c 2-7`) | 2 | 2 380 s, of which pytest 2 150 s (1 117 passed, 4 expected failures) and signoff's faults check 186 s |
