@@ -55,6 +55,23 @@ def estimate(simulated, predicted, sigma_linear):
     return Estimate(n, float(variance), float(error))
 
 
+def at_point(where, simulated, draws, coefficients, sigmas):
+    """sigma_cv of one compared point: L is the full method's linear prediction sum C dP of each sample on its
+    own draws, and sigma_L = sqrt(sum (C s)^2) the first-order full sigma. An error names the point."""
+    coefficients = np.asarray(coefficients, dtype=float)
+    sigmas = np.asarray(sigmas, dtype=float)
+    draws = np.asarray(draws, dtype=float)
+    if coefficients.ndim != 1 or sigmas.shape != coefficients.shape:
+        raise ControlVariateError(f"{where}: coefficients and pair sigmas of unequal lengths, {coefficients.size} "
+                                  f"and {sigmas.size}")
+    if draws.ndim != 2 or draws.shape[1] != coefficients.size:
+        raise ControlVariateError(f"{where}: draws of shape {draws.shape} do not match {coefficients.size} pairs")
+    try:
+        return estimate(simulated, draws @ coefficients, math.sqrt(float(np.sum((coefficients * sigmas) ** 2))))
+    except ControlVariateError as error:
+        raise ControlVariateError(f"{where}: {error}") from error
+
+
 # INTERVALS
 
 def interval(found, level=montecarlo.ALPHA):

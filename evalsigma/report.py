@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterize, constraint_sigma, montecarlo, screening, variation
+from . import characterize, constraint_sigma, control_variate_report, montecarlo, screening, variation
 from .cells import ROOT
 from .config import grids
 from . import second_order
@@ -547,6 +547,7 @@ def write(setup, results, verdicts, failures, simulated, retries, constraints=()
             lines += _sibling_term_lines(name, sibling_name, mapping,
                                          second_order_sibling_rows(constraints, mapping, found, full), source,
                                          second_order.settings()["chosen"])
+    lines += control_variate_report.section_lines(results, constraints)
     lines += _screening_miss_lines(results, constraints)
     all_failures = [f"- {arc}: {line}" for arc, items in failures.items() for line in items]
     lines += _failure_lines(all_failures)

@@ -2,7 +2,7 @@ import sys
 
 import numpy as np
 
-from . import constraint, constraint_sigma, montecarlo, second_order
+from . import constraint, constraint_sigma, control_variate, montecarlo, second_order
 from . import progress as progressmod
 from . import sensitivity as sensitivitymod
 from . import screening
@@ -29,8 +29,8 @@ def forward_sigma(setup, delay, screen, nominal_result):
 
 
 def compared_point(setup, delay, point, samples_count, screened=None, signs=None):
-    """Full, screened (central and forward) and Monte Carlo sigma of every table at one point, with the
-    playback and run counts; screened holds what screened_at returned where the caller has run it."""
+    """Full, screened (central and forward), Monte Carlo and control-variate sigma of every table at one point,
+    with the playback and run counts; screened holds what screened_at returned where the caller has run it."""
     setup = setup.for_arc(delay)
     nominal = nominal_delays(setup, [point])
     rows, screen, verdict, _ = screened or screened_at(setup, delay, point, nominal, signs)
@@ -43,6 +43,9 @@ def compared_point(setup, delay, point, samples_count, screened=None, signs=None
         replay = montecarlo.playback(coefficients, samples.draws, samples.nominal[table],
                                      samples.values[table], sigma_mc)
         predicted = samples.nominal[table] + samples.draws @ np.asarray(coefficients)
+        where = f"{setup.cell.name} {arc_name(delay)} {table} at {point[0]:g} ps {point[1]:g} fF"
+        estimate = control_variate.at_point(where, samples.values[table], samples.draws, coefficients,
+                                            [pair.sigma for pair in samples.pairs])
         tables[table] = {
             "full": verdict[table]["full"], "screened": verdict[table]["screened"],
             "screened_error_pct": verdict[table]["error_pct"], "screened_pass": verdict[table]["pass"],
@@ -52,6 +55,7 @@ def compared_point(setup, delay, point, samples_count, screened=None, signs=None
             "playback_sample": replay.worst_sample, "playback_rms_over_sigma": replay.rms_over_sigma,
             "playback_passed": replay.passed,
             "residuals": (np.asarray(samples.values[table]) - predicted).tolist(),
+            "control_variate": estimate,
         }
     fraction = screening.charge_fraction()
     held = {table: sum(row.share for row in rows if row.table == table and row.transistor in screen.carrying)
@@ -177,7 +181,8 @@ def mirror_contributions(mirror, arcs):
 # CONSTRAINT COMPARISON
 
 def constraint_compared_point(setup, point, t0, n, full, screened):
-    """Full, screened and Monte Carlo sigma of one constraint point, with the playback and run counts."""
+    """Full, screened, Monte Carlo and control-variate sigma of one constraint point, with the playback and run
+    counts."""
     rows, counts = full
     screened_rows, result = screened
     verdict = compare_constraint(screened_rows, rows)
@@ -189,6 +194,8 @@ def constraint_compared_point(setup, point, t0, n, full, screened):
     fitted = montecarlo.fitted_playback(coefficients, [pair.sigma for pair in setup.pairs], samples.draws, t0,
                                         samples.values)
     predicted = t0 + samples.draws @ np.asarray(coefficients)
+    estimate = control_variate.at_point(str(point), samples.values, samples.draws, coefficients,
+                                        [pair.sigma for pair in setup.pairs])
     return {"timing_type": point.timing_type, "table": point.table, "slew": point.constrained_slew,
             "load": point.related_slew, "class": CONSTRAINT_CLASSES[(point.group, point.table)], "t0": t0,
             "full": verdict["full"], "screened": verdict["screened"], "screened_error_pct": verdict["error_pct"],
@@ -196,7 +203,7 @@ def constraint_compared_point(setup, point, t0, n, full, screened):
             "widened": samples.widened, "playback_worst": replay.worst, "playback_limit": replay.limit,
             "playback_rms_over_sigma": replay.rms_over_sigma, "playback_passed": replay.passed,
             "fitted_worst": fitted.worst, "fitted_limit": fitted.limit, "fitted_rms_over_sigma": fitted.rms_over_sigma,
-            "residuals": (samples.values - predicted).tolist(),
+            "residuals": (samples.values - predicted).tolist(), "control_variate": estimate,
             "carrying": result["carrying"], "reference": result["reference"], "parameters": result["parameters"],
             "carrying_t0": result["carrying_t0"], "carrying_past": result["carrying_past"],
             "reference_past": result["reference_past"], "cliff": result["cliff"],

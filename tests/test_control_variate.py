@@ -5,8 +5,8 @@ import pytest
 
 from evalsigma import montecarlo
 from evalsigma.config import grids
-from evalsigma.control_variate import (ControlVariateError, class_difference, difference, estimate, interval,
-                                       release_interval)
+from evalsigma.control_variate import (ControlVariateError, at_point, class_difference, difference, estimate,
+                                       interval, release_interval)
 
 
 # HAND CASE
@@ -142,3 +142,39 @@ def test_difference_just_past_zero_shows_its_sign(sign):
     assert math.copysign(1.0, step) == sign
     assert step == pytest.approx(sign * 1e-7, rel=1e-3)
     assert math.copysign(1.0, class_difference([step, step, step]).mean) == sign
+
+
+# AT A COMPARED POINT
+
+# Two pairs with C = (2, -1) and s = (0.48, 0.72) give sigma_L = sqrt(0.96^2 + 0.72^2) = 1.2, and their draws
+# give L = 2 a - b = PREDICTED, so the point repeats the hand case above.
+WHERE = "DFFHQNx1_ASAP7_75t_R CLK_QN cell_rise at 40 ps 5.76 fF"
+POINT_DRAWS = [[0.3, 0.1], [0.4, -0.2], [-0.6, 0.3], [0.0, 0.0], [0.7, -0.1]]
+COEFFICIENTS = [2.0, -1.0]
+SIGMAS = [0.48, 0.72]
+
+
+def test_point_takes_l_and_sigma_l_from_its_coefficients_and_draws():
+    found = at_point(WHERE, SIMULATED, POINT_DRAWS, COEFFICIENTS, SIGMAS)
+    assert found.n == 5
+    assert found.sigma == pytest.approx(HAND_SIGMA, rel=TOLERANCE)
+    assert found.error == pytest.approx(0.55220, rel=TOLERANCE)
+
+
+def test_point_with_too_few_samples_names_the_point():
+    with pytest.raises(ControlVariateError, match=f"^{WHERE}: .*at least 3 samples, not 2"):
+        at_point(WHERE, SIMULATED[:2], POINT_DRAWS[:2], COEFFICIENTS, SIGMAS)
+
+
+def test_point_with_a_nan_sample_names_the_point():
+    garbled = SIMULATED[:3] + [math.nan] + SIMULATED[4:]
+    with pytest.raises(ControlVariateError, match=f"^{WHERE}: a simulated value is NaN"):
+        at_point(WHERE, garbled, POINT_DRAWS, COEFFICIENTS, SIGMAS)
+
+
+def test_point_whose_draws_miss_a_pair_names_the_point():
+    with pytest.raises(ControlVariateError, match=f"^{WHERE}: draws of shape \\(5, 1\\) do not match 2 pairs"):
+        at_point(WHERE, SIMULATED, [row[:1] for row in POINT_DRAWS], COEFFICIENTS, SIGMAS)
+    with pytest.raises(ControlVariateError, match=f"^{WHERE}: coefficients and pair sigmas of unequal lengths, 2 "
+                                                  "and 1"):
+        at_point(WHERE, SIMULATED, POINT_DRAWS, COEFFICIENTS, SIGMAS[:1])

@@ -1,9 +1,12 @@
+import copy
 import csv
+import math
 from types import SimpleNamespace
 
 import pytest
 
-from evalsigma import report
+from evalsigma import control_variate_report, montecarlo, report, study
+from evalsigma.control_variate import ControlVariateError, at_point
 from evalsigma.report import ReportError, read_sibling, read_study_csv, sibling_rows
 
 POINT = {"arc": "CLK_QN", "table": "cell_rise", "slew_ps": "40", "load_ff": "5.76", "full_ps": "3.50000",
@@ -236,3 +239,187 @@ def test_kept_counts_take_the_least_and_most_in_either_order(order):
     found = report.kept_counts(results, constraints)
     assert found == {"D_Q": (2, 4, {"NM2", "NM3", "NM7", "NM15"}),
                      "hold_falling rise_constraint": (1, 3, {"NM3", "NM4", "NM5"})}
+
+
+# CONTROL-VARIATE SECTION
+
+# Two pairs with C = (1, 1) and s = (1.8, 2.4) give sigma_L = sqrt(1.8^2 + 2.4^2) = 3.0 ps, the first-order full
+# sigma, and the draws give L = a + b = 0, 3, -1, 2, -4 with mean 0 and S_L^2 = (0 + 9 + 1 + 4 + 16) / 4 = 7.5.
+# FULL_UNDER: t = 100, 104, 98, 102, 96 has mean 100 and S_t^2 = (0 + 16 + 4 + 4 + 16) / 4 = 10, so
+# sigma_cv^2 = 9 + 10 - 7.5 = 11.5 and sigma_cv = 3.3912 ps, with the full sigma 11.53 % under it.
+# d = (t - 100)^2 - L^2 = 0, 7, 3, 0, 0 has mean 2 and squared deviations summing to 38, so the error is
+# 5 / 4 * sqrt(38 / 4) / sqrt(5) = 1.7230 ps^2 and the 95 % interval sqrt(11.5 -/+ 1.95996 * 1.7230) = 2.8501
+# to 3.8571 ps.
+# FULL_OVER: t = 100 + 0.8 L has S_t^2 = 0.64 * 7.5 = 4.8, so sigma_cv^2 = 9 + 4.8 - 7.5 = 6.3 and
+# sigma_cv = 2.5100 ps, with the full sigma 19.52 % over it.
+CV_DRAWS = [[0.0, 0.0], [1.0, 2.0], [-1.0, 0.0], [1.0, 1.0], [-2.0, -2.0]]
+CV_COEFFICIENTS = [1.0, 1.0]
+CV_SIGMAS = [1.8, 2.4]
+FULL_UNDER = [100.0, 104.0, 98.0, 102.0, 96.0]
+FULL_OVER = [100.0 + 0.8 * (a + b) for a, b in CV_DRAWS]
+CV_FULL = 3.0
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def delay_values(simulated, screened, where):
+    return {"full": CV_FULL, "screened": screened, "screened_error_pct": (screened / CV_FULL - 1) * 100,
+            "screened_pass": abs(screened / CV_FULL - 1) <= 0.03, "forward": screened, "misses": [],
+            "monte_carlo": montecarlo.sample_sigma(simulated), "n": len(simulated), "playback_worst": 0.2,
+            "playback_limit": 5.0, "playback_sample": 1, "playback_rms_over_sigma": 0.1, "playback_passed": True,
+            "residuals": [0.1, -0.1, 0.0, 0.2, -0.2],
+            "control_variate": at_point(where, simulated, CV_DRAWS, CV_COEFFICIENTS, CV_SIGMAS)}
+
+
+def delay_point(slew, load, simulated, screened):
+    """A made-up compared delay point of CLK_QN whose four tables share one set of samples."""
+    item = result(screened)["CLK_QN"][0]
+    item.update(slew=slew, load=load, group="clock_to_output", held={table: 0.99 for table in TABLES},
+                carrying={"rise": ["NM0"], "fall": ["NM1"]}, references={"rise": ("NM0", 1.5), "fall": ("NM1", 1.2)},
+                parameters={table: ["threshold_voltage"] for table in TABLES},
+                runs={"full": 209, "screened": 120, "forward": 60, "monte_carlo": 5})
+    item["tables"] = {table: delay_values(simulated, screened, f"CLK_QN {table} at {slew:g} ps {load:g} fF")
+                      for table in TABLES}
+    return item
+
+
+def delay_results():
+    return {"CLK_QN": [delay_point(5.0, 0.72, FULL_UNDER, 3.5), delay_point(320.0, 46.08, FULL_OVER, 2.0)]}
+
+
+def figures(sigma):
+    return {"worst": 0.3, "limit": 2.0, "passed": True, "rms_over_sigma": 0.2, "sigma": sigma,
+            "sigma_error_pct": (sigma / CV_FULL - 1) * 100, "sigma_agrees": abs(sigma / CV_FULL - 1) <= 0.01,
+            "mean_shift": 0.05, "skewness": 0.1, "runs": 300, "searches": 40, "shift": 0.0, "terms": [], "g": []}
+
+
+def constraint_point(slew, load, simulated, built):
+    """A made-up compared point of setup_rising rise_constraint with the second-order candidates in built."""
+    steps = {"shrunk": 0, "direct": 1, "recentred": 0, "slope_step": 0.5, "slope_settled": True}
+    return {"timing_type": "setup_rising", "table": "rise_constraint", "slew": slew, "load": load,
+            "class": "setup rise", "t0": 100.0, "full": CV_FULL, "screened": 2.95, "screened_error_pct": -1.67,
+            "screened_pass": True, "misses": [], "monte_carlo": montecarlo.sample_sigma(simulated), "n": 5,
+            "widened": 0, "playback_worst": 0.3, "playback_limit": 5.0, "playback_rms_over_sigma": 0.1,
+            "playback_passed": True, "fitted_worst": 0.2, "fitted_limit": 5.0, "fitted_rms_over_sigma": 0.05,
+            "residuals": [0.1, -0.1, 0.0, 0.2, -0.2], "carrying": ["NM0", "NM2"], "reference": ("NM0", 1.0),
+            "parameters": ["threshold_voltage"], "cliff": {"offset": -4.5, "runs": 5},
+            "before": {"carrying": ["NM0"], "parameters": ["threshold_voltage"], "runs": 150, "screened": 2.9,
+                       "screened_error_pct": -3.3, "misses": []},
+            "runs": {"full": 400, "screened": 215, "monte_carlo": 35}, "full_steps": steps, "screened_steps": steps,
+            "kept_pairs": [("NM0", "threshold_voltage")], "scored": len(built) > 1, "chosen": "fitted8",
+            "full_method": [1.8, 2.4], "pair_names": [("NM0", "threshold_voltage"), ("NM2", "mobility")],
+            "samples_own": {"nonlinear_mean": 0.01, "nonlinear_mean_error": 0.02, "skewness": 0.1,
+                            "skewness_error": 0.3},
+            "second_order": {name: figures(sigma) for name, sigma in built.items()},
+            "control_variate": at_point(f"setup_rising rise_constraint at {slew:g} by {load:g} ps", simulated,
+                                        CV_DRAWS, CV_COEFFICIENTS, CV_SIGMAS)}
+
+
+def constraint_results():
+    return [constraint_point(40.0, 40.0, FULL_UNDER, {"top8": 3.6, "fitted8": 3.3}),
+            constraint_point(320.0, 5.0, FULL_OVER, {"fitted8": 2.6})]
+
+
+def cells_of(line):
+    return [cell.strip() for cell in line.strip("|").split("|")]
+
+
+def row(lines, *start):
+    found = [cells_of(line) for line in lines if line.startswith("| ") and cells_of(line)[:len(start)] == list(start)]
+    assert len(found) == 1, start
+    return found[0]
+
+
+def test_hand_point_reads_back_from_its_row():
+    found = row(control_variate_report.section_lines(delay_results()), "CLK_QN", "cell_rise", "5 ps 0.72 fF")
+    assert found[3] == "5"
+    assert float(found[4]) == pytest.approx(3.3912, rel=1e-3)
+    low, high = (float(value) for value in found[5].split(" to "))
+    assert (low, high) == (pytest.approx(2.8501, rel=1e-3), pytest.approx(3.8571, rel=1e-3))
+    assert found[7:] == ["3.000 (-11.53 %)", "3.500 (+3.21 %)"]
+
+
+def test_methods_above_and_below_sigma_cv_show_both_signs_in_either_order():
+    lines = control_variate_report.section_lines(delay_results())
+    under = row(lines, "CLK_QN", "cell_fall", "5 ps 0.72 fF")
+    over = row(lines, "CLK_QN", "cell_fall", "320 ps 46.08 fF")
+    # full under sigma_cv with screened over it at the first point, and the reverse at the second
+    assert under[7].endswith("(-11.53 %)") and under[8].endswith("(+3.21 %)")
+    assert over[7].endswith("(+19.52 %)") and over[8].endswith("(-20.32 %)")
+
+
+def test_class_mean_covers_both_points():
+    lines = control_variate_report.section_lines(delay_results())
+    found = row(lines, "CLK_QN clock_to_output rise", "first-order full")
+    # (-11.53 + 19.52) / 2
+    assert found[2:4] == ["2", "+3.99 %"]
+    low, high = (float(value) for value in found[4].rstrip(" %").split(" to "))
+    assert low < 3.99 < high
+
+
+def test_constraint_rows_name_the_chosen_model_and_every_candidate_built():
+    lines = control_variate_report.section_lines({}, constraint_results())
+    scored = row(lines, "setup rise", "setup_rising rise_constraint", "40 by 40 ps")
+    assert float(scored[4]) == pytest.approx(3.3912, rel=1e-3)
+    # 3.3 and 3.6 against 3.3912 ps
+    assert scored[9:] == ["3.300 (-2.69 %)", "top8 3.600 (+6.16 %)"]
+    assert row(lines, "setup rise", "setup_rising rise_constraint", "320 by 5 ps")[10] == "none"
+    assert row(lines, "setup rise", "second-order top8")[2:] == ["1", "+6.16 %", "one point, no interval"]
+    assert row(lines, "setup rise", "second-order fitted8 (chosen)")[2] == "2"
+
+
+def test_point_without_an_estimate_among_others_fails_naming_it():
+    results = delay_results()
+    del results["CLK_QN"][1]["tables"]["rise_transition"]["control_variate"]
+    with pytest.raises(ControlVariateError, match="no control-variate estimate at CLK_QN rise_transition at 320 ps "
+                                                  "46.08 fF, although"):
+        control_variate_report.section_lines(results)
+
+
+def test_nan_method_sigma_fails_naming_the_point():
+    constraints = constraint_results()
+    constraints[1]["screened"] = math.nan
+    with pytest.raises(ControlVariateError, match="setup_rising rise_constraint at 320 by 5 ps: screened: method "
+                                                  "sigma nan"):
+        control_variate_report.section_lines({}, constraints)
+
+
+def without_estimates(results, constraints):
+    results, constraints = copy.deepcopy(results), copy.deepcopy(constraints)
+    for items in results.values():
+        for item in items:
+            for values in item["tables"].values():
+                del values["control_variate"]
+    for item in constraints:
+        del item["control_variate"]
+    return results, constraints
+
+
+def written_report(monkeypatch, folder, results, constraints):
+    monkeypatch.setattr(report, "REPORTS", folder)
+    cell = SimpleNamespace(name="x1", description={}, transistors=transistors("NM0", "NM1", "NM2"))
+    setup = SimpleNamespace(kit=SimpleNamespace(corner="tt"), runner=SimpleNamespace(workers=2), cell=cell)
+    m = montecarlo.release_comparisons()
+    verdicts = {arc: study.class_verdicts(items, m) for arc, items in results.items()}
+    constraint_verdicts = study.constraint_class_verdicts(constraints, m)
+    failures = {arc: study.monte_carlo_failures(results[arc], verdicts[arc]) for arc in results}
+    failures["constraint"] = study.constraint_failures(constraints, constraint_verdicts)
+    path, _ = report.write(setup, results, verdicts, failures, 0, {}, constraints, constraint_verdicts, [])
+    return path
+
+
+def test_report_outside_the_section_is_unchanged(monkeypatch, tmp_path):
+    monkeypatch.setattr(report, "_commit", lambda: "0123abc")
+    monkeypatch.setattr(report, "_histograms", lambda *arguments: None)
+    monkeypatch.setattr(report, "time", SimpleNamespace(time=lambda: report.STARTED + 12.0))
+    results, constraints = delay_results(), constraint_results()
+    carried = written_report(monkeypatch, tmp_path / "with", results, constraints)
+    plain = written_report(monkeypatch, tmp_path / "without", *without_estimates(results, constraints))
+
+    lines = carried.read_text().split("\n")
+    start = lines.index("## Control-variate Monte Carlo") - 1
+    end = lines.index("## Screening misses") - 1
+    assert lines[start] == "" and lines[start + 3:end]
+    assert "\n".join(lines[:start] + lines[end:]) == plain.read_text()
+    assert "Control-variate" not in plain.read_text()
+    for name in ("study_tt_x1.csv", "study_tt_x1_constraint.csv", "study_tt_x1_second_order.csv"):
+        assert (tmp_path / "with" / name).read_bytes() == (tmp_path / "without" / name).read_bytes()
