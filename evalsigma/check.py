@@ -1,7 +1,7 @@
 import json
 import shutil
 
-from . import capacitance, constraint, constraint_sigma
+from . import capacitance, constraint, constraint_sigma, control_variate
 from . import kit as kitmod
 from . import progress as progressmod
 from . import sensitivity as sensitivitymod
@@ -68,8 +68,23 @@ def check_delay(setup, record, tolerance, failures, lines):
                          f"{values['screened']:.4f} ps, Monte Carlo {values['monte_carlo']:.4f} ps (n {count}), "
                          f"class bound {verdict.bound:.4f} ps, playback worst {values['playback_worst']:.3f} ps "
                          f"of {values['playback_limit']:.3f} ps")
+            lines.append(_control_variate_line(f"{setup.cell.name} {arc_name(delay)} {table}", values))
         failures.extend(f"{setup.cell.name} {arc_name(delay)} {line}"
                         for line in monte_carlo_failures([result], verdicts))
+
+
+def _control_variate_line(where, values):
+    """sigma_cv of the Monte Carlo sample with both intervals and the signed difference of the first-order full
+    and screened sigma from it; printed, not a gate (design review C1)."""
+    estimate = values.get("control_variate")
+    if estimate is None:
+        raise StudyError(f"{where}: the Monte Carlo sample carries no control-variate estimate")
+    low, high = control_variate.interval(estimate)
+    release_low, release_high = control_variate.release_interval(estimate)
+    return (f"{where}: control-variate sigma_cv {estimate.sigma:.4f} ps (n {estimate.n}), 95 % {low:.4f} to "
+            f"{high:.4f} ps, release-wide {release_low:.4f} to {release_high:.4f} ps; full "
+            f"{control_variate.difference(values['full'], estimate.sigma):+.2f} %, screened "
+            f"{control_variate.difference(values['screened'], estimate.sigma):+.2f} % from it (reported, not a gate)")
 
 
 def screen_check(corner, cell, slew, load, workers):
@@ -218,6 +233,7 @@ def check_constraint_sigma(setup, record, tolerance, failures, lines):
                      f"{item['playback_worst']:.3f} ps of {item['playback_limit']:.3f} ps; runs full "
                      f"{item['runs']['full']}, screened {item['runs']['screened']}, Monte Carlo "
                      f"{item['runs']['monte_carlo']}")
+        lines.append(_control_variate_line(where, item))
         if item.get("chosen"):
             figures = item["second_order"][item["chosen"]]
             lines.append(f"{where}: second-order model {item['chosen']}, playback worst {figures['worst']:.3f} ps of "

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from evalsigma import cells, check, common, config
+from evalsigma import cells, check, common, config, control_variate
 from evalsigma.check import _compare
 from evalsigma.common import StudyError
 from evalsigma.constraint import TOLERANCE
@@ -238,3 +238,19 @@ def test_configured_between_points_are_off_the_kit_grid(kit):
     for constrained, related in points:
         assert constrained not in first and related not in second
     assert first[-2] < 240.0 < first[-1] and second[-2] < 240.0 < second[-1]
+
+
+# CONTROL-VARIATE LINE
+
+def test_control_variate_line_by_hand():
+    # sigma_cv^2 = 4 ps^2 with a standard error of 0.5 ps^2: at 95 % z = 1.95996, so the interval is
+    # sqrt(4 -/+ 0.97998) = 1.7378 to 2.2316 ps; full 1.9 ps is -5.00 % and screened 2.1 ps +5.00 % from 2 ps.
+    found = control_variate.Estimate(50, 4.0, 0.5)
+    line = check._control_variate_line("X cell_rise", {"control_variate": found, "full": 1.9, "screened": 2.1})
+    assert "sigma_cv 2.0000 ps (n 50), 95 % 1.7378 to 2.2316 ps" in line
+    assert "full -5.00 %, screened +5.00 %" in line
+
+
+def test_control_variate_line_without_estimate_fails():
+    with pytest.raises(StudyError, match="X cell_rise: the Monte Carlo sample carries no control-variate"):
+        check._control_variate_line("X cell_rise", {"full": 1.9, "screened": 2.1})
