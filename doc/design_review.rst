@@ -346,6 +346,58 @@ Fourth round
        tests/test_committed.py recomputes the report's second-order sigma at hold with D falling, 320 by
        5 ps, from liberty/tt/records/second_order/ by loops, to 0.1 %.
 
+Fifth round
+-----------
+
+The fifth round reviewed the control-variate reference and the written second-order constraint sigma.
+Its findings are graded as that round gave them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - C1
+     - The control-variate check would reject delay tables that have no remedy.
+     - high
+     - The control-variate interval is printed at every compared delay point and does not gate the delay
+       tables; it gates the second-order constraint sigmas when they are written.
+     - tests/test_control_variate.py: a five-sample case by hand to 0.1 %, coverage of the 95 % interval
+       in 93 to 97 % of 2 000 seeded sets of 200 draws of a nonlinear response, the swapped variances
+       caught, and unequal lengths, a NaN, two samples and a variance at or under zero refused.
+       tests/test_report.py: the study report's section gives sigma_cv, both intervals and each method's
+       signed difference at every delay and constraint point, and the report is otherwise unchanged.
+       tests/test_check.py: the CI check's line, by hand. The DLLx1 study report prints the section.
+       The gate on the constraint sigmas is not built yet (signoff/pending, the constraint rows).
+   * - C2
+     - "Full sigma" had two meanings.
+     - medium
+     - The first-order and second-order sigmas are named apart, with their own checks.
+     - Not built yet: the written second-order constraint sigma at every grid point and its gates
+       (signoff/pending, the constraint rows).
+   * - C3
+     - The budgets were undercounted.
+     - medium
+     - The candidates are built cheapest first, and doc/budget.md records their runs.
+     - Not built yet: the candidates on samples of their own and the grid build.
+   * - C4
+     - The writer test and the model table still described the first-order model.
+     - medium
+     - The c, g and H rows of every constraint grid point are committed and the writer test recomputes
+       the centre of each constraint sigma table from them.
+     - Not built yet: the written second-order constraint sigma at every grid point.
+   * - C5
+     - The release-wide level was given twice and did not count the new intervals.
+     - low
+     - The control-variate intervals are a second family at the chi-square intervals' level 0.05 / m,
+       with m from config/grids.toml not recounted.
+     - tests/test_control_variate.py: the release-wide interval uses m of config/grids.toml. The study
+       report prints m, the level and both interval families.
+
 Listed misses
 -------------
 
