@@ -46,7 +46,7 @@ CLK to Q, the opening edge (CLK rising in DHLx1, falling in DLLx1):
 | rise_transition, 320 ps 0.72 fF | 0.411 and 0.479 ps (+16.5 %) | NM1 threshold voltage -0.001 to +0.203, NM15 -0.370 to -0.316, NM3 -0.059 to -0.187 | Q rises as M3 pulls the storage node low. In DLLx1, M3 is on CLKN, the slower ramp, and its partner M11 joins when CLKB falls through M1, so the node's fall, and with it the output edge, follows M3's and M1's thresholds more |
 | fall_transition, 320 ps 0.72 fF | 0.283 and 0.351 ps (+24.0 %) | NM7 threshold voltage -0.192 to -0.282, NM9 -0.121 to +0.009, NM10 -0.050 to -0.078 | Q falls as M11 pulls the node high. In DLLx1, M11 is on CLKB, the sharper ramp, so the output nmos M7 sets more of the edge; in DHLx1 the partner M3 joins on CLKB through M9, which no device of DLLx1's edge does |
 
-CLK to Q cell_fall at 40 ps 5.76 fF differs by more than 10 % in its Monte Carlo sigma only (2.002 and 2.351 ps); the full sigma differs by 4.1 % (2.116 and 2.203 ps). The nominal-only rows (cell_rise at 5 ps 0.72 fF and 40 ps 5.76 fF) are set out under CLK to Q above. No D to Q figure differs by more than 10 %.
+The DLLx1 study's control-variate estimate at 320 ps 0.72 fF is 0.444 ps for rise_transition (95 %: 0.422 to 0.466 ps), 7.75 % under the full sigma, and 0.346 ps for fall_transition (+1.56 % from the full sigma), so part of the rise_transition difference is the linear model's own at this small sigma; DHLx1's study predates the estimate. CLK to Q cell_fall at 40 ps 5.76 fF differs by more than 10 % in its Monte Carlo sigma only (2.002 and 2.351 ps); the full sigma differs by 4.1 % (2.116 and 2.203 ps). The nominal-only rows (cell_rise at 5 ps 0.72 fF and 40 ps 5.76 fF) are set out under CLK to Q above. No D to Q figure differs by more than 10 %.
 
 Setup and hold, the closing edge (CLK falling in DHLx1, rising in DLLx1). The mirror section sets each DLLx1 table beside the DHLx1 table of the same D edge, which plays the other role (Setup and hold above). At each of the eight points whose related (CLK) slew is 320 ps, the threshold voltages of NM8 and NM0, the two devices of the first clock inverter, are among the three pairs that moved most: the term is NM8's in DHLx1, whose closing edge CLKN rises through M8, and NM0's in DLLx1, whose CLKN falls through M0 (for example setup with D rising at 5 by 320 ps: NM8 +8.042 to -3.100, NM0 -2.056 to +6.750). The full sigma differs by more than 10 % at five of the 24 points:
 
