@@ -1,6 +1,6 @@
 # Study of DLLx1_ASAP7_75t_R at TT
 
-Made by `evalsigma study --corner tt --cell DLLx1_ASAP7_75t_R` at commit 6e127a7 with uncommitted changes. This invocation took 9329 s of wall time on 8 workers (8 cores on the machine) and simulated 85529 runs; every other run was read from the point store of earlier invocations, so the time is not that of the study's runs. The file is written by evalsigma/report.py.
+Made by `evalsigma study --corner tt --cell DLLx1_ASAP7_75t_R` at commit ebb2eed with uncommitted changes. This invocation took 242 s of wall time on 8 workers (8 cores on the machine) and simulated no run; every run was read from the point store of earlier invocations, so the time is not that of the study's runs. The file is written by evalsigma/report.py.
 
 Runs of the study, simulated now or read from the store, that needed a retry, by kind: none.
 
@@ -521,6 +521,123 @@ The written sigma table (7 by 7) and the same table on every other index (5, 20,
 | hold_rising rise_constraint | 240 by 240 ps | 8.406 | not written (left out at characterisation) | | | | |
 | hold_rising fall_constraint | 28 by 28 ps | 1.391 | not written (left out at characterisation) | | | | |
 | hold_rising fall_constraint | 240 by 240 ps | 8.852 | not written (left out at characterisation) | | | | |
+
+## Control-variate Monte Carlo
+
+The samples of each compared point also give sigma_cv, with the full method's linear prediction L = sum C dP of each sample on its own draws as the control variate. The estimate is sigma_cv^2 = sigma_L^2 + S_t^2 - S_L^2, where sigma_L = sqrt(sum (C s)^2) is the first-order full sigma and S_t^2 and S_L^2 are the sample variances (ddof = 1) of the simulated values and of L. Its intervals come from the delta method at 95 % and at the release-wide level 0.05 / m = 3.64e-05 (m = 1374). These form a second family beside the chi-square intervals, so m is not recounted. Each method's sigma is followed by its signed difference from sigma_cv, positive where the method is higher. Sigma in ps.
+
+For delay tables the interval is reported and does not gate yet (design review C1), and for constraint tables it is printed but becomes a gate only when the written constraint sigma is the second-order sigma at every grid point.
+
+### Delay points
+
+| arc | table | point | n | sigma_cv | 95 % interval | release-wide interval | first-order full | screened |
+|---|---|---|---|---|---|---|---|---|
+| CLK_Q | cell_rise | 5 ps 0.72 fF | 200 | 1.111 | 1.094 to 1.127 | 1.075 to 1.145 | 1.093 (-1.64 %) | 1.086 (-2.19 %) |
+| CLK_Q | cell_rise | 5 ps 46.08 fF | 200 | 9.077 | 8.867 to 9.282 | 8.628 to 9.504 | 9.000 (-0.84 %) | 8.985 (-1.02 %) |
+| CLK_Q | cell_rise | 320 ps 0.72 fF | 200 | 8.635 | 8.551 to 8.718 | 8.457 to 8.809 | 8.655 (+0.24 %) | 8.629 (-0.06 %) |
+| CLK_Q | cell_rise | 320 ps 46.08 fF | 200 | 12.689 | 12.540 to 12.836 | 12.374 to 12.996 | 12.503 (-1.47 %) | 12.480 (-1.65 %) |
+| CLK_Q | cell_rise | 40 ps 5.76 fF | 200 | 2.133 | 2.114 to 2.152 | 2.093 to 2.172 | 2.119 (-0.66 %) | 2.113 (-0.92 %) |
+| CLK_Q | cell_fall | 5 ps 0.72 fF | 200 | 1.408 | 1.396 to 1.420 | 1.382 to 1.434 | 1.406 (-0.15 %) | 1.405 (-0.23 %) |
+| CLK_Q | cell_fall | 5 ps 46.08 fF | 200 | 7.279 | 7.136 to 7.419 | 6.974 to 7.572 | 7.253 (-0.36 %) | 7.253 (-0.36 %) |
+| CLK_Q | cell_fall | 320 ps 0.72 fF | 200 | 8.553 | 8.487 to 8.619 | 8.412 to 8.692 | 8.543 (-0.12 %) | 8.518 (-0.42 %) |
+| CLK_Q | cell_fall | 320 ps 46.08 fF | 200 | 11.276 | 11.157 to 11.394 | 11.024 to 11.523 | 11.137 (-1.23 %) | 11.083 (-1.71 %) |
+| CLK_Q | cell_fall | 40 ps 5.76 fF | 200 | 2.219 | 2.197 to 2.241 | 2.173 to 2.265 | 2.203 (-0.76 %) | 2.188 (-1.44 %) |
+| CLK_Q | rise_transition | 5 ps 0.72 fF | 200 | 0.441 | 0.433 to 0.448 | 0.424 to 0.457 | 0.441 (+0.02 %) | 0.440 (-0.27 %) |
+| CLK_Q | rise_transition | 5 ps 46.08 fF | 200 | 16.214 | 15.837 to 16.582 | 15.410 to 16.980 | 16.093 (-0.74 %) | 16.069 (-0.90 %) |
+| CLK_Q | rise_transition | 320 ps 0.72 fF | 200 | 0.444 | 0.422 to 0.466 | 0.396 to 0.488 | 0.479 (+7.75 %) | 0.476 (+7.02 %) |
+| CLK_Q | rise_transition | 320 ps 46.08 fF | 200 | 16.349 | 16.004 to 16.687 | 15.612 to 17.054 | 16.091 (-1.58 %) | 16.066 (-1.73 %) |
+| CLK_Q | rise_transition | 40 ps 5.76 fF | 200 | 2.118 | 2.084 to 2.151 | 2.046 to 2.187 | 2.104 (-0.64 %) | 2.101 (-0.79 %) |
+| CLK_Q | fall_transition | 5 ps 0.72 fF | 200 | 0.330 | 0.323 to 0.337 | 0.314 to 0.344 | 0.322 (-2.46 %) | 0.321 (-2.56 %) |
+| CLK_Q | fall_transition | 5 ps 46.08 fF | 200 | 11.102 | 10.867 to 11.332 | 10.600 to 11.582 | 11.055 (-0.42 %) | 11.055 (-0.42 %) |
+| CLK_Q | fall_transition | 320 ps 0.72 fF | 200 | 0.346 | 0.337 to 0.354 | 0.328 to 0.363 | 0.351 (+1.56 %) | 0.350 (+1.41 %) |
+| CLK_Q | fall_transition | 320 ps 46.08 fF | 200 | 11.226 | 11.020 to 11.429 | 10.787 to 11.649 | 11.055 (-1.52 %) | 11.055 (-1.52 %) |
+| CLK_Q | fall_transition | 40 ps 5.76 fF | 200 | 1.457 | 1.419 to 1.495 | 1.375 to 1.535 | 1.426 (-2.17 %) | 1.426 (-2.17 %) |
+| D_Q | cell_rise | 5 ps 0.72 fF | 200 | 0.772 | 0.763 to 0.781 | 0.753 to 0.790 | 0.763 (-1.16 %) | 0.763 (-1.16 %) |
+| D_Q | cell_rise | 5 ps 46.08 fF | 200 | 8.934 | 8.790 to 9.076 | 8.628 to 9.231 | 8.970 (+0.40 %) | 8.955 (+0.23 %) |
+| D_Q | cell_rise | 320 ps 0.72 fF | 200 | 7.492 | 7.443 to 7.540 | 7.389 to 7.594 | 7.498 (+0.08 %) | 7.480 (-0.16 %) |
+| D_Q | cell_rise | 320 ps 46.08 fF | 200 | 11.904 | 11.734 to 12.073 | 11.542 to 12.256 | 11.851 (-0.45 %) | 11.851 (-0.45 %) |
+| D_Q | cell_rise | 40 ps 5.76 fF | 200 | 1.908 | 1.882 to 1.934 | 1.853 to 1.962 | 1.898 (-0.56 %) | 1.898 (-0.56 %) |
+| D_Q | cell_fall | 5 ps 0.72 fF | 200 | 0.966 | 0.952 to 0.980 | 0.936 to 0.995 | 0.976 (+1.00 %) | 0.970 (+0.40 %) |
+| D_Q | cell_fall | 5 ps 46.08 fF | 200 | 7.236 | 7.039 to 7.428 | 6.814 to 7.635 | 7.138 (-1.36 %) | 7.138 (-1.36 %) |
+| D_Q | cell_fall | 320 ps 0.72 fF | 200 | 6.954 | 6.905 to 7.002 | 6.850 to 7.056 | 6.971 (+0.24 %) | 6.948 (-0.08 %) |
+| D_Q | cell_fall | 320 ps 46.08 fF | 200 | 10.198 | 10.089 to 10.306 | 9.966 to 10.425 | 10.220 (+0.21 %) | 10.220 (+0.21 %) |
+| D_Q | cell_fall | 40 ps 5.76 fF | 200 | 1.866 | 1.849 to 1.884 | 1.829 to 1.902 | 1.856 (-0.56 %) | 1.843 (-1.25 %) |
+| D_Q | rise_transition | 5 ps 0.72 fF | 200 | 0.410 | 0.403 to 0.416 | 0.396 to 0.423 | 0.403 (-1.60 %) | 0.403 (-1.69 %) |
+| D_Q | rise_transition | 5 ps 46.08 fF | 200 | 16.027 | 15.777 to 16.274 | 15.495 to 16.542 | 16.093 (+0.41 %) | 16.069 (+0.26 %) |
+| D_Q | rise_transition | 320 ps 0.72 fF | 200 | 0.319 | 0.311 to 0.326 | 0.303 to 0.334 | 0.329 (+3.30 %) | 0.329 (+3.20 %) |
+| D_Q | rise_transition | 320 ps 46.08 fF | 200 | 16.237 | 15.886 to 16.581 | 15.488 to 16.954 | 16.099 (-0.85 %) | 16.075 (-1.00 %) |
+| D_Q | rise_transition | 40 ps 5.76 fF | 200 | 2.132 | 2.075 to 2.187 | 2.011 to 2.246 | 2.097 (-1.62 %) | 2.094 (-1.76 %) |
+| D_Q | fall_transition | 5 ps 0.72 fF | 200 | 0.350 | 0.343 to 0.356 | 0.336 to 0.363 | 0.350 (+0.19 %) | 0.348 (-0.38 %) |
+| D_Q | fall_transition | 5 ps 46.08 fF | 200 | 11.201 | 10.884 to 11.509 | 10.522 to 11.841 | 11.055 (-1.31 %) | 11.055 (-1.31 %) |
+| D_Q | fall_transition | 320 ps 0.72 fF | 200 | 0.451 | 0.442 to 0.459 | 0.432 to 0.468 | 0.467 (+3.59 %) | 0.460 (+2.08 %) |
+| D_Q | fall_transition | 320 ps 46.08 fF | 200 | 11.053 | 10.839 to 11.263 | 10.596 to 11.491 | 11.050 (-0.02 %) | 11.050 (-0.02 %) |
+| D_Q | fall_transition | 40 ps 5.76 fF | 200 | 1.448 | 1.424 to 1.472 | 1.397 to 1.498 | 1.423 (-1.77 %) | 1.423 (-1.77 %) |
+
+### Constraint points
+
+The second-order sigma of a candidate is its model's own, as in the second-order tables above, and a candidate appears only at the points where the study built it. The points are the constrained (D) slew by the related (CLK) slew.
+
+| class | arc | point | n | sigma_cv | 95 % interval | release-wide interval | first-order full | screened | second-order, chosen (fitted8) | second-order, other candidates built |
+|---|---|---|---|---|---|---|---|---|---|---|
+| setup rise | setup_rising rise_constraint | 5 by 5 ps | 200 | 0.777 | 0.722 to 0.829 | 0.656 to 0.882 | 0.766 (-1.46 %) | 0.765 (-1.55 %) | 0.770 (-0.94 %) | none |
+| setup rise | setup_rising rise_constraint | 5 by 320 ps | 200 | 7.912 | 7.876 to 7.949 | 7.835 to 7.988 | 7.890 (-0.29 %) | 7.865 (-0.59 %) | 7.929 (+0.22 %) | none |
+| setup rise | setup_rising rise_constraint | 320 by 5 ps | 200 | 7.391 | 7.275 to 7.506 | 7.145 to 7.630 | 7.353 (-0.52 %) | 7.322 (-0.93 %) | 7.356 (-0.48 %) | none |
+| setup rise | setup_rising rise_constraint | 320 by 320 ps | 200 | 10.941 | 10.731 to 11.146 | 10.495 to 11.369 | 10.645 (-2.70 %) | 10.608 (-3.04 %) | 10.706 (-2.14 %) | none |
+| setup rise | setup_rising rise_constraint | 40 by 40 ps | 200 | 1.666 | 1.605 to 1.726 | 1.533 to 1.789 | 1.630 (-2.16 %) | 1.615 (-3.06 %) | 1.651 (-0.92 %) | none |
+| setup rise | setup_rising rise_constraint | 320 by 40 ps | 200 | 7.483 | 7.377 to 7.588 | 7.257 to 7.703 | 7.421 (-0.83 %) | 7.390 (-1.25 %) | 7.425 (-0.78 %) | none |
+| setup fall | setup_rising fall_constraint | 5 by 5 ps | 200 | 1.421 | 1.323 to 1.513 | 1.205 to 1.608 | 1.394 (-1.92 %) | 1.384 (-2.61 %) | 1.461 (+2.80 %) | none |
+| setup fall | setup_rising fall_constraint | 5 by 320 ps | 200 | 8.828 | 8.751 to 8.905 | 8.664 to 8.990 | 8.821 (-0.09 %) | 8.787 (-0.47 %) | 8.845 (+0.18 %) | none |
+| setup fall | setup_rising fall_constraint | 320 by 5 ps | 200 | 7.186 | 6.987 to 7.380 | 6.760 to 7.588 | 7.382 (+2.73 %) | 7.359 (+2.40 %) | 7.265 (+1.10 %) | none |
+| setup fall | setup_rising fall_constraint | 320 by 320 ps | 200 | 11.687 | 11.531 to 11.840 | 11.356 to 12.008 | 11.641 (-0.39 %) | 11.615 (-0.61 %) | 11.636 (-0.43 %) | none |
+| setup fall | setup_rising fall_constraint | 40 by 40 ps | 200 | 2.013 | 1.924 to 2.098 | 1.820 to 2.189 | 1.992 (-1.04 %) | 1.983 (-1.51 %) | 1.992 (-1.05 %) | none |
+| setup fall | setup_rising fall_constraint | 320 by 40 ps | 200 | 7.505 | 7.399 to 7.609 | 7.281 to 7.722 | 7.502 (-0.03 %) | 7.479 (-0.34 %) | 7.340 (-2.19 %) | none |
+| hold rise | hold_rising rise_constraint | 5 by 5 ps | 200 | 0.531 | 0.523 to 0.538 | 0.514 to 0.547 | 0.533 (+0.42 %) | 0.532 (+0.31 %) | 0.538 (+1.32 %) | none |
+| hold rise | hold_rising rise_constraint | 5 by 320 ps | 200 | 8.421 | 8.356 to 8.486 | 8.284 to 8.556 | 8.465 (+0.52 %) | 8.437 (+0.19 %) | 8.507 (+1.01 %) | none |
+| hold rise | hold_rising rise_constraint | 320 by 5 ps | 200 | 7.187 | 7.127 to 7.247 | 7.059 to 7.313 | 7.193 (+0.08 %) | 7.178 (-0.13 %) | 7.209 (+0.31 %) | none |
+| hold rise | hold_rising rise_constraint | 320 by 320 ps | 200 | 10.985 | 10.882 to 11.087 | 10.766 to 11.199 | 10.919 (-0.60 %) | 10.881 (-0.95 %) | 10.942 (-0.39 %) | none |
+| hold rise | hold_rising rise_constraint | 40 by 40 ps | 200 | 1.696 | 1.689 to 1.703 | 1.681 to 1.711 | 1.699 (+0.17 %) | 1.689 (-0.42 %) | 1.691 (-0.29 %) | none |
+| hold rise | hold_rising rise_constraint | 320 by 40 ps | 200 | 7.259 | 7.203 to 7.314 | 7.141 to 7.375 | 7.286 (+0.38 %) | 7.271 (+0.17 %) | 7.295 (+0.50 %) | none |
+| hold fall | hold_rising fall_constraint | 5 by 5 ps | 200 | 0.870 | 0.856 to 0.883 | 0.841 to 0.898 | 0.871 (+0.10 %) | 0.866 (-0.49 %) | 0.881 (+1.32 %) | none |
+| hold fall | hold_rising fall_constraint | 5 by 320 ps | 200 | 8.880 | 8.795 to 8.964 | 8.701 to 9.056 | 8.861 (-0.21 %) | 8.822 (-0.65 %) | 8.872 (-0.09 %) | none |
+| hold fall | hold_rising fall_constraint | 320 by 5 ps | 200 | 7.009 | 6.957 to 7.060 | 6.899 to 7.116 | 6.984 (-0.35 %) | 6.973 (-0.51 %) | 7.004 (-0.07 %) | none |
+| hold fall | hold_rising fall_constraint | 320 by 320 ps | 200 | 11.435 | 11.357 to 11.512 | 11.270 to 11.597 | 11.461 (+0.23 %) | 11.399 (-0.31 %) | 11.487 (+0.46 %) | none |
+| hold fall | hold_rising fall_constraint | 40 by 40 ps | 200 | 1.837 | 1.829 to 1.845 | 1.820 to 1.854 | 1.833 (-0.22 %) | 1.821 (-0.89 %) | 1.836 (-0.08 %) | none |
+| hold fall | hold_rising fall_constraint | 320 by 40 ps | 200 | 7.137 | 7.065 to 7.208 | 6.984 to 7.287 | 7.082 (-0.76 %) | 7.069 (-0.95 %) | 7.108 (-0.40 %) | none |
+
+### Class means
+
+The mean over the points of each class of a method's signed difference from sigma_cv, with its 95 % interval from Student's t. A shared bias shows here even where no single point leaves its interval. A second-order candidate counts only at the points where it was built.
+
+| class | method | points | mean difference | 95 % interval |
+|---|---|---|---|---|
+| CLK_Q clock_to_output rise | first-order full | 5 | -0.87 % | -1.80 to +0.05 % |
+| CLK_Q clock_to_output rise | screened | 5 | -1.17 % | -2.17 to -0.17 % |
+| CLK_Q clock_to_output fall | first-order full | 5 | -0.52 % | -1.11 to +0.06 % |
+| CLK_Q clock_to_output fall | screened | 5 | -0.83 % | -1.69 to +0.02 % |
+| CLK_Q transition rise | first-order full | 5 | +0.96 % | -3.81 to +5.73 % |
+| CLK_Q transition rise | screened | 5 | +0.67 % | -3.79 to +5.12 % |
+| CLK_Q transition fall | first-order full | 5 | -1.00 % | -3.03 to +1.02 % |
+| CLK_Q transition fall | screened | 5 | -1.05 % | -3.04 to +0.93 % |
+| D_Q data_to_output rise | first-order full | 5 | -0.34 % | -1.09 to +0.41 % |
+| D_Q data_to_output rise | screened | 5 | -0.42 % | -1.06 to +0.22 % |
+| D_Q data_to_output fall | first-order full | 5 | -0.09 % | -1.21 to +1.02 % |
+| D_Q data_to_output fall | screened | 5 | -0.42 % | -1.45 to +0.62 % |
+| D_Q transition rise | first-order full | 5 | -0.07 % | -2.63 to +2.48 % |
+| D_Q transition rise | screened | 5 | -0.20 % | -2.76 to +2.37 % |
+| D_Q transition fall | first-order full | 5 | +0.14 % | -2.47 to +2.75 % |
+| D_Q transition fall | screened | 5 | -0.28 % | -2.13 to +1.57 % |
+| setup rise | first-order full | 6 | -1.33 % | -2.33 to -0.32 % |
+| setup rise | screened | 6 | -1.74 % | -2.86 to -0.62 % |
+| setup rise | second-order fitted8 (chosen) | 6 | -0.84 % | -1.65 to -0.03 % |
+| setup fall | first-order full | 6 | -0.12 % | -1.77 to +1.52 % |
+| setup fall | screened | 6 | -0.53 % | -2.28 to +1.23 % |
+| setup fall | second-order fitted8 (chosen) | 6 | +0.07 % | -1.76 to +1.90 % |
+| hold rise | first-order full | 6 | +0.16 % | -0.27 to +0.59 % |
+| hold rise | screened | 6 | -0.14 % | -0.64 to +0.36 % |
+| hold rise | second-order fitted8 (chosen) | 6 | +0.41 % | -0.31 to +1.13 % |
+| hold fall | first-order full | 6 | -0.20 % | -0.57 to +0.17 % |
+| hold fall | screened | 6 | -0.63 % | -0.89 to -0.37 % |
+| hold fall | second-order fitted8 (chosen) | 6 | +0.19 % | -0.46 to +0.84 % |
 
 ## Screening misses
 
