@@ -202,7 +202,7 @@ Its CI sample (config/grids.toml [ci.checks]) ran alone in `taskset -c 0,1 evals
 
 ## Study of DLLx1 at TT
 
-`evalsigma study --corner tt --cell DLLx1_ASAP7_75t_R --workers 8` ran from an empty point store, because the machine had been shut down during an earlier invocation and the store was not kept. It ran at commit 6e127a7, with a change to tests/test_latch_tools.py uncommitted and none to evalsigma/, from 01:55 to 04:34 UTC, 9 329 s of wall time. For its first 47 minutes its eight workers shared six cores (`taskset -c 2-7`), beside a .ci/run on the other two (the CI table below); for about 20 minutes after that a two-worker job on those two cores ran the control-variate points below, and from 03:15 the study had all eight cores. It simulated 85 529 runs and handled 108 745 in all, against an estimate of 72 556: the estimate counts the latch constraint searches too low, most of all the Monte Carlo searches and the second-order searches. No run needed a retry. Once the control-variate estimate was merged (b9ea06d), the study ran again with the same command on all eight cores, read every run from the store and simulated none, in 227 s, and wrote the committed report with its control-variate section; every other figure of the report is the same as in the first invocation's. The split by phase is read from the first and last job of each phase in the progress lines and is rounded:
+`evalsigma study --corner tt --cell DLLx1_ASAP7_75t_R --workers 8` ran from an empty point store, because the machine had been shut down during an earlier invocation and the store was not kept. It ran at commit 6e127a7, with a change to tests/test_latch_tools.py uncommitted and none to evalsigma/, from 01:55 to 04:34 UTC, 9 329 s of wall time. For its first 47 minutes its eight workers shared six cores (`taskset -c 2-7`), beside a .ci/run on the other two (the CI table below); for about 20 minutes after that a two-worker job on those two cores ran the control-variate points below, and from 03:15 the study had all eight cores. It simulated 85 529 runs and handled 108 745 in all, against an estimate of 72 556: the estimate counts the latch constraint searches too low, most of all the Monte Carlo searches and the second-order searches. No run needed a retry. Once the control-variate estimate was merged, the study ran again with the same command on all eight cores, at fa68f8e, read every run from the store and simulated none, in 213 s, and wrote the committed report with its control-variate section; every other figure of the report is the same as in the first invocation's. The split by phase is read from the first and last job of each phase in the progress lines and is rounded:
 
 | work | runs |
 |---|---|

@@ -1,6 +1,6 @@
 # Study of DLLx1_ASAP7_75t_R at TT
 
-Made by `evalsigma study --corner tt --cell DLLx1_ASAP7_75t_R` at commit ebb2eed with uncommitted changes. This invocation took 242 s of wall time on 8 workers (8 cores on the machine) and simulated no run; every run was read from the point store of earlier invocations, so the time is not that of the study's runs. The file is written by evalsigma/report.py.
+Made by `evalsigma study --corner tt --cell DLLx1_ASAP7_75t_R` at commit fa68f8e. This invocation took 213 s of wall time on 8 workers (8 cores on the machine) and simulated no run; every run was read from the point store of earlier invocations, so the time is not that of the study's runs. The file is written by evalsigma/report.py.
 
 Runs of the study, simulated now or read from the store, that needed a retry, by kind: none.
 
