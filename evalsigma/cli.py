@@ -3,7 +3,7 @@ import sys
 
 from . import characterize as characterizemod
 from . import check as checkmod
-from . import common, report, second_order, study, timed_path
+from . import common, mirror_report, report, second_order, sibling_report, study, timed_path
 from .runner import cores
 
 
@@ -88,10 +88,10 @@ def main(argv=None):
             # The sibling's study and second-order record are read first, so a missing one fails before
             # the runs.
             named = common.Setup(arguments.corner, arguments.cell, 1, quiet=True)
-            report.read_sibling_terms(named)
-            mirror = report.read_mirror(named)
+            sibling_report.read_sibling_terms(named)
+            mirror = mirror_report.read_mirror(named)
             if mirror:
-                report.read_mirror_figures(named, mirror, ())
+                mirror_report.read_mirror_figures(named, mirror, ())
             found = study.run_study(arguments.corner, arguments.cell, arguments.workers)
             path, failures = report.write(*found)
             print(f"wrote {path}")

@@ -19,6 +19,7 @@ from .table import check as check_table
 
 BUILD = ROOT / "build"
 COMMITTED = ROOT / "liberty"
+REPORTS = ROOT / "reports"
 
 
 class StudyError(RuntimeError):

@@ -4,11 +4,12 @@ from types import SimpleNamespace
 
 import pytest
 
-from evalsigma import report, study
+from evalsigma import mirror_report, study
 from evalsigma.common import StudyError
 from evalsigma.cells import ROOT
-from evalsigma.report import (ReportError, mirror_differs, mirror_rows, moved_pairs, read_constraint_csv,
-                              read_mirror, record_delay)
+from evalsigma.mirror_report import (mirror_differs, mirror_rows, moved_pairs, read_constraint_csv, read_mirror,
+                                     record_delay)
+from evalsigma.sibling_report import ReportError
 
 CONSTRAINT = {"timing_type": "setup_falling", "table": "rise_constraint", "constrained_slew_ps": "40",
               "related_slew_ps": "40", "t0_ps": "-2.8200", "full_ps": "1.50000", "screened_ps": "1.48000",
@@ -221,7 +222,7 @@ def test_cells_whose_full_methods_name_different_pairs_fail():
 def test_section_lines_put_the_mirror_first():
     row = mirror_rows(results(1.05, {A: 0.95, B: 0.1, C: 0.2}), [], TYPES, records(10.0, 12.5), STUDY, {},
                       PAIRS, {})[0]
-    lines = report._mirror_lines("this_cell", "mirror_cell", [row], ["reports/study.csv"], "doc/reasons.md")
+    lines = mirror_report._mirror_lines("this_cell", "mirror_cell", [row], ["reports/study.csv"], "doc/reasons.md")
     assert ("| CLK_Q | cell_rise | 5 ps 0.72 fF | 12.500, 10.000 | 1.000, 1.050 | 0.990, 1.040 | 1.030, 1.071 | "
             "nominal | NM0 threshold_voltage +0.900 to +0.950; NM3 threshold_voltage +0.300 to +0.100; "
             "NM11 mobility +0.200 to +0.200 |") in lines

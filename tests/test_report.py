@@ -5,9 +5,9 @@ from types import SimpleNamespace
 
 import pytest
 
-from evalsigma import control_variate_report, montecarlo, report, study
+from evalsigma import constraint_report, control_variate_report, montecarlo, report, sibling_report, study
 from evalsigma.control_variate import ControlVariateError, at_point
-from evalsigma.report import ReportError, read_sibling, read_study_csv, sibling_rows
+from evalsigma.sibling_report import ReportError, read_sibling, read_study_csv, sibling_rows
 
 POINT = {"arc": "CLK_QN", "table": "cell_rise", "slew_ps": "40", "load_ff": "5.76", "full_ps": "3.50000",
          "screened_ps": "3.48000", "monte_carlo_ps": "3.40000", "interval_low_ps": "3.00000",
@@ -92,7 +92,7 @@ def test_kept_counts_and_runs_sit_side_by_side(sibling):
     assert row["kept"] == (2, 15)
     assert row["runs"] == ((209, 120), (193, 137))
     assert row["monte_carlo_ratio"] == pytest.approx(3.23 / 3.40)
-    lines = report._sibling_lines("x2", "x1", [row], "reports/study.csv")
+    lines = sibling_report._sibling_lines("x2", "x1", [row], "reports/study.csv")
     assert any("| cell_rise | 40 ps 5.76 fF | 3.480, 3.500, 3.400 | 3.300" in line for line in lines)
     assert lines[-1].endswith("is the larger: none.")
 
@@ -113,8 +113,8 @@ def test_garbled_sibling_name_fails(name):
 
 
 def test_sibling_without_a_study_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(report, "REPORTS", tmp_path / "reports")
-    monkeypatch.setattr(report, "ROOT", tmp_path)
+    monkeypatch.setattr(sibling_report, "REPORTS", tmp_path / "reports")
+    monkeypatch.setattr(sibling_report, "ROOT", tmp_path)
     with pytest.raises(ReportError, match="study_tt_nokit_cell.csv"):
         read_sibling(setup_of({"study": {"sibling": "nokit_cell"}}))
 
@@ -162,8 +162,8 @@ def sibling_full():
     (0.099, 0.05, False), (0.101, 0.05, True),          # just under and just over the floor
 ])
 def test_terms_that_differ_are_named_in_either_order(sibling_value, this_value, named):
-    rows = report.second_order_sibling_rows(this_cell(this_value, 0.0), MAPPING, sibling_terms(sibling_value, 0.0),
-                                             sibling_full())
+    rows = sibling_report.second_order_sibling_rows(this_cell(this_value, 0.0), MAPPING,
+                                                    sibling_terms(sibling_value, 0.0), sibling_full())
     differing = rows[0]["differing"]
     assert bool(differing) == named
     if named:
@@ -172,20 +172,22 @@ def test_terms_that_differ_are_named_in_either_order(sibling_value, this_value, 
 
 
 def test_a_term_one_model_lacks_counts_as_zero_under_the_sibling_name():
-    rows = report.second_order_sibling_rows(this_cell(0.0, -0.3), MAPPING, sibling_terms(0.0, 0.0), sibling_full())
+    rows = sibling_report.second_order_sibling_rows(this_cell(0.0, -0.3), MAPPING, sibling_terms(0.0, 0.0),
+                                                    sibling_full())
     assert rows[0]["differing"] == [((("NM2", "mobility"), ("NM2", "mobility")), 0.0, -0.3)]
-    lines = report._sibling_term_lines("x2", "x1", MAPPING, rows, "liberty/x1.json", "fitted8")
+    lines = sibling_report._sibling_term_lines("x2", "x1", MAPPING, rows, "liberty/x1.json", "fitted8")
     assert any("NM2 mobility squared +0.000 to -0.300" in line for line in lines)
     assert any("NM3 as NM2" in line for line in lines)
 
 
 def test_devices_whose_variance_moved_most_come_first():
     # this cell's NM3 (the sibling's NM2) carries 0.16 ps^2 against 0.04
-    row = report.second_order_sibling_rows(this_cell(0.0, 0.0), MAPPING, sibling_terms(0.0, 0.0), sibling_full())[0]
+    row = sibling_report.second_order_sibling_rows(this_cell(0.0, 0.0), MAPPING, sibling_terms(0.0, 0.0),
+                                                   sibling_full())[0]
     assert row["moved"][0] == ("NM2", [pytest.approx(0.04), pytest.approx(0.16)])
     # and in the other order NM0 falls from 0.36 to 0.01 ps^2, which moves most
-    other = report.second_order_sibling_rows(this_cell(0.0, 0.0, g=(0.1, 0.3, 0.2)), MAPPING,
-                                             sibling_terms(0.0, 0.0), sibling_full())[0]
+    other = sibling_report.second_order_sibling_rows(this_cell(0.0, 0.0, g=(0.1, 0.3, 0.2)), MAPPING,
+                                                     sibling_terms(0.0, 0.0), sibling_full())[0]
     assert other["moved"][0] == ("NM0", [pytest.approx(0.36), pytest.approx(0.01)])
     assert row["sibling_full"] == pytest.approx(0.7)
     assert row["full"] == pytest.approx((0.36 + 0.09 + 0.16) ** 0.5)
@@ -193,7 +195,7 @@ def test_devices_whose_variance_moved_most_come_first():
 
 def test_a_point_the_sibling_record_lacks_fails():
     with pytest.raises(ReportError, match="no .*hold_rising"):
-        report.second_order_sibling_rows(this_cell(0.0, 0.0), MAPPING, {}, {})
+        sibling_report.second_order_sibling_rows(this_cell(0.0, 0.0), MAPPING, {}, {})
 
 
 def transistors(*names):
@@ -209,7 +211,7 @@ def test_garbled_device_map_fails(mapping, message):
     setup = SimpleNamespace(cell=SimpleNamespace(name="x2", description={"study": {"sibling_devices": mapping}},
                                                  transistors=transistors("NM0", "NM3")))
     with pytest.raises(ReportError, match=message):
-        report.sibling_devices(setup, {"NM0", "NM1", "NM2"})
+        sibling_report.sibling_devices(setup, {"NM0", "NM1", "NM2"})
 
 
 def test_the_x2_device_map_covers_every_device_and_names_x1_devices():
@@ -217,7 +219,7 @@ def test_the_x2_device_map_covers_every_device_and_names_x1_devices():
     found = kit.locate("asap7", "tt")
     x1 = {transistor.name for transistor in cells.load(found, "DFFHQNx1_ASAP7_75t_R").transistors}
     setup = SimpleNamespace(cell=cells.load(found, "DFFHQNx2_ASAP7_75t_R"))
-    mapping = report.sibling_devices(setup, x1)
+    mapping = sibling_report.sibling_devices(setup, x1)
     assert mapping["NM19"] == "NM18" and mapping["NM12"] == mapping["NM11"] == "NM11"
 
 
@@ -226,7 +228,7 @@ def test_cliff_table_names_the_devices_kept_only_past_the_cliff():
             "cliff": {"offset": -4.592, "runs": 5}, "carrying": ["NM0", "NM4", "NM18"],
             "before": {"carrying": ["NM0"], "runs": 166, "screened_error_pct": -6.72},
             "runs": {"screened": 199}, "screened_error_pct": -0.4}
-    lines = report._cliff_lines([item])
+    lines = constraint_report._cliff_lines([item])
     assert lines[-1] == ("| hold_rising rise_constraint | 5 by 5 ps | -3.992 | -4.592 | 5 | 1 | 3 | NM4 NM18 | "
                          "166 | 199 | -6.72 % | -0.40 % |")
 
