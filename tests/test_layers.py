@@ -7,9 +7,10 @@ PACKAGE = Path(__file__).resolve().parent.parent / "evalsigma"
 
 # Each module may import only modules before it, so every import points down the chain.
 CHAIN = ("kit", "cells", "config", "spice", "measure", "runner", "stimulus", "table", "nominal", "capacitance",
-         "criteria", "constraint", "implicit", "variation", "sensitivity", "screening", "montecarlo", "constraint_sigma",
-         "second_order", "liberty", "common", "progress", "characterize", "study", "check", "second_order_report",
-         "constraint_report", "sibling_report", "mirror_report", "report", "timed_path", "price", "timestep", "cli")
+         "criteria", "constraint", "implicit", "variation", "sensitivity", "screening", "montecarlo",
+         "control_variate", "constraint_sigma", "second_order", "liberty", "common", "progress", "characterize",
+         "study", "check", "control_variate_report", "second_order_report", "constraint_report",
+         "sibling_report", "mirror_report", "report", "timed_path", "price", "timestep", "cli")
 
 
 class LayerError(AssertionError):
