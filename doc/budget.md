@@ -237,3 +237,4 @@ CI runs the tests, builds the library from the committed records and runs signof
 | the same, at commit 7f37d30 with DHLx1 in the library and its CI sample (nominal and screened sigma of both delay arcs at 40 ps and 5.76 fF, constraints at 40 by 40 ps and between points, capacitance), while the DHLx1 study ran six workers on the other six cores | 2 | 2 588 s, of which pytest 2 331 s (1 052 passed, 4 expected failures) and signoff's faults check 208 s |
 | the same, at commit 32b62c3 with the DHLx1 study committed and the DLLx1 record and its CI sample, with the other six cores idle but for about a minute of signoff trials on a scratch copy | 2 | 2 600 s, of which pytest 2 338 s (1 069 passed, 4 expected failures) and signoff's faults check 214 s |
 | the same, at commit 6e127a7 on a new machine, with the DLLx1 study running eight workers on the other six cores (`taskset -c 2-7`) | 2 | 2 380 s, of which pytest 2 150 s (1 117 passed, 4 expected failures) and signoff's faults check 186 s |
+| the same, at commit c2184e0 with DLLx1 in the library, the control-variate estimate and the report split, with the other six cores idle but for a four-minute read-back study | 2 | 2 222 s, of which pytest 2 024 s (1 162 passed, 4 expected failures) and signoff's faults check 154 s |
