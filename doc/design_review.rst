@@ -319,17 +319,18 @@ Fourth round
    * - Q3
      - k was chosen on the samples that judge it.
      - high
-     - The candidates that the architecture names (the top 8 and 12 pairs, the threshold voltages of
-       the kept transistors, the diagonal of the kept pairs, a fitted surface) and one of our own (the
-       fitted surface with its first-order terms held) are built from direct searches or designed runs,
-       never from the samples, and scored at the compared points where the linear playback missed. The rule in config/grids.toml picks
-       the cheapest that passes everywhere at fewer runs than the Monte Carlo, and the study fails when the
-       configured model is not the one the rule picks. DFFHQNx2 is the cell it was not chosen on.
-     - tests/test_second_order.py: the cheaper passing candidate wins with the costs in either order, a miss
-       at one scored point or a cost equal to the Monte Carlo's rules a candidate out, and unequal
-       magnitudes of C s in both orders pick the same pairs. The DFFHQNx1 study scores every candidate at
-       seven points. The DFFHQNx2 study plays the chosen model back at its 24 compared points, unscored;
-       it misses at two of them (signoff/pending).
+     - The candidates are quadratic surfaces in the top 4, 6, 8 and 12 pairs by |C s| at spreads of 1 and
+       1.5 sigma, and the top 8 and 12 at spread 1 with the diagonal terms of every other pair of |C s| at
+       least 0.1 ps. Their terms come from designed runs and direct searches, never from Monte Carlo
+       samples. On DFFHQNx1 they are scored on 200 samples of a scoring seed of their own at all 24
+       compared constraint points, and the base seed's samples play the winner back afterwards. The study
+       fails when config/grids.toml names another model than the rule picks. The earlier candidates and
+       their last figures are in doc/second_order.md.
+     - tests/test_second_order.py: a scoring seed equal to the base or fit seed is refused, the scoring
+       samples are drawn with the scoring seed only, each of the rule's three conditions fails alone just
+       past its limit, and unequal magnitudes of C s in both orders pick the same pairs. The first DFFHQNx1
+       study with the scoring samples has not finished, so config/grids.toml names no model yet
+       (signoff/pending, study:constraint_model_choice).
    * - Q4
      - The budget contradicted its own measurements.
      - medium
@@ -383,7 +384,10 @@ Its findings are graded as that round gave them.
      - The budgets were undercounted.
      - medium
      - The candidates are built cheapest first, and doc/budget.md records their runs.
-     - Not built yet: the candidates on samples of their own and the grid build.
+     - tests/test_second_order.py: the build order with unequal costs in both orders, equal costs in the
+       order of the candidates, a candidate that misses at its first point built no further, and the first
+       to pass everywhere stopping the build. The runs of each candidate and of the scoring samples wait
+       for the DFFHQNx1 study, and the grid build is not built.
    * - C4
      - The writer test and the model table still described the first-order model.
      - medium

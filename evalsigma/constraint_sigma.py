@@ -323,22 +323,24 @@ class ConstraintSamples:
     runs: int
 
 
-def run_samples(setup, point, t0, rows, n, batch=5):
-    """n seeded samples of one constraint point, each searched directly."""
+def run_samples(setup, point, t0, rows, n, batch=5, seed=None):
+    """n seeded samples of one constraint point, each searched directly; the base seed of config/grids.toml
+    draws them unless another seed is given."""
     pairs = list(setup.pairs)
     coefficients = montecarlo.coefficients(rows, arc_name(point), point.table, point.constrained_slew,
                                            point.related_slew, pairs)
     full = sigma([row for row in rows if row.table == point.table])
     key = (setup.kit.corner, setup.cell.name, arc_name(point), point.table, point.constrained_slew,
            point.related_slew)
-    deltas = montecarlo.draws(pairs, n, key, montecarlo.configured_seed())
+    deltas = montecarlo.draws(pairs, n, key, montecarlo.configured_seed() if seed is None else seed)
     restore = tuple(sorted({(pair.transistor, pair.instance_parameter, pair.nominal) for pair in pairs}))
     tasks = [SampleTask(point, t0, tuple(pairs), restore, tuple(tuple(float(x) for x in row)
                                                                 for row in deltas[start:start + batch]),
                         tuple(float(x) for x in coefficients), full, start)
              for start in range(0, n, batch)]
     results = setup.runner.map("evalsigma.constraint_sigma:sample_task", tasks,
-                               [f"{point} samples {task.first}" for task in tasks], title="constraint Monte Carlo")
+                               [f"{point} samples {task.first}" for task in tasks],
+                               title="constraint Monte Carlo" if seed is None else f"constraint Monte Carlo, seed {seed}")
     values = np.array([value for result in results for value in result["values"]])
     if values.size != n:
         raise ConstraintSigmaError(f"{point}: {values.size} sample results for {n} samples")

@@ -59,9 +59,11 @@ def _estimate_cells(estimate):
 
 
 def _candidates(item):
-    """Second-order sigma of every candidate built at a constraint point, by name in the order of the candidates."""
-    return {name: item["second_order"][name]["sigma"] for name in second_order.CANDIDATES
-            if name in item["second_order"]}
+    """Second-order sigma of every candidate built at a constraint point, by name in the order of the candidates.
+    A model's sigma does not depend on the samples it is played back on, so the candidates built on the scoring
+    samples count beside those played back on the base seed's."""
+    built = {**item.get("candidates", {}), **item["second_order"]}
+    return {name: built[name]["sigma"] for name in second_order.CANDIDATES if name in built}
 
 
 def _method_name(name, chosen):
@@ -102,13 +104,13 @@ def class_means(results, constraints):
             for item in items:
                 methods.setdefault(method, []).append(
                     _difference(_constraint_where(item), method, item[key], item["control_variate"]))
+        built = [_candidates(item) for item in items]
         for candidate in second_order.CANDIDATES:
             method = _method_name(candidate, chosen)
-            for item in items:
-                if candidate in item["second_order"]:
+            for item, sigmas in zip(items, built):
+                if candidate in sigmas:
                     methods.setdefault(method, []).append(
-                        _difference(_constraint_where(item), method, item["second_order"][candidate]["sigma"],
-                                    item["control_variate"]))
+                        _difference(_constraint_where(item), method, sigmas[candidate], item["control_variate"]))
     return found
 
 

@@ -10,7 +10,7 @@ from .screening import EDGE_TABLES
 from .variation import PARAMETERS
 
 MEANS = ("screened_delay_point", "constraint_search", "full_constraint_point", "screened_constraint_point",
-         "one_sided_constraint_point", "constraint_sample", "second_order_point", "scored_constraint_point")
+         "one_sided_constraint_point", "constraint_sample", "second_order_point", "model_choice")
 PROBES = 2 * len(PARAMETERS) * len(EDGE_TABLES)     # coherent probe runs of a screened delay point
 
 # A screened delay point runs the charge run, the probes and at least one kept pair with the nominal run
@@ -106,8 +106,8 @@ def characterize_runs(shape, config, measured, part="all", chosen=None):
 
 
 def study_runs(shape, config, measured, scoring=True):
-    """Runs that evalsigma study handles for one cell; scoring where the cell is the one that every
-    second-order candidate is scored on."""
+    """Runs that evalsigma study handles for one cell; scoring where the cell is the one that the
+    second-order model is chosen on, with its scoring samples and the candidates' builds."""
     study = config["study"]
     per_point = (1 + _full(shape) + measured["screened_delay_point"] + _forward(measured)
                  + 1 + int(study["delay_samples"]))
@@ -118,12 +118,12 @@ def study_runs(shape, config, measured, scoring=True):
         + measured["one_sided_constraint_point"] + int(study["constraint_samples"]) * measured["constraint_sample"])
     thinning = tables * len(config["between"]["constraint_points"]) * (
         measured["constraint_search"] + measured["screened_constraint_point"])
-    terms = config.get("second_order", {})
-    scored = len(terms.get("scored_points", [])) if scoring else 0
-    chosen = terms.get("chosen", "none") != "none"
-    second = scored * measured["scored_constraint_point"]
-    if chosen:
-        second += (tables * len(study["constraint_points"]) - scored) * measured["second_order_point"]
+    points = tables * len(study["constraint_points"])
+    second = 0
+    if scoring:
+        second = points * int(study["constraint_samples"]) * measured["constraint_sample"] + measured["model_choice"]
+    elif config.get("second_order", {}).get("chosen", "none") != "none":
+        second = points * measured["second_order_point"]
     return round(shape.delay_arcs * delay + constraint + thinning + second)
 
 

@@ -1,4 +1,3 @@
-import itertools
 import math
 from dataclasses import dataclass, field
 
@@ -8,32 +7,58 @@ from . import constraint, montecarlo
 from .config import grids
 from .constraint import FAILED, SearchError, search
 
-AMPLITUDE = 2.0             # sigma of a diagonal or mixed search
+AMPLITUDE = 2.0             # sigma of a diagonal search
 TOLERANCE = 0.01            # ps, of every search here and of t0 searched again
 T0_WIDTH = 0.5              # ps, half-width of the bracket around the record's t0
 LEAST_WIDTH = 0.5           # ps, least half-width around a predicted constraint
 SHARE = 0.25                # of the predicted shift from t0, half-width of that bracket
-FIT_SPREAD = 1.5            # sigma of the designed runs of the fitted surface
 FIT_RATIO = 2               # designed runs per unknown of the fitted surface
+DIAGONAL_LEAST = 0.1        # ps per sigma, least |C s| of a pair outside the surface that gets its diagonal term
 SIGMA_AGREEMENT = 1.0       # percent, second-order sigma against the first-order one
 
-CANDIDATES = ("top8", "top12", "threshold_kept", "diagonal_kept", "fitted8", "held8")
-FITTED = ("fitted8", "held8")       # candidates that share the designed runs
-DESCRIPTIONS = {
-    "top8": "diagonal and mixed terms among the 8 pairs of largest |C s|",
-    "top12": "diagonal and mixed terms among the 12 pairs of largest |C s|",
-    "threshold_kept": "diagonal and mixed terms among the threshold voltages of every kept transistor",
-    "diagonal_kept": "the diagonal of every kept pair and of the 8 pairs of largest |C s|, with mixed terms among "
-                     "those 8",
-    "fitted8": "a quadratic surface in the 8 pairs of largest |C s|, fitted by least squares on designed runs "
-               "(twice as many as its 45 unknowns)",
-    "held8": "the constant and the second-order terms of the 8 pairs of largest |C s|, fitted by least squares on "
-             "the designed runs of fitted8 with the first-order terms held at the full method's C s (37 unknowns)",
-}
+
+@dataclass(frozen=True)
+class Candidate:
+    """A quadratic surface in the pairs of largest |C s|, fitted on designed runs of the given spread, with the
+    diagonal terms of every other pair of |C s| at least DIAGONAL_LEAST where diagonal holds."""
+    name: str
+    count: int
+    spread: float
+    diagonal: bool = False
+
+    @property
+    def description(self):
+        text = (f"a quadratic surface in the {self.count} pairs of largest |C s|, fitted by least squares on "
+                f"{FIT_RATIO * unknowns(self.count)} designed runs of spread {self.spread:g} sigma")
+        if self.diagonal:
+            text += (f", with the diagonal term of every other pair of |C s| at least {DIAGONAL_LEAST:g} ps from "
+                     f"searches at plus and minus {AMPLITUDE:g} sigma")
+        return text
+
+
+def _candidates():
+    found = [Candidate(f"surface{count}_spread{spread:g}", count, spread) for count in (4, 6, 8, 12)
+             for spread in (1.0, 1.5)]
+    found += [Candidate(f"surface{count}_spread1_diagonal", count, 1.0, True) for count in (8, 12)]
+    return {item.name: item for item in found}
+
+
+CANDIDATES = _candidates()
 
 
 class SecondOrderError(RuntimeError):
     pass
+
+
+def candidate(name):
+    if name not in CANDIDATES:
+        raise SecondOrderError(f"unknown second-order candidate {name!r}; known: {', '.join(CANDIDATES)}")
+    return CANDIDATES[name]
+
+
+def unknowns(count):
+    """Constant, linear and quadratic terms of a full quadratic in count variables."""
+    return 1 + count + count * (count + 1) // 2
 
 
 # WHICH PAIRS
@@ -54,53 +79,36 @@ def top(g, count):
 
 @dataclass(frozen=True)
 class Design:
-    """The searches of one candidate: diagonal pairs, mixed pairs and designed runs, as pair indexes."""
+    """The searches of one candidate at one point: diagonal pairs and designed runs, as pair indexes."""
     diagonal: tuple
-    mixed: tuple                # (a, b) with a < b
     designed: tuple = ()        # rows of P over fit_pairs
     fit_pairs: tuple = ()
 
 
-def all_mixed(indexes):
-    return tuple(itertools.combinations(sorted(indexes), 2))
-
-
-def design(name, g, pairs, kept_pairs, seed=None):
-    """The searches of the named candidate at one point. pairs are the variation.Perturbation of every drawn
-    pair in order, kept_pairs the (transistor, parameter) that the screen kept there."""
+def design(name, g, seed):
+    """The searches of the named candidate at one point, from the C s of every pair the model is built on
+    and the seed of its designed runs. Both spreads of one pair count draw the same directions."""
+    item = candidate(name)
     g = np.asarray(g, dtype=float)
-    if len(pairs) != g.size:
-        raise SecondOrderError(f"{g.size} first-order terms for {len(pairs)} pairs")
-    if name == "top8":
-        chosen = top(g, 8)
-        return Design(tuple(chosen), all_mixed(chosen))
-    if name == "top12":
-        chosen = top(g, 12)
-        return Design(tuple(chosen), all_mixed(chosen))
-    if name in FITTED:
-        if seed is None:
-            raise SecondOrderError(f"{name} needs the seed of its designed runs")
-        chosen = top(g, 8)
-        count = FIT_RATIO * unknowns(len(chosen))
-        generator = np.random.default_rng(seed)
-        rows = generator.standard_normal((count, len(chosen))) * FIT_SPREAD
-        return Design((), (), tuple(tuple(float(x) for x in row) for row in rows), tuple(chosen))
-    kept = [index for index, pair in enumerate(pairs) if (pair.transistor, pair.parameter) in set(kept_pairs)]
-    if not kept:
-        raise SecondOrderError(f"{name}: the screen kept no pair")
-    if name == "threshold_kept":
-        transistors = {pairs[index].transistor for index in kept}
-        chosen = [index for index, pair in enumerate(pairs)
-                  if pair.transistor in transistors and pair.parameter == "threshold_voltage"]
-        return Design(tuple(chosen), all_mixed(chosen))
-    if name == "diagonal_kept":
-        return Design(tuple(sorted(set(kept) | set(top(g, 8)))), all_mixed(top(g, 8)))
-    raise SecondOrderError(f"unknown second-order candidate {name!r}; known: {', '.join(CANDIDATES)}")
+    chosen = top(g, item.count)
+    generator = np.random.default_rng(seed)
+    rows = generator.standard_normal((FIT_RATIO * unknowns(item.count), item.count)) * item.spread
+    diagonal = ()
+    if item.diagonal:
+        inside = set(chosen)
+        diagonal = tuple(index for index in range(g.size) if index not in inside and abs(g[index]) >= DIAGONAL_LEAST)
+    return Design(diagonal, tuple(tuple(float(x) for x in row) for row in rows), tuple(chosen))
 
 
-def unknowns(count):
-    """Constant, linear and quadratic terms of a full quadratic in count variables."""
-    return 1 + count + count * (count + 1) // 2
+def searches_of(name, g):
+    """Searches that the named candidate needs at one point, t0 among them; the cost that orders the build."""
+    item = candidate(name)
+    g = np.asarray(g, dtype=float)
+    extra = 0
+    if item.diagonal:
+        inside = set(top(g, item.count))
+        extra = 2 * sum(1 for index in range(g.size) if index not in inside and abs(g[index]) >= DIAGONAL_LEAST)
+    return 1 + FIT_RATIO * unknowns(item.count) + extra
 
 
 # SEARCHES
@@ -114,35 +122,19 @@ def diagonal_steps(index):
     return [steps_key([(index, AMPLITUDE)]), steps_key([(index, -AMPLITUDE)])]
 
 
-def mixed_steps(a, b):
-    return steps_key([(a, AMPLITUDE), (b, AMPLITUDE)])
-
-
-def first_searches(designed):
-    """Searches that need no other search's result: t0, the diagonals and the designed runs."""
+def searches(designed):
+    """Every search of the designs: t0, the diagonals and the designed runs."""
     wanted = {()}
     for item in designed:
         for index in item.diagonal:
             wanted.update(diagonal_steps(index))
-        for a, b in item.mixed:
-            wanted.update(diagonal_steps(a)[:1] + diagonal_steps(b)[:1])
         for row in item.designed:
             wanted.add(steps_key(zip(item.fit_pairs, row)))
     return sorted(wanted)
 
 
-def second_searches(designed):
-    return sorted({mixed_steps(a, b) for item in designed for a, b in item.mixed})
-
-
 def linear_prediction(t0, g, steps):
     return t0 + sum(g[index] * multiple for index, multiple in steps)
-
-
-def mixed_prediction(found, t0_fine, steps):
-    """t(+2, 0) + t(0, +2) - t0: the second-order prediction before H_ab is known."""
-    (a, _), (b, _) = steps
-    return found[steps_key([(a, AMPLITUDE)])] + found[steps_key([(b, AMPLITUDE)])] - t0_fine
 
 
 @dataclass(frozen=True)
@@ -203,11 +195,6 @@ def diagonal_term(plus, minus, t0):
     return (plus + minus - 2 * t0) / AMPLITUDE ** 2
 
 
-def mixed_term(both, first, second, t0):
-    """H_ab in ps per sigma squared from the searches at (+A, +A), (+A, 0) and (0, +A)."""
-    return (both - first - second + t0) / AMPLITUDE ** 2
-
-
 @dataclass
 class Model:
     """t = t0 + shift + sum g P + 1/2 P' H P, with P in sigma units over every drawn pair."""
@@ -242,41 +229,29 @@ def moments(g, hessian, shift=0.0):
 
 
 def built_model(name, item, t0, t0_fine, g, found, runs):
-    """The model of one candidate from the searches found ({steps: value}) and their runs ({steps: runs})."""
+    """The model of one candidate from its design, the searches found ({steps: value}) and their runs
+    ({steps: runs}). The surface refits the linear terms of its own pairs; every other pair keeps C s."""
     size = len(g)
     hessian = np.zeros((size, size))
     terms = []
-    used = [()]
+    g = np.asarray(g, dtype=float).copy()
+    keys = [steps_key(zip(item.fit_pairs, row)) for row in item.designed]
+    used = {()} | set(keys)
+    units = np.asarray(item.designed)
+    values = np.array([_found(found, key) - t0_fine for key in keys])
+    shift, linear, fitted = fit_surface(units, values)
+    for position, index in enumerate(item.fit_pairs):
+        g[index] = linear[position]
+    shift += t0_fine - t0
+    for (p, q), value in fitted.items():
+        a, b = item.fit_pairs[p], item.fit_pairs[q]
+        hessian[a, b] = hessian[b, a] = value
+        terms.append((a, b, value))
     for index in item.diagonal:
         plus, minus = diagonal_steps(index)
         hessian[index, index] = diagonal_term(_found(found, plus), _found(found, minus), t0_fine)
         terms.append((index, index, hessian[index, index]))
-        used += [plus, minus]
-    for a, b in item.mixed:
-        both, first, second = mixed_steps(a, b), diagonal_steps(a)[0], diagonal_steps(b)[0]
-        value = mixed_term(_found(found, both), _found(found, first), _found(found, second), t0_fine)
-        hessian[a, b] = hessian[b, a] = value
-        terms.append((a, b, value))
-        used += [both, first, second]
-    g = np.asarray(g, dtype=float).copy()
-    shift = 0.0
-    if item.designed:
-        keys = [steps_key(zip(item.fit_pairs, row)) for row in item.designed]
-        used += keys
-        units = np.asarray(item.designed)
-        values = np.array([_found(found, key) - t0_fine for key in keys])
-        if name == "held8":
-            shift, fitted = fit_quadratic(units, values - units @ g[list(item.fit_pairs)])
-        else:
-            shift, linear, fitted = fit_surface(units, values)
-            for position, index in enumerate(item.fit_pairs):
-                g[index] = linear[position]
-        shift += t0_fine - t0
-        for (p, q), value in fitted.items():
-            a, b = item.fit_pairs[p], item.fit_pairs[q]
-            hessian[a, b] = hessian[b, a] = value
-            terms.append((a, b, value))
-    used = set(used)
+        used.update((plus, minus))
     return Model(name, t0, g, hessian, shift, sum(runs[key] for key in used), len(used), terms)
 
 
@@ -286,39 +261,31 @@ def _found(found, steps):
     return found[steps]
 
 
-def _least_squares(units, values, linear):
+def fit_surface(units, values):
+    """Least-squares quadratic y = c + sum b P + 1/2 P' H P over designed runs; (c, b, {(p, q): H_pq})."""
     units = np.asarray(units, dtype=float)
     values = np.asarray(values, dtype=float)
+    if units.ndim != 2:
+        raise SecondOrderError(f"designed runs of shape {units.shape} are not rows of pair units")
     count, size = units.shape
-    wanted = unknowns(size) - (0 if linear else size)
+    wanted = unknowns(size)
     if values.shape != (count,) or count < FIT_RATIO * wanted:
         raise SecondOrderError(f"{count} designed runs for {wanted} unknowns; at least {FIT_RATIO} runs an "
                                f"unknown are needed")
-    columns = [np.ones(count)] + ([units[:, p] for p in range(size)] if linear else [])
+    if not np.all(np.isfinite(values)):
+        raise SecondOrderError("a designed run's constraint is NaN or infinite")
+    columns = [np.ones(count)] + [units[:, p] for p in range(size)]
     keys = []
     for p in range(size):
         for q in range(p, size):
             columns.append(units[:, p] * units[:, q])
             keys.append((p, q))
     solution, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
-    first = 1 + (size if linear else 0)
     quadratic = {}
-    for key, value in zip(keys, solution[first:]):
-        p, q = key
+    for (p, q), value in zip(keys, solution[1 + size:]):
         # 1/2 H_pp P_p^2 and H_pq P_p P_q (both orders of the symmetric sum) give these coefficients.
-        quadratic[key] = 2 * value if p == q else value
-    return float(solution[0]), solution[1:first], quadratic
-
-
-def fit_surface(units, values):
-    """Least-squares quadratic y = c + sum b P + 1/2 P' H P over designed runs; (c, b, {(p, q): H_pq})."""
-    return _least_squares(units, values, linear=True)
-
-
-def fit_quadratic(units, values):
-    """Least-squares y = c + 1/2 P' H P over designed runs, the linear part already taken out; (c, {(p, q): H_pq})."""
-    constant, _, quadratic = _least_squares(units, values, linear=False)
-    return constant, quadratic
+        quadratic[(p, q)] = 2 * value if p == q else value
+    return float(solution[0]), solution[1:1 + size], quadratic
 
 
 # PLAYBACK AND THE SAMPLES' OWN MOMENTS
@@ -351,55 +318,61 @@ def sigma_agrees(second, first, percent=SIGMA_AGREEMENT):
     return abs(second / first - 1) * 100 <= percent
 
 
-# BUILDING THE TERMS AT COMPARED POINTS
+# SETTINGS
 
-CHUNK = 4                   # searches in one task
+def _seed(section, name):
+    seed = section.get(name)
+    if isinstance(seed, bool) or not isinstance(seed, int) or not 0 <= seed < 2 ** 32:
+        raise SecondOrderError(f"[second_order] {name} must be an integer from 0 to 2**32 - 1, not {seed!r}")
+    return seed
+
+
+def settings(config=None):
+    """[second_order] of config/grids.toml: the fit and scoring seeds, the chosen candidate or none, the cell
+    it is chosen on and its rule. The scoring seed must differ from the base seed and the fit seed."""
+    config = grids() if config is None else config
+    section = config.get("second_order")
+    if not isinstance(section, dict):
+        raise SecondOrderError("config/grids.toml has no [second_order] section")
+    fit = _seed(section, "fit_seed")
+    scoring = _seed(section, "scoring_seed")
+    base = config.get("base_seed")
+    if scoring in (base, fit):
+        raise SecondOrderError(f"[second_order] scoring_seed {scoring} must differ from base_seed {base} and "
+                               f"fit_seed {fit}, because the samples that choose the model must not judge it")
+    chosen = section.get("chosen")
+    if chosen not in CANDIDATES and chosen != "none":
+        raise SecondOrderError(f"[second_order] chosen is {chosen!r}; give none or one of {', '.join(CANDIDATES)}")
+    chosen_on = section.get("chosen_on")
+    if not isinstance(chosen_on, str) or not chosen_on:
+        raise SecondOrderError(f"[second_order] chosen_on must name the cell the model is chosen on, not {chosen_on!r}")
+    return {"fit_seed": fit, "scoring_seed": scoring, "chosen": chosen, "chosen_on": chosen_on,
+            "rule": str(section.get("rule", ""))}
+
+
+def fit_seed(point, base_seed, name):
+    """The seed of one candidate's designed runs at one point; both spreads of a pair count share it."""
+    key = (point.corner, point.cell, f"{point.related}_{point.pin}_{point.timing_type}", point.table,
+           point.constrained_slew, point.related_slew, "surface", candidate(name).count)
+    return montecarlo.seed_sequence(key, base_seed)
+
+
+# BUILDING THE TERMS
+
+CHUNK = 2                   # searches in one task
 
 
 @dataclass(frozen=True)
 class Target:
-    """One compared constraint point and what its candidates are built from."""
+    """One constraint point and what its candidates are built from."""
     point: constraint.Point
     t0: float                   # ps, the record's constraint
-    g: tuple                    # C s of every drawn pair, ps per sigma
-    kept_pairs: tuple           # (transistor, parameter) that the screen kept
+    g: tuple                    # C s of every pair the model is built on, ps per sigma
     names: tuple                # candidates to build
 
 
-def settings():
-    """[second_order] of config/grids.toml: the fit seed, the scored points, the chosen candidate, the cell it
-    is chosen on and its rule."""
-    section = grids().get("second_order")
-    if not isinstance(section, dict):
-        raise SecondOrderError("config/grids.toml has no [second_order] section")
-    seed = section.get("fit_seed")
-    if isinstance(seed, bool) or not isinstance(seed, int) or not 0 <= seed < 2 ** 32:
-        raise SecondOrderError(f"[second_order] fit_seed must be an integer from 0 to 2**32 - 1, not {seed!r}")
-    chosen = section.get("chosen")
-    if chosen not in CANDIDATES and chosen != "none":
-        raise SecondOrderError(f"[second_order] chosen is {chosen!r}; give none or one of {', '.join(CANDIDATES)}")
-    scored = section.get("scored_points")
-    if not isinstance(scored, list) or not all(
-            isinstance(item, list) and len(item) == 4 and all(isinstance(word, str) for word in item[:2])
-            and all(isinstance(value, (int, float)) for value in item[2:]) for item in scored):
-        raise SecondOrderError("[second_order] scored_points must list [timing_type, table, constrained, related]")
-    chosen_on = section.get("chosen_on")
-    if not isinstance(chosen_on, str) or not chosen_on:
-        raise SecondOrderError(f"[second_order] chosen_on must name the cell the model is chosen on, not {chosen_on!r}")
-    return {"fit_seed": seed, "chosen": chosen, "chosen_on": chosen_on, "rule": str(section.get("rule", "")),
-            "scored": [(item[0], item[1], float(item[2]), float(item[3])) for item in scored]}
-
-
-def fit_seed(point, base_seed):
-    key = (point.corner, point.cell, f"{point.related}_{point.pin}_{point.timing_type}", point.table,
-           point.constrained_slew, point.related_slew, "fitted8")    # held8 fits the same runs
-    return montecarlo.seed_sequence(key, base_seed)
-
-
-def _designs(target, pairs, base_seed):
-    return {name: design(name, target.g, pairs, target.kept_pairs,
-                         fit_seed(target.point, base_seed) if name in FITTED else None)
-            for name in target.names}
+def _designs(target, seed):
+    return {name: design(name, target.g, fit_seed(target.point, seed, name)) for name in target.names}
 
 
 def _run(runner, pairs, restore, wanted, title):
@@ -420,31 +393,54 @@ def _run(runner, pairs, restore, wanted, title):
     return found
 
 
-def build(runner, pairs, restore, targets, base_seed):
+def build(runner, pairs, restore, targets, seed):
     """Every named candidate's model at each target; {point: {name: Model}}."""
     pairs = list(pairs)
-    designs = {target.point: _designs(target, pairs, base_seed) for target in targets}
-    first = []
+    designs = {target.point: _designs(target, seed) for target in targets}
+    wanted = []
     for target in targets:
         g = np.asarray(target.g, dtype=float)
-        items = []
-        for steps in first_searches(designs[target.point].values()):
-            items.append((steps, target.t0 if not steps else linear_prediction(target.t0, g, steps)))
-        first.append((target, items))
-    found = _run(runner, pairs, restore, first, "second-order searches, t0, diagonal and designed")
-    second = []
-    for target in targets:
-        values = {steps: value for steps, (value, _) in found[target.point].items()}
-        second.append((target, [(steps, mixed_prediction(values, values[()], steps))
-                                for steps in second_searches(designs[target.point].values())]))
-    for point, searched in _run(runner, pairs, restore, second, "second-order searches, mixed").items():
-        found[point].update(searched)
+        wanted.append((target, [(steps, target.t0 if not steps else linear_prediction(target.t0, g, steps))
+                                for steps in searches(designs[target.point].values())]))
+    found = _run(runner, pairs, restore, [item for item in wanted if item[1]], "second-order searches")
     models = {}
     for target in targets:
-        values = {steps: value for steps, (value, _) in found[target.point].items()}
-        runs = {steps: count for steps, (_, count) in found[target.point].items()}
+        values = {steps: value for steps, (value, _) in found.get(target.point, {}).items()}
+        runs = {steps: count for steps, (_, count) in found.get(target.point, {}).items()}
         if () not in values:
             raise SecondOrderError(f"{target.point}: t0 was not searched again")
         models[target.point] = {name: built_model(name, item, target.t0, values[()], target.g, values, runs)
                                 for name, item in designs[target.point].items()}
     return models
+
+
+# THE CHOICE
+
+def build_order(costs):
+    """Candidate names by increasing cost; equal costs keep the order of CANDIDATES."""
+    order = list(CANDIDATES)
+    unknown = [name for name in costs if name not in CANDIDATES]
+    if unknown:
+        raise SecondOrderError(f"costs of unknown candidates {', '.join(map(str, unknown))}")
+    return sorted(costs, key=lambda name: (costs[name], order.index(name)))
+
+
+def choose(names, points, build_one):
+    """Cheapest first: each candidate in names is built point by point, in the order of points, while it passes
+    at every point built so far, and the first that passes at every point wins. build_one(name, point) gives
+    the figures of one build with 'passed' among them. (winner or None, {name: [(point, figures), ...]})."""
+    if not points:
+        raise SecondOrderError("no compared point to choose the model on")
+    built = {}
+    for name in names:
+        built[name] = []
+        for point in points:
+            figures = build_one(name, point)
+            if not isinstance(figures, dict) or not isinstance(figures.get("passed"), bool):
+                raise SecondOrderError(f"{name} at {point}: the build gave no pass or miss")
+            built[name].append((point, figures))
+            if not figures["passed"]:
+                break
+        else:
+            return name, built
+    return None, built

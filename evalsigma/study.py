@@ -129,12 +129,11 @@ def run_study(corner, cell, workers):
     constraints = constraint_study(setup, record, int(grids()["study"]["constraint_samples"]), score=scoring)
     constraint_verdicts = constraint_class_verdicts(constraints, m)
     failures["constraint"] = constraint_failures(constraints, constraint_verdicts)
-    picked, passing = choice(constraints)
+    winner, _ = choice(constraints)
     named = found["chosen"]
-    if scoring and picked != named:
+    if scoring and (winner or "none") != named:
         failures["constraint"].append(f"second-order model: config/grids.toml names {named}, but the rule picks "
-                                      f"{picked or 'no candidate'} from what was built (passing at the scored "
-                                      f"points: {', '.join(passing) or 'none'})")
+                                      f"{winner or 'no candidate'} on the scoring samples")
     thinning = thinning_study(setup, record)
     mirrored = mirror_contributions(mirror, arcs) if mirror else None
     simulated = setup.runner.simulated + (mirror.runner.simulated if mirror else 0)
@@ -213,7 +212,7 @@ def constraint_compared_point(setup, point, t0, n, full, screened):
                                                          "slope_settled")},
             "screened_steps": {key: result[key] for key in ("shrunk", "direct", "recentred", "slope_step",
                                                              "slope_settled")},
-            "samples": samples, "coefficients": coefficients,
+            "samples": samples, "coefficients": coefficients, "full_rows": rows,
             "kept_pairs": sorted({(row.transistor, row.parameter) for row in screened_rows})}
 
 
@@ -225,10 +224,10 @@ def _one_sided(point, before, full_rows):
             "screened": verdict["screened"], "screened_error_pct": verdict["error_pct"], "misses": verdict["misses"]}
 
 
-def constraint_study(setup, record, n, chosen=None, score=True):
+def constraint_study(setup, record, n, chosen=None, score=False):
     """Every constraint table at the compared points (or the chosen (timing_type, table, constrained,
-    related) points), with probes signed by the record's centre rows; every second-order candidate is built at
-    the scored points when score holds, and the chosen one everywhere."""
+    related) points), with probes signed by the record's centre rows; the second-order model is chosen on
+    scoring samples when score holds, and the chosen one is built everywhere."""
     entries = _entries(setup, record)
     arcs = {arc["timing_type"]: arc for arc in setup.cell.description.get("constraint", [])}
     if chosen is None:
@@ -249,13 +248,12 @@ def constraint_study(setup, record, n, chosen=None, score=True):
     for point, t0 in targets:
         print(f"{point}: Monte Carlo", file=sys.stderr, flush=True)
         results.append(constraint_compared_point(setup, point, t0, n, full[point], screened[point]))
-    found = second_order.settings()
-    if not score:
-        found = dict(found, scored=[])
-    second_order_study(setup, [point for point, _ in targets], results, found)
+    second_order_study(setup, [point for point, _ in targets], results, score=score)
     for item in results:
-        # The samples and coefficients served the second-order terms; the report reads the figures only.
-        del item["samples"], item["coefficients"]
+        # The samples, coefficients and rows served the second-order terms; the report reads the figures only.
+        del item["samples"], item["coefficients"], item["full_rows"]
+        if "scoring" in item:
+            del item["scoring"]["samples"]
     return results
 
 
@@ -275,65 +273,120 @@ def _model_figures(model, item, units, values, sigma_mc):
             "g": [float(value) for value in model.g]}
 
 
-def second_order_study(setup, points, results, chosen_settings=None):
-    """Every candidate at the scored points and the chosen one at every compared point, each played back on
-    the point's own Monte Carlo samples; the figures go into each result under 'second_order' and the
-    chosen model's under 'chosen'."""
-    found = chosen_settings or second_order.settings()
-    scored = set(found["scored"])
+def _target(point, item, names):
+    return second_order.Target(point, item["t0"], tuple(item["full_method"]), tuple(names))
+
+
+def second_order_study(setup, points, results, found=None, score=False):
+    """On the cell the model is chosen on (score), scoring samples at every compared point and the candidates
+    built on them cheapest first; then the chosen model of config/grids.toml, and the winner where it differs,
+    at every compared point, played back on the point's own Monte Carlo samples. The figures go into each
+    result under 'second_order', the scoring figures under 'scoring' and 'candidates'."""
+    found = found or second_order.settings()
     sigmas = np.array([pair.sigma for pair in setup.pairs])
-    targets = []
-    for point, item in zip(points, results):
-        key = (point.timing_type, point.table, point.constrained_slew, point.related_slew)
-        names = tuple(second_order.CANDIDATES) if key in scored else ()
-        if found["chosen"] != "none" and found["chosen"] not in names:
-            names += (found["chosen"],)
-        item["scored"] = key in scored
+    for item in results:
         item["full_method"] = [float(value) for value in np.asarray(item["coefficients"]) * sigmas]
-        if not names:
-            continue
-        targets.append(second_order.Target(point, item["t0"], tuple(float(value) for value in
-                                                                     np.asarray(item["coefficients"]) * sigmas),
-                                           tuple(item["kept_pairs"]), names))
-    models = second_order.build(setup.runner, setup.pairs, restore_of(setup), targets, found["fit_seed"])
+        item["pair_names"] = [(pair.transistor, pair.parameter) for pair in setup.pairs]
+    built = {}
+    winner = None
+    if score:
+        winner, built = model_choice(setup, points, results, found)
+    names = [name for name in dict.fromkeys([found["chosen"], winner]) if name and name != "none"]
+    missing = [(point, item) for point, item in zip(points, results)
+               if any((name, point) not in built for name in names)]
+    if missing:
+        models = second_order.build(setup.runner, setup.pairs, restore_of(setup),
+                                    [_target(point, item, [name for name in names if (name, point) not in built])
+                                     for point, item in missing], found["fit_seed"])
+        for point, by_name in models.items():
+            built.update({(name, point): model for name, model in by_name.items()})
     for point, item in zip(points, results):
         samples = item["samples"]
         item["samples_own"] = second_order.sample_moments(samples.values,
                                                           item["t0"] + samples.draws @ np.asarray(item["coefficients"]))
         units = samples.draws / sigmas
-        item["second_order"] = {name: _model_figures(model, item, units, samples.values, item["monte_carlo"])
-                                for name, model in models.get(point, {}).items()}
+        item["second_order"] = {name: _model_figures(built[(name, point)], item, units, samples.values,
+                                                     item["monte_carlo"]) for name in names}
         item["chosen"] = found["chosen"] if found["chosen"] in item["second_order"] else None
-        item["pair_names"] = [(pair.transistor, pair.parameter) for pair in setup.pairs]
+        if score:
+            item["winner"] = winner
     return results
 
 
+def scoring_samples(setup, point, item, seed):
+    """The scoring samples of one compared point with their Monte Carlo and control-variate sigma and the
+    linear model's playback on them."""
+    rows = item["full_rows"]
+    samples = constraint_sigma.run_samples(setup, point, item["t0"], rows, item["n"], seed=seed)
+    sigma_mc = montecarlo.sample_sigma(samples.values)
+    coefficients = item["coefficients"]
+    sigmas = [pair.sigma for pair in setup.pairs]
+    replay = montecarlo.playback(coefficients, samples.draws, item["t0"], samples.values, sigma_mc)
+    estimate = control_variate.at_point(f"{point} scoring samples", samples.values, samples.draws, coefficients,
+                                        sigmas)
+    low, high = control_variate.release_interval(estimate)
+    return {"samples": samples, "seed": seed, "n": item["n"], "monte_carlo": sigma_mc, "runs": samples.runs,
+            "widened": samples.widened, "control_variate": estimate, "release_interval": (low, high),
+            "linear_worst": replay.worst, "linear_limit": replay.limit, "linear_passed": replay.passed}
+
+
+def scoring_figures(model, item):
+    """One candidate on the scoring samples of one point, with the three conditions of the rule."""
+    scoring = item["scoring"]
+    samples = scoring["samples"]
+    units = samples.draws / np.array([value for value in item["sigmas"]])
+    figures = _model_figures(model, item, units, samples.values, scoring["monte_carlo"])
+    low, high = scoring["release_interval"]
+    figures["inside"] = low <= figures["sigma"] <= high
+    figures["cheaper"] = figures["runs"] < scoring["runs"]
+    figures["cv_difference_pct"] = control_variate.difference(figures["sigma"], scoring["control_variate"].sigma)
+    figures["passed_playback"] = figures["passed"]
+    figures["passed"] = bool(figures["passed_playback"] and figures["inside"] and figures["cheaper"])
+    return figures
+
+
+def model_choice(setup, points, results, found):
+    """Scoring samples at every compared point, then the candidates cheapest first (their searches summed over
+    the points), each built point by point from the point where the linear model plays back worst on the
+    scoring samples, while it passes everywhere it has been built; (winner or None, {(name, point): Model})."""
+    by_point = dict(zip(points, results))
+    for point, item in by_point.items():
+        print(f"{point}: scoring samples, seed {found['scoring_seed']}", file=sys.stderr, flush=True)
+        item["sigmas"] = [pair.sigma for pair in setup.pairs]
+        item["scoring"] = scoring_samples(setup, point, item, found["scoring_seed"])
+        item["candidates"] = {}
+    order = sorted(points, key=lambda point: (-by_point[point]["scoring"]["linear_worst"]
+                                              / by_point[point]["scoring"]["linear_limit"], points.index(point)))
+    for position, point in enumerate(order):
+        by_point[point]["scoring"]["position"] = position + 1
+    costs = {name: sum(second_order.searches_of(name, by_point[point]["full_method"]) for point in points)
+             for name in second_order.CANDIDATES}
+    names = second_order.build_order(costs)
+    models = {}
+
+    def build_one(name, point):
+        item = by_point[point]
+        print(f"{point}: second-order candidate {name}", file=sys.stderr, flush=True)
+        model = second_order.build(setup.runner, setup.pairs, restore_of(setup), [_target(point, item, [name])],
+                                   found["fit_seed"])[point][name]
+        models[(name, point)] = model
+        figures = scoring_figures(model, item)
+        item["candidates"][name] = figures
+        return figures
+
+    winner, built = second_order.choose(names, order, build_one)
+    for item in results:
+        item["build_order"] = [(name, costs[name], len(built.get(name, []))) for name in names]
+    return winner, models
+
+
 def choice(constraints):
-    """The candidate that the rule picks from what was run: the cheapest (total runs at the scored points) that
-    plays back within the limit at every scored point and costs fewer runs than the Monte Carlo there, and
-    then passes at every compared point where it was built; with the candidates passing at the scored points
-    in order of cost."""
-    scored = [item for item in constraints if item.get("scored")]
+    """The winner of the scoring samples and the candidates built, in the order they were built, with the
+    points each was built at; (None, []) on a cell where no model was chosen."""
+    scored = [item for item in constraints if "scoring" in item]
     if not scored:
         return None, []
-    costs = {}
-    for name in second_order.CANDIDATES:
-        figures = [item["second_order"].get(name) for item in scored]
-        if any(value is None for value in figures):
-            continue
-        if all(value["passed"] and value["runs"] < item["runs"]["monte_carlo"]
-               for value, item in zip(figures, scored)):
-            costs[name] = sum(value["runs"] for value in figures)
-    passing = sorted(costs, key=lambda name: (costs[name], second_order.CANDIDATES.index(name)))
-    for name in passing:
-        built = [item for item in constraints if name in item.get("second_order", {})]
-        if len(built) == len(constraints) and all(
-                item["second_order"][name]["passed"] and item["second_order"][name]["runs"] < item["runs"]["monte_carlo"]
-                for item in built):
-            return name, passing
-        if len(built) < len(constraints):
-            return None, passing
-    return None, passing
+    return scored[0]["winner"], scored[0]["build_order"]
 
 
 def constraint_class_verdicts(results, m=None):

@@ -10,7 +10,7 @@ from evalsigma.progress import (LEAST_SCREENED, MEANS, Progress, ProgressError, 
 
 MEASURED = {"screened_delay_point": 20.0, "constraint_search": 3.0, "full_constraint_point": 10.0,
             "screened_constraint_point": 6.0, "one_sided_constraint_point": 4.0, "constraint_sample": 2.0,
-            "second_order_point": 7.0, "scored_constraint_point": 30.0}
+            "second_order_point": 7.0, "model_choice": 30.0}
 
 # Two pairs, one delay arc and one constraint arc on 2 by 2 grids
 SHAPE = Shape(pairs=2, delay_arcs=1, constraint_arcs=1, pins=2, delay_points=4, constraint_points=4,
@@ -65,7 +65,7 @@ def test_study_estimate_of_a_small_job():
     delay = 1 + 5 + 2 * point
     constraint = 2 * (10 + 6 + 4 + 2 * 2)
     thinning = 2 * (3 + 6)
-    assert study_runs(SHAPE, CONFIG, MEASURED) == delay + constraint + thinning
+    assert study_runs(SHAPE, CONFIG, MEASURED, scoring=False) == delay + constraint + thinning
 
 
 def test_mirror_estimate_is_a_nominal_and_central_set_per_arc_and_point():
@@ -74,13 +74,18 @@ def test_mirror_estimate_is_a_nominal_and_central_set_per_arc_and_point():
 
 
 def test_study_estimate_with_second_order_terms():
-    # one scored point takes every candidate (30); the chosen one at the other compared point (7)
-    terms = {"second_order": {"chosen": "top8", "scored_points": [["setup_rising", "rise_constraint", 40.0, 40.0]]}}
-    assert study_runs(SHAPE, dict(CONFIG, **terms), MEASURED) == study_runs(SHAPE, CONFIG, MEASURED) + 30 + 7
-    assert study_runs(SHAPE, dict(CONFIG, **terms), MEASURED, scoring=False) == study_runs(SHAPE, CONFIG, MEASURED) + 2 * 7
-    unchosen = {"second_order": dict(terms["second_order"], chosen="none")}
-    assert study_runs(SHAPE, dict(CONFIG, **unchosen), MEASURED) == study_runs(SHAPE, CONFIG, MEASURED) + 30
-    assert check_runs(SHAPE, dict(CONFIG, **terms), MEASURED, ["constraint_sigma"], 0) == 10 + 6 + 2 * 2 + 7
+    # the choosing cell: 2 samples of 2 runs at each of the 2 compared points, and the choice's allowance (30)
+    base = study_runs(SHAPE, CONFIG, MEASURED, scoring=False)
+    chosen = dict(CONFIG, second_order={"chosen": "surface8_spread1"})
+    unchosen = dict(CONFIG, second_order={"chosen": "none"})
+    assert study_runs(SHAPE, unchosen, MEASURED) == base + 2 * 2 * 2 + 30
+    assert study_runs(SHAPE, chosen, MEASURED) == base + 2 * 2 * 2 + 30
+
+    # any other cell builds the chosen model alone at its 2 compared points (7 each)
+    assert study_runs(SHAPE, chosen, MEASURED, scoring=False) == base + 2 * 7
+    assert study_runs(SHAPE, unchosen, MEASURED, scoring=False) == base
+    assert study_runs(SHAPE, CONFIG, MEASURED, scoring=False) == base
+    assert check_runs(SHAPE, chosen, MEASURED, ["constraint_sigma"], 0) == 10 + 6 + 2 * 2 + 7
 
 
 @pytest.mark.parametrize("name, runs", [

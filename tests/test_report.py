@@ -1,12 +1,15 @@
 import copy
 import csv
 import math
+import re
 from types import SimpleNamespace
 
 import pytest
 
-from evalsigma import constraint_report, control_variate_report, montecarlo, report, sibling_report, study
-from evalsigma.control_variate import ControlVariateError, at_point
+from evalsigma import (constraint_report, control_variate_report, montecarlo, report, second_order,
+                       second_order_report, sibling_report, study)
+from evalsigma.control_variate import ControlVariateError, at_point, difference
+from evalsigma.second_order_report import SecondOrderReportError
 from evalsigma.sibling_report import ReportError, read_sibling, read_study_csv, sibling_rows
 
 POINT = {"arc": "CLK_QN", "table": "cell_rise", "slew_ps": "40", "load_ff": "5.76", "full_ps": "3.50000",
@@ -132,6 +135,8 @@ def test_screening_misses_list_the_studys_own_points():
 SIBLING_NAMES = [("NM0", "threshold_voltage"), ("NM1", "threshold_voltage"), ("NM2", "mobility")]
 MAPPING = {"NM0": "NM0", "NM1": "NM1", "NM3": "NM2"}     # this cell's NM3 is the sibling's NM2
 KEY = ("hold_rising", "fall_constraint", 320.0, 5.0)
+CHOSEN = "surface8_spread1"
+OTHER = "surface4_spread1"
 
 
 def sibling_terms(h01, h22):
@@ -146,9 +151,9 @@ def sibling_terms(h01, h22):
 def this_cell(h01, h22, g=(0.6, 0.3, 0.4)):
     # The fitted model's linear terms differ from the full method's C s; the variance comparison reads C s.
     names = [("NM0", "threshold_voltage"), ("NM1", "threshold_voltage"), ("NM3", "mobility")]
-    return [{"timing_type": KEY[0], "table": KEY[1], "slew": KEY[2], "load": KEY[3], "chosen": "fitted8",
+    return [{"timing_type": KEY[0], "table": KEY[1], "slew": KEY[2], "load": KEY[3], "chosen": CHOSEN,
              "full": float(sum(value ** 2 for value in g)) ** 0.5, "pair_names": names, "full_method": list(g),
-             "second_order": {"fitted8": {"g": [9.0, 9.0, 9.0], "terms": [(0, 1, h01), (2, 2, h22)]}}}]
+             "second_order": {CHOSEN: {"g": [9.0, 9.0, 9.0], "terms": [(0, 1, h01), (2, 2, h22)]}}}]
 
 
 def sibling_full():
@@ -175,7 +180,7 @@ def test_a_term_one_model_lacks_counts_as_zero_under_the_sibling_name():
     rows = sibling_report.second_order_sibling_rows(this_cell(0.0, -0.3), MAPPING, sibling_terms(0.0, 0.0),
                                                     sibling_full())
     assert rows[0]["differing"] == [((("NM2", "mobility"), ("NM2", "mobility")), 0.0, -0.3)]
-    lines = sibling_report._sibling_term_lines("x2", "x1", MAPPING, rows, "liberty/x1.json", "fitted8")
+    lines = sibling_report._sibling_term_lines("x2", "x1", MAPPING, rows, "liberty/x1.json", CHOSEN)
     assert any("NM2 mobility squared +0.000 to -0.300" in line for line in lines)
     assert any("NM3 as NM2" in line for line in lines)
 
@@ -307,7 +312,7 @@ def constraint_point(slew, load, simulated, built):
             "before": {"carrying": ["NM0"], "parameters": ["threshold_voltage"], "runs": 150, "screened": 2.9,
                        "screened_error_pct": -3.3, "misses": []},
             "runs": {"full": 400, "screened": 215, "monte_carlo": 35}, "full_steps": steps, "screened_steps": steps,
-            "kept_pairs": [("NM0", "threshold_voltage")], "scored": len(built) > 1, "chosen": "fitted8",
+            "kept_pairs": [("NM0", "threshold_voltage")], "chosen": CHOSEN if CHOSEN in built else None,
             "full_method": [1.8, 2.4], "pair_names": [("NM0", "threshold_voltage"), ("NM2", "mobility")],
             "samples_own": {"nonlinear_mean": 0.01, "nonlinear_mean_error": 0.02, "skewness": 0.1,
                             "skewness_error": 0.3},
@@ -317,12 +322,28 @@ def constraint_point(slew, load, simulated, built):
 
 
 def constraint_results():
-    return [constraint_point(40.0, 40.0, FULL_UNDER, {"top8": 3.6, "fitted8": 3.3}),
-            constraint_point(320.0, 5.0, FULL_OVER, {"fitted8": 2.6})]
+    return [constraint_point(40.0, 40.0, FULL_UNDER, {OTHER: 3.6, CHOSEN: 3.3}),
+            constraint_point(320.0, 5.0, FULL_OVER, {CHOSEN: 2.6})]
+
+
+def settings(chosen):
+    return {"fit_seed": 20261223, "scoring_seed": 20261224, "chosen": chosen, "chosen_on": "x1",
+            "rule": "the cheapest candidate wins that passes at every compared point"}
+
+
+@pytest.fixture
+def chosen(monkeypatch):
+    monkeypatch.setattr(second_order, "settings", lambda: settings(CHOSEN))
+
+
+@pytest.fixture
+def unnamed(monkeypatch):
+    monkeypatch.setattr(second_order, "settings", lambda: settings("none"))
 
 
 def cells_of(line):
-    return [cell.strip() for cell in line.strip("|").split("|")]
+    # An escaped bar stays inside its cell.
+    return [cell.strip() for cell in re.split(r"(?<!\\)\|", line.strip().removeprefix("|").removesuffix("|"))]
 
 
 def row(lines, *start):
@@ -358,15 +379,15 @@ def test_class_mean_covers_both_points():
     assert low < 3.99 < high
 
 
-def test_constraint_rows_name_the_chosen_model_and_every_candidate_built():
+def test_constraint_rows_name_the_chosen_model_and_every_candidate_built(chosen):
     lines = control_variate_report.section_lines({}, constraint_results())
-    scored = row(lines, "setup rise", "setup_rising rise_constraint", "40 by 40 ps")
-    assert float(scored[4]) == pytest.approx(3.3912, rel=1e-3)
+    both = row(lines, "setup rise", "setup_rising rise_constraint", "40 by 40 ps")
+    assert float(both[4]) == pytest.approx(3.3912, rel=1e-3)
     # 3.3 and 3.6 against 3.3912 ps
-    assert scored[9:] == ["3.300 (-2.69 %)", "top8 3.600 (+6.16 %)"]
+    assert both[9:] == ["3.300 (-2.69 %)", f"{OTHER} 3.600 (+6.16 %)"]
     assert row(lines, "setup rise", "setup_rising rise_constraint", "320 by 5 ps")[10] == "none"
-    assert row(lines, "setup rise", "second-order top8")[2:] == ["1", "+6.16 %", "one point, no interval"]
-    assert row(lines, "setup rise", "second-order fitted8 (chosen)")[2] == "2"
+    assert row(lines, "setup rise", f"second-order {OTHER}")[2:] == ["1", "+6.16 %", "one point, no interval"]
+    assert row(lines, "setup rise", f"second-order {CHOSEN} (chosen)")[2] == "2"
 
 
 def test_point_without_an_estimate_among_others_fails_naming_it():
@@ -409,7 +430,7 @@ def written_report(monkeypatch, folder, results, constraints):
     return path
 
 
-def test_report_outside_the_section_is_unchanged(monkeypatch, tmp_path):
+def test_report_outside_the_section_is_unchanged(monkeypatch, tmp_path, chosen):
     monkeypatch.setattr(report, "_commit", lambda: "0123abc")
     monkeypatch.setattr(report, "_histograms", lambda *arguments: None)
     monkeypatch.setattr(report, "time", SimpleNamespace(time=lambda: report.STARTED + 12.0))
@@ -425,3 +446,160 @@ def test_report_outside_the_section_is_unchanged(monkeypatch, tmp_path):
     assert "Control-variate" not in plain.read_text()
     for name in ("study_tt_x1.csv", "study_tt_x1_constraint.csv", "study_tt_x1_second_order.csv"):
         assert (tmp_path / "with" / name).read_bytes() == (tmp_path / "without" / name).read_bytes()
+
+
+# THE CHOICE ON SCORING SAMPLES
+
+# The scoring samples reuse the values of FULL_UNDER at both points, so their sigma_cv is 3.3912 ps, and
+# 4.2 ps lies 23.85 % over it.
+SCORING = at_point("scoring samples", FULL_UNDER, CV_DRAWS, CV_COEFFICIENTS, CV_SIGMAS)
+SCORING_RUNS = 35
+CHEAP, DEAR = "surface4_spread1", "surface6_spread1"
+
+
+def on_scoring(sigma, worst=0.3, runs=30, inside=True):
+    """A candidate's figures on the scoring samples, with the three conditions of the rule."""
+    found = dict(figures(sigma), worst=worst, runs=runs, searches=12, inside=inside, cheaper=runs < SCORING_RUNS,
+                 cv_difference_pct=difference(sigma, SCORING.sigma), passed_playback=worst <= 2.0)
+    found["passed"] = found["passed_playback"] and inside and found["cheaper"]
+    return found
+
+
+def choosing_cell(built, winner):
+    """The two points of constraint_results with scoring samples that put 320 by 5 ps first. built holds the
+    figures of each candidate at the positions it was built at, in build order."""
+    items = constraint_results()
+    for position, item in ((2, items[0]), (1, items[1])):
+        item["scoring"] = {"seed": 20261224, "n": 5, "monte_carlo": 3.2, "runs": SCORING_RUNS, "widened": 0,
+                           "control_variate": SCORING, "release_interval": (3.0, 3.8),
+                           "linear_worst": 2.4 if position == 1 else 0.5, "linear_limit": 2.0,
+                           "linear_passed": position != 1, "position": position}
+        item["candidates"] = {name: found[position - 1] for name, found in built.items() if len(found) >= position}
+        item["build_order"] = [(name, 60 * (index + 1), len(found))
+                               for index, (name, found) in enumerate(built.items())]
+        item["winner"] = winner
+        item["second_order"] = {winner: figures(3.3 if position == 2 else 2.6)} if winner else {}
+        item["chosen"] = None
+    return items
+
+
+def won():
+    # The cheap candidate misses the playback at its first point, and the dear one passes at both.
+    return choosing_cell({CHEAP: [on_scoring(3.3, worst=2.5)], DEAR: [on_scoring(3.4), on_scoring(3.35)]}, DEAR)
+
+
+def lost():
+    # The cheap candidate passes at its first point and costs too much at the second, and the dear one has its
+    # sigma outside the interval at its first point.
+    return choosing_cell({CHEAP: [on_scoring(3.3), on_scoring(3.3, worst=1.5, runs=40)],
+                          DEAR: [on_scoring(4.2, inside=False)]}, None)
+
+
+def table(lines, heading):
+    """The lines of one subsection, from its heading to the next."""
+    start = lines.index(heading)
+    ends = [index for index in range(start + 1, len(lines)) if lines[index].startswith("#")]
+    return lines[start:ends[0] if ends else len(lines)]
+
+
+def test_candidate_that_misses_at_its_first_point_shows_it_and_the_next_one_wins(unnamed):
+    lines = second_order_report._second_order_lines(won())
+    built = table(lines, "#### Every candidate built on the scoring samples")
+    missed = row(built, "setup_rising rise_constraint", "320 by 5 ps", "1", CHEAP)
+    assert missed[4] == "2.500 MISS" and missed[-1] == "MISS"
+    assert row(built, "setup_rising rise_constraint", "40 by 40 ps", "2", DEAR)[4:] == [
+        "0.300 pass", "2.000", "3.350 (-1.21 %) inside", "30 (12) cheaper", "35", "pass"]
+    assert not [line for line in built if f"| {CHEAP} |" in line and "40 by 40 ps" in line]
+
+    ending = "failed at setup_rising rise_constraint at 320 by 5 ps (position 1) with its playback over the limit"
+    candidates = table(lines, "#### The candidates")
+    assert row(candidates, CHEAP)[2:] == ["60", "1", ending]
+    assert row(candidates, DEAR)[2:] == ["120", "2", "passed at all 2 points"]
+    assert "4 pairs of largest \\|C s\\|" in row(candidates, CHEAP)[1]
+    breaks = table(lines, "#### Where each candidate breaks")
+    assert row(breaks, CHEAP)[1:] == ["1", "setup_rising rise_constraint at 320 by 5 ps", "1.250",
+                                      "setup_rising rise_constraint at 320 by 5 ps", "its playback over the limit"]
+    assert row(breaks, DEAR)[4:] == ["none", "none"]
+    assert any(line.startswith(f"{DEAR} is the cheapest candidate that passed at every compared point")
+               for line in breaks)
+
+    base = table(lines, f"#### The winner ({DEAR}) on the base seed's samples")
+    found = row(base, "setup_rising rise_constraint", "40 by 40 ps")
+    assert found[2:6] == ["0.300 pass", "0.300 pass", "2.000", "3.300 (+10.00 %)"]
+    assert found[6] == "3.391 (2.094 to 4.314) inside"
+    assert row(base, "setup_rising rise_constraint", "320 by 5 ps")[2] == "0.300 pass"
+
+
+def test_scoring_samples_come_in_build_order(unnamed):
+    lines = second_order_report._second_order_lines(won())
+    rows = [cells_of(line) for line in table(lines, "#### The scoring samples") if line.startswith("| setup")]
+    assert [found[1:3] for found in rows] == [["320 by 5 ps", "1"], ["40 by 40 ps", "2"]]
+    assert rows[0][5:8] == ["3.391 (3.000 to 3.800)", "2.400 MISS", "2.000"]
+
+
+def test_no_winner_is_said_plainly(unnamed):
+    lines = second_order_report._second_order_lines(lost())
+    breaks = table(lines, "#### Where each candidate breaks")
+    where = "setup_rising rise_constraint at 40 by 40 ps"
+    assert row(breaks, CHEAP)[1:] == ["2", where, "0.750", where, "no fewer runs than the Monte Carlo"]
+    assert any(line.startswith("No candidate passed at every compared point, so no candidate won") for line in breaks)
+    assert "The second-order model at every grid point waits" in "\n".join(breaks)
+    assert not [line for line in lines if line.startswith("#### The winner")]
+    assert not [line for line in lines if line.startswith("#### The chosen model")]
+
+
+def test_sigma_outside_the_scoring_interval_shows_outside(unnamed):
+    lines = second_order_report._second_order_lines(lost())
+    found = row(lines, "setup_rising rise_constraint", "320 by 5 ps", "1", DEAR)
+    assert found[6:] == ["4.200 (+23.85 %) OUTSIDE", "30 (12) cheaper", "35", "MISS"]
+    assert row(table(lines, "#### Where each candidate breaks"), DEAR)[-1] == "its sigma outside the interval"
+
+
+def test_missing_scoring_figure_fails_naming_the_point_and_key(unnamed):
+    constraints = won()
+    del constraints[1]["scoring"]["linear_limit"]
+    with pytest.raises(SecondOrderReportError, match="setup_rising rise_constraint at 320 by 5 ps: the scoring "
+                                                     "samples lack linear_limit"):
+        second_order_report._second_order_lines(constraints)
+
+
+def test_other_cells_show_the_chosen_model_or_say_none_was_built(monkeypatch):
+    monkeypatch.setattr(second_order, "settings", lambda: settings(CHOSEN))
+    lines = second_order_report._second_order_lines(constraint_results())
+    chosen = table(lines, f"#### The chosen model ({CHOSEN}) at every compared point")
+    assert row(chosen, "setup_rising rise_constraint", "320 by 5 ps")[3] == "0.300 pass"
+    assert not [line for line in lines if line.startswith("#### The scoring samples")]
+    monkeypatch.setattr(second_order, "settings", lambda: settings("none"))
+    plain = constraint_results()
+    for item in plain:
+        item.update(second_order={}, chosen=None)
+    lines = second_order_report._second_order_lines(plain)
+    assert lines[-1].startswith("No second-order model was built at this cell's compared points.")
+
+
+def test_csv_holds_the_base_rows_and_the_scoring_rows(tmp_path):
+    path = tmp_path / "second_order.csv"
+    second_order_report._write_second_order_csv(path, won())
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        rows = list(reader)
+    assert all(reader.fieldnames)
+    assert [(found["samples"], found["model"], found["related_slew_ps"]) for found in rows] == [
+        ("base", DEAR, "40"), ("scoring", DEAR, "40"), ("base", DEAR, "5"), ("scoring", CHEAP, "5"),
+        ("scoring", DEAR, "5")]
+    cheap = rows[3]
+    assert (cheap["chosen"], cheap["passed_playback"], cheap["inside"], cheap["cheaper"], cheap["passed"]) == (
+        "", "0", "1", "1", "0")
+    assert float(cheap["cv_difference_pct"]) == pytest.approx(-2.69, abs=0.01)
+    assert (cheap["runs_monte_carlo"], cheap["sigma_cv_ps"], cheap["position"]) == ("35", "3.39116", "1")
+    assert (rows[0]["chosen"], rows[0]["winner"], rows[0]["inside"], rows[0]["runs_monte_carlo"]) == (
+        "0", "1", "", "35")
+
+
+def test_control_variate_rows_count_the_candidates_built_on_scoring_samples(unnamed):
+    lines = control_variate_report.section_lines({}, won())
+    found = row(lines, "setup rise", "setup_rising rise_constraint", "320 by 5 ps")
+    # 3.3 and 2.6 against the base sigma_cv of 2.50998 ps
+    assert found[9:] == ["not built", f"{CHEAP} 3.300 (+31.48 %); {DEAR} 2.600 (+3.59 %)"]
+    assert row(lines, "setup rise", f"second-order {CHEAP}")[2:] == ["1", "+31.48 %", "one point, no interval"]
+    assert row(lines, "setup rise", f"second-order {DEAR}")[2] == "2"

@@ -17,7 +17,7 @@ Both commands do all set-up on a fresh machine (a venv made from /usr/bin/python
 
 | command | what it does |
 |---|---|
-| `evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R` | full, screened and Monte Carlo sigma (n = 200) at the compared points of every delay and constraint table, with class bounds at the release-wide Bonferroni level, per-point intervals, playback, widened samples, shrunk steps, direct searches and run counts, the kept transistors and runs of the constraint screen on the t0 run alone and on both runs, the second-order constraint model (on DFFHQNx1, where it was chosen, every candidate at the scored points; on every cell the chosen one at every compared constraint point, with its rows in liberty/tt/records/second_order/ and, on a cell with a sibling, its terms beside the sibling's), on a cell whose description names a mirror cell (`[study] mirror`, as DLLx1 names DHLx1) the nominal and sigma of each mirrored arc beside the mirror's with the pairs whose variance moved most wherever a figure differs by more than 10 %, the constraint sigma grid thinned to every other index, and the control-variate estimate sigma_cv at every compared point with its 95 % and release-wide intervals and the signed difference of each method from it (printed, not a gate), in reports/study_tt_CELL.md, three CSV files and a PNG of the errors |
+| `evalsigma study --corner tt --cell DFFHQNx1_ASAP7_75t_R` | full, screened and Monte Carlo sigma (n = 200) at the compared points of every delay and constraint table, with class bounds at the release-wide Bonferroni level, per-point intervals, playback, widened samples, shrunk steps, direct searches and run counts, the kept transistors and runs of the constraint screen on the t0 run alone and on both runs, the second-order constraint model (on DFFHQNx1, where it is chosen, 200 scoring samples of their own seed at every compared constraint point and the candidates built on them cheapest first until one passes everywhere, with the winner played back on the base seed's samples; on every cell the model that config/grids.toml names, if any, at every compared constraint point, with its rows in liberty/tt/records/second_order/ and, on a cell with a sibling, its terms beside the sibling's), on a cell whose description names a mirror cell (`[study] mirror`, as DLLx1 names DHLx1) the nominal and sigma of each mirrored arc beside the mirror's with the pairs whose variance moved most wherever a figure differs by more than 10 %, the constraint sigma grid thinned to every other index, and the control-variate estimate sigma_cv at every compared point with its 95 % and release-wide intervals and the signed difference of each method from it (printed, not a gate), in reports/study_tt_CELL.md, three CSV files and a PNG of the errors |
 | `evalsigma screen --corner tt --cell CELL --slew 40 --load 5.76` | full and screened sensitivity at one point; it fails on a screening miss, and signoff's planted fault runs it |
 | `python -m evalsigma.timestep --steps 0.5 0.75 0.875 1 1.5 2 --workers 5 --report reports/timestep_tt_DFFHQNx1_ASAP7_75t_R.md` | nominal runs and full sensitivity of CLK to QN at the compared points for each largest internal step, against a 0.5 ps run, with Newton iterations and retries per step |
 | `evalsigma timed-path` | the timed path gate: two DFFHQNx1 through a loaded net (40 ps and 10 fF, 160 ps and 40 fF), the arrival at the second D from OpenSTA on the committed library against one ngspice transient, within 10 % |
