@@ -169,18 +169,21 @@ def _candidate_lines(scored, order, winner):
 
 def _scoring_lines(scored):
     lines = ["", "#### The scoring samples", "",
-             "The points in the order the candidates were built at them. The interval of sigma_cv is the "
-             "release-wide one, and the linear worst error is that of the full method's model.", "",
+             "The points in the order the candidates were built at them. sigma_cv has its 95 % interval and the "
+             "release-wide one, which the rule uses, and the linear worst error is that of the full method's "
+             "model. The first-order full sigma does not depend on the samples.", "",
              "| arc | point | position | n | Monte Carlo sigma | sigma_cv (release-wide interval) | "
-             "linear worst error (ps) | limit (ps) | widened samples | Monte Carlo runs |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+             "linear worst error (ps) | limit (ps) | widened samples | Monte Carlo runs | first-order full | "
+             "sigma_cv 95 % interval |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for item in scored:
         scoring = item["scoring"]
+        estimate = scoring["control_variate"]
         lines.append(f"| {_arc(item)} | {_point(item)} | {scoring['position']} | {scoring['n']} | "
-                     f"{scoring['monte_carlo']:.3f} | {scoring['control_variate'].sigma:.3f} "
+                     f"{scoring['monte_carlo']:.3f} | {estimate.sigma:.3f} "
                      f"({_interval(scoring['release_interval'])}) | {scoring['linear_worst']:.3f} "
                      f"{_verdict(scoring['linear_passed'])} | {scoring['linear_limit']:.3f} | {scoring['widened']} | "
-                     f"{scoring['runs']} |")
+                     f"{scoring['runs']} | {item['full']:.3f} | {_interval(control_variate.interval(estimate))} |")
     return lines
 
 
