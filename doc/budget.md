@@ -239,3 +239,4 @@ CI runs the tests, builds the library from the committed records and runs signof
 | the same, at commit 6e127a7 on a new machine, with the DLLx1 study running eight workers on the other six cores (`taskset -c 2-7`) | 2 | 2 380 s, of which pytest 2 150 s (1 117 passed, 4 expected failures) and signoff's faults check 186 s |
 | the same, at commit c2184e0 with DLLx1 in the library, the control-variate estimate and the report split, with the other six cores idle but for a four-minute read-back study | 2 | 2 222 s, of which pytest 2 024 s (1 162 passed, 4 expected failures) and signoff's faults check 154 s |
 | the same, at commit 7406fab with the constraint model chosen on scoring samples and no model named yet (so the CI constraint sigma check builds no second-order model), while the DFFHQNx1 study ran eight workers on the other six cores (`taskset -c 2-7`) | 2 | 1 658 s, of which pytest 1 482 s (1 201 passed, 4 expected failures) and signoff's faults check 142 s |
+| the same, at commit 4391c03, while the DFFHQNx1 study ran eight workers on the other six cores (`taskset -c 2-7`) in its candidate builds | 2 | 2 131 s, of which pytest 1 863 s (1 201 passed, 4 expected failures) and signoff's faults check 218 s |
