@@ -1,17 +1,19 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
 from evalsigma import cells, common, criteria, nominal
 from evalsigma.cells import CellError
 from evalsigma.constraint import FAILED, Point, context_of, evaluate, search, search_points
-from evalsigma.criteria import latch_hold, latch_setup
+from evalsigma.criteria import bench, latch_hold, latch_setup
 from evalsigma.criteria.bench import EXCURSION, LOAD, PUSH_OUT
 from evalsigma.implicit import coefficient, slope
 from evalsigma.measure import MeasureError
 from evalsigma.nominal import EARLY, Context, current_vector, delay_job, settle
 from evalsigma.runner import simulate
 from evalsigma.spice import worker_session
-from evalsigma.stimulus import PS
+from evalsigma.stimulus import FAST_SLEW, PS, Edge
 from evalsigma.variation import perturbations
 
 from conftest import make_testbench
@@ -451,3 +453,53 @@ def test_record_entries_are_matched_by_their_pins():
         ("CLK", "c"), ("D", "d")]
     with pytest.raises(common.StudyError, match="the record has no D to Q delay arc"):
         common.delay_entries(setup, {"delay": record["delay"][1:]})
+
+
+# HISTORY BEFORE A HOLD TRIAL
+
+LATCH_LOW = "DLLx1_ASAP7_75t_R"
+
+
+@pytest.fixture(scope="module")
+def latch_low(tmp_path_factory):
+    return make_testbench(tmp_path_factory, LATCH_LOW)
+
+
+def history_waves(other):
+    """A hold trial of the latch written by the test itself. The set-up pulse writes the held level, or with
+    other the other level, and D then takes the held level 20 ps after the trial's opening edge."""
+    def waves(found, where, offset):
+        header = found.header
+        open_rise = latch_setup.opening(found, where)
+        held = not where.data_rising
+        clock_half = bench.half(where.related_slew, header, not open_rise)
+        data_half = bench.half(where.constrained_slew, header, where.data_rising)
+        clock, free = latch_setup.pulse_edges(found, 20.0, open_rise)
+        clock.append(Edge(free, open_rise, FAST_SLEW))
+        data = [Edge(free + 20.0, held, FAST_SLEW)] if other else []
+        close = max(free + EARLY + clock_half, free + EARLY + data_half - offset)
+        clock.append(Edge(close, not open_rise, where.related_slew))
+        data.append(Edge(close + offset, where.data_rising, where.constrained_slew))
+        start = min(close - clock_half, close + offset - data_half)
+        end = max(close + clock_half, close + offset + data_half) + settle(LOAD)
+        found_waves = {"CLK": (0 if open_rise else 1, clock), "D": (int(held) ^ int(other), data)}
+        return found_waves, {"trial": (start * PS, end * PS), "ramp": (close - clock_half) * PS,
+                             "opens": start * PS}, "fall" if held else "rise", end
+    return SimpleNamespace(waves=waves, saved=latch_hold.saved, settings=latch_hold.settings,
+                           MEASURE=latch_hold.MEASURE)
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("other", [False, pytest.param(True, marks=pytest.mark.xfail(
+    strict=True, reason="the committed hold was searched after a set-up pulse of the held level"))])
+def test_committed_hold_keeps_the_level_after_either_history(latch_low, other):
+    # DLLx1 hold with D falling at 320 by 5 ps: the trial must keep Q whichever level the latch held before
+    kit, cell, netlist, runner, _ = latch_low
+    entry = next(item for item in common.committed_record("tt", LATCH_LOW)["constraint"]
+                 if item["timing_type"] == "hold_rising")
+    written = entry["tables"]["fall_constraint"][entry["index_1"].index(320.0)][entry["index_2"].index(5.0)]
+    where = Point(kit.name, kit.corner, LATCH_LOW, str(netlist), "hold_rising", "D", "CLK", False, 320.0, 5.0)
+    job = bench.job(Context(kit, cell, netlist), where, written, history_waves(other))
+    found = runner.run([job])[0][0]
+    print(f"{where} at {written:.3f} ps, other level held before: {other}, dip {found['excursion'] / VDD:.3f}")
+    assert found["captured"] and found["criterion"] <= 0
