@@ -34,8 +34,8 @@ First round
        waveforms just inside and just past their limits, fails a trial or reference without the output
        edge it needs, and in ngspice on DHLx1 at 40 by 40 ps with D rising finds each constraint working
        at its value and failing 30 % short of it. The implicit-function coefficient of NM3 threshold
-       voltage against two direct searches gave -0.3773 against -0.3715 ps a sigma (setup) and 0.2894
-       against 0.2902 (hold). A run whose output stage cannot switch fails with the point named. ICG and
+       voltage against two direct searches gave -0.3773 against -0.3715 ps a sigma (setup) and 0.2858
+       against 0.2871 (hold). A run whose output stage cannot switch fails with the point named. ICG and
        scan criteria: not built yet.
    * - R2
      - GCLK fall of ICGx1 measured from the CLK rising edge, or in a gated cycle.

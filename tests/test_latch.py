@@ -88,13 +88,25 @@ def test_setup_trial_races_the_data_edge_against_the_closing_edge(latch, offset)
 def test_hold_trial_changes_the_data_after_the_closing_edge(latch, offset):
     waves, windows, output_edge, stop = latch_hold.waves(context(latch), point(latch, "hold_falling"), offset)
     clock, data = waves["CLK"][1], waves["D"][1]
-    closed = clock[-1]
-    assert waves["D"][0] == 0 and len(data) == 1 and data[0].rising and output_edge == "rise"
-    assert data[0].time - closed.time == pytest.approx(offset)
+    opened, closed = clock[-2], clock[-1]
+    assert waves["D"][0] == 1 and len(data) == 2 and output_edge == "rise"
+    assert data[1].rising and data[1].time - closed.time == pytest.approx(offset)
     start, end = windows["trial"]
     assert windows["opens"] == start and end == pytest.approx(stop * PS)
-    assert start <= min(closed.time - 20.0, data[0].time - 20.0) * PS
-    assert end >= (max(closed.time, data[0].time) + settle(LOAD)) * PS
+    assert start <= min(closed.time - 20.0, data[1].time - 20.0) * PS
+    assert end >= (max(closed.time, data[1].time) + settle(LOAD)) * PS
+
+
+@pytest.mark.parametrize("data_rising", [True, False])
+def test_hold_trial_starts_after_the_other_level_was_held(latch, data_rising):
+    # The set-up pulse writes the other level, and D takes the held level while the trial's latch is open
+    waves, windows, _, _ = latch_hold.waves(context(latch), point(latch, "hold_falling", data_rising), 6.0)
+    clock, (written, trial) = waves["CLK"][1], waves["D"][1]
+    pulse_open, pulse_close, opened, closed = clock
+    assert waves["D"][0] == int(data_rising) and written.rising == (not data_rising) and trial.rising == data_rising
+    assert pulse_close.time < opened.time < written.time < closed.time
+    assert written.time - opened.time == pytest.approx(latch_hold.HISTORY)
+    assert (written.time + written.slew + settle(LOAD)) * PS < windows["trial"][0]
 
 
 @pytest.mark.parametrize("timing_type", ["setup_rising", "hold_rising"])
@@ -379,8 +391,8 @@ def test_setup_trial_with_the_data_falling(latch, offset):
 
 def test_hold_trial_with_the_data_falling(latch):
     waves, _, output_edge, _ = latch_hold.waves(context(latch), point(latch, "hold_falling", False), -10.0)
-    assert waves["D"][0] == 1 and not waves["D"][1][0].rising and output_edge == "fall"
-    assert waves["D"][1][0].time - waves["CLK"][1][-1].time == pytest.approx(-10.0)
+    assert waves["D"][0] == 0 and not waves["D"][1][-1].rising and output_edge == "fall"
+    assert waves["D"][1][-1].time - waves["CLK"][1][-1].time == pytest.approx(-10.0)
 
 
 def test_setup_without_its_data_vector_fails():
@@ -490,8 +502,7 @@ def history_waves(other):
 
 
 @pytest.mark.spice
-@pytest.mark.parametrize("other", [False, pytest.param(True, marks=pytest.mark.xfail(
-    strict=True, reason="the committed hold was searched after a set-up pulse of the held level"))])
+@pytest.mark.parametrize("other", [False, True])
 def test_committed_hold_keeps_the_level_after_either_history(latch_low, other):
     # DLLx1 hold with D falling at 320 by 5 ps: the trial must keep Q whichever level the latch held before
     kit, cell, netlist, runner, _ = latch_low

@@ -7,13 +7,14 @@ from .bench import EXCURSION, FAILED, LOAD, add_charges, half, output_level
 from .latch_setup import opening, pulse_edges
 
 MEASURE = "evalsigma.criteria.latch_hold:measure"
+HISTORY = 20.0              # ps from the trial's opening edge to the data edge that writes the held level
 
 
 def waves(context, point, offset):
-    """Set-up pulse and trial of a latch on one run. The set-up pulse writes the data pin's old level, the trial
-    opens and closes the latch, and the data pin changes offset (ps) after the closing clock edge; the output
-    must keep the old level. Nothing follows the trial, so the run ends with its window. The trial follows
-    the set-up pulse once its output has settled, so the point's gap is not used."""
+    """Set-up pulse and trial of a latch on one run. The set-up pulse writes the other level, the trial opens
+    the latch, the data pin takes the held level while it is open, and it changes offset (ps) after the closing
+    clock edge; the output must keep the held level. Nothing follows the trial, so the run ends with its
+    window. The trial follows the set-up pulse once its output has settled, so the point's gap is not used."""
     cell = context.cell.description
     header = context.header
     open_rise = opening(context, point)
@@ -22,16 +23,21 @@ def waves(context, point, offset):
     clock_half = half(point.related_slew, header, not open_rise)
     data_half = half(point.constrained_slew, header, point.data_rising)
 
+    # The mid node of the clocked feedback stack floats while the latch is open and keeps the charge of the
+    # level held before the trial. After the other level that charge works against the hold at the closing
+    # edge, so the set-up pulse writes the other level.
     clock_edges, free = pulse_edges(context, 20.0, open_rise)
     clock_edges.append(Edge(free, open_rise, FAST_SLEW))
+    data_edges = [Edge(free + HISTORY, held, FAST_SLEW)]
+
     close_50 = max(free + EARLY + clock_half, free + EARLY + data_half - offset)
     data_50 = close_50 + offset
     clock_edges.append(Edge(close_50, not open_rise, point.related_slew))
-    data_edges = [Edge(data_50, point.data_rising, point.constrained_slew)]
+    data_edges.append(Edge(data_50, point.data_rising, point.constrained_slew))
     start = min(close_50 - clock_half, data_50 - data_half)
     end = max(close_50 + clock_half, data_50 + data_half) + settle(LOAD)
 
-    waves = {cell["clock"]: (0 if open_rise else 1, clock_edges), point.pin: (int(held), data_edges)}
+    waves = {cell["clock"]: (0 if open_rise else 1, clock_edges), point.pin: (int(not held), data_edges)}
     windows = {"trial": (start * PS, end * PS), "ramp": (close_50 - clock_half) * PS, "opens": start * PS}
     # The output edge is the one the output would take if the latch lost its level.
     return waves, windows, "rise" if output_rises else "fall", end

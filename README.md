@@ -40,6 +40,8 @@ Each constraint arc names its criterion, a module of evalsigma/criteria:
 | latch_setup | latch setup at the closing edge | Q follows a D edge that comes before the closing edge | D to Q delay, measured from D, over 1.10 times the transparent delay of a reference in the same run, minus 1 |
 | latch_hold | latch hold at the closing edge | Q keeps its level while D changes after the closing edge | largest excursion of Q over 10 % of the swing, minus 1 |
 
+The latch hold trial starts after the latch has held the other level. Its set-up pulse writes that level, and D takes the held level 20 ps after the trial's opening edge, so Q has settled well before the closing edge. The mid node of the clocked feedback stack floats while the latch is open and keeps the charge of the previous closed phase, and after the other level that charge works against the hold.
+
 A trial that loses the correct behaviour gets F = 1, which the search uses for bracketing only. The latch hold run ends with its trial, so the charge window of its screen closes at the end of the trial window, and the run past the cliff is extended to the t0 run's closing time.
 
 On DHLx1, setup with D falling is set by the cliff and not by the push-out. At 40 by 40 ps the D to Q delay grows to 1.088 times the transparent one at 15.72 ps, and at 15.70 ps the latch loses the data. dF/dt has no value across such a cliff, so the slope is left unsettled there and every coefficient is searched directly.
