@@ -1,13 +1,16 @@
 import numpy as np
 import pytest
 
-from evalsigma import cells
-from evalsigma.capacitance import (LOAD, capacitance_waves, charge, measure_capacitance,
+from evalsigma import cells, common
+from evalsigma.capacitance import (LOAD, QUIET, SETTLE, SLEW, capacitance_waves, charge, measure_capacitance,
                                    pin_capacitance)
 from evalsigma.measure import MeasureError, first_crossing
 from evalsigma.nominal import MAXIMUM_STEP, STEP, Context
+from evalsigma.runner import Job
 from evalsigma.spice import worker_session
-from evalsigma.stimulus import PS, pwl
+from evalsigma.stimulus import PS, Edge, pwl, ramp
+
+from conftest import make_testbench
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
 RESISTANCE = 5e3            # ohm between the ideal ramp and the pin
@@ -190,3 +193,41 @@ def test_charge_of_both_edges_over_one_swing_is_caught(measured, equivalents):
         doubled = measured[pin]["rise"] + measured[pin]["fall"]
         for edge in ("rise", "fall"):
             assert _error(doubled, equivalents[pin, name][edge]) > AGREEMENT
+
+
+# DATA PIN OF A TRANSPARENT LATCH
+
+LATCH = "DLLx1_ASAP7_75t_R"
+SPECIFICATION = 0.05
+
+
+@pytest.fixture(scope="module")
+def latch_open(tmp_path_factory):
+    """DLLx1 D rise and fall capacitance (fF) with CLK held low from the start, so the latch stays open, on
+    a stimulus of the test's own."""
+    kit, cell, netlist, runner, _ = make_testbench(tmp_path_factory, LATCH)
+    context = Context(kit, cell, netlist)
+    header = kit.header
+    edges, windows, start, rising = [], [], 200.0, True
+    for _ in range(2):
+        full = ramp(SLEW, header.thresholds, rising, header.slew_derate)
+        edges.append(Edge(start + full / 2, rising, SLEW))
+        windows.append(("rise" if rising else "fall", start * PS, (start + full + SETTLE) * PS))
+        start += full + SETTLE + QUIET
+        rising = not rising
+    waves = {"CLK": (0, []), "D": (0, edges)}
+    deck, identity = context.deck("capacitance.sp", waves, LOAD, ["v(D)", "i(VD)"],
+                                  cells.initial_state(cell, 0, context.vdd))
+    job = Job(label=f"{LATCH} D with the latch open", deck=deck, identity=identity, step=STEP,
+              maximum_step=MAXIMUM_STEP, stop=windows[-1][2], measure="evalsigma.capacitance:measure_capacitance",
+              settings=(("source", "VD"), ("vdd", context.vdd), ("windows", tuple(windows))))
+    return runner.run([job])[0][0]
+
+
+@pytest.mark.spice
+@pytest.mark.xfail(strict=True, reason="the committed D capacitance was measured with the latch closed")
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_latch_data_capacitance_is_that_of_the_open_latch(latch_open, edge):
+    committed = common.committed_record("tt", LATCH)["capacitance"]["D"][edge]
+    print(f"{LATCH} D {edge}: committed {committed:.4f} fF, latch open {latch_open[edge]:.4f} fF")
+    assert _error(committed, latch_open[edge]) <= SPECIFICATION
