@@ -402,6 +402,24 @@ Its findings are graded as that round gave them.
      - tests/test_control_variate.py: the release-wide interval uses m of config/grids.toml. The study
        report prints m, the level and both interval families.
 
+Defects found in the built cells
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30
+
+   * - item
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - latch D capacitance
+     - DLLx1 D was measured closed: 0.433 fF on the fall edge, 0.538 fF open.
+     - not graded
+     - A data pin takes the larger value with the clock idle and held active.
+     - tests/test_capacitance.py: DLLx1 D held open against the record.
+
 Listed misses
 -------------
 

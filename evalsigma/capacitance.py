@@ -17,17 +17,23 @@ def input_pins(cell):
     return [pin for pin, spec in cell.pins.items() if spec["direction"] == "input"]
 
 
-def capacitance_waves(context, pin):
-    """A clock pulse writes 0 with every input low, then pin rises and falls (or falls and rises)."""
+def capacitance_waves(context, pin, held_active=False):
+    """A clock pulse writes 0 with every input low, then pin rises and falls (or falls and rises). With
+    held_active, a data pin is measured with the clock held at its active level from the operating point on,
+    and no pulse is given."""
     cell = context.cell.description
     header = context.header
     clock = cell["clock"]
     active_rise = cell["active_edge"] == "rise"
     clock_idle = 0 if active_rise else 1
+    if held_active and pin == clock:
+        raise ValueError(f"{pin} is the clock, so it cannot be measured with the clock held")
     setup = [Edge(20.0, active_rise, FAST_SLEW), Edge(60.0, not active_rise, FAST_SLEW)]
     ready = ends(setup[0], header.thresholds, header.slew_derate)[1] + setup_settle(LOAD)
 
-    # Data pins are measured with the clock idle, so the master is transparent and its load is seen.
+    # The idle clock leaves a flip-flop's master transparent and a latch closed; the active level opens the
+    # latch. The charge of a data edge still grows for nanoseconds after a clock edge while floating nodes
+    # settle by leakage, so the active level is held from the operating point on, where they have settled.
     initial = clock_idle if pin == clock else 0
     rising = not initial
     edges = []
@@ -42,7 +48,7 @@ def capacitance_waves(context, pin):
         start = end + QUIET
 
     waves = {name: (0, []) for name in input_pins(context.cell)}
-    waves[clock] = (clock_idle, setup)
+    waves[clock] = (1 - clock_idle, []) if held_active else (clock_idle, setup)
     if pin == clock:
         waves[clock] = (clock_idle, setup + edges)
     else:
@@ -54,8 +60,8 @@ def source_name(pin):
     return f"V{pin}"
 
 
-def capacitance_job(context, pin):
-    waves, windows, stop = capacitance_waves(context, pin)
+def capacitance_job(context, pin, held_active=False):
+    waves, windows, stop = capacitance_waves(context, pin, held_active)
     source = source_name(pin)
     initial = cellmod.initial_state(context.cell, 0, context.vdd)
     deck, identity = context.deck("capacitance.sp", waves, LOAD, [f"v({pin})", f"i({source})"], initial)
@@ -64,7 +70,8 @@ def capacitance_job(context, pin):
         ("vdd", context.vdd),
         ("windows", tuple(windows)),
     )
-    return Job(label=f"{context.cell.name} capacitance {pin}",
+    held = f" with {context.cell.description['clock']} held active" if held_active else ""
+    return Job(label=f"{context.cell.name} capacitance {pin}{held}",
                deck=deck, identity=identity, step=STEP, maximum_step=MAXIMUM_STEP, stop=stop * PS,
                measure="evalsigma.capacitance:measure_capacitance", settings=settings)
 
@@ -109,9 +116,31 @@ def measure_capacitance(vectors, source, vdd, windows):
     return result
 
 
+def larger(states):
+    """Rise and fall capacitance (fF) of a pin measured in several states: the larger of each edge."""
+    if not states:
+        raise MeasureError("no state of the pin was measured")
+    missing = [edge for edge in ("rise", "fall") for state in states if edge not in state]
+    if missing:
+        raise MeasureError(f"a state of the pin has no {missing[0]} capacitance")
+    return {edge: max(state[edge] for state in states) for edge in ("rise", "fall")}
+
+
+def _states(cell, pin):
+    return (False,) if pin == cell.description["clock"] else (False, True)
+
+
+def capacitance_runs(cell):
+    return sum(len(_states(cell, pin)) for pin in input_pins(cell))
+
+
 def pin_capacitance(kit, cell, netlist, runner):
-    """Rise and fall capacitance (fF) of every input pin, as {pin: {"rise": C, "fall": C}}."""
+    """Rise and fall capacitance (fF) of every input pin, as {pin: {"rise": C, "fall": C}}. A data pin takes
+    the larger of each edge's values with the clock idle and with the clock held active."""
     context = Context(kit, cell, netlist)
-    pins = input_pins(cell)
-    results = runner.run([capacitance_job(context, pin) for pin in pins], title="capacitance")
-    return {pin: result[0] for pin, result in zip(pins, results)}
+    jobs = [(pin, capacitance_job(context, pin, held)) for pin in input_pins(cell) for held in _states(cell, pin)]
+    results = runner.run([job for _, job in jobs], title="capacitance")
+    states = {}
+    for (pin, _), result in zip(jobs, results):
+        states.setdefault(pin, []).append(result[0])
+    return {pin: larger(found) for pin, found in states.items()}

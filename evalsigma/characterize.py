@@ -64,7 +64,7 @@ def screening_summary(screen, verdict, pair_count):
 GENERATOR = "evalsigma liberty --corner {corner}"
 
 
-PARTS = ("all", "constraint", "constraint_tables")
+PARTS = ("all", "constraint", "constraint_tables", "capacitance")
 
 
 def constraint_entries(setup, with_sigma=True, chosen=None):
@@ -186,9 +186,8 @@ def described_sigma_tables(setup, chosen=None):
 def characterize(corner, requested, workers, part="all", chosen=None):
     if part not in PARTS:
         raise StudyError(f"unknown part {part!r}; known: {', '.join(PARTS)}")
-    if chosen is not None and part == "constraint_tables":
-        raise StudyError("constraint sigma tables cannot be chosen with the part constraint_tables, which makes "
-                         "no sigma")
+    if chosen is not None and part in ("constraint_tables", "capacitance"):
+        raise StudyError(f"constraint sigma tables cannot be chosen with the part {part}, which makes no sigma")
     kit = kitmod.locate("asap7", corner)
     setups = [Setup(corner, name, workers) for name in cell_names(kit, requested)]
     for setup in setups:
@@ -211,6 +210,13 @@ def characterize(corner, requested, workers, part="all", chosen=None):
             committed[setup.cell.name] = committed_record(corner, setup.cell.name)
     for setup in setups:
         name = setup.cell.name
+        if part == "capacitance":
+            record = dict(committed[name], capacitance=capacitance.pin_capacitance(
+                setup.kit, setup.cell, setup.context.netlist, setup.runner))
+            write_json(_record_path(setup.folder / "records", name), record)
+            write_json(_record_path(records, name), record)
+            print(f"{name}: capacitance made again in {_record_path(records, name)}", file=sys.stderr)
+            continue
         if part == "all":
             record, rows, screened, summaries = characterize_cell(setup, tables[name])
             centre = _centre_rows(kit, screened)

@@ -31,7 +31,8 @@ def main(argv=None):
     characterize.add_argument("--workers", type=_workers, default=cores())
     characterize.add_argument("--part", choices=characterizemod.PARTS, default="all",
                               help="all, or only the constraint tables and their sigma (constraint), or only the "
-                              "constraint tables (constraint_tables), kept with the rest of the committed record")
+                              "constraint tables (constraint_tables), or only the pin capacitance (capacitance), "
+                              "kept with the rest of the committed record")
     characterize.add_argument("--sigma-tables", type=_sigma_tables, default=None,
                               help="only these constraint sigma tables, as TIMING_TYPE:TABLE,... (for example "
                               "setup_rising:rise_constraint), or none; the full method still runs at the centre of "

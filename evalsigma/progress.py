@@ -2,7 +2,7 @@ import math
 import time
 from dataclasses import dataclass
 
-from .capacitance import input_pins
+from .capacitance import capacitance_runs
 from .common import centre_point
 from .config import grids, indexes
 from .constraint_sigma import TABLES as CONSTRAINT_TABLES
@@ -55,7 +55,7 @@ class Shape:
     pairs: int                  # (transistor, parameter) pairs of the full method
     delay_arcs: int
     constraint_arcs: int
-    pins: int                   # input pins
+    capacitance: int            # capacitance runs, two a data pin and one for the clock
     delay_points: int           # of one delay table
     constraint_points: int      # of one constraint table
     delay_centre: tuple         # (ps, fF)
@@ -66,7 +66,7 @@ def shape_of(setup):
     first, second = indexes(setup.kit.header, "constraint")
     description = setup.cell.description
     return Shape(len(setup.pairs), len(description["delay"]), len(description.get("constraint", [])),
-                 len(input_pins(setup.cell)), len(slews) * len(loads), len(first) * len(second),
+                 capacitance_runs(setup.cell), len(slews) * len(loads), len(first) * len(second),
                  centre_point(setup.kit.header))
 
 
@@ -95,6 +95,8 @@ def characterize_runs(shape, config, measured, part="all", chosen=None):
     searches = tables * shape.constraint_points * measured["constraint_search"]
     if part == "constraint_tables":
         return round(searches)
+    if part == "capacitance":
+        return shape.capacitance
     sigma = tables if chosen is None else min(chosen, tables)
     grid = sigma * shape.constraint_points * measured["screened_constraint_point"]
     full = (sigma * len(config["study"]["constraint_points"]) + tables - sigma) * measured["full_constraint_point"]
@@ -102,7 +104,7 @@ def characterize_runs(shape, config, measured, part="all", chosen=None):
         return round(searches + grid + full)
     if part != "all":
         raise ProgressError(f"no run estimate for the part {part!r}")
-    return round(shape.delay_arcs * delay + searches + grid + full + shape.pins)
+    return round(shape.delay_arcs * delay + searches + grid + full + shape.capacitance)
 
 
 def study_runs(shape, config, measured, scoring=True):
@@ -155,7 +157,7 @@ def check_runs(shape, config, measured, checks, written):
             + (measured["second_order_point"] if config.get("second_order", {}).get("chosen", "none") != "none"
                else 0)),
         "constraint_sigma_between": written * (search + measured["screened_constraint_point"]),
-        "capacitance": shape.pins,
+        "capacitance": shape.capacitance,
     }
     unknown = [name for name in checks if name not in by_check]
     if unknown:

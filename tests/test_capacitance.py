@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from evalsigma import cells, common
-from evalsigma.capacitance import (LOAD, QUIET, SETTLE, SLEW, capacitance_waves, charge, measure_capacitance,
-                                   pin_capacitance)
+from evalsigma.capacitance import (LOAD, QUIET, SETTLE, SLEW, capacitance_runs, capacitance_waves, charge, larger,
+                                   measure_capacitance, pin_capacitance)
 from evalsigma.measure import MeasureError, first_crossing
 from evalsigma.nominal import MAXIMUM_STEP, STEP, Context
 from evalsigma.runner import Job
@@ -65,6 +65,42 @@ def test_garbled_current_vector_fails(garble):
         vectors["vd#branch"] = -vectors["vd#branch"]
     with pytest.raises(MeasureError, match=r"i\(VD\)"):
         measure_capacitance(vectors, "VD", 0.7, WINDOWS)
+
+
+@pytest.mark.parametrize("states", [
+    [{"rise": 0.50, "fall": 0.40}, {"rise": 0.45, "fall": 0.60}],
+    [{"rise": 0.45, "fall": 0.60}, {"rise": 0.50, "fall": 0.40}],
+])
+def test_pin_takes_the_larger_value_of_each_edge_in_either_order(states):
+    assert larger(states) == {"rise": 0.50, "fall": 0.60}
+
+
+@pytest.mark.parametrize("states, message", [([], "no state"), ([{"rise": 0.5}, {"rise": 0.4, "fall": 0.4}], "no fall")])
+def test_no_state_or_a_state_without_an_edge_fails(states, message):
+    with pytest.raises(MeasureError, match=message):
+        larger(states)
+
+
+# STIMULUS
+
+def test_data_pin_with_the_clock_held_active_keeps_the_idle_windows(testbench):
+    kit, cell, netlist, _, _ = testbench
+    context = Context(kit, cell, netlist)
+    idle, idle_windows, idle_stop = capacitance_waves(context, "D")
+    held, windows, stop = capacitance_waves(context, "D", held_active=True)
+    assert idle["CLK"][0] == 0 and len(idle["CLK"][1]) == 2
+    assert held["CLK"] == (1, []) and held["D"] == idle["D"]
+    assert windows == idle_windows and stop == idle_stop
+
+
+def test_clock_pin_cannot_be_measured_with_the_clock_held(testbench):
+    kit, cell, netlist, _, _ = testbench
+    with pytest.raises(ValueError, match="CLK is the clock"):
+        capacitance_waves(Context(kit, cell, netlist), "CLK", held_active=True)
+
+
+def test_each_data_pin_takes_two_runs_and_the_clock_one(testbench):
+    assert capacitance_runs(testbench[1]) == 3
 
 
 # NGSPICE
@@ -225,7 +261,6 @@ def latch_open(tmp_path_factory):
 
 
 @pytest.mark.spice
-@pytest.mark.xfail(strict=True, reason="the committed D capacitance was measured with the latch closed")
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_latch_data_capacitance_is_that_of_the_open_latch(latch_open, edge):
     committed = common.committed_record("tt", LATCH)["capacitance"]["D"][edge]

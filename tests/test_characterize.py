@@ -80,6 +80,19 @@ def test_part_replaces_only_the_constraint_entries(committed, monkeypatch, part,
     assert len(centre) < len(centre_before)
 
 
+def test_capacitance_part_replaces_only_the_capacitance(committed, monkeypatch):
+    before = json.loads((committed / f"{CELL}.json").read_text())
+    centre_before = (committed / f"{CELL}.centre.csv").read_text()
+    made_up = {"CLK": {"rise": 0.4, "fall": 0.41}, "D": {"rise": 0.6, "fall": 0.61}}
+    monkeypatch.setattr(characterize, "constraint_entries", lambda *args, **kwargs: pytest.fail("ran"))
+    monkeypatch.setattr(characterize, "delay_record", lambda *args, **kwargs: pytest.fail("ran"))
+    monkeypatch.setattr(characterize.capacitance, "pin_capacitance", lambda *args: made_up)
+    characterize.characterize("tt", CELL, 1, part="capacitance")
+    after = json.loads((committed / f"{CELL}.json").read_text())
+    assert after == dict(before, capacitance=made_up)
+    assert (committed / f"{CELL}.centre.csv").read_text() == centre_before
+
+
 # CHOSEN CONSTRAINT SIGMA TABLES
 
 STEPS = {"shrunk": 0, "direct": 0, "recentred": 0, "slope_step": 0.5, "slope_settled": True}
@@ -149,9 +162,10 @@ def test_none_chooses_no_sigma_table():
     assert characterize.sigma_tables("none") == set()
 
 
-def test_chosen_sigma_tables_are_refused_with_the_tables_alone():
-    with pytest.raises(StudyError, match="cannot be chosen with the part constraint_tables"):
-        characterize.characterize("tt", CELL, 1, part="constraint_tables", chosen={("setup_rising", "rise_constraint")})
+@pytest.mark.parametrize("part", ["constraint_tables", "capacitance"])
+def test_chosen_sigma_tables_are_refused_with_a_part_that_makes_no_sigma(part):
+    with pytest.raises(StudyError, match=f"cannot be chosen with the part {part}"):
+        characterize.characterize("tt", CELL, 1, part=part, chosen={("setup_rising", "rise_constraint")})
 
 
 def test_chosen_sigma_table_of_an_arc_the_cell_lacks_fails(committed):

@@ -13,7 +13,7 @@ MEASURED = {"screened_delay_point": 20.0, "constraint_search": 3.0, "full_constr
             "second_order_point": 7.0, "model_choice": 30.0}
 
 # Two pairs, one delay arc and one constraint arc on 2 by 2 grids
-SHAPE = Shape(pairs=2, delay_arcs=1, constraint_arcs=1, pins=2, delay_points=4, constraint_points=4,
+SHAPE = Shape(pairs=2, delay_arcs=1, constraint_arcs=1, capacitance=3, delay_points=4, constraint_points=4,
               delay_centre=(40.0, 5.76))
 
 CONFIG = {
@@ -38,10 +38,11 @@ class Clock:
 def test_characterize_estimate_of_a_small_job():
     # delay: 4 nominal, 2 compared points of 5 full runs, 4 screened points of 20
     # constraint: 2 tables of 4 points, each a search (3) and a screened point (6), and 1 compared point of 10
-    assert characterize_runs(SHAPE, CONFIG, MEASURED) == (4 + 2 * 5 + 4 * 20) + (2 * 4 * (3 + 6) + 2 * 10) + 2
+    assert characterize_runs(SHAPE, CONFIG, MEASURED) == (4 + 2 * 5 + 4 * 20) + (2 * 4 * (3 + 6) + 2 * 10) + 3
 
 
-@pytest.mark.parametrize("part, expected", [("constraint", 2 * 4 * (3 + 6) + 2 * 10), ("constraint_tables", 2 * 4 * 3)])
+@pytest.mark.parametrize("part, expected", [("constraint", 2 * 4 * (3 + 6) + 2 * 10), ("constraint_tables", 2 * 4 * 3),
+                                            ("capacitance", 3)])
 def test_characterize_estimate_of_a_part(part, expected):
     assert characterize_runs(SHAPE, CONFIG, MEASURED, part=part) == expected
 
@@ -96,7 +97,7 @@ def test_study_estimate_with_second_order_terms():
     ("constraint_between", 2 * 3),
     ("constraint_sigma", 10 + 6 + 2 * 2),
     ("constraint_sigma_between", 2 * (3 + 6)),
-    ("capacitance", 2),
+    ("capacitance", 3),
 ])
 def test_check_estimate_of_each_check(name, runs):
     assert check_runs(SHAPE, CONFIG, MEASURED, [name], written=2) == runs
@@ -108,7 +109,7 @@ def test_check_off_the_centre_signs_the_probes_there_too():
 
 
 def test_check_estimate_sums_the_chosen_checks():
-    assert check_runs(SHAPE, CONFIG, MEASURED, ["capacitance", "constraint"], 0) == 2 + 6
+    assert check_runs(SHAPE, CONFIG, MEASURED, ["capacitance", "constraint"], 0) == 3 + 6
     assert check_runs(SHAPE, CONFIG, MEASURED, ["constraint_sigma_between"], 0) == 0
 
 
@@ -125,8 +126,8 @@ def test_one_estimate_is_shared_by_the_runners_of_every_cell(monkeypatch):
     monkeypatch.setattr(progress, "grids", lambda: dict(CONFIG, progress=MEASURED))
     monkeypatch.setattr(progress, "shape_of", lambda setup: SHAPE)
     setups = [SimpleNamespace(runner=SimpleNamespace(progress=None), runs=runs) for runs in (7, 30)]
-    job = progress.start(setups, lambda setup, shape, config, measured: setup.runs + shape.pins)
-    assert job.total == 7 + 2 + 30 + 2
+    job = progress.start(setups, lambda setup, shape, config, measured: setup.runs + shape.capacitance)
+    assert job.total == 7 + 3 + 30 + 3
     assert all(setup.runner.progress is job for setup in setups)
 
 

@@ -24,7 +24,7 @@ Both commands do all set-up on a fresh machine (a venv made from /usr/bin/python
 
 Every command takes `--workers N` (default: the number of cores, two for the timed path) and prints progress per point. Runs are stored under build/tt/points, so a stopped characterisation resumes where it stopped.
 
-`evalsigma characterize --part constraint` makes only the constraint tables and their sigma of a committed record again, for example after a change to the constraint testbench, and keeps its delay tables and capacitance. `--part constraint_tables` makes only the constraint tables, and the record then loses its constraint sigma tables and the probe centre rows that were made on the old tables.
+`evalsigma characterize --part constraint` makes only the constraint tables and their sigma of a committed record again, for example after a change to the constraint testbench, and keeps its delay tables and capacitance. `--part constraint_tables` makes only the constraint tables, and the record then loses its constraint sigma tables and the probe centre rows that were made on the old tables. `--part capacitance` makes only the pin capacitance again.
 
 A cell description can hold `[characterize] constraint_sigma = "none"`, and `--sigma-tables none` does the same for one invocation. The record then has no constraint sigma table, and the full method runs at the centre of each constraint table only, for the probe signs of the study's screen. DHLx1 and DLLx1 are characterised so, because their written constraint sigma is to be the chosen second-order model's at every grid point, which is not built.
 
@@ -41,6 +41,8 @@ Each constraint arc names its criterion, a module of evalsigma/criteria:
 | latch_hold | latch hold at the closing edge | Q keeps its level while D changes after the closing edge | largest excursion of Q over 10 % of the swing, minus 1 |
 
 The latch hold trial starts after the latch has held the other level. Its set-up pulse writes that level, and D takes the held level 20 ps after the trial's opening edge, so Q has settled well before the closing edge. The mid node of the clocked feedback stack floats while the latch is open and keeps the charge of the previous closed phase, and after the other level that charge works against the hold.
+
+A data pin's capacitance is the larger, edge by edge, of two runs, one with the clock at its idle level after a set-up pulse (a flip-flop's master transparent) and one with the clock held at its active level from the operating point on (a latch open).
 
 A trial that loses the correct behaviour gets F = 1, which the search uses for bracketing only. The latch hold run ends with its trial, so the charge window of its screen closes at the end of the trial window, and the run past the cliff is extended to the t0 run's closing time.
 
