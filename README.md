@@ -32,7 +32,7 @@ A cell description can hold `[characterize] constraint_sigma = "none"`, and `--s
 
 Each delay arc in a cell description names its group, and the group picks the testbench: clock_to_output (decks/clock_to_output.sp) for CLK to QN of the flip-flops and CLK to Q of the latches, and data_to_output (decks/latch_transparent.sp) for D to Q of the latches. The latch's CLK to Q is the opening edge. Its testbench is the flip-flop's, with D changed while the latch is closed, so Q moves only when the clock opens it. The transparent testbench holds the latch open, waits as long as after a set-up edge, and then ramps D up and down at the index slew, measuring both Q edges from D. The open latch has one operating point, so a regular run starts in the stored state that D writes. Started against it by an `.ic` of the other state, the run still gives cell_rise 0.38 ps short at 320 ps and 46.08 fF after that wait, a listed miss of tests/test_latch.py.
 
-Each constraint arc names its criterion, a module of evalsigma/criteria:
+Each constraint arc names its criterion, a module of evalsigma/criteria. Every constraint run loads the output with 0.72 fF, the smallest load of the delay index.
 
 | criterion | arcs | correct behaviour | F |
 |---|---|---|---|
