@@ -405,6 +405,9 @@ Its findings are graded as that round gave them.
 Defects found in the built cells
 --------------------------------
 
+These defects were found after the review rounds, by measurements outside the testbench that had made the
+record.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 8 30 30
@@ -415,10 +418,10 @@ Defects found in the built cells
      - fix, or reason for none
      - test or run
    * - latch D capacitance
-     - DLLx1 D was measured closed: 0.433 fF on the fall edge, 0.538 fF open.
+     - DHLx1 and DLLx1 D were measured closed, DLLx1 fall 0.433 against 0.538 fF open.
      - not graded
      - A data pin takes the larger value with the clock idle and held active.
-     - tests/test_capacitance.py: DLLx1 D held open against the record.
+     - tests/test_capacitance.py, DLLx1 D held open against the record.
 
 Listed misses
 -------------

@@ -27,13 +27,10 @@ def capacitance_waves(context, pin, held_active=False):
     active_rise = cell["active_edge"] == "rise"
     clock_idle = 0 if active_rise else 1
     if held_active and pin == clock:
-        raise ValueError(f"{pin} is the clock, so it cannot be measured with the clock held")
+        raise ValueError(f"the clock pin {pin} cannot be measured with the clock held")
     setup = [Edge(20.0, active_rise, FAST_SLEW), Edge(60.0, not active_rise, FAST_SLEW)]
     ready = ends(setup[0], header.thresholds, header.slew_derate)[1] + setup_settle(LOAD)
 
-    # The idle clock leaves a flip-flop's master transparent and a latch closed; the active level opens the
-    # latch. The charge of a data edge still grows for nanoseconds after a clock edge while floating nodes
-    # settle by leakage, so the active level is held from the operating point on, where they have settled.
     initial = clock_idle if pin == clock else 0
     rising = not initial
     edges = []
@@ -47,6 +44,9 @@ def capacitance_waves(context, pin, held_active=False):
         rising = not rising
         start = end + QUIET
 
+    # The idle clock leaves a flip-flop's master transparent, and the active level opens a latch. The charge
+    # of a data edge still grew over nanoseconds after a clock edge, so the active level is held from the
+    # operating point on.
     waves = {name: (0, []) for name in input_pins(context.cell)}
     waves[clock] = (1 - clock_idle, []) if held_active else (clock_idle, setup)
     if pin == clock:
@@ -117,7 +117,7 @@ def measure_capacitance(vectors, source, vdd, windows):
 
 
 def larger(states):
-    """Rise and fall capacitance (fF) of a pin measured in several states: the larger of each edge."""
+    """Rise and fall capacitance (fF) of a pin measured in several states, the larger value of each edge."""
     if not states:
         raise MeasureError("no state of the pin was measured")
     missing = [edge for edge in ("rise", "fall") for state in states if edge not in state]

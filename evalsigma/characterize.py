@@ -210,26 +210,25 @@ def characterize(corner, requested, workers, part="all", chosen=None):
             committed[setup.cell.name] = committed_record(corner, setup.cell.name)
     for setup in setups:
         name = setup.cell.name
+        centre = None
         if part == "capacitance":
             record = dict(committed[name], capacitance=capacitance.pin_capacitance(
                 setup.kit, setup.cell, setup.context.netlist, setup.runner))
-            write_json(_record_path(setup.folder / "records", name), record)
-            write_json(_record_path(records, name), record)
-            print(f"{name}: capacitance made again in {_record_path(records, name)}", file=sys.stderr)
-            continue
-        if part == "all":
-            record, rows, screened, summaries = characterize_cell(setup, tables[name])
-            centre = _centre_rows(kit, screened)
         else:
-            record, rows, screened, summaries = characterize_part(setup, committed[name], part, tables[name])
-            centre = _delay_rows(records / f"{name}.centre.csv") + _centre_rows(kit, screened)
-            rows, summaries = _kept_build(setup, rows, summaries)
-        sensitivitymod.write(rows, setup.folder / "sensitivity" / f"{name}.csv")
-        write_json(setup.folder / "screening" / f"{name}.json", summaries)
+            if part == "all":
+                record, rows, screened, summaries = characterize_cell(setup, tables[name])
+                centre = _centre_rows(kit, screened)
+            else:
+                record, rows, screened, summaries = characterize_part(setup, committed[name], part, tables[name])
+                centre = _delay_rows(records / f"{name}.centre.csv") + _centre_rows(kit, screened)
+                rows, summaries = _kept_build(setup, rows, summaries)
+            sensitivitymod.write(rows, setup.folder / "sensitivity" / f"{name}.csv")
+            write_json(setup.folder / "screening" / f"{name}.json", summaries)
         write_json(_record_path(setup.folder / "records", name), record)
         write_json(_record_path(records, name), record)
-        # The committed centre table holds the pairs behind the written (screened) sigma.
-        sensitivitymod.write(centre, records / f"{name}.centre.csv")
+        if centre is not None:
+            # The committed centre table holds the pairs behind the written (screened) sigma.
+            sensitivitymod.write(centre, records / f"{name}.centre.csv")
         print(f"{name}: record written to {_record_path(records, name)}", file=sys.stderr)
     publish(corner)
 

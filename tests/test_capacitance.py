@@ -95,12 +95,35 @@ def test_data_pin_with_the_clock_held_active_keeps_the_idle_windows(testbench):
 
 def test_clock_pin_cannot_be_measured_with_the_clock_held(testbench):
     kit, cell, netlist, _, _ = testbench
-    with pytest.raises(ValueError, match="CLK is the clock"):
+    with pytest.raises(ValueError, match="the clock pin CLK cannot be measured"):
         capacitance_waves(Context(kit, cell, netlist), "CLK", held_active=True)
 
 
 def test_each_data_pin_takes_two_runs_and_the_clock_one(testbench):
     assert capacitance_runs(testbench[1]) == 3
+
+
+def test_latch_open_while_clock_is_low_holds_the_clock_low(tmp_path_factory):
+    kit, cell, netlist, _, _ = make_testbench(tmp_path_factory, LATCH)
+    waves, _, _ = capacitance_waves(Context(kit, cell, netlist), "D", held_active=True)
+    assert waves["CLK"] == (0, [])
+
+
+def test_data_pin_takes_the_larger_of_its_two_runs(testbench):
+    kit, cell, netlist, _, _ = testbench
+    made_up = {f"{CELL} capacitance CLK": {"rise": 0.47, "fall": 0.46},
+               f"{CELL} capacitance D": {"rise": 0.56, "fall": 0.40},
+               f"{CELL} capacitance D with CLK held active": {"rise": 0.45, "fall": 0.55}}
+    asked = []
+
+    class Runner:
+        def run(self, jobs, title="runs"):
+            asked.extend(job.label for job in jobs)
+            return [[made_up[job.label]] for job in jobs]
+
+    found = pin_capacitance(kit, cell, netlist, Runner())
+    assert sorted(asked) == sorted(made_up)
+    assert found == {"CLK": {"rise": 0.47, "fall": 0.46}, "D": {"rise": 0.56, "fall": 0.55}}
 
 
 # NGSPICE

@@ -42,11 +42,11 @@ Each constraint arc names its criterion, a module of evalsigma/criteria. Every c
 
 The latch hold trial starts after the latch has held the other level. Its set-up pulse writes that level, and D takes the held level 20 ps after the trial's opening edge, so Q has settled well before the closing edge. The mid node of the clocked feedback stack floats while the latch is open and keeps the charge of the previous closed phase, and after the other level that charge works against the hold.
 
-A data pin's capacitance is the larger, edge by edge, of two runs, one with the clock at its idle level after a set-up pulse (a flip-flop's master transparent) and one with the clock held at its active level from the operating point on (a latch open).
-
 A trial that loses the correct behaviour gets F = 1, which the search uses for bracketing only. The latch hold run ends with its trial, so the charge window of its screen closes at the end of the trial window, and the run past the cliff is extended to the t0 run's closing time.
 
 On DHLx1, setup with D falling is set by the cliff and not by the push-out. At 40 by 40 ps the D to Q delay grows to 1.088 times the transparent one at 15.72 ps, and at 15.70 ps the latch loses the data. dF/dt has no value across such a cliff, so the slope is left unsettled there and every coefficient is searched directly.
+
+A data pin's capacitance is the larger, edge by edge, of two runs, one with the clock at its idle level after a set-up pulse (a flip-flop's master transparent) and one with the clock held at its active level from the operating point on (a latch open).
 
 ## Run time of a characterisation
 
