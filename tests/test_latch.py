@@ -88,7 +88,7 @@ def test_setup_trial_races_the_data_edge_against_the_closing_edge(latch, offset)
 def test_hold_trial_changes_the_data_after_the_closing_edge(latch, offset):
     waves, windows, output_edge, stop = latch_hold.waves(context(latch), point(latch, "hold_falling"), offset)
     clock, data = waves["CLK"][1], waves["D"][1]
-    opened, closed = clock[-2], clock[-1]
+    closed = clock[-1]
     assert waves["D"][0] == 1 and len(data) == 2 and output_edge == "rise"
     assert data[1].rising and data[1].time - closed.time == pytest.approx(offset)
     start, end = windows["trial"]
@@ -99,7 +99,6 @@ def test_hold_trial_changes_the_data_after_the_closing_edge(latch, offset):
 
 @pytest.mark.parametrize("data_rising", [True, False])
 def test_hold_trial_starts_after_the_other_level_was_held(latch, data_rising):
-    # The set-up pulse writes the other level, and D takes the held level while the trial's latch is open
     waves, windows, _, _ = latch_hold.waves(context(latch), point(latch, "hold_falling", data_rising), 6.0)
     clock, (written, trial) = waves["CLK"][1], waves["D"][1]
     pulse_open, pulse_close, opened, closed = clock
@@ -478,8 +477,9 @@ def latch_low(tmp_path_factory):
 
 
 def history_waves(other):
-    """A hold trial of the latch written by the test itself. The set-up pulse writes the held level, or with
-    other the other level, and D then takes the held level 20 ps after the trial's opening edge."""
+    """A hold trial written apart from the testbench, so that the committed value is judged against each
+    history whatever the testbench does. The set-up pulse writes the held level, or with other the other
+    level, and D then takes the held level 20 ps after the trial's opening edge."""
     def waves(found, where, offset):
         header = found.header
         open_rise = latch_setup.opening(found, where)
@@ -504,7 +504,7 @@ def history_waves(other):
 @pytest.mark.spice
 @pytest.mark.parametrize("other", [False, True])
 def test_committed_hold_keeps_the_level_after_either_history(latch_low, other):
-    # DLLx1 hold with D falling at 320 by 5 ps: the trial must keep Q whichever level the latch held before
+    # DLLx1 hold with D falling at 320 by 5 ps must keep Q whichever level the latch held before
     kit, cell, netlist, runner, _ = latch_low
     entry = next(item for item in common.committed_record("tt", LATCH_LOW)["constraint"]
                  if item["timing_type"] == "hold_rising")

@@ -1,6 +1,6 @@
 # Constraint testbench history
 
-A constraint is searched on one transient that holds a set-up capture, the trial capture, a restore capture and the reference capture, in that order. The data pin holds the trial's old level from the operating point on, so every node of the cell starts the trial from its leakage equilibrium, and no other capture precedes the trial but the set-up pulse, which writes the level that the operating point already holds. The trial starts GAP (100 ps, evalsigma/criteria/bench.py) after the set-up pulse's falling clock edge, which is the shortest round number past the set-up capture's settle time. The restore capture writes the old state again after the trial, and the reference capture with settled data follows it, so the reference still carries the run's perturbation.
+A flip-flop constraint is searched on one transient that holds a set-up capture, the trial capture, a restore capture and the reference capture, in that order. The data pin holds the opposite of the trial's captured value from the operating point on, and no other capture precedes the trial but the set-up pulse, which writes the level that the operating point already holds. In a setup trial the data pin keeps that level until its measured edge, so every node of the cell starts the trial from its leakage equilibrium. In a hold trial it takes the captured value at least 150 ps (EARLY, evalsigma/nominal.py) before the clock ramp, as a data pin that changes every cycle does. The latch hold trial starts from the same history (README, Testbenches and criteria). The trial starts GAP (100 ps, evalsigma/criteria/bench.py) after the set-up pulse's falling clock edge, which is the shortest round number past the set-up capture's settle time. The restore capture writes the old state again after the trial, and the reference capture with settled data follows it, so the reference still carries the run's perturbation.
 
 ## Why the trial comes first
 
