@@ -495,22 +495,36 @@ def history_waves(other):
         start = min(close - clock_half, close + offset - data_half)
         end = max(close + clock_half, close + offset + data_half) + settle(LOAD)
         found_waves = {"CLK": (0 if open_rise else 1, clock), "D": (int(held) ^ int(other), data)}
+        output_edge = "rise" if held == found.cell.description["inverting"] else "fall"
         return found_waves, {"trial": (start * PS, end * PS), "ramp": (close - clock_half) * PS,
-                             "opens": start * PS}, "fall" if held else "rise", end
+                             "opens": start * PS}, output_edge, end
     return SimpleNamespace(waves=waves, saved=latch_hold.saved, settings=latch_hold.settings,
                            MEASURE=latch_hold.MEASURE)
 
 
+HISTORY_CASES = [
+    ("latch_low", "hold_rising", False, 320.0, 5.0, False),
+    ("latch_low", "hold_rising", False, 320.0, 5.0, True),
+    ("latch", "hold_falling", True, 5.0, 320.0, True),
+    pytest.param("latch", "hold_falling", True, 5.0, 320.0, False, marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: after a set-up pulse of the held level, DHLx1's committed hold with D "
+                            "rising at 5 by 320 ps lets Q move 0.105 of the swing, over 0.10")),
+]
+
+
 @pytest.mark.spice
-@pytest.mark.parametrize("other", [False, True])
-def test_committed_hold_keeps_the_level_after_either_history(latch_low, other):
-    # DLLx1 hold with D falling at 320 by 5 ps must keep Q whichever level the latch held before
-    kit, cell, netlist, runner, _ = latch_low
-    entry = next(item for item in common.committed_record("tt", LATCH_LOW)["constraint"]
-                 if item["timing_type"] == "hold_rising")
-    written = entry["tables"]["fall_constraint"][entry["index_1"].index(320.0)][entry["index_2"].index(5.0)]
-    where = Point(kit.name, kit.corner, LATCH_LOW, str(netlist), "hold_rising", "D", "CLK", False, 320.0, 5.0)
+@pytest.mark.parametrize("bench_name, timing_type, data_rising, constrained, related, other", HISTORY_CASES)
+def test_committed_hold_keeps_the_level_after_either_history(request, bench_name, timing_type, data_rising,
+                                                             constrained, related, other):
+    # The written hold must keep Q whichever level the latch held before the trial
+    kit, cell, netlist, runner, _ = request.getfixturevalue(bench_name)
+    entry = next(item for item in common.committed_record("tt", cell.name)["constraint"]
+                 if item["timing_type"] == timing_type)
+    table = "rise_constraint" if data_rising else "fall_constraint"
+    written = entry["tables"][table][entry["index_1"].index(constrained)][entry["index_2"].index(related)]
+    where = Point(kit.name, kit.corner, cell.name, str(netlist), timing_type, "D", "CLK", data_rising, constrained,
+                  related)
     job = bench.job(Context(kit, cell, netlist), where, written, history_waves(other))
     found = runner.run([job])[0][0]
-    print(f"{where} at {written:.3f} ps, other level held before: {other}, dip {found['excursion'] / VDD:.3f}")
+    print(f"{where} at {written:.3f} ps, other level held before: {other}, move {found['excursion'] / VDD:.4f}")
     assert found["captured"] and found["criterion"] <= 0
