@@ -26,7 +26,7 @@ Every command takes `--workers N` (default: the number of cores, two for the tim
 
 `evalsigma characterize --part constraint` makes only the constraint tables and their sigma of a committed record again, for example after a change to the constraint testbench, and keeps its delay tables and capacitance. `--part constraint_tables` makes only the constraint tables, and the record then loses its constraint sigma tables and the probe centre rows that were made on the old tables. `--part capacitance` makes only the pin capacitance again.
 
-A cell description can hold `[characterize] constraint_sigma = "none"`, and `--sigma-tables none` does the same for one invocation. The record then has no constraint sigma table, and the full method runs at the centre of each constraint table only, for the probe signs of the study's screen. DHLx1 and DLLx1 are characterised so, because their written constraint sigma is to be the chosen second-order model's at every grid point, which is not built.
+A cell description can hold `[characterize] constraint_sigma = "none"`, and `--sigma-tables none` does the same for one invocation. The record then has no constraint sigma table, and the full method runs at the centre of each constraint table only, for the probe signs of the study's screen. DHLx1 and DLLx1 are characterised so, because their written constraint sigma is to be that of the model's rung where each grid point stops, which is not built.
 
 ## Testbenches and criteria
 
