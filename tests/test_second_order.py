@@ -575,6 +575,14 @@ def test_a_record_without_full_method_rows_fails_with_the_point_named(tmp_path):
         characterize.read_full_method(path, [KEY])
 
 
+def test_a_point_without_a_model_keeps_its_full_method_rows(tmp_path):
+    path = _record(tmp_path, [constraint_item({}, chosen=None)])
+    names, values = characterize.read_full_method(path, [KEY])[KEY]
+    assert names == [("NM0", "threshold_voltage")] and values.tolist() == [1.25]
+    with pytest.raises(StudyError, match="320 by 5 ps: no first-order or H rows"):
+        characterize.read_second_order(path, [KEY])
+
+
 def test_a_missing_second_order_point_fails_with_the_point_named(tmp_path):
     item = constraint_item({CHOSEN: figures()}, chosen=CHOSEN)
     with pytest.raises(StudyError, match="hold_rising fall_constraint at 320 by 320 ps: no second-order rows"):
