@@ -1,6 +1,6 @@
 # Study of DHLx1_ASAP7_75t_R at TT
 
-Made by `evalsigma study --corner tt --cell DHLx1_ASAP7_75t_R` at commit 3994bba. This invocation took 1423 s of wall time on 8 workers (8 cores on the machine) and simulated 11493 runs; every other run was read from the point store of earlier invocations, so the time is not that of the study's runs. The file is written by evalsigma/report.py.
+Made by `evalsigma study --corner tt --cell DHLx1_ASAP7_75t_R` at commit 258a142. This invocation took 145 s of wall time on 8 workers (8 cores on the machine) and simulated no run; every run was read from the point store of earlier invocations, so the time is not that of the study's runs. The file is written by evalsigma/report.py.
 
 Runs of the study, simulated now or read from the store, that needed a retry, by kind: none.
 
@@ -258,30 +258,30 @@ The constraint t0 is the committed NLDM value. Sensitivities come from the impli
 
 | class | arc | point | t0 | full | screened | screened against full | Monte Carlo (n) | interval | widened samples | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
-| setup rise | setup_falling rise_constraint | 5 by 5 ps | 0.082 | 0.828 | 0.827 | -0.15 % | 0.916 (200) | 0.756 to 1.146 | 0 | MISS |
-| setup rise | setup_falling rise_constraint | 5 by 320 ps | -47.334 | 8.473 | 8.410 | -0.74 % | 8.608 (200) | 7.102 to 10.772 | 0 | pass |
+| setup rise | setup_falling rise_constraint | 5 by 5 ps | 0.082 | 0.828 | 0.827 | -0.15 % | 0.916 (200) | 0.756 to 1.146 | 0 | pass |
+| setup rise | setup_falling rise_constraint | 5 by 320 ps | -47.334 | 8.473 | 8.410 | -0.74 % | 8.608 (200) | 7.102 to 10.772 | 0 | MISS |
 | setup rise | setup_falling rise_constraint | 320 by 5 ps | 40.760 | 7.099 | 7.085 | -0.20 % | 8.250 (200) | 6.807 to 10.324 | 0 | MISS |
 | setup rise | setup_falling rise_constraint | 320 by 320 ps | -16.904 | 11.514 | 11.479 | -0.31 % | 12.422 (200) | 10.250 to 15.545 | 0 | MISS |
 | setup rise | setup_falling rise_constraint | 40 by 40 ps | -2.819 | 1.763 | 1.751 | -0.66 % | 1.659 (200) | 1.369 to 2.076 | 0 | pass |
 | setup rise | setup_falling rise_constraint | 320 by 40 ps | 29.298 | 7.215 | 7.200 | -0.21 % | 7.874 (200) | 6.497 to 9.854 | 0 | MISS |
-| setup fall | setup_falling fall_constraint | 5 by 5 ps | 13.330 | 1.367 | 1.361 | -0.45 % | 1.298 (200) | 1.071 to 1.625 | 0 | MISS |
-| setup fall | setup_falling fall_constraint | 5 by 320 ps | 23.716 | 7.362 | 7.329 | -0.46 % | 7.521 (200) | 6.206 to 9.412 | 0 | MISS |
+| setup fall | setup_falling fall_constraint | 5 by 5 ps | 13.330 | 1.367 | 1.361 | -0.45 % | 1.298 (200) | 1.071 to 1.625 | 0 | pass |
+| setup fall | setup_falling fall_constraint | 5 by 320 ps | 23.716 | 7.362 | 7.329 | -0.46 % | 7.521 (200) | 6.206 to 9.412 | 0 | pass |
 | setup fall | setup_falling fall_constraint | 320 by 5 ps | 53.443 | 7.253 | 7.234 | -0.27 % | 7.341 (200) | 6.057 to 9.187 | 0 | MISS |
 | setup fall | setup_falling fall_constraint | 320 by 320 ps | 26.184 | 10.318 | 10.258 | -0.58 % | 10.307 (200) | 8.505 to 12.899 | 0 | MISS |
 | setup fall | setup_falling fall_constraint | 40 by 40 ps | 15.723 | 1.822 | 1.798 | -1.31 % | 1.721 (200) | 1.420 to 2.153 | 0 | MISS |
 | setup fall | setup_falling fall_constraint | 320 by 40 ps | 45.042 | 7.305 | 7.263 | -0.58 % | 6.794 (200) | 5.606 to 8.502 | 0 | MISS |
-| hold rise | hold_falling rise_constraint | 5 by 5 ps | 2.952 | 0.833 | 0.831 | -0.22 % | 0.812 (200) | 0.670 to 1.016 | 0 | MISS |
-| hold rise | hold_falling rise_constraint | 5 by 320 ps | 51.760 | 8.561 | 8.485 | -0.89 % | 9.092 (200) | 7.502 to 11.378 | 0 | pass |
-| hold rise | hold_falling rise_constraint | 320 by 5 ps | -33.095 | 7.437 | 7.423 | -0.19 % | 7.740 (200) | 6.386 to 9.686 | 0 | pass |
-| hold rise | hold_falling rise_constraint | 320 by 320 ps | 23.418 | 11.672 | 11.639 | -0.28 % | 11.872 (200) | 9.796 to 14.857 | 0 | pass |
-| hold rise | hold_falling rise_constraint | 40 by 40 ps | 6.436 | 1.796 | 1.785 | -0.60 % | 1.587 (200) | 1.309 to 1.986 | 0 | pass |
-| hold rise | hold_falling rise_constraint | 320 by 40 ps | -21.845 | 7.512 | 7.497 | -0.20 % | 7.352 (200) | 6.066 to 9.200 | 0 | pass |
-| hold fall | hold_falling fall_constraint | 5 by 5 ps | -8.125 | 0.745 | 0.742 | -0.51 % | 0.699 (200) | 0.577 to 0.875 | 0 | pass |
-| hold fall | hold_falling fall_constraint | 5 by 320 ps | 10.806 | 8.071 | 8.050 | -0.27 % | 7.711 (200) | 6.363 to 9.651 | 0 | pass |
-| hold fall | hold_falling fall_constraint | 320 by 5 ps | -40.872 | 6.745 | 6.731 | -0.21 % | 6.962 (200) | 5.745 to 8.713 | 0 | pass |
-| hold fall | hold_falling fall_constraint | 320 by 320 ps | -15.400 | 10.284 | 10.230 | -0.52 % | 10.918 (200) | 9.008 to 13.663 | 0 | pass |
-| hold fall | hold_falling fall_constraint | 40 by 40 ps | -10.285 | 1.747 | 1.735 | -0.64 % | 1.814 (200) | 1.497 to 2.270 | 0 | pass |
-| hold fall | hold_falling fall_constraint | 320 by 40 ps | -33.394 | 6.823 | 6.808 | -0.22 % | 6.884 (200) | 5.680 to 8.615 | 0 | pass |
+| hold rise | hold_falling rise_constraint | 5 by 5 ps | 3.050 | 0.829 | 0.827 | -0.21 % | 0.812 (200) | 0.670 to 1.016 | 0 | pass |
+| hold rise | hold_falling rise_constraint | 5 by 320 ps | 51.715 | 8.557 | 8.481 | -0.88 % | 9.090 (200) | 7.501 to 11.376 | 0 | MISS |
+| hold rise | hold_falling rise_constraint | 320 by 5 ps | -32.825 | 7.434 | 7.420 | -0.19 % | 7.731 (200) | 6.379 to 9.675 | 0 | pass |
+| hold rise | hold_falling rise_constraint | 320 by 320 ps | 23.553 | 11.661 | 11.583 | -0.67 % | 11.868 (200) | 9.793 to 14.852 | 0 | MISS |
+| hold rise | hold_falling rise_constraint | 40 by 40 ps | 6.533 | 1.788 | 1.777 | -0.59 % | 1.585 (200) | 1.308 to 1.984 | 0 | pass |
+| hold rise | hold_falling rise_constraint | 320 by 40 ps | -21.599 | 7.505 | 7.490 | -0.20 % | 7.351 (200) | 6.065 to 9.199 | 0 | pass |
+| hold fall | hold_falling fall_constraint | 5 by 5 ps | -8.095 | 0.746 | 0.742 | -0.55 % | 0.703 (200) | 0.580 to 0.880 | 0 | pass |
+| hold fall | hold_falling fall_constraint | 5 by 320 ps | 10.927 | 8.083 | 8.062 | -0.27 % | 7.712 (200) | 6.363 to 9.651 | 0 | MISS |
+| hold fall | hold_falling fall_constraint | 320 by 5 ps | -40.872 | 6.745 | 6.731 | -0.21 % | 6.961 (200) | 5.744 to 8.712 | 0 | pass |
+| hold fall | hold_falling fall_constraint | 320 by 320 ps | -15.299 | 10.299 | 10.245 | -0.52 % | 10.923 (200) | 9.013 to 13.669 | 0 | MISS |
+| hold fall | hold_falling fall_constraint | 40 by 40 ps | -10.236 | 1.753 | 1.742 | -0.63 % | 1.819 (200) | 1.501 to 2.277 | 0 | pass |
+| hold fall | hold_falling fall_constraint | 320 by 40 ps | -33.376 | 6.825 | 6.810 | -0.22 % | 6.880 (200) | 5.676 to 8.609 | 0 | MISS |
 
 ### Constraint class bounds
 
@@ -289,8 +289,8 @@ The constraint t0 is the committed NLDM value. Sensitivities come from the impli
 |---|---|---|---|---|---|
 | setup rise | 2.648 | 200 | 3.64e-05 | 1374 | setup_falling rise_constraint 320 by 320 ps |
 | setup fall | 2.197 | 200 | 3.64e-05 | 1374 | setup_falling fall_constraint 320 by 320 ps |
-| hold rise | 2.531 | 200 | 3.64e-05 | 1374 | hold_falling rise_constraint 320 by 320 ps |
-| hold fall | 2.327 | 200 | 3.64e-05 | 1374 | hold_falling fall_constraint 320 by 320 ps |
+| hold rise | 2.530 | 200 | 3.64e-05 | 1374 | hold_falling rise_constraint 320 by 320 ps |
+| hold fall | 2.328 | 200 | 3.64e-05 | 1374 | hold_falling fall_constraint 320 by 320 ps |
 
 ### Constraint runs and steps
 
@@ -310,18 +310,18 @@ Runs of each method at a point as it would need them on its own. Shrunk counts t
 | setup_falling fall_constraint | 320 by 320 ps | 1351, 770, 2389 | 0, 64, 0 | 0, 32, 0 | 0.5 (unsettled) | 16 | threshold_voltage, mobility |
 | setup_falling fall_constraint | 40 by 40 ps | 1330, 967, 2015 | 0, 64, 0 | 0, 42, 0 | 0.5 (unsettled) | 14 | threshold_voltage, mobility, gate_length |
 | setup_falling fall_constraint | 320 by 40 ps | 1435, 782, 2762 | 0, 64, 0 | 0, 30, 0 | 0.5 (unsettled) | 15 | threshold_voltage, mobility |
-| hold_falling rise_constraint | 5 by 5 ps | 155, 140, 1105 | 6, 0, 0 | 6, 0, 0 | 0.125 | 11 | threshold_voltage, mobility, gate_length, fin_thickness |
-| hold_falling rise_constraint | 5 by 320 ps | 270, 228, 1851 | 16, 3, 0 | 8, 3, 0 | 0.0625 | 14 | threshold_voltage, fin_thickness |
-| hold_falling rise_constraint | 320 by 5 ps | 183, 187, 1268 | 8, 1, 0 | 7, 1, 0 | 0.25 | 16 | threshold_voltage, fin_thickness, mobility |
-| hold_falling rise_constraint | 320 by 320 ps | 266, 259, 1456 | 18, 2, 0 | 15, 2, 0 | 0.125 | 14 | threshold_voltage, fin_thickness, mobility |
-| hold_falling rise_constraint | 40 by 40 ps | 167, 137, 1072 | 8, 0, 0 | 7, 0, 0 | 0.125 | 11 | threshold_voltage, mobility, fin_thickness |
-| hold_falling rise_constraint | 320 by 40 ps | 187, 178, 1266 | 9, 1, 0 | 8, 1, 0 | 0.25 | 14 | threshold_voltage, fin_thickness, mobility |
-| hold_falling fall_constraint | 5 by 5 ps | 151, 140, 1583 | 4, 0, 0 | 4, 0, 0 | 0.125 | 15 | threshold_voltage, mobility, gate_length |
-| hold_falling fall_constraint | 5 by 320 ps | 193, 192, 1324 | 10, 1, 0 | 9, 1, 0 | 0.25 | 15 | threshold_voltage, mobility, fin_thickness |
-| hold_falling fall_constraint | 320 by 5 ps | 153, 148, 1271 | 5, 0, 0 | 5, 0, 0 | 0.5 | 16 | threshold_voltage, mobility, gate_length |
-| hold_falling fall_constraint | 320 by 320 ps | 175, 147, 1378 | 10, 0, 0 | 9, 0, 0 | 0.5 | 16 | threshold_voltage, mobility |
-| hold_falling fall_constraint | 40 by 40 ps | 153, 136, 1261 | 4, 0, 0 | 4, 0, 0 | 0.25 | 14 | threshold_voltage, mobility, gate_length |
-| hold_falling fall_constraint | 320 by 40 ps | 159, 149, 1244 | 7, 0, 0 | 7, 0, 0 | 0.5 | 15 | threshold_voltage, mobility, gate_length |
+| hold_falling rise_constraint | 5 by 5 ps | 171, 172, 1081 | 7, 0, 0 | 7, 0, 0 | 0.0625 | 12 | threshold_voltage, mobility, gate_length, fin_thickness |
+| hold_falling rise_constraint | 5 by 320 ps | 350, 296, 1873 | 21, 6, 0 | 10, 4, 0 | 0.03125 | 14 | threshold_voltage, fin_thickness |
+| hold_falling rise_constraint | 320 by 5 ps | 184, 188, 1279 | 8, 1, 0 | 7, 1, 0 | 0.25 | 16 | threshold_voltage, fin_thickness, mobility |
+| hold_falling rise_constraint | 320 by 320 ps | 231, 187, 1434 | 14, 2, 0 | 9, 2, 0 | 0.25 | 14 | threshold_voltage, fin_thickness |
+| hold_falling rise_constraint | 40 by 40 ps | 167, 137, 1020 | 8, 0, 0 | 7, 0, 0 | 0.125 | 11 | threshold_voltage, mobility, fin_thickness |
+| hold_falling rise_constraint | 320 by 40 ps | 187, 184, 1272 | 9, 1, 0 | 8, 1, 0 | 0.25 | 15 | threshold_voltage, fin_thickness, mobility |
+| hold_falling fall_constraint | 5 by 5 ps | 151, 134, 1546 | 4, 0, 0 | 4, 0, 0 | 0.125 | 14 | threshold_voltage, mobility, gate_length |
+| hold_falling fall_constraint | 5 by 320 ps | 193, 190, 1329 | 10, 1, 0 | 9, 1, 0 | 0.25 | 15 | threshold_voltage, fin_thickness, mobility |
+| hold_falling fall_constraint | 320 by 5 ps | 153, 149, 1272 | 5, 0, 0 | 5, 0, 0 | 0.5 | 16 | threshold_voltage, mobility, gate_length |
+| hold_falling fall_constraint | 320 by 320 ps | 231, 201, 1380 | 14, 2, 0 | 9, 2, 0 | 0.25 | 16 | threshold_voltage, mobility |
+| hold_falling fall_constraint | 40 by 40 ps | 153, 136, 1178 | 4, 0, 0 | 4, 0, 0 | 0.25 | 14 | threshold_voltage, mobility, gate_length |
+| hold_falling fall_constraint | 320 by 40 ps | 159, 149, 1246 | 7, 0, 0 | 7, 0, 0 | 0.5 | 15 | threshold_voltage, mobility, gate_length |
 
 ### The screen on both sides of the cliff
 
@@ -341,18 +341,18 @@ The charge screen keeps a transistor whose channel charge reaches the fraction o
 | setup_falling fall_constraint | 320 by 320 ps | 26.184 | 26.134 | 6 | 16 | 16 | none | 764 | 770 | -0.58 % | -0.58 % |
 | setup_falling fall_constraint | 40 by 40 ps | 15.723 | 15.623 | 5 | 14 | 14 | none | 962 | 967 | -1.31 % | -1.31 % |
 | setup_falling fall_constraint | 320 by 40 ps | 45.042 | 44.992 | 6 | 15 | 15 | none | 776 | 782 | -0.58 % | -0.58 % |
-| hold_falling rise_constraint | 5 by 5 ps | 2.952 | 0.852 | 8 | 8 | 11 | NM4 NM5 NM14 | 108 | 140 | -0.31 % | -0.22 % |
-| hold_falling rise_constraint | 5 by 320 ps | 51.760 | 50.060 | 9 | 11 | 14 | NM4 NM5 NM14 | 207 | 228 | -0.89 % | -0.89 % |
-| hold_falling rise_constraint | 320 by 5 ps | -33.095 | -39.395 | 11 | 13 | 16 | NM4 NM5 NM14 | 158 | 187 | -0.21 % | -0.19 % |
-| hold_falling rise_constraint | 320 by 320 ps | 23.418 | 17.118 | 10 | 11 | 14 | NM4 NM5 NM14 | 229 | 259 | -0.29 % | -0.28 % |
-| hold_falling rise_constraint | 40 by 40 ps | 6.436 | 3.886 | 9 | 8 | 11 | NM4 NM5 NM14 | 110 | 137 | -0.63 % | -0.60 % |
-| hold_falling rise_constraint | 320 by 40 ps | -21.845 | -28.145 | 10 | 10 | 14 | NM0 NM4 NM5 NM14 | 144 | 178 | -0.21 % | -0.20 % |
-| hold_falling fall_constraint | 5 by 5 ps | -8.125 | -13.325 | 10 | 10 | 15 | NM0 NM6 NM12 NM13 NM14 | 100 | 140 | -0.92 % | -0.51 % |
-| hold_falling fall_constraint | 5 by 320 ps | 10.806 | 3.606 | 12 | 12 | 15 | NM6 NM12 NM13 | 162 | 192 | -0.28 % | -0.27 % |
-| hold_falling fall_constraint | 320 by 5 ps | -40.872 | -53.472 | 12 | 11 | 16 | NM0 NM6 NM12 NM13 NM14 | 106 | 148 | -0.25 % | -0.21 % |
-| hold_falling fall_constraint | 320 by 320 ps | -15.400 | -26.200 | 13 | 13 | 16 | NM6 NM12 NM13 | 122 | 147 | -0.54 % | -0.52 % |
-| hold_falling fall_constraint | 40 by 40 ps | -10.285 | -15.785 | 10 | 10 | 14 | NM6 NM12 NM13 NM14 | 102 | 136 | -0.74 % | -0.64 % |
-| hold_falling fall_constraint | 320 by 40 ps | -33.394 | -45.044 | 13 | 11 | 15 | NM6 NM12 NM13 NM14 | 112 | 149 | -0.26 % | -0.22 % |
+| hold_falling rise_constraint | 5 by 5 ps | 3.050 | 1.150 | 8 | 9 | 12 | NM4 NM5 NM14 | 140 | 172 | -0.30 % | -0.21 % |
+| hold_falling rise_constraint | 5 by 320 ps | 51.715 | 50.115 | 7 | 11 | 14 | NM4 NM5 NM14 | 275 | 296 | -0.88 % | -0.88 % |
+| hold_falling rise_constraint | 320 by 5 ps | -32.825 | -38.575 | 11 | 13 | 16 | NM4 NM5 NM14 | 159 | 188 | -0.21 % | -0.19 % |
+| hold_falling rise_constraint | 320 by 320 ps | 23.553 | 17.553 | 11 | 11 | 14 | NM4 NM5 NM14 | 164 | 187 | -0.68 % | -0.67 % |
+| hold_falling rise_constraint | 40 by 40 ps | 6.533 | 4.233 | 9 | 8 | 11 | NM4 NM5 NM14 | 110 | 137 | -0.62 % | -0.59 % |
+| hold_falling rise_constraint | 320 by 40 ps | -21.599 | -27.299 | 10 | 11 | 15 | NM0 NM4 NM5 NM14 | 150 | 184 | -0.21 % | -0.20 % |
+| hold_falling fall_constraint | 5 by 5 ps | -8.095 | -12.595 | 10 | 11 | 14 | NM6 NM12 NM13 | 106 | 134 | -0.93 % | -0.55 % |
+| hold_falling fall_constraint | 5 by 320 ps | 10.927 | 4.527 | 10 | 12 | 15 | NM6 NM12 NM13 | 162 | 190 | -0.29 % | -0.27 % |
+| hold_falling fall_constraint | 320 by 5 ps | -40.872 | -52.022 | 13 | 11 | 16 | NM0 NM6 NM12 NM13 NM14 | 106 | 149 | -0.25 % | -0.21 % |
+| hold_falling fall_constraint | 320 by 320 ps | -15.299 | -24.899 | 13 | 13 | 16 | NM6 NM12 NM13 | 174 | 201 | -0.55 % | -0.52 % |
+| hold_falling fall_constraint | 40 by 40 ps | -10.236 | -15.036 | 10 | 11 | 14 | NM6 NM12 NM13 | 108 | 136 | -0.74 % | -0.63 % |
+| hold_falling fall_constraint | 320 by 40 ps | -33.376 | -43.676 | 13 | 12 | 15 | NM6 NM12 NM13 | 118 | 149 | -0.26 % | -0.22 % |
 
 ### Constraint playback
 
@@ -372,67 +372,24 @@ The sensitivity model's linear prediction of each sample against its searched va
 | setup_falling fall_constraint | 320 by 320 ps | 7.419 | 2.000 | 0.206 | 4.811 | 2.000 | 0.127 |
 | setup_falling fall_constraint | 40 by 40 ps | 2.150 | 2.000 | 0.448 | 1.099 | 2.000 | 0.247 |
 | setup_falling fall_constraint | 320 by 40 ps | 7.081 | 2.000 | 0.176 | 5.041 | 2.000 | 0.113 |
-| hold_falling rise_constraint | 5 by 5 ps | 0.326 | 2.000 | 0.083 | 0.254 | 2.000 | 0.072 |
-| hold_falling rise_constraint | 5 by 320 ps | 2.454 | 2.000 | 0.066 | 1.841 | 2.000 | 0.050 |
-| hold_falling rise_constraint | 320 by 5 ps | 1.286 | 2.000 | 0.037 | 1.232 | 2.572 | 0.029 |
-| hold_falling rise_constraint | 320 by 320 ps | 2.938 | 2.000 | 0.049 | 2.422 | 2.000 | 0.044 |
-| hold_falling rise_constraint | 40 by 40 ps | 0.245 | 2.000 | 0.027 | 0.273 | 2.000 | 0.025 |
-| hold_falling rise_constraint | 320 by 40 ps | 1.906 | 2.026 | 0.040 | 1.455 | 2.026 | 0.029 |
-| hold_falling fall_constraint | 5 by 5 ps | 0.218 | 2.000 | 0.070 | 0.177 | 2.000 | 0.058 |
-| hold_falling fall_constraint | 5 by 320 ps | 2.689 | 2.000 | 0.068 | 2.479 | 2.000 | 0.060 |
-| hold_falling fall_constraint | 320 by 5 ps | 1.863 | 2.000 | 0.075 | 1.563 | 2.000 | 0.056 |
-| hold_falling fall_constraint | 320 by 320 ps | 2.844 | 2.000 | 0.062 | 2.894 | 2.000 | 0.059 |
-| hold_falling fall_constraint | 40 by 40 ps | 0.206 | 2.000 | 0.033 | 0.200 | 2.000 | 0.026 |
-| hold_falling fall_constraint | 320 by 40 ps | 2.688 | 2.641 | 0.068 | 2.272 | 2.641 | 0.055 |
+| hold_falling rise_constraint | 5 by 5 ps | 0.340 | 2.000 | 0.084 | 0.247 | 2.000 | 0.070 |
+| hold_falling rise_constraint | 5 by 320 ps | 2.469 | 2.000 | 0.067 | 1.853 | 2.000 | 0.050 |
+| hold_falling rise_constraint | 320 by 5 ps | 1.267 | 2.000 | 0.037 | 1.235 | 2.558 | 0.029 |
+| hold_falling rise_constraint | 320 by 320 ps | 3.026 | 2.000 | 0.049 | 2.450 | 2.000 | 0.044 |
+| hold_falling rise_constraint | 40 by 40 ps | 0.253 | 2.000 | 0.026 | 0.263 | 2.000 | 0.024 |
+| hold_falling rise_constraint | 320 by 40 ps | 1.891 | 2.010 | 0.039 | 1.443 | 2.010 | 0.029 |
+| hold_falling fall_constraint | 5 by 5 ps | 0.218 | 2.000 | 0.072 | 0.180 | 2.000 | 0.061 |
+| hold_falling fall_constraint | 5 by 320 ps | 2.756 | 2.000 | 0.070 | 2.486 | 2.000 | 0.061 |
+| hold_falling fall_constraint | 320 by 5 ps | 1.862 | 2.000 | 0.074 | 1.567 | 2.000 | 0.055 |
+| hold_falling fall_constraint | 320 by 320 ps | 2.760 | 2.000 | 0.063 | 2.903 | 2.000 | 0.060 |
+| hold_falling fall_constraint | 40 by 40 ps | 0.201 | 2.000 | 0.030 | 0.182 | 2.000 | 0.027 |
+| hold_falling fall_constraint | 320 by 40 ps | 2.664 | 2.638 | 0.067 | 2.265 | 2.638 | 0.055 |
 
 ### Where the constraint model breaks
 
-At every compared constraint point the model gains second-order terms, with P in sigma units: t = t0 + sum C P + 1/2 sum H_ab P_a P_b over a chosen set of pairs. H_aa = (t(+2) + t(-2) - 2 t0) / 4 comes from direct searches at plus and minus 2 sigma of pair a, and H_ab = (t(+2, +2) - t(+2, 0) - t(0, +2) + t0) / 4 from one more search with both pairs at plus 2 sigma. Those searches start from the second-order prediction and stop at 0.01 ps, and t0 is searched again at that tolerance for the differences. The fitted surface is a least-squares quadratic on designed runs of its own seed. No term reads a Monte Carlo sample. The second-order sigma is sqrt(sum (C s)^2 + tr(H^2) / 2), its mean shift tr(H) / 2 and its skewness (3 g'Hg + tr(H^3)) / sigma^3 with g = C s. The mean shift is compared with the samples' nonlinear mean, the mean of t - t0 - sum C P, and the skewness with the samples' own, each with a 95 % normal interval for reading (no check uses them). Runs count every run of the candidate's searches as it would need them alone, with the searches in parentheses. This cell's record holds no constraint sigma table, because its written constraint sigma is to be the chosen model's own at every grid point, which is not built. The figures below judge the model at the compared points only.
+At every compared constraint point the model gains second-order terms, with P in sigma units: t = t0 + c + sum g P + 1/2 sum H_ab P_a P_b, the second sum over the pairs of largest |C s|. A candidate fits c, g and H over those pairs by least squares on designed runs drawn from the fit seed 20261223, 2 runs for each unknown, and every other pair keeps g = C s. The diagonal candidates add H_aa = (t(+2) + t(-2) - 2 t0) / 4 for every other pair of |C s| at least 0.1 ps, from direct searches at plus and minus 2 sigma. Every search and designed run stops at 0.01 ps, and t0 is searched again at that tolerance for the differences. No term reads a Monte Carlo sample. The second-order sigma is sqrt(g'g + tr(H^2) / 2), its mean shift c + tr(H) / 2 and its skewness (3 g'Hg + tr(H^3)) / sigma^3. The mean shift is compared with the samples' nonlinear mean, the mean of t - t0 - sum C P, and the skewness with the samples' own, each with a 95 % normal interval for reading (no check uses them). Runs count every run of the candidate's searches as it would need them alone, with the searches in parentheses. This cell's record holds no constraint sigma table, because its written constraint sigma is to be the chosen model's own at every grid point, which is not built. The figures below judge the model at the compared points only.
 
-| candidate | terms |
-|---|---|
-| top8 | diagonal and mixed terms among the 8 pairs of largest |C s| |
-| top12 | diagonal and mixed terms among the 12 pairs of largest |C s| |
-| threshold_kept | diagonal and mixed terms among the threshold voltages of every kept transistor |
-| diagonal_kept | the diagonal of every kept pair and of the 8 pairs of largest |C s|, with mixed terms among those 8 |
-| fitted8 | a quadratic surface in the 8 pairs of largest |C s|, fitted by least squares on designed runs (twice as many as its 45 unknowns) |
-| held8 | the constant and the second-order terms of the 8 pairs of largest |C s|, fitted by least squares on the designed runs of fitted8 with the first-order terms held at the full method's C s (37 unknowns) |
-
-#### Every candidate at the scored points
-
-| arc | point | model | worst error (ps) | RMS residual over sigma | sigma (against first order) | mean shift (ps) | skewness | runs (searches) | samples' nonlinear mean (ps) | samples' skewness | Monte Carlo runs |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-
-The rule: the cheapest candidate that plays back within the limit at every compared point wins, as long as it costs fewer runs than the Monte Carlo at that point. Candidates that pass at every scored point, cheapest first: none. The rule picks no candidate from what was built; config/grids.toml names fitted8.
-
-#### The chosen model (fitted8) at every compared point
-
-| arc | point | linear worst error (ps) | worst error (ps) | limit (ps) | RMS residual over sigma | sigma (against first order) | mean shift (ps) | skewness | runs (searches) | samples' nonlinear mean (ps) | samples' skewness | Monte Carlo runs |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| setup_falling rise_constraint | 5 by 5 ps | 1.216 | 0.676 pass | 2.000 | 0.157 | 0.917 (+10.74 %) | +0.026 | +0.040 | 601 (91) | +0.043 (+0.018 to +0.068) | +0.253 (-0.084 to +0.590) | 1193 |
-| setup_falling rise_constraint | 5 by 320 ps | 2.400 | 0.246 pass | 2.000 | 0.011 | 8.491 (+0.21 %) | -0.282 | -0.056 | 640 (91) | -0.257 (-0.320 to -0.193) | -0.085 (-0.422 to +0.252) | 1418 |
-| setup_falling rise_constraint | 320 by 5 ps | 5.851 | 4.599 MISS | 2.641 | 0.110 | 7.101 (+0.04 %) | +0.269 | +0.089 | 719 (91) | +0.554 (+0.420 to +0.688) | +0.034 (-0.303 to +0.371) | 1725 |
-| setup_falling rise_constraint | 320 by 320 ps | 7.331 | 7.016 MISS | 2.000 | 0.118 | 11.535 (+0.18 %) | -0.187 | -0.021 | 757 (91) | +0.531 (+0.335 to +0.726) | -0.252 (-0.589 to +0.085) | 2199 |
-| setup_falling rise_constraint | 40 by 40 ps | 1.184 | 1.190 pass | 2.000 | 0.090 | 1.772 (+0.51 %) | -0.016 | -0.006 | 557 (91) | +0.026 (+0.005 to +0.047) | +0.009 (-0.327 to +0.346) | 1230 |
-| setup_falling rise_constraint | 320 by 40 ps | 4.763 | 3.903 MISS | 2.000 | 0.113 | 7.255 (+0.55 %) | +0.323 | +0.088 | 734 (91) | +0.661 (+0.526 to +0.795) | -0.091 (-0.428 to +0.246) | 1763 |
-| setup_falling fall_constraint | 5 by 5 ps | 1.880 | 0.911 pass | 2.000 | 0.222 | 1.173 (-14.14 %) | +0.314 | +0.391 | 921 (91) | +0.217 (+0.169 to +0.264) | +0.419 (+0.082 to +0.756) | 2160 |
-| setup_falling fall_constraint | 5 by 320 ps | 1.129 | 0.834 pass | 2.000 | 0.023 | 7.540 (+2.41 %) | -0.035 | -0.019 | 489 (91) | +0.069 (+0.025 to +0.112) | +0.183 (-0.154 to +0.520) | 1312 |
-| setup_falling fall_constraint | 320 by 5 ps | 3.858 | 1.308 pass | 2.252 | 0.067 | 7.091 (-2.24 %) | +0.611 | +0.050 | 1090 (91) | +0.623 (+0.506 to +0.739) | +0.235 (-0.102 to +0.572) | 2738 |
-| setup_falling fall_constraint | 320 by 320 ps | 7.419 | 5.325 MISS | 2.000 | 0.114 | 10.297 (-0.20 %) | +1.258 | +0.006 | 1073 (91) | +1.622 (+1.432 to +1.813) | +0.147 (-0.190 to +0.484) | 2389 |
-| setup_falling fall_constraint | 40 by 40 ps | 2.150 | 1.208 pass | 2.000 | 0.213 | 1.776 (-2.54 %) | +0.511 | +0.118 | 837 (91) | +0.605 (+0.538 to +0.671) | +0.133 (-0.204 to +0.470) | 2015 |
-| setup_falling fall_constraint | 320 by 40 ps | 7.081 | 2.369 MISS | 2.000 | 0.089 | 7.180 (-1.72 %) | +0.597 | +0.082 | 1052 (91) | +0.710 (+0.576 to +0.844) | +0.148 (-0.189 to +0.485) | 2762 |
-| hold_falling rise_constraint | 5 by 5 ps | 0.326 | 0.139 pass | 2.000 | 0.041 | 0.862 (+3.57 %) | +0.027 | +0.223 | 519 (91) | +0.025 (+0.017 to +0.034) | +0.373 (+0.036 to +0.710) | 1105 |
-| hold_falling rise_constraint | 5 by 320 ps | 2.454 | 0.402 pass | 2.520 | 0.010 | 8.569 (+0.09 %) | +0.333 | +0.060 | 717 (91) | +0.375 (+0.310 to +0.441) | +0.010 (-0.327 to +0.347) | 1851 |
-| hold_falling rise_constraint | 320 by 5 ps | 1.286 | 0.390 pass | 2.000 | 0.009 | 7.456 (+0.26 %) | -0.164 | -0.035 | 561 (91) | -0.164 (-0.197 to -0.131) | -0.145 (-0.482 to +0.192) | 1268 |
-| hold_falling rise_constraint | 320 by 320 ps | 2.938 | 1.006 pass | 2.000 | 0.017 | 11.697 (+0.21 %) | +0.258 | +0.025 | 627 (91) | +0.227 (+0.153 to +0.302) | +0.134 (-0.203 to +0.471) | 1456 |
-| hold_falling rise_constraint | 40 by 40 ps | 0.245 | 0.181 pass | 2.000 | 0.019 | 1.801 (+0.28 %) | -0.016 | +0.030 | 516 (91) | -0.012 (-0.018 to -0.006) | +0.237 (-0.100 to +0.574) | 1072 |
-| hold_falling rise_constraint | 320 by 40 ps | 1.906 | 0.172 pass | 2.000 | 0.009 | 7.545 (+0.44 %) | -0.205 | -0.039 | 577 (91) | -0.183 (-0.215 to -0.151) | -0.233 (-0.570 to +0.104) | 1266 |
-| hold_falling fall_constraint | 5 by 5 ps | 0.218 | 0.117 pass | 2.000 | 0.029 | 0.753 (+0.95 %) | -0.029 | -0.139 | 457 (91) | -0.026 (-0.032 to -0.021) | +0.007 (-0.330 to +0.344) | 1583 |
-| hold_falling fall_constraint | 5 by 320 ps | 2.689 | 0.471 pass | 2.000 | 0.013 | 8.113 (+0.51 %) | +0.202 | +0.038 | 620 (91) | +0.211 (+0.144 to +0.277) | +0.040 (-0.297 to +0.377) | 1324 |
-| hold_falling fall_constraint | 320 by 5 ps | 1.863 | 0.315 pass | 2.253 | 0.011 | 6.765 (+0.29 %) | -0.260 | -0.047 | 567 (91) | -0.334 (-0.390 to -0.277) | -0.079 (-0.416 to +0.258) | 1271 |
-| hold_falling fall_constraint | 320 by 320 ps | 2.844 | 0.665 pass | 2.000 | 0.015 | 10.331 (+0.46 %) | -0.096 | -0.000 | 586 (91) | -0.117 (-0.210 to -0.024) | +0.048 (-0.289 to +0.385) | 1378 |
-| hold_falling fall_constraint | 40 by 40 ps | 0.206 | 0.121 pass | 2.000 | 0.018 | 1.753 (+0.36 %) | -0.022 | +0.007 | 478 (91) | -0.035 (-0.042 to -0.028) | -0.048 (-0.385 to +0.289) | 1261 |
-| hold_falling fall_constraint | 320 by 40 ps | 2.688 | 0.320 pass | 2.000 | 0.015 | 6.846 (+0.33 %) | -0.297 | -0.040 | 575 (91) | -0.259 (-0.314 to -0.205) | -0.352 (-0.689 to -0.015) | 1244 |
+No second-order model was built at this cell's compared points. The model is chosen on DFFHQNx1_ASAP7_75t_R, and config/grids.toml names none yet.
 
 ### Thinning the constraint sigma grid
 
@@ -444,10 +401,123 @@ The written sigma table (7 by 7) and the same table on every other index (5, 20,
 | setup_falling rise_constraint | 240 by 240 ps | 8.812 | not written (left out at characterisation) | | | | |
 | setup_falling fall_constraint | 28 by 28 ps | 1.533 | not written (left out at characterisation) | | | | |
 | setup_falling fall_constraint | 240 by 240 ps | 7.892 | not written (left out at characterisation) | | | | |
-| hold_falling rise_constraint | 28 by 28 ps | 1.366 | not written (left out at characterisation) | | | | |
-| hold_falling rise_constraint | 240 by 240 ps | 8.938 | not written (left out at characterisation) | | | | |
+| hold_falling rise_constraint | 28 by 28 ps | 1.362 | not written (left out at characterisation) | | | | |
+| hold_falling rise_constraint | 240 by 240 ps | 8.943 | not written (left out at characterisation) | | | | |
 | hold_falling fall_constraint | 28 by 28 ps | 1.315 | not written (left out at characterisation) | | | | |
-| hold_falling fall_constraint | 240 by 240 ps | 7.978 | not written (left out at characterisation) | | | | |
+| hold_falling fall_constraint | 240 by 240 ps | 7.961 | not written (left out at characterisation) | | | | |
+
+## Control-variate Monte Carlo
+
+The samples of each compared point also give sigma_cv, with the full method's linear prediction L = sum C dP of each sample on its own draws as the control variate. The estimate is sigma_cv^2 = sigma_L^2 + S_t^2 - S_L^2, where sigma_L = sqrt(sum (C s)^2) is the first-order full sigma and S_t^2 and S_L^2 are the sample variances (ddof = 1) of the simulated values and of L. Its intervals come from the delta method at 95 % and at the release-wide level 0.05 / m = 3.64e-05 (m = 1374). These form a second family beside the chi-square intervals, so m is not recounted. Each method's sigma is followed by its signed difference from sigma_cv, positive where the method is higher. Sigma in ps.
+
+For delay tables the interval is reported and does not gate yet (design review C1), and for constraint tables it is printed but becomes a gate only when the written constraint sigma is the second-order sigma at every grid point.
+
+### Delay points
+
+| arc | table | point | n | sigma_cv | 95 % interval | release-wide interval | first-order full | screened |
+|---|---|---|---|---|---|---|---|---|
+| CLK_Q | cell_rise | 5 ps 0.72 fF | 200 | 1.160 | 1.147 to 1.173 | 1.132 to 1.188 | 1.162 (+0.14 %) | 1.153 (-0.61 %) |
+| CLK_Q | cell_rise | 5 ps 46.08 fF | 200 | 9.212 | 9.000 to 9.419 | 8.759 to 9.644 | 9.008 (-2.21 %) | 8.992 (-2.39 %) |
+| CLK_Q | cell_rise | 320 ps 0.72 fF | 200 | 9.020 | 8.966 to 9.075 | 8.905 to 9.135 | 8.999 (-0.24 %) | 8.959 (-0.68 %) |
+| CLK_Q | cell_rise | 320 ps 46.08 fF | 200 | 12.755 | 12.621 to 12.888 | 12.470 to 13.033 | 12.682 (-0.58 %) | 12.600 (-1.22 %) |
+| CLK_Q | cell_rise | 40 ps 5.76 fF | 200 | 2.185 | 2.155 to 2.216 | 2.120 to 2.249 | 2.163 (-1.03 %) | 2.150 (-1.63 %) |
+| CLK_Q | cell_fall | 5 ps 0.72 fF | 200 | 1.239 | 1.224 to 1.255 | 1.206 to 1.272 | 1.226 (-1.09 %) | 1.225 (-1.14 %) |
+| CLK_Q | cell_fall | 5 ps 46.08 fF | 200 | 7.328 | 7.095 to 7.553 | 6.828 to 7.795 | 7.219 (-1.48 %) | 7.219 (-1.48 %) |
+| CLK_Q | cell_fall | 320 ps 0.72 fF | 200 | 9.155 | 9.106 to 9.204 | 9.052 to 9.258 | 9.151 (-0.05 %) | 9.110 (-0.50 %) |
+| CLK_Q | cell_fall | 320 ps 46.08 fF | 200 | 11.829 | 11.689 to 11.968 | 11.531 to 12.120 | 11.648 (-1.53 %) | 11.602 (-1.92 %) |
+| CLK_Q | cell_fall | 40 ps 5.76 fF | 200 | 2.111 | 2.095 to 2.128 | 2.076 to 2.146 | 2.116 (+0.21 %) | 2.115 (+0.19 %) |
+| CLK_Q | rise_transition | 5 ps 0.72 fF | 200 | 0.408 | 0.400 to 0.416 | 0.392 to 0.425 | 0.406 (-0.50 %) | 0.406 (-0.62 %) |
+| CLK_Q | rise_transition | 5 ps 46.08 fF | 200 | 16.417 | 16.056 to 16.771 | 15.646 to 17.153 | 16.092 (-1.98 %) | 16.067 (-2.13 %) |
+| CLK_Q | rise_transition | 320 ps 0.72 fF | 200 | 0.407 | 0.397 to 0.417 | 0.385 to 0.428 | 0.411 (+0.95 %) | 0.411 (+0.82 %) |
+| CLK_Q | rise_transition | 320 ps 46.08 fF | 200 | 16.208 | 15.890 to 16.521 | 15.529 to 16.860 | 16.091 (-0.72 %) | 16.067 (-0.87 %) |
+| CLK_Q | rise_transition | 40 ps 5.76 fF | 200 | 2.138 | 2.077 to 2.197 | 2.007 to 2.261 | 2.101 (-1.74 %) | 2.098 (-1.88 %) |
+| CLK_Q | fall_transition | 5 ps 0.72 fF | 200 | 0.332 | 0.321 to 0.342 | 0.309 to 0.353 | 0.334 (+0.70 %) | 0.334 (+0.61 %) |
+| CLK_Q | fall_transition | 5 ps 46.08 fF | 200 | 11.262 | 10.870 to 11.641 | 10.419 to 12.046 | 11.053 (-1.86 %) | 11.053 (-1.86 %) |
+| CLK_Q | fall_transition | 320 ps 0.72 fF | 200 | 0.278 | 0.265 to 0.291 | 0.249 to 0.304 | 0.283 (+1.95 %) | 0.283 (+1.68 %) |
+| CLK_Q | fall_transition | 320 ps 46.08 fF | 200 | 11.381 | 11.083 to 11.671 | 10.743 to 11.984 | 11.052 (-2.89 %) | 11.052 (-2.89 %) |
+| CLK_Q | fall_transition | 40 ps 5.76 fF | 200 | 1.409 | 1.384 to 1.434 | 1.356 to 1.461 | 1.421 (+0.86 %) | 1.421 (+0.86 %) |
+| D_Q | cell_rise | 5 ps 0.72 fF | 200 | 0.757 | 0.747 to 0.766 | 0.736 to 0.776 | 0.756 (-0.03 %) | 0.756 (-0.03 %) |
+| D_Q | cell_rise | 5 ps 46.08 fF | 200 | 8.901 | 8.758 to 9.041 | 8.598 to 9.193 | 8.966 (+0.74 %) | 8.951 (+0.56 %) |
+| D_Q | cell_rise | 320 ps 0.72 fF | 200 | 7.477 | 7.410 to 7.543 | 7.335 to 7.615 | 7.497 (+0.27 %) | 7.479 (+0.03 %) |
+| D_Q | cell_rise | 320 ps 46.08 fF | 200 | 12.041 | 11.848 to 12.230 | 11.631 to 12.437 | 11.849 (-1.59 %) | 11.849 (-1.59 %) |
+| D_Q | cell_rise | 40 ps 5.76 fF | 200 | 1.911 | 1.875 to 1.947 | 1.833 to 1.985 | 1.894 (-0.89 %) | 1.894 (-0.89 %) |
+| D_Q | cell_fall | 5 ps 0.72 fF | 200 | 0.985 | 0.971 to 0.998 | 0.956 to 1.012 | 0.974 (-1.03 %) | 0.969 (-1.61 %) |
+| D_Q | cell_fall | 5 ps 46.08 fF | 200 | 7.100 | 6.956 to 7.241 | 6.793 to 7.394 | 7.137 (+0.52 %) | 7.137 (+0.52 %) |
+| D_Q | cell_fall | 320 ps 0.72 fF | 200 | 7.023 | 6.934 to 7.112 | 6.833 to 7.208 | 6.968 (-0.78 %) | 6.946 (-1.10 %) |
+| D_Q | cell_fall | 320 ps 46.08 fF | 200 | 10.130 | 9.994 to 10.263 | 9.843 to 10.409 | 10.217 (+0.86 %) | 10.217 (+0.86 %) |
+| D_Q | cell_fall | 40 ps 5.76 fF | 200 | 1.852 | 1.835 to 1.869 | 1.816 to 1.887 | 1.855 (+0.16 %) | 1.842 (-0.53 %) |
+| D_Q | rise_transition | 5 ps 0.72 fF | 200 | 0.406 | 0.399 to 0.413 | 0.391 to 0.421 | 0.407 (+0.17 %) | 0.407 (+0.07 %) |
+| D_Q | rise_transition | 5 ps 46.08 fF | 200 | 15.964 | 15.718 to 16.206 | 15.441 to 16.470 | 16.092 (+0.80 %) | 16.067 (+0.65 %) |
+| D_Q | rise_transition | 320 ps 0.72 fF | 200 | 0.311 | 0.304 to 0.319 | 0.295 to 0.327 | 0.335 (+7.64 %) | 0.335 (+7.53 %) |
+| D_Q | rise_transition | 320 ps 46.08 fF | 200 | 16.750 | 16.296 to 17.192 | 15.778 to 17.668 | 16.098 (-3.89 %) | 16.073 (-4.04 %) |
+| D_Q | rise_transition | 40 ps 5.76 fF | 200 | 2.094 | 2.035 to 2.152 | 1.968 to 2.213 | 2.095 (+0.05 %) | 2.092 (-0.09 %) |
+| D_Q | fall_transition | 5 ps 0.72 fF | 200 | 0.352 | 0.345 to 0.359 | 0.337 to 0.367 | 0.355 (+0.86 %) | 0.355 (+0.85 %) |
+| D_Q | fall_transition | 5 ps 46.08 fF | 200 | 10.975 | 10.726 to 11.219 | 10.442 to 11.484 | 11.052 (+0.70 %) | 11.052 (+0.70 %) |
+| D_Q | fall_transition | 320 ps 0.72 fF | 200 | 0.439 | 0.422 to 0.455 | 0.403 to 0.472 | 0.479 (+9.00 %) | 0.471 (+7.33 %) |
+| D_Q | fall_transition | 320 ps 46.08 fF | 200 | 11.027 | 10.758 to 11.290 | 10.452 to 11.573 | 11.048 (+0.19 %) | 11.048 (+0.19 %) |
+| D_Q | fall_transition | 40 ps 5.76 fF | 200 | 1.416 | 1.385 to 1.447 | 1.350 to 1.479 | 1.421 (+0.36 %) | 1.421 (+0.36 %) |
+
+### Constraint points
+
+The second-order sigma of a candidate is its model's own, as in the second-order tables above, and a candidate appears only at the points where the study built it. The points are the constrained (D) slew by the related (CLK) slew.
+
+| class | arc | point | n | sigma_cv | 95 % interval | release-wide interval | first-order full | screened | second-order, chosen (none) | second-order, other candidates built |
+|---|---|---|---|---|---|---|---|---|---|---|
+| setup rise | setup_falling rise_constraint | 5 by 5 ps | 200 | 0.905 | 0.866 to 0.942 | 0.820 to 0.982 | 0.828 (-8.47 %) | 0.827 (-8.61 %) | not built | none |
+| setup rise | setup_falling rise_constraint | 5 by 320 ps | 200 | 8.499 | 8.390 to 8.605 | 8.269 to 8.722 | 8.473 (-0.30 %) | 8.410 (-1.04 %) | not built | none |
+| setup rise | setup_falling rise_constraint | 320 by 5 ps | 200 | 7.229 | 7.039 to 7.413 | 6.824 to 7.612 | 7.099 (-1.80 %) | 7.085 (-1.99 %) | not built | none |
+| setup rise | setup_falling rise_constraint | 320 by 320 ps | 200 | 11.612 | 11.374 to 11.846 | 11.104 to 12.099 | 11.514 (-0.84 %) | 11.479 (-1.15 %) | not built | none |
+| setup rise | setup_falling rise_constraint | 40 by 40 ps | 200 | 1.766 | 1.745 to 1.786 | 1.722 to 1.809 | 1.763 (-0.16 %) | 1.751 (-0.82 %) | not built | none |
+| setup rise | setup_falling rise_constraint | 320 by 40 ps | 200 | 7.257 | 7.084 to 7.427 | 6.887 to 7.610 | 7.215 (-0.58 %) | 7.200 (-0.79 %) | not built | none |
+| setup fall | setup_falling fall_constraint | 5 by 5 ps | 200 | 1.283 | 1.226 to 1.338 | 1.160 to 1.395 | 1.367 (+6.53 %) | 1.361 (+6.04 %) | not built | none |
+| setup fall | setup_falling fall_constraint | 5 by 320 ps | 200 | 7.478 | 7.436 to 7.520 | 7.390 to 7.566 | 7.362 (-1.55 %) | 7.329 (-2.00 %) | not built | none |
+| setup fall | setup_falling fall_constraint | 320 by 5 ps | 200 | 6.970 | 6.825 to 7.112 | 6.662 to 7.266 | 7.253 (+4.05 %) | 7.234 (+3.78 %) | not built | none |
+| setup fall | setup_falling fall_constraint | 320 by 320 ps | 200 | 10.238 | 10.021 to 10.450 | 9.776 to 10.680 | 10.318 (+0.78 %) | 10.258 (+0.20 %) | not built | none |
+| setup fall | setup_falling fall_constraint | 40 by 40 ps | 200 | 1.762 | 1.682 to 1.839 | 1.589 to 1.920 | 1.822 (+3.39 %) | 1.798 (+2.04 %) | not built | none |
+| setup fall | setup_falling fall_constraint | 320 by 40 ps | 200 | 7.259 | 7.042 to 7.470 | 6.794 to 7.696 | 7.305 (+0.63 %) | 7.263 (+0.05 %) | not built | none |
+| hold rise | hold_falling rise_constraint | 5 by 5 ps | 200 | 0.852 | 0.837 to 0.866 | 0.821 to 0.882 | 0.829 (-2.74 %) | 0.827 (-2.94 %) | not built | none |
+| hold rise | hold_falling rise_constraint | 5 by 320 ps | 200 | 8.551 | 8.461 to 8.640 | 8.361 to 8.738 | 8.557 (+0.07 %) | 8.481 (-0.82 %) | not built | none |
+| hold rise | hold_falling rise_constraint | 320 by 5 ps | 200 | 7.425 | 7.378 to 7.472 | 7.326 to 7.523 | 7.434 (+0.12 %) | 7.420 (-0.07 %) | not built | none |
+| hold rise | hold_falling rise_constraint | 320 by 320 ps | 200 | 11.752 | 11.671 to 11.833 | 11.580 to 11.922 | 11.661 (-0.77 %) | 11.583 (-1.44 %) | not built | none |
+| hold rise | hold_falling rise_constraint | 40 by 40 ps | 200 | 1.793 | 1.786 to 1.799 | 1.779 to 1.807 | 1.788 (-0.27 %) | 1.777 (-0.86 %) | not built | none |
+| hold rise | hold_falling rise_constraint | 320 by 40 ps | 200 | 7.548 | 7.490 to 7.606 | 7.425 to 7.669 | 7.505 (-0.57 %) | 7.490 (-0.77 %) | not built | none |
+| hold fall | hold_falling fall_constraint | 5 by 5 ps | 200 | 0.747 | 0.739 to 0.756 | 0.729 to 0.765 | 0.746 (-0.11 %) | 0.742 (-0.66 %) | not built | none |
+| hold fall | hold_falling fall_constraint | 5 by 320 ps | 200 | 8.088 | 8.030 to 8.144 | 7.966 to 8.207 | 8.083 (-0.05 %) | 8.062 (-0.32 %) | not built | none |
+| hold fall | hold_falling fall_constraint | 320 by 5 ps | 200 | 6.737 | 6.663 to 6.810 | 6.580 to 6.890 | 6.745 (+0.12 %) | 6.731 (-0.09 %) | not built | none |
+| hold fall | hold_falling fall_constraint | 320 by 320 ps | 200 | 10.326 | 10.219 to 10.433 | 10.098 to 10.549 | 10.299 (-0.26 %) | 10.245 (-0.79 %) | not built | none |
+| hold fall | hold_falling fall_constraint | 40 by 40 ps | 200 | 1.748 | 1.740 to 1.756 | 1.730 to 1.765 | 1.753 (+0.30 %) | 1.742 (-0.33 %) | not built | none |
+| hold fall | hold_falling fall_constraint | 320 by 40 ps | 200 | 6.854 | 6.759 to 6.948 | 6.652 to 7.051 | 6.825 (-0.43 %) | 6.810 (-0.65 %) | not built | none |
+
+### Class means
+
+The mean over the points of each class of a method's signed difference from sigma_cv, with its 95 % interval from Student's t. A shared bias shows here even where no single point leaves its interval. A second-order candidate counts only at the points where it was built.
+
+| class | method | points | mean difference | 95 % interval |
+|---|---|---|---|---|
+| CLK_Q clock_to_output rise | first-order full | 5 | -0.78 % | -1.91 to +0.34 % |
+| CLK_Q clock_to_output rise | screened | 5 | -1.31 % | -2.22 to -0.39 % |
+| CLK_Q clock_to_output fall | first-order full | 5 | -0.79 % | -1.80 to +0.23 % |
+| CLK_Q clock_to_output fall | screened | 5 | -0.97 % | -2.00 to +0.06 % |
+| CLK_Q transition rise | first-order full | 5 | -0.80 % | -2.25 to +0.65 % |
+| CLK_Q transition rise | screened | 5 | -0.94 % | -2.39 to +0.52 % |
+| CLK_Q transition fall | first-order full | 5 | -0.25 % | -2.77 to +2.27 % |
+| CLK_Q transition fall | screened | 5 | -0.32 % | -2.74 to +2.10 % |
+| D_Q data_to_output rise | first-order full | 5 | -0.30 % | -1.46 to +0.86 % |
+| D_Q data_to_output rise | screened | 5 | -0.38 % | -1.44 to +0.68 % |
+| D_Q data_to_output fall | first-order full | 5 | -0.05 % | -1.07 to +0.96 % |
+| D_Q data_to_output fall | screened | 5 | -0.37 % | -1.68 to +0.93 % |
+| D_Q transition rise | first-order full | 5 | +0.95 % | -4.23 to +6.13 % |
+| D_Q transition rise | screened | 5 | +0.82 % | -4.38 to +6.02 % |
+| D_Q transition fall | first-order full | 5 | +2.22 % | -2.49 to +6.94 % |
+| D_Q transition fall | screened | 5 | +1.89 % | -1.91 to +5.68 % |
+| setup rise | first-order full | 6 | -2.02 % | -5.39 to +1.34 % |
+| setup rise | screened | 6 | -2.40 % | -5.62 to +0.83 % |
+| setup fall | first-order full | 6 | +2.31 % | -0.74 to +5.35 % |
+| setup fall | screened | 6 | +1.68 % | -1.36 to +4.73 % |
+| hold rise | first-order full | 6 | -0.69 % | -1.81 to +0.42 % |
+| hold rise | screened | 6 | -1.15 % | -2.18 to -0.12 % |
+| hold fall | first-order full | 6 | -0.07 % | -0.35 to +0.20 % |
+| hold fall | screened | 6 | -0.47 % | -0.75 to -0.20 % |
 
 ## Screening misses
 
@@ -462,17 +532,18 @@ A screening miss is a dropped pair holding at least 1 % of the full variance at 
 
 ## Misses of the bounds
 
-- constraint: setup_falling rise_constraint at 5 by 5 ps: second-order (fitted8) sigma +10.74 % from the first-order one, over 1 %
-- constraint: setup_falling rise_constraint at 320 by 5 ps: second-order (fitted8) playback error 4.599 ps over 2.641 ps
-- constraint: setup_falling rise_constraint at 320 by 320 ps: second-order (fitted8) playback error 7.016 ps over 2.000 ps
-- constraint: setup_falling rise_constraint at 320 by 40 ps: second-order (fitted8) playback error 3.903 ps over 2.000 ps
-- constraint: setup_falling fall_constraint at 5 by 5 ps: second-order (fitted8) sigma -14.14 % from the first-order one, over 1 %
-- constraint: setup_falling fall_constraint at 5 by 320 ps: second-order (fitted8) sigma +2.41 % from the first-order one, over 1 %
-- constraint: setup_falling fall_constraint at 320 by 5 ps: second-order (fitted8) sigma -2.24 % from the first-order one, over 1 %
-- constraint: setup_falling fall_constraint at 320 by 320 ps: second-order (fitted8) playback error 5.325 ps over 2.000 ps
-- constraint: setup_falling fall_constraint at 40 by 40 ps: second-order (fitted8) sigma -2.54 % from the first-order one, over 1 %
-- constraint: setup_falling fall_constraint at 320 by 40 ps: second-order (fitted8) playback error 2.369 ps over 2.000 ps
-- constraint: setup_falling fall_constraint at 320 by 40 ps: second-order (fitted8) sigma -1.72 % from the first-order one, over 1 %
-- constraint: hold_falling rise_constraint at 5 by 5 ps: second-order (fitted8) sigma +3.57 % from the first-order one, over 1 %
+- constraint: setup_falling rise_constraint at 5 by 320 ps: playback error 2.400 ps over 2.000 ps
+- constraint: setup_falling rise_constraint at 320 by 5 ps: playback error 5.851 ps over 2.641 ps
+- constraint: setup_falling rise_constraint at 320 by 320 ps: playback error 7.331 ps over 2.000 ps
+- constraint: setup_falling rise_constraint at 320 by 40 ps: playback error 4.763 ps over 2.000 ps
+- constraint: setup_falling fall_constraint at 320 by 5 ps: playback error 3.858 ps over 2.000 ps
+- constraint: setup_falling fall_constraint at 320 by 320 ps: playback error 7.419 ps over 2.000 ps
+- constraint: setup_falling fall_constraint at 40 by 40 ps: playback error 2.150 ps over 2.000 ps
+- constraint: setup_falling fall_constraint at 320 by 40 ps: playback error 7.081 ps over 2.000 ps
+- constraint: hold_falling rise_constraint at 5 by 320 ps: playback error 2.469 ps over 2.000 ps
+- constraint: hold_falling rise_constraint at 320 by 320 ps: playback error 3.026 ps over 2.000 ps
+- constraint: hold_falling fall_constraint at 5 by 320 ps: playback error 2.756 ps over 2.000 ps
+- constraint: hold_falling fall_constraint at 320 by 320 ps: playback error 2.760 ps over 2.000 ps
+- constraint: hold_falling fall_constraint at 320 by 40 ps: playback error 2.664 ps over 2.638 ps
 
 ![errors](study_tt_DHLx1_ASAP7_75t_R_errors.png)
