@@ -417,6 +417,11 @@ record.
      - severity
      - fix, or reason for none
      - test or run
+   * - latch hold history
+     - After the other level was held, DLLx1 hold with D falling was 2.94 ps late at 320 by 5 ps.
+     - not graded
+     - The set-up pulse writes the other level.
+     - tests/test_latch.py, the written hold after either history.
    * - latch D capacitance
      - DHLx1 and DLLx1 D were measured closed, DLLx1 fall 0.433 against 0.538 fF open.
      - not graded

@@ -216,6 +216,21 @@ Its CI sample (config/grids.toml [ci.checks]) ran alone in `taskset -c 0,1 evals
 
 Beside the study, `taskset -c 0,1` ran `study.compared_point` of DFFHQNx1 CLK to QN with 200 samples at 5 ps 0.72 fF and at 320 ps 46.08 fF, with two workers, on the control-variate work of the branch then being built (about 10 minutes and several hundred runs each), to reproduce two figures of a second route: at 5 ps 0.72 fF on the base seed 20261222, full 1.8818 ps against sigma_cv 1.9125 ps (95 %, delta method: 1.8868 to 1.9379 ps) on cell_rise, and full 0.7054 against 0.7320 ps (0.7180 to 0.7457 ps) on rise_transition; at 320 ps 46.08 fF every full sigma lay inside the 95 % interval. The second route gave the same sigma_cv figures with bootstrap intervals of 1.8873 to 1.9378 ps and 0.7192 to 0.7464 ps.
 
+## Latch hold and pin capacitance made again at TT
+
+The latch hold trial changed to start after the other level (80aa689), so the constraint tables and probe centre rows of both latches were made again with `evalsigma characterize --corner tt --cells DHLx1_ASAP7_75t_R,DLLx1_ASAP7_75t_R --part constraint --workers 8`. It ran in a worktree of c0f76fe holding the two changed files of 80aa689, from an empty point store, from 20:30 to 20:40 UTC (610 s) with no other load, and handled 7 926 runs against an estimate of 7 904: 392 signed searches and the full method at the centre of each of the eight constraint tables. Every setup table and setup probe row came out the same to the last digit. The data pin capacitance of both latches was then made again with `--part capacitance` (a1cdaa2), 6 runs in 6 s.
+
+Both studies then ran again from that worktree's store, at 80aa689, with `evalsigma study --corner tt --cell CELL --workers 4` for each latch at the same time, beside a .ci/run on two cores from 20:54 to 21:37 UTC and a few short probes on two workers.
+
+| invocation | wall time | runs |
+|---|---|---|
+| DHLx1 study, 20:41 to 23:06 UTC | 8 673 s | 56 203 simulated, about 75 000 handled against an estimate of 56 856 |
+| DLLx1 study, 20:41 to 23:25 UTC, stopped at its report because the DHLx1 second-order record it reads held no full-method rows (258a142 mends that) | about 9 840 s | about 93 300 handled against an estimate of 58 156 (the mirror cell's full method included) |
+| DHLx1 study again at 258a142, every run read from the store | 145 s | none simulated |
+| DLLx1 study again at bbb1f3a, every run read from the store | 151 s | none simulated |
+
+Every delay and setup figure of both reports is the same as before to the printed digit, but one Monte Carlo sigma of DLLx1 D to Q cell_rise at 5 ps 46.08 fF, 8.07264 against 8.07267 ps in the CSV. No run needed a retry.
+
 ## CI
 
 CI runs the tests, builds the library from the committed records and runs signoff whole. The tests simulate afresh at the CI points of every built cell, in a point store that is emptied first: the full and screened sensitivity and 50 Monte Carlo samples at 40 ps and 5.76 fF, a direct screened run at 28 ps and 8.0 fF against the written tables, the four constraint searches at 40 by 40 ps, eight direct constraint searches at 28 by 28 ps and 240 by 240 ps against the written tables, and both input capacitances. The timed path gate simulates two flip-flops through a loaded net twice in ngspice and runs OpenSTA four times. signoff's faults check runs the planted screening fault on a clean and a patched copy.

@@ -1,6 +1,6 @@
 # Study of DLLx1_ASAP7_75t_R at TT
 
-Made by `evalsigma study --corner tt --cell DLLx1_ASAP7_75t_R` at commit fa68f8e. This invocation took 213 s of wall time on 8 workers (8 cores on the machine) and simulated no run; every run was read from the point store of earlier invocations, so the time is not that of the study's runs. The file is written by evalsigma/report.py.
+Made by `evalsigma study --corner tt --cell DLLx1_ASAP7_75t_R` at commit bbb1f3a. This invocation took 151 s of wall time on 8 workers (8 cores on the machine) and simulated no run; every run was read from the point store of earlier invocations, so the time is not that of the study's runs. The file is written by evalsigma/report.py.
 
 Runs of the study, simulated now or read from the store, that needed a retry, by kind: none.
 
@@ -297,20 +297,20 @@ Nominal delay (the constraint t0 for a constraint table) and full, screened and 
 | setup_rising (mirror setup_falling) | fall_constraint | 320 by 320 ps | 26.184, 0.443 | 10.318, 11.641 | 10.258, 11.615 | 10.307, 12.069 | nominal, full sigma, screened sigma, Monte Carlo sigma | NM0 threshold_voltage -3.110 to +8.684; NM8 threshold_voltage +6.990 to -1.418; NM10 threshold_voltage -6.025 to -6.801 |
 | setup_rising (mirror setup_falling) | fall_constraint | 40 by 40 ps | 15.723, 2.979 | 1.822, 1.992 | 1.798, 1.983 | 1.721, 2.178 | nominal, Monte Carlo sigma | NM0 threshold_voltage -0.213 to +1.254; NM8 threshold_voltage +1.056 to -0.004; NM9 threshold_voltage -0.021 to +0.406 |
 | setup_rising (mirror setup_falling) | fall_constraint | 320 by 40 ps | 45.041, 38.779 | 7.305, 7.502 | 7.263, 7.479 | 6.794, 6.826 | nominal | NM10 threshold_voltage -6.445 to -6.715; NM0 threshold_voltage -0.086 to +1.285; NM8 threshold_voltage +1.180 to +0.031 |
-| hold_rising (mirror hold_falling) | rise_constraint | 5 by 5 ps | 2.952, -6.718 | 0.833, 0.533 | 0.831, 0.532 | 0.812, 0.574 | nominal, full sigma, screened sigma, Monte Carlo sigma | NM8 threshold_voltage -0.555 to +0.024; NM1 threshold_voltage -0.360 to -0.014; NM0 threshold_voltage -0.011 to -0.224 |
-| hold_rising (mirror hold_falling) | rise_constraint | 5 by 320 ps | 51.760, 7.506 | 8.561, 8.465 | 8.485, 8.437 | 9.092, 8.161 | nominal, Monte Carlo sigma | NM8 threshold_voltage -8.149 to +2.174; NM0 threshold_voltage +1.952 to -7.909; NM3 threshold_voltage +0.509 to +1.371 |
-| hold_rising (mirror hold_falling) | rise_constraint | 320 by 5 ps | -33.095, -36.793 | 7.437, 7.193 | 7.423, 7.178 | 7.740, 7.612 | nominal | NM2 threshold_voltage +7.160 to +6.889; NM10 threshold_voltage -1.102 to -1.374; NM8 threshold_voltage -0.658 to -0.005 |
-| hold_rising (mirror hold_falling) | rise_constraint | 320 by 320 ps | 23.418, -16.017 | 11.672, 10.919 | 11.639, 10.881 | 11.872, 11.541 | nominal | NM8 threshold_voltage -8.527 to +2.328; NM0 threshold_voltage +1.573 to -7.775; NM2 threshold_voltage +7.401 to +6.743 |
-| hold_rising (mirror hold_falling) | rise_constraint | 40 by 40 ps | 6.436, -9.334 | 1.796, 1.699 | 1.785, 1.689 | 1.587, 1.745 | nominal | NM8 threshold_voltage -1.259 to +0.115; NM0 threshold_voltage +0.015 to -1.149; NM1 threshold_voltage -0.423 to -0.003 |
-| hold_rising (mirror hold_falling) | rise_constraint | 320 by 40 ps | -21.845, -30.436 | 7.512, 7.286 | 7.497, 7.271 | 7.352, 7.335 | nominal | NM2 threshold_voltage +7.150 to +6.866; NM8 threshold_voltage -1.292 to +0.051; NM0 threshold_voltage -0.028 to -1.252 |
-| hold_rising (mirror hold_falling) | fall_constraint | 5 by 5 ps | -8.125, -0.491 | 0.745, 0.871 | 0.742, 0.866 | 0.699, 0.860 | nominal, full sigma, screened sigma, Monte Carlo sigma | NM0 threshold_voltage +0.019 to -0.419; NM9 threshold_voltage -0.022 to -0.359; NM7 threshold_voltage +0.416 to +0.329 |
-| hold_rising (mirror hold_falling) | fall_constraint | 5 by 320 ps | 10.806, 40.632 | 8.071, 8.861 | 8.050, 8.822 | 7.711, 8.441 | nominal | NM0 threshold_voltage +2.884 to -8.472; NM8 threshold_voltage -7.216 to +1.639; NM11 threshold_voltage +1.607 to +0.640 |
-| hold_rising (mirror hold_falling) | fall_constraint | 320 by 5 ps | -40.872, -39.086 | 6.745, 6.984 | 6.731, 6.973 | 6.962, 6.645 | none | - |
-| hold_rising (mirror hold_falling) | fall_constraint | 320 by 320 ps | -15.400, 8.451 | 10.284, 11.461 | 10.230, 11.399 | 10.918, 11.538 | nominal, full sigma, screened sigma | NM0 threshold_voltage +3.031 to -8.650; NM8 threshold_voltage -7.068 to +1.457; NM10 threshold_voltage +5.950 to +6.833 |
-| hold_rising (mirror hold_falling) | fall_constraint | 40 by 40 ps | -10.285, 1.410 | 1.747, 1.833 | 1.735, 1.821 | 1.814, 1.805 | nominal | NM0 threshold_voltage +0.159 to -1.242; NM8 threshold_voltage -1.111 to +0.011; NM9 threshold_voltage -0.006 to -0.421 |
-| hold_rising (mirror hold_falling) | fall_constraint | 320 by 40 ps | -33.394, -28.749 | 6.823, 7.082 | 6.808, 7.069 | 6.884, 7.929 | nominal, Monte Carlo sigma | NM10 threshold_voltage +6.165 to +6.579; NM0 threshold_voltage +0.071 to -1.278; NM2 threshold_voltage -2.079 to -1.665 |
+| hold_rising (mirror hold_falling) | rise_constraint | 5 by 5 ps | 3.050, -6.667 | 0.829, 0.533 | 0.827, 0.533 | 0.812, 0.575 | nominal, full sigma, screened sigma, Monte Carlo sigma | NM8 threshold_voltage -0.550 to +0.024; NM1 threshold_voltage -0.361 to -0.014; NM0 threshold_voltage -0.010 to -0.225 |
+| hold_rising (mirror hold_falling) | rise_constraint | 5 by 320 ps | 51.715, 7.586 | 8.557, 8.462 | 8.481, 8.434 | 9.090, 8.161 | nominal, Monte Carlo sigma | NM8 threshold_voltage -8.144 to +2.164; NM0 threshold_voltage +1.957 to -7.910; NM3 threshold_voltage +0.503 to +1.367 |
+| hold_rising (mirror hold_falling) | rise_constraint | 320 by 5 ps | -32.825, -36.748 | 7.434, 7.183 | 7.420, 7.169 | 7.731, 7.602 | nominal | NM2 threshold_voltage +7.153 to +6.878; NM10 threshold_voltage -1.112 to -1.385; NM8 threshold_voltage -0.663 to -0.005 |
+| hold_rising (mirror hold_falling) | rise_constraint | 320 by 320 ps | 23.553, -15.960 | 11.661, 10.914 | 11.583, 10.876 | 11.868, 11.535 | nominal | NM8 threshold_voltage -8.525 to +2.327; NM0 threshold_voltage +1.567 to -7.779; NM2 threshold_voltage +7.397 to +6.728 |
+| hold_rising (mirror hold_falling) | rise_constraint | 40 by 40 ps | 6.533, -9.246 | 1.788, 1.700 | 1.777, 1.691 | 1.585, 1.747 | nominal | NM8 threshold_voltage -1.252 to +0.114; NM0 threshold_voltage +0.015 to -1.156; NM1 threshold_voltage -0.427 to -0.003 |
+| hold_rising (mirror hold_falling) | rise_constraint | 320 by 40 ps | -21.599, -30.394 | 7.505, 7.274 | 7.490, 7.259 | 7.351, 7.327 | nominal | NM2 threshold_voltage +7.140 to +6.854; NM8 threshold_voltage -1.286 to +0.051; NM0 threshold_voltage -0.027 to -1.247 |
+| hold_rising (mirror hold_falling) | fall_constraint | 5 by 5 ps | -8.095, 0.510 | 0.746, 0.819 | 0.742, 0.813 | 0.703, 0.803 | nominal, Monte Carlo sigma | NM0 threshold_voltage +0.019 to -0.393; NM9 threshold_voltage -0.021 to -0.366; NM7 threshold_voltage +0.418 to +0.295 |
+| hold_rising (mirror hold_falling) | fall_constraint | 5 by 320 ps | 10.927, 41.451 | 8.083, 8.862 | 8.062, 8.826 | 7.712, 8.433 | nominal | NM0 threshold_voltage +2.891 to -8.465; NM8 threshold_voltage -7.222 to +1.637; NM11 threshold_voltage +1.617 to +0.630 |
+| hold_rising (mirror hold_falling) | fall_constraint | 320 by 5 ps | -40.872, -36.149 | 6.745, 6.970 | 6.731, 6.959 | 6.961, 6.627 | nominal | NM10 threshold_voltage +6.222 to +6.547; NM2 threshold_voltage -2.027 to -1.709; NM7 threshold_voltage +1.169 to +0.973 |
+| hold_rising (mirror hold_falling) | fall_constraint | 320 by 320 ps | -15.299, 10.821 | 10.299, 11.495 | 10.245, 11.433 | 10.923, 11.621 | nominal, full sigma, screened sigma | NM0 threshold_voltage +3.046 to -8.639; NM8 threshold_voltage -7.080 to +1.462; NM10 threshold_voltage +5.945 to +6.868 |
+| hold_rising (mirror hold_falling) | fall_constraint | 40 by 40 ps | -10.236, 2.612 | 1.753, 1.852 | 1.742, 1.838 | 1.819, 1.816 | nominal | NM0 threshold_voltage +0.158 to -1.250; NM8 threshold_voltage -1.115 to +0.012; NM9 threshold_voltage -0.004 to -0.463 |
+| hold_rising (mirror hold_falling) | fall_constraint | 320 by 40 ps | -33.376, -25.956 | 6.825, 7.069 | 6.810, 7.056 | 6.880, 7.912 | nominal, Monte Carlo sigma | NM10 threshold_voltage +6.164 to +6.545; NM0 threshold_voltage +0.071 to -1.279; NM2 threshold_voltage -2.084 to -1.707 |
 
-28 of 64 rows hold a figure that differs by more than 10 %.
+29 of 64 rows hold a figure that differs by more than 10 %.
 
 ## Transistors kept by the charge screen
 
@@ -323,7 +323,7 @@ The least and most of the 16 transistors kept at the compared points of each arc
 | setup_rising rise_constraint | 8 to 16 | none |
 | setup_rising fall_constraint | 11 to 16 | none |
 | hold_rising rise_constraint | 14 to 16 | none |
-| hold_rising fall_constraint | 13 to 16 | none |
+| hold_rising fall_constraint | 12 to 16 | none |
 
 ## Setup and hold
 
@@ -333,7 +333,7 @@ The constraint t0 is the committed NLDM value. Sensitivities come from the impli
 |---|---|---|---|---|---|---|---|---|---|---|
 | setup rise | setup_rising rise_constraint | 5 by 5 ps | 10.283 | 0.766 | 0.765 | -0.10 % | 0.781 (200) | 0.644 to 0.977 | 0 | pass |
 | setup rise | setup_rising rise_constraint | 5 by 320 ps | 22.205 | 7.890 | 7.865 | -0.31 % | 7.769 (200) | 6.411 to 9.723 | 0 | pass |
-| setup rise | setup_rising rise_constraint | 320 by 5 ps | 46.537 | 7.353 | 7.322 | -0.41 % | 7.073 (200) | 5.836 to 8.852 | 0 | pass |
+| setup rise | setup_rising rise_constraint | 320 by 5 ps | 46.537 | 7.353 | 7.322 | -0.41 % | 7.073 (200) | 5.836 to 8.852 | 0 | MISS |
 | setup rise | setup_rising rise_constraint | 320 by 320 ps | 25.262 | 10.645 | 10.608 | -0.35 % | 10.052 (200) | 8.294 to 12.580 | 0 | MISS |
 | setup rise | setup_rising rise_constraint | 40 by 40 ps | 13.802 | 1.630 | 1.615 | -0.92 % | 1.737 (200) | 1.433 to 2.173 | 0 | MISS |
 | setup rise | setup_rising rise_constraint | 320 by 40 ps | 39.429 | 7.421 | 7.390 | -0.42 % | 8.003 (200) | 6.604 to 10.016 | 0 | MISS |
@@ -341,20 +341,20 @@ The constraint t0 is the committed NLDM value. Sensitivities come from the impli
 | setup fall | setup_rising fall_constraint | 5 by 320 ps | -36.953 | 8.821 | 8.787 | -0.39 % | 9.602 (200) | 7.923 to 12.017 | 0 | MISS |
 | setup fall | setup_rising fall_constraint | 320 by 5 ps | 49.442 | 7.382 | 7.359 | -0.32 % | 7.105 (200) | 5.863 to 8.892 | 0 | MISS |
 | setup fall | setup_rising fall_constraint | 320 by 320 ps | 0.443 | 11.641 | 11.615 | -0.22 % | 12.069 (200) | 9.958 to 15.104 | 0 | MISS |
-| setup fall | setup_rising fall_constraint | 40 by 40 ps | 2.979 | 1.992 | 1.983 | -0.48 % | 2.178 (200) | 1.797 to 2.726 | 0 | pass |
+| setup fall | setup_rising fall_constraint | 40 by 40 ps | 2.979 | 1.992 | 1.983 | -0.48 % | 2.178 (200) | 1.797 to 2.726 | 0 | MISS |
 | setup fall | setup_rising fall_constraint | 320 by 40 ps | 38.779 | 7.502 | 7.479 | -0.31 % | 6.826 (200) | 5.632 to 8.543 | 0 | MISS |
-| hold rise | hold_rising rise_constraint | 5 by 5 ps | -6.718 | 0.533 | 0.532 | -0.11 % | 0.574 (200) | 0.474 to 0.719 | 0 | pass |
-| hold rise | hold_rising rise_constraint | 5 by 320 ps | 7.506 | 8.465 | 8.437 | -0.32 % | 8.161 (200) | 6.734 to 10.213 | 0 | pass |
-| hold rise | hold_rising rise_constraint | 320 by 5 ps | -36.793 | 7.193 | 7.178 | -0.20 % | 7.612 (200) | 6.281 to 9.526 | 0 | pass |
-| hold rise | hold_rising rise_constraint | 320 by 320 ps | -16.017 | 10.919 | 10.881 | -0.35 % | 11.541 (200) | 9.523 to 14.443 | 0 | pass |
-| hold rise | hold_rising rise_constraint | 40 by 40 ps | -9.334 | 1.699 | 1.689 | -0.59 % | 1.745 (200) | 1.440 to 2.183 | 0 | pass |
-| hold rise | hold_rising rise_constraint | 320 by 40 ps | -30.436 | 7.286 | 7.271 | -0.21 % | 7.335 (200) | 6.053 to 9.180 | 0 | pass |
-| hold fall | hold_rising fall_constraint | 5 by 5 ps | -0.491 | 0.871 | 0.866 | -0.59 % | 0.860 (200) | 0.710 to 1.076 | 0 | MISS |
-| hold fall | hold_rising fall_constraint | 5 by 320 ps | 40.632 | 8.861 | 8.822 | -0.44 % | 8.441 (200) | 6.965 to 10.563 | 0 | pass |
-| hold fall | hold_rising fall_constraint | 320 by 5 ps | -39.086 | 6.984 | 6.973 | -0.16 % | 6.645 (200) | 5.483 to 8.316 | 0 | pass |
-| hold fall | hold_rising fall_constraint | 320 by 320 ps | 8.451 | 11.461 | 11.399 | -0.54 % | 11.538 (200) | 9.520 to 14.439 | 0 | pass |
-| hold fall | hold_rising fall_constraint | 40 by 40 ps | 1.410 | 1.833 | 1.821 | -0.68 % | 1.805 (200) | 1.490 to 2.259 | 0 | pass |
-| hold fall | hold_rising fall_constraint | 320 by 40 ps | -28.749 | 7.082 | 7.069 | -0.19 % | 7.929 (200) | 6.542 to 9.923 | 0 | pass |
+| hold rise | hold_rising rise_constraint | 5 by 5 ps | -6.667 | 0.533 | 0.533 | -0.11 % | 0.575 (200) | 0.475 to 0.720 | 0 | pass |
+| hold rise | hold_rising rise_constraint | 5 by 320 ps | 7.586 | 8.462 | 8.434 | -0.33 % | 8.161 (200) | 6.734 to 10.213 | 0 | pass |
+| hold rise | hold_rising rise_constraint | 320 by 5 ps | -36.748 | 7.183 | 7.169 | -0.20 % | 7.602 (200) | 6.273 to 9.514 | 0 | pass |
+| hold rise | hold_rising rise_constraint | 320 by 320 ps | -15.960 | 10.914 | 10.876 | -0.35 % | 11.535 (200) | 9.518 to 14.436 | 0 | MISS |
+| hold rise | hold_rising rise_constraint | 40 by 40 ps | -9.246 | 1.700 | 1.691 | -0.58 % | 1.747 (200) | 1.441 to 2.186 | 0 | pass |
+| hold rise | hold_rising rise_constraint | 320 by 40 ps | -30.394 | 7.274 | 7.259 | -0.21 % | 7.327 (200) | 6.046 to 9.169 | 0 | pass |
+| hold fall | hold_rising fall_constraint | 5 by 5 ps | 0.510 | 0.819 | 0.813 | -0.71 % | 0.803 (200) | 0.662 to 1.004 | 0 | pass |
+| hold fall | hold_rising fall_constraint | 5 by 320 ps | 41.451 | 8.862 | 8.826 | -0.42 % | 8.433 (200) | 6.958 to 10.553 | 0 | pass |
+| hold fall | hold_rising fall_constraint | 320 by 5 ps | -36.149 | 6.970 | 6.959 | -0.17 % | 6.627 (200) | 5.468 to 8.294 | 0 | MISS |
+| hold fall | hold_rising fall_constraint | 320 by 320 ps | 10.821 | 11.495 | 11.433 | -0.54 % | 11.621 (200) | 9.589 to 14.543 | 0 | MISS |
+| hold fall | hold_rising fall_constraint | 40 by 40 ps | 2.612 | 1.852 | 1.838 | -0.73 % | 1.816 (200) | 1.498 to 2.272 | 0 | pass |
+| hold fall | hold_rising fall_constraint | 320 by 40 ps | -25.956 | 7.069 | 7.056 | -0.20 % | 7.912 (200) | 6.528 to 9.901 | 0 | pass |
 
 ### Constraint class bounds
 
@@ -362,8 +362,8 @@ The constraint t0 is the committed NLDM value. Sensitivities come from the impli
 |---|---|---|---|---|---|
 | setup rise | 2.143 | 200 | 3.64e-05 | 1374 | setup_rising rise_constraint 320 by 320 ps |
 | setup fall | 2.573 | 200 | 3.64e-05 | 1374 | setup_rising fall_constraint 320 by 320 ps |
-| hold rise | 2.460 | 200 | 3.64e-05 | 1374 | hold_rising rise_constraint 320 by 320 ps |
-| hold fall | 2.459 | 200 | 3.64e-05 | 1374 | hold_rising fall_constraint 320 by 320 ps |
+| hold rise | 2.459 | 200 | 3.64e-05 | 1374 | hold_rising rise_constraint 320 by 320 ps |
+| hold fall | 2.477 | 200 | 3.64e-05 | 1374 | hold_rising fall_constraint 320 by 320 ps |
 
 ### Constraint runs and steps
 
@@ -383,18 +383,18 @@ Runs of each method at a point as it would need them on its own. Shrunk counts t
 | setup_rising fall_constraint | 320 by 320 ps | 1445, 1121, 2763 | 0, 64, 0 | 0, 45, 0 | 0.03125 (unsettled) | 15 | threshold_voltage, fin_thickness, mobility |
 | setup_rising fall_constraint | 40 by 40 ps | 1414, 959, 2138 | 0, 64, 0 | 0, 39, 0 | 0.5 (unsettled) | 13 | threshold_voltage, mobility, fin_thickness |
 | setup_rising fall_constraint | 320 by 40 ps | 1437, 1180, 2640 | 0, 64, 0 | 0, 48, 0 | 0.5 (unsettled) | 16 | threshold_voltage, mobility, fin_thickness |
-| hold_rising rise_constraint | 5 by 5 ps | 147, 154, 1545 | 4, 0, 0 | 4, 0, 0 | 0.125 | 14 | threshold_voltage, gate_length, mobility, fin_thickness |
-| hold_rising rise_constraint | 5 by 320 ps | 191, 157, 1325 | 7, 1, 0 | 5, 1, 0 | 0.25 | 15 | threshold_voltage, fin_thickness |
+| hold_rising rise_constraint | 5 by 5 ps | 147, 154, 1529 | 4, 0, 0 | 4, 0, 0 | 0.125 | 14 | threshold_voltage, gate_length, mobility, fin_thickness |
+| hold_rising rise_constraint | 5 by 320 ps | 189, 157, 1328 | 7, 1, 0 | 5, 1, 0 | 0.25 | 15 | threshold_voltage, fin_thickness |
 | hold_rising rise_constraint | 320 by 5 ps | 149, 141, 1246 | 4, 0, 0 | 4, 0, 0 | 0.5 | 15 | threshold_voltage, fin_thickness, gate_length |
-| hold_rising rise_constraint | 320 by 320 ps | 227, 198, 1357 | 12, 2, 0 | 8, 2, 0 | 0.25 | 16 | threshold_voltage, fin_thickness |
-| hold_rising rise_constraint | 40 by 40 ps | 165, 154, 1142 | 7, 0, 0 | 6, 0, 0 | 0.125 | 14 | threshold_voltage, fin_thickness, gate_length |
-| hold_rising rise_constraint | 320 by 40 ps | 185, 183, 1277 | 8, 1, 0 | 7, 1, 0 | 0.25 | 15 | threshold_voltage, fin_thickness, gate_length |
-| hold_rising fall_constraint | 5 by 5 ps | 155, 138, 1597 | 5, 0, 0 | 5, 0, 0 | 0.125 | 14 | threshold_voltage, mobility, gate_length |
-| hold_rising fall_constraint | 5 by 320 ps | 210, 170, 1587 | 10, 1, 0 | 7, 1, 0 | 0.125 | 14 | threshold_voltage, fin_thickness |
-| hold_rising fall_constraint | 320 by 5 ps | 153, 149, 1241 | 6, 0, 0 | 6, 0, 0 | 0.5 | 16 | threshold_voltage, mobility, gate_length |
-| hold_rising fall_constraint | 320 by 320 ps | 229, 188, 1352 | 13, 2, 0 | 9, 2, 0 | 0.25 | 15 | threshold_voltage, fin_thickness |
-| hold_rising fall_constraint | 40 by 40 ps | 171, 155, 1115 | 9, 0, 0 | 8, 0, 0 | 0.125 | 13 | threshold_voltage, mobility, gate_length |
-| hold_rising fall_constraint | 320 by 40 ps | 155, 151, 1263 | 7, 0, 0 | 7, 0, 0 | 0.5 | 16 | threshold_voltage, mobility, gate_length |
+| hold_rising rise_constraint | 320 by 320 ps | 227, 199, 1356 | 12, 2, 0 | 8, 2, 0 | 0.25 | 16 | threshold_voltage, fin_thickness |
+| hold_rising rise_constraint | 40 by 40 ps | 167, 157, 1139 | 8, 0, 0 | 7, 0, 0 | 0.125 | 14 | threshold_voltage, fin_thickness, gate_length |
+| hold_rising rise_constraint | 320 by 40 ps | 185, 183, 1280 | 8, 1, 0 | 7, 1, 0 | 0.25 | 15 | threshold_voltage, fin_thickness, gate_length |
+| hold_rising fall_constraint | 5 by 5 ps | 1100, 698, 1376 | 0, 64, 0 | 0, 36, 0 | 0.03125 (unsettled) | 12 | threshold_voltage, mobility, gate_length |
+| hold_rising fall_constraint | 5 by 320 ps | 210, 170, 1561 | 10, 1, 0 | 7, 1, 0 | 0.125 | 14 | threshold_voltage, fin_thickness |
+| hold_rising fall_constraint | 320 by 5 ps | 189, 191, 1244 | 10, 1, 0 | 9, 1, 0 | 0.25 | 16 | threshold_voltage, mobility, gate_length |
+| hold_rising fall_constraint | 320 by 320 ps | 231, 191, 1356 | 13, 2, 0 | 9, 2, 0 | 0.25 | 15 | threshold_voltage, fin_thickness |
+| hold_rising fall_constraint | 40 by 40 ps | 173, 150, 1095 | 10, 0, 0 | 9, 0, 0 | 0.125 | 12 | threshold_voltage, mobility, gate_length |
+| hold_rising fall_constraint | 320 by 40 ps | 191, 187, 1262 | 10, 1, 0 | 9, 1, 0 | 0.25 | 15 | threshold_voltage, mobility, gate_length |
 
 ### The screen on both sides of the cliff
 
@@ -414,18 +414,18 @@ The charge screen keeps a transistor whose channel charge reaches the fraction o
 | setup_rising fall_constraint | 320 by 320 ps | 0.443 | 0.343 | 5 | 15 | 15 | none | 1116 | 1121 | -0.22 % | -0.22 % |
 | setup_rising fall_constraint | 40 by 40 ps | 2.979 | 2.929 | 6 | 13 | 13 | none | 953 | 959 | -0.48 % | -0.48 % |
 | setup_rising fall_constraint | 320 by 40 ps | 38.779 | 38.729 | 6 | 16 | 16 | none | 1174 | 1180 | -0.31 % | -0.31 % |
-| hold_rising rise_constraint | 5 by 5 ps | -6.718 | -10.318 | 10 | 11 | 14 | NM4 NM5 NM14 | 120 | 154 | -0.42 % | -0.11 % |
-| hold_rising rise_constraint | 5 by 320 ps | 7.506 | 2.006 | 11 | 12 | 15 | NM4 NM5 NM14 | 134 | 157 | -0.33 % | -0.32 % |
-| hold_rising rise_constraint | 320 by 5 ps | -36.793 | -46.493 | 13 | 12 | 15 | NM4 NM5 NM14 | 110 | 141 | -0.22 % | -0.20 % |
-| hold_rising rise_constraint | 320 by 320 ps | -16.017 | -24.917 | 12 | 13 | 16 | NM4 NM5 NM14 | 174 | 198 | -0.36 % | -0.35 % |
-| hold_rising rise_constraint | 40 by 40 ps | -9.334 | -13.334 | 10 | 11 | 14 | NM4 NM5 NM14 | 126 | 154 | -0.64 % | -0.59 % |
-| hold_rising rise_constraint | 320 by 40 ps | -30.436 | -39.386 | 13 | 12 | 15 | NM4 NM5 NM14 | 152 | 183 | -0.23 % | -0.21 % |
-| hold_rising fall_constraint | 5 by 5 ps | -0.491 | -4.991 | 10 | 9 | 14 | NM1 NM6 NM12 NM13 NM14 | 98 | 138 | -1.12 % | -0.59 % |
-| hold_rising fall_constraint | 5 by 320 ps | 40.632 | 37.582 | 9 | 10 | 14 | NM6 NM12 NM13 NM14 | 145 | 170 | -0.44 % | -0.44 % |
-| hold_rising fall_constraint | 320 by 5 ps | -39.086 | -49.486 | 13 | 11 | 16 | NM6 NM8 NM12 NM13 NM14 | 106 | 149 | -0.23 % | -0.16 % |
-| hold_rising fall_constraint | 320 by 320 ps | 8.451 | -0.449 | 12 | 11 | 15 | NM6 NM12 NM13 NM14 | 160 | 188 | -0.56 % | -0.54 % |
-| hold_rising fall_constraint | 40 by 40 ps | 1.410 | -2.990 | 11 | 8 | 13 | NM3 NM6 NM12 NM13 NM14 | 114 | 155 | -0.86 % | -0.68 % |
-| hold_rising fall_constraint | 320 by 40 ps | -28.749 | -38.799 | 13 | 11 | 16 | NM6 NM8 NM12 NM13 NM14 | 108 | 151 | -0.24 % | -0.19 % |
+| hold_rising rise_constraint | 5 by 5 ps | -6.667 | -10.067 | 10 | 11 | 14 | NM4 NM5 NM14 | 120 | 154 | -0.42 % | -0.11 % |
+| hold_rising rise_constraint | 5 by 320 ps | 7.586 | 2.286 | 11 | 12 | 15 | NM4 NM5 NM14 | 134 | 157 | -0.33 % | -0.33 % |
+| hold_rising rise_constraint | 320 by 5 ps | -36.748 | -46.048 | 13 | 12 | 15 | NM4 NM5 NM14 | 110 | 141 | -0.22 % | -0.20 % |
+| hold_rising rise_constraint | 320 by 320 ps | -15.960 | -24.560 | 13 | 13 | 16 | NM4 NM5 NM14 | 174 | 199 | -0.36 % | -0.35 % |
+| hold_rising rise_constraint | 40 by 40 ps | -9.246 | -13.046 | 11 | 11 | 14 | NM4 NM5 NM14 | 128 | 157 | -0.64 % | -0.58 % |
+| hold_rising rise_constraint | 320 by 40 ps | -30.394 | -38.944 | 13 | 12 | 15 | NM4 NM5 NM14 | 152 | 183 | -0.23 % | -0.21 % |
+| hold_rising fall_constraint | 5 by 5 ps | 0.510 | -2.540 | 9 | 9 | 12 | NM6 NM12 NM13 | 535 | 698 | -1.05 % | -0.71 % |
+| hold_rising fall_constraint | 5 by 320 ps | 41.451 | 38.651 | 9 | 11 | 14 | NM6 NM12 NM13 | 151 | 170 | -0.42 % | -0.42 % |
+| hold_rising fall_constraint | 320 by 5 ps | -36.149 | -44.799 | 13 | 12 | 16 | NM6 NM8 NM12 NM13 | 154 | 191 | -0.21 % | -0.17 % |
+| hold_rising fall_constraint | 320 by 320 ps | 10.821 | 2.721 | 13 | 11 | 15 | NM6 NM12 NM13 NM14 | 162 | 191 | -0.57 % | -0.54 % |
+| hold_rising fall_constraint | 40 by 40 ps | 2.612 | -0.788 | 10 | 8 | 12 | NM6 NM12 NM13 NM14 | 116 | 150 | -0.83 % | -0.73 % |
+| hold_rising fall_constraint | 320 by 40 ps | -25.956 | -34.306 | 13 | 11 | 15 | NM6 NM12 NM13 NM14 | 150 | 187 | -0.24 % | -0.20 % |
 
 ### Constraint playback
 
@@ -445,67 +445,24 @@ The sensitivity model's linear prediction of each sample against its searched va
 | setup_rising fall_constraint | 320 by 320 ps | 4.313 | 2.000 | 0.085 | 2.859 | 2.000 | 0.067 |
 | setup_rising fall_constraint | 40 by 40 ps | 2.772 | 2.000 | 0.327 | 2.156 | 2.000 | 0.228 |
 | setup_rising fall_constraint | 320 by 40 ps | 4.601 | 2.000 | 0.181 | 2.825 | 2.000 | 0.115 |
-| hold_rising rise_constraint | 5 by 5 ps | 0.166 | 2.000 | 0.058 | 0.127 | 2.000 | 0.052 |
-| hold_rising rise_constraint | 5 by 320 ps | 1.719 | 2.000 | 0.041 | 1.562 | 2.000 | 0.035 |
-| hold_rising rise_constraint | 320 by 5 ps | 1.380 | 2.000 | 0.046 | 0.953 | 2.000 | 0.034 |
-| hold_rising rise_constraint | 320 by 320 ps | 2.323 | 2.000 | 0.045 | 2.258 | 2.000 | 0.042 |
-| hold_rising rise_constraint | 40 by 40 ps | 0.192 | 2.000 | 0.031 | 0.179 | 2.000 | 0.023 |
-| hold_rising rise_constraint | 320 by 40 ps | 1.538 | 2.000 | 0.051 | 1.057 | 2.000 | 0.035 |
-| hold_rising fall_constraint | 5 by 5 ps | 0.337 | 2.000 | 0.084 | 0.275 | 2.000 | 0.070 |
-| hold_rising fall_constraint | 5 by 320 ps | 1.670 | 2.000 | 0.060 | 1.333 | 2.002 | 0.044 |
-| hold_rising fall_constraint | 320 by 5 ps | 2.043 | 2.068 | 0.062 | 1.661 | 2.068 | 0.051 |
-| hold_rising fall_constraint | 320 by 320 ps | 2.597 | 2.000 | 0.038 | 2.535 | 2.000 | 0.036 |
-| hold_rising fall_constraint | 40 by 40 ps | 0.164 | 2.000 | 0.029 | 0.146 | 2.000 | 0.024 |
-| hold_rising fall_constraint | 320 by 40 ps | 1.937 | 2.353 | 0.052 | 1.475 | 2.000 | 0.039 |
+| hold_rising rise_constraint | 5 by 5 ps | 0.165 | 2.000 | 0.059 | 0.129 | 2.000 | 0.053 |
+| hold_rising rise_constraint | 5 by 320 ps | 1.702 | 2.000 | 0.041 | 1.557 | 2.000 | 0.035 |
+| hold_rising rise_constraint | 320 by 5 ps | 1.366 | 2.000 | 0.046 | 0.944 | 2.000 | 0.034 |
+| hold_rising rise_constraint | 320 by 320 ps | 2.352 | 2.000 | 0.045 | 2.242 | 2.000 | 0.042 |
+| hold_rising rise_constraint | 40 by 40 ps | 0.191 | 2.000 | 0.030 | 0.173 | 2.000 | 0.024 |
+| hold_rising rise_constraint | 320 by 40 ps | 1.518 | 2.000 | 0.050 | 1.041 | 2.000 | 0.035 |
+| hold_rising fall_constraint | 5 by 5 ps | 0.256 | 2.000 | 0.066 | 0.193 | 2.000 | 0.062 |
+| hold_rising fall_constraint | 5 by 320 ps | 1.637 | 2.000 | 0.058 | 1.368 | 2.053 | 0.045 |
+| hold_rising fall_constraint | 320 by 5 ps | 2.009 | 2.000 | 0.060 | 1.690 | 2.000 | 0.050 |
+| hold_rising fall_constraint | 320 by 320 ps | 2.606 | 2.000 | 0.039 | 2.569 | 2.000 | 0.036 |
+| hold_rising fall_constraint | 40 by 40 ps | 0.165 | 2.000 | 0.025 | 0.137 | 2.000 | 0.023 |
+| hold_rising fall_constraint | 320 by 40 ps | 1.921 | 2.197 | 0.051 | 1.430 | 2.000 | 0.039 |
 
 ### Where the constraint model breaks
 
-At every compared constraint point the model gains second-order terms, with P in sigma units: t = t0 + sum C P + 1/2 sum H_ab P_a P_b over a chosen set of pairs. H_aa = (t(+2) + t(-2) - 2 t0) / 4 comes from direct searches at plus and minus 2 sigma of pair a, and H_ab = (t(+2, +2) - t(+2, 0) - t(0, +2) + t0) / 4 from one more search with both pairs at plus 2 sigma. Those searches start from the second-order prediction and stop at 0.01 ps, and t0 is searched again at that tolerance for the differences. The fitted surface is a least-squares quadratic on designed runs of its own seed. No term reads a Monte Carlo sample. The second-order sigma is sqrt(sum (C s)^2 + tr(H^2) / 2), its mean shift tr(H) / 2 and its skewness (3 g'Hg + tr(H^3)) / sigma^3 with g = C s. The mean shift is compared with the samples' nonlinear mean, the mean of t - t0 - sum C P, and the skewness with the samples' own, each with a 95 % normal interval for reading (no check uses them). Runs count every run of the candidate's searches as it would need them alone, with the searches in parentheses. This cell's record holds no constraint sigma table, because its written constraint sigma is to be the chosen model's own at every grid point, which is not built. The figures below judge the model at the compared points only.
+At every compared constraint point the model gains second-order terms, with P in sigma units: t = t0 + c + sum g P + 1/2 sum H_ab P_a P_b, the second sum over the pairs of largest |C s|. A candidate fits c, g and H over those pairs by least squares on designed runs drawn from the fit seed 20261223, 2 runs for each unknown, and every other pair keeps g = C s. The diagonal candidates add H_aa = (t(+2) + t(-2) - 2 t0) / 4 for every other pair of |C s| at least 0.1 ps, from direct searches at plus and minus 2 sigma. Every search and designed run stops at 0.01 ps, and t0 is searched again at that tolerance for the differences. No term reads a Monte Carlo sample. The second-order sigma is sqrt(g'g + tr(H^2) / 2), its mean shift c + tr(H) / 2 and its skewness (3 g'Hg + tr(H^3)) / sigma^3. The mean shift is compared with the samples' nonlinear mean, the mean of t - t0 - sum C P, and the skewness with the samples' own, each with a 95 % normal interval for reading (no check uses them). Runs count every run of the candidate's searches as it would need them alone, with the searches in parentheses. This cell's record holds no constraint sigma table, because its written constraint sigma is to be the chosen model's own at every grid point, which is not built. The figures below judge the model at the compared points only.
 
-| candidate | terms |
-|---|---|
-| top8 | diagonal and mixed terms among the 8 pairs of largest |C s| |
-| top12 | diagonal and mixed terms among the 12 pairs of largest |C s| |
-| threshold_kept | diagonal and mixed terms among the threshold voltages of every kept transistor |
-| diagonal_kept | the diagonal of every kept pair and of the 8 pairs of largest |C s|, with mixed terms among those 8 |
-| fitted8 | a quadratic surface in the 8 pairs of largest |C s|, fitted by least squares on designed runs (twice as many as its 45 unknowns) |
-| held8 | the constant and the second-order terms of the 8 pairs of largest |C s|, fitted by least squares on the designed runs of fitted8 with the first-order terms held at the full method's C s (37 unknowns) |
-
-#### Every candidate at the scored points
-
-| arc | point | model | worst error (ps) | RMS residual over sigma | sigma (against first order) | mean shift (ps) | skewness | runs (searches) | samples' nonlinear mean (ps) | samples' skewness | Monte Carlo runs |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-
-The rule: the cheapest candidate that plays back within the limit at every compared point wins, as long as it costs fewer runs than the Monte Carlo at that point. Candidates that pass at every scored point, cheapest first: none. The rule picks no candidate from what was built; config/grids.toml names fitted8.
-
-#### The chosen model (fitted8) at every compared point
-
-| arc | point | linear worst error (ps) | worst error (ps) | limit (ps) | RMS residual over sigma | sigma (against first order) | mean shift (ps) | skewness | runs (searches) | samples' nonlinear mean (ps) | samples' skewness | Monte Carlo runs |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| setup_rising rise_constraint | 5 by 5 ps | 1.731 | 0.980 pass | 2.000 | 0.277 | 0.770 (+0.53 %) | +0.278 | +0.441 | 936 (91) | +0.333 (+0.295 to +0.371) | +0.438 (+0.101 to +0.775) | 2275 |
-| setup_rising rise_constraint | 5 by 320 ps | 1.111 | 0.779 pass | 2.000 | 0.028 | 7.929 (+0.50 %) | -0.013 | -0.017 | 491 (91) | +0.006 (-0.028 to +0.039) | +0.167 (-0.170 to +0.504) | 1143 |
-| setup_rising rise_constraint | 320 by 5 ps | 3.016 | 1.273 pass | 2.040 | 0.056 | 7.356 (+0.04 %) | +0.744 | +0.066 | 1187 (91) | +0.750 (+0.661 to +0.839) | -0.091 (-0.428 to +0.246) | 3023 |
-| setup_rising rise_constraint | 320 by 320 ps | 9.273 | 7.417 MISS | 2.000 | 0.151 | 10.706 (+0.57 %) | +0.590 | +0.013 | 852 (91) | +1.118 (+0.893 to +1.344) | +0.066 (-0.271 to +0.403) | 2112 |
-| setup_rising rise_constraint | 40 by 40 ps | 2.675 | 0.885 pass | 2.000 | 0.127 | 1.651 (+1.27 %) | +0.123 | +0.003 | 761 (91) | +0.200 (+0.136 to +0.263) | +0.087 (-0.250 to +0.424) | 1411 |
-| setup_rising rise_constraint | 320 by 40 ps | 4.801 | 2.347 MISS | 2.000 | 0.060 | 7.425 (+0.05 %) | +0.699 | +0.063 | 1175 (91) | +0.829 (+0.729 to +0.929) | +0.130 (-0.207 to +0.467) | 2948 |
-| setup_rising fall_constraint | 5 by 5 ps | 2.570 | 1.494 pass | 2.000 | 0.303 | 1.461 (+4.81 %) | +0.533 | +0.454 | 803 (91) | +0.624 (+0.545 to +0.704) | +0.532 (+0.195 to +0.869) | 1875 |
-| setup_rising fall_constraint | 5 by 320 ps | 2.205 | 2.218 MISS | 2.000 | 0.041 | 8.845 (+0.27 %) | -0.322 | -0.052 | 634 (91) | -0.092 (-0.155 to -0.029) | -0.021 (-0.358 to +0.316) | 1994 |
-| setup_rising fall_constraint | 320 by 5 ps | 7.117 | 3.628 MISS | 2.000 | 0.127 | 7.265 (-1.58 %) | +0.944 | +0.098 | 993 (91) | +0.944 (+0.774 to +1.114) | +0.094 (-0.243 to +0.431) | 2561 |
-| setup_rising fall_constraint | 320 by 320 ps | 4.313 | 3.315 MISS | 2.000 | 0.056 | 11.636 (-0.04 %) | +0.272 | -0.010 | 1021 (91) | +0.444 (+0.316 to +0.572) | -0.034 (-0.371 to +0.303) | 2763 |
-| setup_rising fall_constraint | 40 by 40 ps | 2.772 | 1.382 pass | 2.000 | 0.176 | 1.992 (-0.01 %) | +0.427 | +0.093 | 876 (91) | +0.483 (+0.410 to +0.556) | +0.002 (-0.335 to +0.339) | 2138 |
-| setup_rising fall_constraint | 320 by 40 ps | 4.601 | 1.553 pass | 2.000 | 0.079 | 7.340 (-2.16 %) | +0.903 | +0.105 | 947 (91) | +0.839 (+0.713 to +0.965) | +0.217 (-0.120 to +0.554) | 2640 |
-| hold_rising rise_constraint | 5 by 5 ps | 0.166 | 0.069 pass | 2.000 | 0.040 | 0.538 (+0.89 %) | -0.022 | -0.114 | 463 (91) | -0.012 (-0.016 to -0.007) | +0.039 (-0.298 to +0.376) | 1545 |
-| hold_rising rise_constraint | 5 by 320 ps | 1.719 | 0.321 pass | 2.000 | 0.012 | 8.507 (+0.49 %) | +0.211 | +0.038 | 647 (91) | +0.146 (+0.104 to +0.188) | -0.311 (-0.648 to +0.026) | 1325 |
-| hold_rising rise_constraint | 320 by 5 ps | 1.380 | 0.197 pass | 2.000 | 0.006 | 7.209 (+0.23 %) | -0.211 | -0.053 | 562 (91) | -0.221 (-0.258 to -0.183) | +0.004 (-0.333 to +0.341) | 1246 |
-| hold_rising rise_constraint | 320 by 320 ps | 2.323 | 0.525 pass | 2.000 | 0.011 | 10.942 (+0.21 %) | -0.084 | -0.004 | 608 (91) | -0.143 (-0.213 to -0.074) | +0.065 (-0.272 to +0.402) | 1357 |
-| hold_rising rise_constraint | 40 by 40 ps | 0.192 | 0.084 pass | 2.000 | 0.012 | 1.691 (-0.45 %) | -0.030 | +0.017 | 482 (91) | -0.033 (-0.039 to -0.027) | -0.045 (-0.382 to +0.292) | 1142 |
-| hold_rising rise_constraint | 320 by 40 ps | 1.538 | 0.260 pass | 2.000 | 0.009 | 7.295 (+0.12 %) | -0.235 | -0.052 | 578 (91) | -0.245 (-0.284 to -0.206) | +0.124 (-0.213 to +0.461) | 1277 |
-| hold_rising fall_constraint | 5 by 5 ps | 0.337 | 0.129 pass | 2.000 | 0.041 | 0.881 (+1.22 %) | -0.027 | -0.140 | 463 (91) | -0.036 (-0.045 to -0.028) | -0.185 (-0.522 to +0.152) | 1597 |
-| hold_rising fall_constraint | 5 by 320 ps | 1.670 | 0.683 pass | 2.586 | 0.014 | 8.872 (+0.13 %) | +0.307 | +0.054 | 666 (91) | +0.313 (+0.258 to +0.368) | +0.113 (-0.224 to +0.450) | 1587 |
-| hold_rising fall_constraint | 320 by 5 ps | 2.043 | 0.823 pass | 2.068 | 0.017 | 7.004 (+0.28 %) | -0.191 | -0.047 | 551 (91) | -0.219 (-0.267 to -0.171) | -0.331 (-0.668 to +0.006) | 1241 |
-| hold_rising fall_constraint | 320 by 320 ps | 2.597 | 0.515 pass | 2.000 | 0.012 | 11.487 (+0.22 %) | +0.134 | +0.022 | 636 (91) | +0.123 (+0.064 to +0.181) | +0.164 (-0.173 to +0.501) | 1352 |
-| hold_rising fall_constraint | 40 by 40 ps | 0.164 | 0.120 pass | 2.000 | 0.019 | 1.836 (+0.14 %) | -0.018 | +0.012 | 477 (91) | -0.024 (-0.030 to -0.017) | +0.038 (-0.299 to +0.375) | 1115 |
-| hold_rising fall_constraint | 320 by 40 ps | 1.937 | 0.540 pass | 2.000 | 0.013 | 7.108 (+0.36 %) | -0.214 | -0.045 | 572 (91) | -0.259 (-0.304 to -0.215) | -0.007 (-0.344 to +0.330) | 1263 |
+No second-order model was built at this cell's compared points. The model is chosen on DFFHQNx1_ASAP7_75t_R, and config/grids.toml names none yet.
 
 ### Thinning the constraint sigma grid
 
@@ -517,10 +474,10 @@ The written sigma table (7 by 7) and the same table on every other index (5, 20,
 | setup_rising rise_constraint | 240 by 240 ps | 8.145 | not written (left out at characterisation) | | | | |
 | setup_rising fall_constraint | 28 by 28 ps | 1.653 | not written (left out at characterisation) | | | | |
 | setup_rising fall_constraint | 240 by 240 ps | 9.018 | not written (left out at characterisation) | | | | |
-| hold_rising rise_constraint | 28 by 28 ps | 1.235 | not written (left out at characterisation) | | | | |
-| hold_rising rise_constraint | 240 by 240 ps | 8.406 | not written (left out at characterisation) | | | | |
-| hold_rising fall_constraint | 28 by 28 ps | 1.391 | not written (left out at characterisation) | | | | |
-| hold_rising fall_constraint | 240 by 240 ps | 8.852 | not written (left out at characterisation) | | | | |
+| hold_rising rise_constraint | 28 by 28 ps | 1.239 | not written (left out at characterisation) | | | | |
+| hold_rising rise_constraint | 240 by 240 ps | 8.397 | not written (left out at characterisation) | | | | |
+| hold_rising fall_constraint | 28 by 28 ps | 1.381 | not written (left out at characterisation) | | | | |
+| hold_rising fall_constraint | 240 by 240 ps | 8.880 | not written (left out at characterisation) | | | | |
 
 ## Control-variate Monte Carlo
 
@@ -553,7 +510,7 @@ For delay tables the interval is reported and does not gate yet (design review C
 | CLK_Q | fall_transition | 320 ps 46.08 fF | 200 | 11.226 | 11.020 to 11.429 | 10.787 to 11.649 | 11.055 (-1.52 %) | 11.055 (-1.52 %) |
 | CLK_Q | fall_transition | 40 ps 5.76 fF | 200 | 1.457 | 1.419 to 1.495 | 1.375 to 1.535 | 1.426 (-2.17 %) | 1.426 (-2.17 %) |
 | D_Q | cell_rise | 5 ps 0.72 fF | 200 | 0.772 | 0.763 to 0.781 | 0.753 to 0.790 | 0.763 (-1.16 %) | 0.763 (-1.16 %) |
-| D_Q | cell_rise | 5 ps 46.08 fF | 200 | 8.934 | 8.790 to 9.076 | 8.628 to 9.231 | 8.970 (+0.40 %) | 8.955 (+0.23 %) |
+| D_Q | cell_rise | 5 ps 46.08 fF | 200 | 8.934 | 8.790 to 9.076 | 8.627 to 9.231 | 8.970 (+0.40 %) | 8.955 (+0.23 %) |
 | D_Q | cell_rise | 320 ps 0.72 fF | 200 | 7.492 | 7.443 to 7.540 | 7.389 to 7.594 | 7.498 (+0.08 %) | 7.480 (-0.16 %) |
 | D_Q | cell_rise | 320 ps 46.08 fF | 200 | 11.904 | 11.734 to 12.073 | 11.542 to 12.256 | 11.851 (-0.45 %) | 11.851 (-0.45 %) |
 | D_Q | cell_rise | 40 ps 5.76 fF | 200 | 1.908 | 1.882 to 1.934 | 1.853 to 1.962 | 1.898 (-0.56 %) | 1.898 (-0.56 %) |
@@ -577,32 +534,32 @@ For delay tables the interval is reported and does not gate yet (design review C
 
 The second-order sigma of a candidate is its model's own, as in the second-order tables above, and a candidate appears only at the points where the study built it. The points are the constrained (D) slew by the related (CLK) slew.
 
-| class | arc | point | n | sigma_cv | 95 % interval | release-wide interval | first-order full | screened | second-order, chosen (fitted8) | second-order, other candidates built |
+| class | arc | point | n | sigma_cv | 95 % interval | release-wide interval | first-order full | screened | second-order, chosen (none) | second-order, other candidates built |
 |---|---|---|---|---|---|---|---|---|---|---|
-| setup rise | setup_rising rise_constraint | 5 by 5 ps | 200 | 0.777 | 0.722 to 0.829 | 0.656 to 0.882 | 0.766 (-1.46 %) | 0.765 (-1.55 %) | 0.770 (-0.94 %) | none |
-| setup rise | setup_rising rise_constraint | 5 by 320 ps | 200 | 7.912 | 7.876 to 7.949 | 7.835 to 7.988 | 7.890 (-0.29 %) | 7.865 (-0.59 %) | 7.929 (+0.22 %) | none |
-| setup rise | setup_rising rise_constraint | 320 by 5 ps | 200 | 7.391 | 7.275 to 7.506 | 7.145 to 7.630 | 7.353 (-0.52 %) | 7.322 (-0.93 %) | 7.356 (-0.48 %) | none |
-| setup rise | setup_rising rise_constraint | 320 by 320 ps | 200 | 10.941 | 10.731 to 11.146 | 10.495 to 11.369 | 10.645 (-2.70 %) | 10.608 (-3.04 %) | 10.706 (-2.14 %) | none |
-| setup rise | setup_rising rise_constraint | 40 by 40 ps | 200 | 1.666 | 1.605 to 1.726 | 1.533 to 1.789 | 1.630 (-2.16 %) | 1.615 (-3.06 %) | 1.651 (-0.92 %) | none |
-| setup rise | setup_rising rise_constraint | 320 by 40 ps | 200 | 7.483 | 7.377 to 7.588 | 7.257 to 7.703 | 7.421 (-0.83 %) | 7.390 (-1.25 %) | 7.425 (-0.78 %) | none |
-| setup fall | setup_rising fall_constraint | 5 by 5 ps | 200 | 1.421 | 1.323 to 1.513 | 1.205 to 1.608 | 1.394 (-1.92 %) | 1.384 (-2.61 %) | 1.461 (+2.80 %) | none |
-| setup fall | setup_rising fall_constraint | 5 by 320 ps | 200 | 8.828 | 8.751 to 8.905 | 8.664 to 8.990 | 8.821 (-0.09 %) | 8.787 (-0.47 %) | 8.845 (+0.18 %) | none |
-| setup fall | setup_rising fall_constraint | 320 by 5 ps | 200 | 7.186 | 6.987 to 7.380 | 6.760 to 7.588 | 7.382 (+2.73 %) | 7.359 (+2.40 %) | 7.265 (+1.10 %) | none |
-| setup fall | setup_rising fall_constraint | 320 by 320 ps | 200 | 11.687 | 11.531 to 11.840 | 11.356 to 12.008 | 11.641 (-0.39 %) | 11.615 (-0.61 %) | 11.636 (-0.43 %) | none |
-| setup fall | setup_rising fall_constraint | 40 by 40 ps | 200 | 2.013 | 1.924 to 2.098 | 1.820 to 2.189 | 1.992 (-1.04 %) | 1.983 (-1.51 %) | 1.992 (-1.05 %) | none |
-| setup fall | setup_rising fall_constraint | 320 by 40 ps | 200 | 7.505 | 7.399 to 7.609 | 7.281 to 7.722 | 7.502 (-0.03 %) | 7.479 (-0.34 %) | 7.340 (-2.19 %) | none |
-| hold rise | hold_rising rise_constraint | 5 by 5 ps | 200 | 0.531 | 0.523 to 0.538 | 0.514 to 0.547 | 0.533 (+0.42 %) | 0.532 (+0.31 %) | 0.538 (+1.32 %) | none |
-| hold rise | hold_rising rise_constraint | 5 by 320 ps | 200 | 8.421 | 8.356 to 8.486 | 8.284 to 8.556 | 8.465 (+0.52 %) | 8.437 (+0.19 %) | 8.507 (+1.01 %) | none |
-| hold rise | hold_rising rise_constraint | 320 by 5 ps | 200 | 7.187 | 7.127 to 7.247 | 7.059 to 7.313 | 7.193 (+0.08 %) | 7.178 (-0.13 %) | 7.209 (+0.31 %) | none |
-| hold rise | hold_rising rise_constraint | 320 by 320 ps | 200 | 10.985 | 10.882 to 11.087 | 10.766 to 11.199 | 10.919 (-0.60 %) | 10.881 (-0.95 %) | 10.942 (-0.39 %) | none |
-| hold rise | hold_rising rise_constraint | 40 by 40 ps | 200 | 1.696 | 1.689 to 1.703 | 1.681 to 1.711 | 1.699 (+0.17 %) | 1.689 (-0.42 %) | 1.691 (-0.29 %) | none |
-| hold rise | hold_rising rise_constraint | 320 by 40 ps | 200 | 7.259 | 7.203 to 7.314 | 7.141 to 7.375 | 7.286 (+0.38 %) | 7.271 (+0.17 %) | 7.295 (+0.50 %) | none |
-| hold fall | hold_rising fall_constraint | 5 by 5 ps | 200 | 0.870 | 0.856 to 0.883 | 0.841 to 0.898 | 0.871 (+0.10 %) | 0.866 (-0.49 %) | 0.881 (+1.32 %) | none |
-| hold fall | hold_rising fall_constraint | 5 by 320 ps | 200 | 8.880 | 8.795 to 8.964 | 8.701 to 9.056 | 8.861 (-0.21 %) | 8.822 (-0.65 %) | 8.872 (-0.09 %) | none |
-| hold fall | hold_rising fall_constraint | 320 by 5 ps | 200 | 7.009 | 6.957 to 7.060 | 6.899 to 7.116 | 6.984 (-0.35 %) | 6.973 (-0.51 %) | 7.004 (-0.07 %) | none |
-| hold fall | hold_rising fall_constraint | 320 by 320 ps | 200 | 11.435 | 11.357 to 11.512 | 11.270 to 11.597 | 11.461 (+0.23 %) | 11.399 (-0.31 %) | 11.487 (+0.46 %) | none |
-| hold fall | hold_rising fall_constraint | 40 by 40 ps | 200 | 1.837 | 1.829 to 1.845 | 1.820 to 1.854 | 1.833 (-0.22 %) | 1.821 (-0.89 %) | 1.836 (-0.08 %) | none |
-| hold fall | hold_rising fall_constraint | 320 by 40 ps | 200 | 7.137 | 7.065 to 7.208 | 6.984 to 7.287 | 7.082 (-0.76 %) | 7.069 (-0.95 %) | 7.108 (-0.40 %) | none |
+| setup rise | setup_rising rise_constraint | 5 by 5 ps | 200 | 0.777 | 0.722 to 0.829 | 0.656 to 0.882 | 0.766 (-1.46 %) | 0.765 (-1.55 %) | not built | none |
+| setup rise | setup_rising rise_constraint | 5 by 320 ps | 200 | 7.912 | 7.876 to 7.949 | 7.835 to 7.988 | 7.890 (-0.29 %) | 7.865 (-0.59 %) | not built | none |
+| setup rise | setup_rising rise_constraint | 320 by 5 ps | 200 | 7.391 | 7.275 to 7.506 | 7.145 to 7.630 | 7.353 (-0.52 %) | 7.322 (-0.93 %) | not built | none |
+| setup rise | setup_rising rise_constraint | 320 by 320 ps | 200 | 10.941 | 10.731 to 11.146 | 10.495 to 11.369 | 10.645 (-2.70 %) | 10.608 (-3.04 %) | not built | none |
+| setup rise | setup_rising rise_constraint | 40 by 40 ps | 200 | 1.666 | 1.605 to 1.726 | 1.533 to 1.789 | 1.630 (-2.16 %) | 1.615 (-3.06 %) | not built | none |
+| setup rise | setup_rising rise_constraint | 320 by 40 ps | 200 | 7.483 | 7.377 to 7.588 | 7.257 to 7.703 | 7.421 (-0.83 %) | 7.390 (-1.25 %) | not built | none |
+| setup fall | setup_rising fall_constraint | 5 by 5 ps | 200 | 1.421 | 1.323 to 1.513 | 1.205 to 1.608 | 1.394 (-1.92 %) | 1.384 (-2.61 %) | not built | none |
+| setup fall | setup_rising fall_constraint | 5 by 320 ps | 200 | 8.828 | 8.751 to 8.905 | 8.664 to 8.990 | 8.821 (-0.09 %) | 8.787 (-0.47 %) | not built | none |
+| setup fall | setup_rising fall_constraint | 320 by 5 ps | 200 | 7.186 | 6.987 to 7.380 | 6.760 to 7.588 | 7.382 (+2.73 %) | 7.359 (+2.40 %) | not built | none |
+| setup fall | setup_rising fall_constraint | 320 by 320 ps | 200 | 11.687 | 11.531 to 11.840 | 11.356 to 12.008 | 11.641 (-0.39 %) | 11.615 (-0.61 %) | not built | none |
+| setup fall | setup_rising fall_constraint | 40 by 40 ps | 200 | 2.013 | 1.924 to 2.098 | 1.820 to 2.189 | 1.992 (-1.04 %) | 1.983 (-1.51 %) | not built | none |
+| setup fall | setup_rising fall_constraint | 320 by 40 ps | 200 | 7.505 | 7.399 to 7.609 | 7.281 to 7.722 | 7.502 (-0.03 %) | 7.479 (-0.34 %) | not built | none |
+| hold rise | hold_rising rise_constraint | 5 by 5 ps | 200 | 0.532 | 0.524 to 0.539 | 0.515 to 0.548 | 0.533 (+0.30 %) | 0.533 (+0.19 %) | not built | none |
+| hold rise | hold_rising rise_constraint | 5 by 320 ps | 200 | 8.421 | 8.356 to 8.486 | 8.284 to 8.556 | 8.462 (+0.48 %) | 8.434 (+0.15 %) | not built | none |
+| hold rise | hold_rising rise_constraint | 320 by 5 ps | 200 | 7.178 | 7.118 to 7.238 | 7.051 to 7.303 | 7.183 (+0.07 %) | 7.169 (-0.13 %) | not built | none |
+| hold rise | hold_rising rise_constraint | 320 by 320 ps | 200 | 10.981 | 10.878 to 11.083 | 10.763 to 11.194 | 10.914 (-0.60 %) | 10.876 (-0.95 %) | not built | none |
+| hold rise | hold_rising rise_constraint | 40 by 40 ps | 200 | 1.698 | 1.691 to 1.705 | 1.683 to 1.713 | 1.700 (+0.13 %) | 1.691 (-0.45 %) | not built | none |
+| hold rise | hold_rising rise_constraint | 320 by 40 ps | 200 | 7.250 | 7.195 to 7.304 | 7.134 to 7.364 | 7.274 (+0.33 %) | 7.259 (+0.12 %) | not built | none |
+| hold fall | hold_rising fall_constraint | 5 by 5 ps | 200 | 0.817 | 0.808 to 0.826 | 0.798 to 0.836 | 0.819 (+0.27 %) | 0.813 (-0.44 %) | not built | none |
+| hold fall | hold_rising fall_constraint | 5 by 320 ps | 200 | 8.881 | 8.796 to 8.965 | 8.701 to 9.057 | 8.862 (-0.21 %) | 8.826 (-0.62 %) | not built | none |
+| hold fall | hold_rising fall_constraint | 320 by 5 ps | 200 | 6.990 | 6.941 to 7.039 | 6.886 to 7.093 | 6.970 (-0.28 %) | 6.959 (-0.45 %) | not built | none |
+| hold fall | hold_rising fall_constraint | 320 by 320 ps | 200 | 11.472 | 11.394 to 11.550 | 11.307 to 11.636 | 11.495 (+0.20 %) | 11.433 (-0.34 %) | not built | none |
+| hold fall | hold_rising fall_constraint | 40 by 40 ps | 200 | 1.853 | 1.846 to 1.861 | 1.838 to 1.869 | 1.852 (-0.07 %) | 1.838 (-0.81 %) | not built | none |
+| hold fall | hold_rising fall_constraint | 320 by 40 ps | 200 | 7.122 | 7.051 to 7.192 | 6.971 to 7.269 | 7.069 (-0.73 %) | 7.056 (-0.93 %) | not built | none |
 
 ### Class means
 
@@ -628,16 +585,12 @@ The mean over the points of each class of a method's signed difference from sigm
 | D_Q transition fall | screened | 5 | -0.28 % | -2.13 to +1.57 % |
 | setup rise | first-order full | 6 | -1.33 % | -2.33 to -0.32 % |
 | setup rise | screened | 6 | -1.74 % | -2.86 to -0.62 % |
-| setup rise | second-order fitted8 (chosen) | 6 | -0.84 % | -1.65 to -0.03 % |
 | setup fall | first-order full | 6 | -0.12 % | -1.77 to +1.52 % |
 | setup fall | screened | 6 | -0.53 % | -2.28 to +1.23 % |
-| setup fall | second-order fitted8 (chosen) | 6 | +0.07 % | -1.76 to +1.90 % |
-| hold rise | first-order full | 6 | +0.16 % | -0.27 to +0.59 % |
-| hold rise | screened | 6 | -0.14 % | -0.64 to +0.36 % |
-| hold rise | second-order fitted8 (chosen) | 6 | +0.41 % | -0.31 to +1.13 % |
-| hold fall | first-order full | 6 | -0.20 % | -0.57 to +0.17 % |
-| hold fall | screened | 6 | -0.63 % | -0.89 to -0.37 % |
-| hold fall | second-order fitted8 (chosen) | 6 | +0.19 % | -0.46 to +0.84 % |
+| hold rise | first-order full | 6 | +0.12 % | -0.28 to +0.52 % |
+| hold rise | screened | 6 | -0.18 % | -0.65 to +0.29 % |
+| hold fall | first-order full | 6 | -0.14 % | -0.52 to +0.25 % |
+| hold fall | screened | 6 | -0.60 % | -0.84 to -0.36 % |
 
 ## Screening misses
 
@@ -648,19 +601,22 @@ A screening miss is a dropped pair holding at least 1 % of the full variance at 
 | D_Q | cell_fall | 5 ps 0.72 fF | NM7 | fin_thickness | 1.01 % | -0.59 % |
 | D_Q | cell_fall | 40 ps 5.76 fF | NM7 | fin_thickness | 1.29 % | -0.69 % |
 | setup_rising | rise_constraint | 40 by 40 ps | NM8 | threshold_voltage | 1.28 % | -0.92 % |
-| hold_rising | fall_constraint | 40 by 40 ps | NM0 | fin_thickness | 1.10 % | -0.68 % |
+| hold_rising | fall_constraint | 40 by 40 ps | NM0 | fin_thickness | 1.09 % | -0.73 % |
 
 ## Misses of the bounds
 
-- constraint: setup_rising rise_constraint at 320 by 320 ps: second-order (fitted8) playback error 7.417 ps over 2.000 ps
-- constraint: setup_rising rise_constraint at 40 by 40 ps: second-order (fitted8) sigma +1.27 % from the first-order one, over 1 %
-- constraint: setup_rising rise_constraint at 320 by 40 ps: second-order (fitted8) playback error 2.347 ps over 2.000 ps
-- constraint: setup_rising fall_constraint at 5 by 5 ps: second-order (fitted8) sigma +4.81 % from the first-order one, over 1 %
-- constraint: setup_rising fall_constraint at 5 by 320 ps: second-order (fitted8) playback error 2.218 ps over 2.000 ps
-- constraint: setup_rising fall_constraint at 320 by 5 ps: second-order (fitted8) playback error 3.628 ps over 2.000 ps
-- constraint: setup_rising fall_constraint at 320 by 5 ps: second-order (fitted8) sigma -1.58 % from the first-order one, over 1 %
-- constraint: setup_rising fall_constraint at 320 by 320 ps: second-order (fitted8) playback error 3.315 ps over 2.000 ps
-- constraint: setup_rising fall_constraint at 320 by 40 ps: second-order (fitted8) sigma -2.16 % from the first-order one, over 1 %
-- constraint: hold_rising fall_constraint at 5 by 5 ps: second-order (fitted8) sigma +1.22 % from the first-order one, over 1 %
+- constraint: setup_rising rise_constraint at 320 by 5 ps: playback error 3.016 ps over 2.000 ps
+- constraint: setup_rising rise_constraint at 320 by 320 ps: playback error 9.273 ps over 2.000 ps
+- constraint: setup_rising rise_constraint at 40 by 40 ps: playback error 2.675 ps over 2.000 ps
+- constraint: setup_rising rise_constraint at 320 by 40 ps: playback error 4.801 ps over 2.000 ps
+- constraint: setup_rising fall_constraint at 5 by 5 ps: playback error 2.570 ps over 2.000 ps
+- constraint: setup_rising fall_constraint at 5 by 320 ps: playback error 2.205 ps over 2.000 ps
+- constraint: setup_rising fall_constraint at 320 by 5 ps: playback error 7.117 ps over 2.000 ps
+- constraint: setup_rising fall_constraint at 320 by 320 ps: playback error 4.313 ps over 2.000 ps
+- constraint: setup_rising fall_constraint at 40 by 40 ps: playback error 2.772 ps over 2.000 ps
+- constraint: setup_rising fall_constraint at 320 by 40 ps: playback error 4.601 ps over 2.000 ps
+- constraint: hold_rising rise_constraint at 320 by 320 ps: playback error 2.352 ps over 2.000 ps
+- constraint: hold_rising fall_constraint at 320 by 5 ps: playback error 2.009 ps over 2.000 ps
+- constraint: hold_rising fall_constraint at 320 by 320 ps: playback error 2.606 ps over 2.000 ps
 
 ![errors](study_tt_DLLx1_ASAP7_75t_R_errors.png)
