@@ -255,3 +255,5 @@ CI runs the tests, builds the library from the committed records and runs signof
 | the same, at commit c2184e0 with DLLx1 in the library, the control-variate estimate and the report split, with the other six cores idle but for a four-minute read-back study | 2 | 2 222 s, of which pytest 2 024 s (1 162 passed, 4 expected failures) and signoff's faults check 154 s |
 | the same, at commit 7406fab with the constraint model chosen on scoring samples and no model named yet (so the CI constraint sigma check builds no second-order model), while the DFFHQNx1 study ran eight workers on the other six cores (`taskset -c 2-7`) | 2 | 1 658 s, of which pytest 1 482 s (1 201 passed, 4 expected failures) and signoff's faults check 142 s |
 | the same, at commit 4391c03, while the DFFHQNx1 study ran eight workers on the other six cores (`taskset -c 2-7`) in its candidate builds | 2 | 2 131 s, of which pytest 1 863 s (1 201 passed, 4 expected failures) and signoff's faults check 218 s |
+| the same, at commit a46042b with the latch hold trial after the other level, the latch capacitance held open and the two latch characterisations, while both latch studies ran four workers each on all eight cores | 2 | 2 529 s, of which pytest 2 262 s (1 217 passed, 4 expected failures) and signoff's faults check 221 s |
+| the same, at commit 3616671 with both latch studies committed, with the other six cores idle | 2 | 1 621 s, of which pytest 1 450 s (1 221 passed, 5 expected failures) and signoff's faults check 140 s |
