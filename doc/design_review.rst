@@ -449,9 +449,10 @@ These test cases fail and stay in as expected failures, so they do not fail CI.
    * - DHLx1 hold, D rising, D 5 ps by CLK 320 ps, after a set-up pulse of the held level
        (tests/test_latch.py)
      - Q moves at most 0.10 of the swing at the written hold
-     - 0.105 of the swing. The written hold was searched after the other level, which holds later at
-       every other latch hold point, and this history needs up to 0.045 ps more at the four points of
-       DHLx1 with D rising, CLK 320 ps and D 40 ps or faster (a probe run outside the project).
+     - 0.105 of the swing. The written hold was searched after the other level. Run after this history
+       instead, it keeps Q within 0.10 at every other latch hold point, and misses at the four points of
+       DHLx1 with D rising, CLK 320 ps and D 40 ps or faster, by up to 0.041 ps of hold (probes run
+       outside the project).
    * - CLK capacitance against the capacitor that gives the same 50 % driver delay
        (tests/test_capacitance.py)
      - within 10 % of the charge value
